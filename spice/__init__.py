@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------------
+# spice/__init__.py   ngspice runs for the project's benches
+# ----------------------------------------------------------------------------
+
+from spice.ngspice import Corner, Deck, SimulationError, run, run_many, root
+
+__all__ = ["Corner", "Deck", "SimulationError", "run", "run_many", "root"]

@@ -1,0 +1,192 @@
+# ----------------------------------------------------------------------------
+# spice/ngspice.py   corner, deck writing, ngspice runs, output reading
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+root = Path(__file__).resolve().parent.parent
+
+OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that did not give every result that was asked of it."""
+
+
+# ============================================================================
+# Corner
+# ============================================================================
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    vdd:     float
+    temp:    float
+    rscale:  float
+    cscale:  float
+    wire:    float
+    header:  Path
+    netlist: Path
+
+    @classmethod
+    def from_environment(cls, environment=None):
+        """The corner that signoff hands a command bench."""
+        environment = os.environ if environment is None else environment
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                                   "SIGNOFF_RSCALE", "SIGNOFF_CSCALE", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+                   if not environment.get(key)]
+        if missing:
+            raise SimulationError("not started by signoff, missing " + " ".join(missing))
+        header, netlist = Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"])
+        for path in (header, netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+        return cls(name=environment["SIGNOFF_CORNER"], process=environment["SIGNOFF_PROCESS"],
+                   vdd=float(environment["SIGNOFF_VDD"]), temp=float(environment["SIGNOFF_TEMP"]),
+                   rscale=float(environment["SIGNOFF_RSCALE"]), cscale=float(environment["SIGNOFF_CSCALE"]),
+                   wire=float(environment.get("WIRE", "1")), header=header, netlist=netlist)
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+@dataclasses.dataclass
+class Deck:
+    name:     str                  # run folder and file stem
+    body:     str                  # elements, sources, analysis line and .meas lines
+    measures: tuple = ()           # .meas names that must be printed
+    may_fail: tuple = ()           # .meas names that a search expects to fail at times
+    vectors:  tuple = ()           # expressions written with wrdata, against the scale
+    stop:     float = 0.0          # transient end time, checked against the written scale
+    includes: tuple = ()           # levels above the leaf cells, relative to the project root
+    options:  str = ""             # extra .options line
+
+    def text(self, corner):
+        lines = [f"{self.name}",
+                 f".include {corner.header}",
+                 f".include {corner.netlist}",
+                 f".param wire={corner.wire:g}"]
+        lines += [f".include {root / include}" for include in self.includes]
+        if self.options:
+            lines.append(f".options {self.options}")
+        lines.append(self.body.strip())
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run"]
+        if self.vectors:
+            lines.append(f"wrdata {self.name}.dat " + " ".join(self.vectors))
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+
+
+@dataclasses.dataclass
+class Result:
+    measures: dict
+    scale:    np.ndarray
+    vectors:  dict
+    folder:   Path
+
+
+# ============================================================================
+# Output reading
+# ============================================================================
+
+FATAL = re.compile(r"(?im)^.*(\berror\b|timestep too small|singular matrix|aborted|"
+                   r"simulation interrupted|no such vector|cannot recover).*$")
+
+
+def read_measures(log_text, deck):
+    """Measures printed as 'name = value', the last print of each name winning."""
+    found = {}
+    for match in re.finditer(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?![\w.])", log_text):
+        found[match[1].lower()] = float(match[2])
+    result = {}
+    for name in deck.measures:
+        key = name.lower()
+        failed = re.search(rf"(?im)^\s*(?:error: measure\s+{re.escape(key)}\b|\.meas\w*\s+\w+\s+{re.escape(key)}\b.*failed)", log_text)
+        if key in found and not failed:
+            result[name] = found[key]
+        elif name in deck.may_fail:
+            result[name] = None
+        else:
+            raise SimulationError(f"{deck.name}: measure {name} was not printed")
+    return result
+
+
+def read_vectors(path, deck):
+    """The wrdata table, one column a vector after the scale, checked for length and end time."""
+    if not deck.vectors:
+        return np.zeros(0), {}
+    if not path.is_file():
+        raise SimulationError(f"{deck.name}: {path.name} was not written")
+    lines = path.read_text().split("\n")
+    if len(lines) < 3:
+        raise SimulationError(f"{deck.name}: {path.name} holds no data")
+    try:
+        table = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{deck.name}: {path.name} is garbled: {error}") from None
+    if table.shape[1] != 1 + len(deck.vectors):
+        raise SimulationError(f"{deck.name}: {path.name} has {table.shape[1]} columns, "
+                              f"expected {1 + len(deck.vectors)}")
+    scale = table[:, 0]
+    if deck.stop and scale[-1] < deck.stop * (1 - 1e-6):
+        raise SimulationError(f"{deck.name}: run ended at {scale[-1]:.4g} s of {deck.stop:.4g} s")
+    return scale, {name: table[:, i + 1] for i, name in enumerate(deck.vectors)}
+
+
+MEASURE_FAILED = re.compile(r"(?im)^\s*(?:error: measure\s+\w+\b.*|\.meas\w*\s+\w+\s+\w+\b.*\bfailed!?\s*)$")
+
+
+def check_log(log_text, deck):
+    """Any ngspice error but a failed measure, which read_measures judges by name."""
+    match = FATAL.search(MEASURE_FAILED.sub("", log_text))
+    if match:
+        raise SimulationError(f"{deck.name}: {match[0].strip()}")
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def run(deck, corner, folder, minutes=30):
+    """Write the deck in its own folder, run ngspice on one thread, return what it printed."""
+    folder = Path(folder) / deck.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+        f"osdi {os.path.expandvars(OSDI)}\n")
+    (folder / f"{deck.name}.sp").write_text(deck.text(corner))
+    data = folder / f"{deck.name}.dat"
+    data.unlink(missing_ok=True)
+
+    try:
+        process = subprocess.run(["ngspice", "-b", f"{deck.name}.sp"], cwd=folder, capture_output=True,
+                                 text=True, timeout=60 * minutes, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck.name}: ngspice ran past {minutes} minutes") from None
+    log_text = process.stdout + process.stderr
+    (folder / f"{deck.name}.log").write_text(log_text)
+    if process.returncode != 0:
+        raise SimulationError(f"{deck.name}: ngspice exit {process.returncode}, see {folder}")
+    check_log(log_text, deck)
+
+    measures = read_measures(log_text, deck)
+    scale, vectors = read_vectors(data, deck)
+    return Result(measures, scale, vectors, folder)
+
+
+def run_many(decks, corner, folder, jobs=None, minutes=30):
+    """Run decks side by side, each ngspice on one thread; the first failure is raised once all end."""
+    jobs = jobs or int(os.environ.get("MAULINK_JOBS", "4"))
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        futures = [pool.submit(run, deck, corner, folder, minutes) for deck in decks]
+    return [future.result() for future in futures]
