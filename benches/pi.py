@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# pi.py   interpolator codes, monotonicity and INL through the clock lane
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from blockruns import pi as block      # noqa: E402
+from measure import pi as measure      # noqa: E402
+from spice import Corner               # noqa: E402
+
+PHASES = ("i", "q", "ib", "qb")
+
+
+def main():
+    corner = Corner.from_environment()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/pi")) / "pi"
+    figures = block.measure_codes(corner, folder)
+
+    # Code curve
+    delays = np.array([entry["delay"] for entry in figures])
+    print(f"codes = {measure.code_count(delays)}")
+    print(f"periods = {measure.periods_covered(delays):.4f}")
+    print(f"nonmonotonic_steps = {measure.nonmonotonic_steps(delays)}")
+    print(f"inl_ps = {measure.inl(delays):.3f}")
+    steps = measure.wrapped_steps(delays)
+    print(f"step_min_ps = {np.min(steps):.3f}")
+    print(f"step_max_ps = {np.max(steps):.3f}")
+
+    # Clock at code 0 and duty cycle
+    print(f"tphase_ps = {delays[0]:.3f}")
+    duty = max((entry["duty"] for entry in figures), key=abs)
+    print(f"dcd_ps = {abs(duty):.3f}")
+    print(f"dcd_signed_ps = {duty:.3f}")
+
+    # Quadrature at the interpolator inputs
+    worst = max(figures, key=lambda entry: measure.spacing_error(entry["phases"]))
+    print(f"quad_error_ps = {measure.spacing_error(worst['phases']):.3f}")
+    spacing = np.mod(np.roll(worst["phases"], -1) - worst["phases"], measure.PERIOD)
+    for first, second, value in zip(PHASES, PHASES[1:] + PHASES[:1], spacing):
+        print(f"spacing_{first}_{second}_ps = {value:.3f}")
+
+
+if __name__ == "__main__":
+    main()

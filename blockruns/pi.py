@@ -1,0 +1,182 @@
+# ----------------------------------------------------------------------------
+# blockruns/pi.py   interpolator delay at each code through the clock lane
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from measure import pi as measure
+from spice import Deck, run_many
+
+CODES    = 64
+PERIOD   = 250e-12
+EDGE     = 15e-12          # TX clock source edges
+SETTLE   = 2.5e-9          # start-up of the AC couplings, 6 time constants of the q tap coupling
+MEASURED = 3               # periods measured after the start-up
+STOP     = SETTLE + (MEASURED + 0.6) * PERIOD
+
+
+# ============================================================================
+# Code mapping
+# ============================================================================
+
+# Unit j carries the phase that the quadrant blends towards when j >= 16 - step,
+# so units 15, 14 and on switch first in every quadrant.
+QUADRANTS = (               # sel3 sel2 sel1 sel0, line that the quadrant blends towards
+    ((0, 1, 0, 1), "b"),    # i to q
+    ((0, 1, 1, 0), "a"),    # q to ib
+    ((1, 0, 1, 0), "b"),    # ib to qb
+    ((1, 0, 0, 1), "a"),    # qb to i
+)
+
+
+def controls(code):
+    """Levels of sel3..sel0 and wt15..wt0 for a 6-bit code, as the subckt comment of pi states."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise ValueError(f"interpolator code {code!r} is not an integer from 0 to 63")
+    select, towards = QUADRANTS[code // 16]
+    step = code % 16
+    levels = {f"sel{3 - n}": bit for n, bit in enumerate(select)}
+    for j in range(16):
+        moved = j >= 16 - step
+        levels[f"wt{j}"] = int(moved == (towards == "a"))
+    return levels
+
+
+def pins(code, high="vdd", low="0"):
+    """sel3..sel0 wt15..wt0 tied to the rails, in the port order of pi."""
+    levels = controls(code)
+    names = [f"sel{n}" for n in range(3, -1, -1)] + [f"wt{j}" for j in range(15, -1, -1)]
+    return " ".join(high if levels[name] else low for name in names)
+
+
+# ============================================================================
+# Clock lane deck
+# ============================================================================
+
+# The neighbours of the clock line are terminated and quiet, so the curve holds
+# no crosstalk; the lane adds the clock line's crosstalk jitter on its own.
+FRONT = """
+* TX clock, buffered, through the clock lane transmitter
+Vtx   txs   0     PULSE(0 {vdd} 0 15p 15p 110p 250p)
+Rtx   txs   txa   100
+Xtxb  txa   txck  vdd 0  clkbuf
+Xtx   txck  npad  vdd vdrv 0  txclk
+
+* Channel, clock on line 2, quiet neighbours terminated at both ends
+Xch   n1 npad n3 f1 f2 f3 0  trace3
+Xn1t  n1  0  term
+Xn1p  n1  0  pad
+Xn3t  n3  0  term
+Xn3p  n3  0  pad
+Xf1t  f1  0  term
+Xf1p  f1  0  pad
+Xf3t  f3  0  term
+Xf3p  f3  0  pad
+"""
+
+FRONT_INCLUDES = ("analog/txclk.sp", "channel/trace3.sp")
+
+# The pi bench's cell list holds neither slicer nor div2, so their files come in
+# as includes wherever the corner's netlist lacks them.
+LOAD_CELLS = ("slicer", "div2")
+
+LANE = """
+* Supplies
+Vdd   vdd_source   0  {vdd}
+Rdd   vdd_source   vdd  10m
+Vdrv  vdrv_source  0  {vdd}
+Rdrv  vdrv_source  vdrv 10m
+{front}
+* Clock lane receiver, the tree's other loads lowered by the interpolators here
+Xrx   f2  i q ib qb  vdd 0  rxclk near={near}
+
+{interpolators}
+
+* The limiter chains and the interpolator's output stage idle at their trip
+* point, where Newton finds no operating point, so the first stage of each is
+* held low for the start.
+.ic v(xrx.xquad.i1)=0 v(xrx.xquad.q1)=0 {output_ics}
+
+.tran 0.5p {stop} 0 1p
+{measures}
+"""
+
+# One run carries eight data interpolators at eight codes, each with the
+# slicer and divider loads that it has in rxbit, so that a curve takes eight
+# runs of the clock lane and not 64.
+GROUP = 8
+NEAR  = 16 - GROUP
+
+
+def interpolator(index, code):
+    return "\n".join([
+        f"Xpd{index}  i q ib qb {pins(code)}  ckd{index}  ckbd{index}  vdd 0  pi",
+        f"Xse{index}  0 vdd ckd{index}   tpe{index} tne{index} qe{index} qbe{index}  vdd 0  slicer",
+        f"Xso{index}  0 vdd ckbd{index}  tpo{index} tno{index} qo{index} qbo{index}  vdd 0  slicer",
+        f"Xdd{index}  ckd{index}  0  dd{index}  ddb{index}  vdd 0  div2"])
+
+
+def measures(vdd, count):
+    """Crossings after the start-up, each named so that a missing one fails the run."""
+    half = vdd / 2
+    lines = []
+    for index in range(count):
+        for n in range(1, MEASURED + 1):
+            lines.append(f".meas tran ckrise{n}_{index} when v(ckd{index})={half:.4f} rise={n} td={SETTLE:.4g}")
+            lines.append(f".meas tran ckfall{n}_{index} when v(ckd{index})={half:.4f} fall={n} td={SETTLE:.4g}")
+    for phase in ("i", "q", "ib", "qb"):
+        lines.append(f".meas tran rise_{phase} when v({phase})={half:.4f} rise=1 td={SETTLE:.4g}")
+    lines.append(f".meas tran supply avg i(vdd) from={SETTLE:.4g} to={SETTLE + MEASURED * PERIOD:.4g}")
+    return lines
+
+
+def load_includes(corner):
+    text = corner.netlist.read_text().lower()
+    return tuple(f"analog/{cell}.sp" for cell in LOAD_CELLS if f".subckt {cell} " not in text)
+
+
+def deck(codes, corner, front=FRONT, front_includes=FRONT_INCLUDES):
+    codes = list(codes)
+    lines = measures(corner.vdd, len(codes))
+    names = tuple(line.split()[2] for line in lines)
+    body = LANE.format(vdd=f"{corner.vdd:g}", front=front, near=NEAR + GROUP - len(codes),
+                       interpolators="\n".join(interpolator(i, code) for i, code in enumerate(codes)),
+                       output_ics=" ".join(f"v(xpd{i}.mixb)=0" for i in range(len(codes))),
+                       stop=f"{STOP:.4g}", measures="\n".join(lines))
+    return Deck(name=f"pi_codes{codes[0]:02d}", body=body, measures=names, stop=STOP,
+                includes=("analog/rxclk.sp",) + tuple(front_includes) + load_includes(corner))
+
+
+# ============================================================================
+# Results
+# ============================================================================
+
+def code_figures(result, index):
+    """Delay, duty error and phase crossings of one interpolator of a run, in ps."""
+    found = result.measures
+    origin = EDGE / 2 * 1e12
+    rises = np.array([found[f"ckrise{n}_{index}"] for n in range(1, MEASURED + 1)]) * 1e12
+    falls = np.array([found[f"ckfall{n}_{index}"] for n in range(1, MEASURED + 1)]) * 1e12
+    phases = np.array([found[f"rise_{p}"] for p in ("i", "q", "ib", "qb")]) * 1e12
+    return {
+        "delay":   measure.phase(rises, origin),
+        "duty":    measure.high_time(rises, falls) - PERIOD * 1e12 / 2,
+        "phases":  np.mod(phases - origin, PERIOD * 1e12),
+        "supply":  -found["supply"],
+    }
+
+
+def measure_codes(corner, folder, codes=range(CODES), jobs=None, front=FRONT, front_includes=FRONT_INCLUDES):
+    """Clock lane runs of eight codes each, side by side, figures in code order."""
+    codes = list(codes)
+    groups = [codes[first:first + GROUP] for first in range(0, len(codes), GROUP)]
+    results = run_many([deck(group, corner, front, front_includes) for group in groups], corner, folder, jobs=jobs)
+    return [code_figures(result, index) for group, result in zip(groups, results) for index in range(len(group))]
+
+
+def curve(corner, folder, jobs=None):
+    """The 64 delays (ps, wrapped to one period) and the worst ck duty error (ps)."""
+    figures = measure_codes(corner, folder, jobs=jobs)
+    delays = np.array([entry["delay"] for entry in figures])
+    duty = max((entry["duty"] for entry in figures), key=abs)
+    return delays, duty

@@ -1,0 +1,170 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   review findings of the plan and their coverage
+.. ----------------------------------------------------------------------------
+
+Design review
+=============
+
+1 Scope
+-------
+
+The plan of the data slice was reviewed twice before design work. The
+first review found R1 to R17, the second the cases S1 to S3. This table keeps
+each failing case, its severity, the fix, the test or run that covers it and
+its state in the current tree. A state of *open* names the entry in
+``signoff/pending`` that keeps it visible.
+
+2 Findings
+----------
+
+The findings and their coverage are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 25 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - R1
+     - A clock squared before the RC-CR gives quadrants of about 37 and
+       88 ps and an INL of 12 to 19 ps.
+     - serious
+     - Linear AC-coupled ``clkrx``, two-pole low-pass, limiters after the
+       RC-CR, four phase paths of equal depth.
+     - ``pi`` bench through the whole clock lane, ``pi_inl`` at every corner.
+     - STATE_R1
+   * - R2
+     - The scan slicer fed the 500 MHz logic directly and centred an eye
+       29 ps off.
+     - serious
+     - Third ``demux4`` behind the scan slicer on its own divider chain,
+       dummy slicer and dummy divider for equal interpolator load.
+     - ``lane`` prints the scan slicer's disagreements with the data slicer.
+       The cocotb framing of scan words belongs to the logic.
+     - STATE_R2
+   * - R3
+     - The centring budget summed to 15 to 18 ps against 12 ps.
+     - serious
+     - INL target 2.5 ps, quarter-code edges, one rounding, 1.5 x INL.
+     - ``deskew`` row of the ``model`` bench, skews in quarter-code steps.
+     - STATE_R3
+   * - R4
+     - The forwarded clock's duty error lands on the odd slicer.
+     - serious
+     - Deskew measures the even and the odd eye and centres their mean.
+     - Model training (unit tests with a duty error split between the eyes);
+       ``deskew`` row.
+     - STATE_R4
+   * - R5
+     - Neighbours half a UI off close the eye to 25 to 45 mV.
+     - serious
+     - Neighbours clocked from the victim's TX clock, aligned at the far end;
+       worst phase printed by peak-distortion analysis.
+     - ``lane`` drives all four neighbours from the victim's TX clock;
+       ``make pda``.
+     - STATE_R5
+   * - R6
+     - Crosstalk moves edges by 14 ps, and the clock lane's edges too.
+     - moderate
+     - 14 ps booked in timing, the clock lane's neighbours driven.
+     - ``eye_width``, ``timing_margin``.
+     - STATE_R6
+   * - R7
+     - ss and ff lanes would run on codes found at tt.
+     - serious
+     - Training at each corner against that corner's model.
+     - ``lane`` finds its codes on the model of its own corner.
+     - STATE_R7
+   * - R8
+     - Deskew on the 64-code circle can centre on the crossing.
+     - serious
+     - Lock, step outward at most 31 codes, circular midpoint.
+     - Model training unit tests with eyes at codes 62, 63, 0 and 1.
+     - STATE_R8
+   * - R9
+     - Independent even and odd dividers give 16 start states.
+     - serious
+     - One divider chain per interpolator, alignment over every start state.
+     - ``demux4`` block bench over two start states; ``lane`` word framing
+       search.
+     - STATE_R9
+   * - R10
+     - Summing every supply counts the neighbours and the whole clock lane.
+     - moderate
+     - Own supplies for the bit, the clock lane and the neighbours.
+     - ``energy`` row from the ``lane`` bench.
+     - STATE_R10
+   * - R11
+     - Signed or wrapped figures pass a lone bound.
+     - moderate
+     - Magnitudes, wrapped steps, a missing test counted as failed.
+     - Unit tests of the measurement code.
+     - STATE_R11
+   * - R12
+     - A voltage scan DAC clips below ground at ss.
+     - moderate
+     - The scan threshold is a signed current into the scan slicer.
+     - ``slicer`` bench prints the scan span at each corner.
+     - STATE_R12
+   * - R13
+     - Slow devices with a 40 ohm termination give an eye of about 58 mV.
+     - moderate
+     - Driver sized for slow devices with 40 ohm.
+     - ``make lane CORNER=ss RSCALE=0.8``, recorded in the datasheet.
+     - STATE_R13
+   * - R14
+     - The interpolator blends sharp edges and bows each quadrant.
+     - moderate
+     - Blend node slow enough at ff.
+     - ``pi_inl`` at ff.
+     - STATE_R14
+   * - R15
+     - 1 GHz paths into the logic are not timed.
+     - moderate
+     - FIFO written on its own divided clock, 1 GHz clocks in the flow.
+     - ``flow_*`` rows.
+     - STATE_R15
+   * - R16
+     - The run time of a whole sign-off was undercounted.
+     - moderate
+     - Benches and corners side by side, no circuit fault on the lane.
+     - CI time of each landing.
+     - STATE_R16
+   * - R17
+     - The timing margin was undefined.
+     - moderate
+     - Bathtub opening at 1e-12 at the effective threshold.
+     - ``timing_margin`` (stretch) and the model's bathtub unit test.
+     - STATE_R17
+   * - S1
+     - Offset calibration shorts both slicer inputs to Vref, but no block
+       held a switch, so the built slice could not calibrate.
+     - serious
+     - New leaf block ``calsw``: series switches on both slicer inputs and a
+       shunt to Vref, in ``rxbit`` before each slicer.
+     - ``slicer`` bench calibrates through ``calsw``; ``lane`` measures the
+       eye after the switch.
+     - STATE_S1
+   * - S2
+     - A scan phase step from 63 to 0 costs the scan divider one cycle, so
+       its words slip against the data words and the map reads closed.
+     - serious
+     - After every scan-phase step, recentre the scan FIFO and choose the
+       frame offset with the fewest disagreements at mid-eye threshold.
+       The model's dividers keep state through code steps and wraps.
+     - Margin-scan engine and its cocotb case.
+     - STATE_S2
+   * - S3
+     - No transmit crossing from the 500 MHz words to ser8's 1 Gb/s inputs,
+       so bits of adjacent words can mix at some start-ups.
+     - serious
+     - ``ser8`` brings its 1 GHz clock out. A transmit FIFO with 16:8
+       conversion launches on the edge opposite ser8's capture, constrained
+       against that clock in the flow.
+     - ``ser8`` block bench with inputs launched from ``ck1``; the transmit
+       FIFO and its flow constraint.
+     - STATE_S3

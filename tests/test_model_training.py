@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------------
+# test_model_training.py   offset calibration and deskew on the code circle
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from model.link import CODES, Link, Sampler
+from model.prbs import generate
+from model.training import TrainingError, calibrate_offset, centring_error, deskew, edge, train
+
+UNIT = 125e-12
+CODE = 2 * UNIT / CODES
+
+
+# ============================================================================
+# Offset calibration
+# ============================================================================
+
+@pytest.mark.parametrize("offset", [0.040, -0.040, 0.0123, -0.0371])
+@pytest.mark.parametrize("volts_per_code", [2e-3, -2e-3])
+def test_trim_within_one_code(offset, volts_per_code):
+    result = calibrate_offset(offset, volts_per_code)
+    assert abs(result.residual) <= abs(volts_per_code) + 1e-12
+    assert result.residual == pytest.approx(offset + result.code * volts_per_code)
+    assert not result.flagged
+
+
+def test_noise_picks_the_nearer_code():
+    result = calibrate_offset(0.0105, -2e-3, noise=2e-3, decisions=4000)
+    assert result.code == 5 and result.residual == pytest.approx(0.0005)
+
+
+def test_offset_binary_convention():
+    result = calibrate_offset(0.040, -2e-3, first_code=0, last_code=63, zero_code=32)
+    assert result.code == 52 and result.residual == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("offset, code", [(0.100, 31), (-0.100, -32)])
+def test_offset_beyond_range_is_flagged(offset, code):
+    result = calibrate_offset(offset, -2e-3)
+    assert result.flagged and result.code == code
+
+
+# ============================================================================
+# Edge estimate
+# ============================================================================
+
+def test_edge_to_a_quarter_code():
+    assert edge(9, 10, 11, 2, 6) == 9.5
+    assert edge(9, 10, 11, 1, 5) == 9.75
+    assert edge(9, 10, 11, 3, 4) == 9.0
+    assert edge(-9, -10, -11, 1, 5) == -9.75
+    assert edge(9, 10, 11, 30, 30) == 9.5
+    assert edge(9, 10, 11, 3, None) == 9.5
+
+
+# ============================================================================
+# Deskew on synthetic eyes
+# ============================================================================
+
+def circular(codes):
+    """Distance to the nearest multiple of 32 codes, where the slicers swap bits."""
+    return (codes + CODES / 4) % (CODES / 2) - CODES / 4
+
+
+def eyes(first_centre, second_centre, first_half=10.0, second_half=10.0, slope=6, cap=60):
+    """Checker errors growing with the distance past each eye's edge, in codes."""
+    def errors_at(code, previous=None):
+        assert 0 <= code < CODES
+        counts = []
+        for centre, half in ((first_centre, first_half), (second_centre, second_half)):
+            distance = abs((code - centre + CODES / 2) % CODES - CODES / 2)
+            counts.append(min(cap, int(round(slope * max(0.0, distance - half)))))
+        return min(counts)
+    return errors_at
+
+
+@pytest.mark.parametrize("centre", [62, 63, 0, 1, 62.5, 0.25])
+def test_eyes_across_the_wrap(centre):
+    result = deskew(eyes(centre, (centre + 32) % CODES))
+    assert circular(result.centre - centre) == pytest.approx(0.0, abs=1e-9)
+    assert circular(result.data_code - np.floor(centre + 0.5)) == 0
+    assert result.scan_code == result.data_code
+
+
+@pytest.mark.parametrize("skew", [-16, -8.25, 8.25, 16])
+def test_skews_to_half_a_unit_interval(skew):
+    centre = (20 + skew) % CODES
+    result = deskew(eyes(centre, (centre + 32) % CODES))
+    assert circular(result.centre - centre) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_lock_after_failed_tries():
+    result = deskew(eyes(21, 53, 5, 5))
+    assert result.eyes[0].lock == 16
+    assert result.centre == pytest.approx(21)
+
+
+def test_duty_error_is_split():
+    result = deskew(eyes(10, 45))
+    assert result.eyes[0].centre == pytest.approx(10) and result.eyes[1].centre == pytest.approx(45)
+    assert result.centre == pytest.approx(11.5) and result.data_code == 12
+
+
+@pytest.mark.parametrize("halves", [(12.0, 6.0), (6.0, 12.0)])
+def test_unequal_eyes_in_either_order(halves):
+    result = deskew(eyes(5, 39, *halves))
+    assert result.centre == pytest.approx(6.0)
+    assert {eye.centre for eye in result.eyes} == {5.0, 39.0}
+
+
+def test_unequal_eyes_whichever_locks_first():
+    first = deskew(eyes(2, 36, 9, 5))
+    second = deskew(eyes(36, 2, 5, 9))
+    assert first.centre == second.centre == pytest.approx(3.0)
+
+
+def test_closed_and_open_eyes_raise():
+    with pytest.raises(TrainingError):
+        deskew(lambda code, previous: 5)
+    with pytest.raises(TrainingError):
+        deskew(lambda code, previous: 0)
+
+
+# ============================================================================
+# Deskew on the link model
+# ============================================================================
+
+TIME = np.arange(0.0, 2e-9, 0.25e-12)
+
+
+def model_link():
+    shape = 1 - np.exp(-np.clip(TIME - 140e-12, 0, None) / 35e-12)
+    return Link(TIME, 0.02 + 0.2 * shape, 0.22 - 0.2 * shape)
+
+
+def sampler(path_offset=0.0, duty_error=0.0):
+    """Interpolator blending i, q, ib, qb, the inverted phases late by the clock's duty error."""
+    knots = np.array([0.0, 0.25, 0.5, 0.75, 1.0]) * 2 * UNIT + np.array([0, 0, 1, 1, 0]) * duty_error
+    delays = np.interp(np.arange(CODES), np.arange(0, CODES + 1, CODES // 4), knots)
+    # ckb follows ib for codes on i and q, and i for codes on ib and qb
+    upper = np.arange(CODES) >= CODES // 2
+    return Sampler(delays, 5e-12, path_offset, 0.12, duty_error=np.where(upper, -duty_error, duty_error))
+
+
+BITS = generate(2 * 127 + 16)
+
+
+@pytest.mark.parametrize("skew", [-0.5 * UNIT, -0.25 * UNIT, 0.0, 0.3 * UNIT, 0.5 * UNIT])
+def test_model_centres_every_skew(skew):
+    link, timing = model_link(), sampler(path_offset=-skew)
+    result = train(link, timing, BITS)
+    even, odd = centring_error(link, timing, result.data_code, BITS)
+    # Half a code of rounding, and half a code of edge since this link's edges are sharp
+    assert even < CODE and odd < CODE
+
+
+def test_model_splits_the_clock_duty_error():
+    link, timing = model_link(), sampler(duty_error=8e-12)
+    result = train(link, timing, BITS)
+    even, odd = centring_error(link, timing, result.data_code, BITS)
+    assert even == pytest.approx(4e-12, abs=0.75 * CODE)
+    assert odd == pytest.approx(4e-12, abs=0.75 * CODE)
