@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 CORNER  ?= tt
+RSCALE  ?=
 CONFIG  := signoff/maulinkmargin.toml
 PYTHON  ?= python3
 
@@ -27,8 +28,9 @@ signoff:
 # Lane and plots
 # ============================================================================
 
+# RSCALE overrides the corner's resistor scale (review R13: ss with 40 ohm).
 lane:
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	signoff sim $(CONFIG) lane --corner $(CORNER) $(if $(RSCALE),--at rscale=$(RSCALE))
 
 plots:
 	$(PYTHON) channel/plot.py

@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import json
 import os
 import sys
 from pathlib import Path
@@ -67,12 +68,13 @@ class Blocks:
 
 def block_runs(corner, folder):
     """Step responses, slicer transfers and the interpolator curve of this corner, side by side."""
-    jobs = max(1, int(os.environ.get("MAULINK_JOBS", "4")))
     vref_block = slicer_runs.vref_of(corner)
     mid = 1 << (TRIM_BITS - 1)
     with concurrent.futures.ThreadPoolExecutor(4) as pool:
         steps = pool.submit(link_runs.responses, corner, folder / "link")
-        curve = pool.submit(pi_runs.curve, corner, folder / "pi", jobs)
+        # The model needs the curve to a fraction of a code, not the INL to
+        # a tenth of a ps, so the lane's copy runs at a coarser step.
+        curve = pool.submit(pi_runs.curve, corner, folder / "pi", "2p")
         trim = pool.submit(slicer_runs.trim_transfer, corner, folder / "trim", vref_block)
         offsets = pool.submit(slicer_runs.offsets_mv, corner, folder / "offsets",
                               [(EVEN_OFFSET, mid, ()), (ODD_OFFSET, mid, ()), (0.0, mid, ())], vref_block)
@@ -325,6 +327,10 @@ def main():
     width = eye_measure.eye_width(time, volts, samples, bits["victim"][index], blocks.steps.vref, UI)
     say("eye_height_mv", height * 1e3)
     say("eye_width_ui", width / UI)
+    (folder / "eye.json").write_text(json.dumps({
+        "corner": corner.name, "vref": blocks.steps.vref, "unit_interval": UI,
+        "samples": samples.tolist(), "height": height, "width": width,
+        "data": str(result.folder / "lane.dat"), "node": "v(xlane.xrxb.inpe)"}))
     say("bit_shift", shift)
 
     # Energy of the compared bits, a sixteenth of the clock lane

@@ -5,7 +5,7 @@
 import numpy as np
 
 from measure import pi as measure
-from spice import Deck, run_many
+from spice import Deck, run, run_many
 
 CODES    = 64
 PERIOD   = 250e-12
@@ -97,7 +97,7 @@ Xrx   f2  i q ib qb  vdd 0  rxclk near={near}
 * held low for the start.
 .ic v(xrx.xquad.i1)=0 v(xrx.xquad.q1)=0 {output_ics}
 
-.tran 0.5p {stop} 0 1p
+.tran 0.5p {stop} 0 {max_step}
 {measures}
 """
 
@@ -135,14 +135,14 @@ def load_includes(corner):
     return tuple(f"analog/{cell}.sp" for cell in LOAD_CELLS if f".subckt {cell} " not in text)
 
 
-def deck(codes, corner, front=FRONT, front_includes=FRONT_INCLUDES):
+def deck(codes, corner, front=FRONT, front_includes=FRONT_INCLUDES, max_step="1p"):
     codes = list(codes)
     lines = measures(corner.vdd, len(codes))
     names = tuple(line.split()[2] for line in lines)
     body = LANE.format(vdd=f"{corner.vdd:g}", front=front, near=NEAR + GROUP - len(codes),
                        interpolators="\n".join(interpolator(i, code) for i, code in enumerate(codes)),
                        output_ics=" ".join(f"v(xpd{i}.mixb)=0" for i in range(len(codes))),
-                       stop=f"{STOP:.4g}", measures="\n".join(lines))
+                       stop=f"{STOP:.4g}", max_step=max_step, measures="\n".join(lines))
     return Deck(name=f"pi_codes{codes[0]:02d}", body=body, measures=names, stop=STOP,
                 includes=("analog/rxclk.sp",) + tuple(front_includes) + load_includes(corner))
 
@@ -166,17 +166,96 @@ def code_figures(result, index):
     }
 
 
-def measure_codes(corner, folder, codes=range(CODES), jobs=None, front=FRONT, front_includes=FRONT_INCLUDES):
+# ============================================================================
+# Stepped codes
+# ============================================================================
+
+# Each of eight interpolators steps through eight neighbouring codes, as the
+# logic steps them, holding each for three periods and reading the edge
+# 1.5 to 2.5 periods after the step.
+# One run then gives the curve at a third of the cost of eight static runs.
+HOLD = 3 * PERIOD
+
+
+def stepped_sources(index, codes, vdd):
+    """PWL sources behind the bench's source impedance on one interpolator's sel and wt pins."""
+    names = [f"sel{n}" for n in range(3, -1, -1)] + [f"wt{j}" for j in range(15, -1, -1)]
+    lines, nodes = [], []
+    for name in names:
+        levels = [controls(code)[name] * vdd for code in codes]
+        points = [(0.0, levels[0])]
+        for step in range(1, len(codes)):
+            if levels[step] != levels[step - 1]:
+                time = SETTLE + step * HOLD - PERIOD / 2
+                points += [(time, levels[step - 1]), (time + EDGE, levels[step])]
+        node = f"p{index}_{name}"
+        lines.append(f"V{node} {node}_source 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
+        lines.append(f"R{node} {node}_source {node} 100")
+        nodes.append(node)
+    return lines, " ".join(nodes)
+
+
+def stepped_deck(groups, corner, front=FRONT, front_includes=FRONT_INCLUDES, max_step="1p"):
+    vdd, half = corner.vdd, corner.vdd / 2
+    blocks, measures_lines = [], []
+    for index, codes in enumerate(groups):
+        lines, nodes = stepped_sources(index, codes, vdd)
+        blocks += lines
+        blocks.append(interpolator(index, codes[0]).replace(pins(codes[0]), nodes, 1))
+        for step in range(len(codes)):
+            start = SETTLE + step * HOLD + PERIOD
+            measures_lines.append(f".meas tran ckrise{step}_{index} when v(ckd{index})={half:.4f} rise=1 td={start:.6g}")
+            measures_lines.append(f".meas tran ckfall{step}_{index} when v(ckd{index})={half:.4f} fall=1 td={start:.6g}")
+    for phase in ("i", "q", "ib", "qb"):
+        measures_lines.append(f".meas tran rise_{phase} when v({phase})={half:.4f} rise=1 td={SETTLE:.4g}")
+    measures_lines.append(f".meas tran supply avg i(vdd) from={SETTLE:.4g} to={SETTLE + HOLD:.4g}")
+    stop = SETTLE + max(len(codes) for codes in groups) * HOLD + PERIOD / 2
+    body = LANE.format(vdd=f"{vdd:g}", front=front, near=NEAR + GROUP - len(groups),
+                       interpolators="\n".join(blocks),
+                       output_ics=" ".join(f"v(xpd{i}.mixb)=0" for i in range(len(groups))),
+                       stop=f"{stop:.6g}", max_step=max_step, measures="\n".join(measures_lines))
+    names = tuple(line.split()[2] for line in measures_lines)
+    return Deck(name="pi_stepped", body=body, measures=names, stop=stop,
+                includes=("analog/rxclk.sp",) + tuple(front_includes) + load_includes(corner))
+
+
+def stepped_figures(result, groups):
+    """Delay and duty error of every code of a stepped run, in ps, in code order."""
+    found = result.measures
+    origin = EDGE / 2 * 1e12
+    period = PERIOD * 1e12
+    phases = np.mod(np.array([found[f"rise_{p}"] for p in ("i", "q", "ib", "qb")]) * 1e12 - origin, period)
+    figures = {}
+    for index, codes in enumerate(groups):
+        for step, code in enumerate(codes):
+            rise = found[f"ckrise{step}_{index}"] * 1e12
+            fall = found[f"ckfall{step}_{index}"] * 1e12
+            figures[code] = {"delay": float(np.mod(rise - origin, period)),
+                             "duty": float(np.mod(fall - rise, period) - period / 2),
+                             "phases": phases, "supply": -found["supply"]}
+    return [figures[code] for code in sorted(figures)]
+
+
+def measure_stepped(corner, folder, max_step="1p", front=FRONT, front_includes=FRONT_INCLUDES):
+    """All 64 codes in one clock lane run of eight stepping interpolators."""
+    groups = [list(range(first, first + GROUP)) for first in range(0, CODES, GROUP)]
+    result = run(stepped_deck(groups, corner, front, front_includes, max_step), corner, folder)
+    return stepped_figures(result, groups)
+
+
+def measure_codes(corner, folder, codes=range(CODES), jobs=None, front=FRONT, front_includes=FRONT_INCLUDES,
+                  max_step="1p"):
     """Clock lane runs of eight codes each, side by side, figures in code order."""
     codes = list(codes)
     groups = [codes[first:first + GROUP] for first in range(0, len(codes), GROUP)]
-    results = run_many([deck(group, corner, front, front_includes) for group in groups], corner, folder, jobs=jobs)
+    decks = [deck(group, corner, front, front_includes, max_step) for group in groups]
+    results = run_many(decks, corner, folder, jobs=jobs)
     return [code_figures(result, index) for group, result in zip(groups, results) for index in range(len(group))]
 
 
-def curve(corner, folder, jobs=None):
+def curve(corner, folder, max_step="1p"):
     """The 64 delays (ps, wrapped to one period) and the worst ck duty error (ps)."""
-    figures = measure_codes(corner, folder, jobs=jobs)
+    figures = measure_stepped(corner, folder, max_step=max_step)
     delays = np.array([entry["delay"] for entry in figures])
     duty = max((entry["duty"] for entry in figures), key=abs)
     return delays, duty

@@ -99,7 +99,10 @@ class Result:
 # Output reading
 # ============================================================================
 
-FATAL = re.compile(r"(?im)^.*(\berror\b|timestep too small|singular matrix|aborted|"
+# A singular matrix warning is left out: BSIM-CMG's thermal node is floating
+# with shmod=0, the operating point meets it and recovers by gmin stepping,
+# and a transient that cannot recover ends in 'timestep too small' or short.
+FATAL = re.compile(r"(?im)^.*(\berror\b|timestep too small|aborted|"
                    r"simulation interrupted|no such vector|cannot recover).*$")
 
 

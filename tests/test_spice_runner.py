@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------------
+# test_spice_runner.py   ngspice output reading, good and garbled
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from spice import Deck, SimulationError
+from spice.ngspice import check_log, read_measures, read_vectors
+
+LOG = """
+No. of Data Rows : 1038
+tpd                 =  1.875267e-12 targ=  1.068753e-10 trig=  1.050000e-10
+rise                =  -2.5e-03
+Error: measure  bad  trig(TRIG) : out of interval
+ .meas tran bad trig v(a) val=5 rise=1 targ v(y) val=0.35 fall=1 failed!
+"""
+
+
+# ============================================================================
+# Measures
+# ============================================================================
+
+def test_measures_read_with_sign_and_exponent():
+    found = read_measures(LOG, Deck("t", "", measures=("tpd", "rise")))
+    assert found["tpd"] == pytest.approx(1.875267e-12, rel=1e-9)
+    assert found["rise"] == pytest.approx(-2.5e-3, rel=1e-9)
+
+
+def test_last_print_of_a_name_wins():
+    found = read_measures("x = 1\nx = 2\n", Deck("t", "", measures=("x",)))
+    assert found["x"] == 2
+
+
+def test_missing_measure_fails():
+    with pytest.raises(SimulationError, match="gone"):
+        read_measures(LOG, Deck("t", "", measures=("gone",)))
+
+
+def test_failed_measure_fails_unless_expected():
+    with pytest.raises(SimulationError, match="bad"):
+        read_measures(LOG, Deck("t", "", measures=("bad",)))
+    assert read_measures(LOG, Deck("t", "", measures=("bad",), may_fail=("bad",)))["bad"] is None
+
+
+def test_failed_measure_is_no_ngspice_error():
+    check_log(LOG, Deck("t", ""))
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector v(x)", "doAnalyses: TRAN:  Timestep too small",
+                                  "simulation aborted"])
+def test_ngspice_errors_fail(line):
+    with pytest.raises(SimulationError):
+        check_log("ok\n" + line + "\n", Deck("t", ""))
+
+
+def test_singular_matrix_warning_at_the_operating_point_passes():
+    check_log("Warning: singular matrix:  check node n.x1.nm1#t\nNo. of Data Rows : 10\n", Deck("t", ""))
+
+
+# ============================================================================
+# Vectors
+# ============================================================================
+
+def write(path, rows, header="time v(a) v(b)"):
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+
+
+def test_vectors_read_by_name(tmp_path):
+    rows = [(t * 1e-12, 0.1 * t, -0.2 * t) for t in range(11)]
+    write(tmp_path / "t.dat", rows)
+    scale, vectors = read_vectors(tmp_path / "t.dat", Deck("t", "", vectors=("v(a)", "v(b)"), stop=10e-12))
+    assert scale[-1] == pytest.approx(10e-12)
+    assert np.allclose(vectors["v(a)"], [0.1 * t for t in range(11)])
+    assert np.allclose(vectors["v(b)"], [-0.2 * t for t in range(11)])
+
+
+def test_run_that_stopped_early_fails(tmp_path):
+    write(tmp_path / "t.dat", [(t * 1e-12, 0.0, 0.0) for t in range(5)])
+    with pytest.raises(SimulationError, match="ended"):
+        read_vectors(tmp_path / "t.dat", Deck("t", "", vectors=("v(a)", "v(b)"), stop=10e-12))
+
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    deck = Deck("t", "", vectors=("v(a)", "v(b)"), stop=2e-12)
+    with pytest.raises(SimulationError, match="not written"):
+        read_vectors(tmp_path / "none.dat", deck)
+    (tmp_path / "g.dat").write_text("time v(a) v(b)\n0 1 2\n1e-12 x 3\n2e-12 1 2\n")
+    with pytest.raises(SimulationError, match="garbled"):
+        read_vectors(tmp_path / "g.dat", deck)
+    write(tmp_path / "c.dat", [(t * 1e-12, 0.0) for t in range(3)], header="time v(a)")
+    with pytest.raises(SimulationError, match="columns"):
+        read_vectors(tmp_path / "c.dat", deck)
