@@ -256,20 +256,25 @@ def transistor_figures(result, corner, blocks, bits, first_word):
     return figures
 
 
-def align_samples(samples, volts, time, bits, steps, launch_zero, search=48):
-    """Bit decided at each sample: launch of bit n at launch_zero + n UI, found by the widest height."""
+def align_samples(samples, volts, time, bits, steps, launch_zero, sent, search=48):
+    """Bit decided at each sample: launch of bit n at launch_zero + (n + shift) UI, found by the widest height.
+
+    Only samples of bits that ser8 really sent from the pattern are kept: the
+    first word is repeated before the run and the last one after it.
+    """
     nominal = np.rint((samples - launch_zero - link_runs_delay(steps) - UI / 2) / UI).astype(int)
     best = None
     for shift in range(-search, search + 1):
         index = nominal - shift
-        if index.min() < 0 or index.max() >= bits.size:
+        keep = (index >= 8) & (index < sent - 8)
+        if np.count_nonzero(keep) < 64:
             continue
-        height = eye_measure.eye_height(time, volts, samples, bits[index])
+        height = eye_measure.eye_height(time, volts, samples[keep], bits[index[keep]])
         if best is None or height > best[0]:
-            best = (height, shift, index)
+            best = (height, shift, samples[keep], index[keep])
     if best is None:
         raise SimulationError("no bit alignment fits the lane's samples")
-    return best[1], best[2]
+    return best[1:]
 
 
 def link_runs_delay(steps):
@@ -322,7 +327,8 @@ def main():
     time, volts = result.scale, result.vectors["v(xlane.xrxb.inpe)"]
     launch_zero = CLOCK_DELAY + PERIOD / 2 + sources.EDGE / 2
     samples = figures["samples"]
-    shift, index = align_samples(samples, volts, time, bits["victim"], blocks.steps, launch_zero)
+    shift, samples, index = align_samples(samples, volts, time, bits["victim"], blocks.steps, launch_zero,
+                                          8 * WORDS)
     height = eye_measure.eye_height(time, volts, samples, bits["victim"][index])
     width = eye_measure.eye_width(time, volts, samples, bits["victim"][index], blocks.steps.vref, UI)
     say("eye_height_mv", height * 1e3)
