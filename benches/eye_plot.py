@@ -11,6 +11,7 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 
 def main(run_folder, output):
@@ -37,6 +38,10 @@ def main(run_folder, output):
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
+
+    # Palette of 64 colours keeps the committed plot small
+    image = Image.open(output).convert("RGB").quantize(colors=64)
+    image.save(output, optimize=True)
 
 
 if __name__ == "__main__":

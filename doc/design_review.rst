@@ -36,7 +36,7 @@ The findings and their coverage are listed in the following table.
      - Linear AC-coupled ``clkrx``, two-pole low-pass, limiters after the
        RC-CR, four phase paths of equal depth.
      - ``pi`` bench through the whole clock lane, ``pi_inl`` at every corner.
-     - Built: linear clkrx, buffered two-pole low-pass, RC-CR, limiter chains of five stages for every phase. ``pi`` bench at tt PI_TT. ss and ff open in ``signoff/pending``.
+     - Built: linear clkrx, buffered two-pole low-pass, RC-CR, limiter chains of five stages for every phase. ``pi`` bench through the whole clock lane: INL 5.00, 8.57 and 9.67 ps at tt, ss and ff, monotonic at tt and ff. One step of -0.17 ps at ss is open in ``signoff/pending``.
    * - R2
      - The scan slicer fed the 500 MHz logic directly and centred an eye
        29 ps off.
@@ -45,7 +45,7 @@ The findings and their coverage are listed in the following table.
        dummy slicer and dummy divider for equal interpolator load.
      - ``lane`` prints the scan slicer's disagreements with the data slicer.
        The cocotb framing of scan words belongs to the logic.
-     - Built: scan demux4 on its own divider chain, dummy slicer on the scan ckb, dummy divider on the scan chain. ``lane`` at tt SCAN_TT. cocotb framing open (logic not built).
+     - Built: scan demux4 on its own divider chain, dummy slicer on the scan ckb, dummy divider on the scan chain. ``lane`` reports 0 disagreements of 76 between the scan and the even data slicer at tt, ss and ff. cocotb framing open (logic not built).
    * - R3
      - The centring budget summed to 15 to 18 ps against 12 ps.
      - serious
@@ -66,19 +66,19 @@ The findings and their coverage are listed in the following table.
        worst phase printed by peak-distortion analysis.
      - ``lane`` drives all four neighbours from the victim's TX clock;
        ``make pda``.
-     - Built: the lane drives both data neighbours and both clock neighbours from the victim's TX clock. ``make pda`` open.
+     - Built: the lane drives both data neighbours and both clock neighbours from the victim's TX clock. ``eye_height`` is 128.1 mV at ss on transistors. ``make pda`` open.
    * - R6
      - Crosstalk moves edges by 14 ps, and the clock lane's edges too.
      - moderate
      - 14 ps booked in timing, the clock lane's neighbours driven.
      - ``eye_width``, ``timing_margin``.
-     - Built: clock lane neighbours driven in the lane. ``eye_width`` at ss and ``timing_margin`` open.
+     - Built: clock lane neighbours driven in the lane. ``eye_width`` is 0.807 UI at ss on transistors. ``timing_margin`` needs the model bench.
    * - R7
      - ss and ff lanes would run on codes found at tt.
      - serious
      - Training at each corner against that corner's model.
      - ``lane`` finds its codes on the model of its own corner.
-     - Built: the lane bench trains on the model of its own corner from that corner's block runs. The training is the lane script's, not yet the RTL's (pending ``lane-codes``).
+     - Built: the lane bench trains on the model of its own corner from that corner's block runs, and the lane carries 136 PRBS7 bits with no error at tt, ss and ff on transistors. The training is the lane script's, not yet the RTL's (pending ``lane-codes``).
    * - R8
      - Deskew on the 64-code circle can centre on the crossing.
      - serious
@@ -97,7 +97,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Own supplies for the bit, the clock lane and the neighbours.
      - ``energy`` row from the ``lane`` bench.
-     - Built: supplies vddbit, vddclk and vddnbr in ``lane.sp``, energy as (E_bit + E_clock/16) over the compared bits. ENERGY_TT
+     - Built: supplies vddbit, vddclk and vddnbr in ``lane.sp``, energy as (E_bit + E_clock/16) over the compared bits: 0.322 pJ/bit at tt on transistors.
    * - R11
      - Signed or wrapped figures pass a lone bound.
      - moderate
@@ -133,7 +133,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Benches and corners side by side, no circuit fault on the lane.
      - CI time of each landing.
-     - Measured: the lane costs about 55 CPU seconds a nanosecond, far above the plan's one second a bit. CI_TIME
+     - Measured: the lane costs about 55 CPU seconds a nanosecond, far above the plan's one second a bit. The interpolator curve runs eight interpolators stepping through eight codes in one clock lane run. The whole ``signoff run`` took 57 minutes on 8 cores.
    * - R17
      - The timing margin was undefined.
      - moderate
