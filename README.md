@@ -44,8 +44,8 @@ A dash means that the row is not bound at that corner.
 | energy, bit and a sixteenth of the clock lane | at most 1.0 pJ/bit at tt | 0.322 pJ/bit | - | - | `lane`, transistors |
 | model eye height for the bits sent | | 123.4 mV | 134.1 mV | 87.5 mV | `lane`, model |
 | model eye width for the bits sent | | 0.766 UI | 0.626 UI | 0.717 UI | `lane`, model |
-| height agreement, model against transistors | at most 20 % | 12.9 % | 128.1 mVA | 11.2 % | `lane`, model and transistors |
-| width agreement, model against transistors | at most 20 % | 3.5 % | 0.807 UIA | 10.5 % | `lane`, model and transistors |
+| height agreement, model against transistors | at most 20 % | 12.9 % | 4.7 % | 11.2 % | `lane`, model and transistors |
+| width agreement, model against transistors | at most 20 % | 3.5 % | 22.4 % (missed) | 10.5 % | `lane`, model and transistors |
 | slicer offset after trim, dvt +40 mV | at most 6 mV | 0.69 mV | 2.06 mV | 2.44 mV | `slicer`, transistors |
 | slicer offset after trim, dvt -40 mV | at most 6 mV | 0.81 mV | 1.06 mV | 1.94 mV | `slicer`, transistors |
 | slicer offset after trim, 10 mismatch seeds | at most 6 mV | 2.69 mV | - | - | `slicer_mc`, transistors |
