@@ -5,14 +5,12 @@
 import numpy as np
 
 from measure import pi as measure
-from spice import Deck, run, run_many
+from spice import Deck, run
 
 CODES    = 64
 PERIOD   = 250e-12
 EDGE     = 15e-12          # TX clock source edges
 SETTLE   = 2.5e-9          # start-up of the AC couplings, 6 time constants of the q tap coupling
-MEASURED = 3               # periods measured after the start-up
-STOP     = SETTLE + (MEASURED + 0.6) * PERIOD
 
 
 # ============================================================================
@@ -101,9 +99,8 @@ Xrx   f2  i q ib qb  vdd 0  rxclk near={near}
 {measures}
 """
 
-# One run carries eight data interpolators at eight codes, each with the
-# slicer and divider loads that it has in rxbit, so that a curve takes eight
-# runs of the clock lane and not 64.
+# One run carries eight data interpolators, each with the slicer and divider
+# loads that it has in rxbit.
 GROUP = 8
 NEAR  = 16 - GROUP
 
@@ -116,54 +113,9 @@ def interpolator(index, code):
         f"Xdd{index}  ckd{index}  0  dd{index}  ddb{index}  vdd 0  div2"])
 
 
-def measures(vdd, count):
-    """Crossings after the start-up, each named so that a missing one fails the run."""
-    half = vdd / 2
-    lines = []
-    for index in range(count):
-        for n in range(1, MEASURED + 1):
-            lines.append(f".meas tran ckrise{n}_{index} when v(ckd{index})={half:.4f} rise={n} td={SETTLE:.4g}")
-            lines.append(f".meas tran ckfall{n}_{index} when v(ckd{index})={half:.4f} fall={n} td={SETTLE:.4g}")
-    for phase in ("i", "q", "ib", "qb"):
-        lines.append(f".meas tran rise_{phase} when v({phase})={half:.4f} rise=1 td={SETTLE:.4g}")
-    lines.append(f".meas tran supply avg i(vdd) from={SETTLE:.4g} to={SETTLE + MEASURED * PERIOD:.4g}")
-    return lines
-
-
 def load_includes(corner):
     text = corner.netlist.read_text().lower()
     return tuple(f"analog/{cell}.sp" for cell in LOAD_CELLS if f".subckt {cell} " not in text)
-
-
-def deck(codes, corner, front=FRONT, front_includes=FRONT_INCLUDES, max_step="1p"):
-    codes = list(codes)
-    lines = measures(corner.vdd, len(codes))
-    names = tuple(line.split()[2] for line in lines)
-    body = LANE.format(vdd=f"{corner.vdd:g}", front=front, near=NEAR + GROUP - len(codes),
-                       interpolators="\n".join(interpolator(i, code) for i, code in enumerate(codes)),
-                       output_ics=" ".join(f"v(xpd{i}.mixb)=0" for i in range(len(codes))),
-                       stop=f"{STOP:.4g}", max_step=max_step, measures="\n".join(lines))
-    return Deck(name=f"pi_codes{codes[0]:02d}", body=body, measures=names, stop=STOP,
-                includes=("analog/rxclk.sp",) + tuple(front_includes) + load_includes(corner))
-
-
-# ============================================================================
-# Results
-# ============================================================================
-
-def code_figures(result, index):
-    """Delay, duty error and phase crossings of one interpolator of a run, in ps."""
-    found = result.measures
-    origin = EDGE / 2 * 1e12
-    rises = np.array([found[f"ckrise{n}_{index}"] for n in range(1, MEASURED + 1)]) * 1e12
-    falls = np.array([found[f"ckfall{n}_{index}"] for n in range(1, MEASURED + 1)]) * 1e12
-    phases = np.array([found[f"rise_{p}"] for p in ("i", "q", "ib", "qb")]) * 1e12
-    return {
-        "delay":   measure.phase(rises, origin),
-        "duty":    measure.high_time(rises, falls) - PERIOD * 1e12 / 2,
-        "phases":  np.mod(phases - origin, PERIOD * 1e12),
-        "supply":  -found["supply"],
-    }
 
 
 # ============================================================================
@@ -241,16 +193,6 @@ def measure_stepped(corner, folder, max_step="1p", front=FRONT, front_includes=F
     groups = [list(range(first, first + GROUP)) for first in range(0, CODES, GROUP)]
     result = run(stepped_deck(groups, corner, front, front_includes, max_step), corner, folder)
     return stepped_figures(result, groups)
-
-
-def measure_codes(corner, folder, codes=range(CODES), jobs=None, front=FRONT, front_includes=FRONT_INCLUDES,
-                  max_step="1p"):
-    """Clock lane runs of eight codes each, side by side, figures in code order."""
-    codes = list(codes)
-    groups = [codes[first:first + GROUP] for first in range(0, len(codes), GROUP)]
-    decks = [deck(group, corner, front, front_includes, max_step) for group in groups]
-    results = run_many(decks, corner, folder, jobs=jobs)
-    return [code_figures(result, index) for group, result in zip(groups, results) for index in range(len(group))]
 
 
 def curve(corner, folder, max_step="1p"):
