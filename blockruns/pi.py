@@ -4,7 +4,6 @@
 
 import numpy as np
 
-from measure import pi as measure
 from spice import Deck, run
 
 CODES    = 64
