@@ -92,6 +92,20 @@ def block_runs(corner, folder):
 # Model and codes
 # ============================================================================
 
+def write_case(blocks, corner, path):
+    """The model's inputs of this corner as JSON, times in s and levels in V."""
+    steps = blocks.steps
+    case = {"corner": corner.name, "vdd": corner.vdd, "unit_interval": UI,
+            "time": steps.time.tolist(), "rise": steps.rise.tolist(), "fall": steps.fall.tolist(),
+            "neighbour_rise": [steps.neighbour[1][0].tolist(), steps.neighbour[3][0].tolist()],
+            "neighbour_fall": [steps.neighbour[1][1].tolist(), steps.neighbour[3][1].tolist()],
+            "low": steps.low, "high": steps.high, "vref": steps.vref,
+            "data_delay": blocks.delays.tolist(), "duty_error": blocks.duty,
+            "sampling_instant": blocks.sampling, "path_offset": -PERIOD / 2,
+            "trim_lsb": blocks.trim_lsb, "offsets": blocks.offsets}
+    path.write_text(json.dumps(case))
+
+
 def patterns(words):
     """Serial PRBS7 bits of the victim and each neighbour, one bit a UI."""
     count = 8 * words + 96
@@ -296,6 +310,7 @@ def main():
     corner = Corner.from_environment()
     folder = Path(os.environ["SIGNOFF_DIR"])
     blocks = block_runs(corner, folder)
+    write_case(blocks, corner, folder / "model_case.json")
     link = build_model(blocks)
     bits = patterns(WORDS)
     trims, sampler, deskew = train_codes(blocks, link, bits)
