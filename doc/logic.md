@@ -79,7 +79,7 @@ The modules and their functions are given in the following table.
 | `scan` | margin scan over scan phase and threshold, counting disagreements with the data slicer |
 | `picode` | 6-bit interpolator code to quadrant select and thermometer weights |
 | `txfifo` | 16-bit words at 500 MHz to 8-bit ser8 words on `ck1` |
-| `rxfifo` | one for each demux, written on its own 1 GHz clock, read at 500 MHz |
+| `rxfifo` | one for each demux, written on its own 1 GHz clock, read at 500 MHz, reports its write clock seen |
 
 ### 3.1 picode
 
@@ -149,7 +149,10 @@ scan phase it recentres the scan FIFO, then compares scan decisions with the
 data slicer's decisions at each of the candidate frame offsets with the scan
 DAC at mid-eye, and keeps the offset with the fewest disagreements, because a
 full turn of the scan phase costs the scan divider one 4 GHz cycle. It then
-counts disagreements at every threshold of the scan for that phase.
+counts disagreements at every threshold of the scan for that phase. Each
+point's count goes into a result queue of four entries that the host reads
+through SCAN_POINT and SCAN_RESULT, and the engine waits while the queue is
+full.
 
 ## 4 Registers
 
@@ -176,9 +179,9 @@ named read 0.
 | 0x61 | SCAN_PHASE | rw | 5:0 first code, 13:8 last code, swept upward modulo 64 |
 | 0x62 | SCAN_LEVEL | rw | 6:0 first threshold, 14:8 last threshold |
 | 0x63 | SCAN_WINDOW | rw | decisions compared at each point |
-| 0x64 | SCAN_POINT | rw | 5:0 phase index, 14:8 threshold index of the result to read |
-| 0x65 | SCAN_RESULT | ro | disagreements at the point of SCAN_POINT, saturating |
-| 0x66 | SCAN_FRAME | ro | frame offset chosen at the phase of SCAN_POINT |
+| 0x64 | SCAN_POINT | ro | 5:0 phase index, 14:8 threshold index of the result at the head of the result queue, 15 head valid |
+| 0x65 | SCAN_RESULT | ro | disagreements of the head result, saturating, a read takes the head off the queue |
+| 0x66 | SCAN_FRAME | ro | frame offset chosen at the phase of the head result |
 
 The sequencer states read in STATUS are given in the following table.
 
