@@ -331,7 +331,7 @@ def main():
     # Transistor lane
     neighbour_start = 0
     deck, first_word = lane_deck(corner, blocks, trims, deskew, bits, neighbour_start)
-    result = run(deck, corner, folder, minutes=50)
+    result = run(deck, corner, folder)
     figures = transistor_figures(result, corner, blocks, bits, first_word)
     say("errors", figures["errors"])
     say("bits", figures["bits"])

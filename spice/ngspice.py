@@ -2,10 +2,14 @@
 # spice/ngspice.py   corner, deck writing, ngspice runs, output reading
 # ----------------------------------------------------------------------------
 
+import contextlib
 import dataclasses
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -157,11 +161,62 @@ def check_log(log_text, deck):
 
 
 # ============================================================================
+# Core slots
+# ============================================================================
+
+# signoff runs benches and corners side by side and a bench may start a pool
+# of its own, so every ngspice run of the project, fault copies included,
+# takes one of a fixed number of machine-wide slots first. A run waits for a
+# slot without any time limit, because a loaded machine must slow a run down,
+# never fail it.
+SLOT_FOLDER = Path(tempfile.gettempdir()) / f"maulinkmargin-ngspice-{os.getuid()}"
+
+
+def slot_count(environment=None):
+    """Slots at once: the cores this process may use, or MAULINK_CORES when set lower."""
+    environment = os.environ if environment is None else environment
+    cores = len(os.sched_getaffinity(0))
+    asked = environment.get("MAULINK_CORES", "")
+    if asked:
+        if not asked.isdigit() or int(asked) < 1:
+            raise SimulationError(f"MAULINK_CORES={asked!r} is not a positive whole number")
+        cores = min(cores, int(asked))
+    return cores
+
+
+@contextlib.contextmanager
+def core_slot(folder=SLOT_FOLDER, count=None):
+    """Hold one of count slots, each a lock file, for the life of the block."""
+    count = slot_count() if count is None else count
+    folder.mkdir(parents=True, exist_ok=True)
+    handle = None
+    for index in range(count):
+        candidate = open(folder / f"slot{index}", "a")
+        try:
+            fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            candidate.close()
+            continue
+        handle = candidate
+        break
+    if handle is None:
+        # Every slot is busy: wait on one, spread by process and thread
+        index = (os.getpid() + threading.get_ident()) % count
+        handle = open(folder / f"slot{index}", "a")
+        fcntl.flock(handle, fcntl.LOCK_EX)
+    try:
+        yield
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+# ============================================================================
 # Runs
 # ============================================================================
 
-def run(deck, corner, folder, minutes=30):
-    """Write the deck in its own folder, run ngspice on one thread, return what it printed."""
+def run(deck, corner, folder):
+    """Write the deck in its own folder, run ngspice on one thread in a core slot, return what it printed."""
     folder = Path(folder) / deck.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
@@ -171,11 +226,9 @@ def run(deck, corner, folder, minutes=30):
     data = folder / f"{deck.name}.dat"
     data.unlink(missing_ok=True)
 
-    try:
+    with core_slot():
         process = subprocess.run(["ngspice", "-b", f"{deck.name}.sp"], cwd=folder, capture_output=True,
-                                 text=True, timeout=60 * minutes, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck.name}: ngspice ran past {minutes} minutes") from None
+                                 text=True, stdin=subprocess.DEVNULL)
     log_text = process.stdout + process.stderr
     (folder / f"{deck.name}.log").write_text(log_text)
     if process.returncode != 0:
@@ -187,9 +240,9 @@ def run(deck, corner, folder, minutes=30):
     return Result(measures, scale, vectors, folder)
 
 
-def run_many(decks, corner, folder, jobs=None, minutes=30):
+def run_many(decks, corner, folder, jobs=None):
     """Run decks side by side, each ngspice on one thread; the first failure is raised once all end."""
     jobs = jobs or int(os.environ.get("MAULINK_JOBS", "4"))
     with ThreadPoolExecutor(max(1, jobs)) as pool:
-        futures = [pool.submit(run, deck, corner, folder, minutes) for deck in decks]
+        futures = [pool.submit(run, deck, corner, folder) for deck in decks]
     return [future.result() for future in futures]

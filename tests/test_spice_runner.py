@@ -2,11 +2,13 @@
 # test_spice_runner.py   ngspice output reading, good and garbled
 # ----------------------------------------------------------------------------
 
+import threading
+
 import numpy as np
 import pytest
 
 from spice import Deck, SimulationError
-from spice.ngspice import check_log, read_measures, read_vectors
+from spice.ngspice import check_log, core_slot, read_measures, read_vectors, slot_count
 
 LOG = """
 No. of Data Rows : 1038
@@ -91,3 +93,40 @@ def test_missing_or_garbled_table_fails(tmp_path):
     write(tmp_path / "c.dat", [(t * 1e-12, 0.0) for t in range(3)], header="time v(a)")
     with pytest.raises(SimulationError, match="columns"):
         read_vectors(tmp_path / "c.dat", deck)
+
+
+# ============================================================================
+# Core slots
+# ============================================================================
+
+def test_slot_count_follows_a_lower_core_setting():
+    assert slot_count({"MAULINK_CORES": "1"}) == 1
+    assert slot_count({}) >= 1
+    assert slot_count({"MAULINK_CORES": "100000"}) == slot_count({})
+
+
+@pytest.mark.parametrize("value", ["0", "-2", "two", "1.5"])
+def test_garbled_core_setting_fails(value):
+    with pytest.raises(SimulationError, match="MAULINK_CORES"):
+        slot_count({"MAULINK_CORES": value})
+
+
+def test_a_third_run_waits_for_one_of_two_slots(tmp_path):
+    entered = threading.Event()
+
+    def third():
+        with core_slot(tmp_path, count=2):
+            entered.set()
+
+    first, second = core_slot(tmp_path, count=2), core_slot(tmp_path, count=2)
+    first.__enter__()
+    second.__enter__()
+    waiter = threading.Thread(target=third)
+    waiter.start()
+    # The waiter can only be late on a loaded machine, never early
+    waiter.join(0.3)
+    assert not entered.is_set()
+    first.__exit__(None, None, None)
+    second.__exit__(None, None, None)
+    waiter.join()
+    assert entered.is_set()
