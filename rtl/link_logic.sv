@@ -1,0 +1,524 @@
+// ----------------------------------------------------------------------------
+// link_logic.sv   logic of the 16-bit data slice
+// ----------------------------------------------------------------------------
+
+module link_logic #(
+    parameter int BITS = 16
+) (
+    input  logic               clk,
+    input  logic               reset_n,
+    output logic               rx_divider_reset,
+    output logic               tx_divider_reset,
+
+    // Receive bits
+    input  logic [BITS-1:0]    rx_data_clock,
+    input  logic [BITS-1:0]    rx_scan_clock,
+    input  logic [4*BITS-1:0]  rx_even,
+    input  logic [4*BITS-1:0]  rx_odd,
+    input  logic [4*BITS-1:0]  rx_scan,
+    output logic [BITS-1:0]    cal,
+    output logic [6*BITS-1:0]  trim_even,
+    output logic [6*BITS-1:0]  trim_odd,
+    output logic [6*BITS-1:0]  trim_scan,
+    output logic [7*BITS-1:0]  scan_threshold,
+    output logic [4*BITS-1:0]  data_select,
+    output logic [4*BITS-1:0]  scan_select,
+    output logic [16*BITS-1:0] data_weight,
+    output logic [16*BITS-1:0] scan_weight,
+
+    // Transmit
+    input  logic               tx_clock,
+    input  logic [15:0]        tx_word,
+    output logic [7:0]         tx_data,
+    output logic [1:0]         tx_pattern,
+
+    // Core
+    output logic [16*BITS-1:0] rx_word,
+    output logic [BITS-1:0]    rx_valid,
+    output logic               trained,
+    output logic               failed,
+
+    // Host
+    input  logic [7:0]         reg_address,
+    input  logic               reg_write,
+    input  logic [15:0]        reg_write_data,
+    output logic [15:0]        reg_read_data
+);
+
+    localparam logic [15:0] ALIGN_WORD = 16'h0F35;
+    localparam logic [6:0]  MID_EYE    = 7'd64;
+
+    // Control
+    logic               start;
+    logic               prbs_check;
+    logic [1:0]         tx_source_control;
+    logic               rx_order31;
+    logic               code_override;
+    logic [15:0]        timeout;
+
+    // Sequencer
+    logic               recentre;
+    logic               data_recentre;
+    logic               offset_start;
+    logic               deskew_start;
+    logic               align_start;
+    logic               load_trims;
+    logic               load_codes;
+    logic               load_align;
+    logic [1:0]         tx_source;
+    logic [3:0]         state;
+    logic               training;
+    logic               offset_step;
+    logic               deskew_step;
+    logic               calibrating;
+    logic [3:0]         timeouts;
+    logic [BITS-1:0]    deskew_fail;
+    logic [BITS-1:0]    align_fail;
+    logic               sequencer_cal;
+
+    // Each bit
+    logic [16*BITS-1:0] data_read;
+    logic [BITS-1:0]    data_valid;
+    logic [BITS-1:0]    data_seen;
+    logic [8*BITS-1:0]  scan_read;
+    logic [BITS-1:0]    scan_valid;
+    logic [BITS-1:0]    scan_seen;
+    logic [6*BITS-1:0]  even_code;
+    logic [6*BITS-1:0]  odd_code;
+    logic [6*BITS-1:0]  scan_trim_code;
+    logic [BITS-1:0]    even_done;
+    logic [BITS-1:0]    odd_done;
+    logic [BITS-1:0]    scan_trim_done;
+    logic [BITS-1:0]    flag_even;
+    logic [BITS-1:0]    flag_odd;
+    logic [BITS-1:0]    flag_scan;
+    logic [BITS-1:0]    offset_done;
+    logic [6*BITS-1:0]  deskew_scan_code;
+    logic [6*BITS-1:0]  deskew_data_code;
+    logic [BITS-1:0]    deskew_recentre;
+    logic [BITS-1:0]    deskew_done;
+    logic [BITS-1:0]    deskew_failed;
+    logic [BITS-1:0]    align_done;
+    logic [4*BITS-1:0]  align_offset;
+    logic [16*BITS-1:0] prbs_errors;
+    logic [BITS-1:0]    prbs_clear;
+
+    // Registers of each bit
+    logic [6*BITS-1:0]  register_data_code;
+    logic [6*BITS-1:0]  register_scan_code;
+    logic [6*BITS-1:0]  register_trim_even;
+    logic [6*BITS-1:0]  register_trim_odd;
+    logic [6*BITS-1:0]  register_trim_scan;
+    logic [7*BITS-1:0]  register_threshold;
+    logic [4*BITS-1:0]  register_offset;
+
+    // Margin scan
+    logic               scan_start;
+    logic [3:0]         scan_bit;
+    logic [5:0]         scan_first_code;
+    logic [5:0]         scan_last_code;
+    logic [6:0]         scan_first_level;
+    logic [6:0]         scan_last_level;
+    logic [15:0]        scan_window;
+    logic               scan_pop;
+    logic               scan_busy;
+    logic               scan_done;
+    logic [3:0]         scan_active_bit;
+    logic [5:0]         scan_engine_code;
+    logic [6:0]         scan_engine_threshold;
+    logic               scan_engine_recentre;
+    logic               scan_head_valid;
+    logic [5:0]         scan_head_code;
+    logic [6:0]         scan_head_level;
+    logic [15:0]        scan_head_count;
+    logic [5:0]         scan_head_frame;
+
+    // PRBS check of the aligned words
+    logic               prbs_check_before;
+    logic               rx_order31_before;
+    logic               prbs_restart;
+
+    // Transmit
+    logic [15:0]        prbs_word;
+    logic [15:0]        tx_selected;
+
+    assign calibrating = offset_step && !code_override;
+
+    // ========================================================================
+    // Registers and sequencer
+    // ========================================================================
+
+    regs #(.BITS(BITS)) registers (
+        .clk               (clk),
+        .reset_n           (reset_n),
+        .address           (reg_address),
+        .write             (reg_write),
+        .write_data        (reg_write_data),
+        .read_data         (reg_read_data),
+        .start             (start),
+        .prbs_check        (prbs_check),
+        .tx_source         (tx_source_control),
+        .rx_order31        (rx_order31),
+        .code_override     (code_override),
+        .timeout           (timeout),
+        .state             (state),
+        .trained           (trained),
+        .failed            (failed),
+        .timeouts          (timeouts),
+        .clocks_seen       (data_seen & scan_seen),
+        .flag_even         (flag_even),
+        .flag_odd          (flag_odd),
+        .flag_scan         (flag_scan),
+        .deskew_fail       (deskew_fail),
+        .align_fail        (align_fail),
+        .data_code         (register_data_code),
+        .scan_code         (register_scan_code),
+        .trim_even         (register_trim_even),
+        .trim_odd          (register_trim_odd),
+        .trim_scan         (register_trim_scan),
+        .scan_threshold    (register_threshold),
+        .align_offset      (register_offset),
+        .load_trims        ({BITS{load_trims}}),
+        .trained_trim_even (even_code),
+        .trained_trim_odd  (odd_code),
+        .trained_trim_scan (scan_trim_code),
+        .load_data_code    ({BITS{load_codes}} & deskew_done & ~deskew_failed),
+        .trained_data_code (deskew_data_code),
+        .load_scan_code    ({BITS{load_codes}}),
+        .trained_scan_code (deskew_scan_code),
+        .load_align        ({BITS{load_align}} & align_done),
+        .trained_offset    (align_offset),
+        .prbs_errors       (prbs_errors),
+        .prbs_clear        (prbs_clear),
+        .scan_start        (scan_start),
+        .scan_bit          (scan_bit),
+        .scan_first_code   (scan_first_code),
+        .scan_last_code    (scan_last_code),
+        .scan_first_level  (scan_first_level),
+        .scan_last_level   (scan_last_level),
+        .scan_window       (scan_window),
+        .scan_pop          (scan_pop),
+        .scan_busy         (scan_busy),
+        .scan_done         (scan_done),
+        .scan_head_valid   (scan_head_valid),
+        .scan_head_code    (scan_head_code),
+        .scan_head_level   (scan_head_level),
+        .scan_head_count   (scan_head_count),
+        .scan_head_frame   (scan_head_frame)
+    );
+
+    seq #(.BITS(BITS)) sequencer (
+        .clk               (clk),
+        .reset_n           (reset_n),
+        .start             (start),
+        .code_override     (code_override),
+        .timeout           (timeout),
+        .tx_source_control (tx_source_control),
+        .data_seen         (data_seen),
+        .scan_seen         (scan_seen),
+        .data_ready        (data_valid),
+        .scan_ready        (scan_valid),
+        .rx_divider_reset  (rx_divider_reset),
+        .tx_divider_reset  (tx_divider_reset),
+        .recentre          (recentre),
+        .data_recentre     (data_recentre),
+        .cal               (sequencer_cal),
+        .offset_start      (offset_start),
+        .offset_done       (offset_done),
+        .load_trims        (load_trims),
+        .deskew_start      (deskew_start),
+        .deskew_done       (deskew_done),
+        .deskew_failed     (deskew_failed),
+        .load_codes        (load_codes),
+        .align_start       (align_start),
+        .align_done        (align_done),
+        .load_align        (load_align),
+        .tx_source         (tx_source),
+        .state             (state),
+        .training          (training),
+        .offset_step       (offset_step),
+        .deskew_step       (deskew_step),
+        .trained           (trained),
+        .failed            (failed),
+        .timeouts          (timeouts),
+        .deskew_fail       (deskew_fail),
+        .align_fail        (align_fail)
+    );
+
+    // ========================================================================
+    // Margin scan
+    // ========================================================================
+
+    scan #(.BITS(BITS)) margin_scan (
+        .clk         (clk),
+        .reset_n     (reset_n),
+        .start       (scan_start),
+        .abort       (training),
+        .bit_select  (scan_bit),
+        .first_code  (scan_first_code),
+        .last_code   (scan_last_code),
+        .first_level (scan_first_level),
+        .last_level  (scan_last_level),
+        .window      (scan_window),
+        .home_code   (register_scan_code),
+        .data_words  (data_read),
+        .data_valid  (data_valid),
+        .scan_words  (scan_read),
+        .scan_valid  (scan_valid),
+        .pop         (scan_pop),
+        .busy        (scan_busy),
+        .done        (scan_done),
+        .active_bit  (scan_active_bit),
+        .scan_code   (scan_engine_code),
+        .threshold   (scan_engine_threshold),
+        .recentre    (scan_engine_recentre),
+        .head_valid  (scan_head_valid),
+        .head_code   (scan_head_code),
+        .head_level  (scan_head_level),
+        .head_count  (scan_head_count),
+        .head_frame  (scan_head_frame)
+    );
+
+    // ========================================================================
+    // PRBS check of the aligned words
+    // ========================================================================
+
+    // The checkers seed again when checking is enabled or its order changes.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            prbs_check_before <= 1'b0;
+            rx_order31_before <= 1'b0;
+        end else begin
+            prbs_check_before <= prbs_check;
+            rx_order31_before <= rx_order31;
+        end
+    end
+
+    assign prbs_restart = (prbs_check && !prbs_check_before) || rx_order31 != rx_order31_before;
+
+    // ========================================================================
+    // Each bit
+    // ========================================================================
+
+    for (genvar b = 0; b < BITS; b++) begin : bits
+        logic [3:0]  even;
+        logic [3:0]  odd;
+        logic [7:0]  even_decisions;
+        logic [7:0]  odd_decisions;
+        logic        scan_selected;
+        logic [5:0]  data_code;
+        logic [5:0]  scan_code;
+        logic [6:0]  threshold;
+        logic [3:0]  data_select_next;
+        logic [3:0]  scan_select_next;
+        logic [15:0] data_weight_next;
+        logic [15:0] scan_weight_next;
+        logic        even_flagged;
+        logic        odd_flagged;
+        logic        scan_flagged;
+        logic        checker_seeded;
+        logic        checker_locked;
+
+        assign even = rx_even[4*b +: 4];
+        assign odd  = rx_odd[4*b +: 4];
+
+        // FIFOs
+        rxfifo #(.WIDTH(8)) data_fifo (
+            .write_clock (rx_data_clock[b]),
+            .write_reset (rx_divider_reset),
+            .write_data  ({odd[3], even[3], odd[2], even[2], odd[1], even[1], odd[0], even[0]}),
+            .clk         (clk),
+            .reset_n     (reset_n),
+            .recentre    (recentre || data_recentre),
+            .read_data   (data_read[16*b +: 16]),
+            .read_valid  (data_valid[b]),
+            .write_seen  (data_seen[b])
+        );
+
+        rxfifo #(.WIDTH(4)) scan_fifo (
+            .write_clock (rx_scan_clock[b]),
+            .write_reset (rx_divider_reset),
+            .write_data  (rx_scan[4*b +: 4]),
+            .clk         (clk),
+            .reset_n     (reset_n),
+            .recentre    (recentre || (deskew_step && deskew_recentre[b])
+                                   || (scan_selected && scan_engine_recentre)),
+            .read_data   (scan_read[8*b +: 8]),
+            .read_valid  (scan_valid[b]),
+            .write_seen  (scan_seen[b])
+        );
+
+        // Offset calibration of the three slicers
+        for (genvar i = 0; i < 8; i++) begin : decisions
+            assign even_decisions[i] = data_read[16*b + 2*i];
+            assign odd_decisions[i]  = data_read[16*b + 2*i + 1];
+        end
+
+        ofscal even_calibration (
+            .clk       (clk),
+            .reset_n   (reset_n),
+            .start     (offset_start),
+            .decisions (even_decisions),
+            .valid     (data_valid[b]),
+            .code      (even_code[6*b +: 6]),
+            .done      (even_done[b]),
+            .flagged   (even_flagged)
+        );
+
+        ofscal odd_calibration (
+            .clk       (clk),
+            .reset_n   (reset_n),
+            .start     (offset_start),
+            .decisions (odd_decisions),
+            .valid     (data_valid[b]),
+            .code      (odd_code[6*b +: 6]),
+            .done      (odd_done[b]),
+            .flagged   (odd_flagged)
+        );
+
+        ofscal scan_calibration (
+            .clk       (clk),
+            .reset_n   (reset_n),
+            .start     (offset_start),
+            .decisions (scan_read[8*b +: 8]),
+            .valid     (scan_valid[b]),
+            .code      (scan_trim_code[6*b +: 6]),
+            .done      (scan_trim_done[b]),
+            .flagged   (scan_flagged)
+        );
+
+        assign flag_even[b]   = even_done[b] && even_flagged;
+        assign flag_odd[b]    = odd_done[b] && odd_flagged;
+        assign flag_scan[b]   = scan_trim_done[b] && scan_flagged;
+        assign offset_done[b] = even_done[b] && odd_done[b] && scan_trim_done[b];
+
+        // Deskew
+        deskew scan_deskew (
+            .clk        (clk),
+            .reset_n    (reset_n),
+            .start      (deskew_start),
+            .scan_word  (scan_read[8*b +: 8]),
+            .scan_valid (scan_valid[b]),
+            .scan_code  (deskew_scan_code[6*b +: 6]),
+            .recentre   (deskew_recentre[b]),
+            .done       (deskew_done[b]),
+            .failed     (deskew_failed[b]),
+            .data_code  (deskew_data_code[6*b +: 6])
+        );
+
+        // Word alignment
+        align word_align (
+            .clk             (clk),
+            .reset_n         (reset_n),
+            .start           (align_start),
+            .word            (data_read[16*b +: 16]),
+            .valid           (data_valid[b]),
+            .override        (code_override),
+            .override_offset (register_offset[4*b +: 4]),
+            .done            (align_done[b]),
+            .offset          (align_offset[4*b +: 4]),
+            .aligned_word    (rx_word[16*b +: 16]),
+            .aligned_valid   (rx_valid[b])
+        );
+
+        prbs_checker #(.WIDTH(16)) word_checker (
+            .clk     (clk),
+            .reset_n (reset_n),
+            .order31 (rx_order31),
+            .restart (prbs_restart),
+            .word    (rx_word[16*b +: 16]),
+            .valid   (rx_valid[b] && prbs_check),
+            .clear   (prbs_clear[b]),
+            .seeded  (checker_seeded),
+            .locked  (checker_locked),
+            .errors  (prbs_errors[16*b +: 16])
+        );
+
+        // Codes now driving the slice
+        assign scan_selected = scan_busy && 32'(scan_active_bit) == b;
+        assign data_code     = register_data_code[6*b +: 6];
+
+        // The margin scan, then deskew, then calibration, then the registers
+        assign scan_code = scan_selected                   ? scan_engine_code
+                         : (deskew_step && !code_override) ? deskew_scan_code[6*b +: 6]
+                         :                                   register_scan_code[6*b +: 6];
+        assign threshold = scan_selected                   ? scan_engine_threshold
+                         : (deskew_step && !code_override) ? MID_EYE
+                         : calibrating                     ? MID_EYE
+                         :                                   register_threshold[7*b +: 7];
+
+        picode data_code_map (
+            .code   (data_code),
+            .select (data_select_next),
+            .weight (data_weight_next)
+        );
+
+        picode scan_code_map (
+            .code   (scan_code),
+            .select (scan_select_next),
+            .weight (scan_weight_next)
+        );
+
+        // Every slice control leaves from a register, so that no
+        // combinational glitch reaches a DAC or an interpolator.
+        always_ff @(posedge clk or negedge reset_n) begin
+            if (!reset_n) begin
+                cal[b]                   <= 1'b0;
+                trim_even[6*b +: 6]      <= 6'd32;
+                trim_odd[6*b +: 6]       <= 6'd32;
+                trim_scan[6*b +: 6]      <= 6'd32;
+                scan_threshold[7*b +: 7] <= MID_EYE;
+                data_select[4*b +: 4]    <= 4'b0101;
+                scan_select[4*b +: 4]    <= 4'b0101;
+                data_weight[16*b +: 16]  <= 16'hFFFF;
+                scan_weight[16*b +: 16]  <= 16'hFFFF;
+            end else begin
+                cal[b]                   <= sequencer_cal && !code_override;
+                trim_even[6*b +: 6]      <= calibrating ? even_code[6*b +: 6]      : register_trim_even[6*b +: 6];
+                trim_odd[6*b +: 6]       <= calibrating ? odd_code[6*b +: 6]       : register_trim_odd[6*b +: 6];
+                trim_scan[6*b +: 6]      <= calibrating ? scan_trim_code[6*b +: 6] : register_trim_scan[6*b +: 6];
+                scan_threshold[7*b +: 7] <= threshold;
+                data_select[4*b +: 4]    <= data_select_next;
+                scan_select[4*b +: 4]    <= scan_select_next;
+                data_weight[16*b +: 16]  <= data_weight_next;
+                scan_weight[16*b +: 16]  <= scan_weight_next;
+            end
+        end
+    end
+
+    // ========================================================================
+    // Transmit
+    // ========================================================================
+
+    prbs_generator pattern (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .order31 (tx_source == 2'd2),
+        .word    (prbs_word)
+    );
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            tx_selected <= '0;
+            tx_pattern  <= '0;
+        end else begin
+            tx_pattern <= tx_source;
+            case (tx_source)
+                2'd0:    tx_selected <= tx_word;
+                2'd1:    tx_selected <= prbs_word;
+                2'd2:    tx_selected <= prbs_word;
+                default: tx_selected <= ALIGN_WORD;
+            endcase
+        end
+    end
+
+    txfifo transmit_fifo (
+        .clk      (clk),
+        .reset_n  (reset_n),
+        .word     (tx_selected),
+        .tx_clock (tx_clock),
+        .tx_reset (tx_divider_reset),
+        .tx_data  (tx_data)
+    );
+
+endmodule

@@ -104,6 +104,16 @@ counts once and a stream at the wrong phase keeps failing. Its 16-bit counter
 saturates and clears on a write. A PRBS7 taken every second bit is PRBS7
 again, so deskew checks the scan stream with an 8-bit PRBS7 checker.
 
+The generator puts out the word of the current cycle from a history of 31
+bits, which both orders keep, so a change of order continues the stream
+without a restart. The checker seeds on the first 7 or 31 bits after a reset
+or a `restart`, and a restart in the cycle of a valid word takes that word as
+the first of the seed. The bits of the seeding word that follow the seed are
+checked. `locked` is high after 4 valid words in a row without error, the word
+that completes the seed counting. A `clear` drops the count so far, and the
+errors of the word in its own cycle still count. `errors`, `seeded` and
+`locked` change on the clock edge of their valid word.
+
 ### 3.3 Offset calibration
 
 With `cal` high both inputs of all three slicers of a bit sit on Vref. A
@@ -112,6 +122,14 @@ of the code from the most significant down and keeps a bit while the slicer
 still decides high on at least half of the counted decisions. A final code of
 0 or 63 flags the slicer as beyond trim range. The 48 slicers are calibrated
 at the same time.
+
+The even slicer's decisions are bits 0, 2, ..., 14 of the bit's data FIFO
+word, the odd slicer's bits 1, 3, ..., 15, and the scan slicer's the 8 bits of
+its scan FIFO word. After each trial code `ofscal` waits 16 `clk` cycles for
+the FIFO and the trim DAC, then counts the ones of 64 decisions and keeps the
+bit on 32 or more. The six trials take 156 cycles. The trim code is 32 until
+the first calibration, the trial code during one and the result after it.
+The scan DAC sits at 64 while the slicers are calibrated.
 
 ### 3.4 Deskew
 
@@ -132,6 +150,28 @@ less 32 codes, rounded once, and the scan code is set to it.
 The checker runs free while the code steps. The scan FIFO is recentred only at
 a lock attempt, because a recentre drops or repeats decisions.
 
+`deskew` counts the errors of 128 decisions, 16 scan words, at every code it
+visits. The scan interpolator moves one code a step with 16 `clk` cycles of
+settling after each, and the count starts 16 cycles later with a `clear` of
+the checker. A lock attempt recentres the scan FIFO, waits 16 cycles,
+restarts the checker and counts once it has seeded. A window holding a word of
+eight zeros fails the attempt, because a stream of zeros seeds the checker
+with zeros and then counts no error. After the left edge the code walks back
+to the lock before the right side, so the checker never sees a jump of phase.
+
+The edge needs no divider. With n the number of the values 1, 3, 5 and 7
+times E2 - E1 that 8 E1 reaches, the left edge is 4f + n quarter codes. With
+n the number that 8 E1 passes, the right edge is 4f - n. Both are the model's
+rounding of the edge x to floor(4x + 1/2) on unwrapped codes. Centres are
+kept in eighth codes and the mean in sixteenth codes, so nothing is rounded
+before the data code.
+
+An engine fails when no lock attempt of an eye passes or when neither side of
+an eye has a failing code. A failed engine raises `failed` with `done` and
+leaves its scan code where it stopped. A finished engine walks the scan code
+to the data code. Deskew takes about 4000 `clk` cycles on a clean eye and
+about 12000 at most.
+
 ### 3.5 Word alignment
 
 During alignment the transmitter sends the alignment word 0x0F35 in every
@@ -141,6 +181,11 @@ and needs 8 words in a row at one offset. The offset covers the divider start
 state, the FIFO half and the eye parity, since all of them shift the serial
 stream by whole bits. Alignment runs after every code change of the data
 interpolator.
+
+The alignment word overlaps no shift of itself, so one pair of words matches
+at one offset at most. `done` rises on the clock edge of the eighth matching
+word. `aligned_word` and `aligned_valid` are registered and follow their valid
+word by one cycle.
 
 ### 3.6 Margin scan
 
@@ -153,6 +198,48 @@ counts disagreements at every threshold of the scan for that phase. Each
 point's count goes into a result queue of four entries that the host reads
 through SCAN_POINT and SCAN_RESULT, and the engine waits while the queue is
 full.
+
+The engine drives the selected bit's scan code and scan threshold while
+SCAN_CONTROL reads busy. It walks the scan code one code a step from the bit's
+scan code in CODES to the first code, upward to the last, and back at the end,
+with 16 `clk` cycles of settling after every step, recentre and threshold.
+The thresholds of a phase run upward from the first to the last, and a last
+below the first gives the first alone.
+
+The frame offsets are 0 to 63. At offset r, scan decision i of a scan word is
+compared with bit r + 2i of five data words in a row, the scan word taken two
+words late, so that offset 32 pairs the words of one cycle. The 64 offsets
+cover both eye parities and a latency difference of two data words, 32 bits,
+either way between the data FIFO and the scan FIFO. Each offset is compared
+over 64 decisions at threshold 64, one offset after the other, and a tie goes
+to the lower offset. The comparison needs traffic that differs from its own
+shifts, which a scrambled or PRBS stream gives.
+
+Each point counts the disagreements of SCAN_WINDOW decisions, rounded up to
+whole scan words of 8. The data decisions are the raw FIFO words, so the scan
+needs no word alignment. A start clears the result queue. A start during a
+training step is ignored, and a training start stops a running scan.
+
+### 3.7 FIFOs
+
+Each `rxfifo` holds `DEPTH` entries, a power of two of at least 8, and reads
+two of them in every `clk` cycle. Its write pointer reaches `clk` in Gray code
+through two registers, so the synchronised pointer lags the write pointer by
+the 4 entries written in those two cycles. A recentre puts the read pointer
+`DEPTH / 2` entries behind the write pointer itself, which is `4 - DEPTH / 2`
+entries from the synchronised pointer and none at `DEPTH = 8`. The first pair
+leaves one cycle after the recentre with `read_valid`. At every phase of the
+write clock an entry is read at least 4 ns after its write and at least 2 ns
+before its place is written again. The divider reset `write_reset` also clears
+the read side, so `read_valid` stays low from a divider reset to the next
+recentre and `write_seen` to the next move of the write pointer.
+
+`txfifo` holds 4 words. After `tx_reset` falls, `ck1` fills a two-register
+synchroniser of the write pointer on its first two edges, places the read side
+2 words behind the write pointer on its third, and launches bits 7:0 of that
+word on its fourth. `tx_data` is 0 until then. At every start phase a word is
+read at least 3 ns after its write and at least 2 ns before its place is
+written again.
 
 ## 4 Registers
 
@@ -168,19 +255,19 @@ named read 0.
 | 0x04 | FLAG_EVEN | ro | even slicer of bit b beyond trim range |
 | 0x05 | FLAG_ODD | ro | odd slicer beyond trim range |
 | 0x06 | FLAG_SCAN | ro | scan slicer beyond trim range |
-| 0x07 | DESKEW_FAIL | ro | bit b found no lock |
+| 0x07 | DESKEW_FAIL | ro | bit b found no lock or no edge, or did not finish |
 | 0x08 | ALIGN_FAIL | ro | bit b found no offset |
-| 0x10 + b | CODES | rw | 5:0 data code, 13:8 scan code of bit b |
-| 0x20 + b | TRIM_DATA | rw | 5:0 even trim, 13:8 odd trim of bit b |
-| 0x30 + b | TRIM_SCAN | rw | 5:0 scan trim, 14:8 scan threshold of bit b |
+| 0x10 + b | CODES | rw | 5:0 data code, 13:8 scan code of bit b, reset 0x0000 |
+| 0x20 + b | TRIM_DATA | rw | 5:0 even trim, 13:8 odd trim of bit b, reset 0x2020 |
+| 0x30 + b | TRIM_SCAN | rw | 5:0 scan trim, 14:8 scan threshold of bit b, reset 0x4020 |
 | 0x40 + b | ALIGN | rw | 3:0 bit offset of bit b |
 | 0x50 + b | PRBS_ERRORS | rw | error count of bit b, a write clears it |
 | 0x60 | SCAN_CONTROL | rw | 3:0 bit, 4 start (reads busy), 5 done |
-| 0x61 | SCAN_PHASE | rw | 5:0 first code, 13:8 last code, swept upward modulo 64 |
-| 0x62 | SCAN_LEVEL | rw | 6:0 first threshold, 14:8 last threshold |
-| 0x63 | SCAN_WINDOW | rw | decisions compared at each point |
-| 0x64 | SCAN_POINT | ro | 5:0 phase index, 14:8 threshold index of the result at the head of the result queue, 15 head valid |
-| 0x65 | SCAN_RESULT | ro | disagreements of the head result, saturating, a read takes the head off the queue |
+| 0x61 | SCAN_PHASE | rw | 5:0 first code, 13:8 last code, swept upward modulo 64, reset 0x3F00 |
+| 0x62 | SCAN_LEVEL | rw | 6:0 first threshold, 14:8 last threshold, reset 0x7F00 |
+| 0x63 | SCAN_WINDOW | rw | decisions compared at each point, reset 0x0400 |
+| 0x64 | SCAN_POINT | ro | 5:0 scan code, 14:8 scan threshold of the result at the head of the result queue, 15 head valid |
+| 0x65 | SCAN_RESULT | rw | disagreements of the head result, saturating, a write takes the head off the queue |
 | 0x66 | SCAN_FRAME | ro | frame offset chosen at the phase of the head result |
 
 The sequencer states read in STATUS are given in the following table.
@@ -196,9 +283,29 @@ The sequencer states read in STATUS are given in the following table.
 | 6 | MISSION |
 | 7 | FAILED |
 
+The sequencer leaves IDLE, MISSION and FAILED on a start and ignores a start
+in the other states. `rx_divider_reset` and `tx_divider_reset` are high while
+`reset_n` is low and for 16 `clk` cycles in DIVIDER_RESET. CLOCK_DETECT waits
+until the write clocks of all 32 receive FIFOs were seen, recentres every FIFO
+and waits for every `read_valid`. OFFSET raises `cal` on all bits and runs the
+48 calibrations. DESKEW selects PRBS7 and runs the 16 deskew engines. ALIGN
+applies the codes from deskew and selects the alignment word. It waits 64
+cycles, recentres every data FIFO, waits 64 cycles more and starts `align` on
+all bits. The data FIFOs are recentred there because a jump of the data code
+can slip the data divider by a clock cycle.
+
+Every step from CLOCK_DETECT on counts its cycles from its first, and after
+TIMEOUT x 256 cycles it sets its bit of STATUS and goes to FAILED. The
+registers take the engines' codes in the last cycle of OFFSET, DESKEW and
+ALIGN, on a time-out too, so that FAILED holds every code with `cal` low. A
+bit whose deskew failed keeps its data code and goes on to alignment, and a
+bit not aligned at the time-out sets its ALIGN_FAIL bit. A flagged slicer does
+not stop training. A start clears the time-out bits, DESKEW_FAIL and
+ALIGN_FAIL.
+
 The transmit sources of `tx_source` and `tx_pattern` are given in the
 following table. The sequencer selects the PRBS7 during deskew and the
-alignment word during alignment, and CONTROL's field in mission mode.
+alignment word during alignment, and CONTROL's field in every other state.
 
 | value | source |
 |---|---|
@@ -207,6 +314,9 @@ alignment word during alignment, and CONTROL's field in mission mode.
 | 2 | PRBS31 |
 | 3 | alignment word |
 
-With `code_override` set, CODES, TRIM_DATA, TRIM_SCAN and ALIGN written by the
-host drive the slice, and a start skips offset calibration, deskew and
-alignment.
+Outside the training steps CODES, TRIM_DATA and TRIM_SCAN drive the slice,
+and a host write takes effect at once. Training loads them with its results,
+so they read the codes in use. With `code_override` set, ALIGN drives the word
+alignment as well, no training step drives the slice, and a start skips offset
+calibration, deskew and alignment. Every slice control leaves the logic from a
+register, so that no combinational glitch reaches a DAC or an interpolator.
