@@ -117,7 +117,7 @@ module regs #(
             tx_source        <= 2'd0;
             rx_order31       <= 1'b0;
             code_override    <= 1'b0;
-            timeout          <= 16'h0100;
+            timeout          <= 16'h1000;
             scan_start       <= 1'b0;
             scan_bit         <= 4'd0;
             scan_first_code  <= 6'd0;

@@ -74,7 +74,7 @@ module seq #(
     logic                     accepts_start;
     logic                     started;
 
-    assign timed_out     = step_count[23:8] >= timeout;
+    assign timed_out     = step_count[19:4] >= timeout;
     assign started       = step_count != '0;
     assign settled       = settle_count >= SETTLE_WIDTH'(ALIGN_SETTLE);
     assign accepts_start = state == IDLE || state == MISSION || state == FAILED;
@@ -91,7 +91,7 @@ module seq #(
     // engine's done holds the last run's in a step's first cycle, so a step
     // ends in its second cycle at the earliest.
     assign load_trims    = state == OFFSET && (timed_out || (started && &offset_done));
-    assign load_codes    = state == DESKEW && (timed_out || (started && &deskew_done));
+    assign load_codes    = state == DESKEW && (timed_out || (started && &(deskew_done & ~deskew_failed)));
     assign load_align    = state == ALIGN  && (timed_out || (phase == 2'd3 && &align_done));
 
     // PRBS7 for deskew, the alignment word for alignment
@@ -185,7 +185,7 @@ module seq #(
                             deskew_start <= !timed_out;
                         end
 
-                    // All 16 bits at once, a failed bit does not stop training
+                    // All 16 bits at once, a bit without a lock holds the step to its time-out
                     DESKEW:
                         if (load_codes) begin
                             state        <= timed_out ? FAILED : ALIGN;

@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------------------
+# logic.py   logic bench: cocotb cases around the model under Icarus
+# ----------------------------------------------------------------------------
+
+import concurrent.futures
+import json
+import os
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+# The simulator's Python path is this process's, so the cases' folder goes in too.
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+from cosim import harness, run         # noqa: E402
+
+EXPECTED = (
+    "test_training.sequence_order",
+    "test_training.deskew_centring",
+    "test_training.word_alignment",
+    "test_training.prbs7_errors",
+    "test_training.prbs31_errors",
+    "test_training.margin_scan_across_wrap",
+    "test_timeouts.clock_detect_timeout",
+    "test_timeouts.offset_timeout",
+    "test_timeouts.deskew_timeout",
+    "test_timeouts.align_timeout",
+    "test_offsets.offset_calibration",
+    "test_offsets.offset_beyond_range",
+    "test_registers.registers",
+    "test_transmit.transmit_phases",
+    "test_reset.reset_release",
+)
+
+# One Icarus process a group, side by side. The training cases share one
+# trained slice, and the reset case needs a simulation fresh from time 0.
+GROUPS = {
+    "training": ("test_training",),
+    "timeouts": ("test_timeouts",),
+    "reset":    ("test_reset", "test_registers"),
+    "others":   ("test_offsets", "test_transmit"),
+}
+PROCESSES = min(len(GROUPS), os.cpu_count() or 1)
+
+
+def run_group(runner, folder, name):
+    group = folder / name
+    shutil.rmtree(group, ignore_errors=True)
+    group.mkdir(parents=True)
+    try:
+        return run.outcomes(run.simulate(runner, group, GROUPS[name], log=group / "cocotb.log"))
+    except (run.RunError, OSError, SystemExit) as error:
+        print(f"logic bench: group {name} gave no results: {error}", file=sys.stderr)
+        return {}
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Compiled once, then one runner a group that finds the compiled design
+    try:
+        run.build(folder / "sim")
+        runners = {name: run.build(folder / "sim", always=False) for name in GROUPS}
+    except (run.RunError, OSError, SystemExit) as error:
+        print(f"logic bench: the design does not build: {error}", file=sys.stderr)
+        return 1
+
+    outcomes = {}
+    with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
+        futures = {name: pool.submit(run_group, runners[name], folder, name) for name in GROUPS}
+        for name, future in futures.items():
+            outcomes.update(future.result())
+    if not outcomes:
+        print("logic bench: no simulation ran", file=sys.stderr)
+        return 1
+
+    passed = [case for case in EXPECTED if outcomes.get(case) == "passed"]
+    for case in EXPECTED:
+        print(f"logic bench: {case} {outcomes.get(case, 'did not run')}", file=sys.stderr)
+
+    # A reset case that did not run leaves every output bit counted unknown
+    figure = folder / "reset" / harness.RESET_FIGURE
+    unknowns = json.loads(figure.read_text())["unknown_output_bits"] if figure.is_file() else harness.OUTPUT_BITS
+
+    print(f"failures = {len(EXPECTED) - len(passed)}")
+    print(f"passed = {len(passed)}")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -250,7 +250,7 @@ named read 0.
 |---|---|---|---|
 | 0x00 | CONTROL | rw | 0 start (writes 1 start training, reads 0), 1 prbs_check enable, 3:2 tx_source, 4 rx_order31, 5 code_override |
 | 0x01 | STATUS | ro | 3:0 state, 4 trained, 5 failed, 11:8 time-out of clock detect, offset calibration, deskew, alignment |
-| 0x02 | TIMEOUT | rw | time-out of every step in units of 256 `clk` cycles, reset 0x0100 |
+| 0x02 | TIMEOUT | rw | time-out of every step in units of 16 `clk` cycles, reset 0x1000 |
 | 0x03 | CLOCKS_SEEN | ro | bit b set when `wd` and `ws` of bit b were seen running |
 | 0x04 | FLAG_EVEN | ro | even slicer of bit b beyond trim range |
 | 0x05 | FLAG_ODD | ro | odd slicer beyond trim range |
@@ -295,12 +295,12 @@ all bits. The data FIFOs are recentred there because a jump of the data code
 can slip the data divider by a clock cycle.
 
 Every step from CLOCK_DETECT on counts its cycles from its first, and after
-TIMEOUT x 256 cycles it sets its bit of STATUS and goes to FAILED. The
+TIMEOUT x 16 cycles it sets its bit of STATUS and goes to FAILED. The
 registers take the engines' codes in the last cycle of OFFSET, DESKEW and
 ALIGN, on a time-out too, so that FAILED holds every code with `cal` low. A
-bit whose deskew failed keeps its data code and goes on to alignment, and a
-bit not aligned at the time-out sets its ALIGN_FAIL bit. A flagged slicer does
-not stop training. A start clears the time-out bits, DESKEW_FAIL and
+bit whose deskew failed holds DESKEW until its time-out, which sets its
+DESKEW_FAIL bit, and a bit not aligned at the time-out sets its ALIGN_FAIL bit.
+A flagged slicer does not stop training. A start clears the time-out bits, DESKEW_FAIL and
 ALIGN_FAIL.
 
 The transmit sources of `tx_source` and `tx_pattern` are given in the
