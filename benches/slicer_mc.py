@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from blockruns import link as link_runs      # noqa: E402
 from blockruns import slicer as blocks       # noqa: E402
 from measure.slicer import MeasureError, worst_magnitude  # noqa: E402
 from spice import Corner, SimulationError    # noqa: E402
@@ -28,7 +29,7 @@ def mismatch_of(seed, devices):
 def main():
     corner = Corner.from_environment()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/slicer_mc")) / "runs"
-    vref = blocks.vref_of(corner)
+    vref = link_runs.vref(corner, folder)
     devices = blocks.slicer_devices(corner.netlist)
     cases = [mismatch_of(seed, devices) for seed in SEEDS]
 

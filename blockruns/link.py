@@ -7,7 +7,7 @@ import dataclasses
 import numpy as np
 
 from blockruns import sources
-from spice import Deck, run
+from spice import Deck, SimulationError, run
 
 STEP_WINDOW = 2.5e-9             # each step settles for this long before the next
 CLOCK_DELAY = 100e-12            # first rising edge of the TX clock source
@@ -24,7 +24,7 @@ class StepResponses:
     neighbour: dict              # {1: (rise, fall), 3: (rise, fall)}, deviation from the quiet level
     low:       float             # settled levels at the slicer input
     high:      float
-    vref:      float             # mid-swing threshold that the bench sets
+    vref:      float             # mid-swing of the DC run's far-end levels
 
 
 # ============================================================================
@@ -54,7 +54,7 @@ def line_bits(line, cycles):
     return levels
 
 
-def deck(corner):
+def deck(corner, vref):
     stop = SETTLE + len(EVENTS) * STEP_WINDOW + 0.2e-9
     cycles = int(stop / sources.CLOCK_PERIOD) + 2
     # e changes 40 ps after ck rises and o 40 ps after it falls, each while the
@@ -80,18 +80,80 @@ def deck(corner):
               "Xse inp inme ckoff tpe tne qe qbe vdd 0 slicer",
               "Xso inpo inmo ckoff tpo tno qo qbo vdd 0 slicer",
               "Xss inps inms ckoff tps tns qs qbs vdd 0 slicer",
-              "Vref vref_source 0 {vdd/4}", "Rref vref_source vref 1k",
+              f"Vref vref_source 0 {vref:.6g}", f"Rref vref_source vref {sources.SOURCE_OHMS}",
               f".tran {SAMPLE_STEP:g} {stop:g} 0 {SAMPLE_STEP:g}"]
     return Deck("link_steps", "\n".join(lines), vectors=("v(inp)",), stop=stop,
                 includes=("channel/trace3.sp", "analog/txdata.sp", "analog/rxfront.sp"))
 
 
 # ============================================================================
+# Vref
+# ============================================================================
+
+# The slicer benches list only the slicer's cells, so the transmitter's leaf
+# cells come in as includes wherever the corner's netlist lacks them.
+LEVEL_CELLS = ("clkbuf", "mux2", "predrv", "drv", "pad", "term")
+
+
+def missing_cells(corner, cells):
+    text = corner.netlist.read_text().lower()
+    return tuple(f"analog/{cell}.sp" for cell in cells if f".subckt {cell} " not in text and f"/{cell}.sp" not in text)
+
+
+def levels_deck(corner):
+    """Victim data held low, then high, in a two-point DC sweep, with the neighbours low."""
+    vdd = f"{corner.vdd:.6g}"
+    lines = [sources.supply("dd", "vdd"),
+             sources.static("txck", "txck_in", 0.0),
+             "Xtxbuf txck_in txck vdd 0 clkbuf",
+             "Vdata data_source 0 0",
+             f"Rdata_e data_source victim_e {sources.SOURCE_OHMS}",
+             f"Rdata_o data_source victim_o {sources.SOURCE_OHMS}",
+             "Xvictimtx victim_e victim_o txck tx2 vdd vdd 0 txdata"]
+    for line, pad in (("neighbour1", "tx1"), ("neighbour3", "tx3")):
+        lines += [sources.static(f"{line}_e", f"{line}_e", 0.0), sources.static(f"{line}_o", f"{line}_o", 0.0),
+                  f"X{line}tx {line}_e {line}_o txck {pad} vdd vdd 0 txdata"]
+    lines += ["Xtrace tx1 tx2 tx3 rx1 rx2 rx3 0 trace3"]
+    for far in ("rx1", "rx2", "rx3"):
+        lines += [f"Xpad_{far} {far} 0 pad", f"Xterm_{far} {far} 0 term"]
+    lines += [f".dc Vdata 0 {vdd} {vdd}",
+              ".meas dc far_low  find v(rx2) at=0",
+              f".meas dc far_high find v(rx2) at={vdd}"]
+    return Deck("link_levels", "\n".join(lines), measures=("far_low", "far_high"),
+                includes=missing_cells(corner, LEVEL_CELLS) + ("channel/trace3.sp", "analog/txdata.sp"))
+
+
+@dataclasses.dataclass(frozen=True)
+class Levels:
+    low:  float                  # V, settled far-end level of a held zero
+    high: float                  # V, of a held one
+
+    @property
+    def vref(self):
+        return 0.5 * (self.low + self.high)
+
+
+def levels(corner, folder):
+    """Settled far-end levels of driver, trace, pad and termination at this corner."""
+    found = run(levels_deck(corner), corner, folder).measures
+    low, high = found["far_low"], found["far_high"]
+    if not (np.isfinite(low) and np.isfinite(high) and high - low > 0.02 * corner.vdd):
+        raise SimulationError(f"far-end levels {low * 1e3:.1f} and {high * 1e3:.1f} mV give no swing")
+    return Levels(low=low, high=high)
+
+
+def vref(corner, folder):
+    """Mid-swing of the settled far-end levels, the Vref of every bench at this corner."""
+    return levels(corner, folder).vref
+
+
+# ============================================================================
 # Responses
 # ============================================================================
 
-def responses(corner, folder):
-    result = run(deck(corner), corner, folder)
+def responses(corner, folder, vref):
+    """Step responses at the even slicer's input, with the slicers' Vref at the DC run's mid-swing."""
+    result = run(deck(corner, vref), corner, folder)
     time, volts = result.scale, result.vectors["v(inp)"]
     grid = np.arange(0.0, STEP_WINDOW, SAMPLE_STEP)
 
@@ -104,4 +166,4 @@ def responses(corner, folder):
     for line, first in ((1, 2), (3, 4)):
         quiet = float(np.median(window(first)[:20]))
         neighbour[line] = (window(first) - quiet, window(first + 1) - quiet)
-    return StepResponses(grid, rise, fall, neighbour, low, high, (low + high) / 2)
+    return StepResponses(grid, rise, fall, neighbour, low, high, vref)
