@@ -289,23 +289,23 @@ def offsets_mv(corner, folder, cases, vref, name="offsets", span_mv=16.0, jobs=N
 # DAC transfers
 # ============================================================================
 
-def trim_transfer(corner, folder, vref, name="trim", span_mv=160.0):
+def trim_transfer(corner, folder, vref, name="trim", jobs=None, span_mv=160.0):
     """Trim DAC mV per code and span, from thresholds at codes 0, 31, 32 and 63."""
     top = (1 << TRIM_BITS) - 1
     codes = (0, top // 2, top // 2 + 1, top)
     setups = {code: Setup(vref=vref, trim_code=code) for code in codes}
     spans = {code: (-span_mv, span_mv) if code in (0, top) else (-span_mv / 8, span_mv / 8) for code in codes}
-    thresholds = threshold_searches(corner, folder, name, setups, spans)
+    thresholds = threshold_searches(corner, folder, name, setups, spans, jobs=jobs)
     return measure.transfer(codes, thresholds) | {"thresholds": thresholds}
 
 
-def scan_transfer(corner, folder, vref, name="scan", span_mv=240.0):
+def scan_transfer(corner, folder, vref, name="scan", jobs=None, span_mv=240.0):
     """Scan DAC mV per code and span, trim DAC at code 32 on the same nodes."""
     top = (1 << SCAN_BITS) - 1
     codes = (0, top // 2, top // 2 + 1, top)
     setups = {code: Setup(vref=vref, trim_code=1 << (TRIM_BITS - 1), scan_code=code) for code in codes}
     spans = {code: (-span_mv, span_mv) if code in (0, top) else (-span_mv / 8, span_mv / 8) for code in codes}
-    thresholds = threshold_searches(corner, folder, name, setups, spans)
+    thresholds = threshold_searches(corner, folder, name, setups, spans, jobs=jobs)
     return measure.transfer(codes, thresholds) | {"thresholds": thresholds}
 
 
@@ -323,15 +323,17 @@ def step_source(vref, amplitude, time, rising):
 
 
 def sampling_instants(corner, folder, vref, amplitude=0.04, name="sampling", window_ps=80.0, resolution_ps=0.2,
-                      jobs=None):
+                      jobs=None, scan_dac=False):
     """Instant after ck's mid-rail rise at which a pad step is effectively sampled.
 
     A step earlier than the instant is decided in its new state. The step time
     is its crossing of vref at inp, after the input switch, so the delay of the
     switch is inside the figure. The result is the mean of a rising and a
-    falling step, each found by bisection on the step time.
+    falling step, each found by bisection on the step time. With scan_dac the
+    scan DAC at its zero code shares tp and tn with the trim DAC, as on the
+    scan slicer.
     """
-    setup = Setup(vref=vref)
+    setup = Setup(vref=vref, scan_code=(1 << (SCAN_BITS - 1)) if scan_dac else None)
     edge = edge_time(SAMPLING_EDGE)
     reads = (SAMPLING_EDGE + 1,)
 
@@ -462,12 +464,4 @@ def slicer_devices(netlist):
     if not devices or len(devices) != len(device_lines):
         raise SimulationError(f"{len(device_lines)} slicer devices, {len(devices)} with a delvtrand parameter")
     return devices
-
-
-def vref_of(corner):
-    """Block bench Vref at mid-swing of each corner."""
-    table = {"ss": 0.085, "tt": 0.120, "ff": 0.150}
-    if corner.name not in table:
-        raise SimulationError(f"no Vref for corner {corner.name}")
-    return table[corner.name]
 
