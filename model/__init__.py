@@ -2,6 +2,6 @@
 # model/__init__.py   link model of one data bit
 # ----------------------------------------------------------------------------
 
-from model import prbs, link, pda, bathtub, training
+from model import prbs, link, pda, bathtub, case, training
 
-__all__ = ["prbs", "link", "pda", "bathtub", "training"]
+__all__ = ["prbs", "link", "pda", "bathtub", "case", "training"]

@@ -174,31 +174,35 @@ class Sampler:
 
     Times are on the data's axis, where bit 0 is launched at 0. A code's first
     sample is t(code) + sampling_instant + path_offset, and every slicer then
-    samples once every two UI. The interpolator's output duty error changes
-    sign between codes built on i, q and those built on ib, qb, so it may be
-    given for each code.
+    samples once every two UI. The odd slicer fires on the interpolator's
+    falling edge, half a period plus that code's duty error after the rising
+    one, so the duty error may be given for each code. The scan slicer carries
+    the scan DAC on its offset nodes and has its own sampling instant.
     """
-    data_delay:       np.ndarray        # s, data interpolator t(code), 64 codes
-    sampling_instant: float             # s, slicer decision after ck's crossing
-    path_offset:      float             # s, clock source edge against the data launch
-    vref:             float             # V
-    duty_error:       object = 0.0      # s, odd slicer fires UI + duty_error after the even one, one or 64 values
-    scan_delay:       np.ndarray = None  # s, scan interpolator t(code), data's when absent
-    even_offset:      float = 0.0       # V, residual input-referred offsets after trim
-    odd_offset:       float = 0.0
-    scan_offset:      float = 0.0
-    unit_interval:    float = UNIT_INTERVAL
+    data_delay:            np.ndarray        # s, data interpolator t(code), 64 codes
+    sampling_instant:      float             # s, data slicer decision after ck's crossing
+    path_offset:           float             # s, clock source edge against the data launch
+    vref:                  float             # V
+    duty_error:            object = 0.0      # s, odd slicer fires UI + duty_error after the even one, one or 64 values
+    scan_delay:            np.ndarray = None  # s, scan interpolator t(code), data's when absent
+    scan_sampling_instant: float = None      # s, scan slicer decision after sck's crossing, data's when absent
+    even_offset:           float = 0.0       # V, residual input-referred offsets after trim
+    odd_offset:            float = 0.0
+    scan_offset:           float = 0.0
+    unit_interval:         float = UNIT_INTERVAL
 
     def __post_init__(self):
         object.__setattr__(self, "data_delay", _array("data_delay", self.data_delay, CODES))
         scan = self.data_delay if self.scan_delay is None else _array("scan_delay", self.scan_delay, CODES)
         object.__setattr__(self, "scan_delay", scan)
+        if self.scan_sampling_instant is None:
+            object.__setattr__(self, "scan_sampling_instant", self.sampling_instant)
         duty = np.full(CODES, float(self.duty_error)) if np.ndim(self.duty_error) == 0 \
             else _array("duty_error", self.duty_error, CODES)
         if not np.all(np.isfinite(duty)):
             raise ValueError("duty_error must be finite")
         object.__setattr__(self, "duty_error", duty)
-        for name in ("sampling_instant", "path_offset", "vref",
+        for name in ("sampling_instant", "scan_sampling_instant", "path_offset", "vref",
                      "even_offset", "odd_offset", "scan_offset", "unit_interval"):
             if not np.isfinite(getattr(self, name)):
                 raise ValueError(f"{name} must be finite")
@@ -212,7 +216,7 @@ class Sampler:
         if slicer == "odd":
             return float(self.data_delay[code] + base + self.unit_interval + self.duty_error[code])
         if slicer == "scan":
-            return float(self.scan_delay[code] + base)
+            return float(self.scan_delay[code] + self.scan_sampling_instant + self.path_offset)
         raise ValueError(f"no slicer {slicer!r}, only even, odd and scan")
 
     def threshold(self, slicer, scan_threshold=0.0):
@@ -291,3 +295,33 @@ def _join(plans):
     index = np.concatenate([plan[0] for plan in plans.values()])
     times = np.concatenate([plan[1] for plan in plans.values()])
     return index, times
+
+
+def eye_at_bits(link, sampler, bits, code, chosen, neighbour_bits=None):
+    """Eye of the even and odd slicers on exactly the given bits, the worse of the two reported.
+
+    chosen maps each slicer to the bit indices of the pattern that it must
+    decide, with the pattern before them as their history. A chosen bit that
+    the slicer does not decide at this code fails.
+    """
+    bits = check_bits("bits", bits)
+    time = link.grid(bits.size)
+    volts = link.waveform(bits, neighbour_bits, time)
+    ui = link.unit_interval
+
+    figures = {}
+    for slicer in ("even", "odd"):
+        wanted = np.unique(np.asarray(chosen[slicer], dtype=int))
+        index, times = sample_plan(link, sampler, code, bits.size, slicer)
+        keep = np.isin(index, wanted)
+        if wanted.size == 0 or np.count_nonzero(keep) != wanted.size:
+            missing = np.setdiff1d(wanted, index)
+            raise ValueError(f"the {slicer} slicer does not decide bits {missing[:8].tolist()} at code {code}")
+        index, times = index[keep], times[keep]
+        figures[slicer] = (eye_measure.eye_height(time, volts, times, bits[index]),
+                           eye_measure.eye_width(time, volts, times, bits[index], sampler.vref, ui),
+                           eye_measure.eye_centre(time, volts, times, bits[index], sampler.vref, ui))
+    even, odd = figures["even"], figures["odd"]
+    return Eye(height=min(even[0], odd[0]), width=min(even[1], odd[1]),
+               height_even=even[0], height_odd=odd[0], width_even=even[1], width_odd=odd[1],
+               centre_even=even[2], centre_odd=odd[2])

@@ -6,6 +6,7 @@ import dataclasses
 
 import numpy as np
 
+from model import case as model_case
 from model import link as link_model
 from model import prbs
 
@@ -238,3 +239,34 @@ def centring_error(link, sampler, code, bits, neighbour_bits=None):
     """Distance of the even and odd samples from the middle of their eyes at vref, in seconds."""
     result = link_model.eye(link, sampler, bits, code, neighbour_bits)
     return abs(result.centre_even), abs(result.centre_odd)
+
+
+# ============================================================================
+# Training of the bits of one corner
+# ============================================================================
+
+def calibrate_case(case):
+    """Trim code and residual offset of each slicer from the case's untrimmed offsets."""
+    top = (1 << model_case.TRIM_BITS) - 1
+    return {slicer: calibrate_offset(offset, case["trim_lsb"], first_code=0, last_code=top,
+                                     zero_code=1 << (model_case.TRIM_BITS - 1))
+            for slicer, offset in model_case.check(case)["offsets"].items()}
+
+
+def train_bits(case, skews):
+    """Offset calibration and deskew of one bit at each skew, as the logic trains 16 bits.
+
+    skews are in seconds, data later for a positive skew. Returns one dict a
+    skew, in order, with the data code, the scan code and the trim codes.
+    """
+    link = model_case.link_of(case)
+    bits = model_case.patterns()
+    trims = calibrate_case(case)
+    residuals = {slicer: trim.residual for slicer, trim in trims.items()}
+    trained = []
+    for skew in skews:
+        sampler = model_case.sampler_of(case, residuals, skew)
+        result = train(link, sampler, bits["victim"], model_case.neighbour_patterns(link, bits))
+        trained.append({"skew": float(skew), "data_code": result.data_code, "scan_code": result.scan_code,
+                        "trim": {slicer: trim.code for slicer, trim in trims.items()}})
+    return trained

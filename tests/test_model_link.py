@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model.link import CODES, Link, Sampler, decisions, eye, sample_offset
+from model.link import CODES, Link, Sampler, decisions, eye, eye_at_bits, sample_offset, sample_plan
 from model.prbs import generate
 
 UNIT  = 125e-12
@@ -132,6 +132,14 @@ def test_sample_times_of_each_slicer():
         uniform_sampler(data_delay=np.zeros(63))
 
 
+def test_scan_slicer_samples_at_its_own_instant():
+    sampler = uniform_sampler(path_offset=20e-12, scan_sampling_instant=7e-12)
+    assert sampler.first_sample(8, "scan") == pytest.approx(8 * 250e-12 / 64 + 27e-12)
+    assert sampler.first_sample(8) == pytest.approx(8 * 250e-12 / 64 + 25e-12)
+    with pytest.raises(ValueError):
+        uniform_sampler(scan_sampling_instant=float("nan"))
+
+
 def centred_code(link, sampler):
     """Code whose even sample sits mid-bit, found from the model's own delay."""
     target = (link.delay + 0.5 * UNIT - sampler.sampling_instant) % (2 * UNIT)
@@ -196,3 +204,54 @@ def test_long_grid_and_short_arrays_agree():
 def test_delay_is_the_mid_swing_crossing():
     link = make_link()
     assert link.delay == pytest.approx(DELAY + TAU * np.log(2), abs=0.01e-12)
+
+
+# ============================================================================
+# Eye on chosen bits
+# ============================================================================
+
+def chosen_bits(link, sampler, code, count, first=20, last=None):
+    last = count - 20 if last is None else last
+    chosen = {}
+    for slicer in ("even", "odd"):
+        index, _ = sample_plan(link, sampler, code, count, slicer)
+        chosen[slicer] = index[(index >= first) & (index < last)]
+    return chosen
+
+
+def test_eye_at_every_bit_equals_the_eye():
+    link, sampler = make_link(), uniform_sampler()
+    bits = generate(140)
+    code = centred_code(link, sampler)
+    whole = eye(link, sampler, bits, code)
+    chosen = chosen_bits(link, sampler, code, bits.size, first=1, last=bits.size - 1)
+    result = eye_at_bits(link, sampler, bits, code, chosen)
+    assert result.height_even == pytest.approx(whole.height_even, abs=1e-12)
+    assert result.width_odd == pytest.approx(whole.width_odd, abs=1e-15)
+    assert result.height == min(result.height_even, result.height_odd)
+
+
+@pytest.mark.parametrize("early", ["even", "odd"])
+def test_eye_at_bits_reports_the_worse_slicer_in_either_order(early):
+    link = make_link()
+    # Odd slicer 25 ps early, or even slicer 25 ps early with the odd one kept in place
+    settings = {"odd": dict(duty_error=-25e-12), "even": dict(path_offset=-25e-12, duty_error=25e-12)}[early]
+    sampler = uniform_sampler(**settings)
+    code = centred_code(link, uniform_sampler())
+    bits = generate(140)
+    result = eye_at_bits(link, sampler, bits, code, chosen_bits(link, sampler, code, bits.size))
+    worse, better = (result.height_odd, result.height_even) if early == "odd" else \
+        (result.height_even, result.height_odd)
+    assert worse < better - 0.01
+    assert result.height == worse
+
+
+def test_eye_at_bits_refuses_bits_of_the_other_slicer():
+    link, sampler = make_link(), uniform_sampler()
+    code = centred_code(link, sampler)
+    bits = generate(140)
+    chosen = chosen_bits(link, sampler, code, bits.size)
+    with pytest.raises(ValueError):
+        eye_at_bits(link, sampler, bits, code, {"even": chosen["odd"], "odd": chosen["even"]})
+    with pytest.raises(ValueError):
+        eye_at_bits(link, sampler, bits, code, {"even": chosen["even"], "odd": []})

@@ -5,9 +5,9 @@
 import numpy as np
 import pytest
 
-from model.link import CODES, Link, Sampler
+from model.link import CODES, Link, Sampler, eye
 from model.prbs import generate
-from model.training import TrainingError, calibrate_offset, centring_error, deskew, edge, train
+from model.training import TrainingError, calibrate_offset, centring_error, deskew, edge, train, train_bits
 
 UNIT = 125e-12
 CODE = 2 * UNIT / CODES
@@ -162,3 +162,74 @@ def test_model_splits_the_clock_duty_error():
     even, odd = centring_error(link, timing, result.data_code, BITS)
     assert even == pytest.approx(4e-12, abs=0.75 * CODE)
     assert odd == pytest.approx(4e-12, abs=0.75 * CODE)
+
+
+# ============================================================================
+# Interpolator's own duty error and the scan slicer's instant
+# ============================================================================
+
+def test_interpolator_duty_error_is_booked_whole_on_the_odd_slicer():
+    # The scan slicer times its eyes on rising edges alone, so a falling edge
+    # 6 ps late at every code leaves the whole 6 ps on the odd slicer.
+    link = model_link()
+    timing = sampler()
+    own = Sampler(timing.data_delay, timing.sampling_instant, timing.path_offset, timing.vref,
+                  duty_error=np.full(CODES, 6e-12))
+    result = train(link, own, BITS)
+    even, odd = centring_error(link, own, result.data_code, BITS)
+    assert even < CODE
+    assert odd == pytest.approx(6e-12, abs=0.75 * CODE)
+
+
+@pytest.mark.parametrize("later", [3e-12, -3e-12])
+def test_scan_instant_offsets_the_data_slicers(later):
+    link = model_link()
+    timing = sampler()
+    scan_late = Sampler(timing.data_delay, timing.sampling_instant, timing.path_offset, timing.vref,
+                        scan_sampling_instant=timing.sampling_instant + later)
+    result = train(link, scan_late, BITS)
+    centre = link_eye(link, scan_late, result.data_code)
+    # Training centres the scan slicer, so the data slicers sit off by the difference
+    assert centre == pytest.approx(later, abs=0.75 * CODE)
+
+
+def link_eye(link, timing, code):
+    return eye(link, timing, BITS, code).centre_even
+
+
+# ============================================================================
+# Training from a model case
+# ============================================================================
+
+def model_case_of(link, timing):
+    return {"unit_interval": UNIT, "time": link.time.tolist(), "rise": link.rise.tolist(),
+            "fall": link.fall.tolist(), "neighbour_rise": [], "neighbour_fall": [], "vref": timing.vref,
+            "data_delay": timing.data_delay.tolist(), "duty_error": 0.0,
+            "sampling_instant": timing.sampling_instant, "path_offset": timing.path_offset,
+            "trim_lsb": -2.5e-3, "offsets": {"even": 0.04, "odd": -0.04, "scan": 0.003}}
+
+
+def test_train_bits_follows_each_skew():
+    link, timing = model_link(), sampler()
+    case = model_case_of(link, timing)
+    skews = [-0.5 * UNIT, 0.0, 0.5 * UNIT]
+    trained = train_bits(case, skews)
+    assert [entry["skew"] for entry in trained] == skews
+    assert trained[1]["trim"] == {"even": 48, "odd": 16, "scan": 33}
+    # Data half a UI later moves the code by 16 codes, on a circle of 32 where the slicers swap bits
+    step = [(trained[k + 1]["data_code"] - trained[k]["data_code"]) % (CODES // 2) for k in range(2)]
+    assert all(abs(value - 16) <= 1 for value in step)
+    for entry in trained:
+        assert entry["scan_code"] == entry["data_code"]
+
+
+def test_train_bits_refuses_a_garbled_case():
+    link, timing = model_link(), sampler()
+    case = model_case_of(link, timing)
+    del case["trim_lsb"]
+    with pytest.raises(ValueError):
+        train_bits(case, [0.0])
+    case = model_case_of(link, timing)
+    case["offsets"] = {"even": 0.0, "odd": 0.0}
+    with pytest.raises(ValueError):
+        train_bits(case, [0.0])
