@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# lane.py   lane bench: block runs, model codes, transistor lane
+# lane.py   model and lane benches: block runs, model, transistor lane
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -7,7 +7,9 @@ import concurrent.futures
 import dataclasses
 import json
 import os
+import resource
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -20,10 +22,12 @@ from blockruns import slicer as slicer_runs          # noqa: E402
 from blockruns import sources                        # noqa: E402
 from measure import bits as bit_measure              # noqa: E402
 from measure import energy as energy_measure         # noqa: E402
-from measure import eye as eye_measure               # noqa: E402
+from measure import lane as lane_measure             # noqa: E402
+from model import bathtub as bathtub_model           # noqa: E402
+from model import case as model_case                 # noqa: E402
 from model import link as link_model                 # noqa: E402
 from model import prbs, training                     # noqa: E402
-from spice import Corner, Deck, SimulationError, run  # noqa: E402
+from spice import Corner, Deck, run                  # noqa: E402
 
 UI            = sources.UNIT_INTERVAL
 PERIOD        = sources.CLOCK_PERIOD
@@ -36,8 +40,13 @@ EVEN_OFFSET   = 0.04           # V, threshold offset on the even data slicer
 ODD_OFFSET    = -0.04          # V, on the odd data slicer
 TRIM_BITS     = 6
 SCAN_BITS     = 7
+CODES         = 64
 CLOCK_SHARE   = 1 / 16         # the clock lane serves 16 bits
 STEP          = 2e-12          # s, largest time step of the lane run
+SKEW_STEP     = PERIOD / CODES / 4     # quarter code
+SKEW_STEPS    = 64             # quarter codes in half a UI
+DATA_NAMES    = ("e0", "o0", "e1", "o1", "e2", "o2", "e3", "o3")
+SCAN_NAMES    = ("s0", "s1", "s2", "s3")
 
 # The input pair of the latch cell as an inverter, its clocked devices left out.
 FIFO_LOAD = """.subckt fifoload d vdd vss
@@ -51,90 +60,160 @@ def say(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
+def cpu_minutes():
+    """CPU time of this script and every ngspice run it started."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 # ============================================================================
 # Block runs
 # ============================================================================
 
 @dataclasses.dataclass
 class Blocks:
-    steps:        link_runs.StepResponses
-    delays:       np.ndarray     # s, data interpolator t(code) from the source's rising edge
-    duty:         float          # s, interpolator ck duty error
-    trim_lsb:     float          # V a code, signed
-    scan_zero:    int            # scan DAC code of zero threshold
-    offsets:      dict           # V, untrimmed threshold at trim code 32 of each slicer
-    sampling:     float          # s, slicer sampling instant after ck's crossing
+    levels:        link_runs.Levels
+    steps:         link_runs.StepResponses
+    delays:        np.ndarray     # s, data interpolator t(code) from the source's rising edge
+    duty:          np.ndarray     # s, ck falling edge less half a period after its rise, a code
+    trim_lsb:      float          # V a code, signed
+    scan_zero:     int            # scan DAC code of zero threshold
+    offsets:       dict           # V, untrimmed threshold at trim code 32 of each slicer
+    sampling:      float          # s, data slicer sampling instant after ck's crossing
+    scan_sampling: float          # s, scan slicer's, with the scan DAC on its offset nodes
+
+    @property
+    def vref(self):
+        return self.levels.vref
 
 
-def block_runs(corner, folder):
-    """Step responses, slicer transfers and the interpolator curve of this corner, side by side."""
-    vref_block = slicer_runs.vref_of(corner)
+def slicer_chain(corner, folder, vref, jobs):
+    """Step responses, then the slicer runs that the model reads, jobs ngspice runs at a time."""
     mid = 1 << (TRIM_BITS - 1)
-    with concurrent.futures.ThreadPoolExecutor(4) as pool:
-        steps = pool.submit(link_runs.responses, corner, folder / "link")
+    steps = link_runs.responses(corner, folder / "link", vref)
+    transfer = slicer_runs.trim_transfer(corner, folder / "trim", vref, jobs=jobs)
+    offsets = slicer_runs.offsets_mv(corner, folder / "offsets",
+                                     [(EVEN_OFFSET, mid, ()), (ODD_OFFSET, mid, ()), (0.0, mid, ())], vref, jobs=jobs)
+    sampling = slicer_runs.sampling_instant_ps(corner, folder / "sampling", vref, jobs=jobs)
+    scan_sampling = slicer_runs.sampling_instant_ps(corner, folder / "sampling_scan", vref, name="sampling_scan",
+                                                    jobs=jobs, scan_dac=True)
+    return steps, transfer, offsets, sampling, scan_sampling
+
+
+def block_runs(corner, folder, jobs):
+    """Vref, then the interpolator curve beside the link and slicer runs."""
+    levels = link_runs.levels(corner, folder / "levels")
+    with concurrent.futures.ThreadPoolExecutor(2 if jobs > 1 else 1) as pool:
         # The model needs the curve to a fraction of a code, not the INL to
-        # a tenth of a ps, so the lane's copy runs at a coarser step.
-        curve = pool.submit(pi_runs.curve, corner, folder / "pi", "2p")
-        trim = pool.submit(slicer_runs.trim_transfer, corner, folder / "trim", vref_block)
-        offsets = pool.submit(slicer_runs.offsets_mv, corner, folder / "offsets",
-                              [(EVEN_OFFSET, mid, ()), (ODD_OFFSET, mid, ()), (0.0, mid, ())], vref_block)
-        sampling = pool.submit(slicer_runs.sampling_instant_ps, corner, folder / "sampling", vref_block)
-    delays, duty = curve.result()
-    transfer = trim.result()
-    even, odd, scan = offsets.result()
-    return Blocks(steps=steps.result(), delays=np.asarray(delays) * 1e-12, duty=duty * 1e-12,
+        # a tenth of a ps, so this copy runs at a coarser step than the pi bench.
+        curve = pool.submit(pi_runs.measure_stepped, corner, folder / "pi", max_step="2p")
+        chain = pool.submit(slicer_chain, corner, folder, levels.vref, max(1, jobs - 1))
+    figures = curve.result()
+    steps, transfer, (even, odd, scan), sampling, scan_sampling = chain.result()
+    return Blocks(levels=levels, steps=steps,
+                  delays=np.array([entry["delay"] for entry in figures]) * 1e-12,
+                  duty=np.array([entry["duty"] for entry in figures]) * 1e-12,
                   trim_lsb=transfer["per_code"] * 1e-3, scan_zero=1 << (SCAN_BITS - 1),
                   offsets={"even": even * 1e-3, "odd": odd * 1e-3, "scan": scan * 1e-3},
-                  sampling=sampling.result() * 1e-12)
+                  sampling=sampling * 1e-12, scan_sampling=scan_sampling * 1e-12)
 
 
 # ============================================================================
-# Model and codes
+# Model
 # ============================================================================
 
-def write_case(blocks, corner, path):
-    """The model's inputs of this corner as JSON, times in s and levels in V."""
+def model_inputs(blocks, corner):
+    """The model's inputs of this corner, times in s and levels in V."""
     steps = blocks.steps
-    case = {"corner": corner.name, "vdd": corner.vdd, "unit_interval": UI,
+    worst_duty = float(blocks.duty[np.argmax(np.abs(blocks.duty))])
+    return {"corner": corner.name, "vdd": corner.vdd, "unit_interval": UI,
             "time": steps.time.tolist(), "rise": steps.rise.tolist(), "fall": steps.fall.tolist(),
             "neighbour_rise": [steps.neighbour[1][0].tolist(), steps.neighbour[3][0].tolist()],
             "neighbour_fall": [steps.neighbour[1][1].tolist(), steps.neighbour[3][1].tolist()],
-            "low": steps.low, "high": steps.high, "vref": steps.vref,
-            "data_delay": blocks.delays.tolist(), "duty_error": blocks.duty,
-            "sampling_instant": blocks.sampling, "path_offset": -PERIOD / 2,
-            "trim_lsb": blocks.trim_lsb, "offsets": blocks.offsets}
+            "low": steps.low, "high": steps.high, "vref": blocks.vref,
+            "data_delay": blocks.delays.tolist(), "duty_error": worst_duty,
+            "duty_per_code": blocks.duty.tolist(),
+            "sampling_instant": blocks.sampling, "scan_sampling_instant": blocks.scan_sampling,
+            "path_offset": -PERIOD / 2, "trim_lsb": blocks.trim_lsb, "offsets": blocks.offsets}
+
+
+def write_case(case, path):
     path.write_text(json.dumps(case))
 
 
+def skews():
+    """Quarter-code steps to exactly half a UI either way."""
+    return np.arange(-SKEW_STEPS, SKEW_STEPS + 1) * SKEW_STEP
+
+
+@dataclasses.dataclass
+class ModelFigures:
+    trims:     dict           # OffsetTrim of each slicer
+    trained:   list           # one training a skew
+    centring:  np.ndarray     # s, worse of even and odd a skew
+    codes:     dict           # codes of the skew-free bit, for the lane
+    sampler:   link_model.Sampler
+    eye:       link_model.Eye
+    tub:       bathtub_model.Bathtub
+
+
+def run_model(case):
+    """Training over every skew, the deskew error, and the bathtub at the skew-free bit."""
+    link = model_case.link_of(case)
+    bits = model_case.patterns()
+    neighbours = model_case.neighbour_patterns(link, bits)
+    trims = training.calibrate_case(case)
+    residuals = {slicer: trim.residual for slicer, trim in trims.items()}
+
+    offsets = skews()
+    trained = training.train_bits(case, offsets)
+    centring = []
+    for skew, entry in zip(offsets, trained):
+        sampler = model_case.sampler_of(case, residuals, skew)
+        centring.append(max(training.centring_error(link, sampler, entry["data_code"], bits["victim"], neighbours)))
+
+    middle = trained[SKEW_STEPS]
+    sampler = model_case.sampler_of(case, residuals)
+    eye = link_model.eye(link, sampler, bits["victim"], middle["data_code"], neighbours)
+    tub = bathtub_model.bathtub(link, sampler, bits["victim"], middle["data_code"], neighbours)
+    codes = {"trim": middle["trim"], "data_code": middle["data_code"], "scan_code": middle["scan_code"]}
+    return ModelFigures(trims=trims, trained=trained, centring=np.array(centring), codes=codes,
+                        sampler=sampler, eye=eye, tub=tub)
+
+
+def print_model(blocks, figures):
+    say("vref_mv", blocks.vref * 1e3)
+    say("swing_mv", (blocks.levels.high - blocks.levels.low) * 1e3)
+    say("sampling_ps", blocks.sampling * 1e12)
+    say("scan_sampling_ps", blocks.scan_sampling * 1e12)
+    say("duty_worst_ps", blocks.duty[np.argmax(np.abs(blocks.duty))] * 1e12)
+    for slicer, trim in figures.trims.items():
+        say(f"trim_code_{slicer}", trim.code)
+        say(f"trim_flag_{slicer}", int(trim.flagged))
+    say("data_code", figures.codes["data_code"])
+    say("scan_code", figures.codes["scan_code"])
+    say("model_eye_height_mv", figures.eye.height * 1e3)
+    say("model_eye_width_ui", figures.eye.width / UI)
+
+    # Deskew over every skew
+    worst = int(np.argmax(figures.centring))
+    say("skews_trained", len(figures.trained))
+    say("deskew_error_ps", figures.centring[worst] * 1e12)
+    say("deskew_worst_skew_ps", figures.trained[worst]["skew"] * 1e12)
+
+    # Bathtub, an estimate with 1.5 ps rms random jitter and 2 mV rms noise
+    say("margin_ui", figures.tub.opening_ui)
+    say("trained_margin_ui", figures.tub.margin_ui)
+
+
+# ============================================================================
+# Lane patterns
+# ============================================================================
+
 def patterns(words):
-    """Serial PRBS7 bits of the victim and each neighbour, one bit a UI."""
+    """Serial PRBS7 bits of the victim and each neighbour of the lane deck, one bit a UI."""
     count = 8 * words + 96
     return {name: prbs.generate(count, 7, seed) for name, seed in SEEDS.items()}
-
-
-def build_model(blocks):
-    steps = blocks.steps
-    link = link_model.Link(steps.time, steps.rise, steps.fall,
-                           neighbour_rise=(steps.neighbour[1][0], steps.neighbour[3][0]),
-                           neighbour_fall=(steps.neighbour[1][1], steps.neighbour[3][1]))
-    return link
-
-
-def train_codes(blocks, link, bits):
-    """Trim codes by the calibration algorithm and interpolator codes by deskew, on the model."""
-    trims, residuals = {}, {}
-    for slicer, offset in blocks.offsets.items():
-        trim = training.calibrate_offset(offset, blocks.trim_lsb, first_code=0, last_code=(1 << TRIM_BITS) - 1,
-                                         zero_code=1 << (TRIM_BITS - 1))
-        trims[slicer], residuals[slicer] = trim, trim.residual
-
-    # Interpolator t(code) runs from the source's rising edge; bit 0 leaves on a falling edge.
-    sampler = link_model.Sampler(data_delay=blocks.delays, sampling_instant=blocks.sampling,
-                                 path_offset=-PERIOD / 2, vref=blocks.steps.vref, duty_error=blocks.duty,
-                                 even_offset=residuals["even"], odd_offset=residuals["odd"],
-                                 scan_offset=residuals["scan"])
-    deskew = training.train(link, sampler, bits["victim"], (bits["ne1"], bits["ne3"]))
-    return trims, sampler, deskew
 
 
 # ============================================================================
@@ -146,7 +225,7 @@ def code_bits(code, width):
     return [(code >> bit) & 1 for bit in reversed(range(width))]
 
 
-def lane_deck(corner, blocks, trims, deskew, bits, neighbour_start):
+def lane_deck(corner, blocks, codes, bits, neighbour_start):
     vdd = corner.vdd
     reset_end = CLOCK_DELAY + RESET_CYCLES * PERIOD + 40e-12
     # ser8's first ck1 edge follows the third ck edge after reset; words launch 200 ps after ck1.
@@ -158,7 +237,7 @@ def lane_deck(corner, blocks, trims, deskew, bits, neighbour_start):
              f"Vrst rst_source 0 PWL(0 {vdd:g} {reset_end:.6g} {vdd:g} {reset_end + sources.EDGE:.6g} 0)",
              f"Rrst rst_source rst {sources.SOURCE_OHMS}",
              f"Rrxrst rst_source rxrst {sources.SOURCE_OHMS}",
-             f"Vref vref_source 0 {blocks.steps.vref:.6g}", f"Rref vref_source vref {sources.SOURCE_OHMS}",
+             f"Vref vref_source 0 {blocks.vref:.6g}", f"Rref vref_source vref {sources.SOURCE_OHMS}",
              sources.static("cal", "cal", 0.0)]
 
     # Victim words, held at word 0 until the first launch window
@@ -178,13 +257,12 @@ def lane_deck(corner, blocks, trims, deskew, bits, neighbour_start):
                                      CLOCK_DELAY + PERIOD / 2 + 40e-12, PERIOD, vdd))
 
     # Codes
-    codes = {"te": trims["even"].code, "to": trims["odd"].code, "ts": trims["scan"].code}
-    for prefix, code in codes.items():
+    for prefix, code in (("te", codes["trim"]["even"]), ("to", codes["trim"]["odd"]), ("ts", codes["trim"]["scan"])):
         for index, level in zip(range(TRIM_BITS - 1, -1, -1), code_bits(code, TRIM_BITS)):
             lines.append(sources.static(f"{prefix}{index}", f"{prefix}{index}", vdd * level))
     for index, level in zip(range(SCAN_BITS - 1, -1, -1), code_bits(blocks.scan_zero, SCAN_BITS)):
         lines.append(sources.static(f"sc{index}", f"sc{index}", vdd * level))
-    for prefix, code in (("d", deskew.data_code), ("s", deskew.scan_code)):
+    for prefix, code in (("d", codes["data_code"]), ("s", codes["scan_code"])):
         for pin, level in pi_runs.controls(code).items():
             lines.append(sources.static(f"{prefix}{pin}", f"{prefix}{pin}", vdd * level))
 
@@ -208,7 +286,7 @@ def lane_deck(corner, blocks, trims, deskew, bits, neighbour_start):
     # run starts from zero with uic and settles while the dividers are in reset.
     lines.append(f".tran {STEP:g} {stop:.6g} 0 {STEP:g} uic")
 
-    vectors = ("v(xlane.xrxb.inpe)", "v(xlane.xrxb.dck)", "v(xlane.xrxb.dckb)", "v(wd)", "v(ws)",
+    vectors = ("v(xlane.xrxb.inpe)", "v(xlane.xrxb.inpo)", "v(xlane.xrxb.dck)", "v(xlane.xrxb.dckb)", "v(wd)", "v(ws)",
                "v(e0)", "v(e1)", "v(e2)", "v(e3)", "v(o0)", "v(o1)", "v(o2)", "v(o3)",
                "v(s0)", "v(s1)", "v(s2)", "v(s3)", "v(ck1)", "i(vbit)", "i(vclk)")
     return Deck("lane", "\n".join(lines), vectors=vectors, stop=stop,
@@ -221,81 +299,56 @@ def lane_deck(corner, blocks, trims, deskew, bits, neighbour_start):
 # Transistor lane figures
 # ============================================================================
 
-def rising_crossings(time, volts, level):
-    times, slopes = eye_measure.crossings(time, volts, level)
-    return times[slopes > 0]
-
-
-def demux_words(result, vdd, clock, names):
-    """Demux outputs read at each rising edge of their write clock, one row a word."""
-    time = result.scale
-    edges = rising_crossings(time, result.vectors[f"v({clock})"], vdd / 2)
-    edges = edges[edges > time[0] + 1e-9]
-    rows = [[int(np.interp(edge, time, result.vectors[f"v({name})"]) > vdd / 2) for name in names]
-            for edge in edges]
-    return np.array(rows, dtype=int), edges
-
-
 def transistor_figures(result, corner, blocks, bits, first_word):
-    vdd = corner.vdd
-    time = result.scale
+    vdd, time, vectors = corner.vdd, result.scale, result.vectors
     figures = {}
 
     # Bits compared with those sent, both pairings of the even and odd demux
-    words, edges = demux_words(result, vdd, "wd", ("e0", "o0", "e1", "o1", "e2", "o2", "e3", "o3"))
-    words = words[edges > first_word + 8 * PERIOD]
+    words, _ = lane_measure.demux_words(time, vectors["v(wd)"], [vectors[f"v({name})"] for name in DATA_NAMES],
+                                        vdd / 2, first_word + 8 * PERIOD)
     sent = bits["victim"][:8 * WORDS]
-    best = None
-    for order in (words, words[:, [1, 0, 3, 2, 5, 4, 7, 6]]):
-        found = bit_measure.frame(sent, order.T, max_latency=8, min_latency=-24)
-        if best is None or found[0] < best[0]:
-            best = found
-    figures["errors"], figures["bits"] = best[0], best[1]
+    framing = lane_measure.frame_pairs(sent, words, max_latency=8, min_latency=-24)
+    figures["framing"] = framing
 
     # Scan slicer against the even data slicer at equal codes
-    scan, scan_edges = demux_words(result, vdd, "ws", ("s0", "s1", "s2", "s3"))
-    scan = scan[scan_edges > first_word + 8 * PERIOD].reshape(-1)
+    scan, _ = lane_measure.demux_words(time, vectors["v(ws)"], [vectors[f"v({name})"] for name in SCAN_NAMES],
+                                       vdd / 2, first_word + 8 * PERIOD)
     even = words[:, [0, 2, 4, 6]].reshape(-1)
-    disagreements, compared, _ = bit_measure.compare(even, scan, max_latency=8, min_latency=-8)
+    disagreements, compared, _ = bit_measure.compare(even, scan.reshape(-1), max_latency=8, min_latency=-8)
     figures["scan_disagreements"], figures["scan_compared"] = disagreements, compared
 
-    # Eye at the even slicer's input, sampled at both data clock edges
-    volts = result.vectors["v(xlane.xrxb.inpe)"]
-    rises = rising_crossings(time, result.vectors["v(xlane.xrxb.dck)"], vdd / 2) + blocks.sampling
-    falls = rising_crossings(time, result.vectors["v(xlane.xrxb.dckb)"], vdd / 2) + blocks.sampling
-    window = (first_word + 12 * PERIOD, time[-1] - 4 * PERIOD)
-    samples = np.sort(np.concatenate([rises, falls]))
-    samples = samples[(samples > window[0]) & (samples < window[1])]
-    figures["samples"] = samples
+    # Samples of both slicers, each on its own input
+    found = lane_measure.samples(time, vectors["v(xlane.xrxb.dck)"], vectors["v(xlane.xrxb.dckb)"],
+                                 vectors["v(xlane.xrxb.inpe)"], vectors["v(xlane.xrxb.inpo)"], vdd / 2,
+                                 blocks.sampling, blocks.vref, (first_word, time[-1] - 2 * UI))
+    latency, mismatches, checked = lane_measure.sample_latency(found, framing, max_latency=16, min_latency=-48)
+    figures["sample_mismatches"], figures["sample_checked"] = mismatches, checked
+
+    # Bits of the eye from the comparison's latency
+    steps = blocks.steps
+    delay = lane_measure.step_delay(steps.time, steps.rise, steps.fall, blocks.vref)
+    launch_zero = CLOCK_DELAY + PERIOD / 2 + sources.EDGE / 2
+    chosen = lane_measure.eye_bits(found, framing, latency, sent.size, 8, sent.size - 8, launch_zero, delay, UI)
+    figures["chosen"] = chosen
+    figures["eyes"] = lane_measure.slicer_eyes(time, vectors["v(xlane.xrxb.inpe)"], vectors["v(xlane.xrxb.inpo)"],
+                                               chosen, sent, blocks.vref, UI)
     return figures
 
 
-def align_samples(samples, volts, time, bits, steps, launch_zero, sent, search=48):
-    """Bit decided at each sample: launch of bit n at launch_zero + (n + shift) UI, found by the widest height.
-
-    Only samples of bits that ser8 really sent from the pattern are kept: the
-    first word is repeated before the run and the last one after it.
-    """
-    nominal = np.rint((samples - launch_zero - link_runs_delay(steps) - UI / 2) / UI).astype(int)
-    best = None
-    for shift in range(-search, search + 1):
-        index = nominal - shift
-        keep = (index >= 8) & (index < sent - 8)
-        if np.count_nonzero(keep) < 64:
-            continue
-        height = eye_measure.eye_height(time, volts, samples[keep], bits[index[keep]])
-        if best is None or height > best[0]:
-            best = (height, shift, samples[keep], index[keep])
-    if best is None:
-        raise SimulationError("no bit alignment fits the lane's samples")
-    return best[1:]
-
-
-def link_runs_delay(steps):
-    middle = steps.vref
-    rise_at = eye_measure.crossings(steps.time, steps.rise, middle)[0]
-    fall_at = eye_measure.crossings(steps.time, steps.fall, middle)[0]
-    return 0.5 * (rise_at[0] + fall_at[0])
+def model_at_lane_bits(case, figures, chosen, bits, neighbour_start):
+    """The model's eye on the bits and history of the transistor eye, neighbours as launched."""
+    link = model_case.link_of(case)
+    slots = int(chosen.slot.max()) + 16
+    line = lane_measure.slot_pattern(bits["victim"][:8 * WORDS], chosen.shift, slots)
+    neighbours = []
+    for name in ("ne1", "ne3"):
+        serial = np.concatenate([np.zeros(2 * neighbour_start, dtype=np.int8), bits[name]])
+        if serial.size < slots:
+            raise ValueError(f"neighbour {name} has {serial.size} bits for {slots} slots")
+        neighbours.append(serial[:slots])
+    chosen_slots = {"even": chosen.slot[~chosen.odd], "odd": chosen.slot[chosen.odd]}
+    return link_model.eye_at_bits(link, figures.sampler, line, figures.codes["data_code"], chosen_slots,
+                                  tuple(neighbours))
 
 
 # ============================================================================
@@ -304,70 +357,73 @@ def link_runs_delay(steps):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--model-only", action="store_true")
+    parser.add_argument("--bench", choices=("model", "lane"), default="lane")
     arguments = parser.parse_args()
+    jobs = int(os.environ.get("MAULINK_JOBS", "2"))
+    started = clock.time()
 
     corner = Corner.from_environment()
     folder = Path(os.environ["SIGNOFF_DIR"])
-    blocks = block_runs(corner, folder)
-    write_case(blocks, corner, folder / "model_case.json")
-    link = build_model(blocks)
-    bits = patterns(WORDS)
-    trims, sampler, deskew = train_codes(blocks, link, bits)
-
-    for slicer, trim in trims.items():
-        say(f"trim_code_{slicer}", trim.code)
-        say(f"trim_flag_{slicer}", int(trim.flagged))
-    say("data_code", deskew.data_code)
-    say("scan_code", deskew.scan_code)
-    say("vref_mv", blocks.steps.vref * 1e3)
-    say("swing_mv", (blocks.steps.high - blocks.steps.low) * 1e3)
-    model_eye = link_model.eye(link, sampler, bits["victim"], deskew.data_code, (bits["ne1"], bits["ne3"]))
-    say("model_eye_height_mv", model_eye.height * 1e3)
-    say("model_eye_width_ui", model_eye.width / UI)
-    if arguments.model_only:
+    blocks = block_runs(corner, folder, jobs)
+    say("block_runs_cpu_minutes", cpu_minutes())
+    case = model_inputs(blocks, corner)
+    write_case(case, folder / "model_case.json")
+    figures = run_model(case)
+    print_model(blocks, figures)
+    if arguments.bench == "model":
+        say("cpu_minutes", cpu_minutes())
+        say("wall_minutes", (clock.time() - started) / 60)
         return 0
 
     # Transistor lane
+    bits = patterns(WORDS)
     neighbour_start = 0
-    deck, first_word = lane_deck(corner, blocks, trims, deskew, bits, neighbour_start)
+    deck, first_word = lane_deck(corner, blocks, figures.codes, bits, neighbour_start)
     result = run(deck, corner, folder, minutes=50)
-    figures = transistor_figures(result, corner, blocks, bits, first_word)
-    say("errors", figures["errors"])
-    say("bits", figures["bits"])
-    say("scan_disagreements", figures["scan_disagreements"])
-    say("scan_compared", figures["scan_compared"])
+    lane = transistor_figures(result, corner, blocks, bits, first_word)
+    framing, chosen, eyes = lane["framing"], lane["chosen"], lane["eyes"]
+    say("errors", framing.errors)
+    say("bits", framing.bits)
+    say("bit_latency", framing.latency)
+    say("scan_disagreements", lane["scan_disagreements"])
+    say("scan_compared", lane["scan_compared"])
+    say("sample_mismatches", lane["sample_mismatches"])
+    say("bit_shift", chosen.shift)
 
-    # Eye after alignment of samples to the bits sent
-    time, volts = result.scale, result.vectors["v(xlane.xrxb.inpe)"]
-    launch_zero = CLOCK_DELAY + PERIOD / 2 + sources.EDGE / 2
-    samples = figures["samples"]
-    shift, samples, index = align_samples(samples, volts, time, bits["victim"], blocks.steps, launch_zero,
-                                          8 * WORDS)
-    height = eye_measure.eye_height(time, volts, samples, bits["victim"][index])
-    width = eye_measure.eye_width(time, volts, samples, bits["victim"][index], blocks.steps.vref, UI)
-    say("eye_height_mv", height * 1e3)
-    say("eye_width_ui", width / UI)
+    # Eye of each slicer on its own input, the worse reported
+    say("eye_height_mv", eyes.height * 1e3)
+    say("eye_width_ui", eyes.width / UI)
+    say("eye_height_even_mv", eyes.height_even * 1e3)
+    say("eye_height_odd_mv", eyes.height_odd * 1e3)
+    say("eye_width_even_ui", eyes.width_even / UI)
+    say("eye_width_odd_ui", eyes.width_odd / UI)
     (folder / "eye.json").write_text(json.dumps({
-        "corner": corner.name, "vref": blocks.steps.vref, "unit_interval": UI,
-        "samples": samples.tolist(), "height": height, "width": width,
-        "data": str(result.folder / "lane.dat"), "node": "v(xlane.xrxb.inpe)"}))
-    say("bit_shift", shift)
+        "corner": corner.name, "vref": blocks.vref, "unit_interval": UI,
+        "samples": chosen.times[~chosen.odd].tolist(), "height": eyes.height_even, "width": eyes.width_even,
+        "odd_samples": chosen.times[chosen.odd].tolist(), "odd_height": eyes.height_odd,
+        "odd_width": eyes.width_odd, "data": str(result.folder / "lane.dat"),
+        "node": "v(xlane.xrxb.inpe)", "odd_node": "v(xlane.xrxb.inpo)"}))
 
     # Energy of the compared bits, a sixteenth of the clock lane
-    start, stop = samples[0], samples[-1]
-    count = int(round((stop - start) / UI))
+    start, stop = chosen.times[0], chosen.times[-1]
+    count = lane_measure.bit_count(start, stop, UI)
+    time = result.scale
     energy_bit = energy_measure.energy(time, corner.vdd, -result.vectors["i(vbit)"], start, stop)
     energy_clock = energy_measure.energy(time, corner.vdd, -result.vectors["i(vclk)"], start, stop)
     say("energy_pj_per_bit", energy_measure.pj_per_bit(energy_bit, energy_clock, count, CLOCK_SHARE))
 
-    # Agreement of the model's eye for the bits sent, neighbours as they were launched
-    sent_eye = link_model.eye(link, sampler, bits["victim"][:8 * WORDS], deskew.data_code,
-                              (bits["ne1"][shift:shift + 8 * WORDS], bits["ne3"][shift:shift + 8 * WORDS]))
-    say("model_sent_height_mv", sent_eye.height * 1e3)
-    say("model_sent_width_ui", sent_eye.width / UI)
-    say("height_agreement_pct", abs(sent_eye.height - height) / abs(height) * 100)
-    say("width_agreement_pct", abs(sent_eye.width - width) / abs(width) * 100)
+    # Agreement of the model's eye on the same bits
+    model_eye = model_at_lane_bits(case, figures, chosen, bits, neighbour_start)
+    say("model_sent_height_mv", model_eye.height * 1e3)
+    say("model_sent_width_ui", model_eye.width / UI)
+    say("model_sent_height_even_mv", model_eye.height_even * 1e3)
+    say("model_sent_height_odd_mv", model_eye.height_odd * 1e3)
+    say("model_sent_width_even_ui", model_eye.width_even / UI)
+    say("model_sent_width_odd_ui", model_eye.width_odd / UI)
+    say("height_agreement_pct", lane_measure.agreement_pct(model_eye.height, eyes.height))
+    say("width_agreement_pct", lane_measure.agreement_pct(model_eye.width, eyes.width))
+    say("cpu_minutes", cpu_minutes())
+    say("wall_minutes", (clock.time() - started) / 60)
     return 0
 
 
