@@ -20,6 +20,7 @@ from blockruns import link as link_runs              # noqa: E402
 from blockruns import pi as pi_runs                  # noqa: E402
 from blockruns import slicer as slicer_runs          # noqa: E402
 from blockruns import sources                        # noqa: E402
+from cosim import run as logic_run                   # noqa: E402
 from measure import bits as bit_measure              # noqa: E402
 from measure import energy as energy_measure         # noqa: E402
 from measure import lane as lane_measure             # noqa: E402
@@ -27,7 +28,7 @@ from model import bathtub as bathtub_model           # noqa: E402
 from model import case as model_case                 # noqa: E402
 from model import link as link_model                 # noqa: E402
 from model import prbs, training                     # noqa: E402
-from spice import Corner, Deck, run                  # noqa: E402
+from spice import Corner, Deck, SimulationError, run  # noqa: E402
 
 UI            = sources.UNIT_INTERVAL
 PERIOD        = sources.CLOCK_PERIOD
@@ -45,6 +46,8 @@ CLOCK_SHARE   = 1 / 16         # the clock lane serves 16 bits
 STEP          = 2e-12          # s, largest time step of the lane run
 SKEW_STEP     = PERIOD / CODES / 4     # quarter code
 SKEW_STEPS    = 64             # quarter codes in half a UI
+LOGIC_BITS    = 16             # bits the logic trains at once
+LOGIC_SEED    = 1              # divider phases and slicer noise of the logic's run
 DATA_NAMES    = ("e0", "o0", "e1", "o1", "e2", "o2", "e3", "o3")
 SCAN_NAMES    = ("s0", "s1", "s2", "s3")
 
@@ -146,39 +149,73 @@ def skews():
     return np.arange(-SKEW_STEPS, SKEW_STEPS + 1) * SKEW_STEP
 
 
+def logic_skews():
+    """The 16 bits' skews, on the quarter-code grid from exactly -0.5 to +0.5 UI."""
+    return np.round(np.linspace(-SKEW_STEPS, SKEW_STEPS, LOGIC_BITS)) * SKEW_STEP
+
+
+def logic_training(case, skews, folder):
+    """The RTL's training of 16 bits on this corner's model, under cocotb in Icarus."""
+    trained = logic_run.train(case, skews, LOGIC_SEED, folder / "logic")
+    if trained["state"] != "MISSION" or not trained["passed"]:
+        raise SimulationError(f"the logic's training ended in {trained['state']}, STATUS 0x{trained['status']:04x}")
+    return trained["bits"]
+
+
+def residuals_of(case, bit):
+    """Input-referred offsets left at the trim codes that the logic found for one bit."""
+    return {slicer: case["offsets"][slicer] + (bit[f"trim_{slicer}"] - (1 << (TRIM_BITS - 1))) * case["trim_lsb"]
+            for slicer in ("even", "odd", "scan")}
+
+
 @dataclasses.dataclass
 class ModelFigures:
-    trims:     dict           # OffsetTrim of each slicer
-    trained:   list           # one training a skew
-    centring:  np.ndarray     # s, worse of even and odd a skew
-    codes:     dict           # codes of the skew-free bit, for the lane
+    logic:     list           # the logic's 16 bits, trim, data and scan codes and centring error
+    skews:     np.ndarray     # s, of the logic's 16 bits
+    codes:     dict           # codes of the bit the lane carries
+    flags:     dict           # trim flags of that bit
     sampler:   link_model.Sampler
     eye:       link_model.Eye
-    tub:       bathtub_model.Bathtub
+    trained:   list = None    # model bench: the model's own training at every skew
+    centring:  np.ndarray = None
+    tub:       bathtub_model.Bathtub = None
 
 
-def run_model(case):
-    """Training over every skew, the deskew error, and the bathtub at the skew-free bit."""
+def run_model(case, folder, bench):
+    """The logic's training on the model, and for the model bench the sweep and the bathtub.
+
+    The model bench trains 16 bits whose skews span -0.5 to +0.5 UI, the lane
+    bench 16 bits without skew, whose bit 0 the lane carries. The model's own
+    training of every quarter-code skew is printed beside the logic's.
+    """
     link = model_case.link_of(case)
     bits = model_case.patterns()
     neighbours = model_case.neighbour_patterns(link, bits)
+    offsets = logic_skews() if bench == "model" else np.zeros(LOGIC_BITS)
+    logic = logic_training(case, offsets, folder)
+
+    carried = logic[int(np.argmin(np.abs(offsets)))]
+    codes = {"trim": {slicer: carried[f"trim_{slicer}"] for slicer in ("even", "odd", "scan")},
+             "data_code": carried["data_code"], "scan_code": carried["scan_code"]}
+    flags = {slicer: carried[f"flag_{slicer}"] for slicer in ("even", "odd", "scan")}
+    sampler = model_case.sampler_of(case, residuals_of(case, carried))
+    eye = link_model.eye(link, sampler, bits["victim"], codes["data_code"], neighbours)
+    figures = ModelFigures(logic=logic, skews=offsets, codes=codes, flags=flags, sampler=sampler, eye=eye)
+    if bench != "model":
+        return figures
+
+    # The model's own training at every quarter-code skew
     trims = training.calibrate_case(case)
     residuals = {slicer: trim.residual for slicer, trim in trims.items()}
-
-    offsets = skews()
-    trained = training.train_bits(case, offsets)
+    sweep = skews()
+    trained = training.train_bits(case, sweep)
     centring = []
-    for skew, entry in zip(offsets, trained):
-        sampler = model_case.sampler_of(case, residuals, skew)
-        centring.append(max(training.centring_error(link, sampler, entry["data_code"], bits["victim"], neighbours)))
-
-    middle = trained[SKEW_STEPS]
-    sampler = model_case.sampler_of(case, residuals)
-    eye = link_model.eye(link, sampler, bits["victim"], middle["data_code"], neighbours)
-    tub = bathtub_model.bathtub(link, sampler, bits["victim"], middle["data_code"], neighbours)
-    codes = {"trim": middle["trim"], "data_code": middle["data_code"], "scan_code": middle["scan_code"]}
-    return ModelFigures(trims=trims, trained=trained, centring=np.array(centring), codes=codes,
-                        sampler=sampler, eye=eye, tub=tub)
+    for skew, entry in zip(sweep, trained):
+        skewed = model_case.sampler_of(case, residuals, skew)
+        centring.append(max(training.centring_error(link, skewed, entry["data_code"], bits["victim"], neighbours)))
+    figures.trained, figures.centring = trained, np.array(centring)
+    figures.tub = bathtub_model.bathtub(link, sampler, bits["victim"], codes["data_code"], neighbours)
+    return figures
 
 
 def print_model(blocks, figures):
@@ -187,19 +224,25 @@ def print_model(blocks, figures):
     say("sampling_ps", blocks.sampling * 1e12)
     say("scan_sampling_ps", blocks.scan_sampling * 1e12)
     say("duty_worst_ps", blocks.duty[np.argmax(np.abs(blocks.duty))] * 1e12)
-    for slicer, trim in figures.trims.items():
-        say(f"trim_code_{slicer}", trim.code)
-        say(f"trim_flag_{slicer}", int(trim.flagged))
+    for slicer, code in figures.codes["trim"].items():
+        say(f"trim_code_{slicer}", code)
+        say(f"trim_flag_{slicer}", int(figures.flags[slicer]))
     say("data_code", figures.codes["data_code"])
     say("scan_code", figures.codes["scan_code"])
     say("model_eye_height_mv", figures.eye.height * 1e3)
     say("model_eye_width_ui", figures.eye.width / UI)
+    if figures.trained is None:
+        return
 
-    # Deskew over every skew
-    worst = int(np.argmax(figures.centring))
-    say("skews_trained", len(figures.trained))
-    say("deskew_error_ps", figures.centring[worst] * 1e12)
-    say("deskew_worst_skew_ps", figures.trained[worst]["skew"] * 1e12)
+    # Deskew of the logic's 16 bits, and the model's own training of every skew
+    errors = np.array([bit["centring_error_ps"] for bit in figures.logic])
+    worst = int(np.argmax(errors))
+    say("deskew_error_ps", errors[worst])
+    say("deskew_worst_skew_ps", figures.skews[worst] * 1e12)
+    sweep_worst = int(np.argmax(figures.centring))
+    say("skews_swept", len(figures.trained))
+    say("deskew_sweep_error_ps", figures.centring[sweep_worst] * 1e12)
+    say("deskew_sweep_worst_skew_ps", figures.trained[sweep_worst]["skew"] * 1e12)
 
     # Bathtub, an estimate with 1.5 ps rms random jitter and 2 mV rms noise
     say("margin_ui", figures.tub.opening_ui)
@@ -368,7 +411,7 @@ def main():
     say("block_runs_cpu_minutes", cpu_minutes())
     case = model_inputs(blocks, corner)
     write_case(case, folder / "model_case.json")
-    figures = run_model(case)
+    figures = run_model(case, folder, arguments.bench)
     print_model(blocks, figures)
     if arguments.bench == "model":
         say("cpu_minutes", cpu_minutes())

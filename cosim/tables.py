@@ -79,10 +79,14 @@ def sampler_of(case, skew=0.0, offsets=None):
     check_case(case)
     offsets = case["offsets"] if offsets is None else offsets
     try:
+        # Each code's own duty error and the scan slicer's own instant, where the case has them
+        duty = case.get("duty_per_code", case["duty_error"])
         return link_model.Sampler(data_delay=np.asarray(case["data_delay"]),
                                   sampling_instant=float(case["sampling_instant"]),
+                                  scan_sampling_instant=case.get("scan_sampling_instant"),
                                   path_offset=float(case["path_offset"]) - float(skew),
-                                  vref=float(case["vref"]), duty_error=case["duty_error"],
+                                  vref=float(case["vref"]),
+                                  duty_error=np.asarray(duty) if np.ndim(duty) else float(duty),
                                   scan_delay=None if case.get("scan_delay") is None
                                   else np.asarray(case["scan_delay"]),
                                   even_offset=float(offsets["even"]), odd_offset=float(offsets["odd"]),
