@@ -24,10 +24,22 @@ Nrefp4     reference vss       ref3      vdd  pmos_lvt l=20n nfin=1  asej={ajn(1
 Nref       reference reference vss       vss  nmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: diode of the reference
 
 * Upper and lower bit biases
+* The lower bits' diode and sources are stacks of eight, so that both diodes
+* run at nearly the same current density and the 8:1 segment ratio holds
+* across corners. The lower diode has 19 fins, not 20, because a stack of
+* eight passes more than an eighth of one device's current. Stack nodes are
+* shared diffusion and carry no wire load.
 Nmirrorh   biashigh  reference vss       vss  nmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: 9.5 uA for the upper bits
 Nhigh      biashigh  biashigh  vdd       vdd  pmos_lvt l=20n nfin=5  asej={ajn(5)} adej={ajn(5)} psej={pjn(5)} pdej={pjn(5)}  ; 5 fins: diode, 1.9 uA a fin, 8 units
-Nmirrorl   biaslow   reference vss       vss  nmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: 2.4 uA for the lower bits
-Nlow       biaslow   biaslow   vdd       vdd  pmos_lvt l=20n nfin=14 asej={ajn(14)} adej={ajn(14)} psej={pjn(14)} pdej={pjn(14)}  ; 14 fins: diode, sized on the mid-code step for one unit a fin
+Nmirrorl   biaslow   reference vss       vss  nmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: 4.75 uA for the lower bits
+Nlowa      lowa      biaslow   vdd       vdd  pmos_lvt l=20n nfin=19 asej={ajn(19)} adej={ajn(19)} psej={pjn(19)} pdej={pjn(19)}  ; 19 fins: diode, one unit a source fin, 2.0 uA a fin at 8 lengths
+Nlowb      lowb      biaslow   lowa      vdd  pmos_lvt l=20n nfin=19 asej={ajn(19)} adej={ajn(19)} psej={pjn(19)} pdej={pjn(19)}  ; 19 fins: stack member
+Nlowc      lowc      biaslow   lowb      vdd  pmos_lvt l=20n nfin=19 asej={ajn(19)} adej={ajn(19)} psej={pjn(19)} pdej={pjn(19)}  ; 19 fins: stack member
+Nlowd      lowd      biaslow   lowc      vdd  pmos_lvt l=20n nfin=19 asej={ajn(19)} adej={ajn(19)} psej={pjn(19)} pdej={pjn(19)}  ; 19 fins: stack member
+Nlowe      lowe      biaslow   lowd      vdd  pmos_lvt l=20n nfin=19 asej={ajn(19)} adej={ajn(19)} psej={pjn(19)} pdej={pjn(19)}  ; 19 fins: stack member
+Nlowf      lowf      biaslow   lowe      vdd  pmos_lvt l=20n nfin=19 asej={ajn(19)} adej={ajn(19)} psej={pjn(19)} pdej={pjn(19)}  ; 19 fins: stack member
+Nlowg      lowg      biaslow   lowf      vdd  pmos_lvt l=20n nfin=19 asej={ajn(19)} adej={ajn(19)} psej={pjn(19)} pdej={pjn(19)}  ; 19 fins: stack member
+Nlowh      biaslow   biaslow   lowg      vdd  pmos_lvt l=20n nfin=19 asej={ajn(19)} adej={ajn(19)} psej={pjn(19)} pdej={pjn(19)}  ; 19 fins: stack member, drain and gates on biaslow
 
 * ============================================================================
 * Bits
@@ -68,30 +80,72 @@ Ninvp2     codeb2    code2     vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1
 Ninvn2     codeb2    code2     vss       vss  nmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: static code
 Npassp2    gatep2    codeb2    biaslow   vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: passes the bias to the tp source
 Noffp2     gatep2    code2     vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: holds the unused source off
-Nsourcep2  tp        gatep2    vdd       vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: 4 units
+Nsourcep2a sp2a      gatep2    vdd       vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack of 8, 4 units
+Nsourcep2b sp2b      gatep2    sp2a      vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcep2c sp2c      gatep2    sp2b      vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcep2d sp2d      gatep2    sp2c      vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcep2e sp2e      gatep2    sp2d      vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcep2f sp2f      gatep2    sp2e      vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcep2g sp2g      gatep2    sp2f      vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcep2h tp        gatep2    sp2g      vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
 Npassn2    gaten2    code2     biaslow   vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: passes the bias to the tn source
 Noffn2     gaten2    codeb2    vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: holds the unused source off
-Nsourcen2  tn        gaten2    vdd       vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: 4 units
+Nsourcen2a sn2a      gaten2    vdd       vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack of 8, 4 units
+Nsourcen2b sn2b      gaten2    sn2a      vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcen2c sn2c      gaten2    sn2b      vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcen2d sn2d      gaten2    sn2c      vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcen2e sn2e      gaten2    sn2d      vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcen2f sn2f      gaten2    sn2e      vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcen2g sn2g      gaten2    sn2f      vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcen2h tn        gaten2    sn2g      vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
 
 * Bit 1
 Ninvp1     codeb1    code1     vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: static code
 Ninvn1     codeb1    code1     vss       vss  nmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: static code
 Npassp1    gatep1    codeb1    biaslow   vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: passes the bias to the tp source
 Noffp1     gatep1    code1     vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: holds the unused source off
-Nsourcep1  tp        gatep1    vdd       vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: 2 units
+Nsourcep1a sp1a      gatep1    vdd       vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack of 8, 2 units
+Nsourcep1b sp1b      gatep1    sp1a      vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcep1c sp1c      gatep1    sp1b      vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcep1d sp1d      gatep1    sp1c      vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcep1e sp1e      gatep1    sp1d      vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcep1f sp1f      gatep1    sp1e      vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcep1g sp1g      gatep1    sp1f      vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcep1h tp        gatep1    sp1g      vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
 Npassn1    gaten1    code1     biaslow   vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: passes the bias to the tn source
 Noffn1     gaten1    codeb1    vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: holds the unused source off
-Nsourcen1  tn        gaten1    vdd       vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: 2 units
+Nsourcen1a sn1a      gaten1    vdd       vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack of 8, 2 units
+Nsourcen1b sn1b      gaten1    sn1a      vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcen1c sn1c      gaten1    sn1b      vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcen1d sn1d      gaten1    sn1c      vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcen1e sn1e      gaten1    sn1d      vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcen1f sn1f      gaten1    sn1e      vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcen1g sn1g      gaten1    sn1f      vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcen1h tn        gaten1    sn1g      vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
 
 * Bit 0
 Ninvp0     codeb0    code0     vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: static code
 Ninvn0     codeb0    code0     vss       vss  nmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: static code
 Npassp0    gatep0    codeb0    biaslow   vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: passes the bias to the tp source
 Noffp0     gatep0    code0     vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: holds the unused source off
-Nsourcep0  tp        gatep0    vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: 1 unit
+Nsourcep0a sp0a      gatep0    vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack of 8, 1 unit
+Nsourcep0b sp0b      gatep0    sp0a      vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcep0c sp0c      gatep0    sp0b      vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcep0d sp0d      gatep0    sp0c      vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcep0e sp0e      gatep0    sp0d      vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcep0f sp0f      gatep0    sp0e      vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcep0g sp0g      gatep0    sp0f      vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcep0h tp        gatep0    sp0g      vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
 Npassn0    gaten0    code0     biaslow   vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: passes the bias to the tn source
 Noffn0     gaten0    codeb0    vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: holds the unused source off
-Nsourcen0  tn        gaten0    vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: 1 unit
+Nsourcen0a sn0a      gaten0    vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack of 8, 1 unit
+Nsourcen0b sn0b      gaten0    sn0a      vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcen0c sn0c      gaten0    sn0b      vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcen0d sn0d      gaten0    sn0c      vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcen0e sn0e      gaten0    sn0d      vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcen0f sn0f      gaten0    sn0e      vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcen0g sn0g      gaten0    sn0f      vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcen0h tn        gaten0    sn0g      vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
 
 * ============================================================================
 * Wire loads
