@@ -38,11 +38,13 @@ Xpis    i q ib qb ssel3 ssel2 ssel1 ssel0
 * Slicers and DACs
 * ============================================================================
 * The even slicer decides on dck, the odd one on dckb, the scan one on sck.
-* The dummy slicer gives sckb the odd slicer's load on dckb.
+* The dummy slicer gives sckb the odd slicer's load on dckb. Its inputs sit on
+* vss, off the shared vref, so that its kickback stays out of the live
+* slicers' apertures while sck is swept.
 Xse     inpe inme dck  tpe tne qe qbe vdd vss  slicer dvt={dvteven}
 Xso     inpo inmo dckb tpo tno qo qbo vdd vss  slicer dvt={dvtodd}
 Xss     inps inms sck  tps tns qs qbs vdd vss  slicer dvt={dvtscan}
-Xsd     vref vref sckb tpd tnd qd qbd vdd vss  slicer
+Xsd     vss  vss  sckb tpd tnd qd qbd vdd vss  slicer
 Xte     te5 te4 te3 te2 te1 te0 tpe tne vdd vss  trimdac
 Xto     to5 to4 to3 to2 to1 to0 tpo tno vdd vss  trimdac
 Xts     ts5 ts4 ts3 ts2 ts1 ts0 tps tns vdd vss  trimdac
