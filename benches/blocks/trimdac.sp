@@ -41,6 +41,7 @@ Xdac  code5 code4 code3 code2 code1 code0 tp tn vdd 0 trimdac
 let supply = @vdd[dc]
 let difference = vector(64)
 let total = vector(64)
+let drawn = vector(64)
 let code = 0
 while code < 64
   let level5 = supply * (floor(code / 32) - 2 * floor(code / 64))
@@ -58,6 +59,7 @@ while code < 64
   op
   let difference[code] = (i(vtp) - i(vtn)) * 1e6
   let total[code] = (i(vtp) + i(vtn)) * 1e6
+  let drawn[code] = -i(vdd) * 1e6
   let code = code + 1
 end
 
@@ -86,6 +88,7 @@ let difference31 = difference[31]
 let difference32 = difference[32]
 let difference63 = difference[63]
 let total32 = total[32]
+let supply_ua = drawn[32]
 let unit_ua = mean_step / 2
 let step8 = step[7]
 let step16 = step[15]
@@ -99,6 +102,7 @@ echo "difference31_ua = $&difference31"
 echo "difference32_ua = $&difference32"
 echo "difference63_ua = $&difference63"
 echo "total_ua = $&total32"
+echo "supply_ua = $&supply_ua"
 echo "unit_ua = $&unit_ua"
 echo "smallest_step_lsb = $&smallest"
 echo "largest_step_lsb = $&largest"
