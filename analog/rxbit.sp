@@ -55,20 +55,37 @@ Xsc     sc6 sc5 sc4 sc3 sc2 sc1 sc0 tps tns vdd vss  scandac
 * ============================================================================
 * The even decision is moved to dck's falling edge, where the odd one
 * changes, so both demux sample at the same c2 edges.
-Xd2     dck rst c2 c2b vdd vss  div2
-Xd4     c2  rst c4 c4b vdd vss  div2
-Xre     qe dckb ye vdd vss  latch
+Xd2     dck   rst     c2   c2b   vdd vss  div2
+Xd4     c2    rstc4   c4   c4b   vdd vss  div2
+Xre     qe    dckb    ye         vdd vss  latch
 Xev     ye c2 c2b c4 c4b e0 e1 e2 e3 wd vdd vss  demux4
 Xod     qo c2 c2b c4 c4b o0 o1 o2 o3 wo vdd vss  demux4
+
+* Divide-by-4 reset, two falling dck edges late
+* The divide-by-4 resets only on a rising c2, and c2 stops while rst is high,
+* so its reset is held past c2's first rising edge. Sample rst on falling
+* dck, half a period from the divide-by-2, so that the release lands between
+* c2's first and second rising edges whichever of the two sees an
+* asynchronous rst first.
+Xrc1    rst   dck     rc1        vdd vss  latch
+Xrc2    rc1   dckb    rc2        vdd vss  latch
+Xrc3    rc2   dck     rc3        vdd vss  latch
+Xrc4    rc3   dckb    rstc4      vdd vss  latch
 
 * ============================================================================
 * Scan demux behind its own chain
 * ============================================================================
 * The dummy divider on k2 adds part of the odd demux's clock load on c2, so the
 * scan chain's delay comes nearer the data chain's.
-Xs2     sck rst k2 k2b vdd vss  div2
-Xs4     k2  rst k4 k4b vdd vss  div2
-Xsx     k2  rst kx kxb vdd vss  div2
-Xrs     qs sckb ys vdd vss  latch
+Xs2     sck   rst     k2   k2b   vdd vss  div2
+Xs4     k2    rstk4   k4   k4b   vdd vss  div2
+Xsx     k2    rstk4   kx   kxb   vdd vss  div2
+Xrs     qs    sckb    ys         vdd vss  latch
 Xsm     ys k2 k2b k4 k4b s0 s1 s2 s3 ws vdd vss  demux4
+
+* Divide-by-4 reset, two falling sck edges late
+Xrk1    rst   sck     rk1        vdd vss  latch
+Xrk2    rk1   sckb    rk2        vdd vss  latch
+Xrk3    rk2   sck     rk3        vdd vss  latch
+Xrk4    rk3   sckb    rstk4      vdd vss  latch
 .ends rxbit
