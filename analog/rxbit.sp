@@ -38,11 +38,13 @@ Xpis    i q ib qb ssel3 ssel2 ssel1 ssel0
 * Slicers and DACs
 * ============================================================================
 * The even slicer decides on dck, the odd one on dckb, the scan one on sck.
-* The dummy slicer gives sckb the odd slicer's load on dckb.
+* The dummy slicer gives sckb the odd slicer's load on dckb. Its inputs sit on
+* vss, off the shared vref, so that its kickback stays out of the live
+* slicers' apertures while sck is swept.
 Xse     inpe inme dck  tpe tne qe qbe vdd vss  slicer dvt={dvteven}
 Xso     inpo inmo dckb tpo tno qo qbo vdd vss  slicer dvt={dvtodd}
 Xss     inps inms sck  tps tns qs qbs vdd vss  slicer dvt={dvtscan}
-Xsd     vref vref sckb tpd tnd qd qbd vdd vss  slicer
+Xsd     vss  vss  sckb tpd tnd qd qbd vdd vss  slicer
 Xte     te5 te4 te3 te2 te1 te0 tpe tne vdd vss  trimdac
 Xto     to5 to4 to3 to2 to1 to0 tpo tno vdd vss  trimdac
 Xts     ts5 ts4 ts3 ts2 ts1 ts0 tps tns vdd vss  trimdac
@@ -53,20 +55,37 @@ Xsc     sc6 sc5 sc4 sc3 sc2 sc1 sc0 tps tns vdd vss  scandac
 * ============================================================================
 * The even decision is moved to dck's falling edge, where the odd one
 * changes, so both demux sample at the same c2 edges.
-Xd2     dck rst c2 c2b vdd vss  div2
-Xd4     c2  rst c4 c4b vdd vss  div2
-Xre     qe dckb ye vdd vss  latch
+Xd2     dck   rst     c2   c2b   vdd vss  div2
+Xd4     c2    rstc4   c4   c4b   vdd vss  div2
+Xre     qe    dckb    ye         vdd vss  latch
 Xev     ye c2 c2b c4 c4b e0 e1 e2 e3 wd vdd vss  demux4
 Xod     qo c2 c2b c4 c4b o0 o1 o2 o3 wo vdd vss  demux4
+
+* Divide-by-4 reset, two falling dck edges late
+* The divide-by-4 resets only on a rising c2, and c2 stops while rst is high,
+* so its reset is held past c2's first rising edge. Sample rst on falling
+* dck, half a period from the divide-by-2, so that the release lands between
+* c2's first and second rising edges whichever of the two sees an
+* asynchronous rst first.
+Xrc1    rst   dck     rc1        vdd vss  latch
+Xrc2    rc1   dckb    rc2        vdd vss  latch
+Xrc3    rc2   dck     rc3        vdd vss  latch
+Xrc4    rc3   dckb    rstc4      vdd vss  latch
 
 * ============================================================================
 * Scan demux behind its own chain
 * ============================================================================
 * The dummy divider on k2 adds part of the odd demux's clock load on c2, so the
 * scan chain's delay comes nearer the data chain's.
-Xs2     sck rst k2 k2b vdd vss  div2
-Xs4     k2  rst k4 k4b vdd vss  div2
-Xsx     k2  rst kx kxb vdd vss  div2
-Xrs     qs sckb ys vdd vss  latch
+Xs2     sck   rst     k2   k2b   vdd vss  div2
+Xs4     k2    rstk4   k4   k4b   vdd vss  div2
+Xsx     k2    rstk4   kx   kxb   vdd vss  div2
+Xrs     qs    sckb    ys         vdd vss  latch
 Xsm     ys k2 k2b k4 k4b s0 s1 s2 s3 ws vdd vss  demux4
+
+* Divide-by-4 reset, two falling sck edges late
+Xrk1    rst   sck     rk1        vdd vss  latch
+Xrk2    rk1   sckb    rk2        vdd vss  latch
+Xrk3    rk2   sck     rk3        vdd vss  latch
+Xrk4    rk3   sckb    rstk4      vdd vss  latch
 .ends rxbit

@@ -24,10 +24,24 @@ Nrefp4     reference vss       ref3      vdd  pmos_lvt l=20n nfin=1  asej={ajn(1
 Nref       reference reference vss       vss  nmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: diode of the reference
 
 * Upper and lower bit biases
+* The lower bits' diode and sources are stacks of eight, so that both diodes
+* run at nearly the same current density and the 8:1 segment ratio holds
+* across corners. The lower diode has 19 fins, not 20, because a stack of
+* eight passes more than an eighth of one device's current. The lower
+* sources stay on and are steered, since a stack switched off at its gates
+* leaves seven floating nodes that stall the operating point. Stack nodes
+* are shared diffusion and carry no wire load.
 Nmirrorh   biashigh  reference vss       vss  nmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: 9.5 uA for the upper bits
 Nhigh      biashigh  biashigh  vdd       vdd  pmos_lvt l=20n nfin=5  asej={ajn(5)} adej={ajn(5)} psej={pjn(5)} pdej={pjn(5)}  ; 5 fins: diode, 1.9 uA a fin, 8 units
-Nmirrorl   biaslow   reference vss       vss  nmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: 2.4 uA for the lower bits
-Nlow       biaslow   biaslow   vdd       vdd  pmos_lvt l=20n nfin=14 asej={ajn(14)} adej={ajn(14)} psej={pjn(14)} pdej={pjn(14)}  ; 14 fins: diode, sized on the mid-code step for one unit a fin
+Nmirrorl   biaslow   reference vss       vss  nmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: 4.75 uA for the lower bits
+Nlowa      lowa      biaslow   vdd       vdd  pmos_lvt l=20n nfin=19 asej={ajn(19)} adej={ajn(19)} psej={pjn(19)} pdej={pjn(19)}  ; 19 fins: diode, one unit a source fin, 2.0 uA a fin at 8 lengths
+Nlowb      lowb      biaslow   lowa      vdd  pmos_lvt l=20n nfin=19 asej={ajn(19)} adej={ajn(19)} psej={pjn(19)} pdej={pjn(19)}  ; 19 fins: stack member
+Nlowc      lowc      biaslow   lowb      vdd  pmos_lvt l=20n nfin=19 asej={ajn(19)} adej={ajn(19)} psej={pjn(19)} pdej={pjn(19)}  ; 19 fins: stack member
+Nlowd      lowd      biaslow   lowc      vdd  pmos_lvt l=20n nfin=19 asej={ajn(19)} adej={ajn(19)} psej={pjn(19)} pdej={pjn(19)}  ; 19 fins: stack member
+Nlowe      lowe      biaslow   lowd      vdd  pmos_lvt l=20n nfin=19 asej={ajn(19)} adej={ajn(19)} psej={pjn(19)} pdej={pjn(19)}  ; 19 fins: stack member
+Nlowf      lowf      biaslow   lowe      vdd  pmos_lvt l=20n nfin=19 asej={ajn(19)} adej={ajn(19)} psej={pjn(19)} pdej={pjn(19)}  ; 19 fins: stack member
+Nlowg      lowg      biaslow   lowf      vdd  pmos_lvt l=20n nfin=19 asej={ajn(19)} adej={ajn(19)} psej={pjn(19)} pdej={pjn(19)}  ; 19 fins: stack member
+Nlowh      biaslow   biaslow   lowg      vdd  pmos_lvt l=20n nfin=19 asej={ajn(19)} adej={ajn(19)} psej={pjn(19)} pdej={pjn(19)}  ; 19 fins: stack member, drain and gates on biaslow
 
 * ============================================================================
 * Bits
@@ -68,30 +82,72 @@ Ninvp2     codeb2    code2     vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1
 Ninvn2     codeb2    code2     vss       vss  nmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: static code
 Npassp2    gatep2    codeb2    biaslow   vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: passes the bias to the tp source
 Noffp2     gatep2    code2     vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: holds the unused source off
-Nsourcep2  tp        gatep2    vdd       vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: 4 units
+Nsourcep2a stackp2a  biaslow   vdd       vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack of 8 on the bias
+Nsourcep2b stackp2b  biaslow   stackp2a  vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcep2c stackp2c  biaslow   stackp2b  vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcep2d stackp2d  biaslow   stackp2c  vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcep2e stackp2e  biaslow   stackp2d  vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcep2f stackp2f  biaslow   stackp2e  vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcep2g stackp2g  biaslow   stackp2f  vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcep2h tp        gatep2    stackp2g  vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: switched bottom of the stack, 4 units
 Npassn2    gaten2    code2     biaslow   vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: passes the bias to the tn source
 Noffn2     gaten2    codeb2    vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: holds the unused source off
-Nsourcen2  tn        gaten2    vdd       vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: 4 units
+Nsourcen2a stackn2a  biaslow   vdd       vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack of 8 on the bias
+Nsourcen2b stackn2b  biaslow   stackn2a  vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcen2c stackn2c  biaslow   stackn2b  vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcen2d stackn2d  biaslow   stackn2c  vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcen2e stackn2e  biaslow   stackn2d  vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcen2f stackn2f  biaslow   stackn2e  vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcen2g stackn2g  biaslow   stackn2f  vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: stack member
+Nsourcen2h tn        gaten2    stackn2g  vdd  pmos_lvt l=20n nfin=4  asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: switched bottom of the stack, 4 units
 
 * Bit 1
 Ninvp1     codeb1    code1     vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: static code
 Ninvn1     codeb1    code1     vss       vss  nmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: static code
 Npassp1    gatep1    codeb1    biaslow   vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: passes the bias to the tp source
 Noffp1     gatep1    code1     vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: holds the unused source off
-Nsourcep1  tp        gatep1    vdd       vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: 2 units
+Nsourcep1a stackp1a  biaslow   vdd       vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack of 8 on the bias
+Nsourcep1b stackp1b  biaslow   stackp1a  vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcep1c stackp1c  biaslow   stackp1b  vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcep1d stackp1d  biaslow   stackp1c  vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcep1e stackp1e  biaslow   stackp1d  vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcep1f stackp1f  biaslow   stackp1e  vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcep1g stackp1g  biaslow   stackp1f  vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcep1h tp        gatep1    stackp1g  vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: switched bottom of the stack, 2 units
 Npassn1    gaten1    code1     biaslow   vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: passes the bias to the tn source
 Noffn1     gaten1    codeb1    vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: holds the unused source off
-Nsourcen1  tn        gaten1    vdd       vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: 2 units
+Nsourcen1a stackn1a  biaslow   vdd       vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack of 8 on the bias
+Nsourcen1b stackn1b  biaslow   stackn1a  vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcen1c stackn1c  biaslow   stackn1b  vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcen1d stackn1d  biaslow   stackn1c  vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcen1e stackn1e  biaslow   stackn1d  vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcen1f stackn1f  biaslow   stackn1e  vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcen1g stackn1g  biaslow   stackn1f  vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: stack member
+Nsourcen1h tn        gaten1    stackn1g  vdd  pmos_lvt l=20n nfin=2  asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: switched bottom of the stack, 2 units
 
 * Bit 0
 Ninvp0     codeb0    code0     vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: static code
 Ninvn0     codeb0    code0     vss       vss  nmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: static code
 Npassp0    gatep0    codeb0    biaslow   vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: passes the bias to the tp source
 Noffp0     gatep0    code0     vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: holds the unused source off
-Nsourcep0  tp        gatep0    vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: 1 unit
+Nsourcep0a stackp0a  biaslow   vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack of 8 on the bias
+Nsourcep0b stackp0b  biaslow   stackp0a  vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcep0c stackp0c  biaslow   stackp0b  vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcep0d stackp0d  biaslow   stackp0c  vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcep0e stackp0e  biaslow   stackp0d  vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcep0f stackp0f  biaslow   stackp0e  vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcep0g stackp0g  biaslow   stackp0f  vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcep0h tp        gatep0    stackp0g  vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: switched bottom of the stack, 1 unit
 Npassn0    gaten0    code0     biaslow   vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: passes the bias to the tn source
 Noffn0     gaten0    codeb0    vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: holds the unused source off
-Nsourcen0  tn        gaten0    vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: 1 unit
+Nsourcen0a stackn0a  biaslow   vdd       vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack of 8 on the bias
+Nsourcen0b stackn0b  biaslow   stackn0a  vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcen0c stackn0c  biaslow   stackn0b  vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcen0d stackn0d  biaslow   stackn0c  vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcen0e stackn0e  biaslow   stackn0d  vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcen0f stackn0f  biaslow   stackn0e  vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcen0g stackn0g  biaslow   stackn0f  vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: stack member
+Nsourcen0h tn        gaten0    stackn0g  vdd  pmos_lvt l=20n nfin=1  asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: switched bottom of the stack, 1 unit
 
 * ============================================================================
 * Wire loads
