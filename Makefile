@@ -5,9 +5,10 @@
 CORNER  ?= tt
 RSCALE  ?=
 CONFIG  := signoff/maulinkmargin.toml
+BLOCKS  := benches/blocks/design.toml
 PYTHON  ?= python3
 
-.PHONY: check test signoff lane plots pda scan wireload2x datasheet
+.PHONY: check test signoff lane model logic model-case block plots pda scan wireload2x datasheet
 
 # ============================================================================
 # Continuous integration
@@ -31,6 +32,22 @@ signoff:
 # RSCALE overrides the corner's resistor scale (review R13: ss with 40 ohm).
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER) $(if $(RSCALE),--at rscale=$(RSCALE))
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+logic:
+	$(PYTHON) benches/logic.py
+
+# The committed tt case of the logic bench, from the model bench's run folder
+model-case:
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) tests/cases/make_model_case.py build/signoff/maulinkmargin.sim.model/spec/model/tt/model_case.json \
+	    tests/cases/model_tt.json
+
+# Block decks while designing, for example make block BENCH=blk_div2 CORNER=ss
+block:
+	signoff sim $(BLOCKS) $(BENCH) --corner $(CORNER)
 
 plots:
 	$(PYTHON) channel/plot.py

@@ -350,7 +350,9 @@ def transistor_figures(result, corner, blocks, bits, first_word):
     words, _ = lane_measure.demux_words(time, vectors["v(wd)"], [vectors[f"v({name})"] for name in DATA_NAMES],
                                         vdd / 2, first_word + 8 * PERIOD)
     sent = bits["victim"][:8 * WORDS]
-    framing = lane_measure.frame_pairs(sent, words, max_latency=8, min_latency=-24)
+    # The divide-by-4 starts a c2 period after the divide-by-2, which moves
+    # the word frame by four bits, so the search reaches two words on.
+    framing = lane_measure.frame_pairs(sent, words, max_latency=16, min_latency=-24)
     figures["framing"] = framing
 
     # Scan slicer against the even data slicer at equal codes
@@ -364,7 +366,7 @@ def transistor_figures(result, corner, blocks, bits, first_word):
     found = lane_measure.samples(time, vectors["v(xlane.xrxb.dck)"], vectors["v(xlane.xrxb.dckb)"],
                                  vectors["v(xlane.xrxb.inpe)"], vectors["v(xlane.xrxb.inpo)"], vdd / 2,
                                  blocks.sampling, blocks.vref, (first_word, time[-1] - 2 * UI))
-    latency, mismatches, checked = lane_measure.sample_latency(found, framing, max_latency=16, min_latency=-48)
+    latency, mismatches, checked = lane_measure.sample_latency(found, framing, max_latency=24, min_latency=-48)
     figures["sample_mismatches"], figures["sample_checked"] = mismatches, checked
 
     # Bits of the eye from the comparison's latency

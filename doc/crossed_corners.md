@@ -6,7 +6,7 @@ The locked corners move process, supply, temperature and the ideal resistors
 and capacitors together. The specification allows 0.665 to 0.735 V, 0 to
 110 C and a spread of 20 % in resistors and capacitors, so some of its corners
 are not covered by tt, ss and ff. This sheet runs the block decks of
-`signoff/blocks.toml` once at four such crossings. Every figure comes from
+`benches/blocks/design.toml` once at four such crossings. Every figure comes from
 transistors, ngspice on the ASAP7 models before layout.
 
 ## 2 Crossings
