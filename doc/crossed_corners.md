@@ -44,7 +44,7 @@ replaced and nothing else changed.
 ## 4 Results
 
 Each figure below comes from transistors. C1 figures are printed by
-`signoff sim signoff/maulinkmargin.toml blk_BLOCK --corner ss --at temp=0`,
+`signoff sim benches/blocks/design.toml blk_BLOCK --corner ss --at temp=0`,
 and C2 to C4 figures by `ngspice -b run.sp` on that deck with the header of
 section 3. A block deck carries no rows, so the check column states what the
 deck shows and, where the deck gives no bound, says so.
@@ -64,7 +64,7 @@ The DAC and slicer decks give the following figures.
 
 The scan DAC's mid-code step is negative at the locked corners too, by
 0.644, 0.315 and 1.268 uA at tt, ss and ff (`signoff sim
-signoff/maulinkmargin.toml blk_scandac --corner C`), so the crossings did not
+benches/blocks/design.toml blk_scandac --corner C`), so the crossings did not
 cause it. Its two bias segments run at 16:1 current density, the fault that
 was repaired in the trim DAC.
 
