@@ -8,7 +8,7 @@ CONFIG  := signoff/maulinkmargin.toml
 BLOCKS  := benches/blocks/design.toml
 PYTHON  ?= python3
 
-.PHONY: check test signoff lane model logic model-case block plots pda scan wireload2x datasheet
+.PHONY: check test signoff lane model logic model-case block plots eye pda scan wireload2x datasheet
 
 # ============================================================================
 # Continuous integration
@@ -51,6 +51,12 @@ block:
 
 plots:
 	$(PYTHON) channel/plot.py
+	$(PYTHON) benches/training_plot.py tests/cases/model_tt.json doc/plots/training_trace_tt.png 30
+
+# Eye of the last lane run at a corner, from make lane or a whole sign-off run
+eye:
+	$(PYTHON) benches/eye_plot.py $(or $(RUN),build/signoff/maulinkmargin.sim.lane/spec/lane/$(CORNER)) \
+	    doc/plots/lane_eye_$(CORNER).png
 
 # ============================================================================
 # Not built yet

@@ -18,22 +18,30 @@ def main(run_folder, output):
     summary = json.loads((Path(run_folder) / "eye.json").read_text())
     table = np.loadtxt(summary["data"], skiprows=1)
     names = Path(summary["data"]).read_text().split("\n", 1)[0].split()
-    time, volts = table[:, 0], table[:, names.index(summary["node"])]
+    time = table[:, 0]
     unit = summary["unit_interval"]
-    samples = np.asarray(summary["samples"])
+    slicers = [("even", summary["node"], summary["samples"], "tab:blue")]
+    if "odd_node" in summary:
+        slicers.append(("odd", summary["odd_node"], summary["odd_samples"], "tab:orange"))
 
-    # Two UI around every sample, sample at the centre
+    # Two UI around every sample, each slicer on its own input
     figure, axes = plt.subplots(figsize=(7, 4.2), dpi=100)
     offsets = np.linspace(-unit, unit, 401)
-    for sample in samples:
-        axes.plot(offsets * 1e12, np.interp(sample + offsets, time, volts) * 1e3, color="tab:blue",
-                  linewidth=0.5, alpha=0.35)
+    count = 0
+    for label, node, samples, colour in slicers:
+        volts = table[:, names.index(node)]
+        for index, sample in enumerate(samples):
+            axes.plot(offsets * 1e12, np.interp(sample + offsets, time, volts) * 1e3, color=colour,
+                      linewidth=0.5, alpha=0.35, label=f"{label} slicer" if index == 0 else None)
+        count += len(samples)
     axes.axhline(summary["vref"] * 1e3, color="tab:red", linewidth=0.8, label="Vref")
     axes.axvline(0, color="black", linewidth=0.8, linestyle="--", label="data phase")
     axes.set_xlabel("time from the sampling instant (ps)")
     axes.set_ylabel("slicer input (mV)")
-    axes.set_title(f"Lane at {summary['corner']}, transistors: height {summary['height'] * 1e3:.1f} mV, "
-                   f"width {summary['width'] / unit:.3f} UI, {samples.size} samples", fontsize=9)
+    height = min(summary["height"], summary.get("odd_height", summary["height"]))
+    width = min(summary["width"], summary.get("odd_width", summary["width"]))
+    axes.set_title(f"Lane at {summary['corner']}, transistors: height {height * 1e3:.1f} mV, "
+                   f"width {width / unit:.3f} UI, worse slicer, {count} samples", fontsize=9)
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
