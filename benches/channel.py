@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from spice import Corner, Deck, SimulationError, run  # noqa: E402
+from spice import Corner, Deck, SimulationError, cpu_minutes, run  # noqa: E402
 
 FREQUENCY = 4e9
 
@@ -67,6 +67,7 @@ def main():
     print(f"loss_db = {-found['s21_db']:.6g}")
     print(f"fext_db = {found['fext1_db']:.6g}")
     print(f"fext_db = {found['fext3_db']:.6g}")
+    print(f"cpu_minutes = {cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

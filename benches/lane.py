@@ -7,7 +7,6 @@ import concurrent.futures
 import dataclasses
 import json
 import os
-import resource
 import sys
 import time as clock
 from pathlib import Path
@@ -28,7 +27,7 @@ from model import bathtub as bathtub_model           # noqa: E402
 from model import case as model_case                 # noqa: E402
 from model import link as link_model                 # noqa: E402
 from model import prbs, training                     # noqa: E402
-from spice import Corner, Deck, SimulationError, run  # noqa: E402
+from spice import Corner, Deck, SimulationError, cpu_minutes, run  # noqa: E402
 
 UI            = sources.UNIT_INTERVAL
 PERIOD        = sources.CLOCK_PERIOD
@@ -61,12 +60,6 @@ Cw_x x vss {0.15f*wire*cscale}
 
 def say(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
-
-
-def cpu_minutes():
-    """CPU time of this script and every ngspice run it started."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 # ============================================================================

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 from cosim import harness, run         # noqa: E402
+from spice import cpu_minutes          # noqa: E402
 
 EXPECTED = (
     "test_training.sequence_order",
@@ -89,6 +90,7 @@ def main():
     print(f"failures = {len(EXPECTED) - len(passed)}")
     print(f"passed = {len(passed)}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"cpu_minutes = {cpu_minutes():.3g}")
     return 0
 
 

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from blockruns import pi as block      # noqa: E402
 from measure import pi as measure      # noqa: E402
-from spice import Corner               # noqa: E402
+from spice import Corner, cpu_minutes  # noqa: E402
 
 PHASES = ("i", "q", "ib", "qb")
 
@@ -44,6 +44,7 @@ def main():
     spacing = np.mod(np.roll(worst["phases"], -1) - worst["phases"], measure.PERIOD)
     for first, second, value in zip(PHASES, PHASES[1:] + PHASES[:1], spacing):
         print(f"spacing_{first}_{second}_ps = {value:.3f}")
+    print(f"cpu_minutes = {cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from blockruns import link as link_runs    # noqa: E402
 from blockruns import slicer as blocks     # noqa: E402
 from measure.slicer import MeasureError    # noqa: E402
-from spice import Corner, SimulationError  # noqa: E402
+from spice import Corner, SimulationError, cpu_minutes  # noqa: E402
 
 # The row runs the bench at both signs of dvt. The scan DAC does not see the
 # stated offset, so its span is measured at one sign only.
@@ -44,6 +44,7 @@ def main():
                     ("scan_high_mv", scan["thresholds"][127])]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+    print(f"cpu_minutes = {cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from blockruns import link as link_runs      # noqa: E402
 from blockruns import slicer as blocks       # noqa: E402
 from measure.slicer import MeasureError, worst_magnitude  # noqa: E402
-from spice import Corner, SimulationError    # noqa: E402
+from spice import Corner, SimulationError, cpu_minutes  # noqa: E402
 
 SEEDS       = tuple(range(1, 11))
 SIGMA_V_FIN = 0.025          # delvtrand sigma of a one-fin device, over sqrt(nfin)
@@ -43,6 +43,7 @@ def main():
         print(f"trim_flag_seed{seed} = {int(flag)}")
     print(f"trim_flags = {sum(int(flag) for _, flag in trims)}")
     print(f"offset_mv = {worst_magnitude(offsets):.6g}")
+    print(f"cpu_minutes = {cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ import dataclasses
 import fcntl
 import os
 import re
+import resource
 import subprocess
 import tempfile
 import threading
@@ -246,3 +247,9 @@ def run_many(decks, corner, folder, jobs=None):
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         futures = [pool.submit(run, deck, corner, folder) for deck in decks]
     return [future.result() for future in futures]
+
+
+def cpu_minutes():
+    """CPU time of this process and of every child it has waited for, ngspice and Icarus among them."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
