@@ -31,10 +31,11 @@ HIGH    = "{vdd-0.05}"
 LOW     = "0.05"
 
 # ngspice still reports a singular matrix at times, on a switch or on a
-# device's thermal node, and recovers by gmin stepping, but the runner takes
-# the warning as a failure. A deck that draws it is run again with the next
-# set of solver options, and fails once all of them have.
+# device's thermal node, and with the trim DAC at code 63 at ff its first
+# time step can stall at 1.16 ps. A deck that fails either way is run again
+# with the next set of solver options, and fails once all of them have.
 OPTIONS = ("gmin=1e-8", "pivrel=1e-9 rshunt=1e9", "gmin=1e-9")
+RETRIED = re.compile(r"(?i)singular matrix|timestep too small")
 
 
 def dac_nodesets(instance, code, bits):
@@ -170,7 +171,7 @@ def run_round(corner, folder, decks, jobs=None):
         retry = []
         for index, outcome in zip(pending, outcomes):
             if isinstance(outcome, SimulationError):
-                if "singular matrix" not in str(outcome) or attempt == len(OPTIONS) - 1:
+                if not RETRIED.search(str(outcome)) or attempt == len(OPTIONS) - 1:
                     raise outcome
                 retry.append(index)
             else:

@@ -232,9 +232,11 @@ def run(deck, corner, folder):
                                  text=True, stdin=subprocess.DEVNULL)
     log_text = process.stdout + process.stderr
     (folder / f"{deck.name}.log").write_text(log_text)
+
+    # The fatal line first, so that a caller can tell a stalled step from a crash
+    check_log(log_text, deck)
     if process.returncode != 0:
         raise SimulationError(f"{deck.name}: ngspice exit {process.returncode}, see {folder}")
-    check_log(log_text, deck)
 
     measures = read_measures(log_text, deck)
     scale, vectors = read_vectors(data, deck)
