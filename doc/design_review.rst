@@ -9,7 +9,8 @@ Design review
 -------
 
 The plan of the data slice was reviewed twice before design work. The
-first review found R1 to R17, the second the cases S1 to S3. This table keeps
+first review found R1 to R17, the second the cases S1 to S3. The first lane
+was reviewed after it landed and gave L1 to L19. This table keeps
 each failing case, its severity, the fix, the test or run that covers it and
 its state in the current tree. A state of *open* names the entry in
 ``signoff/pending`` that keeps it visible.
@@ -45,20 +46,20 @@ The findings and their coverage are listed in the following table.
        dummy slicer and dummy divider for equal interpolator load.
      - ``lane`` prints the scan slicer's disagreements with the data slicer.
        The cocotb framing of scan words belongs to the logic.
-     - Built: scan demux4 on its own divider chain, dummy slicer on the scan ckb, dummy divider on the scan chain. ``lane`` reports 0 disagreements of 76 between the scan and the even data slicer at tt, ss and ff. cocotb framing open (logic not built).
+     - Built: scan demux4 on its own divider chain, dummy slicer on the scan ckb, dummy divider on the scan chain. ``lane`` reports 0 disagreements of 76 at tt and ss between the scan and the even data slicer. The logic bench frames scan words as ``demux4`` does, with a random divider start state a bit (``cosim``).
    * - R3
      - The centring budget summed to 15 to 18 ps against 12 ps.
      - serious
      - INL target 2.5 ps, quarter-code edges, one rounding, 1.5 x INL.
      - ``deskew`` row of the ``model`` bench, skews in quarter-code steps.
-     - Open: the ``deskew`` row needs the model bench, listed in ``signoff/pending``. The model's quarter-code edge rule has unit tests.
+     - Built: quarter-code edges and one rounding in the RTL's deskew, equal to the model's training in the unit test. ``deskew`` row of the ``model`` bench: 11.19, 13.20 and 20.24 ps for the worst of 16 bits at tt, ss and ff (first attempt), and 12.97, 15.16 and 21.68 ps for the model's own training at 129 skews, open in ``signoff/pending``.
    * - R4
      - The forwarded clock's duty error lands on the odd slicer.
      - serious
      - Deskew measures the even and the odd eye and centres their mean.
      - Model training (unit tests with a duty error split between the eyes);
        ``deskew`` row.
-     - Partly covered: model training measures both eyes and centres their mean, with unit tests of a split duty error. ``deskew`` row open.
+     - Built: the RTL measures the even eye and the odd eye and centres their mean, and the model places the odd slicer at each code's own falling edge. ``deskew`` row open (see R3).
    * - R5
      - Neighbours half a UI off close the eye to 25 to 45 mV.
      - serious
@@ -78,20 +79,20 @@ The findings and their coverage are listed in the following table.
      - serious
      - Training at each corner against that corner's model.
      - ``lane`` finds its codes on the model of its own corner.
-     - Built: the lane bench trains on the model of its own corner from that corner's block runs, and the lane carries 136 PRBS7 bits with no error at tt, ss and ff on transistors. The training is the lane script's, not yet the RTL's (pending ``lane-codes``).
+     - Built: the ``model`` and ``lane`` benches run the RTL's training under cocotb in Icarus on the model of their own corner, and the lane runs on the trim, data and scan codes that the RTL found. ``prbs7_errors``: 0 errors in 136 bits at tt and ss, the ff lane not yet run to its end on this tree.
    * - R8
      - Deskew on the 64-code circle can centre on the crossing.
      - serious
      - Lock, step outward at most 31 codes, circular midpoint.
      - Model training unit tests with eyes at codes 62, 63, 0 and 1.
-     - Covered by model unit tests with eyes across the wrap. The RTL deskew is open.
+     - Built: the RTL's deskew locks, steps out at most 31 codes and takes the circular midpoint. Its unit test matches the model's training for eyes centred at 62, 63, 0 and 1, and the logic bench's deskew case with those eyes and skews of exactly +-0.5 UI passes. The logic fault drops the wrap and the logic bench catches it.
    * - R9
      - Independent even and odd dividers give 16 start states.
      - serious
      - One divider chain per interpolator, alignment over every start state.
      - ``demux4`` block bench over two start states; ``lane`` word framing
        search.
-     - Built: one divider chain per interpolator. ``demux4`` block bench passes two start states at tt, ss and ff. The lane's word framing search tries every rotation and both even and odd pairings.
+     - Built: one divider chain per interpolator. ``align`` searches all 16 bit offsets of the alignment word, and the logic bench's alignment case covers every divider start state, both FIFO halves and both eye parities, with received words equal to the words sent.
    * - R10
      - Summing every supply counts the neighbours and the whole clock lane.
      - moderate
@@ -127,19 +128,19 @@ The findings and their coverage are listed in the following table.
      - moderate
      - FIFO written on its own divided clock, 1 GHz clocks in the flow.
      - ``flow_*`` rows.
-     - Open: the logic and its flow are not built. demux4 brings its 1 GHz write clock out for the FIFO.
+     - Partly built: every ``demux4`` output enters the logic through an ``rxfifo`` written on its own 1 GHz clock and read at 500 MHz. The flow and its 1 GHz clocks are open (``flow`` in ``signoff/pending``).
    * - R16
      - The run time of a whole sign-off was undercounted.
      - moderate
      - Benches and corners side by side, no circuit fault on the lane.
      - CI time of each landing.
-     - Measured: the lane costs about 55 CPU seconds a nanosecond, far above the plan's one second a bit. The interpolator curve runs eight interpolators stepping through eight codes in one clock lane run. The whole ``signoff run`` took 57 minutes on 8 cores.
+     - Measured: the whole ``.ci/run`` of this tree took 101 minutes on 8 cores and 494 CPU minutes, above the 200 CPU minutes it must fit (``ci-cost`` in ``signoff/pending``).
    * - R17
      - The timing margin was undefined.
      - moderate
      - Bathtub opening at 1e-12 at the effective threshold.
      - ``timing_margin`` (stretch) and the model's bathtub unit test.
-     - Covered by the model's bathtub and its unit test. ``timing_margin`` (stretch) needs the model bench.
+     - Built: ``timing_margin`` from the ``model`` bench, 0.574, 0.631 and 0.550 UI at tt, ss and ff (stretch, estimate), with the margin about the trained point printed beside it.
    * - S1
      - Offset calibration shorts both slicer inputs to Vref, but no block
        held a switch, so the built slice could not calibrate.
@@ -157,7 +158,7 @@ The findings and their coverage are listed in the following table.
        frame offset with the fewest disagreements at mid-eye threshold.
        The model's dividers keep state through code steps and wraps.
      - Margin-scan engine and its cocotb case.
-     - Held for the plan. Not built: the margin-scan engine and its cocotb case (pending ``scan-framing``).
+     - Built: after every scan-phase step the margin-scan engine recentres the scan FIFO and chooses among 64 frame offsets the one with the fewest disagreements at the mid threshold. The logic bench's margin-scan case sweeps across the wrap from 63 to 0 on the tt model case and opens 28 codes against the model eye's 27.2. The emulation's interpolators keep their turns through code steps and wraps.
    * - S3
      - No transmit crossing from the 500 MHz words to ser8's 1 Gb/s inputs,
        so bits of adjacent words can mix at some start-ups.
@@ -167,4 +168,118 @@ The findings and their coverage are listed in the following table.
        against that clock in the flow.
      - ``ser8`` block bench with inputs launched from ``ck1``; the transmit
        FIFO and its flow constraint.
-     - Held for the plan. ``ser8`` brings ck1 out and states the launch window; its block bench launches the words from ck1. The transmit FIFO is not built (pending ``tx-fifo``).
+     - Partly built: ``ser8`` brings ck1 out, and ``txfifo`` turns 500 MHz words into ser8 words launched on the rising edge of ck1. The logic bench's transmit case passes at 8 ser8 start phases. The flow constraint against ck1 is open (``tx-fifo-constraint``).
+   * - L1
+     - The channel rows were judged by a stand-in test, since the deck never reads {vdd}.
+     - serious
+     - Channel as a command bench through the corner's header.
+     - ``channel_loss`` and ``channel_fext`` in ``signoff run`` at every corner.
+     - Fixed: ``benches/channel.py`` runs the trace's .ac through the runner at tt, ss and ff, 4.00 dB of loss and -25.01 dB of coupling from each neighbour at every corner. The stand-in test and both ``tool:`` rows are gone.
+   * - L2
+     - Vref was taken from the corner's name, 24 mV below the lane's common mode at ss.
+     - serious
+     - Vref from a DC run of driver, trace, pad and termination in each bench.
+     - ``slicer_offset`` at the lane's own common mode.
+     - Fixed: every bench takes Vref from an operating point of txdata, trace, pads and terminations at its corner, 120.4, 109.4 and 130.2 mV at tt, ss and ff. ``slicer_offset``: at most 2.69 mV over both signs at tt, ss and ff, and 3.06 mV over the 10 mismatch seeds at tt.
+   * - L3
+     - Agreement compared model and transistor eyes on different bits.
+     - serious
+     - The model eye on exactly the transistor eye's bits and history.
+     - ``height_agreement``, ``width_agreement``.
+     - Fixed: the model's eye takes the transistor eye's bit slots and preceding bits. Height agreement 0.6 and 0.9 %, width agreement 5.7 and 4.0 % at tt and ss.
+   * - L4
+     - The odd eye was probed at the even slicer's input.
+     - moderate
+     - Each phase judged at its own slicer input, the worse reported.
+     - ``eye_height``, ``eye_width``.
+     - Fixed: the lane records ``inpo``, judges dck samples on ``inpe`` and dckb samples on ``inpo`` and reports the worse. 124.7 mV and 0.830 UI at tt, 134.9 mV and 0.762 UI at ss, the worse slicer.
+   * - L5
+     - The interpolator rows ran at a 2 ps step with one crossing a code.
+     - moderate
+     - 1 ps or finer, or several crossings averaged a code.
+     - ``pi_monotonic``, ``pi_inl``, both steps in a failure note.
+     - Open: a curve run at 1 ps costs about 30 CPU minutes a corner. Figures of both steps are in the failure note on the time step (``pi-curve-step`` in ``signoff/pending``).
+   * - L6
+     - The lane's measurement code had no test and took the eye's shift from the highest eye.
+     - moderate
+     - Functions in measure/, the eye's shift from the comparison's latency.
+     - Unit tests of known answer, both orders and garbled input.
+     - Fixed: ``measure/lane.py`` with ``tests/test_lane_measure.py``. The eye's bits come from the latency of the bit comparison.
+   * - L7
+     - The whole run cost 57 minutes on 8 cores, with block runs that nothing read and a load of 24 to 29.
+     - serious
+     - No block run that nothing reads, one ngspice process a core overall.
+     - CI wall and CPU time of each landing.
+     - Partly fixed: the slicer bench keeps calibration, offset and the scan span (8.1 instead of about 40 CPU minutes at tt for both signs), the block decks left the sign-off run for a design configuration, and every ngspice run takes a machine-wide core slot. The run still exceeds its CPU budget (R16, ``ci-cost``).
+   * - L8
+     - The receive clock path drifts after training, unmeasured.
+     - serious
+     - Path delay printed, drift from 0 to 110 C stated, re-centring in traffic as the first mode beyond the specification.
+     - ``pi`` bench figure, datasheet.
+     - Open (``clock-path-drift``). A trial on a changed clock receiver gave 212.0 ps at tt and 25 C and 218.9 ps at 110 C, not on this tree's circuit.
+   * - L9
+     - The interpolator's duty error, up to 26 ps at ss, lands on the odd slicer.
+     - serious
+     - Duty correction at the quadrature outputs, the interpolator's own part in the model.
+     - ``pi`` duty figure at every corner, ``deskew``.
+     - Open (``duty-correction``): the model places the odd slicer at each code's own falling edge, and the circuit's correction is not built. The failure note on line duty gives the cause.
+   * - L10
+     - The scan slicer, loaded by both DACs, samples about 2 ps after the data slicers.
+     - moderate
+     - Equal DAC loading, or the scan slicer's own instant in the model.
+     - Slicer aperture figure, ``deskew``.
+     - Fixed in the model: the scan slicer's sampling instant is measured with the scan DAC attached (20.93 against 19.77 ps at tt, 30.38 against 29.17 ps at ss, 14.34 against 12.39 ps at ff) and the model and the logic bench's emulation use it.
+   * - L11
+     - The divide-by-4 stages in rxbit were never reset.
+     - serious
+     - Divide-by-4 reset released after the divide-by-2 is running.
+     - ``rxbit`` block deck from both power-up states.
+     - Fixed: four latches on the interpolator clock release each divide-by-4 on a falling edge between c2's first and second rising edges. ``blk_rxbit`` from all dividers at 0 and at 1 gives the same wd, ws and kx phases within 0.2 ps at tt and ff and 10.6 ps at ss (a first edge slowed by a release 44 ps before it), where a wrong state shows as 500 ps.
+   * - L12
+     - The clkrx coupling of 40 fF is a high-pass near 4 GHz.
+     - moderate
+     - Coupling capacitor near 150 fF.
+     - ``pi_inl`` at ff, clock amplitude at the quadrature.
+     - Open (``clkrx-coupling``): 150 fF raised the receiver's gain and the third harmonic's rejection at ff from 10.8 to 14.2 dB, but moved the quad block deck's spacing at ff to 48 and 76 ps, and the pi rows at ff were not run with it.
+   * - L13
+     - The trim DAC's segments ran at 11:1 current density, with 8-code boundaries monotonic by 0.27 LSB.
+     - moderate
+     - Equal current density in the two segment devices.
+     - Trim transfer at 8-code boundaries at ss and ff.
+     - Fixed: the lower segment runs on stacks of eight at the upper diode's current density. ``blk_trimdac`` sweeps all 64 codes: smallest step 0.991, 0.976 and 0.981 of the mean at tt, ss and ff, 8-code boundary steps 1.045, 1.188 and 1.151.
+   * - L14
+     - The clock tree's stand-in loads enable i and q only, and the dummy slicer sits on Vref.
+     - moderate
+     - Stand-in loads that follow the code's quadrant with line capacitors; dummy slicer inputs at vss.
+     - ``pi`` duty figure, lane during a scan sweep.
+     - Partly fixed: the dummy slicer's inputs are on vss, with the same clock charge on sckb (2.4682 fC a period at tt on ``blk_slicer``). The stand-in loads are open (``clock-load-stand-ins``).
+   * - L15
+     - Word alignment on PRBS7 locks at the first state tried, five bits off.
+     - serious
+     - Alignment word whose 16 rotations differ, all 16 bit offsets searched.
+     - cocotb case over divider state, FIFO half and eye parity.
+     - Fixed: the alignment word 0x0F35, whose 16 rotations differ and which overlaps no shifted copy of itself. The logic bench's alignment case passes over all 16 offsets with received words equal to the words sent.
+   * - L16
+     - The reset test cannot see unknowns behind stopped divided clocks.
+     - serious
+     - The bench stops ck1, wd and ws during divider reset; every register checked; divided-clock domains reset asynchronously.
+     - Icarus reset test.
+     - Fixed: every divided-clock domain of the RTL takes the divider reset asynchronously, the emulation stops wd, ws and ck1 while their reset is high and restarts them a few 4 GHz periods after it falls, and the reset case walks every signal and memory word of the design. ``logic_reset_unknowns``: 0 output bits, with every signal and memory word of the design known after release.
+   * - L17
+     - The whole run does not fit 120 minutes on 2 cores.
+     - serious
+     - CPU minutes of every bench printed, a cheap interpolator curve, the model-row fault where its rerun is short.
+     - ``.ci/run`` prints wall and CPU time.
+     - Partly fixed: ``.ci/run`` prints its wall and CPU time, and the lane and model benches print their CPU minutes. The curve run still costs about 20 CPU minutes (``ci-cost``).
+   * - L18
+     - Deskew does not split the interpolator's own duty error.
+     - moderate
+     - The model places the odd slicer at each code's measured falling edge.
+     - ``deskew`` with the per-code falling edges.
+     - Fixed in the model and the logic bench's emulation. ``deskew`` row open (R3).
+   * - L19
+     - A wall-clock limit in the runner failed the lane on a loaded machine.
+     - serious
+     - No timeout in seconds in the project's runs, never more ngspice processes than cores.
+     - ``.ci/run`` on a clean clone on a loaded machine.
+     - Fixed: the runner has no time limit and every ngspice run waits for one of as many machine-wide slots as there are cores. signoff's bench ``minutes`` is the only time-out.

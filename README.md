@@ -10,7 +10,8 @@ Every bit carries its own eye monitor. A scan slicer behind its own
 interpolator, threshold DAC and demux measures the bit's eye in time and
 voltage while the data slicers run, the data phase is placed at the midpoint
 of the measured edges, and the same hardware maps the eye during traffic.
-The first lane carries the scan path on transistors beside the data path.
+The lane carries the scan path on transistors beside the data path, and the
+logic in `rtl/` trains it on the model of each corner.
 
 ## 1 Block diagram
 
@@ -22,70 +23,136 @@ The first lane carries the scan path on transistors beside the data path.
                                                                           |        calsw -> slicer scan -> demux4 -+-> 4 x 1 Gb/s
               clkrx (linear) -> 2-pole low-pass -> RC-CR -> limiters (i, q, ib, qb) -> clkbuf tree
                                                   pi data (ck, ckb) <- tree,   pi scan (ck, ckb) <- tree
- trim DACs (3), scan DAC, pi codes <- logic (not built yet; the lane bench finds the codes on the model)
+ trim DACs (3), scan DAC, pi codes <- logic: rxfifo, ofscal, deskew, align, PRBS7/31, margin scan, seq, regs, txfifo
 ```
+
+The logic is described in `doc/logic.md`, its ports, registers and
+sequencer.
 
 ## 2 Results
 
-The figures of the first lane are given in the following table. Each names
-its bench and says whether it comes from transistors (ASAP7 BSIM-CMG devices
-in ngspice, pre-layout, with wire loads and junction areas) or from the model.
-Every figure comes from one `signoff run signoff/maulinkmargin.toml` of this
-tree, run by `.ci/run` on a clean clone, which took 57 minutes on 8 cores.
-A dash means that the row is not bound at that corner.
+The figures of the slice are given in the following table. Each names its
+bench and says whether it comes from transistors (ASAP7 BSIM-CMG devices in
+ngspice, pre-layout, with wire loads and junction areas), from the model or
+from the RTL. The figures come from one run of `.ci/run` on a clean clone
+with an empty HOME (`signoff run signoff/maulinkmargin.toml`), which took
+101 minutes on 8 cores and 494 CPU minutes. In that run the model and
+lane benches at ff and the mismatch bench stopped on a time step of a slicer
+block run that found no solution, and the verdict was SIGNOFF FAIL. The slicer
+block runs now retry such a step with the next solver options, and these
+three were run again with `signoff sim signoff/maulinkmargin.toml BENCH
+--corner C`, which gave the ff column of the model rows and the mismatch
+figure. The ff lane was still in its transient when these figures were
+written, so its column reads not run. The runs share every circuit of this
+tree and differ from it only in that retry and in the CPU figure that every
+bench now prints. A dash means that the row is not bound at that corner.
 
 | figure | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| PRBS7 bits compared | at least 127 | 136 | 136 | 136 | `lane`, transistors |
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | `lane`, transistors |
-| scan slicer disagreements with the even slicer | none set | 0 of 76 | 0 of 76 | 0 of 76 | `lane`, transistors |
-| eye height at the data phase | at least 60 mV at ss | 109.3 mV | 128.1 mV | - | `lane`, transistors |
-| eye width at Vref | at least 0.65 UI at ss | 0.794 UI | 0.807 UI | - | `lane`, transistors |
-| energy, bit and a sixteenth of the clock lane | at most 1.0 pJ/bit at tt | 0.322 pJ/bit | - | - | `lane`, transistors |
-| model eye height for the bits sent | | 123.4 mV | 134.1 mV | 87.5 mV | `lane`, model |
-| model eye width for the bits sent | | 0.766 UI | 0.626 UI | 0.717 UI | `lane`, model |
-| height agreement, model against transistors | at most 20 % | 12.9 % | 4.7 % | 11.2 % | `lane`, model and transistors |
-| width agreement, model against transistors | at most 20 % | 3.5 % | 22.4 % (missed) | 10.5 % | `lane`, model and transistors |
-| slicer offset after trim, dvt +40 mV | at most 6 mV | 0.69 mV | 2.06 mV | 2.44 mV | `slicer`, transistors |
-| slicer offset after trim, dvt -40 mV | at most 6 mV | 0.81 mV | 1.06 mV | 1.94 mV | `slicer`, transistors |
-| slicer offset after trim, 10 mismatch seeds | at most 6 mV | 2.69 mV | - | - | `slicer_mc`, transistors |
+| PRBS7 bits compared | at least 127 | 136 | 136 | not run | `lane`, transistors |
+| PRBS7 bit errors | 0 | 0 | 0 | not run | `lane`, transistors |
+| scan slicer disagreements with the even slicer | none set | 0 | 0 | not run | `lane`, transistors |
+| eye height at the data phase, worse slicer | at least 60 mV at ss | 124.7 mV | 134.9 mV | - | `lane`, transistors |
+| eye width at Vref, worse slicer | at least 0.65 UI at ss | 0.830 UI | 0.762 UI | - | `lane`, transistors |
+| energy, bit and a sixteenth of the clock lane | at most 1.0 pJ/bit at tt | 0.319 pJ/bit | - | - | `lane`, transistors |
+| model eye height on the lane's bits |  | 124.0 mV | 133.7 mV | not run | `lane`, model |
+| model eye width on the lane's bits |  | 0.782 UI | 0.792 UI | not run | `lane`, model |
+| height agreement, model against transistors | at most 20 % | 0.6 % | 0.9 % | not run | `lane`, model and transistors |
+| width agreement, model against transistors | at most 20 % | 5.7 % | 4.0 % | not run | `lane`, model and transistors |
+| deskew error, worst of 16 bits trained by the RTL | at most 12 ps | 11.19 ps | 13.20 ps (missed) | 20.24 ps (missed) | `model`, model and RTL |
+| deskew error, the model's own training at 129 skews | none set | 12.97 ps | 15.16 ps | 21.68 ps | `model`, model |
+| timing margin at 1e-12 (stretch, estimate) | at least 0.35 UI | 0.574 UI | 0.631 UI | 0.550 UI | `model`, model |
+| slicer offset after trim, dvt +40 mV | at most 6 mV | 0.81 mV | 0.94 mV | 0.81 mV | `slicer`, transistors |
+| slicer offset after trim, dvt -40 mV | at most 6 mV | 2.69 mV | 1.19 mV | 1.06 mV | `slicer`, transistors |
+| scan DAC span, smaller side | at least 100 mV | 130.0 mV | 144.1 mV | 137.8 mV | `slicer`, transistors |
+| slicer offset after trim, 10 mismatch seeds | at most 6 mV | 3.06 mV | - | - | `slicer_mc`, transistors |
 | interpolator codes a period | at least 64 | 64 | 64 | 64 | `pi`, transistors |
 | interpolator non-monotonic steps | 0 | 0 | 1 (missed) | 0 | `pi`, transistors |
 | interpolator INL | at most 10 ps | 5.00 ps | 8.57 ps | 9.67 ps | `pi`, transistors |
+| interpolator ck duty error | none set | 9.1 ps | 26.2 ps | 12.5 ps | `pi`, transistors |
 | channel loss at 4 GHz | 3.8 to 4.2 dB | 4.00 dB | 4.00 dB | 4.00 dB | `channel`, trace model |
 | far-end coupling at 4 GHz, each neighbour | -26 to -24 dB | -25.01 dB | -25.01 dB | -25.01 dB | `channel`, trace model |
+| logic bench cases failed or missing | 0 | 0 | - | - | `logic`, RTL in Icarus around the model |
+| logic bench cases passed | at least 9 | 15 of 15 | - | - | `logic`, RTL in Icarus around the model |
+| output bits unknown after reset | 0 | 0 | - | - | `logic`, RTL in Icarus |
 
-The lane at tt trained on the model of its own corner. Its codes were trim
-18 (even, +40 mV), 45 (odd, -40 mV) and 31 (scan), and interpolator code 60
-for both the data and the scan interpolator, with Vref at 118.1 mV and a
-settled swing of 236.2 mV. A short transistor run proves no low error rate:
-the lane compares 136 bits, and ngspice's devices are silent in transient.
-The lane's eye at tt is shown in `doc/plots/lane_eye_tt.png` (written by
-`benches/eye_plot.py` from the lane bench's run folder of that run), and the
-channel's loss and coupling in `doc/plots/channel_loss.png` (written by
-`channel/plot.py`).
+The codes that the logic found on the model of each corner and that the
+transistor lane ran on are given in the following table. The even data slicer
+carries the +40 mV threshold offset and the odd one the -40 mV offset.
+
+| code | tt | ss | ff |
+|---|---|---|---|
+| even trim | 18 | 19 | 19 |
+| odd trim | 45 | 45 | 44 |
+| scan trim | 32 | 32 | 32 |
+| data and scan interpolator | 60 | 0 | 20 |
+| Vref | 120.4 mV | 109.4 mV | 130.2 mV |
+| settled swing | 240.9 mV | 218.8 mV | 260.3 mV |
+
+A short transistor run proves no low error rate: the lane compares 136
+bits, and ngspice's devices are silent in transient.
+The timing margin is an estimate from the model, with 1.5 ps rms random
+jitter and 2 mV rms noise at 1e-12. The `model` bench trains 16 bits whose
+skews lie on the quarter-code grid from -0.5 to +0.5 UI with the RTL under
+cocotb, and prints beside it the model's own training, which follows the
+same rules, at all 129 quarter-code skews.
+
+The lane's eyes at tt and ss are shown in `doc/plots/lane_eye_tt.png` and
+`doc/plots/lane_eye_ss.png` (written by `make eye` from the lane bench's run
+folders of that run), the deskew search of one bit on the tt model case in
+`doc/plots/training_trace_tt.png` (`make plots`), and the channel's loss and
+coupling in `doc/plots/channel_loss.png` (`channel/plot.py`).
+
+The CPU minutes of each bench in that run are given in the following table.
+The lane and model benches print their own, which include every ngspice and
+Icarus run that they start. For the other benches the figure is the sum of
+the elapsed times of their ngspice runs, each on one core, and for the logic
+bench the CPU time of a run of `make logic` on the same RTL outside that run.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| lane | 88.1 | 80.4 | not run |
+| model | 53.1 | 45.7 | 53.5 |
+| pi | 26.4 | 22.4 | 29.1 |
+| slicer, both signs | 15.7 | 14.6 | 15.5 |
+| slicer_mc | 24.5 | - | - |
+| channel | 0.0 | 0.0 | 0.0 |
+| logic | 6.8 | - | - |
+
+The whole run is above the 200 CPU minutes and the 60 minutes on 8 cores that
+it must fit. The interpolator curve run costs about 20 CPU minutes and runs
+nine times, in the `pi`, `model` and `lane` benches at each corner.
 
 Rows not yet met, and parts of the specification not built yet, are listed
-with their reasons in `signoff/pending`, which `make check` prints.
+with their reasons in `signoff/pending`, which `make check` prints. The
+review findings and their state are in `doc/design_review.rst`, and the
+block decks at corners that cross the locked ones in `doc/crossed_corners.md`.
 
 ## 3 Set-up
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`
-(`asap7/models/ngspice` and `asap7/models/osdi/bsimcmg.osdi`), Python 3.11
-with numpy, scipy, matplotlib and pytest, GNU make, and the sign-off command
-`signoff`. `signoff` is the project's sign-off tool: it runs the benches at
-the locked corners and holds every figure to the specification. Only a last
-line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means
-that everything that failed is listed in `signoff/pending`.
+(`asap7/models/ngspice` and `asap7/models/osdi/bsimcmg.osdi`), Icarus
+Verilog 13 and Yosys with `read_slang`, Python 3.11 with numpy, scipy,
+matplotlib, pytest and cocotb, GNU make, and the sign-off command `signoff`.
+`signoff` is the project's sign-off tool: it runs the benches at the locked
+corners and holds every figure to the specification. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`.
 
-The two commands are given in the following table.
+The commands are given in the following table.
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the lane bench at tt (`make lane CORNER=ss` at another corner): block runs, model, codes and the whole transistor lane |
 | `make check` | runs the unit tests, then `signoff run signoff/maulinkmargin.toml`, then prints `signoff/pending` |
+| `make lane` | runs the lane bench at tt (`make lane CORNER=ss` at another corner): block runs, the RTL's training on the model, the whole transistor lane |
+| `make model` | runs the model bench at a corner: block runs, the RTL's training of 16 skewed bits, deskew error and timing margin |
+| `make logic` | runs the logic bench, the cocotb cases around the model under Icarus |
+| `make model-case` | writes the committed tt model case `tests/cases/model_tt.json` from a model bench run |
+| `make block BENCH=blk_div2 CORNER=ss` | runs one block deck of `benches/blocks/design.toml` |
+| `make plots`, `make eye CORNER=ss` | writes the training trace and a lane eye plot |
 
-`.ci/run` installs the Python packages and calls `make check`.
+`.ci/run` installs the Python packages, calls `make check` and prints its
+wall and CPU time.
 
 ## 4 Repository
 
@@ -95,11 +162,13 @@ The folders are listed in the following table.
 |---|---|
 | `analog/` | one SPICE subcircuit a block, leaf cells and the levels above (`ser8`, `txdata`, `txclk`, `demux4`, `rxfront`, `rxbit`, `rxclk`, `lane`) |
 | `channel/` | `trace3.sp`, three coupled 6 mm lines, and the plot script |
-| `benches/` | the sign-off benches (`channel.sp`, `slicer.py`, `slicer_mc.py`, `pi.py`, `lane.py`) and block decks in `benches/blocks/` |
-| `blockruns/` | block simulations shared by the benches and the lane |
+| `rtl/` | the logic, one SystemVerilog module a file |
+| `cosim/` | the lane's emulation from the model that the RTL trains against under cocotb |
+| `benches/` | the sign-off benches (`channel.py`, `slicer.py`, `slicer_mc.py`, `pi.py`, `lane.py` as `model` and `lane`, `logic.py`), plot scripts, and block decks in `benches/blocks/` |
+| `blockruns/` | block simulations shared by the benches |
 | `model/` | the link model: step-response eye, training, peak distortion, bathtub |
-| `measure/` | measurement code: eye, bits, energy, interpolator, slicer, channel |
-| `spice/` | the ngspice runner |
+| `measure/` | measurement code: eye, bits, lane, energy, interpolator, slicer, channel |
+| `spice/` | the ngspice runner and its core slots |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
-| `tests/` | unit tests of the measurement code and the model |
-| `doc/` | review table, design failures and plots |
+| `tests/` | unit tests, the logic bench's cases in `tests/logic/`, the model case in `tests/cases/`, fault patches in `tests/faults/` |
+| `doc/` | logic datasheet, review table, crossed corners, design failures and plots |
