@@ -72,7 +72,7 @@ Xfib   ib2  ibfar  vdd vss  clkbuf
 Xfqb   qb2  qbfar  vdd vss  clkbuf
 
 * Load of the other 30 interpolators
-* The pi bench hangs eight interpolators on the ports and lowers near to 8,
+* The interpolator block run hangs none on the ports and raises near to 16,
 * so that the tree carries 32 interpolators in every run.
 Xnear  i     q     ib     qb     vdd vss  piload copies={near}
 Xfar   ifar  qfar  ibfar  qbfar  vdd vss  piload copies=16

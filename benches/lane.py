@@ -83,35 +83,33 @@ class Blocks:
         return self.levels.vref
 
 
-def slicer_chain(corner, folder, vref, jobs):
-    """Step responses, then the slicer runs that the model reads, jobs ngspice runs at a time."""
-    mid = 1 << (TRIM_BITS - 1)
-    steps = link_runs.responses(corner, folder / "link", vref)
-    transfer = slicer_runs.trim_transfer(corner, folder / "trim", vref, jobs=jobs)
-    offsets = slicer_runs.offsets_mv(corner, folder / "offsets",
-                                     [(EVEN_OFFSET, mid, ()), (ODD_OFFSET, mid, ()), (0.0, mid, ())], vref, jobs=jobs)
-    sampling = slicer_runs.sampling_instant_ps(corner, folder / "sampling", vref, jobs=jobs)
-    scan_sampling = slicer_runs.sampling_instant_ps(corner, folder / "sampling_scan", vref, name="sampling_scan",
-                                                    jobs=jobs, scan_dac=True)
-    return steps, transfer, offsets, sampling, scan_sampling
-
-
 def block_runs(corner, folder, jobs):
-    """Vref, then the interpolator curve beside the link and slicer runs."""
+    """Vref, then the interpolator curve, the step responses and the slicer runs side by side.
+
+    Each of the six searches runs up to jobs ngspice runs at once, and the
+    machine-wide core slots hold the whole sign-off run to one a core.
+    """
     levels = link_runs.levels(corner, folder / "levels")
-    with concurrent.futures.ThreadPoolExecutor(2 if jobs > 1 else 1) as pool:
+    vref, mid = levels.vref, 1 << (TRIM_BITS - 1)
+    cases = [(EVEN_OFFSET, mid, ()), (ODD_OFFSET, mid, ()), (0.0, mid, ())]
+    with concurrent.futures.ThreadPoolExecutor(6) as pool:
         # The model needs the curve to a fraction of a code, not the INL to
         # a tenth of a ps, so this copy runs at a coarser step than the pi bench.
-        curve = pool.submit(pi_runs.measure_stepped, corner, folder / "pi", max_step="2p")
-        chain = pool.submit(slicer_chain, corner, folder, levels.vref, max(1, jobs - 1))
+        curve = pool.submit(pi_runs.measure_stepped, corner, folder / "pi", max_step="2p", jobs=jobs)
+        steps = pool.submit(link_runs.responses, corner, folder / "link", vref)
+        lsb = pool.submit(slicer_runs.trim_lsb, corner, folder / "trim", vref, jobs=jobs)
+        offsets = pool.submit(slicer_runs.offsets_mv, corner, folder / "offsets", cases, vref, jobs=jobs)
+        sampling = pool.submit(slicer_runs.sampling_instant_ps, corner, folder / "sampling", vref, jobs=jobs)
+        scan_sampling = pool.submit(slicer_runs.sampling_instant_ps, corner, folder / "sampling_scan", vref,
+                                    name="sampling_scan", jobs=jobs, scan_dac=True)
     figures = curve.result()
-    steps, transfer, (even, odd, scan), sampling, scan_sampling = chain.result()
-    return Blocks(levels=levels, steps=steps,
+    even, odd, scan = offsets.result()
+    return Blocks(levels=levels, steps=steps.result(),
                   delays=np.array([entry["delay"] for entry in figures]) * 1e-12,
                   duty=np.array([entry["duty"] for entry in figures]) * 1e-12,
-                  trim_lsb=transfer["per_code"] * 1e-3, scan_zero=1 << (SCAN_BITS - 1),
+                  trim_lsb=lsb.result() * 1e-3, scan_zero=1 << (SCAN_BITS - 1),
                   offsets={"even": even * 1e-3, "odd": odd * 1e-3, "scan": scan * 1e-3},
-                  sampling=sampling * 1e-12, scan_sampling=scan_sampling * 1e-12)
+                  sampling=sampling.result() * 1e-12, scan_sampling=scan_sampling.result() * 1e-12)
 
 
 # ============================================================================
@@ -397,7 +395,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--bench", choices=("model", "lane"), default="lane")
     arguments = parser.parse_args()
-    jobs = int(os.environ.get("MAULINK_JOBS", "2"))
+    jobs = int(os.environ.get("MAULINK_JOBS", "4"))
     started = clock.time()
 
     corner = Corner.from_environment()

@@ -20,7 +20,7 @@ PHASES = ("i", "q", "ib", "qb")
 def main():
     corner = Corner.from_environment()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/pi")) / "pi"
-    figures = block.measure_stepped(corner, folder, max_step="2p")
+    figures = block.measure_stepped(corner, folder, max_step="1p")
 
     # Code curve
     delays = np.array([entry["delay"] for entry in figures])

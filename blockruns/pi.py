@@ -2,9 +2,11 @@
 # blockruns/pi.py   interpolator delay at each code through the clock lane
 # ----------------------------------------------------------------------------
 
+import dataclasses
+
 import numpy as np
 
-from spice import Deck, run
+from spice import Deck, SimulationError, run, run_many
 
 CODES    = 64
 PERIOD   = 250e-12
@@ -84,26 +86,22 @@ Rdd   vdd_source   vdd  10m
 Vdrv  vdrv_source  0  {vdd}
 Rdrv  vdrv_source  vdrv 10m
 {front}
-* Clock lane receiver, the tree's other loads lowered by the interpolators here
+* Clock lane receiver, every interpolator of the tree a stand-in load
 Xrx   f2  i q ib qb  vdd 0  rxclk near={near}
 
-{interpolators}
-
-* The limiter chains and the interpolator's output stage idle at their trip
-* point, where Newton finds no operating point, so the first stage of each is
-* held low for the start.
-.ic v(xrx.xquad.i1)=0 v(xrx.xquad.q1)=0 {output_ics}
+* The limiter chains idle at their trip point, where Newton finds no
+* operating point, so the first stage of each is held low for the start.
+.ic v(xrx.xquad.i1)=0 v(xrx.xquad.q1)=0
 
 .tran 0.5p {stop} 0 {max_step}
 {measures}
 """
 
-# One run carries eight data interpolators, each with the slicer and divider
-# loads that it has in rxbit.
-GROUP = 8
-NEAR  = 16 - GROUP
+# The ports carry the 16 near interpolators as stand-ins, the far buffers 16 more.
+NEAR = 16
 
 
+# Each interpolator of a code run carries the slicer and divider loads that it has in rxbit.
 def interpolator(index, code):
     return "\n".join([
         f"Xpd{index}  i q ib qb {pins(code)}  ckd{index}  ckbd{index}  vdd 0  pi",
@@ -118,14 +116,81 @@ def load_includes(corner):
 
 
 # ============================================================================
+# Clock lane phases
+# ============================================================================
+
+# The clock lane runs once with all 32 interpolators of the tree as stand-in
+# loads, and one settled period of i, q, ib and qb is kept for the code runs.
+PHASES = ("i", "q", "ib", "qb")
+
+
+def phases_deck(corner, front=FRONT, front_includes=FRONT_INCLUDES, max_step="1p"):
+    half = corner.vdd / 2
+    stop = SETTLE + 2 * PERIOD
+    measures_lines = [f".meas tran rise_{phase} when v({phase})={half:.4f} rise=1 td={SETTLE:.4g}" for phase in PHASES]
+    measures_lines.append(f".meas tran supply avg i(vdd) from={SETTLE:.4g} to={SETTLE + PERIOD:.4g}")
+    body = LANE.format(vdd=f"{corner.vdd:g}", front=front, near=NEAR,
+                       stop=f"{stop:.6g}", max_step=max_step, measures="\n".join(measures_lines))
+    names = tuple(line.split()[2] for line in measures_lines)
+    return Deck(name="pi_phases", body=body, measures=names, stop=stop,
+                vectors=tuple(f"v({phase})" for phase in PHASES),
+                includes=("analog/rxclk.sp",) + tuple(front_includes))
+
+
+@dataclasses.dataclass
+class Phases:
+    time:     np.ndarray      # s, one period from 0, the source's edges at n periods
+    waves:    dict            # V, each phase over that period
+    rises:    np.ndarray      # ps, mid-rail rise of i, q, ib and qb after the source edge
+    supply:   float           # A, mean supply current of the clock lane
+
+
+def settled_period(result):
+    """The last whole period of each phase, on time from 0, ends made equal."""
+    time = result.scale
+    start = SETTLE + PERIOD
+    if time[-1] < start + PERIOD * (1 - 1e-6):
+        raise SimulationError(f"pi_phases: run ended at {time[-1]:.4g} s")
+    inside = (time > start) & (time < start + PERIOD)
+    local = np.concatenate([[0.0], time[inside] - start, [PERIOD]])
+    waves = {}
+    for phase in PHASES:
+        values = result.vectors[f"v({phase})"]
+        first, last = np.interp([start, start + PERIOD], time, values)
+        if abs(last - first) > 0.05 * (np.max(values) - np.min(values)):
+            raise SimulationError(f"pi_phases: {phase} moved {abs(last - first) * 1e3:.1f} mV in a period, "
+                                  "the clock lane has not settled")
+        waves[phase] = np.concatenate([[first], values[inside], [first]])
+    return local, waves
+
+
+def clock_phases(corner, folder, front=FRONT, front_includes=FRONT_INCLUDES, max_step="1p"):
+    """The settled clock lane's four phases, their rises and its supply current."""
+    result = run(phases_deck(corner, front, front_includes, max_step), corner, folder)
+    time, waves = settled_period(result)
+    origin = EDGE / 2 * 1e12
+    rises = np.mod(np.array([result.measures[f"rise_{p}"] for p in PHASES]) * 1e12 - origin, PERIOD * 1e12)
+    return Phases(time=time, waves=waves, rises=rises, supply=-result.measures["supply"])
+
+
+# ============================================================================
 # Stepped codes
 # ============================================================================
 
-# Each of eight interpolators steps through eight neighbouring codes, as the
-# logic steps them, holding each for three periods and reading the edge
-# 1.5 to 2.5 periods after the step.
-# One run then gives the curve at a third of the cost of eight static runs.
-HOLD = 3 * PERIOD
+# Each interpolator steps through neighbouring codes as the logic steps them,
+# holding each for two periods and reading the edges in the second. The phases
+# are replayed by behavioural sources, which set no breakpoint at each sample,
+# so the time step stays the analysis's own.
+HOLD  = 2 * PERIOD
+START = 4 * PERIOD           # the output coupling's 10 kohm and 10 fF settle first
+
+
+def replay_sources(phases):
+    lines = []
+    for phase in PHASES:
+        points = ", ".join(f"{time:.6g}, {value:.6g}" for time, value in zip(phases.time, phases.waves[phase]))
+        lines.append(f"B{phase} {phase} 0 V = pwl(time - {PERIOD:g}*floor(time/{PERIOD:g}), {points})")
+    return lines
 
 
 def stepped_sources(index, codes, vdd):
@@ -137,7 +202,7 @@ def stepped_sources(index, codes, vdd):
         points = [(0.0, levels[0])]
         for step in range(1, len(codes)):
             if levels[step] != levels[step - 1]:
-                time = SETTLE + step * HOLD - PERIOD / 2
+                time = START + step * HOLD - PERIOD / 2
                 points += [(time, levels[step - 1]), (time + EDGE, levels[step])]
         node = f"p{index}_{name}"
         lines.append(f"V{node} {node}_source 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
@@ -146,36 +211,50 @@ def stepped_sources(index, codes, vdd):
     return lines, " ".join(nodes)
 
 
-def stepped_deck(groups, corner, front=FRONT, front_includes=FRONT_INCLUDES, max_step="1p"):
-    vdd, half = corner.vdd, corner.vdd / 2
+CODE_RUN = """
+* Supplies
+Vdd   vdd_source   0  {vdd}
+Rdd   vdd_source   vdd  10m
+
+* Clock lane phases of the settled lane, one period repeated
+{phases}
+
+{interpolators}
+
+* The output stage idles at its trip point, where Newton finds no operating
+* point, so it is held low for the start.
+.ic {output_ics}
+
+.tran 0.5p {stop} 0 {max_step}
+{measures}
+"""
+
+
+def stepped_deck(name, groups, corner, phases, max_step="1p"):
+    half = corner.vdd / 2
     blocks, measures_lines = [], []
     for index, codes in enumerate(groups):
-        lines, nodes = stepped_sources(index, codes, vdd)
+        lines, nodes = stepped_sources(index, codes, corner.vdd)
         blocks += lines
         blocks.append(interpolator(index, codes[0]).replace(pins(codes[0]), nodes, 1))
         for step in range(len(codes)):
-            start = SETTLE + step * HOLD + PERIOD
+            start = START + step * HOLD + PERIOD / 2
             measures_lines.append(f".meas tran ckrise{step}_{index} when v(ckd{index})={half:.4f} rise=1 td={start:.6g}")
             measures_lines.append(f".meas tran ckfall{step}_{index} when v(ckd{index})={half:.4f} fall=1 td={start:.6g}")
-    for phase in ("i", "q", "ib", "qb"):
-        measures_lines.append(f".meas tran rise_{phase} when v({phase})={half:.4f} rise=1 td={SETTLE:.4g}")
-    measures_lines.append(f".meas tran supply avg i(vdd) from={SETTLE:.4g} to={SETTLE + HOLD:.4g}")
-    stop = SETTLE + max(len(codes) for codes in groups) * HOLD + PERIOD / 2
-    body = LANE.format(vdd=f"{vdd:g}", front=front, near=NEAR + GROUP - len(groups),
-                       interpolators="\n".join(blocks),
-                       output_ics=" ".join(f"v(xpd{i}.mixb)=0" for i in range(len(groups))),
-                       stop=f"{stop:.6g}", max_step=max_step, measures="\n".join(measures_lines))
+    stop = START + max(len(codes) for codes in groups) * HOLD + PERIOD / 2
+    body = CODE_RUN.format(vdd=f"{corner.vdd:g}", phases="\n".join(replay_sources(phases)),
+                           interpolators="\n".join(blocks),
+                           output_ics=" ".join(f"v(xpd{i}.mixb)=0" for i in range(len(groups))),
+                           stop=f"{stop:.6g}", max_step=max_step, measures="\n".join(measures_lines))
     names = tuple(line.split()[2] for line in measures_lines)
-    return Deck(name="pi_stepped", body=body, measures=names, stop=stop,
-                includes=("analog/rxclk.sp",) + tuple(front_includes) + load_includes(corner))
+    return Deck(name=name, body=body, measures=names, stop=stop, includes=load_includes(corner))
 
 
-def stepped_figures(result, groups):
-    """Delay and duty error of every code of a stepped run, in ps, in code order."""
+def stepped_figures(result, groups, phases):
+    """Delay and duty error of every code of a stepped run, in ps."""
     found = result.measures
     origin = EDGE / 2 * 1e12
     period = PERIOD * 1e12
-    phases = np.mod(np.array([found[f"rise_{p}"] for p in ("i", "q", "ib", "qb")]) * 1e12 - origin, period)
     figures = {}
     for index, codes in enumerate(groups):
         for step, code in enumerate(codes):
@@ -183,15 +262,25 @@ def stepped_figures(result, groups):
             fall = found[f"ckfall{step}_{index}"] * 1e12
             figures[code] = {"delay": float(np.mod(rise - origin, period)),
                              "duty": float(np.mod(fall - rise, period) - period / 2),
-                             "phases": phases, "supply": -found["supply"]}
+                             "phases": phases.rises, "supply": phases.supply}
+    return figures
+
+
+# Four runs of one interpolator and 16 codes each, side by side, cost about
+# what one run of all four would and finish four times sooner on free cores.
+RUN_CODES = 16
+
+
+def measure_stepped(corner, folder, max_step="1p", front=FRONT, front_includes=FRONT_INCLUDES, jobs=None):
+    """All 64 codes: the clock lane's phases once, then the codes on those phases."""
+    phases = clock_phases(corner, folder, front, front_includes, max_step)
+    runs = [[list(range(first, first + RUN_CODES))] for first in range(0, CODES, RUN_CODES)]
+    decks = [stepped_deck(f"pi_codes{first // RUN_CODES}", groups, corner, phases, max_step)
+             for first, groups in zip(range(0, CODES, RUN_CODES), runs)]
+    figures = {}
+    for groups, result in zip(runs, run_many(decks, corner, folder, jobs=jobs)):
+        figures |= stepped_figures(result, groups, phases)
     return [figures[code] for code in sorted(figures)]
-
-
-def measure_stepped(corner, folder, max_step="1p", front=FRONT, front_includes=FRONT_INCLUDES):
-    """All 64 codes in one clock lane run of eight stepping interpolators."""
-    groups = [list(range(first, first + GROUP)) for first in range(0, CODES, GROUP)]
-    result = run(stepped_deck(groups, corner, front, front_includes, max_step), corner, folder)
-    return stepped_figures(result, groups)
 
 
 def curve(corner, folder, max_step="1p"):

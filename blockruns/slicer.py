@@ -300,6 +300,15 @@ def trim_transfer(corner, folder, vref, name="trim", jobs=None, span_mv=160.0):
     return measure.transfer(codes, thresholds) | {"thresholds": thresholds}
 
 
+def trim_lsb(corner, folder, vref, name="trim", jobs=None, span_mv=160.0, resolution_mv=0.5):
+    """Trim DAC mV per code from thresholds at codes 0 and 63, the model's one figure of the DAC."""
+    top = (1 << TRIM_BITS) - 1
+    setups = {code: Setup(vref=vref, trim_code=code) for code in (0, top)}
+    spans = {code: (-span_mv, span_mv) for code in setups}
+    thresholds = threshold_searches(corner, folder, name, setups, spans, resolution_mv=resolution_mv, jobs=jobs)
+    return measure.per_code(0, top, thresholds)
+
+
 def scan_transfer(corner, folder, vref, name="scan", jobs=None, span_mv=240.0):
     """Scan DAC mV per code and span, trim DAC at code 32 on the same nodes."""
     top = (1 << SCAN_BITS) - 1

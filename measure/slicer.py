@@ -163,6 +163,16 @@ def transfer(codes, thresholds):
             "span": min(span_low, span_high)}
 
 
+def per_code(first, last, thresholds):
+    """Millivolts a code between the thresholds at two codes."""
+    if last == first:
+        raise MeasureError(f"codes {first} and {last} are the same")
+    values = [thresholds.get(code) for code in (first, last)]
+    if any(value is None or not math.isfinite(float(value)) for value in values):
+        raise MeasureError(f"a threshold at code {first} or {last} is missing")
+    return (float(values[1]) - float(values[0])) / (last - first)
+
+
 def worst_magnitude(values):
     """Largest magnitude of a set of signed figures."""
     values = list(values)

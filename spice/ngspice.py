@@ -88,7 +88,9 @@ class Deck:
         lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run"]
         if self.vectors:
             lines.append(f"wrdata {self.name}.dat " + " ".join(self.vectors))
-        lines += [".endc", ".end", ""]
+        # Batch mode runs the analysis once more after the control section
+        # unless the section quits, which would double every run's cost.
+        lines += ["quit", ".endc", ".end", ""]
         return "\n".join(lines)
 
 

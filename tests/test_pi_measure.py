@@ -5,9 +5,11 @@
 import numpy as np
 import pytest
 
-from blockruns.pi import controls
+from blockruns.pi import PHASES, SETTLE, controls, settled_period
 from measure.pi import (CODES, PERIOD, STEP, code_count, high_time, inl, nonmonotonic_steps,
                         phase, spacing_error, unwrapped, wrapped_steps)
+from spice import SimulationError
+from spice.ngspice import Result
 
 OFFSET = 180.0      # ps, a delay at code 0 that puts the wrap inside the curve
 
@@ -184,3 +186,38 @@ def test_top_unit_moves_first():
 def test_bad_code_fails(code):
     with pytest.raises(ValueError):
         controls(code)
+
+
+# ============================================================================
+# Settled period of the clock lane phases
+# ============================================================================
+
+def phase_run(stop, drift=0.0):
+    """A sine on each phase, a quarter period apart, rising drift volts a second."""
+    period = PERIOD * 1e-12
+    time = np.linspace(0.0, stop, int(stop / 1.3e-12))
+    vectors = {f"v({name})": 0.35 + 0.3 * np.sin(2 * np.pi * (time / period - k / 4)) + drift * time
+               for k, name in enumerate(PHASES)}
+    return Result(measures={}, scale=time, vectors=vectors, folder=None)
+
+
+def test_settled_period_starts_on_the_source_edge():
+    stop = SETTLE + 2 * PERIOD * 1e-12
+    time, waves = settled_period(phase_run(stop))
+    assert time[0] == 0.0 and time[-1] == pytest.approx(PERIOD * 1e-12)
+    # q lags i by a quarter period: i rises through 0.35 V at 0, q at 62.5 ps
+    assert waves["i"][0] == pytest.approx(0.35, abs=1e-3)
+    assert np.interp(62.5e-12, time, waves["q"]) == pytest.approx(0.35, abs=2e-3)
+    assert waves["qb"][0] == pytest.approx(0.65, abs=1e-3)
+    for wave in waves.values():
+        assert wave[0] == wave[-1]
+
+
+def test_unsettled_phases_fail():
+    with pytest.raises(SimulationError, match="not settled"):
+        settled_period(phase_run(SETTLE + 2 * PERIOD * 1e-12, drift=0.3 / (PERIOD * 1e-12)))
+
+
+def test_short_phase_run_fails():
+    with pytest.raises(SimulationError, match="ended"):
+        settled_period(phase_run(SETTLE + 1.5 * PERIOD * 1e-12))

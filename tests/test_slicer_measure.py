@@ -160,3 +160,22 @@ def test_worst_magnitude_both_orders():
 def test_worst_magnitude_fails_on_missing(values):
     with pytest.raises(measure.MeasureError):
         measure.worst_magnitude(values)
+
+
+# ============================================================================
+# Millivolts a code between two codes
+# ============================================================================
+
+def test_per_code_known_answer():
+    assert measure.per_code(0, 63, {0: -90.0, 63: 99.0}) == pytest.approx(3.0)
+
+
+def test_per_code_keeps_the_sign_in_either_order():
+    assert measure.per_code(63, 0, {0: -90.0, 63: 99.0}) == pytest.approx(3.0)
+    assert measure.per_code(0, 63, {0: 99.0, 63: -90.0}) == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("thresholds", [{0: -90.0}, {0: -90.0, 63: None}, {0: -90.0, 63: math.nan}])
+def test_per_code_missing_threshold_fails(thresholds):
+    with pytest.raises(measure.MeasureError):
+        measure.per_code(0, 63, thresholds)
