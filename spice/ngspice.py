@@ -10,7 +10,7 @@ import re
 import resource
 import subprocess
 import tempfile
-import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -173,6 +173,7 @@ def check_log(log_text, deck):
 # slot without any time limit, because a loaded machine must slow a run down,
 # never fail it.
 SLOT_FOLDER = Path(tempfile.gettempdir()) / f"maulinkmargin-ngspice-{os.getuid()}"
+SLOT_POLL   = 0.2         # s between tries while every slot is busy, a pause and never a limit
 
 
 def slot_count(environment=None):
@@ -193,20 +194,20 @@ def core_slot(folder=SLOT_FOLDER, count=None):
     count = slot_count() if count is None else count
     folder.mkdir(parents=True, exist_ok=True)
     handle = None
-    for index in range(count):
-        candidate = open(folder / f"slot{index}", "a")
-        try:
-            fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            candidate.close()
-            continue
-        handle = candidate
-        break
-    if handle is None:
-        # Every slot is busy: wait on one, spread by process and thread
-        index = (os.getpid() + threading.get_ident()) % count
-        handle = open(folder / f"slot{index}", "a")
-        fcntl.flock(handle, fcntl.LOCK_EX)
+    while handle is None:
+        for index in range(count):
+            candidate = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                candidate.close()
+                continue
+            handle = candidate
+            break
+        if handle is None:
+            # Every slot is busy. Waiting on one chosen slot would hold a short
+            # run behind a long one while others free, so all are tried again.
+            time.sleep(SLOT_POLL)
     try:
         yield
     finally:

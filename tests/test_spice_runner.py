@@ -130,3 +130,22 @@ def test_a_third_run_waits_for_one_of_two_slots(tmp_path):
     second.__exit__(None, None, None)
     waiter.join()
     assert entered.is_set()
+
+
+def test_a_waiter_takes_the_slot_that_frees_first(tmp_path):
+    entered = threading.Event()
+
+    def third():
+        with core_slot(tmp_path, count=2):
+            entered.set()
+
+    first, second = core_slot(tmp_path, count=2), core_slot(tmp_path, count=2)
+    first.__enter__()
+    second.__enter__()
+    waiter = threading.Thread(target=third)
+    waiter.start()
+    # Only the second slot frees: a waiter bound to the first would never enter
+    second.__exit__(None, None, None)
+    waiter.join()
+    assert entered.is_set()
+    first.__exit__(None, None, None)

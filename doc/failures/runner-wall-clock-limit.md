@@ -7,3 +7,5 @@
 **Cause.** A limit in seconds fails a run that is only slow, and nothing bounded the number of ngspice processes over the whole run.
 
 **Fix.** The runner has no time limit. Every ngspice run takes one of as many machine-wide lock-file slots as the process has cores, and waits for one without a limit, so the whole run never has more ngspice processes than cores. signoff's bench `minutes` is the only time-out.
+
+**Seen later.** With every slot busy, a waiter blocked on one slot chosen by its process and thread. A short slicer run chosen behind the lane's transient waited there for minutes while other slots freed. A waiter now tries every slot again every 0.2 s, which is a pause between tries and never a limit.
