@@ -42,7 +42,7 @@ TRIM_BITS     = 6
 SCAN_BITS     = 7
 CODES         = 64
 CLOCK_SHARE   = 1 / 16         # the clock lane serves 16 bits
-STEP          = 2e-12          # s, largest time step of the lane run
+STEP          = 3e-12          # s, largest time step of the lane run
 SKEW_STEP     = PERIOD / CODES / 4     # quarter code
 SKEW_STEPS    = 64             # quarter codes in half a UI
 LOGIC_BITS    = 16             # bits the logic trains at once
@@ -323,7 +323,8 @@ def lane_deck(corner, blocks, codes, bits, neighbour_start):
     vectors = ("v(xlane.xrxb.inpe)", "v(xlane.xrxb.inpo)", "v(xlane.xrxb.dck)", "v(xlane.xrxb.dckb)", "v(wd)", "v(ws)",
                "v(e0)", "v(e1)", "v(e2)", "v(e3)", "v(o0)", "v(o1)", "v(o2)", "v(o3)",
                "v(s0)", "v(s1)", "v(s2)", "v(s3)", "v(ck1)", "i(vbit)", "i(vclk)")
-    return Deck("lane", "\n".join(lines), vectors=vectors, stop=stop,
+    # KLU factors the lane's matrix about a tenth faster than Sparse 1.3.
+    return Deck("lane", "\n".join(lines), vectors=vectors, stop=stop, options="klu",
                 includes=("channel/trace3.sp", "analog/ser8.sp", "analog/txdata.sp", "analog/txclk.sp",
                           "analog/rxfront.sp", "analog/demux4.sp", "analog/rxclk.sp", "analog/rxbit.sp",
                           "analog/lane.sp")), first_word

@@ -182,7 +182,7 @@ def clock_phases(corner, folder, front=FRONT, front_includes=FRONT_INCLUDES, max
 # are replayed by behavioural sources, which set no breakpoint at each sample,
 # so the time step stays the analysis's own.
 HOLD  = 2 * PERIOD
-START = 4 * PERIOD           # the output coupling's 10 kohm and 10 fF settle first
+START = 10 * PERIOD          # the output coupling settles first, about 0.3 ns a time constant at ss
 
 
 def replay_sources(phases):

@@ -143,7 +143,9 @@ def decision_deck(name, setup, pad_sources, reads):
             label = f"q{k}_{edge}"
             lines.append(f".meas tran {label} FIND v(q{k}) AT={edge_time(edge) - READ_AHEAD:.6g}")
             measures.append(label)
-    lines.append(f".tran 1p {stop:.6g} 0 1p")
+    # Thresholds and sampling instants at a 2 ps step match those at 1 ps to
+    # 0.1 ps and the search's resolution at 60 % of the cost.
+    lines.append(f".tran 2p {stop:.6g} 0 2p")
     return Deck(name, "\n".join(lines), measures=tuple(measures), stop=stop, vectors=("v(q0)",), options=OPTIONS[0])
 
 
@@ -309,13 +311,13 @@ def trim_lsb(corner, folder, vref, name="trim", jobs=None, span_mv=160.0, resolu
     return measure.per_code(0, top, thresholds)
 
 
-def scan_transfer(corner, folder, vref, name="scan", jobs=None, span_mv=240.0):
-    """Scan DAC mV per code and span, trim DAC at code 32 on the same nodes."""
+def scan_transfer(corner, folder, vref, name="scan", jobs=None, span_mv=240.0, resolution_mv=1.0):
+    """Scan DAC mV per code and span, trim DAC at code 32 on the same nodes, to a millivolt."""
     top = (1 << SCAN_BITS) - 1
     codes = (0, top // 2, top // 2 + 1, top)
     setups = {code: Setup(vref=vref, trim_code=1 << (TRIM_BITS - 1), scan_code=code) for code in codes}
     spans = {code: (-span_mv, span_mv) if code in (0, top) else (-span_mv / 8, span_mv / 8) for code in codes}
-    thresholds = threshold_searches(corner, folder, name, setups, spans, jobs=jobs)
+    thresholds = threshold_searches(corner, folder, name, setups, spans, resolution_mv=resolution_mv, jobs=jobs)
     return measure.transfer(codes, thresholds) | {"thresholds": thresholds}
 
 
