@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,17 +11,25 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from blockruns import pi as block      # noqa: E402
-from measure import pi as measure      # noqa: E402
-from spice import Corner, cpu_minutes  # noqa: E402
+from blockruns import pi as block                        # noqa: E402
+from measure import clock_path, pi as measure            # noqa: E402
+from spice import Corner, SimulationError, cpu_minutes   # noqa: E402
 
 PHASES = ("i", "q", "ib", "qb")
+
+
+def header_temperature(corner):
+    """The header's .temp, which must be the corner's temperature."""
+    found = re.findall(r"(?im)^\s*\.temp\s+(\S+)", corner.header.read_text())
+    if len(found) != 1 or float(found[0]) != corner.temp:
+        raise SimulationError(f"{corner.header}: .temp {found} against SIGNOFF_TEMP {corner.temp:g}")
+    return corner.temp
 
 
 def main():
     corner = Corner.from_environment()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/pi")) / "pi"
-    figures = block.measure_stepped(corner, folder, max_step="1p")
+    figures = block.measure_stepped(corner, folder, max_step="1p", path=True)
 
     # Code curve
     delays = np.array([entry["delay"] for entry in figures])
@@ -44,6 +53,15 @@ def main():
     spacing = np.mod(np.roll(worst["phases"], -1) - worst["phases"], measure.PERIOD)
     for first, second, value in zip(PHASES, PHASES[1:] + PHASES[:1], spacing):
         print(f"spacing_{first}_{second}_ps = {value:.3f}")
+
+    # Receive clock path, pad to ck at code 0
+    path = figures[0]["path"]
+    total = clock_path.path_total(path)
+    print(f"temperature_c = {header_temperature(corner):g}")
+    for name, value in path:
+        print(f"clock_path_{name}_ps = {value:.3f}")
+    print(f"clock_path_ps = {total:.3f}")
+    clock_path.phase_check(figures[0]["pad"], total, delays[0])
     print(f"cpu_minutes = {cpu_minutes():.3g}")
 
 

@@ -6,6 +6,7 @@ import dataclasses
 
 import numpy as np
 
+from measure import clock_path
 from spice import Deck, SimulationError, run, run_many
 
 CODES    = 64
@@ -123,8 +124,23 @@ def load_includes(corner):
 # loads, and one settled period of i, q, ib and qb is kept for the code runs.
 PHASES = ("i", "q", "ib", "qb")
 
+# Receive clock path to the ck rise at code 0, node and edge, pad first.
+# clkrx inverts once, quad's buffer and five limiter stages six times, the
+# tree not at all, and pi four times (line, blend, output stage and driver).
+PAD_PATH   = (("v(f2)", "fall"), ("v(xrx.ck)", "rise"), ("v(xrx.i1)", "rise"), ("v(i)", "rise"))
+PI_PATH    = (("v(i)", "rise"), ("v(xpd0.la)", "fall"), ("v(xpd0.mix)", "rise"))
+PATH_NAMES = ("clkrx", "quad", "tree")
 
-def phases_deck(corner, front=FRONT, front_includes=FRONT_INCLUDES, max_step="1p"):
+# clkrx and quad each hold coupling capacitors, whose lead at 4 GHz can exceed
+# the stage's own lag, so their output may cross up to a quarter period before
+# the input; clkrx's does at tt. A CMOS stage only lags.
+PAD_LEADS = (PERIOD / 4, PERIOD / 4, 0.0)
+
+# A CMOS stage read on a wrapped edge shows as nearly a period.
+LONGEST = 3 * PERIOD / 4
+
+
+def phases_deck(corner, front=FRONT, front_includes=FRONT_INCLUDES, max_step="1p", path=False):
     half = corner.vdd / 2
     stop = SETTLE + 2 * PERIOD
     measures_lines = [f".meas tran rise_{phase} when v({phase})={half:.4f} rise=1 td={SETTLE:.4g}" for phase in PHASES]
@@ -132,8 +148,10 @@ def phases_deck(corner, front=FRONT, front_includes=FRONT_INCLUDES, max_step="1p
     body = LANE.format(vdd=f"{corner.vdd:g}", front=front, near=NEAR,
                        stop=f"{stop:.6g}", max_step=max_step, measures="\n".join(measures_lines))
     names = tuple(line.split()[2] for line in measures_lines)
-    return Deck(name="pi_phases", body=body, measures=names, stop=stop,
-                vectors=tuple(f"v({phase})" for phase in PHASES),
+    vectors = tuple(f"v({phase})" for phase in PHASES)
+    if path:
+        vectors += tuple(node for node, _ in PAD_PATH[:-1])
+    return Deck(name="pi_phases", body=body, measures=names, stop=stop, vectors=vectors,
                 includes=("analog/rxclk.sp",) + tuple(front_includes))
 
 
@@ -143,6 +161,8 @@ class Phases:
     waves:    dict            # V, each phase over that period
     rises:    np.ndarray      # ps, mid-rail rise of i, q, ib and qb after the source edge
     supply:   float           # A, mean supply current of the clock lane
+    path:     tuple = ()      # ps, (stage, delay) from the pad to i, pad first
+    pad:      float = 0.0     # ps, pad crossing of the path after the source edge
 
 
 def settled_period(result):
@@ -164,13 +184,44 @@ def settled_period(result):
     return local, waves
 
 
-def clock_phases(corner, folder, front=FRONT, front_includes=FRONT_INCLUDES, max_step="1p"):
-    """The settled clock lane's four phases, their rises and its supply current."""
-    result = run(phases_deck(corner, front, front_includes, max_step), corner, folder)
+def clock_phases(corner, folder, front=FRONT, front_includes=FRONT_INCLUDES, max_step="1p", path=False):
+    """The settled clock lane's four phases, their rises, its supply current and, if asked, the pad's path stages."""
+    result = run(phases_deck(corner, front, front_includes, max_step, path), corner, folder)
     time, waves = settled_period(result)
     origin = EDGE / 2 * 1e12
     rises = np.mod(np.array([result.measures[f"rise_{p}"] for p in PHASES]) * 1e12 - origin, PERIOD * 1e12)
-    return Phases(time=time, waves=waves, rises=rises, supply=-result.measures["supply"])
+    phases = Phases(time=time, waves=waves, rises=rises, supply=-result.measures["supply"])
+    if path:
+        phases.path, phases.pad = pad_path(result)
+    return phases
+
+
+def node_crossings(result, node, edge, start, stop):
+    """Crossings in ps of a written node at its mid-swing over [start, stop] in s."""
+    time = result.scale
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise SimulationError(f"{node}: nothing written from {start:.4g} to {stop:.4g} s")
+    level = clock_path.mid_level(result.vectors[node][inside], node)
+    return clock_path.crossings(time * 1e12, result.vectors[node], level, edge)
+
+
+def pad_path(result):
+    """Stages from the pad to i, back from the settled period's i rise, and the pad crossing's phase."""
+    start = SETTLE + PERIOD
+    period = PERIOD * 1e12
+    times = {node: node_crossings(result, node, edge, start, start + PERIOD) for node, edge in PAD_PATH}
+    ends = times["v(i)"][(times["v(i)"] >= start * 1e12) & (times["v(i)"] < start * 1e12 + period)]
+    if ends.size != 1:
+        raise SimulationError(f"pi_phases: i rises {ends.size} times in the settled period")
+    chain = [(name, times[node], lead * 1e12)
+             for name, (node, _), lead in zip(PATH_NAMES[::-1], PAD_PATH[-2::-1], PAD_LEADS[::-1])]
+    try:
+        stages = clock_path.stages_back(ends[0], chain, period, LONGEST * 1e12)
+    except ValueError as error:
+        raise SimulationError(f"pi_phases: {error}") from None
+    pad = ends[0] - sum(delay for _, delay in stages)
+    return tuple(stages), float(np.mod(pad - EDGE / 2 * 1e12, period))
 
 
 # ============================================================================
@@ -230,7 +281,7 @@ Rdd   vdd_source   vdd  10m
 """
 
 
-def stepped_deck(name, groups, corner, phases, max_step="1p"):
+def stepped_deck(name, groups, corner, phases, max_step="1p", path=False):
     half = corner.vdd / 2
     blocks, measures_lines = [], []
     for index, codes in enumerate(groups):
@@ -247,10 +298,24 @@ def stepped_deck(name, groups, corner, phases, max_step="1p"):
                            output_ics=" ".join(f"v(xpd{i}.mixb)=0" for i in range(len(groups))),
                            stop=f"{stop:.6g}", max_step=max_step, measures="\n".join(measures_lines))
     names = tuple(line.split()[2] for line in measures_lines)
-    return Deck(name=name, body=body, measures=names, stop=stop, includes=load_includes(corner))
+    vectors = tuple(node for node, _ in PI_PATH) if path and groups[0][0] == 0 else ()
+    return Deck(name=name, body=body, measures=names, stop=stop, vectors=vectors, includes=load_includes(corner))
 
 
-def stepped_figures(result, groups, phases):
+def pi_path(result, phases):
+    """Stages from i to the ck rise at code 0, back from that rise, after the pad's stages."""
+    period = PERIOD * 1e12
+    end = result.measures["ckrise0_0"] * 1e12
+    times = {node: node_crossings(result, node, edge, START, START + PERIOD) for node, edge in PI_PATH}
+    chain = [(node, times[node], 0.0) for node, _ in PI_PATH[::-1]]
+    try:
+        parts = clock_path.stages_back(end, chain, period, LONGEST * 1e12)
+    except ValueError as error:
+        raise SimulationError(f"pi_codes0: {error}") from None
+    return phases.path + (("pi", sum(delay for _, delay in parts)),)
+
+
+def stepped_figures(result, groups, phases, path=False):
     """Delay and duty error of every code of a stepped run, in ps."""
     found = result.measures
     origin = EDGE / 2 * 1e12
@@ -263,6 +328,9 @@ def stepped_figures(result, groups, phases):
             figures[code] = {"delay": float(np.mod(rise - origin, period)),
                              "duty": float(np.mod(fall - rise, period) - period / 2),
                              "phases": phases.rises, "supply": phases.supply}
+    if path and groups[0][0] == 0:
+        figures[0]["path"] = pi_path(result, phases)
+        figures[0]["pad"] = phases.pad
     return figures
 
 
@@ -271,15 +339,19 @@ def stepped_figures(result, groups, phases):
 RUN_CODES = 16
 
 
-def measure_stepped(corner, folder, max_step="1p", front=FRONT, front_includes=FRONT_INCLUDES, jobs=None):
-    """All 64 codes: the clock lane's phases once, then the codes on those phases."""
-    phases = clock_phases(corner, folder, front, front_includes, max_step)
+def measure_stepped(corner, folder, max_step="1p", front=FRONT, front_includes=FRONT_INCLUDES, jobs=None, path=False):
+    """All 64 codes: the clock lane's phases once, then the codes on those phases.
+
+    With path, code 0 also carries the receive clock path's stages as "path"
+    and the pad crossing's phase after the source edge as "pad".
+    """
+    phases = clock_phases(corner, folder, front, front_includes, max_step, path)
     runs = [[list(range(first, first + RUN_CODES))] for first in range(0, CODES, RUN_CODES)]
-    decks = [stepped_deck(f"pi_codes{first // RUN_CODES}", groups, corner, phases, max_step)
+    decks = [stepped_deck(f"pi_codes{first // RUN_CODES}", groups, corner, phases, max_step, path)
              for first, groups in zip(range(0, CODES, RUN_CODES), runs)]
     figures = {}
     for groups, result in zip(runs, run_many(decks, corner, folder, jobs=jobs)):
-        figures |= stepped_figures(result, groups, phases)
+        figures |= stepped_figures(result, groups, phases, path)
     return [figures[code] for code in sorted(figures)]
 
 
