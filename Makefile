@@ -8,7 +8,7 @@ CONFIG  := signoff/maulinkmargin.toml
 BLOCKS  := benches/blocks/design.toml
 PYTHON  ?= python3
 
-.PHONY: check test signoff lane model logic model-case block plots eye pda scan wireload2x datasheet
+.PHONY: check test signoff lane model logic model-case block plots eye drift pda scan wireload2x datasheet
 
 # ============================================================================
 # Continuous integration
@@ -57,6 +57,24 @@ plots:
 eye:
 	$(PYTHON) benches/eye_plot.py $(or $(RUN),build/signoff/maulinkmargin.sim.lane/spec/lane/$(CORNER)) \
 	    doc/plots/lane_eye_$(CORNER).png
+
+# Receive clock path delay at both ends of the temperature range, each process.
+# Each signoff sim empties its run folder, so the bench's log is kept at once.
+# A missed pi row leaves the path figures good and is printed, and a bench
+# that did not print them fails the table.
+DRIFT_RUNS := tt_0 tt_110 ss_0 ss_110 ff_0 ff_110
+
+drift:
+	@mkdir -p build/drift
+	@for run in $(DRIFT_RUNS); do \
+	    corner=$${run%_*}; temperature=$${run#*_}; \
+	    signoff sim $(CONFIG) pi --corner $$corner --at temp=$$temperature; \
+	    echo "make drift: $$run, signoff sim exit $$?"; \
+	    logs=$$(find build/signoff/maulinkmargin.sim.pi -name command.log); \
+	    [ $$(echo $$logs | wc -w) -eq 1 ] || { echo "make drift: $$run left no single bench log"; exit 1; }; \
+	    cp $$logs build/drift/$$run.log; \
+	done
+	$(PYTHON) -m measure.clock_path $(DRIFT_RUNS:%=build/drift/%.log)
 
 # ============================================================================
 # Not built yet
