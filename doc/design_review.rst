@@ -198,7 +198,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - 1 ps or finer, or several crossings averaged a code.
      - ``pi_monotonic``, ``pi_inl``, both steps in a failure note.
-     - Open: a curve run at 1 ps costs about 30 CPU minutes a corner. Figures of both steps are in the failure note on the time step (``pi-curve-step`` in ``signoff/pending``).
+     - Fixed: the pi bench runs the interpolator curve at a 1 ps step. The curve replays the settled clock lane's phases into four runs of 16 codes, which settle ten periods first. At 1 and 2 ps the INL is 5.08 and 5.18 ps at tt, 8.51 and 8.49 ps at ss, 9.72 and 9.75 ps at ff, with no non-monotonic step (failure note on the interpolator's time step). The model and lane benches keep the 2 ps curve.
    * - L6
      - The lane's measurement code had no test and took the eye's shift from the highest eye.
      - moderate
