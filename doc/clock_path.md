@@ -75,23 +75,23 @@ table. A code is 3.906 ps.
 
 | process | supply | R and C scale | delay at 0 °C | delay at 110 °C | drift | drift in codes | drift a degree |
 |---|---|---|---|---|---|---|---|
-| tt | 0.700 V | 1.0 | 189.83 ps | 200.24 ps | +10.41 ps | 2.66 | 0.095 ps |
-| ss | 0.665 V | 1.2 | 287.75 ps | 291.94 ps | +4.19 ps | 1.07 | 0.038 ps |
+| tt | 0.700 V | 1.0 | 189.85 ps | 200.30 ps | +10.44 ps | 2.67 | 0.095 ps |
+| ss | 0.665 V | 1.2 | 286.95 ps | 290.55 ps | +3.60 ps | 0.92 | 0.033 ps |
 | ff | 0.735 V | 0.8 | 105.14 ps | 121.85 ps | +16.71 ps | 4.28 | 0.152 ps |
 
 The delay grows with temperature at every process. The tt corner at 25 °C
 (`signoff sim signoff/maulinkmargin.toml pi --corner tt`) gives 192.56 ps,
 0.37 ps above the straight line between the two ends, so the drift is close to
-linear in temperature. The path takes more than a period at ss, 288 to 292 ps.
+linear in temperature. The path takes more than a period at ss, 287 to 291 ps.
 
 The parts of each run are given in the following table, in ps.
 
 | process | temperature | clkrx | quad | tree | pi | total |
 |---|---|---|---|---|---|---|
-| tt | 0 °C | −7.39 | 64.95 | 20.48 | 111.80 | 189.83 |
-| tt | 110 °C | −6.64 | 69.39 | 22.39 | 115.09 | 200.24 |
-| ss | 0 °C | 0.82 | 113.71 | 25.19 | 148.03 | 287.75 |
-| ss | 110 °C | 0.63 | 113.99 | 27.46 | 149.86 | 291.94 |
+| tt | 0 °C | −7.39 | 64.95 | 20.48 | 111.82 | 189.85 |
+| tt | 110 °C | −6.64 | 69.39 | 22.39 | 115.15 | 200.30 |
+| ss | 0 °C | 0.82 | 113.71 | 25.19 | 147.23 | 286.95 |
+| ss | 110 °C | 0.63 | 113.99 | 27.46 | 148.47 | 290.55 |
 | ff | 0 °C | −18.46 | 23.95 | 17.28 | 82.37 | 105.14 |
 | ff | 110 °C | −16.55 | 32.23 | 18.92 | 87.25 | 121.85 |
 
@@ -101,14 +101,13 @@ the interpolator carry it.
 
 ## 4 Drift against the eye
 
-The lane's eye at Vref is 0.830 UI wide at tt and 0.762 UI at ss on the worse
-slicer (`lane` bench, transistors, in the results of the project overview,
-section 2),
-which leaves 51.9 ps and 47.6 ps on each side of the centre. A lane trained at
-one end of the range and run at the other moves its sampling point by the
-whole drift. That is 10.4 ps or 20 % of the half eye at tt, and 4.2 ps or 9 %
-at ss. The lane has not been run at ff. Against the 0.65 UI limit, 40.6 ps a
-side, the 16.7 ps at ff is 41 %.
+The lane's eye at Vref is 0.830 UI wide at tt, 0.763 UI at ss and 0.835 UI
+at ff on the worse slicer (`lane` bench, transistors, in the results of the
+project overview, section 2), which leaves 51.9, 47.7 and 52.2 ps on each side
+of the centre. A lane trained at one end of the range and run at the other
+moves its sampling point by the whole drift. That is 10.4 ps or 20 % of the
+half eye at tt, 3.6 ps or 8 % at ss and 16.7 ps or 32 % at ff. Against the
+0.65 UI limit, 40.6 ps a side, the 16.7 ps at ff is 41 %.
 
 ## 5 When to retrain
 
@@ -121,14 +120,14 @@ given in the following table.
 
 | process | drift a degree | temperature change for 3.3 ps |
 |---|---|---|
-| tt | 0.095 ps | 34.9 °C |
-| ss | 0.038 ps | 86.7 °C |
+| tt | 0.095 ps | 34.7 °C |
+| ss | 0.033 ps | 100.9 °C |
 | ff | 0.152 ps | 21.7 °C |
 
 The lane must therefore be retrained whenever the die temperature has moved by
 more than 20 °C from its temperature at the last training, which covers the
 fast process. Training once for the whole range is not enough at any
-process. The drift across the range, 4.2 to 16.7 ps, exceeds the 3.3 ps that
+process. The drift across the range, 3.6 to 16.7 ps, exceeds the 3.3 ps that
 are left, and at ff it exceeds the 12 ps limit on its own.
 
 The rule holds once training meets its budget. In the results of the project
