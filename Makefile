@@ -2,13 +2,15 @@
 # Makefile   tests, sign-off and lane runs of the data slice
 # ----------------------------------------------------------------------------
 
-CORNER  ?= tt
-RSCALE  ?=
-CONFIG  := signoff/maulinkmargin.toml
-BLOCKS  := benches/blocks/design.toml
-PYTHON  ?= python3
+CORNER   ?= tt
+RSCALE   ?=
+CONFIG   := signoff/maulinkmargin.toml
+BLOCKS   := benches/blocks/design.toml
+CROSSED  := benches/blocks/crossed.toml
+CROSSING ?= c1 c2 c3 c4
+PYTHON   ?= python3
 
-.PHONY: check test signoff lane model logic model-case block plots eye pda scan wireload2x datasheet
+.PHONY: check test signoff lane model logic model-case block crossed plots eye pda scan wireload2x datasheet
 
 # ============================================================================
 # Continuous integration
@@ -48,6 +50,14 @@ model-case:
 # Block decks while designing, for example make block BENCH=blk_div2 CORNER=ss
 block:
 	signoff sim $(BLOCKS) $(BENCH) --corner $(CORNER)
+
+# Block decks at the crossed corners, one crossing at a time because the tool
+# takes one corner a run: make crossed BENCH=blk_div2, or CROSSING=c2 for one.
+# Every crossing runs, and the target fails if any of them did.
+crossed:
+	@status=0; for crossing in $(CROSSING); do \
+	    signoff sim $(CROSSED) $(BENCH) --corner $$crossing || status=1; \
+	done; exit $$status
 
 plots:
 	$(PYTHON) channel/plot.py
