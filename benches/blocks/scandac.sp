@@ -1,60 +1,125 @@
 * ----------------------------------------------------------------------------
-* scandac.sp   scan DAC output currents at the ends and middle code
+* scandac.sp   scan DAC output current difference at every code
 * ----------------------------------------------------------------------------
 
 .param wire=1 node=0.3
 
 * ============================================================================
-* Supplies
+* Supplies and code
 * ============================================================================
 
-Vdd vdd 0 {vdd}
+Vdd    vdd    0 {vdd}
+Vcode6 code6  0 0
+Vcode5 code5  0 0
+Vcode4 code4  0 0
+Vcode3 code3  0 0
+Vcode2 code2  0 0
+Vcode1 code1  0 0
+Vcode0 code0  0 0
 
 * The outputs are held at 0.3 V, where the slicer's tp and tn sit while the
 * decision forms, and each current is read in its own source.
-Vtp0  tp0  0 {node}
-Vtn0  tn0  0 {node}
-Vtp63 tp63 0 {node}
-Vtn63 tn63 0 {node}
-Vtp64 tp64 0 {node}
-Vtn64 tn64 0 {node}
-Vtp127 tp127 0 {node}
-Vtn127 tn127 0 {node}
+Vtp   tp    0 {node}
+Vtn   tn    0 {node}
 
 * ============================================================================
-* DACs at codes 0, 63, 64 and 127
+* DAC under test
 * ============================================================================
 
-Xcode0  0   0   0   0   0   0   0   tp0  tn0  vdd 0 scandac
-Xcode63 0   vdd vdd vdd vdd vdd vdd tp63 tn63 vdd 0 scandac
-Xcode64 vdd 0   0   0   0   0   0   tp64 tn64 vdd 0 scandac
-Xcode127 vdd vdd vdd vdd vdd vdd vdd tp127 tn127 vdd 0 scandac
-
-* ============================================================================
-* Analysis
-* ============================================================================
+Xdac  code6 code5 code4 code3 code2 code1 code0 tp tn vdd 0 scandac
 
 * The DAC bias diodes start on and small pivots stand, since a first
 * operating-point guess with every switch off can be singular
 .options pivrel=1e-9
-.nodeset v(xcode0.reference)=0.25 v(xcode0.biashigh)={vdd-0.3} v(xcode0.biaslow)={vdd-0.3} v(xcode63.reference)=0.25 v(xcode63.biashigh)={vdd-0.3} v(xcode63.biaslow)={vdd-0.3} v(xcode64.reference)=0.25 v(xcode64.biashigh)={vdd-0.3} v(xcode64.biaslow)={vdd-0.3} v(xcode127.reference)=0.25 v(xcode127.biashigh)={vdd-0.3} v(xcode127.biaslow)={vdd-0.3}
-.tran 1p 50p 0 1p
+.nodeset v(xdac.reference)=0.25 v(xdac.biashigh)={vdd-0.3} v(xdac.biaslow)={vdd-0.3}
 
-* Current into tp and tn of each DAC, then their difference in uA
-.meas tran itp0    FIND i(Vtp0) AT=40p
-.meas tran itn0    FIND i(Vtn0) AT=40p
-.meas tran itp63   FIND i(Vtp63) AT=40p
-.meas tran itn63   FIND i(Vtn63) AT=40p
-.meas tran itp64   FIND i(Vtp64) AT=40p
-.meas tran itn64   FIND i(Vtn64) AT=40p
-.meas tran itp127  FIND i(Vtp127) AT=40p
-.meas tran itn127  FIND i(Vtn127) AT=40p
-.meas tran difference0_ua PARAM='(itp0-itn0)*1e6'
-.meas tran difference63_ua PARAM='(itp63-itn63)*1e6'
-.meas tran difference64_ua PARAM='(itp64-itn64)*1e6'
-.meas tran difference127_ua PARAM='(itp127-itn127)*1e6'
-.meas tran total_ua PARAM='(itp64+itn64)*1e6'
-.meas tran supply FIND i(Vdd) AT=40p
-.meas tran unit_ua         PARAM='(difference127_ua-difference0_ua)/254'
-.meas tran supply_ua PARAM='-supply*1e6/4'
+* ============================================================================
+* Code sweep
+* ============================================================================
+* Each code gets its own operating point. The difference I(tp) - I(tn) is in
+* uA, and each step is divided by the mean step over the whole range.
+.control
+let supply = @vdd[dc]
+let difference = vector(128)
+let total = vector(128)
+let drawn = vector(128)
+let code = 0
+while code < 128
+  let level6 = supply * (floor(code / 64) - 2 * floor(code / 128))
+  let level5 = supply * (floor(code / 32) - 2 * floor(code / 64))
+  let level4 = supply * (floor(code / 16) - 2 * floor(code / 32))
+  let level3 = supply * (floor(code / 8)  - 2 * floor(code / 16))
+  let level2 = supply * (floor(code / 4)  - 2 * floor(code / 8))
+  let level1 = supply * (floor(code / 2)  - 2 * floor(code / 4))
+  let level0 = supply * (code - 2 * floor(code / 2))
+  alter vcode6 dc = level6
+  alter vcode5 dc = level5
+  alter vcode4 dc = level4
+  alter vcode3 dc = level3
+  alter vcode2 dc = level2
+  alter vcode1 dc = level1
+  alter vcode0 dc = level0
+  op
+  let difference[code] = (i(vtp) - i(vtn)) * 1e6
+  let total[code] = (i(vtp) + i(vtn)) * 1e6
+  let drawn[code] = -i(vdd) * 1e6
+  let code = code + 1
+end
+
+* Steps, the least and most of them, and those at the 8-code boundaries,
+* where the lower segment hands over to the upper one
+let mean_step = (difference[127] - difference[0]) / 127
+let step = vector(127)
+let index = 0
+while index < 127
+  let step[index] = (difference[index + 1] - difference[index]) / mean_step
+  let index = index + 1
+end
+let smallest = step[0]
+let largest = step[0]
+let index = 1
+while index < 127
+  if step[index] < smallest
+    let smallest = step[index]
+  end
+  if step[index] > largest
+    let largest = step[index]
+  end
+  let index = index + 1
+end
+let boundary_smallest = step[7]
+let boundary_largest = step[7]
+let index = 15
+while index < 127
+  if step[index] < boundary_smallest
+    let boundary_smallest = step[index]
+  end
+  if step[index] > boundary_largest
+    let boundary_largest = step[index]
+  end
+  let index = index + 8
+end
+let difference0 = difference[0]
+let difference63 = difference[63]
+let difference64 = difference[64]
+let difference127 = difference[127]
+let mid_step = difference[64] - difference[63]
+let step64 = step[63]
+let total64 = total[64]
+let supply_ua = drawn[64]
+let unit_ua = mean_step / 2
+echo "difference0_ua = $&difference0"
+echo "difference63_ua = $&difference63"
+echo "difference64_ua = $&difference64"
+echo "difference127_ua = $&difference127"
+echo "mid_step_ua = $&mid_step"
+echo "step64_lsb = $&step64"
+echo "total_ua = $&total64"
+echo "supply_ua = $&supply_ua"
+echo "unit_ua = $&unit_ua"
+echo "smallest_step_lsb = $&smallest"
+echo "largest_step_lsb = $&largest"
+echo "boundary_smallest_lsb = $&boundary_smallest"
+echo "boundary_largest_lsb = $&boundary_largest"
+.endc
 .end
