@@ -149,6 +149,8 @@ The commands are given in the following table.
 | `make logic` | runs the logic bench, the cocotb cases around the model under Icarus |
 | `make model-case` | writes the committed tt model case `tests/cases/model_tt.json` from a model bench run |
 | `make block BENCH=blk_div2 CORNER=ss` | runs one block deck of `benches/blocks/design.toml` |
+| `make crossed BENCH=blk_div2` | runs one block deck at the four crossed corners of `benches/blocks/crossed.toml` |
+| `make drift` | runs the pi bench at 0 and 110 °C at tt, ss and ff and prints the receive clock path's delay and drift |
 | `make plots`, `make eye CORNER=ss` | writes the training trace and a lane eye plot |
 
 `.ci/run` installs the Python packages, calls `make check` and prints its
@@ -171,4 +173,4 @@ The folders are listed in the following table.
 | `spice/` | the ngspice runner and its core slots |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `tests/` | unit tests, the logic bench's cases in `tests/logic/`, the model case in `tests/cases/`, fault patches in `tests/faults/` |
-| `doc/` | logic datasheet, review table, crossed corners, design failures and plots |
+| `doc/` | logic datasheet, clock path datasheet, review table, crossed corners, design failures and plots |
