@@ -133,7 +133,11 @@ XFs2_1  s2q_1  ws_1  fs2_1  vdd 0  latch
 XFs3_1  s3_1   ws_1  fs3_1  vdd 0  latch
 
 .param wire=1
-.tran 1p 12.357n
+
+* The operating point of the dividers and latches fails to converge at ss
+* and 0 C, so the run starts from zero with uic, as a supply ramp would,
+* and settles while rst is high.
+.tran 1p 12.357n uic
 
 * ============================================================================
 * Figures

@@ -62,7 +62,11 @@ Rd     vss_d  0    1k
 Croute ck1    0    {5f*cscale}
 
 .param wire=1
-.tran 1p 8.732n
+
+* The operating point of the dividers and latches fails to converge at ss
+* and 0 C, so the run starts from zero with uic, as a supply ramp would,
+* and settles while rst is high.
+.tran 1p 8.732n uic
 
 * ============================================================================
 * Figures
