@@ -195,8 +195,11 @@ to C4 by the crossed configuration.
 The unit current at tt was 0.160 uA before, so the scan span moves by about
 2 %. The `blk_slicer` deck still runs at tt with a clock to q of 48.01 ps and
 its last decision low, but it carries the trim DACs only. The `slicer`
-command bench, which prints the scan span with the scan DAC attached, was not
-run with the repaired DAC.
+command bench carries the scan DAC. With the repaired DAC,
+`signoff sim signoff/maulinkmargin.toml slicer --corner tt --at dvt=0.04`
+prints scan thresholds of -175.7 and +124.6 mV at codes 0 and 127, so a span
+of 124.7 mV on the smaller side against at least 100 mV, 2.365 mV a code, and
+an offset after trim of 0.81 mV. It was run at tt alone.
 
 ### 5.2 Serialiser and demux operating point
 
@@ -250,5 +253,5 @@ The cases left open at the crossings are listed in the following table.
 | quadrature spacing at C4 | 48.75 to 80.16 ps | the interpolator's INL has not been run at C4 |
 
 The command benches (`slicer` at both signs of the offset, `slicer_mc`, `pi`,
-`model` and `lane`) were not run at the crossings, and the `slicer` bench was
-not run with the repaired scan DAC.
+`model` and `lane`) were not run at the crossings. With the repaired scan DAC
+the `slicer` bench ran at tt only.
