@@ -110,7 +110,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - The scan threshold is a signed current into the scan slicer.
      - ``slicer`` bench prints the scan span at each corner.
-     - Built: ``scandac`` sources a signed current into the scan slicer's tp and tn. ``slicer`` bench prints scan_span_mv at each corner (143 mV at ss, 136 mV at ff from the block runs).
+     - Built: ``scandac`` sources a signed current into the scan slicer's tp and tn. ``slicer`` bench prints scan_span_mv at each corner: 125.6, 144.4 and 137.3 mV at tt, ss and ff in the clean-clone run of ``.ci/run``, with the scan DAC whose segments run at equal current density.
    * - R13
      - Slow devices with a 40 ohm termination give an eye of about 58 mV.
      - moderate
