@@ -210,7 +210,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - No block run that nothing reads, one ngspice process a core overall.
      - CI wall and CPU time of each landing.
-     - Partly fixed: the slicer bench keeps calibration, offset and the scan span (8.1 instead of about 40 CPU minutes at tt for both signs), the block decks left the sign-off run for a design configuration, and every ngspice run takes a machine-wide core slot. The run still exceeds its CPU budget (R16, ``ci-cost``).
+     - Partly fixed: the slicer bench keeps calibration, offset and the scan span, the block decks left the sign-off run for a design configuration, and every ngspice run takes a machine-wide core slot. The runner's control section quits, which had doubled every analysis, the interpolator curve replays the settled clock lane's phases, and the slicer searches run at a 2 ps step. A clean-clone ``.ci/run`` took 47 minutes on 8 cores and 228 CPU minutes, still above its CPU budget (R16, ``ci-cost``).
    * - L8
      - The receive clock path drifts after training, unmeasured.
      - serious
@@ -270,7 +270,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - CPU minutes of every bench printed, a cheap interpolator curve, the model-row fault where its rerun is short.
      - ``.ci/run`` prints wall and CPU time.
-     - Partly fixed: ``.ci/run`` prints its wall and CPU time, and the lane and model benches print their CPU minutes. The curve run still costs about 20 CPU minutes (``ci-cost``).
+     - Partly fixed: ``.ci/run`` prints its wall and CPU time, every bench prints its CPU minutes, and the README records them. The interpolator curve costs about 4 CPU minutes a corner at 2 ps and 7 at 1 ps under the run's load. The lane bench still costs 32 to 38 CPU minutes a corner and the whole run 228 (``ci-cost``). The model-row fault is not planted (``fault-circuit-model``).
    * - L18
      - Deskew does not split the interpolator's own duty error.
      - moderate
@@ -282,4 +282,4 @@ The findings and their coverage are listed in the following table.
      - serious
      - No timeout in seconds in the project's runs, never more ngspice processes than cores.
      - ``.ci/run`` on a clean clone on a loaded machine.
-     - Fixed: the runner has no time limit and every ngspice run waits for one of as many machine-wide slots as there are cores. signoff's bench ``minutes`` is the only time-out.
+     - Fixed: the runner has no time limit and every ngspice run waits for one of as many machine-wide slots as there are cores, trying every slot again while all are busy. signoff's bench ``minutes`` is the only time-out. A clean-clone ``.ci/run`` beside other work on the same machine passed in 47 minutes.

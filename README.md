@@ -34,42 +34,40 @@ sequencer.
 The figures of the slice are given in the following table. Each names its
 bench and says whether it comes from transistors (ASAP7 BSIM-CMG devices in
 ngspice, pre-layout, with wire loads and junction areas), from the model or
-from the RTL. The figures come from one run of `.ci/run` on a clean clone
-with an empty HOME (`signoff run signoff/maulinkmargin.toml`), which took
-101 minutes on 8 cores and 494 CPU minutes. In that run the model and
-lane benches at ff and the mismatch bench stopped on a time step of a slicer
-block run that found no solution, and the verdict was SIGNOFF FAIL. The slicer
-block runs now retry such a step with the next solver options, and these
-three were run again with `signoff sim signoff/maulinkmargin.toml BENCH
---corner C`, which gave the ff column of the model rows and the mismatch
-figure. The ff lane was still in its transient when these figures were
-written, so its column reads not run. The runs share every circuit of this
-tree and differ from it only in that retry and in the CPU figure that every
-bench now prints. A dash means that the row is not bound at that corner.
+from the RTL. They come from one run of `.ci/run` on a clean clone of commit
+91c3b6d beside a copy of the shared folder, with an empty HOME
+(`signoff run signoff/maulinkmargin.toml`). The run took 47 minutes on 8
+cores and 228 CPU minutes, and its verdict was SIGNOFF OPEN: the deskew row
+and the flow rows failed, each with its row in `signoff/pending`, and both
+faults were caught. Later commits changed documents, block decks outside the
+sign-off run and the pending list only. A dash means that the row is not
+bound at that corner.
 
 | figure | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| PRBS7 bits compared | at least 127 | 136 | 136 | not run | `lane`, transistors |
-| PRBS7 bit errors | 0 | 0 | 0 | not run | `lane`, transistors |
-| scan slicer disagreements with the even slicer | none set | 0 | 0 | not run | `lane`, transistors |
-| eye height at the data phase, worse slicer | at least 60 mV at ss | 124.7 mV | 134.9 mV | - | `lane`, transistors |
-| eye width at Vref, worse slicer | at least 0.65 UI at ss | 0.830 UI | 0.762 UI | - | `lane`, transistors |
-| energy, bit and a sixteenth of the clock lane | at most 1.0 pJ/bit at tt | 0.319 pJ/bit | - | - | `lane`, transistors |
-| model eye height on the lane's bits |  | 124.0 mV | 133.7 mV | not run | `lane`, model |
-| model eye width on the lane's bits |  | 0.782 UI | 0.792 UI | not run | `lane`, model |
-| height agreement, model against transistors | at most 20 % | 0.6 % | 0.9 % | not run | `lane`, model and transistors |
-| width agreement, model against transistors | at most 20 % | 5.7 % | 4.0 % | not run | `lane`, model and transistors |
-| deskew error, worst of 16 bits trained by the RTL | at most 12 ps | 11.19 ps | 13.20 ps (missed) | 20.24 ps (missed) | `model`, model and RTL |
-| deskew error, the model's own training at 129 skews | none set | 12.97 ps | 15.16 ps | 21.68 ps | `model`, model |
-| timing margin at 1e-12 (stretch, estimate) | at least 0.35 UI | 0.574 UI | 0.631 UI | 0.550 UI | `model`, model |
-| slicer offset after trim, dvt +40 mV | at most 6 mV | 0.81 mV | 0.94 mV | 0.81 mV | `slicer`, transistors |
+| PRBS7 bits compared | at least 127 | 136 | 136 | 136 | `lane`, transistors |
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | `lane`, transistors |
+| scan slicer disagreements with the even slicer | none set | 0 of 76 | 0 of 72 | 0 of 72 | `lane`, transistors |
+| eye height at the data phase, worse slicer | at least 60 mV at ss | 124.0 mV | 135.5 mV | 97.8 mV | `lane`, transistors |
+| eye width at Vref, worse slicer | at least 0.65 UI at ss | 0.831 UI | 0.763 UI | 0.835 UI | `lane`, transistors |
+| energy, bit and a sixteenth of the clock lane | at most 1.0 pJ/bit at tt | 0.319 pJ/bit | 0.248 pJ/bit | 0.409 pJ/bit | `lane`, transistors |
+| model eye height on the lane's bits | none set | 124.0 mV | 133.7 mV | 95.3 mV | `lane`, model |
+| model eye width on the lane's bits | none set | 0.783 UI | 0.792 UI | 0.704 UI | `lane`, model |
+| height agreement, model against transistors | at most 20 % | 0.04 % | 1.3 % | 2.5 % | `lane`, model and transistors |
+| width agreement, model against transistors | at most 20 % | 5.8 % | 3.9 % | 15.7 % | `lane`, model and transistors |
+| deskew error, worst of 16 bits trained by the RTL | at most 12 ps | 13.06 ps (missed) | 15.06 ps (missed) | 19.86 ps (missed) | `model`, model and RTL |
+| deskew error, the model's own training at 129 skews | none set | 13.06 ps | 17.67 ps | 22.41 ps | `model`, model |
+| timing margin at 1e-12 (stretch, estimate) | at least 0.35 UI | 0.582 UI | 0.627 UI | 0.549 UI | `model`, model |
+| slicer offset after trim, dvt +40 mV | at most 6 mV | 0.81 mV | 0.94 mV | 1.06 mV | `slicer`, transistors |
 | slicer offset after trim, dvt -40 mV | at most 6 mV | 2.69 mV | 1.19 mV | 1.06 mV | `slicer`, transistors |
-| scan DAC span, smaller side | at least 100 mV | 130.0 mV | 144.1 mV | 137.8 mV | `slicer`, transistors |
+| scan DAC span, smaller side | at least 100 mV | 125.6 mV | 144.4 mV | 137.3 mV | `slicer`, transistors |
 | slicer offset after trim, 10 mismatch seeds | at most 6 mV | 3.06 mV | - | - | `slicer_mc`, transistors |
 | interpolator codes a period | at least 64 | 64 | 64 | 64 | `pi`, transistors |
-| interpolator non-monotonic steps | 0 | 0 | 1 (missed) | 0 | `pi`, transistors |
-| interpolator INL | at most 10 ps | 5.00 ps | 8.57 ps | 9.67 ps | `pi`, transistors |
-| interpolator ck duty error | none set | 9.1 ps | 26.2 ps | 12.5 ps | `pi`, transistors |
+| interpolator non-monotonic steps | 0 | 0 | 0 | 0 | `pi`, transistors |
+| interpolator smallest step | none set | 2.52 ps | 0.82 ps | 1.50 ps | `pi`, transistors |
+| interpolator INL | at most 10 ps | 5.08 ps | 8.51 ps | 9.72 ps | `pi`, transistors |
+| interpolator ck duty error | none set | 9.0 ps | 23.1 ps | 12.6 ps | `pi`, transistors |
+| receive clock path, pad to ck at code 0 | none set | 192.6 ps | 290.5 ps | 105.1 ps | `pi`, transistors |
 | channel loss at 4 GHz | 3.8 to 4.2 dB | 4.00 dB | 4.00 dB | 4.00 dB | `channel`, trace model |
 | far-end coupling at 4 GHz, each neighbour | -26 to -24 dB | -25.01 dB | -25.01 dB | -25.01 dB | `channel`, trace model |
 | logic bench cases failed or missing | 0 | 0 | - | - | `logic`, RTL in Icarus around the model |
@@ -95,33 +93,38 @@ The timing margin is an estimate from the model, with 1.5 ps rms random
 jitter and 2 mV rms noise at 1e-12. The `model` bench trains 16 bits whose
 skews lie on the quarter-code grid from -0.5 to +0.5 UI with the RTL under
 cocotb, and prints beside it the model's own training, which follows the
-same rules, at all 129 quarter-code skews.
+same rules, at all 129 quarter-code skews. The interpolator curve of the
+`model` and `lane` benches runs at a 2 ps step and that of the `pi` bench at
+1 ps. The receive clock path's drift from 0 to 110 °C is given in
+`doc/clock_path.md`.
 
 The lane's eyes at tt and ss are shown in `doc/plots/lane_eye_tt.png` and
 `doc/plots/lane_eye_ss.png` (written by `make eye` from the lane bench's run
-folders of that run), the deskew search of one bit on the tt model case in
+folders), the deskew search of one bit on the tt model case in
 `doc/plots/training_trace_tt.png` (`make plots`), and the channel's loss and
-coupling in `doc/plots/channel_loss.png` (`channel/plot.py`).
+coupling in `doc/plots/channel_loss.png` (`channel/plot.py`). Both eyes come
+from the run above.
 
-The CPU minutes of each bench in that run are given in the following table.
-The lane and model benches print their own, which include every ngspice and
-Icarus run that they start. For the other benches the figure is the sum of
-the elapsed times of their ngspice runs, each on one core, and for the logic
-bench the CPU time of a run of `make logic` on the same RTL outside that run.
+The CPU minutes of each bench in that run are given in the following table,
+as each bench printed them, with every ngspice and Icarus run that it starts.
+The rest of the 228 minutes went to the unit tests, about 5 minutes, and to
+the two faults, about 20 minutes, which rerun the logic bench and the slicer
+bench at every corner.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| lane | 88.1 | 80.4 | not run |
-| model | 53.1 | 45.7 | 53.5 |
-| pi | 26.4 | 22.4 | 29.1 |
-| slicer, both signs | 15.7 | 14.6 | 15.5 |
-| slicer_mc | 24.5 | - | - |
+| lane | 37.4 | 32.0 | 37.8 |
+| model | 16.9 | 12.6 | 14.9 |
+| pi | 7.1 | 7.1 | 7.0 |
+| slicer, both signs | 6.2 | 3.6 | 5.4 |
+| slicer_mc | 8.2 | - | - |
 | channel | 0.0 | 0.0 | 0.0 |
-| logic | 6.8 | - | - |
+| logic | 6.1 | - | - |
 
-The whole run is above the 200 CPU minutes and the 60 minutes on 8 cores that
-it must fit. The interpolator curve run costs about 20 CPU minutes and runs
-nine times, in the `pi`, `model` and `lane` benches at each corner.
+The run is inside 60 minutes on 8 cores but above its 200 CPU minutes.
+The lane's transient alone costs 20 to 24 CPU minutes a corner, and the block
+runs of the model and lane benches 11 to 15. The figures were taken under the
+whole run's load, which raises each process's CPU time.
 
 Rows not yet met, and parts of the specification not built yet, are listed
 with their reasons in `signoff/pending`, which `make check` prints. The
