@@ -186,13 +186,13 @@ The findings and their coverage are listed in the following table.
      - serious
      - The model eye on exactly the transistor eye's bits and history.
      - ``height_agreement``, ``width_agreement``.
-     - Fixed: the model's eye takes the transistor eye's bit slots and preceding bits. Height agreement 0.6 and 0.9 %, width agreement 5.7 and 4.0 % at tt and ss.
+     - Fixed: the model's eye takes the transistor eye's bit slots and preceding bits. Height agreement 0.04, 1.3 and 2.5 %, width agreement 5.8, 3.9 and 15.7 % at tt, ss and ff in the clean-clone run.
    * - L4
      - The odd eye was probed at the even slicer's input.
      - moderate
      - Each phase judged at its own slicer input, the worse reported.
      - ``eye_height``, ``eye_width``.
-     - Fixed: the lane records ``inpo``, judges dck samples on ``inpe`` and dckb samples on ``inpo`` and reports the worse. 124.7 mV and 0.830 UI at tt, 134.9 mV and 0.762 UI at ss, the worse slicer.
+     - Fixed: the lane records ``inpo``, judges dck samples on ``inpe`` and dckb samples on ``inpo`` and reports the worse. 124.0 mV and 0.831 UI at tt, 135.5 mV and 0.763 UI at ss, 97.8 mV and 0.835 UI at ff, the worse slicer, in the clean-clone run.
    * - L5
      - The interpolator rows ran at a 2 ps step with one crossing a code.
      - moderate

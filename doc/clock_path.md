@@ -80,7 +80,7 @@ table. A code is 3.906 ps.
 | ff | 0.735 V | 0.8 | 105.14 ps | 121.85 ps | +16.71 ps | 4.28 | 0.152 ps |
 
 The delay grows with temperature at every process. The tt corner at 25 °C
-(`signoff sim signoff/maulinkmargin.toml pi --corner tt`) gives 192.56 ps,
+(the `pi` bench in the clean-clone run of the project overview) gives 192.59 ps,
 0.37 ps above the straight line between the two ends, so the drift is close to
 linear in temperature. The path takes more than a period at ss, 287 to 291 ps.
 
@@ -131,8 +131,8 @@ process. The drift across the range, 3.6 to 16.7 ps, exceeds the 3.3 ps that
 are left, and at ff it exceeds the 12 ps limit on its own.
 
 The rule holds once training meets its budget. In the results of the project
-overview (section 2), the `model` bench centres the worst of 16 bits 11.19,
-13.20 and 20.24 ps off at tt, ss and ff (model and RTL), above the 12 ps limit
+overview (section 2), the `model` bench centres the worst of 16 bits 13.06,
+15.06 and 19.86 ps off at tt, ss and ff (model and RTL), above the 12 ps limit
 before any drift, so the `deskew` row is open and no allowance for drift is
 left. The supply's drift within its ±5 % is not
 measured here and is not part of the rule.
