@@ -111,18 +111,24 @@ def test_garbled_core_setting_fails(value):
         slot_count({"MAULINK_CORES": value})
 
 
-def test_a_third_run_waits_for_one_of_two_slots(tmp_path):
+def both_slots_and_a_waiter(folder):
+    """Both of two slots held, and a thread waiting for either of them."""
     entered = threading.Event()
 
     def third():
-        with core_slot(tmp_path, count=2):
+        with core_slot(folder, count=2):
             entered.set()
 
-    first, second = core_slot(tmp_path, count=2), core_slot(tmp_path, count=2)
-    first.__enter__()
-    second.__enter__()
+    held = [core_slot(folder, count=2), core_slot(folder, count=2)]
+    for slot in held:
+        slot.__enter__()
     waiter = threading.Thread(target=third)
     waiter.start()
+    return held, waiter, entered
+
+
+def test_a_third_run_waits_for_one_of_two_slots(tmp_path):
+    (first, second), waiter, entered = both_slots_and_a_waiter(tmp_path)
     # The waiter can only be late on a loaded machine, never early
     waiter.join(0.3)
     assert not entered.is_set()
@@ -133,17 +139,7 @@ def test_a_third_run_waits_for_one_of_two_slots(tmp_path):
 
 
 def test_a_waiter_takes_the_slot_that_frees_first(tmp_path):
-    entered = threading.Event()
-
-    def third():
-        with core_slot(tmp_path, count=2):
-            entered.set()
-
-    first, second = core_slot(tmp_path, count=2), core_slot(tmp_path, count=2)
-    first.__enter__()
-    second.__enter__()
-    waiter = threading.Thread(target=third)
-    waiter.start()
+    (first, second), waiter, entered = both_slots_and_a_waiter(tmp_path)
     # Only the second slot frees: a waiter bound to the first would never enter
     second.__exit__(None, None, None)
     waiter.join()
