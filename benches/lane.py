@@ -93,9 +93,8 @@ def block_runs(corner, folder, jobs):
     vref, mid = levels.vref, 1 << (TRIM_BITS - 1)
     cases = [(EVEN_OFFSET, mid, ()), (ODD_OFFSET, mid, ()), (0.0, mid, ())]
     with concurrent.futures.ThreadPoolExecutor(6) as pool:
-        # The model needs the curve to a fraction of a code, not the INL to
-        # a tenth of a ps, so this copy runs at a coarser step than the pi bench.
-        curve = pool.submit(pi_runs.measure_stepped, corner, folder / "pi", max_step="2p", jobs=jobs)
+        # The same runs as the pi bench's, so that one bench makes them and the others read them.
+        curve = pool.submit(pi_runs.measure_stepped, corner, folder / "pi", max_step="1p", jobs=jobs, path=True)
         steps = pool.submit(link_runs.responses, corner, folder / "link", vref)
         lsb = pool.submit(slicer_runs.trim_lsb, corner, folder / "trim", vref, jobs=jobs)
         offsets = pool.submit(slicer_runs.offsets_mv, corner, folder / "offsets", cases, vref, jobs=jobs)
