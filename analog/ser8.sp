@@ -5,9 +5,10 @@
 * The eight inputs must change between 50 ps and 350 ps after the rising edge of
 * ck1, once a word. The serial order at the final mux output is d0 first, then
 * d1, d2 and so on to d7. Bits d0, d2, d4 and d6 are sent on e, the others on o.
-* Each rising edge of ck1 follows a rising edge of ck by 70 to 125 ps. Bit d0 of
-* the word launched from that edge of ck1 leaves the final mux in the ck low
-* phase that starts 3.5 ck periods after that edge of ck.
+* Each rising edge of ck1 follows a rising edge of ck, by 69.7, 89.6 and 124.6 ps
+* at ff, tt and ss on the blk_ser8 deck. Bit d0 of the word launched from that
+* edge of ck1 leaves the final mux in the ck low phase that starts 3.5 ck
+* periods after that edge of ck.
 *
 * Output e changes shortly after each rising edge of ck and is stable while ck is
 * low. Output o changes shortly after each falling edge of ck and is stable while
