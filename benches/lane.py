@@ -160,15 +160,16 @@ def residuals_of(case, bit):
 
 @dataclasses.dataclass
 class ModelFigures:
-    logic:     list           # the logic's 16 bits, trim, data and scan codes and centring error
-    skews:     np.ndarray     # s, of the logic's 16 bits
-    codes:     dict           # codes of the bit the lane carries
-    flags:     dict           # trim flags of that bit
-    sampler:   link_model.Sampler
-    eye:       link_model.Eye
-    trained:   list = None    # model bench: the model's own training at every skew
-    centring:  np.ndarray = None
-    tub:       bathtub_model.Bathtub = None
+    logic:           list           # the logic's 16 bits, trim, data and scan codes and centring error
+    skews:           np.ndarray     # s, of the logic's 16 bits
+    codes:           dict           # codes of the bit the lane carries
+    flags:           dict           # trim flags of that bit
+    sampler:         link_model.Sampler
+    eye:             link_model.Eye
+    trained:         list = None    # model bench: the model's own training at every skew
+    centring:        np.ndarray = None
+    tub:             bathtub_model.Bathtub = None
+    clock_crosstalk: float = 0.0    # s, model bench: peak move of the clock lane's edges by its neighbours
 
 
 def run_model(case, folder, bench):
@@ -204,7 +205,9 @@ def run_model(case, folder, bench):
         skewed = model_case.sampler_of(case, residuals, skew)
         centring.append(max(training.centring_error(link, skewed, entry["data_code"], bits["victim"], neighbours)))
     figures.trained, figures.centring = trained, np.array(centring)
-    figures.tub = bathtub_model.bathtub(link, sampler, bits["victim"], codes["data_code"], neighbours)
+    figures.clock_crosstalk = link_model.clock_crosstalk(link, neighbours)
+    figures.tub = bathtub_model.bathtub(link, sampler, bits["victim"], codes["data_code"], neighbours,
+                                        clock_jitter=figures.clock_crosstalk)
     return figures
 
 
@@ -234,7 +237,9 @@ def print_model(blocks, figures):
     say("deskew_sweep_error_ps", figures.centring[sweep_worst] * 1e12)
     say("deskew_sweep_worst_skew_ps", figures.trained[sweep_worst]["skew"] * 1e12)
 
-    # Bathtub, an estimate with 1.5 ps rms random jitter and 2 mV rms noise
+    # Bathtub, an estimate with 1.5 ps rms random jitter and 2 mV rms noise.
+    # The clock lane's crosstalk comes off the trained margin on each side.
+    say("clock_crosstalk_ps", figures.clock_crosstalk * 1e12)
     say("margin_ui", figures.tub.opening_ui)
     say("trained_margin_ui", figures.tub.margin_ui)
 

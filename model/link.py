@@ -6,6 +6,7 @@ import dataclasses
 import functools
 
 import numpy as np
+from scipy import signal
 
 from measure import eye as eye_measure
 
@@ -74,6 +75,14 @@ class Link:
                 if abs(value) > limit:
                     raise ValueError(f"neighbour {i} {name} is {value * 1e3:.2f} mV, not the quiet level")
 
+        # Close each step's end on the level the other starts from. A residual
+        # within the tolerance above still adds up over a pattern's transitions
+        # (2.5 mV a rise and fall pair at tt, from a tail that the 2.5 ns window
+        # cuts off), so it is taken out by a ramp over the window.
+        ramp = time / time[-1]
+        rise, fall = rise + (fall[0] - rise[-1]) * ramp, fall + (rise[0] - fall[-1]) * ramp
+        neighbour_rise = tuple(r - (r[-1] - r[0]) * ramp for r in neighbour_rise)
+        neighbour_fall = tuple(f - (f[-1] - f[0]) * ramp for f in neighbour_fall)
         for name, value in (("time", time), ("rise", rise), ("fall", fall),
                             ("neighbour_rise", neighbour_rise), ("neighbour_fall", neighbour_fall)):
             object.__setattr__(self, name, value)
@@ -325,3 +334,58 @@ def eye_at_bits(link, sampler, bits, code, chosen, neighbour_bits=None):
     return Eye(height=min(even[0], odd[0]), width=min(even[1], odd[1]),
                height_even=even[0], height_odd=odd[0], width_even=even[1], width_odd=odd[1],
                centre_even=even[2], centre_odd=odd[2])
+
+
+# ============================================================================
+# Clock lane crosstalk
+# ============================================================================
+
+# The clock lane is a 1010 pattern on a trace like a data bit's, between two
+# neighbours of its own, so its crossings move as a data edge does. The
+# neighbours' alignment against the clock is swept over one UI in these steps.
+CLOCK_ALIGNMENTS = 16
+CLOCK_START      = 4            # UI of start-up left out of the comparison
+RECEIVER_POLES   = (5.3e9, 4.0e9)   # Hz, the clock receiver's two-pole low-pass (quad)
+
+
+def low_pass(time, volts, poles):
+    """First-order sections at the given poles, on a uniform grid, starting settled."""
+    step = time[1] - time[0]
+    for pole in poles:
+        keep = np.exp(-2 * np.pi * pole * step)
+        volts, _ = signal.lfilter([1 - keep], [1, -keep], volts, zi=[keep * volts[0]])
+    return volts
+
+
+def clock_crosstalk(link, neighbour_bits, count=128, alignments=CLOCK_ALIGNMENTS, poles=RECEIVER_POLES):
+    """Largest move of a 1010 clock's crossings by the neighbours, worst alignment, after the receiver's low-pass.
+
+    Taken on the link's own step responses, and read at the quiet clock's mean
+    level, where the AC-coupled receiver slices it. Each quiet crossing is
+    paired with the nearest crossing in the same direction.
+    """
+    neighbour_bits = tuple(check_bits(f"neighbour {i}", bits) for i, bits in enumerate(neighbour_bits))
+    if not neighbour_bits or any(bits.size < count for bits in neighbour_bits):
+        raise ValueError(f"each neighbour needs at least {count} bits")
+    neighbour_bits = tuple(bits[:count] for bits in neighbour_bits)
+    clock = np.arange(count, dtype=np.int8) % 2
+    time = link.grid(count)
+    steady = time > link.delay + CLOCK_START * link.unit_interval
+    quiet_volts = low_pass(time, link.waveform(clock, None, time), poles)
+    level = float(np.mean(quiet_volts[steady]))
+    quiet, quiet_slope = eye_measure.crossings(time, quiet_volts, level)
+    keep = (quiet > time[steady][0]) & (quiet < time[-1] - link.unit_interval)
+    quiet, quiet_slope = quiet[keep], quiet_slope[keep]
+    if quiet.size < count // 2:
+        raise ValueError(f"the quiet clock crosses its mean {quiet.size} times in {count} UI")
+    worst = 0.0
+    for shift in np.arange(alignments) * link.unit_interval / alignments:
+        volts = low_pass(time, link.waveform(clock, neighbour_bits, time, shift), poles)
+        loud, loud_slope = eye_measure.crossings(time, volts, level)
+        for rising in (True, False):
+            mine, theirs = quiet[(quiet_slope > 0) == rising], loud[(loud_slope > 0) == rising]
+            if theirs.size == 0:
+                raise ValueError("the neighbours removed every clock crossing in one direction")
+            nearest = np.abs(theirs[None, :] - mine[:, None]).min(axis=1)
+            worst = max(worst, float(nearest.max()))
+    return worst

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from model.link import CODES, Link, Sampler, decisions, eye, eye_at_bits, sample_offset, sample_plan
+from model.link import (CODES, Link, Sampler, clock_crosstalk, decisions, eye, eye_at_bits, sample_offset,
+                        low_pass, sample_plan)
 from model.prbs import generate
 
 UNIT  = 125e-12
@@ -255,3 +256,88 @@ def test_eye_at_bits_refuses_bits_of_the_other_slicer():
         eye_at_bits(link, sampler, bits, code, {"even": chosen["odd"], "odd": chosen["even"]})
     with pytest.raises(ValueError):
         eye_at_bits(link, sampler, bits, code, {"even": chosen["even"], "odd": []})
+
+
+# ============================================================================
+# Clock lane crosstalk
+# ============================================================================
+
+def clock_slope():
+    """Slope of the quiet 1010 clock at its mid-swing crossings."""
+    link = make_link()
+    clock = np.arange(64) % 2
+    time = link.grid(64)
+    volts = link.waveform(clock, None, time)
+    above = volts >= 0.5 * (LOW + HIGH)
+    index = np.flatnonzero(above[1:] != above[:-1])[10]
+    return abs(volts[index + 1] - volts[index]) / (time[index + 1] - time[index])
+
+
+def crosstalk_link(first, second):
+    rise = (bump(TIME, first, 60e-12), bump(TIME, second, 60e-12))
+    fall = (bump(TIME, -first, 60e-12), bump(TIME, -second, 60e-12))
+    return make_link((rise, fall))
+
+
+def test_clock_crosstalk_is_the_bump_over_the_slope():
+    pattern = generate(200, 7, 1)
+    one = clock_crosstalk(crosstalk_link(0.004, 0.0), (pattern, pattern), poles=())
+    two = clock_crosstalk(crosstalk_link(0.008, 0.0), (pattern, pattern), poles=())
+    expected = 0.004 / clock_slope()
+    # A 12 ps bump on a 7.8 ps alignment grid peaks within 10 % of its top
+    assert expected * 0.85 < one <= expected * 1.05
+    assert two == pytest.approx(2 * one, rel=0.05)
+
+
+def test_clock_crosstalk_neighbours_in_either_order():
+    first, second = generate(200, 7, 1), generate(200, 7, 5)
+    one = clock_crosstalk(crosstalk_link(0.006, 0.002), (first, second))
+    other = clock_crosstalk(crosstalk_link(0.002, 0.006), (second, first))
+    assert one == pytest.approx(other, rel=1e-9)
+    assert one > clock_crosstalk(crosstalk_link(0.002, 0.002), (first, second))
+
+
+def test_receiver_low_pass_narrows_a_short_bump():
+    pattern = generate(200, 7, 1)
+    link = crosstalk_link(0.004, 0.0)
+    assert 0 < clock_crosstalk(link, (pattern, pattern)) < 0.8 * clock_crosstalk(link, (pattern, pattern), poles=())
+
+
+def test_low_pass_of_a_step_follows_two_poles():
+    time = np.arange(0.0, 1e-9, 0.25e-12)
+    step = (time >= 100e-12).astype(float)
+    one, two = low_pass(time, step, (4e9,)), low_pass(time, step, (4e9, 4e9))
+    tau = 1 / (2 * np.pi * 4e9)
+    later = time[-1] - 100e-12
+    assert one[-1] == pytest.approx(1 - np.exp(-later / tau), abs=2e-3)
+    assert two[-1] == pytest.approx(1 - (1 + later / tau) * np.exp(-later / tau), abs=2e-3)
+    at = np.searchsorted(time, 100e-12 + tau)
+    assert one[at] == pytest.approx(1 - np.exp(-1), abs=5e-3)
+
+
+def test_clock_crosstalk_needs_neighbour_bits():
+    link = crosstalk_link(0.004, 0.004)
+    with pytest.raises(ValueError, match="at least"):
+        clock_crosstalk(link, (generate(20, 7, 1), generate(200, 7, 2)))
+    with pytest.raises(ValueError):
+        clock_crosstalk(link, ())
+
+
+def test_quiet_neighbours_move_no_crossing():
+    pattern = generate(200, 7, 1)
+    assert clock_crosstalk(crosstalk_link(0.0, 0.0), (pattern, pattern)) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_unsettled_tail_does_not_drift_over_a_pattern():
+    rise = LOW + (HIGH - LOW) * first_order(TIME, DELAY)
+    fall = HIGH - (HIGH - LOW) * first_order(TIME, DELAY) + 0.003 * TIME / TIME[-1]
+    neighbour = 0.002 * TIME / TIME[-1]
+    link = Link(TIME, rise, fall, (neighbour, neighbour), (-neighbour, neighbour))
+    clock = np.arange(200) % 2
+    quiet = np.zeros(200, dtype=int)
+    time = np.array([20.5, 21.5, 180.5, 181.5]) * UNIT + DELAY + 100e-12
+    first, second, late_first, late_second = link.waveform(clock, None, time)
+    # 3 mV a rise and fall pair would add 240 mV over 80 pairs
+    assert late_first == pytest.approx(first, abs=1e-4)
+    assert late_second == pytest.approx(second, abs=1e-4)
+    assert link.waveform(quiet, (clock, clock), time[2:]) == pytest.approx(LOW, abs=1e-4)
