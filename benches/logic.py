@@ -24,6 +24,7 @@ EXPECTED = (
     "test_training.word_alignment",
     "test_training.prbs7_errors",
     "test_training.prbs31_errors",
+    "test_training.prbs7_off_centre",
     "test_training.margin_scan_across_wrap",
     "test_timeouts.clock_detect_timeout",
     "test_timeouts.offset_timeout",

@@ -116,6 +116,8 @@ class Bench:
         await Timer(1, "ns")
         if int(self.lane.loads.value) != before + 1:
             raise BenchError("the lane emulation did not load its tables")
+        if int(self.lane.windows_read.value) != 1:
+            raise BenchError("the lane emulation did not read its window table")
         return self.tables
 
     def errors(self):

@@ -48,6 +48,11 @@ module lane_model #(
     localparam int GLOBAL_WORDS = 8;
     localparam int BIT_WORDS    = 8;
     localparam int TABLE_SIZE   = BITS * SLICERS * CODES * PATTERN;
+    localparam int WINDOW_BITS  = 7;        // transmitted bits that set a slicer input
+    localparam int EARLIER      = 5;        // bits of a window before the decided bit
+    localparam int WINDOWS      = 128;
+    localparam int WINDOW_SIZE  = WINDOWS + BITS * SLICERS * CODES;
+    localparam int HALF         = 64;       // inverse of 2 modulo the pattern
 
     localparam int EVEN = 0;
     localparam int ODD  = 1;
@@ -60,6 +65,7 @@ module lane_model #(
     logic signed [15:0] table_counts [0:TABLE_SIZE-1];
     logic signed [31:0] settings     [0:GLOBAL_WORDS+BIT_WORDS*BITS-1];
     logic signed [31:0] noise        [0:NOISE_SIZE-1];
+    logic signed [31:0] windows      [0:WINDOW_SIZE-1];
     logic [SLOTS+7:0]   tx_bits      = '0;
 
     string  folder;
@@ -69,6 +75,7 @@ module lane_model #(
     integer tx_phase    = 0;        // ps
     integer tx_start    = 0;        // 4 GHz periods
     integer near        = -1;       // uV
+    integer low_level   = 0;        // uV, settled low against Vref
 
     // Bench controls, written by the cocotb harness
     logic              load            = 1'b0;
@@ -78,6 +85,7 @@ module lane_model #(
     logic [BITS-1:0]   scan_clock_stop = '0;
     logic [8*BITS-1:0] inject          = '0;
     integer            loads           = 0;
+    logic              windows_read    = 1'b0;
     integer            code_errors     = 0;
     integer            control_errors  = 0;
     integer            tx_words        = 0;
@@ -89,17 +97,24 @@ module lane_model #(
             settings[i] = 0;
         for (int i = 0; i < NOISE_SIZE; i++)
             noise[i] = 0;
+        for (int i = 0; i < WINDOW_SIZE; i++)
+            windows[i] = -1;
     end
 
     always @(posedge load) begin
         $readmemh({folder, "/table.hex"}, table_counts);
         $readmemh({folder, "/lane.hex"}, settings);
         $readmemh({folder, "/noise.hex"}, noise);
+        for (int i = 0; i < WINDOW_SIZE; i++)
+            windows[i] = -1;
+        $readmemh({folder, "/window.hex"}, windows);
+        windows_read = windows[WINDOW_SIZE - 1] >= 0;
         trim_lsb    = settings[0];
         scan_lsb    = settings[1];
         tx_phase    = settings[2];
         tx_start    = settings[3];
         near        = NEAR_SIGMAS * settings[4];
+        low_level   = settings[5];
         noise_index = 0;
         loads       = loads + 1;
     end
@@ -238,6 +253,32 @@ module lane_model #(
             return difference - next_noise() > 0;
         endfunction
 
+        // Pattern index of the bit that a slicer's sample 0 decides at a code
+        function automatic integer first_index(input integer slicer, input integer code);
+            return windows[WINDOWS + (b * SLICERS + slicer) * CODES + code];
+        endfunction
+
+        // A decision of serial slot k at a code. The bits k - 5 to k + 1 pick the table sample
+        // whose pattern holds the same window, and seven zeros, absent from PRBS7, take the settled low.
+        function automatic logic through_eye(input integer slicer, input integer code, input integer slot);
+            integer start;
+            integer position;
+            integer sample;
+            integer difference;
+            start    = ((slot - EARLIER) % SLOTS + SLOTS) % SLOTS;
+            position = windows[tx_bits[start +: WINDOW_BITS]];
+            if (position < 0) begin
+                difference = low_level - thresholds[slicer];
+            end else begin
+                sample = (((position - first_index(slicer, code)) % PATTERN + PATTERN) * HALF) % PATTERN;
+                difference = 100 * integer'(table_counts[((b * SLICERS + slicer) * CODES + code) * PATTERN
+                                                         + sample]) - thresholds[slicer];
+            end
+            if (difference <= near && difference >= -near)
+                return difference - next_noise() > 0;
+            return difference > 0;
+        endfunction
+
         // Settings of the bit at every load
         always @(loads) begin
             phase      = settings[GLOBAL_WORDS + BIT_WORDS * b + 3];
@@ -325,10 +366,15 @@ module lane_model #(
                                 odd[i] = noisy(ODD, data_code, sample + i);
                         end
                 end else begin
-                    logic [7:0] serial;
-                    serial = tx_bits[data_slot +: 8];
-                    even   = {serial[6], serial[4], serial[2], serial[0]};
-                    odd    = {serial[7], serial[5], serial[3], serial[1]};
+                    // Transmitted stream through the eye, a code wrap moving the decided bits by a period
+                    integer even_slot;
+                    integer odd_slot;
+                    even_slot = data_slot + 2 * data_turns + first_index(EVEN, data_code) - first_index(EVEN, 0);
+                    odd_slot  = data_slot + 2 * data_turns + first_index(ODD, data_code) - first_index(EVEN, 0);
+                    for (int i = 0; i < 4; i++) begin
+                        even[i] = through_eye(EVEN, data_code, even_slot + 2 * i);
+                        odd[i]  = through_eye(ODD, data_code, odd_slot + 2 * i);
+                    end
                 end
                 if (inject[8*b +: 8] != 0 && data_words % 8 == 0) begin
                     even[1] = !even[1];
@@ -370,10 +416,10 @@ module lane_model #(
                             if (scan_near[sample + i])
                                 scan[i] = noisy(SCAN, scan_code, sample + i);
                 end else begin
-                    // Loopback has no eye, so the scan slicer takes the even bits at every code
-                    logic [7:0] serial;
-                    serial = tx_bits[scan_slot +: 8];
-                    scan   = {serial[6], serial[4], serial[2], serial[0]};
+                    integer slot;
+                    slot = scan_slot + 2 * scan_turns + first_index(SCAN, scan_code) - first_index(EVEN, 0);
+                    for (int i = 0; i < 4; i++)
+                        scan[i] = through_eye(SCAN, scan_code, slot + 2 * i);
                 end
 
                 scan_sample = scan_sample + 4;

@@ -31,6 +31,11 @@ CASE_KEYS        = ("unit_interval", "time", "rise", "fall", "neighbour_rise", "
 GLOBAL_WORDS     = 8
 BIT_WORDS        = 8
 
+# Windows of the transmitted stream, bits k - 5 to k + 1 about the decided bit k
+WINDOW_BEFORE    = 5
+WINDOW_BITS      = 7
+NO_POSITION      = -1               # the window of seven zeros, which PRBS7 never sends
+
 
 class CaseError(ValueError):
     """A model case that is missing a field or holds one that cannot be used."""
@@ -219,11 +224,12 @@ def noise_samples(lane):
 
 
 def settings_words(case, tables, lane):
-    """lane.hex: LSBs, TX clock and noise, then eight words a bit."""
+    """lane.hex: LSBs, TX clock, noise and the settled low level, then eight words a bit."""
     lane.check()
     words = np.zeros(GLOBAL_WORDS + BIT_WORDS * BITS, dtype=np.int64)
-    words[:5] = [round(float(case["trim_lsb"]) / SETTING_UNIT), round(scan_lsb(case) / SETTING_UNIT),
-                 lane.tx_phase, lane.tx_start, round(lane.noise / SETTING_UNIT)]
+    words[:6] = [round(float(case["trim_lsb"]) / SETTING_UNIT), round(scan_lsb(case) / SETTING_UNIT),
+                 lane.tx_phase, lane.tx_start, round(lane.noise / SETTING_UNIT),
+                 round((tables.link.low - float(case["vref"])) / SETTING_UNIT)]
     for bit, sampler in enumerate(tables.samplers):
         first = GLOBAL_WORDS + BIT_WORDS * bit
         words[first:first + BIT_WORDS] = [
@@ -231,6 +237,48 @@ def settings_words(case, tables, lane):
             round(sampler.scan_offset / SETTING_UNIT), lane.phases[bit], lane.data_starts[bit],
             lane.scan_starts[bit], lane.pattern_starts[bit], lane.loop_delays[bit]]
     return words
+
+
+# ============================================================================
+# Windows of the transmitted stream
+# ============================================================================
+
+def window_of(bits, index):
+    """Window value of the bits about each decided bit, the earliest bit in bit 0."""
+    index = np.asarray(index)
+    return sum(np.asarray(bits)[(index - WINDOW_BEFORE + j) % len(bits)].astype(np.int64) << j
+               for j in range(WINDOW_BITS))
+
+
+def window_positions(pattern):
+    """Pattern position of the decided bit for each window, NO_POSITION for the window absent from it.
+
+    Every window of seven bits but the one of seven zeros occurs once in a
+    PRBS7 period, so a table column of the pattern gives the slicer input for
+    any transmitted stream about its decided bit.
+    """
+    pattern = np.asarray(pattern[:PATTERN])
+    positions = np.full(1 << WINDOW_BITS, NO_POSITION, dtype=np.int64)
+    windows = window_of(pattern, np.arange(PATTERN))
+    if np.unique(windows).size != PATTERN or np.any(windows == 0):
+        raise CaseError("the pattern does not hold each non-zero window of seven bits once")
+    positions[windows] = np.arange(PATTERN)
+    return positions
+
+
+def first_indices(tables):
+    """Pattern index of the bit that sample 0 decides, [bit, slicer, code]."""
+    steps = tables.index - tables.index[..., :1]
+    if not np.array_equal(steps, np.broadcast_to(2 * np.arange(PATTERN), steps.shape)):
+        raise CaseError("table samples are not two bits apart")
+    if tables.index.min() < WINDOW_BEFORE:
+        raise CaseError("a sample decides a bit with less than a window of pattern before it")
+    return tables.index[..., 0]
+
+
+def window_words(tables):
+    """window.hex: the pattern position of each window, then the first indices of every bit, slicer and code."""
+    return np.concatenate([window_positions(tables.pattern), first_indices(tables).ravel()])
 
 
 def write_hex(path, values, width):
@@ -246,4 +294,5 @@ def write(folder, case, skews, lane, offsets=None):
     write_hex(folder / "table.hex", table_counts(tables), 4)
     write_hex(folder / "lane.hex", settings_words(case, tables, lane), 8)
     write_hex(folder / "noise.hex", noise_samples(lane), 8)
+    write_hex(folder / "window.hex", window_words(tables), 8)
     return tables

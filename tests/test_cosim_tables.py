@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import copy
+import dataclasses
 
 import numpy as np
 import pytest
@@ -101,6 +102,67 @@ def test_settings_words_in_microvolts(tmp_path):
     lines = (tmp_path / "table.hex").read_text().split()
     assert len(lines) == tables.BITS * 3 * tables.CODES * tables.PATTERN
     assert all(len(line) == 4 for line in lines)
+
+
+def test_low_level_and_window_file(tmp_path):
+    case = ideal_case()
+    built = tables.write(tmp_path, case, np.zeros(tables.BITS), tables.Lane.draw(3))
+    words = tables.settings_words(case, built, tables.Lane.draw(3))
+    assert words[5] == -100000
+    lines = (tmp_path / "window.hex").read_text().split()
+    assert len(lines) == (1 << tables.WINDOW_BITS) + tables.BITS * 3 * tables.CODES
+
+
+# ============================================================================
+# Windows of the transmitted stream
+# ============================================================================
+
+def test_window_holds_the_earliest_bit_first():
+    bits = np.zeros(16, dtype=np.int8)
+    bits[4] = 1
+    assert tables.window_of(bits, 5) == 1 << 4
+    assert tables.window_of(bits, 3) == 1 << 6
+    assert tables.window_of(bits, 9) == 1 << 0
+
+
+def test_every_window_but_zeros_has_a_position():
+    pattern = prbs.generate(tables.PATTERN, 7, tables.VICTIM_SEED)
+    positions = tables.window_positions(pattern)
+    assert positions[0] == tables.NO_POSITION
+    assert sorted(positions[1:]) == list(range(tables.PATTERN))
+    # The all-ones seed begins 0000001, so the window ending on that one is decided at position 5
+    assert positions[1 << 6] == 5
+
+
+def test_window_lookup_returns_each_sample():
+    """The lane emulation's lookup, n = 64 (position - first) mod 127, gives back every table sample."""
+    skews = np.zeros(tables.BITS)
+    skews[2] = 9 * CODE
+    built = tables.build(ideal_case(), skews)
+    words = tables.window_words(built)
+    positions, first = words[:1 << tables.WINDOW_BITS], words[1 << tables.WINDOW_BITS:]
+    first = first.reshape(tables.BITS, 3, tables.CODES)
+    for bit in (0, 2):
+        for slicer in range(3):
+            for code in (0, 17, 63):
+                windows = tables.window_of(built.pattern, built.index[bit, slicer, code])
+                found = ((positions[windows] - first[bit, slicer, code]) % tables.PATTERN * 64) % tables.PATTERN
+                assert np.array_equal(found, np.arange(tables.PATTERN))
+
+
+def test_pattern_with_a_repeated_window_fails():
+    pattern = prbs.generate(tables.PATTERN, 7, tables.VICTIM_SEED).copy()
+    pattern[40] ^= 1
+    with pytest.raises(tables.CaseError):
+        tables.window_positions(pattern)
+
+
+def test_samples_not_two_bits_apart_fail():
+    built = tables.build(ideal_case(), np.zeros(tables.BITS))
+    index = built.index.copy()
+    index[3, 1, 5, 7] += 1
+    with pytest.raises(tables.CaseError):
+        tables.first_indices(dataclasses.replace(built, index=index))
 
 
 def test_negative_values_are_twos_complement(tmp_path):

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from cosim import tables
+from model import training
 
 ROOT       = Path(__file__).resolve().parents[2]
 TT_CASE    = ROOT / "tests" / "cases" / "model_tt.json"
@@ -120,17 +121,35 @@ def deskew_skews(case):
     return skews
 
 
-def training_lane(seed=SEED):
+def trained_shifts(built):
+    """Bits by which the model's trained data code moves each bit's decisions from those of code 0.
+
+    A code at or past 32 is reached from code 0 the short way down, a turn
+    that moves the decisions one clock period earlier.
+    """
+    victim, neighbours = tables.patterns(built.link)
+    shifts = np.zeros(tables.BITS, dtype=int)
+    for bit, sampler in enumerate(built.samplers):
+        code = training.train(built.link, sampler, victim, neighbours).data_code
+        first = built.index[bit, 0, :, 0]
+        shifts[bit] = first[code] - first[0] - (2 if code >= tables.CODES // 2 else 0)
+    return shifts
+
+
+def training_lane(built=None, seed=SEED):
     """Every divider start state, both FIFO halves and both eye parities, one combination a bit.
 
     The FIFO pairs its writes by time, so the other half is reached by 8 bits
     more loopback delay, one write clock period, and the other parity by one
     bit more. With one clock phase for all bits the 16 combinations give the
-    16 bit offsets.
+    16 bit offsets. The trained data code moves a bit's decisions through the
+    eye, so with the tables given each loop delay takes up that move.
     """
     lane = tables.Lane.draw(seed)
     bits = np.arange(tables.BITS)
     lane.phases = np.full(tables.BITS, lane.phases[0])
     lane.data_starts = bits % 4
     lane.loop_delays = (bits // 4) % 2 + 8 * (bits // 8)
+    if built is not None:
+        lane.loop_delays = (lane.loop_delays + trained_shifts(built)) % 16
     return lane

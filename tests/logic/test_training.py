@@ -7,6 +7,7 @@ import dataclasses
 import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 import logic_cases
 from cosim import harness, run, tables
@@ -25,6 +26,11 @@ MATCHED         = 32            # words in a row received as sent
 LATENCY         = 64            # clk cycles searched for the loopback latency
 INJECTED        = [bit % 4 for bit in range(tables.BITS)]
 SETTLE_NS       = 200           # loopback and checker latency, about 60 clk cycles
+MOVED_BITS      = range(8)      # bits held off centre, the rest stay trained
+MIN_WRONG       = 4             # even and odd samples sure to be wrong at the held code
+HOLD_BLOCKS     = 16            # PRBS7 periods of each slicer counted off centre
+CLEAN_BLOCKS    = 4             # counted at the trained codes
+PERIOD_NS       = 0.25          # a clock period, one even and one odd decision
 SCAN_WINDOW     = 128           # a pattern period at every point
 SCAN_MARGIN     = 1             # codes scanned either side of the code just below each model edge
 SCAN_LEVELS     = (88, 118)     # thresholds of the vertical cut, 37 to 84 mV above Vref
@@ -49,7 +55,7 @@ async def sequence_order(dut):
     case = logic_cases.tt_case()
     skews = logic_cases.deskew_skews(case)
     bench = Bench(dut)
-    built = await bench.load(case, skews, logic_cases.training_lane())
+    built = await bench.load(case, skews, logic_cases.training_lane(tables.build(case, skews)))
     SESSION.update(bench=bench, case=case, skews=skews, tables=built)
     await bench.reset()
 
@@ -107,7 +113,7 @@ async def deskew_centring(dut):
 
 @cocotb.test()
 async def word_alignment(dut):
-    """Core words received as sent, every bit at its own one of the 16 bit offsets."""
+    """Core words received as sent through the lane at the trained codes, every bit at its own bit offset."""
     bench = await trained_bench(dut)
     await bench.write(harness.CONTROL, harness.control(tx_source=harness.CORE_WORDS))
     offsets = [bit["align"] for bit in SESSION["bits"]]
@@ -135,11 +141,11 @@ async def word_alignment(dut):
 
 
 # ============================================================================
-# PRBS in loopback
+# PRBS through the lane
 # ============================================================================
 
 async def prbs_errors(bench, dut, order):
-    """Injected errors against PRBS_ERRORS, each bit with its own count."""
+    """Injected errors against PRBS_ERRORS, each bit with its own count, at the trained codes."""
     bench.lane.loopback.value = 1
     source = harness.PRBS7 if order == 7 else harness.PRBS31
     await bench.write(harness.CONTROL, harness.control(tx_source=source, order31=order == 31))
@@ -172,6 +178,103 @@ async def prbs7_errors(dut):
 @cocotb.test()
 async def prbs31_errors(dut):
     await prbs_errors(await trained_bench(dut), dut, 31)
+
+
+# ============================================================================
+# Data code off centre
+# ============================================================================
+
+def sure_decisions(built, bit, code, trims, margin):
+    """Even and odd samples of a PRBS7 period sure to be wrong and sure to be right at a data code."""
+    case = built.case
+    wrong = right = 0
+    for slicer, trim in (("even", trims[0]), ("odd", trims[1])):
+        index = tables.SLICERS.index(slicer)
+        threshold = case["offsets"][slicer] + (trim - tables.TRIM_ZERO) * case["trim_lsb"]
+        found = (built.volts[bit, index, code] - threshold) * (2.0 * built.bits[bit, index, code] - 1)
+        wrong += int(np.count_nonzero(found < -margin))
+        right += int(np.count_nonzero(found > margin))
+    return wrong, right
+
+
+def held_code(built, bit, trained, trims, margin):
+    """Nearest code to the trained one that decides the same bits and closes the model's eye."""
+    first = built.index[bit, :2, :, 0]
+    for step in range(1, tables.CODES // 2):
+        for code in ((trained + step) % tables.CODES, (trained - step) % tables.CODES):
+            same = np.array_equal(first[:, code], first[:, trained])
+            if same and sure_decisions(built, bit, code, trims, margin)[0] >= MIN_WRONG:
+                return code
+    raise AssertionError(f"bit {bit}: no code decides the trained bits with the model's eye closed")
+
+
+async def counts_over(bench, bits, blocks):
+    """PRBS_ERRORS of each bit and the nanoseconds from its clear to its read."""
+    cleared = {}
+    for bit in bits:
+        await bench.write(harness.PRBS_ERRORS + bit, 0)
+        cleared[bit] = get_sim_time("ns")
+    await Timer(blocks * tables.PATTERN * PERIOD_NS, "ns")
+    found = {}
+    for bit in bits:
+        count = await bench.read(harness.PRBS_ERRORS + bit)
+        found[bit] = (count, get_sim_time("ns") - cleared[bit])
+    return found
+
+
+@cocotb.test()
+async def prbs7_off_centre(dut):
+    """A data code held off centre gives the PRBS7 errors of the model's closed eye, and none once restored."""
+    bench = await trained_bench(dut)
+    built, bits = SESSION["tables"], SESSION["bits"]
+    margin = SURE * run.NOISE
+    held = {}
+    for bit in MOVED_BITS:
+        trims = (bits[bit]["trim_even"], bits[bit]["trim_odd"])
+        held[bit] = held_code(built, bit, bits[bit]["data_code"], trims, margin)
+
+    # Locked PRBS7 through the lane at the trained codes
+    bench.lane.loopback.value = 1
+    await bench.write(harness.CONTROL, harness.control(tx_source=harness.PRBS7))
+    await Timer(SETTLE_NS, "ns")
+    await bench.write(harness.CONTROL, harness.control(tx_source=harness.PRBS7, prbs_check=True))
+    await Timer(SETTLE_NS, "ns")
+    trained = await counts_over(bench, range(tables.BITS), CLEAN_BLOCKS)
+
+    # Codes held off centre as a mis-trained slice would hold them
+    for bit, code in held.items():
+        await bench.write(harness.CODES + bit, code | (bits[bit]["scan_code"] << 8))
+    await Timer(SETTLE_NS, "ns")
+    moved = await counts_over(bench, range(tables.BITS), HOLD_BLOCKS)
+
+    # Trained codes back
+    for bit in held:
+        await bench.write(harness.CODES + bit, bits[bit]["data_code"] | (bits[bit]["scan_code"] << 8))
+    await Timer(SETTLE_NS, "ns")
+    restored = await counts_over(bench, range(tables.BITS), CLEAN_BLOCKS)
+    bench.lane.loopback.value = 0
+    await bench.write(harness.CONTROL, harness.control(tx_source=harness.PRBS7))
+
+    faults = []
+    for bit in range(tables.BITS):
+        if trained[bit][0] or restored[bit][0]:
+            faults.append(f"bit {bit}: {trained[bit][0]} errors trained, {restored[bit][0]} restored")
+        if bit not in held:
+            if moved[bit][0]:
+                faults.append(f"bit {bit}: {moved[bit][0]} errors while other bits were held off centre")
+            continue
+
+        # Each slicer decides every window of the period once a PRBS7 period
+        trims = (bits[bit]["trim_even"], bits[bit]["trim_odd"])
+        wrong, right = sure_decisions(built, bit, held[bit], trims, margin)
+        count, elapsed = moved[bit]
+        blocks = elapsed / (tables.PATTERN * PERIOD_NS)
+        low, high = wrong * int(np.floor(blocks - 1)), (2 * tables.PATTERN - right) * int(np.ceil(blocks + 1))
+        dut._log.info(f"bit {bit} held at code {held[bit]} from {bits[bit]['data_code']}: {count} errors "
+                      f"in {elapsed:.0f} ns, model {low} to {high}")
+        if not low <= count <= high:
+            faults.append(f"bit {bit} at code {held[bit]}: {count} errors, model {low} to {high}")
+    assert not faults, "\n".join(faults)
 
 
 # ============================================================================
