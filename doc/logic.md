@@ -320,3 +320,108 @@ so they read the codes in use. With `code_override` set, ALIGN drives the word
 alignment as well, no training step drives the slice, and a start skips offset
 calibration, deskew and alignment. Every slice control leaves the logic from a
 register, so that no combinational glitch reaches a DAC or an interpolator.
+
+## 5 Logic bench
+
+The logic bench runs `link_logic` under Icarus with cocotb against an
+emulation of the 16 receive bits and ser8. `make logic` and the sign-off
+bench `logic` run it, and it prints `failures`, `passed`, `reset_unknowns`
+and `cpu_minutes`. The cases run in four Icarus processes side by side, and
+the training cases share one slice trained by the first of them.
+
+### 5.1 Lane emulation
+
+The emulation takes a model case and a skew for each bit. For every bit,
+slicer and interpolator code it holds the slicer input at 127 samples of a
+PRBS7 pattern sent from the far end, with the crosstalk of two neighbours
+sending their own PRBS7. It decodes each interpolator code from the select
+lines and weights, and a turn of the code circle moves the samples by a
+clock period. A decision within six noise sigmas of its threshold takes
+Gaussian noise of 2 mV rms.
+
+The transmitted stream reaches the receive bits through ser8 and a loopback
+of 24 to 39 bits, different for each bit. Its bits pass through the same
+tables at the code in use, so the alignment, PRBS and core-word cases see
+the bit errors of a data code off the eye centre as silicon would. A
+decision of serial bit k takes the window of bits k - 5 to k + 1. Every
+window of seven bits except seven zeros occurs once in a PRBS7 period, so
+the table sample whose pattern holds the same window gives the slicer input.
+Seven zeros take the settled low level. The bit that a slicer decides moves
+with the code as the table's samples do.
+
+The source of each bit's received decisions is given in the following table.
+The bench's `loopback` control is low unless a case sets it.
+
+| condition | received decisions |
+|---|---|
+| `cal` high | both inputs on Vref, the slicer's residual offset against its trim |
+| PRBS7 selected, `loopback` low | far-end PRBS7 through the tables, as in deskew and the margin scan |
+| alignment word, core words or PRBS31 selected | transmitted stream through the tables |
+| PRBS7 selected, `loopback` high | transmitted stream through the tables |
+
+PRBS7 from the transmitter sees exactly the tables' slicer inputs. Other
+traffic sees the intersymbol interference of its seven-bit window and the
+crosstalk at the pattern position that holds the window, not the link
+model's waveform for that traffic.
+
+### 5.2 Cases
+
+The cases and their checks are given in the following table. The training
+cases run on the tt model case with skews that put eyes across the code
+wrap, and those after the first use the slice that it trained.
+
+| case | check |
+|---|---|
+| `sequence_order` | training passes through every state from IDLE to MISSION with no time-out |
+| `deskew_centring` | every data code within 12 ps of the model's eye centre and within a code of the model's deskew |
+| `word_alignment` | core words received as sent through the tables, the 16 bits at the 16 bit offsets |
+| `prbs7_errors`, `prbs31_errors` | no error at the trained codes through the tables, and each injected error counted once |
+| `prbs7_off_centre` | errors of the model's closed eye at a data code held off centre, none at the trained codes |
+| `margin_scan_across_wrap` | open and closed scan points where the model is sure, opening within 2 codes of the model's width |
+| `clock_detect_timeout`, `offset_timeout`, `deskew_timeout`, `align_timeout` | each step's time-out stops the sequencer in FAILED with its own bit |
+| `offset_calibration`, `offset_beyond_range` | every trim code within a code of the model's calibration, and a slicer beyond range flagged while training goes on |
+| `registers` | reset values and fields of the register map |
+| `transmit_phases` | serial bits equal to the core words at 8 ser8 start phases |
+| `reset_release` | every output and register 0 or 1 after reset with the divided clocks stopped |
+
+The loop delays of the training lane take up the move of each bit's
+decisions at its trained code, found by the model's deskew, so that the
+16 bits still reach the 16 bit offsets.
+
+### 5.3 Data code off centre
+
+`prbs7_off_centre` writes CODES of bits 0 to 7 in mission mode, which the
+logic cannot tell from a mis-trained code. For each bit it holds the
+nearest code to the trained one that decides the same bits and at which at
+least 4 even and odd samples of a PRBS7 period are wrong by more than three
+noise sigmas on the model. Each slicer decides every window once a PRBS7
+period, so over n periods the count lies between the sure errors times
+n - 1 and the decisions not sure to be right times n + 1. Bits 8 to 15 stay
+at their trained codes and count no error, and all 16 count none once the
+trained codes are back.
+
+### 5.4 Results
+
+The figures of this section come from the model, in the sign-off bench
+`logic` run of commit b4b0bd8 on the tt model case. All 16 cases passed,
+with no unknown output bit after reset, in 5.29 CPU minutes. The 15 cases
+of commit c43acfd, with the transmitted stream on a digital loopback, took
+6.08 CPU minutes in a run of `python3 benches/logic.py`.
+
+The counts of the held bits over about 570 ns each are given in the
+following table, with the range that the model allows.
+
+| bit | trained code | held code | errors | model range |
+|---|---|---|---|---|
+| 0 | 12 | 27 | 189 | 136 to 300 |
+| 1 | 12 | 27 | 192 | 136 to 300 |
+| 2 | 62 | 50 | 265 | 102 to 440 |
+| 3 | 63 | 51 | 208 | 68 to 340 |
+| 4 | 0 | 14 | 314 | 255 to 480 |
+| 5 | 1 | 15 | 266 | 187 to 320 |
+| 6 | 13 | 1 | 79 | 68 to 260 |
+| 7 | 8 | 23 | 286 | 221 to 360 |
+
+In a trial run with the emulation's data decisions taken straight from the
+transmitted bits again, the same case counted no error on any held bit and
+failed.
