@@ -349,6 +349,11 @@ the table sample whose pattern holds the same window gives the slicer input.
 Seven zeros take the settled low level. The bit that a slicer decides moves
 with the code as the table's samples do.
 
+Each net turn of the data interpolator code moves the decided bits two bits
+closer to those that ser8 has just written, against a loopback of at least 24
+bits. The cases keep the net turn within one either way, and the bench has no
+check of it.
+
 The source of each bit's received decisions is given in the following table.
 The bench's `loopback` control is low unless a case sets it.
 
