@@ -73,7 +73,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - 14 ps booked in timing, the clock lane's neighbours driven.
      - ``eye_width``, ``timing_margin``.
-     - Built: clock lane neighbours driven in the lane. ``eye_width`` is 0.807 UI at ss on transistors. ``timing_margin`` needs the model bench.
+     - Built: clock lane neighbours driven in the lane, and the model bench prints the clock lane's crosstalk (``clock_crosstalk_ps``), the largest move of a 1010 clock's crossings by two PRBS7 neighbours over every alignment, after the clock receiver's two-pole low-pass, on the corner's own step responses (model). It comes off the trained margin on each side (``trained_margin_ui``) and stays out of the bathtub opening of ``timing_margin``. On the tt model bench of 187d688 it is 10.49 ps and the trained margin 0.145 UI.
    * - R7
      - ss and ff lanes would run on codes found at tt.
      - serious
