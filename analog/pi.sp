@@ -228,8 +228,9 @@ Cmix mix vss {12f*cscale}   ; 12 fF: blend node slewed by the unit currents
 * AC coupling to a replica bias
 * The blend node is a triangle that does not reach the rails, and its mean
 * leaves the trip point with the pull-up to pull-down ratio. Coupling it into a
-* stage biased at its own trip point slices it at its mean, so ck keeps a 50 %
-* duty cycle at every corner.
+* stage biased at its own trip point slices it at its mean. Its rising and
+* falling ramps still differ with code and corner, so the duty loop below
+* sets ck's high time.
 Cco  mix  mixg  {10f*cscale}   ; 10 fF: 0.9 of the blend swing reaches the gate
 Rbo  vb   mixg  {10k*rscale}   ; 10 kohm: settles within 1 ns
 Nrp      vb     vb     vdd    vdd pmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}  ; 3 fins: replica of the first output stage
@@ -245,15 +246,72 @@ Nsxp     sm     sp     vdd    vdd pmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(
 Nsxn     sm     sp     vss    vss nmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: weak keeper
 Nsyp     sp     sm     vdd    vdd pmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: cross-coupled, the other way
 Nsyn     sp     sm     vss    vss nmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: weak keeper
+* Loads of the splitter
+* The splitter's keepers reach back into mixb through the pass gate and give
+* the slice a little hysteresis, which evens the steps. Each half therefore
+* keeps the 6-fin load that the drivers gave it.
+Nt1p     st     sp     vdd    vdd pmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: first trim stage, the load that the driver was
+Nt1n     st     sp     vss    vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: matches the pmos
+Nldp     vdd    sm     vdd    vdd pmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: dummy gate, the same load on sm
+Nldn     vss    sm     vss    vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: dummy gate, nmos half
+* Falling-edge trim
+* The duty loop's control voltage starves the pull-up of the second trim
+* stage, whose rise becomes ck's fall and ckb's rise. Its input edges are
+* sharp, so the control moves no trip point on the rising edge's path.
+Nt2s     tm     dc     vdd    vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: starves the pull-up from the loop's control voltage
+Nt2p     te     st     tm     vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: switch in series with the starving device
+Nt2n     te     st     vss    vss nmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: slow on purpose, so the trim can move ck's fall both ways
+* Second splitter, pass gate against inverter
+Nugn     up     vdd    te     vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: pass gate, delay of the inverter beside it
+Nugp     up     vss    te     vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: pass gate, pmos half
+Nuip     um     te     vdd    vdd pmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}  ; 3 fins: inverting half of the splitter
+Nuin     um     te     vss    vss nmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}  ; 3 fins: matches the pmos
+Nuxp     um     up     vdd    vdd pmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: cross-coupled, pulls the split edges together
+Nuxn     um     up     vss    vss nmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: weak keeper
+Nuyp     up     um     vdd    vdd pmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: cross-coupled, the other way
+Nuyn     up     um     vss    vss nmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: weak keeper
 * Drivers
-Nckp     ck     sp     vdd    vdd pmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: slicer clock, 2 fF wire and div2 in 10 ps
-Nckn     ck     sp     vss    vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: matches the pmos
-Nkbp     ckb    sm     vdd    vdd pmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: same drive as ck
-Nkbn     ckb    sm     vss    vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: matches the pmos
+Nckp     ck     up     vdd    vdd pmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: slicer clock, 2 fF wire and div2 in 10 ps
+Nckn     ck     up     vss    vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: matches the pmos
+Nkbp     ckb    um     vdd    vdd pmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: same drive as ck
+Nkbn     ckb    um     vss    vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: matches the pmos
 Nkxp     ckb    ck     vdd    vdd pmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: cross-coupled output pair
 Nkxn     ckb    ck     vss    vss nmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: weak keeper
 Nkyp     ck     ckb    vdd    vdd pmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: cross-coupled, the other way
 Nkyn     ck     ckb    vss    vss nmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: weak keeper
+
+* ============================================================================
+* Duty loop
+* ============================================================================
+* A charge pump sources into the control voltage while ck is low and sinks
+* while it is high, so it rests when ck's high time is half a period. Its
+* sources mirror a replica of the same stacks with the switches held on, and
+* the trim's sizes put the control near the replica's voltage at every corner,
+* where the two stacks' currents match.
+* The loop holds the mean duty of the last periods. A code held for two
+* periods leaves the edge that crossed the code change in that mean, so read
+* the settled duty on codes held for eight periods.
+Nc1p     ckx    ck     vdd    vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: sense buffer, loaded by the pump switches only
+Nc1n     ckx    ck     vss    vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: matches the pmos
+Nc2p     cks    ckx    vdd    vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: restores ck's polarity
+Nc2n     cks    ckx    vss    vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: matches the pmos
+* Replica
+Nrsp     r1     vss    vdd    vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: up switch, held on
+Nrap     r2     vr     r1     vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: up source, two in series as in the pump
+Nrbp     vr     vr     r2     vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: second of the series pair
+Nrbn     vr     vr     r3     vss nmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: down source, two in series as in the pump
+Nran     r3     vr     r4     vss nmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: second of the series pair
+Nrsn     r4     vdd    vss    vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: down switch, held on
+Cvr  vr   vss  {20f*cscale}   ; 20 fF: holds the replica against the pump's coupling
+* Pump
+Nqwp     q1     cks    vdd    vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: up switch at the rail, on while ck is low
+Nqap     q2     vr     q1     vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: series pair, high output resistance
+Nqbp     dc     vr     q2     vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: second of the series pair
+Nqbn     dc     vr     q3     vss nmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: series pair, high output resistance
+Nqan     q3     vr     q4     vss nmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: second of the series pair
+Nqwn     q4     cks    vss    vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: down switch at the rail, on while ck is high
+Cint dc   vss  {15f*cscale}   ; 15 fF: settles in a few periods at tt and ff, 5 fF rang at ff every other period
+Rlk  dc   vr   {1Meg*rscale}  ; 1 Mohm: starts the control at the replica's voltage
 
 * Wire loads
 Cw_aip   aip   vss {0.15f*wire*cscale}
@@ -354,4 +412,21 @@ Cw_sp    sp    vss {0.15f*wire*cscale}
 Cw_sm    sm    vss {0.15f*wire*cscale}
 Cw_ck    ck    vss {0.15f*wire*cscale}
 Cw_ckb   ckb   vss {0.15f*wire*cscale}
+Cw_st   st     vss {0.15f*wire*cscale}
+Cw_tm   tm     vss {0.15f*wire*cscale}
+Cw_te   te     vss {0.15f*wire*cscale}
+Cw_up   up     vss {0.15f*wire*cscale}
+Cw_um   um     vss {0.15f*wire*cscale}
+Cw_dc   dc     vss {0.15f*wire*cscale}
+Cw_ckx  ckx    vss {0.15f*wire*cscale}
+Cw_cks  cks    vss {0.15f*wire*cscale}
+Cw_vr   vr     vss {0.15f*wire*cscale}
+Cw_r1   r1     vss {0.15f*wire*cscale}
+Cw_r2   r2     vss {0.15f*wire*cscale}
+Cw_r3   r3     vss {0.15f*wire*cscale}
+Cw_r4   r4     vss {0.15f*wire*cscale}
+Cw_q1   q1     vss {0.15f*wire*cscale}
+Cw_q2   q2     vss {0.15f*wire*cscale}
+Cw_q3   q3     vss {0.15f*wire*cscale}
+Cw_q4   q4     vss {0.15f*wire*cscale}
 .ends pi

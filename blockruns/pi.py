@@ -12,7 +12,7 @@ from spice import Deck, SimulationError, run, run_many
 CODES    = 64
 PERIOD   = 250e-12
 EDGE     = 15e-12          # TX clock source edges
-SETTLE   = 2.5e-9          # start-up of the AC couplings, 6 time constants of the q tap coupling
+SETTLE   = 4.5e-9          # start-up of the AC couplings, the averaged quadrature chains at ss last
 
 
 # ============================================================================
@@ -92,7 +92,7 @@ Xrx   f2  i q ib qb  vdd 0  rxclk near={near}
 
 * The limiter chains idle at their trip point, where Newton finds no
 * operating point, so the first stage of each is held low for the start.
-.ic v(xrx.xquad.i1)=0 v(xrx.xquad.q1)=0
+.ic v(xrx.xquad.i1)=0 v(xrx.xquad.q1)=0 v(xrx.xquad.iv1)=0 v(xrx.xquad.qv1)=0
 
 .tran 0.5p {stop} 0 {max_step}
 {measures}
@@ -125,16 +125,21 @@ def load_includes(corner):
 PHASES = ("i", "q", "ib", "qb")
 
 # Receive clock path to the ck rise at code 0, node and edge, pad first.
-# clkrx inverts once, quad's buffer and five limiter stages six times, the
-# tree not at all, and pi four times (line, blend, output stage and driver).
-PAD_PATH   = (("v(f2)", "fall"), ("v(xrx.ck)", "rise"), ("v(xrx.i1)", "rise"), ("v(i)", "rise"))
+# clkrx inverts once, quad's buffer and first limiter six times, the phase
+# average not at all, the averaged limiter five times, the tree not at all,
+# and pi six times (line, blend, output stage, two trim stages and driver).
+# The averaged limiter takes i from the falling edges of the first limiters,
+# so the path starts on the pad's rising edge.
+PAD_PATH   = (("v(f2)", "rise"), ("v(xrx.ck)", "fall"), ("v(xrx.xquad.ia)", "fall"),
+              ("v(xrx.xquad.is)", "fall"), ("v(xrx.i1)", "rise"), ("v(i)", "rise"))
 PI_PATH    = (("v(i)", "rise"), ("v(xpd0.la)", "fall"), ("v(xpd0.mix)", "rise"))
-PATH_NAMES = ("clkrx", "quad", "tree")
+PATH_NAMES = ("clkrx", "quad", "average", "limiter", "tree")
 
-# clkrx and quad each hold coupling capacitors, whose lead at 4 GHz can exceed
-# the stage's own lag, so their output may cross up to a quarter period before
-# the input; clkrx's does at tt. A CMOS stage only lags.
-PAD_LEADS = (PERIOD / 4, PERIOD / 4, 0.0)
+# clkrx, quad and the averaged limiter each hold coupling capacitors, whose
+# lead at 4 GHz can exceed the stage's own lag, so their output may cross up to
+# a quarter period before the input; clkrx's does at tt. A CMOS stage and the
+# phase average only lag.
+PAD_LEADS = (PERIOD / 4, PERIOD / 4, 0.0, PERIOD / 4, 0.0)
 
 # A CMOS stage read on a wrapped edge shows as nearly a period.
 LONGEST = 3 * PERIOD / 4
@@ -177,7 +182,9 @@ def settled_period(result):
     for phase in PHASES:
         values = result.vectors[f"v({phase})"]
         first, last = np.interp([start, start + PERIOD], time, values)
-        if abs(last - first) > 0.05 * (np.max(values) - np.min(values)):
+        # Judge the drift against the kept period's swing, since the whole run's
+        # swing grows with the settling time and would hide a slow drift.
+        if abs(last - first) > 0.05 * np.ptp(values[inside]):
             raise SimulationError(f"pi_phases: {phase} moved {abs(last - first) * 1e3:.1f} mV in a period, "
                                   "the clock lane has not settled")
         waves[phase] = np.concatenate([[first], values[inside], [first]])
@@ -233,7 +240,7 @@ def pad_path(result):
 # are replayed by behavioural sources, which set no breakpoint at each sample,
 # so the time step stays the analysis's own.
 HOLD  = 2 * PERIOD
-START = 10 * PERIOD          # the output coupling settles first, about 0.3 ns a time constant at ss
+START = 16 * PERIOD          # the output coupling and the duty loop settle first, the loop last at ss
 
 
 def replay_sources(phases):
@@ -273,7 +280,8 @@ Rdd   vdd_source   vdd  10m
 {interpolators}
 
 * The output stage idles at its trip point, where Newton finds no operating
-* point, so it is held low for the start.
+* point, so it is held low for the start. The duty loop's control starts at
+* mid-rail, because from the rail it needs some 20 periods at ss to settle.
 .ic {output_ics}
 
 .tran 0.5p {stop} 0 {max_step}
@@ -295,7 +303,7 @@ def stepped_deck(name, groups, corner, phases, max_step="1p", path=False):
     stop = START + max(len(codes) for codes in groups) * HOLD + PERIOD / 2
     body = CODE_RUN.format(vdd=f"{corner.vdd:g}", phases="\n".join(replay_sources(phases)),
                            interpolators="\n".join(blocks),
-                           output_ics=" ".join(f"v(xpd{i}.mixb)=0" for i in range(len(groups))),
+                           output_ics=" ".join(f"v(xpd{i}.mixb)=0 v(xpd{i}.dc)={half:.4f}" for i in range(len(groups))),
                            stop=f"{stop:.6g}", max_step=max_step, measures="\n".join(measures_lines))
     names = tuple(line.split()[2] for line in measures_lines)
     vectors = tuple(node for node, _ in PI_PATH) if path and groups[0][0] == 0 else ()

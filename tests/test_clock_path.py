@@ -154,28 +154,37 @@ def test_phase_check():
 # Path in the clock lane runs
 # ============================================================================
 
-def lane_result(pad, clkrx, quad, tree):
-    """The phase run's written nodes, the pad falling at pad + n periods after the source edge."""
+def lane_result(pad, clkrx, quad, tree, average=75.0, limiter=20.0):
+    """The phase run's written nodes, the pad rising at pad + n periods after the source edge."""
     time = np.arange(0.0, block.SETTLE * 1e12 + 2 * PERIOD, 0.7)
-    fall = pad + block.EDGE / 2 * 1e12
-    vectors = {"v(f2)": wave(time, fall, "fall"),
-               "v(xrx.ck)": wave(time, fall + clkrx, "rise", 0.25, 0.45),
-               "v(xrx.i1)": wave(time, fall + clkrx + quad, "rise", 0.0, 0.7),
-               "v(i)": wave(time, fall + clkrx + quad + tree, "rise", 0.0, 0.7)}
+    rise = pad + block.EDGE / 2 * 1e12
+    vectors = {"v(f2)": wave(time, rise, "rise"),
+               "v(xrx.ck)": wave(time, rise + clkrx, "fall", 0.25, 0.45),
+               "v(xrx.xquad.ia)": wave(time, rise + clkrx + quad, "fall", 0.0, 0.7),
+               "v(xrx.xquad.is)": wave(time, rise + clkrx + quad + average, "fall", 0.2, 0.4),
+               "v(xrx.i1)": wave(time, rise + clkrx + quad + average + limiter, "rise", 0.0, 0.7),
+               "v(i)": wave(time, rise + clkrx + quad + average + limiter + tree, "rise", 0.0, 0.7)}
     return Result(measures={}, scale=time * 1e-12, vectors=vectors, folder=None)
 
 
-@pytest.mark.parametrize("clkrx,quad,tree", [(-7.0, 66.0, 21.0), (10.0, 20.0, 80.0), (60.0, -30.0, 150.0)])
-def test_pad_path(clkrx, quad, tree):
-    stages, pad = block.pad_path(lane_result(232.0, clkrx, quad, tree))
-    assert [name for name, _ in stages] == ["clkrx", "quad", "tree"]
-    assert [value for _, value in stages] == pytest.approx([clkrx, quad, tree], abs=0.01)
+@pytest.mark.parametrize("clkrx,quad,average,limiter,tree", [(-5.0, 59.0, 75.0, 21.0, 21.0),
+                                                             (10.0, 20.0, 85.0, 58.0, 80.0),
+                                                             (60.0, -30.0, 40.0, -20.0, 150.0)])
+def test_pad_path(clkrx, quad, average, limiter, tree):
+    stages, pad = block.pad_path(lane_result(232.0, clkrx, quad, tree, average, limiter))
+    assert [name for name, _ in stages] == ["clkrx", "quad", "average", "limiter", "tree"]
+    assert [value for _, value in stages] == pytest.approx([clkrx, quad, average, limiter, tree], abs=0.01)
     assert pad == pytest.approx(232.0, abs=0.01)
 
 
 def test_pad_path_with_a_leading_tree_fails():
     with pytest.raises(SimulationError, match="lead"):
         block.pad_path(lane_result(232.0, 20.0, 60.0, -7.0))
+
+
+def test_pad_path_with_a_leading_average_fails():
+    with pytest.raises(SimulationError, match="lead"):
+        block.pad_path(lane_result(232.0, 20.0, 60.0, 21.0, average=-10.0))
 
 
 def test_pad_path_without_a_clock_fails():

@@ -23,7 +23,8 @@ Xbq   q   bq   vdd 0  clkbuf
 Xbib  ib  bib  vdd 0  clkbuf
 Xbqb  qb  bqb  vdd 0  clkbuf
 
-.tran 0.5p 2.5n 0 1p
+* The averaged chains' couplings settle last, near 4 ns at ss.
+.tran 0.5p 5n 0 1p
 
 * ============================================================================
 * Figures
@@ -31,12 +32,12 @@ Xbqb  qb  bqb  vdd 0  clkbuf
 .control
 run
 let mid = @vdd[dc]/2
-meas tran t_i   when v(i)=$&mid  rise=1 td=1.75n
-meas tran t_q   when v(q)=$&mid  rise=1 td=1.75n
-meas tran t_ib  when v(ib)=$&mid rise=1 td=1.75n
-meas tran t_qb  when v(qb)=$&mid rise=1 td=1.75n
-meas tran f_i   when v(i)=$&mid  fall=1 td=1.75n
-meas tran current avg i(vq) from=1.5n to=2.5n
+meas tran t_i   when v(i)=$&mid  rise=1 td=4.25n
+meas tran t_q   when v(q)=$&mid  rise=1 td=4.25n
+meas tran t_ib  when v(ib)=$&mid rise=1 td=4.25n
+meas tran t_qb  when v(qb)=$&mid rise=1 td=4.25n
+meas tran f_i   when v(i)=$&mid  fall=1 td=4.25n
+meas tran current avg i(vq) from=4n to=5n
 let period = 250e-12
 let spacing_i_q_ps   = ((t_q - t_i) - period*floor((t_q - t_i)/period)) * 1e12
 let spacing_q_ib_ps  = ((t_ib - t_q) - period*floor((t_ib - t_q)/period)) * 1e12
@@ -54,7 +55,7 @@ echo "power_uw = $&power_uw"
 * Third harmonic against the fundamental at the low-pass output, over four periods
 linearize v(xquad.lp2)
 let omega  = 2*pi*4e9
-let window = (time ge 1.5e-9) * (time lt 2.5e-9)
+let window = (time ge 4e-9) * (time lt 5e-9)
 let share  = mean(window)
 let signal = v(xquad.lp2) * window
 let c1 = mean(signal*cos(omega*time)) / share
