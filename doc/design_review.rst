@@ -222,7 +222,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - Duty correction at the quadrature outputs, the interpolator's own part in the model.
      - ``pi`` duty figure at every corner, ``deskew``.
-     - Open (``duty-correction``): the model places the odd slicer at each code's own falling edge, and the circuit's correction is not built. The failure note on line duty gives the cause.
+     - Partly fixed (``duty-correction``). A duty loop moves ck's falling edge through a starved trim stage, and the quadrature generator averages its two limiter chains' neighbouring outputs, which took the spacing error to 1.49, 6.51 and 0.75 ps at tt, ss and ff. With each code held eight periods the settled duty error is 0.70, 2.10 and -1.80 ps (trial runs). The pi bench holds each code two periods and prints 3.95, 4.37 and 10.05 ps, which the model takes as read, and ``deskew`` is met at every corner. The trim stage adds jitter to the odd slicer's clock, so ``width_agreement`` at ss is missed (failure notes on the duty loop's code steps and jitter).
    * - L10
      - The scan slicer, loaded by both DACs, samples about 2 ps after the data slicers.
      - moderate
@@ -240,7 +240,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Coupling capacitor near 150 fF.
      - ``pi_inl`` at ff, clock amplitude at the quadrature.
-     - Open (``clkrx-coupling``): 150 fF raised the receiver's gain and the third harmonic's rejection at ff from 10.8 to 14.2 dB, but moved the quad block deck's spacing at ff to 48 and 76 ps, and the pi rows at ff were not run with it.
+     - Open (``clkrx-coupling``): 150 fF raised the receiver's gain and the third harmonic's rejection at ff from 10.8 to 14.2 dB, but moved the quad block deck's spacing at ff to 48 and 76 ps. With the averaged quadrature it gave spacing errors of 3.29, 4.77 and 4.51 ps against 1.49, 6.51 and 0.75 ps without it, so it is not taken. The ff INL without it is 6.49 ps.
    * - L13
      - The trim DAC's segments ran at 11:1 current density, with 8-code boundaries monotonic by 0.27 LSB.
      - moderate
@@ -252,7 +252,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Stand-in loads that follow the code's quadrant with line capacitors; dummy slicer inputs at vss.
      - ``pi`` duty figure, lane during a scan sweep.
-     - Partly fixed: the dummy slicer's inputs are on vss, with the same clock charge on sckb (2.4682 fC a period at tt on ``blk_slicer``). The stand-in loads are open (``clock-load-stand-ins``).
+     - Fixed: the dummy slicer's inputs are on vss, with the same clock charge on sckb (2.4682 fC a period at tt on ``blk_slicer``). The stand-in loads on the clock tree split their copies over the four quadrants and load i, q, ib and qb with the blend inputs and line capacitors. Their effect alone was not measured; without the averaged quadrature the spacings matched the old ones within 0.01 ps.
    * - L15
      - Word alignment on PRBS7 locks at the first state tried, five bits off.
      - serious
@@ -276,7 +276,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - The model places the odd slicer at each code's measured falling edge.
      - ``deskew`` with the per-code falling edges.
-     - Fixed in the model and the logic bench's emulation. ``deskew`` row open (R3).
+     - Fixed in the model and the logic bench's emulation. ``deskew`` is met at tt, ss and ff with the duty loop and the averaged quadrature (7.28, 11.22 and 10.68 ps on the model benches of 96e07ea).
    * - L19
      - A wall-clock limit in the runner failed the lane on a loaded machine.
      - serious
