@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* quad.sp   low-pass, RC-CR quadrature and four limiter chains
+* quad.sp   low-pass, RC-CR quadrature, limiters and phase averaging
 * ----------------------------------------------------------------------------
 
 .subckt quad ck i q ib qb vdd vss
