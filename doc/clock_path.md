@@ -10,17 +10,19 @@ alone. The receive clock path thus has no matching delay in the data path,
 and any change of its delay after training moves the sampling point by the
 same amount.
 
-The path is measured in the four parts given in the following table, each
+The path is measured in the six parts given in the following table, each
 from the mid-swing crossing of its input to that of its output. The pad is
 node `f2` of the `pi` bench, the far end of the clock line, where the
 receiver's termination and pad capacitance sit.
 
 | part | from | to | content |
 |---|---|---|---|
-| clkrx | pad `f2`, falling | `clkrx` output `ck`, rising | input coupling, self-biased inverter |
-| quad | `ck`, rising | quadrature output `i`, rising | two-pole low-pass with its inverting buffer, RC-CR, coupling, five limiter stages |
+| clkrx | pad `f2`, rising | `clkrx` output `ck`, falling | input coupling, self-biased inverter |
+| quad | `ck`, falling | first chain's output `ia`, falling | two-pole low-pass with its inverting buffer, RC-CR, coupling, five limiter stages |
+| average | `ia`, falling | averaged node `is`, falling | two resistors that sum neighbouring phases into 20 fF |
+| limiter | `is`, falling | quadrature output `i`, rising | coupling and the averaged chain's limiter stages |
 | tree | quadrature output `i`, rising | tree output `i`, rising | two `clkbuf` |
-| pi | tree output `i`, rising | interpolator `ck` at code 0, rising | line a select, blend, output coupling, splitter, driver |
+| pi | tree output `i`, rising | interpolator `ck` at code 0, rising | line a select, blend, output coupling, splitters, falling-edge trim, driver |
 
 The path ends at the interpolator's `ck`. The slicer's own delay from its
 clock to its sampling instant, and the transmit side, whose clock and data
@@ -38,14 +40,17 @@ The path is followed back from the `ck` rise at code 0, one stage at a time.
 Each stage is read from the one input crossing in a window of one period
 before its output crossing, so the path as a whole may take more than a
 period, as it does at ss. A CMOS stage only lags, so its window ends at the
-output crossing. `clkrx` and `quad` hold coupling capacitors whose lead at
-4 GHz can exceed the stage's own lag, so their windows reach a quarter period
-past the output crossing. The `clkrx` output does lead the pad, by 7.2 ps at
+output crossing. `clkrx`, `quad` and the averaged chain's limiter hold
+coupling capacitors whose lead at 4 GHz can exceed the stage's own lag, so
+their windows reach a quarter period past the output crossing. The `clkrx` output does lead the pad, by 7.2 ps at
 tt and 25 °C. A missing or doubled crossing fails the bench, and so does a
 CMOS stage read as three quarters of a period or more, which is how a stage
 read on a wrapped edge shows. The sum is checked against the phase of `ck`
 at code 0 after the source edge (`tphase_ps`) to 0.5 ps, which catches a
-stage read on the wrong edge but not one a whole period off.
+stage read on the wrong edge on the interpolator's side but not one a whole
+period off. The pad's phase comes from the same stages, so a stage read on
+the wrong edge on the pad's side is not caught, which is listed in
+`signoff/pending` (`clock-path-pad-check`).
 
 The bench prints the figures given in the following table.
 
@@ -53,10 +58,12 @@ The bench prints the figures given in the following table.
 |---|---|---|
 | `temperature_c` | °C | temperature of the run, the header's `.temp`, checked against the corner's |
 | `clock_path_clkrx_ps` | ps | pad to `clkrx` output, negative where the output leads |
-| `clock_path_quad_ps` | ps | `clkrx` output to quadrature output |
+| `clock_path_quad_ps` | ps | `clkrx` output to the first chain's output |
+| `clock_path_average_ps` | ps | first chain's output to the averaged node |
+| `clock_path_limiter_ps` | ps | averaged node to quadrature output |
 | `clock_path_tree_ps` | ps | quadrature output to tree output |
 | `clock_path_pi_ps` | ps | tree output to `ck` at code 0 |
-| `clock_path_ps` | ps | pad to `ck` at code 0, the sum of the four parts |
+| `clock_path_ps` | ps | pad to `ck` at code 0, the sum of the six parts |
 
 ## 3 Drift from 0 to 110 °C
 
@@ -75,29 +82,33 @@ table. A code is 3.906 ps.
 
 | process | supply | R and C scale | delay at 0 °C | delay at 110 °C | drift | drift in codes | drift a degree |
 |---|---|---|---|---|---|---|---|
-| tt | 0.700 V | 1.0 | 189.85 ps | 200.30 ps | +10.44 ps | 2.67 | 0.095 ps |
-| ss | 0.665 V | 1.2 | 286.95 ps | 290.55 ps | +3.60 ps | 0.92 | 0.033 ps |
-| ff | 0.735 V | 0.8 | 105.14 ps | 121.85 ps | +16.71 ps | 4.28 | 0.152 ps |
+| tt | 0.700 V | 1.0 | 354.92 ps | 368.64 ps | +13.72 ps | 3.51 | 0.125 ps |
+| ss | 0.665 V | 1.2 | 493.84 ps | 498.42 ps | +4.58 ps | 1.17 | 0.042 ps |
+| ff | 0.735 V | 0.8 | 242.63 ps | 259.67 ps | +17.03 ps | 4.36 | 0.155 ps |
 
-The delay grows with temperature at every process. The tt corner at 25 °C
-(the `pi` bench in the clean-clone run of the project overview) gives 192.59 ps,
-0.37 ps above the straight line between the two ends, so the drift is close to
-linear in temperature. The path takes more than a period at ss, 287 to 291 ps.
+These runs are `make drift` on the commit bf2b9d2, whose clock circuits are
+those of the clean-clone run of the project overview. The delay grows with
+temperature at every process. The tt corner at 25 °C (the `pi` bench on the
+same circuits) gives 358.52 ps, 0.48 ps above the straight line between the
+two ends, so the drift is close to linear in temperature. The path takes
+more than a period at every process, 243 to 498 ps. The phase average and
+the falling-edge trim made it 104 to 208 ps longer than before them, when it
+was 105.14 to 290.55 ps and drifted by +10.44, +3.60 and +16.71 ps.
 
 The parts of each run are given in the following table, in ps.
 
-| process | temperature | clkrx | quad | tree | pi | total |
-|---|---|---|---|---|---|---|
-| tt | 0 °C | −7.39 | 64.95 | 20.48 | 111.82 | 189.85 |
-| tt | 110 °C | −6.64 | 69.39 | 22.39 | 115.15 | 200.30 |
-| ss | 0 °C | 0.82 | 113.71 | 25.19 | 147.23 | 286.95 |
-| ss | 110 °C | 0.63 | 113.99 | 27.46 | 148.47 | 290.55 |
-| ff | 0 °C | −18.46 | 23.95 | 17.28 | 82.37 | 105.14 |
-| ff | 110 °C | −16.55 | 32.23 | 18.92 | 87.25 | 121.85 |
+| process | temperature | clkrx | quad | average | limiter | tree | pi | total |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 °C | −4.85 | 58.25 | 74.90 | 36.23 | 20.49 | 169.90 | 354.92 |
+| tt | 110 °C | −4.11 | 61.34 | 75.51 | 38.83 | 22.40 | 174.67 | 368.65 |
+| ss | 0 °C | 2.35 | 106.34 | 84.99 | 56.08 | 25.20 | 218.87 | 493.84 |
+| ss | 110 °C | 2.46 | 104.04 | 85.09 | 57.99 | 27.48 | 221.36 | 498.42 |
+| ff | 0 °C | −13.63 | 19.03 | 65.73 | 22.82 | 17.30 | 131.39 | 242.63 |
+| ff | 110 °C | −12.26 | 26.26 | 63.93 | 24.89 | 18.93 | 137.92 | 259.67 |
 
-The quadrature generator and the interpolator carry most of the drift at tt
-and ff. At ss the quadrature generator's part hardly moves, and the tree and
-the interpolator carry it.
+The quadrature generator's first chains and the interpolator carry most of
+the drift at tt and ff. At ss the first chains' part falls with
+temperature, and the tree and the interpolator carry the drift.
 
 ## 4 Drift against the eye
 
@@ -120,14 +131,14 @@ given in the following table.
 
 | process | drift a degree | temperature change for 3.3 ps |
 |---|---|---|
-| tt | 0.095 ps | 34.7 °C |
-| ss | 0.033 ps | 100.9 °C |
-| ff | 0.152 ps | 21.7 °C |
+| tt | 0.125 ps | 26.5 °C |
+| ss | 0.042 ps | 79.2 °C |
+| ff | 0.155 ps | 21.3 °C |
 
 The lane must therefore be retrained whenever the die temperature has moved by
 more than 20 °C from its temperature at the last training, which covers the
 fast process. Training once for the whole range is not enough at any
-process. The drift across the range, 3.6 to 16.7 ps, exceeds the 3.3 ps that
+process. The drift across the range, 4.6 to 17.0 ps, exceeds the 3.3 ps that
 are left, and at ff it exceeds the 12 ps limit on its own.
 
 The rule holds once training meets its budget. In the results of the project
@@ -150,11 +161,10 @@ keeps the divider state or an alignment that loses no words.
 
 ## 7 Interpolator rows in the same runs
 
-The six runs print the interpolator's rows too. At ss and 110 °C, the locked
-ss corner, two wrapped steps are non-monotonic, the worse −2.06 ps, against
-none allowed, with INL 9.94 ps. At ff and 110 °C, which is not a locked
-corner, INL is 10.16 ps against 10 ps. Every other run meets the three
-`pi` rows, with INL from 4.98 to 9.72 ps.
+The six runs print the interpolator's rows too. Every run meets the three
+`pi` rows, with no non-monotonic step and INL from 3.88 to 6.49 ps. The duty
+error as the bench reads it, with each code held two periods, runs from
+2.80 to 10.05 ps.
 
 ## 8 Not covered
 

@@ -160,6 +160,16 @@ The quadrature spacings at C4 run from 48.75 to 80.16 ps in quad and from
 crossings. Slow devices with resistors and capacitors low move the
 quadrature network most, and the interpolator's INL should be run there.
 
+These quad, rxclk and pi rows come from the circuits before the phase
+average in quad, the duty loop in pi and the four-quadrant stand-in loads in
+rxclk. The quad deck was run again at C1 to C4 with the phase average, which
+gave the least and most spacings given in the following table. The rxclk and
+pi decks were not run again.
+
+| block | figure | C1 | C2 | C3 | C4 |
+|---|---|---|---|---|---|
+| quad, phase averaged | quadrature spacings, least and most, ps | 57.8, 69.1 | 58.9, 66.0 | 61.5, 63.6 | 54.1, 70.4 |
+
 ## 5 Repairs at the crossings
 
 ### 5.1 Scan DAC mid-code step
@@ -250,7 +260,7 @@ The cases left open at the crossings are listed in the following table.
 | txdata crossing difference at C4 | 6.973 ps against the 6 ps budget item | open, a repair in mux2 or predrv moves the lane at every corner |
 | driver swing at C4 | 173.7 mV against the 170 mV budget item | met by 3.7 mV; the lane at ss with 40 ohm is not run |
 | clock lane far-end swing at C4 | 136.7 mV, where the clkrx deck gives its receiver 213 mV | the clock receiver and interpolator have not been run at that swing |
-| quadrature spacing at C4 | 48.75 to 80.16 ps | the interpolator's INL has not been run at C4 |
+| quadrature spacing at C4 | 48.75 to 80.16 ps, 54.1 to 70.4 ps with the phase average | the interpolator's INL has not been run at C4, and the rxclk and pi decks not since the clock changes |
 
 The command benches (`slicer` at both signs of the offset, `slicer_mc`, `pi`,
 `model` and `lane`) were not run at the crossings. With the repaired scan DAC
