@@ -216,7 +216,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - Path delay printed, drift from 0 to 110 C stated, re-centring in traffic as the first mode beyond the specification.
      - ``pi`` bench figure, datasheet.
-     - Fixed: the ``pi`` bench prints the receive clock path delay, pad to ck at code 0, stage by stage. ``make drift`` gives 189.85 to 200.30 ps at tt, 286.95 to 290.55 ps at ss and 105.14 to 121.85 ps at ff from 0 to 110 C, a drift of +10.44, +3.60 and +16.71 ps (transistors). The datasheet of the clock path retrains after 20 C and names background re-centring with the scan slicer as the first mode beyond the specification, not built. The retraining allowance assumes the ``deskew`` row met, which it is not yet at ss and ff.
+     - Fixed: the ``pi`` bench prints the receive clock path delay, pad to ck at code 0, in six parts. ``make drift`` on bf2b9d2, with the phase-averaged quadrature and the duty loop, gives 354.92 to 368.64 ps at tt, 493.84 to 498.42 ps at ss and 242.63 to 259.67 ps at ff from 0 to 110 C, a drift of +13.72, +4.58 and +17.03 ps (transistors). The datasheet of the clock path retrains after 20 C and names background re-centring with the scan slicer as the first mode beyond the specification, not built.
    * - L9
      - The interpolator's duty error, up to 26 ps at ss, lands on the odd slicer.
      - serious
