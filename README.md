@@ -21,8 +21,8 @@ logic in `rtl/` trains it on the model of each corner.
                 |                                                                  calsw -> slicer even -> demux4 -+
  1010 -> mux2 -> predrv -> drv -> pad == 6 mm trace, 2 PRBS neighbours == pad -> term  calsw -> slicer odd  -> demux4 -+-> 8 x 1 Gb/s
                                                                           |        calsw -> slicer scan -> demux4 -+-> 4 x 1 Gb/s
-              clkrx (linear) -> 2-pole low-pass -> RC-CR -> limiters (i, q, ib, qb) -> clkbuf tree
-                                                  pi data (ck, ckb) <- tree,   pi scan (ck, ckb) <- tree
+              clkrx (linear) -> 2-pole low-pass -> RC-CR -> limiters -> phase average -> limiters (i, q, ib, qb) -> clkbuf tree
+                                                  pi data (ck, ckb, duty loop) <- tree,   pi scan (ck, ckb, duty loop) <- tree
  trim DACs (3), scan DAC, pi codes <- logic: rxfifo, ofscal, deskew, align, PRBS7/31, margin scan, seq, regs, txfifo
 ```
 
@@ -173,7 +173,7 @@ The folders are listed in the following table.
 | `blockruns/` | block simulations shared by the benches |
 | `model/` | the link model: step-response eye, training, peak distortion, bathtub |
 | `measure/` | measurement code: eye, bits, lane, energy, interpolator, slicer, channel |
-| `spice/` | the ngspice runner and its core slots |
+| `spice/` | the ngspice runner, its core slots and the runs shared between benches in `build/spice/` |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `tests/` | unit tests, the logic bench's cases in `tests/logic/`, the model case in `tests/cases/`, fault patches in `tests/faults/` |
 | `doc/` | logic datasheet, clock path datasheet, review table, crossed corners, design failures and plots |
