@@ -210,7 +210,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - No block run that nothing reads, one ngspice process a core overall.
      - CI wall and CPU time of each landing.
-     - Partly fixed: the slicer bench keeps calibration, offset and the scan span, the block decks left the sign-off run for a design configuration, and every ngspice run takes a machine-wide core slot. The runner's control section quits, which had doubled every analysis, the interpolator curve replays the settled clock lane's phases, and the slicer searches run at a 2 ps step. A clean-clone ``.ci/run`` took 47 minutes on 8 cores and 228 CPU minutes, still above its CPU budget (R16, ``ci-cost``).
+     - Partly fixed: the slicer bench keeps calibration, offset and the scan span, the block decks left the sign-off run for a design configuration, and every ngspice run takes a machine-wide core slot. The runner's control section quits, which had doubled every analysis, the interpolator curve replays the settled clock lane's phases, and the slicer searches run at a 2 ps step. Runs are now shared between benches under a key of their deck and the subcircuits it reaches, so the model bench reads the lane bench's block runs and both read the pi bench's curve, and the lane runs at a 4 ps step. A clean-clone ``.ci/run`` of bf2b9d2 took 48 minutes on 8 cores and 213 CPU minutes, still above its CPU budget (R16, ``ci-cost``).
    * - L8
      - The receive clock path drifts after training, unmeasured.
      - serious
@@ -270,7 +270,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - CPU minutes of every bench printed, a cheap interpolator curve, the model-row fault where its rerun is short.
      - ``.ci/run`` prints wall and CPU time.
-     - Partly fixed: ``.ci/run`` prints its wall and CPU time, every bench prints its CPU minutes, and the README records them. The interpolator curve costs about 4 CPU minutes a corner at 2 ps and 7 at 1 ps under the run's load. The lane bench still costs 32 to 38 CPU minutes a corner and the whole run 228 (``ci-cost``). The model-row fault is not planted (``fault-circuit-model``).
+     - Partly fixed: ``.ci/run`` prints its wall and CPU time, every bench prints its CPU minutes, and the README records them. The interpolator curve at 1 ps costs about 9 CPU minutes a corner with the duty loop and is made once for the pi, model and lane benches. The model-row fault slips the duty loop's replica, so its rerun is the interpolator's code runs alone, 33.7 CPU minutes at three corners. The lane bench costs 30 to 33 CPU minutes a corner and the whole run 213 (``ci-cost``).
    * - L18
      - Deskew does not split the interpolator's own duty error.
      - moderate

@@ -35,43 +35,45 @@ The figures of the slice are given in the following table. Each names its
 bench and says whether it comes from transistors (ASAP7 BSIM-CMG devices in
 ngspice, pre-layout, with wire loads and junction areas), from the model or
 from the RTL. They come from one run of `.ci/run` on a clean clone of commit
-91c3b6d beside a copy of the shared folder, with an empty HOME
-(`signoff run signoff/maulinkmargin.toml`). The run took 47 minutes on 8
-cores and 228 CPU minutes, and its verdict was SIGNOFF OPEN: the deskew row
-and the flow rows failed, each with its row in `signoff/pending`, and both
-faults were caught. Later commits changed documents, block decks outside the
-sign-off run and the pending list only. A dash means that the row is not
-bound at that corner.
+bf2b9d2 beside a copy of the shared folder, with an empty HOME
+(`signoff run signoff/maulinkmargin.toml`). The run took 48 minutes on 8
+cores and 213 CPU minutes, and its verdict was SIGNOFF OPEN: width agreement
+at ss and the flow rows failed, each with its row in `signoff/pending`, and
+all three faults were caught. Later commits changed documents and the
+pending list only. A dash means that the row is not bound at that corner.
 
 | figure | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
 | PRBS7 bits compared | at least 127 | 136 | 136 | 136 | `lane`, transistors |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | `lane`, transistors |
 | scan slicer disagreements with the even slicer | none set | 0 of 76 | 0 of 72 | 0 of 72 | `lane`, transistors |
-| eye height at the data phase, worse slicer | at least 60 mV at ss | 124.0 mV | 135.5 mV | 97.8 mV | `lane`, transistors |
-| eye width at Vref, worse slicer | at least 0.65 UI at ss | 0.831 UI | 0.763 UI | 0.835 UI | `lane`, transistors |
-| energy, bit and a sixteenth of the clock lane | at most 1.0 pJ/bit at tt | 0.319 pJ/bit | 0.248 pJ/bit | 0.409 pJ/bit | `lane`, transistors |
-| model eye height on the lane's bits | none set | 124.0 mV | 133.7 mV | 95.3 mV | `lane`, model |
-| model eye width on the lane's bits | none set | 0.783 UI | 0.792 UI | 0.704 UI | `lane`, model |
-| height agreement, model against transistors | at most 20 % | 0.04 % | 1.3 % | 2.5 % | `lane`, model and transistors |
-| width agreement, model against transistors | at most 20 % | 5.8 % | 3.9 % | 15.7 % | `lane`, model and transistors |
-| deskew error, worst of 16 bits trained by the RTL | at most 12 ps | 13.06 ps (missed) | 15.06 ps (missed) | 19.86 ps (missed) | `model`, model and RTL |
-| deskew error, the model's own training at 129 skews | none set | 13.06 ps | 17.67 ps | 22.41 ps | `model`, model |
-| timing margin at 1e-12 (stretch, estimate) | at least 0.35 UI | 0.582 UI | 0.627 UI | 0.549 UI | `model`, model |
+| eye height at the data phase, worse slicer | at least 60 mV at ss | 137.9 mV | 134.7 mV | 109.0 mV | `lane`, transistors |
+| eye width at Vref, worse slicer | at least 0.65 UI at ss | 0.821 UI | 0.665 UI | 0.756 UI | `lane`, transistors |
+| energy, bit and a sixteenth of the clock lane | at most 1.0 pJ/bit at tt | 0.338 pJ/bit | 0.269 pJ/bit | 0.429 pJ/bit | `lane`, transistors |
+| model eye height on the lane's bits | none set | 135.3 mV | 139.7 mV | 117.2 mV | `lane`, model |
+| model eye width on the lane's bits | none set | 0.826 UI | 0.818 UI | 0.800 UI | `lane`, model |
+| height agreement, model against transistors | at most 20 % | 1.9 % | 3.7 % | 7.5 % | `lane`, model and transistors |
+| width agreement, model against transistors | at most 20 % | 0.7 % | 23.1 % (missed) | 5.8 % | `lane`, model and transistors |
+| deskew error, worst of 16 bits trained by the RTL | at most 12 ps | 7.28 ps | 11.22 ps | 10.68 ps | `model`, model and RTL |
+| deskew error, the model's own training at 129 skews | none set | 7.13 ps | 11.33 ps | 11.32 ps | `model`, model |
+| timing margin at 1e-12 (stretch, estimate) | at least 0.35 UI | 0.638 UI | 0.642 UI | 0.628 UI | `model`, model |
+| clock lane crosstalk, peak move of the clock's edges | none set | 10.49 ps | 10.71 ps | 11.84 ps | `model`, model |
+| margin about the trained instant, less that crosstalk | none set | 0.214 UI | 0.183 UI | 0.183 UI | `model`, model |
 | slicer offset after trim, dvt +40 mV | at most 6 mV | 0.81 mV | 0.94 mV | 1.06 mV | `slicer`, transistors |
 | slicer offset after trim, dvt -40 mV | at most 6 mV | 2.69 mV | 1.19 mV | 1.06 mV | `slicer`, transistors |
 | scan DAC span, smaller side | at least 100 mV | 125.6 mV | 144.4 mV | 137.3 mV | `slicer`, transistors |
 | slicer offset after trim, 10 mismatch seeds | at most 6 mV | 3.06 mV | - | - | `slicer_mc`, transistors |
 | interpolator codes a period | at least 64 | 64 | 64 | 64 | `pi`, transistors |
 | interpolator non-monotonic steps | 0 | 0 | 0 | 0 | `pi`, transistors |
-| interpolator smallest step | none set | 2.52 ps | 0.82 ps | 1.50 ps | `pi`, transistors |
-| interpolator INL | at most 10 ps | 5.08 ps | 8.51 ps | 9.72 ps | `pi`, transistors |
-| interpolator ck duty error | none set | 9.0 ps | 23.1 ps | 12.6 ps | `pi`, transistors |
-| receive clock path, pad to ck at code 0 | none set | 192.6 ps | 290.5 ps | 105.1 ps | `pi`, transistors |
+| interpolator smallest step | none set | 2.48 ps | 2.03 ps | 1.51 ps | `pi`, transistors |
+| interpolator INL | at most 10 ps | 3.87 ps | 5.53 ps | 6.49 ps | `pi`, transistors |
+| quadrature spacing error | none set | 1.49 ps | 6.51 ps | 0.75 ps | `pi`, transistors |
+| interpolator ck duty error, codes held two periods | none set | 3.95 ps | 4.37 ps | 10.05 ps | `pi`, transistors |
+| receive clock path, pad to ck at code 0 | none set | 358.5 ps | 498.4 ps | 242.6 ps | `pi`, transistors |
 | channel loss at 4 GHz | 3.8 to 4.2 dB | 4.00 dB | 4.00 dB | 4.00 dB | `channel`, trace model |
 | far-end coupling at 4 GHz, each neighbour | -26 to -24 dB | -25.01 dB | -25.01 dB | -25.01 dB | `channel`, trace model |
 | logic bench cases failed or missing | 0 | 0 | - | - | `logic`, RTL in Icarus around the model |
-| logic bench cases passed | at least 9 | 15 of 15 | - | - | `logic`, RTL in Icarus around the model |
+| logic bench cases passed | at least 9 | 16 of 16 | - | - | `logic`, RTL in Icarus around the model |
 | output bits unknown after reset | 0 | 0 | - | - | `logic`, RTL in Icarus |
 
 The codes that the logic found on the model of each corner and that the
@@ -83,20 +85,31 @@ carries the +40 mV threshold offset and the odd one the -40 mV offset.
 | even trim | 18 | 19 | 19 |
 | odd trim | 45 | 45 | 44 |
 | scan trim | 32 | 32 | 32 |
-| data and scan interpolator | 60 | 0 | 20 |
+| data and scan interpolator | 18 | 13 | 17 |
 | Vref | 120.4 mV | 109.4 mV | 130.2 mV |
 | settled swing | 240.9 mV | 218.8 mV | 260.3 mV |
 
 A short transistor run proves no low error rate: the lane compares 136
 bits, and ngspice's devices are silent in transient.
 The timing margin is an estimate from the model, with 1.5 ps rms random
-jitter and 2 mV rms noise at 1e-12. The `model` bench trains 16 bits whose
-skews lie on the quarter-code grid from -0.5 to +0.5 UI with the RTL under
-cocotb, and prints beside it the model's own training, which follows the
-same rules, at all 129 quarter-code skews. The interpolator curve of the
-`model` and `lane` benches runs at a 2 ps step and that of the `pi` bench at
-1 ps. The receive clock path's drift from 0 to 110 °C is given in
-`doc/clock_path.md`.
+jitter and 2 mV rms noise at 1e-12. The clock lane's crosstalk is the
+largest move of a 1010 clock's crossings by two PRBS7 neighbours, over every
+alignment of the neighbours and after the clock receiver's two-pole
+low-pass, on the corner's step responses. It comes off the margin about the
+trained instant on each side and stays out of the bathtub opening. The
+`model` bench trains 16 bits whose skews lie on the quarter-code grid from
+-0.5 to +0.5 UI with the RTL under cocotb, and prints beside it the model's
+own training, which follows the same rules, at all 129 quarter-code skews.
+The `pi`, `model` and `lane` benches share one interpolator curve at a 1 ps
+step, and the `model` and `lane` benches the same block runs: a run that one
+bench has made is read by the others from `build/spice/`, under a key of its
+deck and of the subcircuits that the deck reaches. The `pi` bench's duty
+figure is read with each code held two periods, while the interpolator's
+duty loop settles over several, and the model takes it as read. The odd eye
+at ss is the narrower because the duty loop's trim stage adds jitter to the
+odd slicer's clock, which the model does not carry, so width agreement at ss
+is missed (`doc/failures/pi-duty-loop-jitter.md`). The receive clock path's
+drift from 0 to 110 °C is given in `doc/clock_path.md`.
 
 The lane's eyes at tt and ss are shown in `doc/plots/lane_eye_tt.png` and
 `doc/plots/lane_eye_ss.png` (written by `make eye` from the lane bench's run
@@ -107,24 +120,27 @@ from the run above.
 
 The CPU minutes of each bench in that run are given in the following table,
 as each bench printed them, with every ngspice and Icarus run that it starts.
-The rest of the 228 minutes went to the unit tests, about 5 minutes, and to
-the two faults, about 20 minutes, which rerun the logic bench and the slicer
-bench at every corner.
+A bench that read a run from `build/spice/` did not pay for it, so the `pi`
+bench, whose curve the `lane` and `model` benches had made, shows almost
+none. The rest of the 213 minutes went to the unit tests, about 5 minutes,
+and to the three faults, 53 minutes: the logic bench again (11.4), the
+mismatch bench at tt (7.8), and the model bench at three corners, whose
+interpolator code runs hold the slipped device (33.7).
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| lane | 37.4 | 32.0 | 37.8 |
-| model | 16.9 | 12.6 | 14.9 |
-| pi | 7.1 | 7.1 | 7.0 |
-| slicer, both signs | 6.2 | 3.6 | 5.4 |
-| slicer_mc | 8.2 | - | - |
+| lane | 33.2 | 30.2 | 31.6 |
+| model | 11.0 | 5.8 | 11.8 |
+| pi | 0.0 | 0.0 | 0.0 |
+| slicer, both signs | 4.9 | 3.0 | 5.3 |
+| slicer_mc | 8.7 | - | - |
 | channel | 0.0 | 0.0 | 0.0 |
-| logic | 6.1 | - | - |
+| logic | 7.5 | - | - |
 
-The run is inside 60 minutes on 8 cores but above its 200 CPU minutes.
-The lane's transient alone costs 20 to 24 CPU minutes a corner, and the block
-runs of the model and lane benches 11 to 15. The figures were taken under the
-whole run's load, which raises each process's CPU time.
+The run is inside 60 minutes on 8 cores but 13 minutes above its 200 CPU
+minutes (`ci-cost` in `signoff/pending`). The lane's transient alone costs
+about 20 CPU minutes a corner. The figures were taken under the whole run's
+load, which raises each process's CPU time.
 
 Rows not yet met, and parts of the specification not built yet, are listed
 with their reasons in `signoff/pending`, which `make check` prints. The

@@ -112,13 +112,13 @@ temperature, and the tree and the interpolator carry the drift.
 
 ## 4 Drift against the eye
 
-The lane's eye at Vref is 0.830 UI wide at tt, 0.763 UI at ss and 0.835 UI
+The lane's eye at Vref is 0.821 UI wide at tt, 0.665 UI at ss and 0.756 UI
 at ff on the worse slicer (`lane` bench, transistors, in the results of the
-project overview, section 2), which leaves 51.9, 47.7 and 52.2 ps on each side
+project overview, section 2), which leaves 51.3, 41.6 and 47.2 ps on each side
 of the centre. A lane trained at one end of the range and run at the other
-moves its sampling point by the whole drift. That is 10.4 ps or 20 % of the
-half eye at tt, 3.6 ps or 8 % at ss and 16.7 ps or 32 % at ff. Against the
-0.65 UI limit, 40.6 ps a side, the 16.7 ps at ff is 41 %.
+moves its sampling point by the whole drift. That is 13.7 ps or 27 % of the
+half eye at tt, 4.6 ps or 11 % at ss and 17.0 ps or 36 % at ff. Against the
+0.65 UI limit, 40.6 ps a side, the 17.0 ps at ff is 42 %.
 
 ## 5 When to retrain
 
@@ -141,12 +141,13 @@ fast process. Training once for the whole range is not enough at any
 process. The drift across the range, 4.6 to 17.0 ps, exceeds the 3.3 ps that
 are left, and at ff it exceeds the 12 ps limit on its own.
 
-The rule holds once training meets its budget. In the results of the project
-overview (section 2), the `model` bench centres the worst of 16 bits 13.06,
-15.06 and 19.86 ps off at tt, ss and ff (model and RTL), above the 12 ps limit
-before any drift, so the `deskew` row is open and no allowance for drift is
-left. The supply's drift within its ±5 % is not
-measured here and is not part of the rule.
+The rule holds where training meets its budget. In the results of the
+project overview (section 2), the `model` bench centres the worst of 16 bits
+7.28, 11.22 and 10.68 ps off at tt, ss and ff (model and RTL). That meets the
+12 ps limit at every corner but the 8.7 ps budget at tt only, so at ss and ff
+less than 3.3 ps is left for drift, 0.78 ps at ss and 1.32 ps at ff, which
+the drift rates of section 3 use up in 19 °C at ss and 9 °C at ff. The supply's
+drift within its ±5 % is not measured here and is not part of the rule.
 
 ## 6 Beyond the specification
 
