@@ -135,19 +135,22 @@ given in the following table.
 | ss | 0.042 ps | 79.2 °C |
 | ff | 0.155 ps | 21.3 °C |
 
-The lane must therefore be retrained whenever the die temperature has moved by
-more than 20 °C from its temperature at the last training, which covers the
-fast process. Training once for the whole range is not enough at any
-process. The drift across the range, 4.6 to 17.0 ps, exceeds the 3.3 ps that
-are left, and at ff it exceeds the 12 ps limit on its own.
+With training inside its budget, the lane must be retrained whenever the
+die temperature has moved by more than 20 °C from its temperature at the
+last training, which covers the fast process. Training once for the whole
+range is not enough at any process. The drift across the range, 4.6 to
+17.0 ps, exceeds the 3.3 ps that are left, and at ff it exceeds the 12 ps
+limit on its own.
 
-The rule holds where training meets its budget. In the results of the
-project overview (section 2), the `model` bench centres the worst of 16 bits
-7.28, 11.22 and 10.68 ps off at tt, ss and ff (model and RTL). That meets the
-12 ps limit at every corner but the 8.7 ps budget at tt only, so at ss and ff
-less than 3.3 ps is left for drift, 0.78 ps at ss and 1.32 ps at ff, which
-the drift rates of section 3 use up in 19 °C at ss and 9 °C at ff. The supply's
-drift within its ±5 % is not measured here and is not part of the rule.
+Training meets its budget at tt alone. In the results of the project
+overview (section 2), the `model` bench centres the worst of 16 bits 7.28,
+11.22 and 10.68 ps off at tt, ss and ff (model and RTL). That meets the 12 ps
+limit at every corner but leaves 0.78 ps at ss and 1.32 ps at ff for drift,
+which the drift rates of section 3 use up in 19 °C at ss and 9 °C at ff. On
+the measured centring the lane must therefore be retrained after 9 °C, and
+the 20 °C rule holds only once training meets its 8.7 ps budget at every
+process. The supply's drift within its ±5 % is not measured here and is not
+part of the rule.
 
 ## 6 Beyond the specification
 
