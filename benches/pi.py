@@ -26,10 +26,21 @@ def header_temperature(corner):
     return corner.temp
 
 
+def hold_periods(environment=None):
+    """Periods that each code is held, 2 unless PI_HOLD_PERIODS sets more (make duty-held)."""
+    environment = os.environ if environment is None else environment
+    asked = environment.get("PI_HOLD_PERIODS", "2")
+    if not asked.isdigit() or int(asked) < 2:
+        raise SimulationError(f"PI_HOLD_PERIODS={asked!r} is not a whole number of at least 2")
+    return int(asked)
+
+
 def main():
     corner = Corner.from_environment()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/pi")) / "pi"
-    figures = block.measure_stepped(corner, folder, max_step="1p", path=True)
+    hold = hold_periods()
+    figures = block.measure_stepped(corner, folder, max_step="1p", path=True, hold=hold * block.PERIOD)
+    print(f"hold_periods = {hold}")
 
     # Code curve
     delays = np.array([entry["delay"] for entry in figures])

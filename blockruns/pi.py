@@ -236,9 +236,10 @@ def pad_path(result):
 # ============================================================================
 
 # Each interpolator steps through neighbouring codes as the logic steps them,
-# holding each for two periods and reading the edges in the second. The phases
+# holding each for two periods and reading the edges in the last. The phases
 # are replayed by behavioural sources, which set no breakpoint at each sample,
-# so the time step stays the analysis's own.
+# so the time step stays the analysis's own. The duty loop settles over
+# several periods, so its settled duty needs longer holds (make duty-held).
 HOLD  = 2 * PERIOD
 START = 16 * PERIOD          # the output coupling and the duty loop settle first, the loop last at ss
 
@@ -251,7 +252,7 @@ def replay_sources(phases):
     return lines
 
 
-def stepped_sources(index, codes, vdd):
+def stepped_sources(index, codes, vdd, hold=HOLD):
     """PWL sources behind the bench's source impedance on one interpolator's sel and wt pins."""
     names = [f"sel{n}" for n in range(3, -1, -1)] + [f"wt{j}" for j in range(15, -1, -1)]
     lines, nodes = [], []
@@ -260,7 +261,7 @@ def stepped_sources(index, codes, vdd):
         points = [(0.0, levels[0])]
         for step in range(1, len(codes)):
             if levels[step] != levels[step - 1]:
-                time = START + step * HOLD - PERIOD / 2
+                time = START + step * hold - PERIOD / 2
                 points += [(time, levels[step - 1]), (time + EDGE, levels[step])]
         node = f"p{index}_{name}"
         lines.append(f"V{node} {node}_source 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
@@ -289,18 +290,18 @@ Rdd   vdd_source   vdd  10m
 """
 
 
-def stepped_deck(name, groups, corner, phases, max_step="1p", path=False):
+def stepped_deck(name, groups, corner, phases, max_step="1p", path=False, hold=HOLD):
     half = corner.vdd / 2
     blocks, measures_lines = [], []
     for index, codes in enumerate(groups):
-        lines, nodes = stepped_sources(index, codes, corner.vdd)
+        lines, nodes = stepped_sources(index, codes, corner.vdd, hold)
         blocks += lines
         blocks.append(interpolator(index, codes[0]).replace(pins(codes[0]), nodes, 1))
         for step in range(len(codes)):
-            start = START + step * HOLD + PERIOD / 2
+            start = START + step * hold + hold - 3 * PERIOD / 2
             measures_lines.append(f".meas tran ckrise{step}_{index} when v(ckd{index})={half:.4f} rise=1 td={start:.6g}")
             measures_lines.append(f".meas tran ckfall{step}_{index} when v(ckd{index})={half:.4f} fall=1 td={start:.6g}")
-    stop = START + max(len(codes) for codes in groups) * HOLD + PERIOD / 2
+    stop = START + max(len(codes) for codes in groups) * hold + PERIOD / 2
     body = CODE_RUN.format(vdd=f"{corner.vdd:g}", phases="\n".join(replay_sources(phases)),
                            interpolators="\n".join(blocks),
                            output_ics=" ".join(f"v(xpd{i}.mixb)=0 v(xpd{i}.dc)={half:.4f}" for i in range(len(groups))),
@@ -347,15 +348,16 @@ def stepped_figures(result, groups, phases, path=False):
 RUN_CODES = 16
 
 
-def measure_stepped(corner, folder, max_step="1p", front=FRONT, front_includes=FRONT_INCLUDES, jobs=None, path=False):
-    """All 64 codes: the clock lane's phases once, then the codes on those phases.
+def measure_stepped(corner, folder, max_step="1p", front=FRONT, front_includes=FRONT_INCLUDES, jobs=None, path=False,
+                    hold=HOLD):
+    """All 64 codes: the clock lane's phases once, then the codes on those phases, each held for hold.
 
     With path, code 0 also carries the receive clock path's stages as "path"
     and the pad crossing's phase after the source edge as "pad".
     """
     phases = clock_phases(corner, folder, front, front_includes, max_step, path)
     runs = [[list(range(first, first + RUN_CODES))] for first in range(0, CODES, RUN_CODES)]
-    decks = [stepped_deck(f"pi_codes{first // RUN_CODES}", groups, corner, phases, max_step, path)
+    decks = [stepped_deck(f"pi_codes{first // RUN_CODES}", groups, corner, phases, max_step, path, hold)
              for first, groups in zip(range(0, CODES, RUN_CODES), runs)]
     figures = {}
     for groups, result in zip(runs, run_many(decks, corner, folder, jobs=jobs)):

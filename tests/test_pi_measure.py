@@ -2,6 +2,8 @@
 # test_pi_measure.py   interpolator steps and INL on curves known by hand
 # ----------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 import pytest
 
@@ -221,3 +223,29 @@ def test_unsettled_phases_fail():
 def test_short_phase_run_fails():
     with pytest.raises(SimulationError, match="ended"):
         settled_period(phase_run(SETTLE + 1.5 * PERIOD * 1e-12))
+
+
+# ============================================================================
+# Held codes
+# ============================================================================
+
+def test_held_codes_are_read_in_their_last_period(tmp_path):
+    from blockruns import pi as block
+    from spice import Corner
+    (tmp_path / "header.spice").write_text(".temp 25\n")
+    (tmp_path / "cells.spice").write_text(".subckt slicer a\n.ends\n.subckt div2 a\n.ends\n")
+    corner = Corner(name="tt", process="tt", vdd=0.7, temp=25, rscale=1, cscale=1, wire=1,
+                    header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
+    time = np.linspace(0, block.PERIOD, 5)
+    phases = block.Phases(time=time, waves={phase: np.zeros(5) for phase in block.PHASES},
+                          rises=np.zeros(4), supply=0.0)
+    reads = {}
+    for periods in (2, 8):
+        deck = block.stepped_deck("held", [[0, 1, 2]], corner, phases, hold=periods * block.PERIOD)
+        found = re.findall(r"ckrise(\d)_0 .* td=(\S+)", deck.body)
+        reads[periods] = [float(value) for _, value in found]
+        assert deck.stop == pytest.approx(block.START + 3 * periods * block.PERIOD + block.PERIOD / 2)
+    # Two periods read the second; eight read the eighth, six periods later
+    for step in range(3):
+        assert reads[2][step] == pytest.approx(block.START + (2 * step + 0.5) * block.PERIOD, rel=1e-5)
+        assert reads[8][step] == pytest.approx(block.START + (8 * step + 6.5) * block.PERIOD, rel=1e-5)
