@@ -222,7 +222,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - Duty correction at the quadrature outputs, the interpolator's own part in the model.
      - ``pi`` duty figure at every corner, ``deskew``.
-     - Partly fixed (``duty-correction``). A duty loop moves ck's falling edge through a starved trim stage, and the quadrature generator averages its two limiter chains' neighbouring outputs, which took the spacing error to 1.49, 6.51 and 0.75 ps at tt, ss and ff. With each code held eight periods the settled duty error is 0.70, 2.10 and -1.80 ps (trial runs). The pi bench holds each code two periods and prints 3.95, 4.37 and 10.05 ps, which the model takes as read, and ``deskew`` is met at every corner. The trim stage adds jitter to the odd slicer's clock, so ``width_agreement`` at ss is missed (failure notes on the duty loop's code steps and jitter).
+     - Partly fixed (``duty-correction``). A duty loop moves ck's falling edge through a starved trim stage, and the quadrature generator averages its two limiter chains' neighbouring outputs, which took the spacing error to 1.49, 6.51 and 0.75 ps at tt, ss and ff. With each code held eight periods the settled duty error is 0.70, 2.10 and -1.80 ps (``make duty-held`` on dcedcbc, transistors). The pi bench holds each code two periods and prints 3.95, 4.37 and 10.05 ps, which the model takes as read, and ``deskew`` is met at every corner. The trim stage adds jitter to the odd slicer's clock, so ``width_agreement`` at ss is missed (failure notes on the duty loop's code steps and jitter).
    * - L10
      - The scan slicer, loaded by both DACs, samples about 2 ps after the data slicers.
      - moderate

@@ -40,7 +40,8 @@ bf2b9d2 beside a copy of the shared folder, with an empty HOME
 cores and 213 CPU minutes, and its verdict was SIGNOFF OPEN: width agreement
 at ss and the flow rows failed, each with its row in `signoff/pending`, and
 all three faults were caught. Later commits changed documents and the
-pending list only. A dash means that the row is not bound at that corner.
+pending list, and added `make duty-held`, which leaves the decks of the
+sign-off run as they were. A dash means that the row is not bound at that corner.
 
 | figure | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
@@ -105,7 +106,9 @@ step, and the `model` and `lane` benches the same block runs: a run that one
 bench has made is read by the others from `build/spice/`, under a key of its
 deck and of the subcircuits that the deck reaches. The `pi` bench's duty
 figure is read with each code held two periods, while the interpolator's
-duty loop settles over several, and the model takes it as read. The odd eye
+duty loop settles over several, and the model takes it as read. With each
+code held eight periods (`make duty-held` on dcedcbc, transistors) the
+settled duty error is 0.70, 2.10 and -1.80 ps at tt, ss and ff. The odd eye
 at ss is the narrower because the duty loop's trim stage adds jitter to the
 odd slicer's clock, which the model does not carry, so width agreement at ss
 is missed (`doc/failures/pi-duty-loop-jitter.md`). The receive clock path's
@@ -169,6 +172,7 @@ The commands are given in the following table.
 | `make model-case` | writes the committed tt model case `tests/cases/model_tt.json` from a model bench run |
 | `make block BENCH=blk_div2 CORNER=ss` | runs one block deck of `benches/blocks/design.toml` |
 | `make crossed BENCH=blk_div2` | runs one block deck at the four crossed corners of `benches/blocks/crossed.toml` |
+| `make duty-held CORNER=ss` | runs the pi bench with each code held eight periods, so that the duty loop settles before the duty is read |
 | `make drift` | runs the pi bench at 0 and 110 °C at tt, ss and ff and prints the receive clock path's delay and drift |
 | `make plots`, `make eye CORNER=ss` | writes the training trace and a lane eye plot |
 

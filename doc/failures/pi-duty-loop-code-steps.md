@@ -2,8 +2,8 @@
 
 **Block.** `pi`, pi bench (review L9).
 
-**Seen.** With the duty loop, the pi bench prints a duty error of 3.95, 4.37 and 10.05 ps at tt, ss and ff against 3 ps (transistors). Period by period, the duty error alternates while the codes step and stays within 1 ps while a code is held. Over codes 48 to 63 at ff, where the steps reach 9 ps, it swung between +12.9 and -10.5 ps from one period to the next (a stepped run of one 16-code run before the phase average, `/tmp` trial run, transistors). With each code held eight periods and read in the last, the worst duty error over the 64 codes is 0.70, 2.10 and -1.80 ps at tt, ss and ff (the stepped deck of `blockruns/pi.py` with eight periods a code on the clock lane's phases, `/tmp` trial runs, transistors).
+**Seen.** With the duty loop, the pi bench prints a duty error of 3.95, 4.37 and 10.05 ps at tt, ss and ff against 3 ps (transistors). Period by period, the duty error alternates while the codes step and stays within 1 ps while a code is held. Over codes 48 to 63 at ff, where the steps reach 9 ps, it swung between +12.9 and -10.5 ps from one period to the next (a stepped run of one 16-code run before the phase average, `/tmp` trial run, transistors). With each code held eight periods and read in the last, the worst duty error over the 64 codes is 0.70, 2.10 and -1.80 ps at tt, ss and ff, with INL 3.93, 5.34 and 6.44 ps and no non-monotonic step (`make duty-held` on dcedcbc, transistors).
 
 **Cause.** The loop holds the mean duty of the last few periods at zero. In the period that holds a code change only one of ck's edges has moved, so its high time is off by up to a step, every other period. The loop takes that out of the mean, which puts up to half a step on the period that the bench reads.
 
-**Fix.** Open. The settled duty meets 3 ps at every code and corner. The bench figure needs codes held for about eight periods, which costs about four times the curve, or a correction that acts within the period, such as a falling edge timed from the rising edge by a delay line locked to half a period.
+**Fix.** Partly. The settled duty meets 3 ps at every code and corner, and `make duty-held` measures it outside the sign-off run, at 28 to 30 CPU minutes a corner against about 9 for the curve. The sign-off run and the model keep the two-period reading. A correction that acts within the period, such as a falling edge timed from the rising edge by a delay line locked to half a period, would make the two agree.
