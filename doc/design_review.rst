@@ -192,13 +192,13 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Each phase judged at its own slicer input, the worse reported.
      - ``eye_height``, ``eye_width``.
-     - Fixed: the lane records ``inpo``, judges dck samples on ``inpe`` and dckb samples on ``inpo`` and reports the worse. 124.0 mV and 0.831 UI at tt, 135.5 mV and 0.763 UI at ss, 97.8 mV and 0.835 UI at ff, the worse slicer, in the clean-clone run.
+     - Fixed: the lane records ``inpo``, judges dck samples on ``inpe`` and dckb samples on ``inpo`` and reports the worse. 137.9 mV and 0.821 UI at tt, 134.7 mV and 0.665 UI at ss, 109.0 mV and 0.756 UI at ff, the worse slicer, in the clean-clone run of bf2b9d2.
    * - L5
      - The interpolator rows ran at a 2 ps step with one crossing a code.
      - moderate
      - 1 ps or finer, or several crossings averaged a code.
      - ``pi_monotonic``, ``pi_inl``, both steps in a failure note.
-     - Fixed: the pi bench runs the interpolator curve at a 1 ps step. The curve replays the settled clock lane's phases into four runs of 16 codes, which settle ten periods first. At 1 and 2 ps the INL is 5.08 and 5.18 ps at tt, 8.51 and 8.49 ps at ss, 9.72 and 9.75 ps at ff, with no non-monotonic step (failure note on the interpolator's time step). The model and lane benches keep the 2 ps curve.
+     - Fixed: the pi bench runs the interpolator curve at a 1 ps step. The curve replays the settled clock lane's phases into four runs of 16 codes, which settle ten periods first. At 1 and 2 ps the INL is 5.08 and 5.18 ps at tt, 8.51 and 8.49 ps at ss, 9.72 and 9.75 ps at ff, with no non-monotonic step (failure note on the interpolator's time step). The model and lane benches read the pi bench's 1 ps curve from the shared runs.
    * - L6
      - The lane's measurement code had no test and took the eye's shift from the highest eye.
      - moderate
