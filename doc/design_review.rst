@@ -186,7 +186,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - The model eye on exactly the transistor eye's bits and history.
      - ``height_agreement``, ``width_agreement``.
-     - Fixed: the model's eye takes the transistor eye's bit slots and preceding bits. Height agreement 0.04, 1.3 and 2.5 %, width agreement 5.8, 3.9 and 15.7 % at tt, ss and ff in the clean-clone run.
+     - Fixed: the model's eye takes the transistor eye's bit slots and preceding bits. Height agreement 1.9, 3.7 and 7.5 %, width agreement 0.7, 23.1 and 5.8 % at tt, ss and ff in the clean-clone run of bf2b9d2, where the odd slicer's clock at ss carries the duty loop's jitter, which the model does not (``width_agreement`` open).
    * - L4
      - The odd eye was probed at the even slicer's input.
      - moderate
