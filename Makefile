@@ -10,7 +10,7 @@ CROSSED  := benches/blocks/crossed.toml
 CROSSING ?= c1 c2 c3 c4
 PYTHON   ?= python3
 
-.PHONY: check test signoff lane model logic model-case block crossed plots eye duty-held drift pda scan wireload2x datasheet
+.PHONY: check test signoff lane model logic model-case block crossed plots eye duty-held scan-span drift pda scan wireload2x datasheet
 
 # ============================================================================
 # Continuous integration
@@ -77,6 +77,10 @@ DRIFT_RUNS := tt_0 tt_110 ss_0 ss_110 ff_0 ff_110
 # Each code held eight periods, so that the duty loop settles before its edges are read
 duty-held:
 	PI_HOLD_PERIODS=8 signoff sim $(CONFIG) pi --corner $(CORNER) --out build/signoff/duty_held_$(CORNER)
+
+# Scan DAC thresholds at codes 0, 63, 64 and 127, which no row reads
+scan-span:
+	SLICER_SCAN_SPAN=1 signoff sim $(CONFIG) slicer --corner $(CORNER) --at dvt=0.04 --out build/signoff/scan_span_$(CORNER)
 
 drift:
 	@mkdir -p build/drift

@@ -35,8 +35,10 @@ def main():
                ("trim_code",        code),
                ("trim_flag",        int(flag))]
 
-    # Scan DAC span, once a corner
-    if dvt * SCAN_SIGN > 0:
+    # Scan DAC span, once a corner, with make scan-span
+    # No row or model reads the span, so the sign-off run leaves out its
+    # 30-odd threshold runs a corner.
+    if os.environ.get("SLICER_SCAN_SPAN") == "1" and dvt * SCAN_SIGN > 0:
         scan = blocks.scan_transfer(corner, folder, vref)
         figures += [("scan_lsb_mv",  scan["per_code"]),
                     ("scan_span_mv", scan["span"]),

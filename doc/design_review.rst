@@ -109,8 +109,8 @@ The findings and their coverage are listed in the following table.
      - A voltage scan DAC clips below ground at ss.
      - moderate
      - The scan threshold is a signed current into the scan slicer.
-     - ``slicer`` bench prints the scan span at each corner.
-     - Built: ``scandac`` sources a signed current into the scan slicer's tp and tn. ``slicer`` bench prints scan_span_mv at each corner: 125.6, 144.4 and 137.3 mV at tt, ss and ff in the clean-clone run of ``.ci/run``, with the scan DAC whose segments run at equal current density.
+     - ``make scan-span CORNER=..`` prints the scan span at a corner.
+     - Built: ``scandac`` sources a signed current into the scan slicer's tp and tn. The ``slicer`` bench printed scan_span_mv of 125.6, 144.4 and 137.3 mV at tt, ss and ff in the clean-clone run of 8bb91d0, with the scan DAC whose segments run at equal current density. No row or model reads the span, so for the run's CPU budget the sign-off run leaves it out and ``make scan-span`` runs the same searches.
    * - R13
      - Slow devices with a 40 ohm termination give an eye of about 58 mV.
      - moderate

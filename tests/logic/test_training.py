@@ -18,7 +18,7 @@ from model import training
 # Later cases run on the slice that the first one trained.
 SESSION = {}
 
-TRAINING_US     = 60            # a training takes about 10 us of simulation
+TRAINING_US     = 30            # a training takes about 10.3 us of simulation on the tt case
 ORDER           = ("IDLE", "DIVIDER_RESET", "CLOCK_DETECT", "OFFSET", "DESKEW", "ALIGN", "MISSION")
 CENTRING_PS     = 12.0
 WORDS           = 64            # core words sent in mission mode
