@@ -56,7 +56,9 @@ Xse   0 vdd ck   tpe tne qe qbe  vdd 0  slicer
 Xso   0 vdd ckb  tpo tno qo qbo  vdd 0  slicer
 Xdv   ck  0  dq  dqb  vdd 0  div2
 
-.tran 0.5p 1.3n 0 1p
+* The duty loop settles over some 16 periods from its operating point, so
+* each code's edges are read after 4.75 ns.
+.tran 0.5p 5.3n 0 1p
 
 * ============================================================================
 * Codes 0, 4, 8, 12 and 16
@@ -66,10 +68,10 @@ Xdv   ck  0  dq  dqb  vdd 0  div2
 run
 let mid = @vdd[dc]/2
 set mid = "$&mid"
-meas tran rise0 when v(ck)=$mid rise=1 td=0.75n
-meas tran fall0 when v(ck)=$mid fall=1 td=0.75n
-meas tran riseb0 when v(ckb)=$mid rise=1 td=0.75n
-meas tran current0 avg i(vpi) from=0.75n to=1.25n
+meas tran rise0 when v(ck)=$mid rise=1 td=4.75n
+meas tran fall0 when v(ck)=$mid fall=1 td=4.75n
+meas tran riseb0 when v(ckb)=$mid rise=1 td=4.75n
+meas tran current0 avg i(vpi) from=4.75n to=5.25n
 let delay0_ps = ((rise0 - 7.5e-12) - 250e-12*floor((rise0 - 7.5e-12)/250e-12)) * 1e12
 let duty0_ps = ((fall0 - rise0) - 250e-12*floor((fall0 - rise0)/250e-12)) * 1e12 - 125
 let skew0_ps = ((riseb0 - rise0) - 250e-12*floor((riseb0 - rise0)/250e-12)) * 1e12 - 125
@@ -83,10 +85,10 @@ alter vwt13 dc = 0
 alter vwt14 dc = 0
 alter vwt15 dc = 0
 run
-meas tran rise4 when v(ck)=$mid rise=1 td=0.75n
-meas tran fall4 when v(ck)=$mid fall=1 td=0.75n
-meas tran riseb4 when v(ckb)=$mid rise=1 td=0.75n
-meas tran current4 avg i(vpi) from=0.75n to=1.25n
+meas tran rise4 when v(ck)=$mid rise=1 td=4.75n
+meas tran fall4 when v(ck)=$mid fall=1 td=4.75n
+meas tran riseb4 when v(ckb)=$mid rise=1 td=4.75n
+meas tran current4 avg i(vpi) from=4.75n to=5.25n
 let delay4_ps = ((rise4 - 7.5e-12) - 250e-12*floor((rise4 - 7.5e-12)/250e-12)) * 1e12
 let duty4_ps = ((fall4 - rise4) - 250e-12*floor((fall4 - rise4)/250e-12)) * 1e12 - 125
 let skew4_ps = ((riseb4 - rise4) - 250e-12*floor((riseb4 - rise4)/250e-12)) * 1e12 - 125
@@ -100,10 +102,10 @@ alter vwt9 dc = 0
 alter vwt10 dc = 0
 alter vwt11 dc = 0
 run
-meas tran rise8 when v(ck)=$mid rise=1 td=0.75n
-meas tran fall8 when v(ck)=$mid fall=1 td=0.75n
-meas tran riseb8 when v(ckb)=$mid rise=1 td=0.75n
-meas tran current8 avg i(vpi) from=0.75n to=1.25n
+meas tran rise8 when v(ck)=$mid rise=1 td=4.75n
+meas tran fall8 when v(ck)=$mid fall=1 td=4.75n
+meas tran riseb8 when v(ckb)=$mid rise=1 td=4.75n
+meas tran current8 avg i(vpi) from=4.75n to=5.25n
 let delay8_ps = ((rise8 - 7.5e-12) - 250e-12*floor((rise8 - 7.5e-12)/250e-12)) * 1e12
 let duty8_ps = ((fall8 - rise8) - 250e-12*floor((fall8 - rise8)/250e-12)) * 1e12 - 125
 let skew8_ps = ((riseb8 - rise8) - 250e-12*floor((riseb8 - rise8)/250e-12)) * 1e12 - 125
@@ -117,10 +119,10 @@ alter vwt5 dc = 0
 alter vwt6 dc = 0
 alter vwt7 dc = 0
 run
-meas tran rise12 when v(ck)=$mid rise=1 td=0.75n
-meas tran fall12 when v(ck)=$mid fall=1 td=0.75n
-meas tran riseb12 when v(ckb)=$mid rise=1 td=0.75n
-meas tran current12 avg i(vpi) from=0.75n to=1.25n
+meas tran rise12 when v(ck)=$mid rise=1 td=4.75n
+meas tran fall12 when v(ck)=$mid fall=1 td=4.75n
+meas tran riseb12 when v(ckb)=$mid rise=1 td=4.75n
+meas tran current12 avg i(vpi) from=4.75n to=5.25n
 let delay12_ps = ((rise12 - 7.5e-12) - 250e-12*floor((rise12 - 7.5e-12)/250e-12)) * 1e12
 let duty12_ps = ((fall12 - rise12) - 250e-12*floor((fall12 - rise12)/250e-12)) * 1e12 - 125
 let skew12_ps = ((riseb12 - rise12) - 250e-12*floor((riseb12 - rise12)/250e-12)) * 1e12 - 125
@@ -134,10 +136,10 @@ alter vwt1 dc = 0
 alter vwt2 dc = 0
 alter vwt3 dc = 0
 run
-meas tran rise16 when v(ck)=$mid rise=1 td=0.75n
-meas tran fall16 when v(ck)=$mid fall=1 td=0.75n
-meas tran riseb16 when v(ckb)=$mid rise=1 td=0.75n
-meas tran current16 avg i(vpi) from=0.75n to=1.25n
+meas tran rise16 when v(ck)=$mid rise=1 td=4.75n
+meas tran fall16 when v(ck)=$mid fall=1 td=4.75n
+meas tran riseb16 when v(ckb)=$mid rise=1 td=4.75n
+meas tran current16 avg i(vpi) from=4.75n to=5.25n
 let delay16_ps = ((rise16 - 7.5e-12) - 250e-12*floor((rise16 - 7.5e-12)/250e-12)) * 1e12
 let duty16_ps = ((fall16 - rise16) - 250e-12*floor((fall16 - rise16)/250e-12)) * 1e12 - 125
 let skew16_ps = ((riseb16 - rise16) - 250e-12*floor((riseb16 - rise16)/250e-12)) * 1e12 - 125

@@ -25,7 +25,10 @@ Xrx   pad   i q ib qb  vrx 0  rxclk
 Xpd   i q ib qb 0 vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd  ck ckb  vdd 0  pi
 Xps   i q ib qb  vdd 0  piload copies=1
 
-.tran 0.5p 2.5n 0 1p
+* The limiter chains idle at their trip point, where Newton finds no
+* operating point, so the deck starts from zero with uic, as a supply ramp
+* would, and reads the phases once the couplings have settled.
+.tran 0.5p 5n 0 1p uic
 
 * ============================================================================
 * Figures
@@ -34,13 +37,13 @@ Xps   i q ib qb  vdd 0  piload copies=1
 run
 let mid    = @vdd[dc]/2
 let period = 250e-12
-meas tran t_i   when v(i)=$&mid  rise=1 td=1.75n
-meas tran t_q   when v(q)=$&mid  rise=1 td=1.75n
-meas tran t_ib  when v(ib)=$&mid rise=1 td=1.75n
-meas tran t_qb  when v(qb)=$&mid rise=1 td=1.75n
-meas tran f_i   when v(i)=$&mid  fall=1 td=1.75n
-meas tran f_q   when v(q)=$&mid  fall=1 td=1.75n
-meas tran current avg i(vrx) from=1.5n to=2.5n
+meas tran t_i   when v(i)=$&mid  rise=1 td=4.25n
+meas tran t_q   when v(q)=$&mid  rise=1 td=4.25n
+meas tran t_ib  when v(ib)=$&mid rise=1 td=4.25n
+meas tran t_qb  when v(qb)=$&mid rise=1 td=4.25n
+meas tran f_i   when v(i)=$&mid  fall=1 td=4.25n
+meas tran f_q   when v(q)=$&mid  fall=1 td=4.25n
+meas tran current avg i(vrx) from=4n to=5n
 let spacing_i_q_ps   = ((t_q - t_i) - period*floor((t_q - t_i)/period)) * 1e12
 let spacing_q_ib_ps  = ((t_ib - t_q) - period*floor((t_ib - t_q)/period)) * 1e12
 let spacing_ib_qb_ps = ((t_qb - t_ib) - period*floor((t_qb - t_ib)/period)) * 1e12
