@@ -151,24 +151,46 @@ print no bound, so the result says whether every figure was printed.
 | clkrx | gain | 0.866 | 1.234 | 1.646 | 0.727 | runs, no bound |
 | clkrx | third harmonic at ck, dB | -12.99 | -12.47 | -13.83 | -14.03 | runs, no bound |
 | quad | quadrature spacings, least and most, ps | 54.20, 73.11 | 52.65, 73.46 | 61.32, 63.98 | 48.75, 80.16 | runs, no bound |
-| rxclk | quadrature spacings, least and most, ps | 54.23, 73.09 | 52.65, 73.41 | 61.40, 63.98 | 48.79, 80.09 | runs, no bound |
-| pi | delay at code 16, ps | 216.1 | 166.2 | 171.1 | 197.9 | runs, no bound |
-| pi | duty error at code 8, ps | 14.04 | -7.349 | -9.035 | 5.398 | runs, no bound |
+| rxclk | quadrature spacings, least and most, ps | 57.82, 69.37 | 58.88, 65.99 | 61.48, 63.57 | 54.12, 70.36 | runs, no bound |
+| pi | step from code 0 to code 16, ps | 62.58 | 62.38 | 62.40 | 62.31 | runs, no bound |
+| pi | settled duty error, worst of codes 0, 4, 8, 12 and 16, ps | 2.42 | -0.58 | -0.26 | 1.62 | runs, no bound |
 
-The quadrature spacings at C4 run from 48.75 to 80.16 ps in quad and from
-48.79 to 80.09 ps in rxclk against 62.5 ps, wider than at the other
-crossings. Slow devices with resistors and capacitors low move the
-quadrature network most, and the interpolator's INL should be run there.
-
-These quad, rxclk and pi rows come from the circuits before the phase
-average in quad, the duty loop in pi and the four-quadrant stand-in loads in
-rxclk. The quad deck was run again at C1 to C4 with the phase average, which
-gave the least and most spacings given in the following table. The rxclk and
-pi decks were not run again.
+The quad row comes from the circuit before the phase average in quad. The
+quad deck was run again at C1 to C4 with the phase average, which gave the
+least and most spacings given in the following table. Slow devices with
+resistors and capacitors low (C4) move the quadrature network most.
 
 | block | figure | C1 | C2 | C3 | C4 |
 |---|---|---|---|---|---|
 | quad, phase averaged | quadrature spacings, least and most, ps | 57.8, 69.1 | 58.9, 66.0 | 61.5, 63.6 | 54.1, 70.4 |
+
+The rxclk and pi rows come from the circuits with the phase average, the
+four-quadrant stand-in loads and the interpolator's duty loop, on the decks
+of a1d6910. Both decks were changed for these runs. The rxclk deck lost its
+operating point at tt, ff, C2 and C3, because the limiter chains idle at
+their trip point. It now starts from zero with `uic` and reads the phases
+after 4.25 ns (section 5.3). The pi deck read each code at 0.75 ns, before
+the duty loop settles, and printed duty errors near -40 ps. It now reads
+them at 4.75 ns. On the same decks the rxclk spacings at tt, ss and ff run
+from 60.12 to 64.75, 57.78 to 70.12 and 58.51 to 66.57 ps, the pi step from
+code 0 to code 16 is 62.28, 62.60 and 62.35 ps, and the worst settled duty
+error is 0.58, 1.57 and -0.79 ps.
+
+The interpolator's INL over all 64 codes needs the whole clock lane, so the
+sign-off run's `pi` command bench was run at the crossings too, with
+`signoff sim benches/blocks/crossed.toml pi --corner c4` on a1d6910. Its
+figures are given in the following table, beside its limits. The duty error
+is read on codes held two periods, as in the sign-off run (review L9).
+
+| figure | limit | C1 | C2 | C3 | C4 |
+|---|---|---|---|---|---|
+| codes a period | at least 64 | 64 | 64 | 64 | 64 |
+| non-monotonic steps | 0 | 0 | 0 | 0 | 0 |
+| smallest step, ps | none set | 2.49 | 2.15 | 2.12 | 2.62 |
+| INL, ps | at most 10 | 6.00 | 6.24 | 4.20 | 7.40 |
+| duty error on two-period holds, ps | none set | 5.1 | 4.34 | 5.63 | 4.1 |
+| quadrature spacing error, ps | none set | 5.64 | 5.86 | 1.86 | 7.39 |
+| receive clock path, pad to ck, ps | none set | 493.8 | 287.3 | 333.5 | 404.3 |
 
 ## 5 Repairs at the crossings
 
@@ -230,7 +252,20 @@ with those of the earlier start within 0.01 ps, and the demux4 figures at C2
 and C3 within 0.41 ps, the largest change being the scan chain's ck to c2
 delay.
 
-### 5.3 Rows of the crossed configuration
+### 5.3 Receive clock deck at its start
+
+The rxclk deck stopped before its transient at tt, ff, C2 and C3 with
+"Transient op failed, timestep too small". Each limiter chain of the
+quadrature idles at its trip point, where Newton finds no operating point,
+and the pi bench's clock lane holds the first stage of each chain low with
+`.ic`. The same `.ic` line in the block deck was rewritten by signoff sim to a
+node that does not exist and ignored (`tool-ic-rename` in signoff/pending).
+The deck now starts from zero with `uic`, as the ser8 and demux4 decks do, and
+reads the phases after 4.25 ns. It runs at tt, ss, ff and every crossing. The
+block itself was not changed, so no row of the crossed configuration holds
+this case.
+
+### 5.4 Rows of the crossed configuration
 
 Each mended case is kept as a row of `benches/blocks/crossed.toml`, so that
 `signoff run benches/blocks/crossed.toml` holds it at all four crossings. The
@@ -259,9 +294,10 @@ The cases left open at the crossings are listed in the following table.
 |---|---|---|
 | txdata crossing difference at C4 | 6.973 ps against the 6 ps budget item | open, a repair in mux2 or predrv moves the lane at every corner |
 | driver swing at C4 | 173.7 mV against the 170 mV budget item | met by 3.7 mV; the lane at ss with 40 ohm is not run |
-| clock lane far-end swing at C4 | 136.7 mV, where the clkrx deck gives its receiver 213 mV | the clock receiver and interpolator have not been run at that swing |
-| quadrature spacing at C4 | 48.75 to 80.16 ps, 54.1 to 70.4 ps with the phase average | the interpolator's INL has not been run at C4, and the rxclk and pi decks not since the clock changes |
+| clock lane far-end swing at C4 | 136.7 mV, where the clkrx deck gives its receiver 213 mV | run: the pi bench at C4 drives the clock lane from its transmitter and gives an INL of 7.40 ps with no non-monotonic step |
+| quadrature spacing at C4 | 54.1 to 70.4 ps in quad, 54.12 to 70.36 ps in rxclk | run: the interpolator's INL at C4 is 7.40 ps against 10 ps |
 
-The command benches (`slicer` at both signs of the offset, `slicer_mc`, `pi`,
-`model` and `lane`) were not run at the crossings. With the repaired scan DAC
-the `slicer` bench ran at tt only.
+The rxclk and pi decks and the `pi` command bench were run at the crossings
+after the clock changes (section 4.4). The other command benches (`slicer` at
+both signs of the offset, `slicer_mc`, `model` and `lane`) were not run at the
+crossings. With the repaired scan DAC the `slicer` bench ran at tt only.
