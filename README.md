@@ -171,9 +171,10 @@ The commands are given in the following table.
 | `make logic` | runs the logic bench, the cocotb cases around the model under Icarus |
 | `make model-case` | writes the committed tt model case `tests/cases/model_tt.json` from a model bench run |
 | `make block BENCH=blk_div2 CORNER=ss` | runs one block deck of `benches/blocks/design.toml` |
-| `make crossed BENCH=blk_div2` | runs one block deck at the four crossed corners of `benches/blocks/crossed.toml` |
+| `make crossed BENCH=blk_div2` | runs one block deck, or the pi bench with `BENCH=pi`, at the four crossed corners of `benches/blocks/crossed.toml` |
 | `make duty-held CORNER=ss` | runs the pi bench with each code held eight periods, so that the duty loop settles before the duty is read |
 | `make drift` | runs the pi bench at 0 and 110 °C at tt, ss and ff and prints the receive clock path's delay and drift |
+| `make scan-span CORNER=ss` | runs the slicer bench with the scan DAC's thresholds at codes 0, 63, 64 and 127, which the sign-off run leaves out |
 | `make plots`, `make eye CORNER=ss` | writes the training trace and a lane eye plot |
 
 `.ci/run` installs the Python packages, calls `make check` and prints its
