@@ -134,7 +134,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Benches and corners side by side, no circuit fault on the lane.
      - CI time of each landing.
-     - Measured: the whole ``.ci/run`` of this tree took 101 minutes on 8 cores and 494 CPU minutes, above the 200 CPU minutes it must fit (``ci-cost`` in ``signoff/pending``).
+     - Fixed: the whole ``.ci/run`` took 101 minutes on 8 cores and 494 CPU minutes when the first lane landed. On a clean clone of c47e8a2 it took 39 minutes and 158 CPU minutes, inside the 200 that it must fit, with benches and corners side by side under machine-wide core slots and no circuit fault on the lane (review row L17).
    * - R17
      - The timing margin was undefined.
      - moderate
@@ -210,7 +210,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - No block run that nothing reads, one ngspice process a core overall.
      - CI wall and CPU time of each landing.
-     - Partly fixed: the slicer bench keeps calibration, offset and the scan span, the block decks left the sign-off run for a design configuration, and every ngspice run takes a machine-wide core slot. The runner's control section quits, which had doubled every analysis, the interpolator curve replays the settled clock lane's phases, and the slicer searches run at a 2 ps step. Runs are now shared between benches under a key of their deck and the subcircuits it reaches, so the model bench reads the lane bench's block runs and both read the pi bench's curve, and the lane runs at a 4 ps step. A clean-clone ``.ci/run`` of bf2b9d2 took 48 minutes on 8 cores and 213 CPU minutes, still above its CPU budget (R16, ``ci-cost``).
+     - Fixed: the slicer bench keeps calibration and offset, the block decks left the sign-off run for a design configuration, and every ngspice run takes a machine-wide core slot. The runner's control section quits, which had doubled every analysis, the interpolator curve replays the settled clock lane's phases, and the slicer searches run at a 2 ps step. Runs are now shared between benches under a key of their deck and the subcircuits it reaches, so the model bench reads the lane bench's block runs and both read the pi bench's curve, and the lane runs at a 4 ps step. The scan DAC's span, which no row or model reads, left the sign-off run for ``make scan-span``. A clean-clone ``.ci/run`` of c47e8a2 took 39 minutes on 8 cores and 158 CPU minutes, inside its budget of 200 (R16).
    * - L8
      - The receive clock path drifts after training, unmeasured.
      - serious
@@ -270,7 +270,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - CPU minutes of every bench printed, a cheap interpolator curve, the model-row fault where its rerun is short.
      - ``.ci/run`` prints wall and CPU time.
-     - Partly fixed: ``.ci/run`` prints its wall and CPU time, every bench prints its CPU minutes, and the README records them. The interpolator curve at 1 ps costs about 9 CPU minutes a corner with the duty loop and is made once for the pi, model and lane benches. The model-row fault slips the duty loop's replica, so its rerun is the interpolator's code runs alone, 33.7 CPU minutes at three corners. The lane bench costs 30 to 33 CPU minutes a corner and the whole run 213 (``ci-cost``).
+     - Fixed: ``.ci/run`` prints its wall and CPU time, every bench prints its CPU minutes, and the README records them. The interpolator curve at 1 ps costs about 7 to 9 CPU minutes a corner with the duty loop and is made once for the pi, model and lane benches. The model-row fault slips the scan DAC's reference, so its rerun is the scan slicer's runs and the model, 17.2 CPU minutes at three corners, against 33.7 for the earlier fault in the duty loop's replica, whose rerun held the interpolator's code runs. The logic bench polls the training for 30 us of simulation, about three times what it takes. A clean-clone ``.ci/run`` of c47e8a2 took 39 minutes on 8 cores and 158 CPU minutes, so a 2-core machine would take about 80 minutes.
    * - L18
      - Deskew does not split the interpolator's own duty error.
      - moderate
