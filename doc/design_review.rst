@@ -134,7 +134,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Benches and corners side by side, no circuit fault on the lane.
      - CI time of each landing.
-     - Fixed: the whole ``.ci/run`` took 101 minutes on 8 cores and 494 CPU minutes when the first lane landed. On a clean clone of c47e8a2 it took 39 minutes and 158 CPU minutes, inside the 200 that it must fit, with benches and corners side by side under machine-wide core slots and no circuit fault on the lane (review row L17).
+     - Fixed: the whole ``.ci/run`` took 101 minutes on 8 cores and 494 CPU minutes in the run first recorded in this row. On a clean clone of c47e8a2 it took 39 minutes and 158 CPU minutes, inside the 200 that it must fit, with benches and corners side by side under machine-wide core slots and no circuit fault on the lane (review row L17).
    * - R17
      - The timing margin was undefined.
      - moderate
