@@ -130,8 +130,8 @@ bench, whose curve the `lane` and `model` benches had made, shows almost
 none. The rest of the 158 minutes went to the unit tests, about 4 minutes,
 and to the three faults, 36 minutes: the logic bench again (9.3), the
 mismatch bench at tt (9.3), and the model bench at three corners (17.2),
-whose rerun is the scan slicer's runs alone, since the slipped device sits
-in the scan DAC.
+which runs again only the scan slicer's block runs, since the slipped device
+sits in the scan DAC.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
@@ -143,8 +143,8 @@ in the scan DAC.
 | channel | 0.0 | 0.0 | 0.0 |
 | logic | 5.6 | - | - |
 
-The run is inside 60 minutes on 8 cores and inside its 200 CPU minutes, so a
-2-core machine would finish it in about 80 minutes. The lane's transient
+The run is inside 60 minutes on 8 cores and inside its 200 CPU minutes, whose
+share of a 2-core machine would be about 80 minutes. The lane's transient
 alone costs about 15 to 20 CPU minutes a corner. The figures were taken under
 the whole run's load, which raises each process's CPU time. The same lane
 decks cost 95.0 CPU minutes in the clean-clone run of 8bb91d0 and 75.6 in
