@@ -240,7 +240,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Coupling capacitor near 150 fF.
      - ``pi_inl`` at ff, clock amplitude at the quadrature.
-     - Open (``clkrx-coupling``): 150 fF raised the receiver's gain and the third harmonic's rejection at ff from 10.8 to 14.2 dB, but moved the quad block deck's spacing at ff to 48 and 76 ps. With the averaged quadrature it gave spacing errors of 3.29, 4.77 and 4.51 ps against 1.49, 6.51 and 0.75 ps without it, so it is not taken. A third attempt with 100 fF gave INL of 3.75, 5.02 and 8.26 ps and spacing errors of 3.21, 5.24 and 4.94 ps, and is not taken either. The ff INL with 40 fF is 6.49 ps (failure note on the clock receiver coupling).
+     - Open after three attempts (``clkrx-coupling``): 150 fF raised the receiver's gain and the third harmonic's rejection at ff from 10.8 to 14.2 dB, but moved the quad block deck's spacing at ff to 48 and 76 ps. With the averaged quadrature it gave spacing errors of 3.29, 4.77 and 4.51 ps against 1.49, 6.51 and 0.75 ps without it, so it is not taken. A third attempt with 100 fF gave INL of 3.75, 5.02 and 8.26 ps and spacing errors of 3.21, 5.24 and 4.94 ps, and is not taken either. The ff INL with 40 fF is 6.49 ps (failure note on the clock receiver coupling).
    * - L13
      - The trim DAC's segments ran at 11:1 current density, with 8-code boundaries monotonic by 0.27 LSB.
      - moderate
