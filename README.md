@@ -152,6 +152,12 @@ this one. That run took 210 CPU minutes, of which about 11 went to the scan
 span and 17 more to a model-row fault in the interpolator's duty loop, whose
 rerun held the interpolator's code runs.
 
+A second clean-clone run, of 531ae10, whose decks and benches are those of
+c47e8a2, gave the same figures in every row but took 52 minutes and 199 CPU
+minutes. Its lane bench took 41.4, 27.5 and 43.5 CPU minutes at tt, ss and
+ff. The CPU time of a whole run thus moves by about a quarter with the
+machine's state, and the margin to 200 minutes is small in such a run.
+
 Rows not yet met, and parts of the specification not built yet, are listed
 with their reasons in `signoff/pending`, which `make check` prints. The
 review findings and their state are in `doc/design_review.rst`, and the
