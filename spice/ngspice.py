@@ -5,11 +5,9 @@
 import contextlib
 import dataclasses
 import fcntl
-import hashlib
 import os
 import re
 import resource
-import shutil
 import subprocess
 import tempfile
 import time
@@ -218,114 +216,6 @@ def core_slot(folder=SLOT_FOLDER, count=None):
 
 
 # ============================================================================
-# Shared runs
-# ============================================================================
-
-# The lane and model benches make the same block runs at a corner, and the pi
-# bench the same interpolator curve. A finished run is kept under a key of its
-# deck, with every included file's text in place of the include line, so a run
-# that another bench has made or is making is read rather than run again.
-# Comment and blank lines are left out of the key, because the cell lists of
-# two benches differ in their first comment line. Only the subcircuits that the
-# deck reaches go into the key, so that a change to one cell, a planted fault
-# among them, runs again only the decks that hold that cell.
-SHARED_FOLDER = root / "build" / "spice"
-INCLUDE       = re.compile(r"(?i)^\s*\.(include|inc|lib)\s+\"?([^\"\s]+)\"?\s*(\S*)\s*$")
-
-
-def expanded(text, base, seen=()):
-    """Deck text with comments dropped and each include replaced by its file's expanded text."""
-    lines = []
-    for line in text.splitlines():
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        match = INCLUDE.match(line)
-        if not match:
-            lines.append(line.rstrip())
-            continue
-        path = Path(os.path.expandvars(match[2]))
-        path = path if path.is_absolute() else base / path
-        if not path.is_file():
-            raise SimulationError(f"included file {path} does not exist")
-        if path in seen:
-            raise SimulationError(f"{path} includes itself")
-        lines.append(f".{match[1].lower()} {match[3]}".rstrip())
-        lines.append(expanded(path.read_text(errors="replace"), path.parent, seen + (path,)))
-    return "\n".join(lines)
-
-
-def instance_of(line):
-    """The subcircuit that an X line instantiates, lower case."""
-    words = line.split()[1:]
-    for index, word in enumerate(words):
-        if "=" in word:
-            words = words[:index - 1] if word.startswith("=") else words[:index]
-            break
-    if not words:
-        raise SimulationError(f"instance line names no subcircuit: {line.strip()}")
-    return words[-1].lower()
-
-
-def reached(text):
-    """The lines outside any subcircuit, then each subcircuit that they reach, once and by name."""
-    top, bodies, open_body = [], {}, None
-    for line in re.sub(r"\n\s*\+", " ", text).split("\n"):
-        word = line.split()[0].lower() if line.split() else ""
-        if word == ".subckt" and open_body is None:
-            open_body = [line]
-            bodies.setdefault(line.split()[1].lower(), []).append(open_body)
-        elif open_body is not None:
-            open_body.append(line)
-            if word == ".ends":
-                open_body = None
-        else:
-            top.append(line)
-    if open_body is not None:
-        raise SimulationError(f"subcircuit without .ends: {open_body[0].strip()}")
-
-    names, waiting = set(), [instance_of(line) for line in top if line.lstrip()[:1].lower() == "x"]
-    while waiting:
-        name = waiting.pop()
-        if name in names or name not in bodies:
-            continue
-        names.add(name)
-        waiting += [instance_of(line) for body in bodies[name] for line in body[1:]
-                    if line.lstrip()[:1].lower() == "x"]
-    kept = top + [line for name in sorted(names) for body in bodies[name] for line in body]
-    return "\n".join(kept)
-
-
-def run_key(text, base, init):
-    """Key of a run: its deck with the included text that it reaches, and the ngspice start-up file."""
-    digest = hashlib.sha256(reached(expanded(text, base)).encode())
-    digest.update(init.encode())
-    return digest.hexdigest()[:32]
-
-
-@contextlib.contextmanager
-def shared_run(key, folder=None):
-    """Hold the run of key for the life of the block; yields its folder, with a file done once run."""
-    folder = (SHARED_FOLDER if folder is None else folder) / key
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "lock", "a") as handle:
-        # A second bench waits here without a time limit while the first runs.
-        fcntl.flock(handle, fcntl.LOCK_EX)
-        try:
-            yield folder
-        finally:
-            fcntl.flock(handle, fcntl.LOCK_UN)
-
-
-def keep(source, target):
-    """A hard link where the file system allows one, else a copy."""
-    target.unlink(missing_ok=True)
-    try:
-        os.link(source, target)
-    except OSError:
-        shutil.copyfile(source, target)
-
-
-# ============================================================================
 # Runs
 # ============================================================================
 
@@ -338,37 +228,23 @@ def ngspice(folder, deck):
     return process.returncode
 
 
-def run(deck, corner, folder, shared=None):
+def run(deck, corner, folder):
     """Write the deck in its own folder, run ngspice on one thread in a core slot, return what it printed.
 
-    A run that another bench has made with the same deck and included text is
-    read from the shared folder instead.
+    Every call runs ngspice anew. Outputs of an earlier run in the folder are
+    removed first, so that a run that failed is never read again.
     """
     folder = Path(folder) / deck.name
     folder.mkdir(parents=True, exist_ok=True)
     init = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
             f"osdi {os.path.expandvars(OSDI)}\n")
-    text = deck.text(corner)
     (folder / ".spiceinit").write_text(init)
-    (folder / f"{deck.name}.sp").write_text(text)
-    # Outputs may be links into the shared folder, so they are removed and never written over.
-    names = (f"{deck.name}.log", f"{deck.name}.dat", "exit")
-    for name in names:
+    (folder / f"{deck.name}.sp").write_text(deck.text(corner))
+    for name in (f"{deck.name}.log", f"{deck.name}.dat"):
         (folder / name).unlink(missing_ok=True)
 
-    with shared_run(run_key(text, folder, init), shared) as kept:
-        if (kept / "done").is_file():
-            for name in names:
-                if (kept / name).is_file():
-                    keep(kept / name, folder / name)
-        else:
-            (folder / "exit").write_text(f"{ngspice(folder, deck)}\n")
-            for name in names:
-                if (folder / name).is_file():
-                    keep(folder / name, kept / name)
-            (kept / "done").write_text("")
+    returncode = ngspice(folder, deck)
     log_text = (folder / f"{deck.name}.log").read_text()
-    returncode = int((folder / "exit").read_text())
 
     # The fatal line first, so that a caller can tell a stalled step from a crash
     check_log(log_text, deck)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from spice import Corner, Deck, SimulationError, ngspice as runner
-from spice.ngspice import check_log, core_slot, read_measures, read_vectors, run, run_key, slot_count
+from spice.ngspice import check_log, core_slot, read_measures, read_vectors, run, slot_count
 
 LOG = """
 No. of Data Rows : 1038
@@ -148,7 +148,7 @@ def test_a_waiter_takes_the_slot_that_frees_first(tmp_path):
 
 
 # ============================================================================
-# Shared runs
+# Runs
 # ============================================================================
 
 DIVIDER = """
@@ -170,27 +170,6 @@ def bench_folder(folder, cell="R1 a b 1k", comment="* The cells of bench one"):
                   header=folder / "header.spice", netlist=folder / "cells.spice")
 
 
-def key_of(corner, top="1k"):
-    deck = Deck("divider", "Xh a b half\n" + DIVIDER.format(top=top))
-    return run_key(deck.text(corner), corner.header.parent, "init")
-
-
-def test_key_leaves_out_comments_and_reads_included_text(tmp_path):
-    first = bench_folder(tmp_path / "one")
-    second = bench_folder(tmp_path / "two", comment="* The cells of bench two")
-    changed = bench_folder(tmp_path / "three", cell="R1 a b 2k")
-    assert key_of(first) == key_of(second)
-    assert key_of(first) != key_of(changed)
-    assert key_of(first) != key_of(first, top="3k")
-
-
-def test_missing_included_file_fails(tmp_path):
-    corner = bench_folder(tmp_path)
-    (tmp_path / "cell.sp").unlink()
-    with pytest.raises(SimulationError, match="does not exist"):
-        key_of(corner)
-
-
 @pytest.fixture
 def counted(monkeypatch):
     """ngspice runs made, counted."""
@@ -205,79 +184,54 @@ def counted(monkeypatch):
     return calls
 
 
-def test_second_bench_reads_the_first_run(tmp_path, counted):
+def test_every_call_runs_ngspice(tmp_path, counted):
     deck = Deck("divider", DIVIDER.format(top="3k"), measures=("vb",))
-    first = run(deck, bench_folder(tmp_path / "one"), tmp_path / "one", shared=tmp_path / "shared")
-    second = run(deck, bench_folder(tmp_path / "two", comment="* two"), tmp_path / "two", shared=tmp_path / "shared")
-    assert len(counted) == 1
+    corner = bench_folder(tmp_path / "one")
+    first = run(deck, corner, tmp_path / "one")
+    second = run(deck, corner, tmp_path / "one")
+    assert len(counted) == 2
     assert first.measures["vb"] == pytest.approx(0.25, rel=1e-6)
     assert second.measures == first.measures
+
+
+def test_two_benches_each_make_their_run(tmp_path, counted):
+    deck = Deck("divider", DIVIDER.format(top="3k"), measures=("vb",))
+    for bench in ("one", "two"):
+        run(deck, bench_folder(tmp_path / bench), tmp_path / bench)
+    assert len(counted) == 2
+    assert (tmp_path / "one" / "divider" / "divider.log").is_file()
     assert (tmp_path / "two" / "divider" / "divider.log").is_file()
 
 
-def test_changed_cell_runs_again(tmp_path, counted):
+def test_changed_cell_is_read(tmp_path, counted):
     deck = Deck("divider", "Xh a b half\n" + DIVIDER.format(top="1k"), measures=("vb",))
-    before = run(deck, bench_folder(tmp_path / "one"), tmp_path / "one", shared=tmp_path / "shared")
-    after = run(deck, bench_folder(tmp_path / "two", cell="R1 a b 3k"), tmp_path / "two", shared=tmp_path / "shared")
-    assert len(counted) == 2
+    before = run(deck, bench_folder(tmp_path / "one"), tmp_path / "one")
+    after = run(deck, bench_folder(tmp_path / "two", cell="R1 a b 3k"), tmp_path / "two")
     # The cell lies across R1: 500 ohm on top before, 750 ohm after
     assert before.measures["vb"] == pytest.approx(1 / 1.5, rel=1e-6)
     assert after.measures["vb"] == pytest.approx(1 / 1.75, rel=1e-6)
 
 
-def test_kept_run_that_failed_fails_again(tmp_path, counted):
-    deck = Deck("divider", DIVIDER.format(top="1k"), measures=("missing",))
-    for bench in ("one", "two"):
-        with pytest.raises(SimulationError, match="missing"):
-            run(deck, bench_folder(tmp_path / bench), tmp_path / bench, shared=tmp_path / "shared")
-    assert len(counted) == 1
+def test_failed_run_is_never_read_again(tmp_path, counted):
+    corner = bench_folder(tmp_path / "one")
+    with pytest.raises(SimulationError, match="missing"):
+        run(Deck("divider", DIVIDER.format(top="1k"), measures=("missing",)), corner, tmp_path / "one")
+    again = run(Deck("divider", DIVIDER.format(top="3k"), measures=("vb",)), corner, tmp_path / "one")
+    assert len(counted) == 2
+    assert again.measures["vb"] == pytest.approx(0.25, rel=1e-6)
 
 
-def test_two_benches_at_once_run_once(tmp_path, counted):
-    deck = Deck("divider", DIVIDER.format(top="3k"), measures=("vb",))
-    corners = {bench: bench_folder(tmp_path / bench, comment=f"* {bench}") for bench in ("one", "two")}
-    results = {}
-
-    def bench(name):
-        results[name] = run(deck, corners[name], tmp_path / name, shared=tmp_path / "shared")
-
-    threads = [threading.Thread(target=bench, args=(name,)) for name in corners]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    assert len(counted) == 1
-    assert results["one"].measures == results["two"].measures
+def test_earlier_output_is_removed_before_a_run(tmp_path, monkeypatch):
+    corner = bench_folder(tmp_path / "one")
+    folder = tmp_path / "one" / "divider"
+    folder.mkdir(parents=True)
+    (folder / "divider.log").write_text("vb = 0.5\n")
+    monkeypatch.setattr(runner, "ngspice", lambda folder, deck: 1)
+    with pytest.raises((SimulationError, FileNotFoundError)):
+        run(Deck("divider", DIVIDER.format(top="1k"), measures=("vb",)), corner, tmp_path / "one")
 
 
-def test_key_holds_only_the_cells_that_the_deck_reaches(tmp_path):
-    used = Deck("divider", "Xh a b half\n" + DIVIDER.format(top="1k"))
-    unused = Deck("divider", DIVIDER.format(top="1k"))
-    keys = {}
-    for cell in ("R1 a b 1k", "R1 a b 2k"):
-        corner = bench_folder(tmp_path / cell.split()[-1], cell=cell)
-        keys[cell] = [run_key(deck.text(corner), corner.header.parent, "init") for deck in (used, unused)]
-    assert keys["R1 a b 1k"][0] != keys["R1 a b 2k"][0]
-    assert keys["R1 a b 1k"][1] == keys["R1 a b 2k"][1]
-
-
-def test_key_follows_a_cell_inside_a_cell(tmp_path):
-    deck = Deck("divider", "Xw a b whole\n" + DIVIDER.format(top="1k"))
-    keys = []
-    for cell in ("R1 a b 1k", "R1 a b 2k"):
-        corner = bench_folder(tmp_path / cell.split()[-1], cell=cell)
-        with open(tmp_path / cell.split()[-1] / "cell.sp", "a") as handle:
-            handle.write(".subckt whole a b scale=1\nXh a b half\n+ \n.ends\n")
-        keys.append(run_key(deck.text(corner), corner.header.parent, "init"))
-    assert keys[0] != keys[1]
-
-
-@pytest.mark.parametrize("line, name", [("Xa a b half", "half"), ("Xb a b rxclk near={near}", "rxclk"),
-                                        ("Xc a b piload copies = 16", "piload"), ("XD A B Half", "half")])
-def test_instance_names_its_subcircuit(line, name):
-    assert runner.instance_of(line) == name
-
-
-def test_subcircuit_without_end_fails():
-    with pytest.raises(SimulationError, match="without .ends"):
-        runner.reached("title\nXh a b half\n.subckt half a b\nR1 a b 1k\n")
+def test_runner_keeps_no_store_of_runs():
+    text = (runner.root / "spice" / "ngspice.py").read_text()
+    assert "build/spice" not in text and '"spice"' not in text
+    assert not hasattr(runner, "shared_run") and not hasattr(runner, "run_key")
