@@ -27,7 +27,7 @@ from model import bathtub as bathtub_model           # noqa: E402
 from model import case as model_case                 # noqa: E402
 from model import link as link_model                 # noqa: E402
 from model import prbs, training                     # noqa: E402
-from spice import Corner, Deck, SimulationError, cpu_minutes, run  # noqa: E402
+from spice import Corner, Deck, SimulationError, cpu_minutes, cpu_split, run  # noqa: E402
 
 UI            = sources.UNIT_INTERVAL
 PERIOD        = sources.CLOCK_PERIOD
@@ -60,6 +60,14 @@ Cw_x x vss {0.15f*wire*cscale}
 
 def say(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def say_cost(folder, training):
+    """CPU minutes of the ngspice runs by kind, the training's, and the whole bench's."""
+    for part, minutes in cpu_split(folder).items():
+        say(f"cpu_{part}_minutes", minutes)
+    say("cpu_training_minutes", training)
+    say("cpu_minutes", cpu_minutes())
 
 
 # ============================================================================
@@ -409,10 +417,12 @@ def main():
     say("block_runs_cpu_minutes", cpu_minutes())
     case = model_inputs(blocks, corner)
     write_case(case, folder / "model_case.json")
+    before = cpu_minutes()
     figures = run_model(case, folder, arguments.bench)
+    training = cpu_minutes() - before
     print_model(blocks, figures)
     if arguments.bench == "model":
-        say("cpu_minutes", cpu_minutes())
+        say_cost(folder, training)
         say("wall_minutes", (clock.time() - started) / 60)
         return 0
 
@@ -463,7 +473,7 @@ def main():
     say("model_sent_width_odd_ui", model_eye.width_odd / UI)
     say("height_agreement_pct", lane_measure.agreement_pct(model_eye.height, eyes.height))
     say("width_agreement_pct", lane_measure.agreement_pct(model_eye.width, eyes.width))
-    say("cpu_minutes", cpu_minutes())
+    say_cost(folder, training)
     say("wall_minutes", (clock.time() - started) / 60)
     return 0
 

@@ -10,6 +10,7 @@ import re
 import resource
 import subprocess
 import tempfile
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -219,13 +220,39 @@ def core_slot(folder=SLOT_FOLDER, count=None):
 # Runs
 # ============================================================================
 
+# CPU seconds of every finished ngspice run, by run folder, so that a bench
+# can print its cost split by kind of run. os.wait4 gives each child's own
+# usage, which getrusage cannot split between threads.
+RUN_CPU      = {}
+RUN_CPU_LOCK = threading.Lock()
+
+
 def ngspice(folder, deck):
     """ngspice in batch on the deck in folder, in a core slot; returns its exit code."""
     with core_slot():
-        process = subprocess.run(["ngspice", "-b", f"{deck.name}.sp"], cwd=folder, capture_output=True,
-                                 text=True, stdin=subprocess.DEVNULL)
-    (folder / f"{deck.name}.log").write_text(process.stdout + process.stderr)
+        with open(folder / f"{deck.name}.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", f"{deck.name}.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+    with RUN_CPU_LOCK:
+        RUN_CPU[Path(folder).resolve()] = usage.ru_utime + usage.ru_stime
     return process.returncode
+
+
+def cpu_split(base):
+    """CPU minutes of the ngspice runs under base, by the first folder below it."""
+    base = Path(base).resolve()
+    split = {}
+    with RUN_CPU_LOCK:
+        runs = list(RUN_CPU.items())
+    for folder, seconds in runs:
+        try:
+            part = folder.relative_to(base).parts[0]
+        except (ValueError, IndexError):
+            continue
+        split[part] = split.get(part, 0.0) + seconds / 60
+    return dict(sorted(split.items()))
 
 
 def run(deck, corner, folder):

@@ -235,3 +235,15 @@ def test_runner_keeps_no_store_of_runs():
     text = (runner.root / "spice" / "ngspice.py").read_text()
     assert "build/spice" not in text and '"spice"' not in text
     assert not hasattr(runner, "shared_run") and not hasattr(runner, "run_key")
+
+
+def test_cost_is_split_by_the_folder_below_the_base(tmp_path, monkeypatch):
+    corner = bench_folder(tmp_path / "bench")
+    monkeypatch.setattr(runner, "RUN_CPU", {})
+    deck = Deck("divider", DIVIDER.format(top="3k"), measures=("vb",))
+    for part in ("trim", "trim", "curve"):
+        run(deck, corner, tmp_path / "bench" / part / f"run{len(runner.RUN_CPU)}")
+    split = runner.cpu_split(tmp_path / "bench")
+    assert sorted(split) == ["curve", "trim"]
+    assert all(minutes >= 0 for minutes in split.values())
+    assert runner.cpu_split(tmp_path / "elsewhere") == {}
