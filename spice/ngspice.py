@@ -165,6 +165,105 @@ def check_log(log_text, deck):
 
 
 # ============================================================================
+# Deck guard
+# ============================================================================
+
+# Ideal sources and amplifiers, and XSPICE code models, by first letter
+BARRED_ELEMENTS = {"a": "XSPICE code model instance",
+                   "b": "behavioural source",
+                   "e": "voltage-controlled voltage source",
+                   "f": "current-controlled current source",
+                   "g": "voltage-controlled current source",
+                   "h": "current-controlled voltage source"}
+
+# Model types built into ngspice, and the kit's BSIM-CMG loaded through OSDI.
+# Any other .model type is an XSPICE code model or another loaded model.
+NATIVE_MODELS = {"r", "c", "l", "sw", "csw", "urc", "ltra", "txl", "cpl", "d", "npn", "pnp", "njf",
+                 "pjf", "nmos", "pmos", "nmf", "pmf", "nhfet", "phfet", "vdmos", "bsimcmg_va"}
+
+COMMENT_STARTS = ("*", ";", "$", "//")
+INCLUDE_CARDS  = (".include", ".inc", ".lib")
+
+
+def deck_cards(path, title):
+    """Cards of one deck file outside .control sections, continuations joined, with their line numbers."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise SimulationError(f"{path} cannot be read, so its deck cannot be checked: {error}") from None
+    cards, control = [], False
+    for number, raw in enumerate(lines, 1):
+        line = raw.strip()
+        if (title and number == 1) or not line or line.startswith(COMMENT_STARTS):
+            continue
+        if line.startswith("+"):
+            # A continuation belongs to the last card, across comment lines
+            if cards and not control:
+                cards[-1] = (cards[-1][0], cards[-1][1] + " " + line[1:].strip())
+            continue
+        word = line.split()[0].lower()
+        if control:
+            control = word != ".endc"
+        elif word == ".control":
+            control = True
+        else:
+            cards.append((number, line))
+    return cards
+
+
+def include_path(card, source, top, variables):
+    """The file that an .include or .lib card reads, resolved as ngspice does, or None for a section."""
+    words = card.split(None, 1)
+    if len(words) < 2:
+        return None
+    rest = words[1].strip()
+    if rest[0] in "\"'":
+        name = rest[1:].split(rest[0], 1)[0]
+    else:
+        name = rest.split()[0]
+        # A one-word .lib inside a library file opens a section
+        if words[0].lower() == ".lib" and len(rest.split()) < 2:
+            return None
+    name = re.sub(r"\$\{?(\w+)\}?", lambda match: variables.get(match[1], os.environ.get(match[1], match[0])),
+                  name)
+    name = Path(name).expanduser()
+    candidates = [name] if name.is_absolute() else [Path(source).parent / name, Path(top).parent / name]
+    for candidate in candidates:
+        if candidate.is_file():
+            return candidate.resolve()
+    raise SimulationError(f"{source}: {name} is not found, so the deck cannot be checked")
+
+
+def check_deck(path, title=True, variables=None):
+    """Refuse a deck that holds a barred element or model, in its own text or any file it includes.
+
+    The first line of the top file is its title, as ngspice reads it. $ROOT in
+    an include stands for the project's root, as in the hand-written block decks.
+    """
+    variables = {"ROOT": str(root)} | dict(variables or {})
+    top = Path(path).resolve()
+    pending, seen = [(top, title)], set()
+    while pending:
+        source, has_title = pending.pop()
+        if source in seen:
+            continue
+        seen.add(source)
+        for number, card in deck_cards(source, has_title):
+            word = card.split()[0].lower()
+            where = f"{source}, line {number}: {card[:80]}"
+            if word[0] in BARRED_ELEMENTS:
+                raise SimulationError(f"{top.name}: {BARRED_ELEMENTS[word[0]]} barred from a deck, {where}")
+            if word == ".model":
+                model = re.match(r"\.model\s+\S+\s+([A-Za-z_]\w*)", card, re.IGNORECASE)
+                if not model or model[1].lower() not in NATIVE_MODELS:
+                    raise SimulationError(f"{top.name}: model type barred from a deck, {where}")
+            if word in INCLUDE_CARDS:
+                included = include_path(card, source, top, variables)
+                if included is not None:
+                    pending.append((included, False))
+
+
+# ============================================================================
 # Core slots
 # ============================================================================
 
@@ -259,7 +358,8 @@ def run(deck, corner, folder):
     """Write the deck in its own folder, run ngspice on one thread in a core slot, return what it printed.
 
     Every call runs ngspice anew. Outputs of an earlier run in the folder are
-    removed first, so that a run that failed is never read again.
+    removed first, so that a run that failed is never read again. A deck that
+    holds a barred element or model is refused before ngspice starts.
     """
     folder = Path(folder) / deck.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -269,6 +369,7 @@ def run(deck, corner, folder):
     (folder / f"{deck.name}.sp").write_text(deck.text(corner))
     for name in (f"{deck.name}.log", f"{deck.name}.dat"):
         (folder / name).unlink(missing_ok=True)
+    check_deck(folder / f"{deck.name}.sp")
 
     returncode = ngspice(folder, deck)
     log_text = (folder / f"{deck.name}.log").read_text()
