@@ -471,8 +471,16 @@ def main():
     say("model_sent_height_odd_mv", model_eye.height_odd * 1e3)
     say("model_sent_width_even_ui", model_eye.width_even / UI)
     say("model_sent_width_odd_ui", model_eye.width_odd / UI)
-    say("height_agreement_pct", lane_measure.agreement_pct(model_eye.height, eyes.height))
-    say("width_agreement_pct", lane_measure.agreement_pct(model_eye.width, eyes.width))
+    height = lane_measure.phase_agreement_pct(model_eye.height_even, model_eye.height_odd,
+                                              eyes.height_even, eyes.height_odd)
+    width = lane_measure.phase_agreement_pct(model_eye.width_even, model_eye.width_odd,
+                                             eyes.width_even, eyes.width_odd)
+    say("height_agreement_even_pct", height.even)
+    say("height_agreement_odd_pct", height.odd)
+    say("width_agreement_even_pct", width.even)
+    say("width_agreement_odd_pct", width.odd)
+    say("height_agreement_pct", height.worse)
+    say("width_agreement_pct", width.worse)
     say_cost(folder, training)
     say("wall_minutes", (clock.time() - started) / 60)
     return 0

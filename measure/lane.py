@@ -231,3 +231,21 @@ def agreement_pct(model, transistors):
     if transistors == 0:
         raise ValueError("the transistor figure is zero, so no agreement can be formed")
     return abs(model - transistors) / abs(transistors) * 100
+
+
+@dataclasses.dataclass(frozen=True)
+class PhaseAgreement:
+    even:  float           # %, model's even eye against the lane's even eye
+    odd:   float           # %, odd against odd
+    worse: float           # %, the larger of the two
+
+
+def phase_agreement_pct(model_even, model_odd, transistors_even, transistors_odd):
+    """Agreement of each phase with the same phase of the transistors, the worse reported.
+
+    Each side's worse phase is not compared with the other's, because two
+    sides whose phases differ can share the same worse figure.
+    """
+    even = agreement_pct(model_even, transistors_even)
+    odd = agreement_pct(model_odd, transistors_odd)
+    return PhaseAgreement(even=even, odd=odd, worse=max(even, odd))

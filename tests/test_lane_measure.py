@@ -250,3 +250,30 @@ def test_agreement_is_relative_to_the_transistors():
         lane.agreement_pct(0.1, 0.0)
     with pytest.raises(ValueError):
         lane.agreement_pct(float("nan"), 0.1)
+
+
+def test_agreement_pairs_each_phase_with_its_own():
+    # Lane 0.80 and 0.70 UI, model 0.70 and 0.90 UI: the worse phases agree, the phases do not
+    found = lane.phase_agreement_pct(0.70, 0.90, 0.80, 0.70)
+    assert found.even == pytest.approx(12.5)
+    assert found.odd == pytest.approx(28.571429, rel=1e-6)
+    assert found.worse == pytest.approx(28.571429, rel=1e-6)
+
+
+def test_agreement_reports_the_worse_phase_in_both_orders():
+    swapped = lane.phase_agreement_pct(0.90, 0.70, 0.70, 0.80)
+    assert swapped.even == pytest.approx(28.571429, rel=1e-6)
+    assert swapped.odd == pytest.approx(12.5)
+    assert swapped.worse == pytest.approx(28.571429, rel=1e-6)
+    # The model's phases crossed: equal worse phases, 12.5 and 14.3 % phase by phase
+    crossed = lane.phase_agreement_pct(0.70, 0.80, 0.80, 0.70)
+    assert crossed.worse == pytest.approx(14.285714, rel=1e-6)
+
+
+def test_agreement_of_a_missing_phase_fails():
+    with pytest.raises(ValueError):
+        lane.phase_agreement_pct(0.7, float("nan"), 0.8, 0.7)
+    with pytest.raises(ValueError):
+        lane.phase_agreement_pct(0.7, 0.9, 0.8, 0.0)
+    with pytest.raises((TypeError, ValueError)):
+        lane.phase_agreement_pct(0.7, None, 0.8, 0.7)
