@@ -7,7 +7,7 @@ RSCALE   ?=
 CONFIG   := signoff/maulinkmargin.toml
 BLOCKS   := benches/blocks/design.toml
 CROSSED  := benches/blocks/crossed.toml
-CROSSING ?= c1 c2 c3 c4
+CROSSING ?= c1,c2,c3,c4
 PYTHON   ?= python3
 
 .PHONY: check test signoff lane model logic model-case block crossed plots eye duty-held scan-span drift pda scan wireload2x datasheet
@@ -51,13 +51,11 @@ model-case:
 block:
 	signoff sim $(BLOCKS) $(BENCH) --corner $(CORNER)
 
-# Block decks at the crossed corners, one crossing at a time because the tool
-# takes one corner a run: make crossed BENCH=blk_div2, or CROSSING=c2 for one.
-# Every crossing runs, and the target fails if any of them did.
+# Block decks at the crossed corners, all four in one corner list:
+# make crossed BENCH=blk_div2, or CROSSING=c2 for one. Every crossing runs,
+# and the target fails if any of them did.
 crossed:
-	@status=0; for crossing in $(CROSSING); do \
-	    signoff sim $(CROSSED) $(BENCH) --corner $$crossing || status=1; \
-	done; exit $$status
+	signoff sim $(CROSSED) $(BENCH) --corner $(CROSSING)
 
 plots:
 	$(PYTHON) channel/plot.py

@@ -10,12 +10,16 @@
 * ============================================================================
 * The far end of the clock line is a 50 ohm Thevenin source of 0 to 480 mV
 * with 15 ps edges, so the terminated pad swings 0 to 240 mV as at tt.
-Vdd   vdd   0    {vdd}
-Vrx   vrx   0    {vdd}
-Vline line  0    PULSE(0 0.48 0 15p 15p 110p 250p)
-Rline line  pad  50
+Vdd        vdd        0          {vdd}
+Vrx        vrx        0          {vdd}
+Vline      line       0          PULSE(0 0.48 0 15p 15p 110p 250p)
+Rline      line       clock_pad  50
 
-Xrx   pad   i q ib qb  vrx 0  rxclk
+* The receiver and its input keep clear of the names pad and Xrx. signoff sim
+* takes an X line that holds a listed cell's name for an instance of that cell
+* and rewrites the nodes below it (xrx.xquad.i1 to xrx.xquad_i1) in the deck,
+* and rxclk's own clkrx instance is an Xrx on a node pad.
+Xreceiver  clock_pad  i q ib qb  vrx 0  rxclk
 
 * ============================================================================
 * One bit's two interpolators
