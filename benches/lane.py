@@ -168,16 +168,19 @@ def residuals_of(case, bit):
 
 @dataclasses.dataclass
 class ModelFigures:
-    logic:           list           # the logic's 16 bits, trim, data and scan codes and centring error
-    skews:           np.ndarray     # s, of the logic's 16 bits
-    codes:           dict           # codes of the bit the lane carries
-    flags:           dict           # trim flags of that bit
-    sampler:         link_model.Sampler
-    eye:             link_model.Eye
-    trained:         list = None    # model bench: the model's own training at every skew
-    centring:        np.ndarray = None
-    tub:             bathtub_model.Bathtub = None
-    clock_crosstalk: float = 0.0    # s, model bench: peak move of the clock lane's edges by its neighbours
+    logic:             list                 # the logic's 16 bits, trim, data and scan codes and centring error
+    skews:             np.ndarray           # s, of the logic's 16 bits
+    codes:             dict                 # codes of the bit the lane carries
+    flags:             dict                 # trim flags of that bit
+    sampler:           link_model.Sampler
+    eye:               link_model.Eye
+    trained:           list = None          # model bench: the model's own training at every quarter-code skew
+    centring:          np.ndarray = None    # s, worse of even and odd at each of those skews
+    off_grid:          list = None          # model bench: the model's own training between the grid's points
+    off_grid_centring: np.ndarray = None    # s
+    training_minutes:  float = 0.0          # CPU minutes of the model's own training
+    tub:               bathtub_model.Bathtub = None
+    clock_crosstalk:   float = 0.0          # s, model bench: peak move of the clock lane's edges by its neighbours
 
 
 def run_model(case, folder, bench):
@@ -185,7 +188,8 @@ def run_model(case, folder, bench):
 
     The model bench trains 16 bits whose skews span -0.5 to +0.5 UI, the lane
     bench 16 bits without skew, whose bit 0 the lane carries. The model's own
-    training of every quarter-code skew is printed beside the logic's.
+    training of every quarter-code skew, and of skews drawn between the grid's
+    points, is printed beside the logic's.
     """
     link = model_case.link_of(case)
     bits = model_case.patterns()
@@ -203,16 +207,11 @@ def run_model(case, folder, bench):
     if bench != "model":
         return figures
 
-    # The model's own training at every quarter-code skew
-    trims = training.calibrate_case(case)
-    residuals = {slicer: trim.residual for slicer, trim in trims.items()}
-    sweep = skews()
-    trained = training.train_bits(case, sweep)
-    centring = []
-    for skew, entry in zip(sweep, trained):
-        skewed = model_case.sampler_of(case, residuals, skew)
-        centring.append(max(training.centring_error(link, skewed, entry["data_code"], bits["victim"], neighbours)))
-    figures.trained, figures.centring = trained, np.array(centring)
+    # The model's own training on the grid and between its points
+    started = clock.process_time()
+    figures.trained, figures.centring = training.sweep(case, skews())
+    figures.off_grid, figures.off_grid_centring = training.sweep(case, training.off_grid_skews(case["unit_interval"]))
+    figures.training_minutes = (clock.process_time() - started) / 60
     figures.clock_crosstalk = link_model.clock_crosstalk(link, neighbours)
     figures.tub = bathtub_model.bathtub(link, sampler, bits["victim"], codes["data_code"], neighbours,
                                         clock_jitter=figures.clock_crosstalk)
@@ -235,15 +234,18 @@ def print_model(blocks, figures):
     if figures.trained is None:
         return
 
-    # Deskew of the logic's 16 bits, and the model's own training of every skew
-    errors = np.array([bit["centring_error_ps"] for bit in figures.logic])
-    worst = int(np.argmax(errors))
-    say("deskew_error_ps", errors[worst])
-    say("deskew_worst_skew_ps", figures.skews[worst] * 1e12)
-    sweep_worst = int(np.argmax(figures.centring))
-    say("skews_swept", len(figures.trained))
-    say("deskew_sweep_error_ps", figures.centring[sweep_worst] * 1e12)
-    say("deskew_sweep_worst_skew_ps", figures.trained[sweep_worst]["skew"] * 1e12)
+    # Deskew of the logic's 16 bits and the model's own training on and off the grid
+    parts = (training.worst_of("logic", [bit["centring_error_ps"] * 1e-12 for bit in figures.logic], figures.skews),
+             training.worst_of("sweep", figures.centring, [entry["skew"] for entry in figures.trained]),
+             training.worst_of("off_grid", figures.off_grid_centring, [entry["skew"] for entry in figures.off_grid]))
+    for part in parts:
+        say(f"deskew_{part.part}_skews", part.count)
+        say(f"deskew_{part.part}_error_ps", part.error * 1e12)
+        say(f"deskew_{part.part}_worst_skew_ps", part.skew * 1e12, digits=6)
+    worst = training.worst_of_parts(parts)
+    say("deskew_error_ps", worst.error * 1e12)
+    say("deskew_worst_skew_ps", worst.skew * 1e12, digits=6)
+    say("cpu_model_training_minutes", figures.training_minutes)
 
     # Bathtub, an estimate with 1.5 ps rms random jitter and 2 mV rms noise.
     # The clock lane's crosstalk comes off the trained margin on each side.

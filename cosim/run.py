@@ -82,11 +82,9 @@ def centring_errors(case, skews, data_codes):
     """Worse of the even and odd samples' distance to the nearest eye centre at vref, ps a bit."""
     link = tables.link_of(case)
     victim, neighbours = tables.patterns(link)
-    errors = []
-    for skew, code in zip(skews, data_codes):
-        sampler = tables.sampler_of(case, skew)
-        errors.append(max(model_training.centring_error(link, sampler, code, victim, neighbours)) * 1e12)
-    return errors
+    samplers = [tables.sampler_of(case, skew) for skew in skews]
+    errors = model_training.centring_errors(link, samplers, list(data_codes), victim, neighbours)
+    return [float(error) * 1e12 for error in errors.max(axis=1)]
 
 
 def train(case, skews, seed, folder, noise=NOISE):

@@ -300,6 +300,27 @@ def eye(link, sampler, bits, code, neighbour_bits=None):
                centre_even=figures["even"][2], centre_odd=figures["odd"][2])
 
 
+def eye_centres(link, samplers, codes, bits, neighbour_bits=None):
+    """Middle of the even and odd eyes at vref after their samples, one row a sampler and code.
+
+    The waveform does not depend on the sampling, so it is summed once for
+    all of them, and each row equals the centres that eye() gives.
+    """
+    bits = check_bits("bits", bits)
+    samplers, codes = list(samplers), list(codes)
+    if len(samplers) != len(codes):
+        raise ValueError(f"{len(samplers)} samplers for {len(codes)} codes")
+    time = link.grid(bits.size)
+    volts = link.waveform(bits, neighbour_bits, time)
+    centres = np.zeros((len(codes), 2))
+    for row, (sampler, code) in enumerate(zip(samplers, codes)):
+        for column, slicer in enumerate(("even", "odd")):
+            index, times = sample_plan(link, sampler, code, bits.size, slicer)
+            centres[row, column] = eye_measure.eye_centre(time, volts, times, bits[index], sampler.vref,
+                                                          link.unit_interval)
+    return centres
+
+
 def _join(plans):
     index = np.concatenate([plan[0] for plan in plans.values()])
     times = np.concatenate([plan[1] for plan in plans.values()])

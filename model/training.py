@@ -10,10 +10,14 @@ from model import case as model_case
 from model import link as link_model
 from model import prbs
 
-CODES      = 64     # interpolator codes, two UI
-LOCK_STEP  = 8      # codes between lock attempts, narrower than any open eye
-REACH      = 31     # furthest code from the lock that the edge search visits
-SECOND_EYE = (0, -4, 4, -8, 8, -12, 12)     # lock attempts about 32 codes from the first eye
+CODES         = 64                            # interpolator codes, two UI
+LOCK_STEP     = 8                             # codes between lock attempts, narrower than any open eye
+REACH         = 31                            # furthest code from the lock that the edge search visits
+SECOND_EYE    = (0, -4, 4, -8, 8, -12, 12)    # lock attempts about 32 codes from the first eye
+QUARTERS      = 4 * CODES                     # quarter codes a clock period
+OFF_GRID      = 128                           # skews drawn between the grid's points
+OFF_GRID_SEED = 1                             # of that draw
+GRID_GUARD    = 1e-3                          # quarter codes, least distance of a drawn skew from the grid
 
 
 class TrainingError(RuntimeError):
@@ -194,6 +198,28 @@ def scan_stream(link, sampler, bits, start, neighbour_bits=None, scan_threshold=
     return (volts - sampler.threshold("scan", scan_threshold) > 0).astype(np.int8)
 
 
+def scan_table(link, sampler, bits, neighbour_bits=None):
+    """Scan slicer input less vref at every code's samples, one row a code, in one waveform.
+
+    Row c holds the samples of scan_stream at first_sample(c) modulo a period,
+    from one period before scan_stream's first decision to two periods after
+    its last, so that a row shifted by m periods gives the stream of a start
+    m periods later. Returns the table and the decisions a stream holds.
+    """
+    period = 2 * link.unit_interval
+    first = int(np.ceil((link.delay + link.unit_interval) / period)) + 1
+    last = int(np.floor((float(link.launch(len(bits) - 1)) + link.delay) / period)) - 2
+    if last - first < 2 * prbs.PRBS7[0]:
+        raise ValueError(f"a pattern of {len(bits)} bits gives too few scan decisions")
+    starts = np.array([sampler.first_sample(code, "scan") % period for code in range(CODES)])
+    times = starts[:, None] + period * np.arange(first - 1, last + 3)[None, :]
+
+    # One waveform on the sorted unique instants, which the model sums fastest
+    unique, inverse = np.unique(times.ravel(), return_inverse=True)
+    volts = link.waveform(bits, neighbour_bits, unique)[inverse].reshape(times.shape)
+    return volts, last - first + 1
+
+
 def scan_errors(link, sampler, bits, neighbour_bits=None, scan_threshold=0.0, noise=0.0, seed=1):
     """errors_at(code, previous) for the model: the PRBS7 checker on the scan slicer's decisions.
 
@@ -207,15 +233,23 @@ def scan_errors(link, sampler, bits, neighbour_bits=None, scan_threshold=0.0, no
     """
     order = prbs.PRBS7[0]
     period = 2 * link.unit_interval
+    threshold = sampler.threshold("scan", scan_threshold)
     state = {}
 
-    def stream(start):
-        return scan_stream(link, sampler, bits, start, neighbour_bits, scan_threshold, noise, seed)
+    # Every code's samples in one waveform, read a row at a time
+    table, size = scan_table(link, sampler, bits, neighbour_bits)
+    jitter = noise * np.random.default_rng(seed).standard_normal(size)
+
+    def stream(code, start):
+        if not -period <= start <= 2 * period:
+            raise ValueError(f"scan sample start {start:.4g} s is outside -1 to 2 clock periods")
+        shift = int(np.rint((start - sampler.first_sample(code, "scan") % period) / period))
+        return (table[code, 1 + shift:1 + shift + size] + jitter - threshold > 0).astype(np.int8)
 
     def errors_at(code, previous=None):
         start = sampler.first_sample(code, "scan") % period
         if previous is None:
-            decided = stream(start)
+            decided = stream(code, start)
             if not decided[:order].any():
                 return decided.size - order
             state["reference"] = prbs.extend(decided[:order], decided.size, order)
@@ -226,7 +260,7 @@ def scan_errors(link, sampler, bits, neighbour_bits=None, scan_threshold=0.0, no
         before = state["starts"][previous]
         start = before + (start - before + period / 2) % period - period / 2
         state["starts"][code] = start
-        return prbs.check_locked(stream(start)[order:], state["reference"][order:])
+        return prbs.check_locked(stream(code, start)[order:], state["reference"][order:])
     return errors_at
 
 
@@ -237,8 +271,13 @@ def train(link, sampler, bits, neighbour_bits=None, noise=0.0, seed=1):
 
 def centring_error(link, sampler, code, bits, neighbour_bits=None):
     """Distance of the even and odd samples from the middle of their eyes at vref, in seconds."""
-    result = link_model.eye(link, sampler, bits, code, neighbour_bits)
-    return abs(result.centre_even), abs(result.centre_odd)
+    even, odd = centring_errors(link, [sampler], [code], bits, neighbour_bits)[0]
+    return even, odd
+
+
+def centring_errors(link, samplers, codes, bits, neighbour_bits=None):
+    """Distance of the even and odd samples from their eyes' middle, one row a sampler and code."""
+    return np.abs(link_model.eye_centres(link, samplers, codes, bits, neighbour_bits))
 
 
 # ============================================================================
@@ -270,3 +309,73 @@ def train_bits(case, skews):
         trained.append({"skew": float(skew), "data_code": result.data_code, "scan_code": result.scan_code,
                         "trim": {slicer: trim.code for slicer, trim in trims.items()}})
     return trained
+
+
+# ============================================================================
+# Skews on and off the grid
+# ============================================================================
+
+def quarter_code(unit_interval):
+    return 2 * unit_interval / QUARTERS
+
+
+def off_grid_skews(unit_interval, count=OFF_GRID, seed=OFF_GRID_SEED):
+    """Skews drawn uniformly between -0.5 and +0.5 UI, each strictly between two quarter-code points.
+
+    A draw nearer a grid point than GRID_GUARD is dropped, so the next draw
+    takes its place and the same seed always gives the same skews.
+    """
+    if count < 1:
+        raise ValueError(f"need at least one skew, got {count}")
+    step = quarter_code(unit_interval)
+    drawn = np.random.default_rng(seed).uniform(-0.5, 0.5, 2 * count + 16) * unit_interval
+    distance = np.abs(drawn / step - np.rint(drawn / step))
+    kept = drawn[distance > GRID_GUARD]
+    if kept.size < count:
+        raise ValueError(f"only {kept.size} of {drawn.size} draws lie off the grid")
+    return kept[:count]
+
+
+def sweep(case, skews):
+    """The model's own training at each skew, and the worse of the even and odd centring errors in s."""
+    trained = train_bits(case, skews)
+    link = model_case.link_of(case)
+    bits = model_case.patterns()
+    residuals = {slicer: trim.residual for slicer, trim in calibrate_case(case).items()}
+    samplers = [model_case.sampler_of(case, residuals, skew) for skew in skews]
+    errors = centring_errors(link, samplers, [entry["data_code"] for entry in trained], bits["victim"],
+                             model_case.neighbour_patterns(link, bits))
+    return trained, errors.max(axis=1)
+
+
+# ============================================================================
+# Worst centring
+# ============================================================================
+
+@dataclasses.dataclass(frozen=True)
+class Worst:
+    part:  str
+    error: float    # s, centring error, a magnitude
+    skew:  float    # s, skew at which it occurs
+    count: int      # skews in the part
+
+
+def worst_of(part, errors, skews):
+    """Largest centring error of one part and its skew."""
+    errors, skews = np.asarray(errors, dtype=float), np.asarray(skews, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or errors.shape != skews.shape:
+        raise ValueError(f"{part}: {errors.shape} errors for {skews.shape} skews")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(skews))):
+        raise ValueError(f"{part}: an error or a skew is not finite")
+    if np.any(errors < 0):
+        raise ValueError(f"{part}: a centring error is negative, not a magnitude")
+    index = int(np.argmax(errors))
+    return Worst(part=part, error=float(errors[index]), skew=float(skews[index]), count=errors.size)
+
+
+def worst_of_parts(parts):
+    """The part whose worst centring error is largest, the first on a tie."""
+    parts = list(parts)
+    if not parts:
+        raise ValueError("no part to take the worst of")
+    return max(parts, key=lambda part: part.error)

@@ -5,9 +5,13 @@
 import numpy as np
 import pytest
 
-from model.link import CODES, Link, Sampler, eye
+from model import case as model_case
+from model import prbs
+from model.link import CODES, Link, Sampler, eye, eye_centres
 from model.prbs import generate
-from model.training import TrainingError, calibrate_offset, centring_error, deskew, edge, train, train_bits
+from model.training import (GRID_GUARD, OFF_GRID, TrainingError, calibrate_case, calibrate_offset,
+                            centring_error, deskew, edge, off_grid_skews, quarter_code, scan_errors, scan_stream,
+                            sweep, train, train_bits, worst_of, worst_of_parts)
 
 UNIT = 125e-12
 CODE = 2 * UNIT / CODES
@@ -233,3 +237,148 @@ def test_train_bits_refuses_a_garbled_case():
     case["offsets"] = {"even": 0.0, "odd": 0.0}
     with pytest.raises(ValueError):
         train_bits(case, [0.0])
+
+
+# ============================================================================
+# Scan errors and eye centres read from one waveform
+# ============================================================================
+
+def stream_errors(link, timing, bits, noise):
+    """errors_at from scan_stream, one waveform a visit."""
+    order, period, state = prbs.PRBS7[0], 2 * UNIT, {}
+
+    def errors_at(code, previous=None):
+        start = timing.first_sample(code, "scan") % period
+        if previous is not None:
+            before = state["starts"][previous]
+            start = before + (start - before + period / 2) % period - period / 2
+        decided = scan_stream(link, timing, bits, start, noise=noise)
+        if previous is None:
+            if not decided[:order].any():
+                return decided.size - order
+            state["reference"] = prbs.extend(decided[:order], decided.size, order)
+            state["starts"] = {}
+        state["starts"][code] = start
+        return prbs.check_locked(decided[order:], state["reference"][order:])
+    return errors_at
+
+
+def logged(errors_at):
+    visits = []
+
+    def logging(code, previous=None):
+        errors = errors_at(code, previous)
+        visits.append((code, previous, int(errors)))
+        return errors
+    return logging, visits
+
+
+@pytest.mark.parametrize("noise", [0.0, 4e-3])
+@pytest.mark.parametrize("skew", [-0.4137 * UNIT, 0.2291 * UNIT])
+def test_scan_errors_equal_the_stream(skew, noise):
+    link = model_link()
+    timing = Sampler(sampler().data_delay, 5e-12, -skew, 0.12, duty_error=3e-12)
+    tabled, tabled_visits = logged(scan_errors(link, timing, BITS, noise=noise))
+    streamed, streamed_visits = logged(stream_errors(link, timing, BITS, noise))
+    assert deskew(tabled) == deskew(streamed)
+    assert tabled_visits == streamed_visits
+    assert any(errors > 0 for _, _, errors in tabled_visits)
+
+
+def test_eye_centres_equal_the_eye():
+    link = model_link()
+    timings = [sampler(path_offset=-0.31 * UNIT), sampler(path_offset=0.17 * UNIT, duty_error=5e-12)]
+    codes = [7, 40]
+    centres = eye_centres(link, timings, codes, BITS)
+    for row, timing, code in zip(centres, timings, codes):
+        result = eye(link, timing, BITS, code)
+        assert tuple(row) == (result.centre_even, result.centre_odd)
+    assert centres[0, 0] != centres[1, 0]
+    with pytest.raises(ValueError):
+        eye_centres(link, timings, codes[:1], BITS)
+
+
+# ============================================================================
+# Skews off the grid
+# ============================================================================
+
+def test_off_grid_skews_repeat_with_the_seed():
+    first, again = off_grid_skews(UNIT), off_grid_skews(UNIT)
+    assert first.size == OFF_GRID and np.array_equal(first, again)
+    assert not np.array_equal(first, off_grid_skews(UNIT, seed=2))
+
+
+def test_off_grid_skews_lie_between_grid_points():
+    skews = off_grid_skews(UNIT)
+    step = quarter_code(UNIT)
+    assert step == pytest.approx(CODE / 4)
+    quarters = skews / step
+    assert np.all(np.abs(quarters - np.rint(quarters)) > GRID_GUARD)
+    assert np.all(np.abs(skews) < 0.5 * UNIT)
+    # Spread over the whole span, not bunched in a few quarter codes
+    assert skews.min() < -0.4 * UNIT and skews.max() > 0.4 * UNIT
+    assert np.unique(np.floor(quarters)).size > OFF_GRID // 2
+
+
+def test_off_grid_skews_refuse_no_count():
+    with pytest.raises(ValueError):
+        off_grid_skews(UNIT, count=0)
+
+
+def test_sweep_centres_skews_off_the_grid():
+    link, timing = model_link(), sampler()
+    case = model_case_of(link, timing)
+    skews = off_grid_skews(UNIT, count=4)
+    trained, errors = sweep(case, skews)
+    assert [entry["skew"] for entry in trained] == list(skews)
+    assert errors.shape == (4,) and np.all(errors < CODE)
+
+    # Data later by a skew moves the code up by as many codes, on the circle of 32
+    zero = train_bits(case, [0.0])[0]["data_code"]
+    for skew, entry in zip(skews, trained):
+        assert abs(circular(entry["data_code"] - zero - skew / CODE)) <= 1
+
+    # Each error is the worse of the even and odd centring at its skew
+    residuals = {slicer: trim.residual for slicer, trim in calibrate_case(case).items()}
+    for skew, entry, error in zip(skews, trained, errors):
+        skewed = model_case.sampler_of(case, residuals, skew)
+        assert error == max(centring_error(link, skewed, entry["data_code"], model_case.patterns()["victim"]))
+
+
+@pytest.mark.parametrize("key", ["vref", "data_delay", "offsets", "unit_interval"])
+def test_sweep_refuses_a_missing_case_field(key):
+    case = model_case_of(model_link(), sampler())
+    del case[key]
+    with pytest.raises(ValueError):
+        sweep(case, off_grid_skews(UNIT, count=2))
+
+
+# ============================================================================
+# Worst centring
+# ============================================================================
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_either_order(order):
+    errors = np.array([3e-12, 9e-12, 5e-12])[::order]
+    skews = np.array([-10e-12, 20e-12, 40e-12])[::order]
+    worst = worst_of("sweep", errors, skews)
+    assert (worst.part, worst.error, worst.skew, worst.count) == ("sweep", 9e-12, 20e-12, 3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_part_in_either_order(order):
+    parts = [worst_of("logic", [7e-12], [1e-12]), worst_of("off_grid", [11e-12, 2e-12], [3e-12, 5e-12])]
+    worst = worst_of_parts(parts[::order])
+    assert (worst.part, worst.error, worst.skew) == ("off_grid", 11e-12, 3e-12)
+
+
+@pytest.mark.parametrize("errors, skews", [([], []), ([1e-12, 2e-12], [0.0]), ([np.nan], [0.0]),
+                                           ([1e-12], [np.inf]), ([-1e-12], [0.0])])
+def test_worst_refuses_garbled_errors(errors, skews):
+    with pytest.raises(ValueError):
+        worst_of("part", errors, skews)
+
+
+def test_worst_of_no_part_fails():
+    with pytest.raises(ValueError):
+        worst_of_parts([])
