@@ -2,19 +2,30 @@
 # test_deskew.py   deskew engine against the model on synthetic eyes
 # ----------------------------------------------------------------------------
 
+import json
 import random
+from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge
 
+from model import case as model_case
 from model.prbs import generate
-from model.training import CODES, TrainingError, deskew
+from model.training import CODES, TrainingError, calibrate_case, deskew, off_grid_skews, scan_errors, train_bits
 
 WINDOW     = 128        # decisions counted at each code, the engine's parameter
 PATTERN    = generate(127)
 DROPPED    = 5          # decisions a recentre drops
 MOST_TICKS = 60000      # clk cycles a deskew may take
+CASE       = Path(__file__).resolve().parents[2] / "cases" / "model_tt.json"
+OFF_GRID   = 6          # skews of the model bench's off-grid draw replayed on the engine
+PAST_END   = 60         # errors shown once the model's counts run out
+
+# Engine states that read a count, deskew.sv
+LOCK_CHECK   = 9
+STEP_CHECK   = 10
+BEYOND_CHECK = 11
 
 
 def eyes(first_centre, second_centre, first_half=10.0, second_half=10.0, slope=6, cap=60):
@@ -56,9 +67,13 @@ class ScanStream:
         self.dut, self.errors_at, self.sent = dut, errors_at, 0
         self.recentres = 0
 
+    def observe(self):
+        """Called on every falling edge before the next word is formed."""
+
     async def drive(self):
         while True:
             await FallingEdge(self.dut.clk)
+            self.observe()
             if int(self.dut.recentre.value):
                 self.sent += DROPPED
                 self.recentres += 1
@@ -84,9 +99,51 @@ async def reset(dut):
     await RisingEdge(dut.clk)
 
 
-async def run(dut, errors_at):
+class Replay(ScanStream):
+    """Scan decisions whose errors are the model's counts, one a measurement, in the model's order.
+
+    Each count that the engine reads is kept with its code and kind, so that
+    the engine's walk can be held against the model's.
+    """
+
+    def __init__(self, dut, visits):
+        super().__init__(dut, self.count)
+        self.visits, self.read = visits, []
+
+    def count(self, code, previous=None):
+        index = len(self.read)
+        return self.visits[index][2] if index < len(self.visits) else PAST_END
+
+    def observe(self):
+        state = int(self.dut.state.value)
+        if state in (LOCK_CHECK, STEP_CHECK, BEYOND_CHECK):
+            self.read.append((int(self.dut.scan_code.value), state == LOCK_CHECK, int(self.dut.measured.value)))
+
+
+def model_visits(case, skew):
+    """The model's own deskew of a case at a skew, with every code, kind and count that it read."""
+    link = model_case.link_of(case)
+    bits = model_case.patterns()
+    residuals = {slicer: trim.residual for slicer, trim in calibrate_case(case).items()}
+    sampler = model_case.sampler_of(case, residuals, skew)
+    counted = scan_errors(link, sampler, bits["victim"], model_case.neighbour_patterns(link, bits))
+    visits = []
+
+    def errors_at(code, previous=None):
+        errors = counted(code, previous)
+        visits.append((code, previous is None, int(errors)))
+        return errors
+    return deskew(errors_at), visits
+
+
+def compared(visits):
+    """A lock attempt's count compared as pass or fail, since the engine seeds on the flipped stream."""
+    return [(code, lock, min(errors, 1) if lock else min(errors, WINDOW)) for code, lock, errors in visits]
+
+
+async def run(dut, errors_at, stream=None):
     """Done, failed, data code, scan code and first centre in eighth codes after one deskew."""
-    stream = ScanStream(dut, errors_at)
+    stream = ScanStream(dut, errors_at) if stream is None else stream
     driver = cocotb.start_soon(stream.drive())
     await FallingEdge(dut.clk)
     dut.start.value = 1
@@ -204,3 +261,28 @@ async def closed_and_open_eyes_fail(dut):
     failed, *_ = await run(dut, lambda code, previous=None: 0)
     assert failed, "an eye open at every code was accepted"
     await agrees(dut, eyes(40, 8), "a good eye after the failures")
+
+
+@cocotb.test()
+async def model_counts_off_the_grid(dut):
+    # The model bench's own off-grid skews on the committed tt case. The engine
+    # reads the model's counts in the model's order, so any other walk, edge or
+    # rounding than the model's training shows as a different read or code.
+    await reset(dut)
+    case = json.loads(CASE.read_text())
+    for skew in off_grid_skews(case["unit_interval"])[:OFF_GRID]:
+        label = f"skew {skew * 1e12:+.3f} ps"
+        expected, visits = model_visits(case, skew)
+        assert expected.data_code == train_bits(case, [skew])[0]["data_code"], f"{label}: replay is not the sweep"
+        stream = Replay(dut, visits)
+        failed, data_code, scan_code, first_centre = await run(dut, stream.count, stream)
+        assert not failed, f"{label}: the engine failed, the model found code {expected.data_code}"
+        read, wanted = compared(stream.read), compared(visits)
+        apart = next((k for k, (mine, theirs) in enumerate(zip(read, wanted)) if mine != theirs),
+                     min(len(read), len(wanted)))
+        assert read == wanted, (f"{label}: {len(read)} counts read against the model's {len(wanted)}, from "
+                                f"read {apart} on {read[apart:apart + 2]} against {wanted[apart:apart + 2]}")
+        assert data_code == expected.data_code, f"{label}: code {data_code}, model {expected.data_code}"
+        assert scan_code == data_code, f"{label}: scan code {scan_code} left off the data code"
+        assert first_centre == round(8 * expected.eyes[0].centre), \
+            f"{label}: first centre {first_centre / 8}, model {expected.eyes[0].centre}"
