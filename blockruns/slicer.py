@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import math
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -17,7 +18,6 @@ EDGE       = 15e-12        # clock and data source edges
 READ_AHEAD = 20e-12        # q is read this long before the next source edge
 SOURCE_OHM = 25            # pad seen through the 50 ohm termination and the line
 STAGES     = 4             # span moves before a search gives up
-BISECTIONS = 16            # bisection runs before a search gives up
 TRIM_BITS  = 6
 SCAN_BITS  = 7
 
@@ -38,6 +38,32 @@ OPTIONS = ("gmin=1e-8", "pivrel=1e-9 rshunt=1e9", "gmin=1e-9")
 RETRIED = re.compile(r"(?i)singular matrix|timestep too small")
 
 
+# The stacks of eight of the lower bits and of their diode start out with no
+# current and a singular matrix, and the scan DAC's operating point then fell
+# through gmin stepping to source stepping. Each stack node is set at its
+# drop below vdd at tt, and a stack that carries no current 5 mV a device.
+STACK_NODES = "abcdefg"
+STACK_DROP  = (0.008, 0.016, 0.025, 0.036, 0.049, 0.067, 0.097)
+IDLE_DROP   = 0.005
+LOW_BITS    = 3
+
+
+def stack_nodesets(code, bits):
+    """Nodes of the diode stack and of each lower bit's stack, trim DAC stacks per side."""
+    nodes = [(f"low{node}", f"{{vdd-{drop:g}}}") for node, drop in zip(STACK_NODES, STACK_DROP)]
+    for bit in range(LOW_BITS):
+        high = (code >> bit) & 1
+        if bits == TRIM_BITS:
+            sides = (("stackp", high), ("stackn", not high))
+        else:
+            sides = (("stack", True),)
+        for prefix, carrying in sides:
+            for index, node in enumerate(STACK_NODES):
+                drop = STACK_DROP[index] if carrying else IDLE_DROP * (index + 1)
+                nodes.append((f"{prefix}{bit}{node}", f"{{vdd-{drop:g}}}"))
+    return nodes
+
+
 def dac_nodesets(instance, code, bits):
     nodes = [("reference", "0.25"), ("biashigh", BIAS), ("biaslow", BIAS)]
     for bit in range(bits):
@@ -45,6 +71,7 @@ def dac_nodesets(instance, code, bits):
         nodes += [(f"codeb{bit}", LOW if high else HIGH),
                   (f"gatep{bit}", GATE if high else HIGH),
                   (f"gaten{bit}", HIGH if high else GATE)]
+    nodes += stack_nodesets(code, bits)
     return " ".join(f"v({instance}.{node})={value}" for node, value in nodes)
 
 
@@ -155,6 +182,64 @@ def shares(result, copies, reads, vdd):
 
 
 # ============================================================================
+# Sequences in one transient
+# ============================================================================
+
+# The StrongARM resets every cycle, so one transient can try a level or a
+# step time each cycle. The first two decisions after the operating point can
+# differ from later ones at the same level by a few mV, so each run rests two
+# cycles before its first level or step is read.
+WARM_CYCLES   = 2
+SPAN_POINTS   = 5             # levels of a span check, its ends among them
+STAIR_POINTS  = 3             # levels or step times a run, inside the bracket
+STAIR_RUNS    = 12            # runs inside the bracket before a search gives up
+LEVEL_CHANGE  = 150e-12       # pad level change after a source edge, with ck low
+RETURN        = 150e-12       # a timing pulse returns this long after its source edge
+PRESET_MV     = 2.0           # rest and turn levels outside a threshold's bracket
+SETTLE        = 10e-12        # quiet pad between one source ramp and the next
+
+
+def events_source(initial, events):
+    """PWL that holds each level until an event's time, then ramps to its level over one edge."""
+    points, level, free = [(0.0, initial)], initial, 0.0
+    for time, target in events:
+        if time < free:
+            raise SimulationError(f"pad event at {time * 1e12:.1f} ps overlaps the ramp before it")
+        if target != level:
+            points += [(time, level), (time + EDGE, target)]
+            level, free = target, time + EDGE + SETTLE
+    return "PWL(" + " ".join(f"{time:.6g} {value:.7g}" for time, value in points) + ")"
+
+
+def sequence_deck(name, setup, source, cycles, vectors=("v(q0)",)):
+    """One slicer whose pad follows the given source, run over the given clock cycles."""
+    lines = common_lines(setup, 1) + copy_lines(0, setup, source)
+    stop = edge_time(cycles)
+    # A 4 ps step halves a cycle's cost, but stalled on the clock input's edge
+    # in some runs whatever the solver options, so the step stays at 2 ps.
+    lines.append(f".tran 2p {stop:.6g} 0 2p")
+    return Deck(name, "\n".join(lines), stop=stop, vectors=tuple(vectors), options=OPTIONS[0])
+
+
+def staircase_deck(name, setup, levels_mv):
+    """Pad at vref plus each level in turn, one a clock cycle, changed while ck is low."""
+    volts = [setup.vref + level * 1e-3 for level in levels_mv]
+    events = [(edge_time(index - 1) + LEVEL_CHANGE, volts[index]) for index in range(1, len(volts))]
+    return sequence_deck(name, setup, events_source(volts[0], events), len(volts))
+
+
+def decision_reads(first, count):
+    """Instants at which q holds the decisions on source edges first to first + count - 1."""
+    return [edge_time(first + index + 1) - READ_AHEAD for index in range(count)]
+
+
+def staircase_decisions(result, count, vdd):
+    """Decision on every source edge of a staircase deck, as 0 or 1."""
+    levels = measure.values_at(result.scale, result.vectors["v(q0)"], decision_reads(0, count))
+    return [int(value) for value in measure.decisions(levels, vdd)]
+
+
+# ============================================================================
 # Threshold search
 # ============================================================================
 
@@ -191,57 +276,90 @@ def attempt_run(deck, corner, folder):
         return error
 
 
-def threshold_searches(corner, folder, name, setups, spans, resolution_mv=0.2, jobs=None):
-    """Input differential in mV at which each setup's decision flips.
+def threshold_sequence(bounds, count_low, count_high):
+    """Levels of one run: rest, rise through the first bracket, then fall through the second.
 
-    The pad is swept around vref with inm at vref, as in the lane. A first
-    round checks that each span holds the flip and moves a span that does not
-    by its own width, STAGES times at most. Bisection with one slicer a deck
-    then narrows every span to resolution_mv, the searches running side by side.
+    The run rests WARM_CYCLES cycles PRESET_MV below the threshold after a low
+    decision, so that the levels above it follow a low decision, and steps to
+    PRESET_MV above the threshold after a high decision before it falls, so
+    that those levels follow a high one. The margin keeps the two preset
+    levels clear of a threshold that lies next to a bracket's end.
     """
-    def source(key, millivolts):
-        return f"{setups[key].vref + millivolts * 1e-3:.7g}"
+    (low_low, low_high), (high_low, high_high) = bounds
+    rising = measure.stage_points(low_low, low_high, count_low) if count_low else []
+    falling = measure.stage_points(high_low, high_high, count_high)[::-1] if count_high else []
+    below, above = low_low - PRESET_MV, high_high + PRESET_MV
+    return [below if rising else above] * WARM_CYCLES + rising + ([above] if rising and falling else []) + falling
 
-    brackets = {key: list(spans[key]) for key in setups}
+
+def threshold_bands(corner, folder, name, setups, spans, resolution_mv=0.2, jobs=None):
+    """Threshold in mV of each setup after a low and after a high decision, each to resolution_mv.
+
+    The pad is stepped around vref with inm at vref, as in the lane, one level
+    a clock cycle in one transient, each level changed while ck is low. Every
+    decision after the first WARM_CYCLES bounds the threshold that its last
+    decision selects. A first run rises and falls through SPAN_POINTS levels
+    across the span, ends included, and a span without both flips moves by its
+    own width, STAGES times at most. Each later run tries up to STAIR_POINTS
+    levels inside each bracket that is still wider than resolution_mv. The
+    searches of all setups run side by side.
+    """
+    infinite = [[-math.inf, math.inf], [-math.inf, math.inf]]
+    bounds = {key: [list(side) for side in infinite] for key in setups}
+    span = {key: list(spans[key]) for key in setups}
     checked = set()
     for stage in range(STAGES):
         pending = [key for key in setups if key not in checked]
         if not pending:
             break
-        decks = [decision_deck(f"{name}_{key}_span{stage}", setups[key],
-                               [source(key, value) for value in brackets[key]], THRESHOLD_READS)
-                 for key in pending]
+        levels = {}
+        for key in pending:
+            points = measure.stage_points(*span[key], SPAN_POINTS, ends=True)
+            levels[key] = [points[0]] * WARM_CYCLES + points + points[::-1]
+        decks = [staircase_deck(f"{name}_{key}_span{stage}", setups[key], levels[key]) for key in pending]
         for key, result in zip(pending, run_round(corner, folder, decks, jobs)):
-            low_share, high_share = shares(result, 2, THRESHOLD_READS, corner.vdd)
-            low, high = brackets[key]
-            if low_share < 0.5 <= high_share:
+            decided = staircase_decisions(result, len(levels[key]), corner.vdd)
+            found = measure.history_bounds(levels[key], decided, WARM_CYCLES, infinite)
+            low, high = span[key]
+            if all(math.isfinite(value) for side in found for value in side):
+                bounds[key] = found
                 checked.add(key)
-            elif low_share >= 0.5 and high_share >= 0.5:
-                brackets[key] = [low - (high - low), low]
-            elif low_share < 0.5 and high_share < 0.5:
-                brackets[key] = [high, high + (high - low)]
+            elif not any(decided[WARM_CYCLES:]):
+                span[key] = [high, high + (high - low)]
+            elif all(decided[WARM_CYCLES:]):
+                span[key] = [low - (high - low), low]
             else:
-                raise SimulationError(f"{name}: decision falls as inp rises for {key}")
+                raise SimulationError(f"{name}: {key} flips inside the span after one last decision only")
     if len(checked) != len(setups):
         raise SimulationError(f"{name}: no flip inside {STAGES} spans")
 
-    found = {}
-    for step in range(BISECTIONS):
-        pending = [key for key in setups if key not in found]
+    def open_count(key, side):
+        low, high = bounds[key][side]
+        return 0 if high - low <= resolution_mv else measure.interior_count(high - low, resolution_mv, STAIR_POINTS)
+
+    for stage in range(STAIR_RUNS):
+        pending = [key for key in setups if open_count(key, 0) or open_count(key, 1)]
         if not pending:
             break
-        middles = {key: sum(brackets[key]) / 2 for key in pending}
-        decks = [decision_deck(f"{name}_{key}_{step}", setups[key], [source(key, middles[key])], THRESHOLD_READS)
-                 for key in pending]
+        levels = {key: threshold_sequence(bounds[key], open_count(key, 0), open_count(key, 1)) for key in pending}
+        decks = [staircase_deck(f"{name}_{key}_stair{stage}", setups[key], levels[key]) for key in pending]
         for key, result in zip(pending, run_round(corner, folder, decks, jobs)):
-            share = shares(result, 1, THRESHOLD_READS, corner.vdd)[0]
-            brackets[key] = measure.narrow(brackets[key], middles[key], share, rising=True)
-            low, high = brackets[key]
-            if high - low <= resolution_mv:
-                found[key] = (low + high) / 2
-    if len(found) != len(setups):
-        raise SimulationError(f"{name}: threshold not resolved in {BISECTIONS} bisections")
-    return found
+            decided = staircase_decisions(result, len(levels[key]), corner.vdd)
+            bounds[key] = measure.history_bounds(levels[key], decided, WARM_CYCLES, bounds[key],
+                                                 tolerance=resolution_mv / 2)
+    if any(open_count(key, side) for key in setups for side in (0, 1)):
+        raise SimulationError(f"{name}: threshold not resolved in {STAIR_RUNS} runs")
+    return {key: tuple(sum(bounds[key][side]) / 2 for side in (0, 1)) for key in setups}
+
+
+def threshold_searches(corner, folder, name, setups, spans, resolution_mv=0.2, jobs=None):
+    """Input differential in mV at which each setup's decision flips, midway between its two thresholds.
+
+    In random data each decision follows a low or a high one, so the figure
+    is the mean of the thresholds after each.
+    """
+    bands = threshold_bands(corner, folder, name, setups, spans, resolution_mv=resolution_mv, jobs=jobs)
+    return {key: (after_low + after_high) / 2 for key, (after_low, after_high) in bands.items()}
 
 
 # ============================================================================
@@ -279,12 +397,19 @@ def offset_mv(corner, folder, dvt, code, vref, mismatch=(), name="offset", span_
                               {"code": (-span_mv, span_mv)})["code"]
 
 
-def offsets_mv(corner, folder, cases, vref, name="offsets", span_mv=16.0, jobs=None):
-    """Offsets of several (dvt, code, mismatch) cases, searched side by side."""
+def offsets_mv(corner, folder, cases, vref, name="offsets", span_mv=16.0, jobs=None, resolution_mv=0.2):
+    """Offsets of several (dvt, code, mismatch) cases, searched side by side.
+
+    An untrimmed slicer's threshold lies near its stated dvt, so the span of
+    a case at the middle trim code is centred there, which spares a span run
+    at 40 mV. The span check still moves a span that holds no flip.
+    """
     setups = {index: Setup(vref=vref, dvt=dvt, mismatch=tuple(mismatch), trim_code=code)
               for index, (dvt, code, mismatch) in enumerate(cases)}
-    spans = {index: (-span_mv, span_mv) for index in setups}
-    found = threshold_searches(corner, folder, name, setups, spans, jobs=jobs)
+    middle = 1 << (TRIM_BITS - 1)
+    centres = {index: dvt * 1e3 if code == middle else 0.0 for index, (dvt, code, _) in enumerate(cases)}
+    spans = {index: (centres[index] - span_mv, centres[index] + span_mv) for index in setups}
+    found = threshold_searches(corner, folder, name, setups, spans, resolution_mv=resolution_mv, jobs=jobs)
     return [found[index] for index in sorted(found)]
 
 
@@ -302,11 +427,16 @@ def trim_transfer(corner, folder, vref, name="trim", jobs=None, span_mv=160.0):
     return measure.transfer(codes, thresholds) | {"thresholds": thresholds}
 
 
-def trim_lsb(corner, folder, vref, name="trim", jobs=None, span_mv=160.0, resolution_mv=0.5):
-    """Trim DAC mV per code from thresholds at codes 0 and 63, the model's one figure of the DAC."""
+def trim_lsb(corner, folder, vref, name="trim", jobs=None, span_mv=128.0, resolution_mv=0.5):
+    """Trim DAC mV per code from thresholds at codes 0 and 63, the model's one figure of the DAC.
+
+    Code 0 lowers the threshold and code 63 raises it, so each span covers
+    one side of zero. The width is the resolution times 4 to the fourth, so
+    that the span run's quarters and three runs of three levels end at it.
+    """
     top = (1 << TRIM_BITS) - 1
     setups = {code: Setup(vref=vref, trim_code=code) for code in (0, top)}
-    spans = {code: (-span_mv, span_mv) for code in setups}
+    spans = {0: (-span_mv, 0.0), top: (0.0, span_mv)}
     thresholds = threshold_searches(corner, folder, name, setups, spans, resolution_mv=resolution_mv, jobs=jobs)
     return measure.per_code(0, top, thresholds)
 
@@ -325,13 +455,52 @@ def scan_transfer(corner, folder, vref, name="scan", jobs=None, span_mv=240.0, r
 # Timing
 # ============================================================================
 
-SAMPLING_EDGE = 2           # source edge whose decision is read before edge 3
+CLOCK_DELAY = 14e-12        # ck's mid-rail rise after the source's, tt, centres the window
 
 
-def step_source(vref, amplitude, time, rising):
-    start, end = (vref - amplitude, vref + amplitude) if rising else (vref + amplitude, vref - amplitude)
-    return (f"PWL(0 {start:.6g} {time - EDGE / 2:.6g} {start:.6g} "
-            f"{time + EDGE / 2:.6g} {end:.6g} 1 {end:.6g})")
+def vernier_deck(name, setup, amplitude, blocks):
+    """Blocks of pulses, one pulse a clock cycle, each step at its own time after its source edge.
+
+    Each block is (rising, times). A rising block rests low and each pulse
+    rises at its time and falls back RETURN after its source edge, while ck is
+    low; a falling block is the mirror. The first block rests WARM_CYCLES
+    cycles before its first pulse. The times run from late to early, so that the
+    decision before each step is the old state, as in a single step. A later
+    block rests one cycle, since only the first decisions of a run stray.
+    """
+    low, high = setup.vref - amplitude, setup.vref + amplitude
+    schedule = []
+    for rising, times in blocks:
+        base = low if rising else high
+        rest = WARM_CYCLES if not schedule else 1
+        schedule += [(base, None)] * rest + [(base, time) for time in sorted(times, reverse=True)]
+    events = []
+    for cycle, (base, time) in enumerate(schedule):
+        if time is not None:
+            pulse = high if base == low else low
+            events.append((edge_time(cycle) + time - EDGE / 2, pulse))
+        following = schedule[cycle + 1][0] if cycle + 1 < len(schedule) else base
+        events.append((edge_time(cycle) + RETURN, following))
+    deck = sequence_deck(name, setup, events_source(schedule[0][0], events), len(schedule),
+                         vectors=("v(q0)", "v(inp0)", "v(ck0)"))
+    return deck, schedule
+
+
+def vernier_readings(result, schedule, vref, vdd):
+    """(rising, source time, step after ck's mid-rail rise in ps, 1 for the old state) of every pulse."""
+    time, q = result.scale, result.vectors["v(q0)"]
+    readings = []
+    for cycle, (base, step) in enumerate(schedule):
+        if step is None:
+            continue
+        edge = edge_time(cycle)
+        rising = base < vref
+        clock = measure.crossing_near(time, result.vectors["v(ck0)"], vdd / 2, True, edge - 20e-12, edge + 80e-12)
+        crossing = measure.crossing_near(time, result.vectors["v(inp0)"], vref, rising,
+                                         edge + step - 20e-12, edge + step + 40e-12)
+        decided = int(measure.decisions(measure.values_at(time, q, decision_reads(cycle, 1)), vdd)[0])
+        readings.append((rising, step, (crossing - clock) * 1e12, int(decided != rising)))
+    return readings
 
 
 def sampling_instants(corner, folder, vref, amplitude=0.04, name="sampling", window_ps=80.0, resolution_ps=0.2,
@@ -341,59 +510,50 @@ def sampling_instants(corner, folder, vref, amplitude=0.04, name="sampling", win
     A step earlier than the instant is decided in its new state. The step time
     is its crossing of vref at inp, after the input switch, so the delay of the
     switch is inside the figure. The result is the mean of a rising and a
-    falling step, each found by bisection on the step time. With scan_dac the
-    scan DAC at its zero code shares tp and tn with the trim DAC, as on the
-    scan slicer.
+    falling step. Each run slides a pulse a cycle across the bracket of each
+    direction, the rising block first, and the bracket closes on the measured
+    step times of its ends, as a bisection on the step time would. With
+    scan_dac the scan DAC at its zero code shares tp and tn with the trim
+    DAC, as on the scan slicer.
     """
     setup = Setup(vref=vref, scan_code=(1 << (SCAN_BITS - 1)) if scan_dac else None)
-    edge = edge_time(SAMPLING_EDGE)
-    reads = (SAMPLING_EDGE + 1,)
-
-    def deck(label, offsets, rising):
-        sources = [step_source(vref, amplitude, edge + offset * 1e-12, rising) for offset in offsets]
-        deck = decision_deck(label, setup, sources, reads)
-        kind = "RISE" if rising else "FALL"
-        extra = [f".meas tran clock_edge WHEN v(ck0)={{vdd/2}} RISE={SAMPLING_EDGE + 1}"]
-        extra += [f".meas tran step{k} WHEN v(inp{k})={vref:.6g} {kind}=1 FROM={edge + (offset - 20) * 1e-12:.6g}"
-                  for k, offset in enumerate(offsets)]
-        return dataclasses.replace(deck, body=deck.body + "\n" + "\n".join(extra),
-                                   measures=deck.measures + ("clock_edge",)
-                                   + tuple(f"step{k}" for k in range(len(offsets))))
-
-    def timed(result, count):
-        return [(result.measures[f"step{k}"] - result.measures["clock_edge"]) * 1e12 for k in range(count)]
-
-    # span check
     kinds = (True, False)
-    decks = [deck(f"{name}_{'rise' if rising else 'fall'}_span", (-window_ps, window_ps), rising) for rising in kinds]
-    brackets, times = {}, {}
-    for rising, result in zip(kinds, run_round(corner, folder, decks, jobs)):
-        early, late = shares(result, 2, reads, corner.vdd)
-        if not ((early > 0.5 > late) if rising else (early < 0.5 < late)):
-            raise SimulationError(f"{name}: the {'rising' if rising else 'falling'} step is not sampled "
-                                  f"inside +-{window_ps} ps of the clock edge")
-        brackets[rising] = [-window_ps, window_ps]
-        times[rising] = timed(result, 2)
-
-    # bisection
-    found = {}
-    for step in range(BISECTIONS):
+    label = {True: "rise", False: "fall"}
+    window = (CLOCK_DELAY - window_ps * 1e-12, CLOCK_DELAY + window_ps * 1e-12)
+    # (source time, measured ps, old state decided) of each bracket end
+    brackets, found = {}, {}
+    for stage in range(STAIR_RUNS + 1):
         pending = [rising for rising in kinds if rising not in found]
         if not pending:
             break
-        middles = {rising: sum(brackets[rising]) / 2 for rising in pending}
-        decks = [deck(f"{name}_{'rise' if rising else 'fall'}_{step}", (middles[rising],), rising) for rising in pending]
-        for rising, result in zip(pending, run_round(corner, folder, decks, jobs)):
-            share = shares(result, 1, reads, corner.vdd)[0]
-            middle_time = timed(result, 1)[0]
-            bracket = measure.narrow(brackets[rising], middles[rising], share, rising=not rising)
-            times[rising] = [middle_time, times[rising][1]] if bracket[0] == middles[rising] \
-                else [times[rising][0], middle_time]
-            brackets[rising] = bracket
-            if times[rising][1] - times[rising][0] <= resolution_ps:
-                found[rising] = sum(times[rising]) / 2
+        tried = {}
+        for rising in pending:
+            if stage == 0:
+                tried[rising] = measure.stage_points(*window, SPAN_POINTS, ends=True)
+            else:
+                # The measured ends of a bracket lie a few fs off their source
+                # times, so each run aims 10 % inside the resolution, which
+                # spares a last run of one pulse.
+                low, high = brackets[rising]
+                count = measure.interior_count(high[1] - low[1], 0.9 * resolution_ps, STAIR_POINTS)
+                tried[rising] = measure.stage_points(low[0], high[0], count)
+        deck, schedule = vernier_deck(f"{name}_{stage}", setup, amplitude, [(rising, tried[rising]) for rising in pending])
+        result = run_round(corner, folder, [deck], jobs)[0]
+        readings = vernier_readings(result, schedule, vref, corner.vdd)
+        for rising in pending:
+            own = sorted(reading[1:] for reading in readings if reading[0] == rising)
+            if stage == 0:
+                if not (own[0][2] == 0 and own[-1][2] == 1):
+                    raise SimulationError(f"{name}: the {label[rising]} step is not sampled "
+                                          f"inside +-{window_ps} ps of the clock edge")
+            else:
+                own = [brackets[rising][0]] + own + [brackets[rising][1]]
+            lower, upper = measure.rising_bracket([step for step, _, _ in own], [old for _, _, old in own])
+            brackets[rising] = (own[lower], own[upper])
+            if own[upper][1] - own[lower][1] <= resolution_ps:
+                found[rising] = (own[lower][1] + own[upper][1]) / 2
     if len(found) != 2:
-        raise SimulationError(f"{name}: sampling instant not resolved in {BISECTIONS} bisections")
+        raise SimulationError(f"{name}: sampling instant not resolved in {STAIR_RUNS} runs")
     return {"sampling_ps": (found[True] + found[False]) / 2, "rising_ps": found[True], "falling_ps": found[False]}
 
 

@@ -85,24 +85,123 @@ def flip_point(points, fractions):
     return float(x[low] + (0.5 - y[low]) * (x[high] - x[low]) / (y[high] - y[low]))
 
 
-def narrow(bracket, point, share, rising=True):
-    """Half of a bisection bracket that still holds the flip.
+# ============================================================================
+# Sequences in one transient
+# ============================================================================
 
-    With rising set, the share of high decisions grows with the swept value,
-    so a high share at the point puts the flip below it. A share of exactly
-    0.5 counts as high, as it does in the code search.
+def values_at(time, values, instants):
+    """A waveform read at given instants, interpolated linearly between its points."""
+    x = np.asarray(time, dtype=float)
+    y = np.asarray(values, dtype=float)
+    at = np.asarray(instants, dtype=float)
+    if x.ndim != 1 or x.size < 2 or x.size != y.size:
+        raise MeasureError(f"{x.size} time points against {y.size} values")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and np.all(np.isfinite(at))):
+        raise MeasureError("a time point, value or instant is missing")
+    if np.any(np.diff(x) < 0):
+        raise MeasureError("time points do not rise")
+    if at.size == 0:
+        raise MeasureError("no instant to read")
+    if np.any(at < x[0]) or np.any(at > x[-1]):
+        raise MeasureError(f"an instant lies outside the run's {x[0]:.4g} to {x[-1]:.4g} s")
+    return np.interp(at, x, y)
+
+
+def crossing_near(time, values, level, rising, start, end):
+    """The one crossing of level in the given direction between start and end.
+
+    Linear interpolation between points, as ngspice's WHEN measure does. No
+    crossing or more than one inside the window fails.
     """
-    if bracket is None or len(bracket) != 2:
-        raise MeasureError(f"bracket {bracket}")
-    low, high = (float(value) for value in bracket)
+    x = np.asarray(time, dtype=float)
+    y = np.asarray(values, dtype=float) - level
+    if x.ndim != 1 or x.size < 2 or x.size != y.size:
+        raise MeasureError(f"{x.size} time points against {y.size} values")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a time point or value is missing")
+    if not start < end:
+        raise MeasureError(f"window {start:.4g} to {end:.4g} s")
+    if start < x[0] or end > x[-1]:
+        raise MeasureError(f"window {start:.4g} to {end:.4g} s outside the run")
+    before, after = y[:-1], y[1:]
+    if rising:
+        found = np.flatnonzero((before < 0) & (after >= 0))
+    else:
+        found = np.flatnonzero((before > 0) & (after <= 0))
+    times = x[found] + (x[found + 1] - x[found]) * (-before[found]) / (after[found] - before[found])
+    times = times[(times >= start) & (times <= end)]
+    if times.size != 1:
+        kind = "rising" if rising else "falling"
+        raise MeasureError(f"{times.size} {kind} crossings of {level:.4g} between {start:.4g} and {end:.4g} s")
+    return float(times[0])
+
+
+def stage_points(low, high, count, ends=False):
+    """Points that one run tries inside a bracket, evenly spaced, with or without its ends."""
+    if count < 1 or (ends and count < 2):
+        raise MeasureError(f"{count} points")
     if not (math.isfinite(low) and math.isfinite(high) and low < high):
         raise MeasureError(f"bracket {low} to {high}")
-    if point is None or not low < point < high:
-        raise MeasureError(f"point {point} outside {low} to {high}")
-    if share is None or not 0 <= share <= 1:
-        raise MeasureError(f"share {share}")
-    flip_below = (share >= 0.5) == rising
-    return [low, point] if flip_below else [point, high]
+    if ends:
+        return [float(value) for value in np.linspace(low, high, count)]
+    return [low + (high - low) * (index + 1) / (count + 1) for index in range(count)]
+
+
+def interior_count(width, resolution, most):
+    """Points inside a bracket for the next run, no more than the resolution needs."""
+    if not (width > 0 and resolution > 0 and most >= 1):
+        raise MeasureError(f"width {width}, resolution {resolution}, at most {most} points")
+    return max(1, min(most, math.ceil(width / resolution - 1e-9) - 1))
+
+
+def history_bounds(levels, decisions, first, bounds, tolerance=0.0):
+    """Bounds on the threshold after a low and after a high decision, from a run of decisions.
+
+    A StrongARM that leaves a trace of its last decision has two thresholds,
+    one for each last decision. Every decision from index first on, with the
+    decision before it known, bounds one of them: a high decision puts that
+    threshold below its level, a low one above. bounds is [[low, high],
+    [low, high]] for the two thresholds, and the narrowed copy is returned.
+    Bounds that cross mean that the slicer remembers more than its last
+    decision. Within tolerance the crossed pair is kept as the bracket, and
+    further they fail.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.size != len(decisions) or levels.size <= first or first < 1:
+        raise MeasureError(f"{levels.size} levels against {len(decisions)} decisions from index {first}")
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("a level is missing")
+    if any(value not in (0, 1) for value in decisions):
+        raise MeasureError("a decision is not 0 or 1")
+    narrowed = [list(map(float, bounds[0])), list(map(float, bounds[1]))]
+    for index in range(first, levels.size):
+        side = narrowed[int(decisions[index - 1])]
+        if decisions[index]:
+            side[1] = min(side[1], float(levels[index]))
+        else:
+            side[0] = max(side[0], float(levels[index]))
+    for last, side in zip(("low", "high"), narrowed):
+        low, high = side
+        if low >= high:
+            if low - high > tolerance:
+                raise MeasureError(f"decisions after a {last} decision flip both ways between {high:g} and {low:g}")
+            side[:] = [high, low]
+    return narrowed
+
+
+def rising_bracket(points, decisions):
+    """Neighbouring points between which decisions step from 0 to 1.
+
+    Decisions must rise with the points. A search that finds them falling, or
+    all equal, has no flip to narrow and fails.
+    """
+    if any(value not in (0, 1) for value in decisions):
+        raise MeasureError("a decision is not 0 or 1")
+    decisions = [int(value) for value in decisions]
+    low, high = flip_bracket(points, decisions)
+    if not (decisions[low] == 0 and decisions[high] == 1):
+        raise MeasureError("decisions fall as the swept value rises")
+    return low, high
 
 
 # ============================================================================
