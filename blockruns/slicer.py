@@ -390,14 +390,21 @@ def calibrate(corner, folder, dvt, vref, mismatch=(), name="calibrate"):
     return calibrate_many(corner, folder, [(dvt, mismatch)], vref, name=name)[0]
 
 
-def offset_mv(corner, folder, dvt, code, vref, mismatch=(), name="offset", span_mv=16.0):
+# A span of 12.8 mV is the offsets' resolution of 0.2 mV times 4 to the third,
+# so that the span run's quarters and two runs of three levels end at it.
+# Offsets after trim and untrimmed offsets about the stated dvt lie inside,
+# and the span check moves a span that misses.
+OFFSET_SPAN_MV = 6.4
+
+
+def offset_mv(corner, folder, dvt, code, vref, mismatch=(), name="offset", span_mv=OFFSET_SPAN_MV):
     """Input-referred offset in mV with the given trim code, input switch in normal state."""
     setup = Setup(vref=vref, dvt=dvt, mismatch=tuple(mismatch), trim_code=code)
     return threshold_searches(corner, folder, name, {"code": setup},
                               {"code": (-span_mv, span_mv)})["code"]
 
 
-def offsets_mv(corner, folder, cases, vref, name="offsets", span_mv=16.0, jobs=None, resolution_mv=0.2):
+def offsets_mv(corner, folder, cases, vref, name="offsets", span_mv=OFFSET_SPAN_MV, jobs=None, resolution_mv=0.2):
     """Offsets of several (dvt, code, mismatch) cases, searched side by side.
 
     An untrimmed slicer's threshold lies near its stated dvt, so the span of
@@ -457,6 +464,13 @@ def scan_transfer(corner, folder, vref, name="scan", jobs=None, span_mv=240.0, r
 
 CLOCK_DELAY = 14e-12        # ck's mid-rail rise after the source's, tt, centres the window
 
+# Near the instant the slicer's kickback bends the step at inp, and the
+# measured step time moves about 1.2 ps a ps of source time. The first run
+# tries six times, 32 ps apart across 160 ps, so that four runs of three
+# pulses close the bracket to about 0.15 ps measured. Five times 40 ps apart
+# left 0.19 ps or more and often needed a sixth run.
+VERNIER_POINTS = 6
+
 
 def vernier_deck(name, setup, amplitude, blocks):
     """Blocks of pulses, one pulse a clock cycle, each step at its own time after its source edge.
@@ -465,8 +479,9 @@ def vernier_deck(name, setup, amplitude, blocks):
     rises at its time and falls back RETURN after its source edge, while ck is
     low; a falling block is the mirror. The first block rests WARM_CYCLES
     cycles before its first pulse. The times run from late to early, so that the
-    decision before each step is the old state, as in a single step. A later
-    block rests one cycle, since only the first decisions of a run stray.
+    decision before each step is the old state, as in a single step, up to
+    the first step decided in its new state. A later block rests one cycle,
+    since only the first decisions of a run stray.
     """
     low, high = setup.vref - amplitude, setup.vref + amplitude
     schedule = []
@@ -529,19 +544,20 @@ def sampling_instants(corner, folder, vref, amplitude=0.04, name="sampling", win
         tried = {}
         for rising in pending:
             if stage == 0:
-                tried[rising] = measure.stage_points(*window, SPAN_POINTS, ends=True)
+                tried[rising] = measure.stage_points(*window, VERNIER_POINTS, ends=True)
             else:
-                # The measured ends of a bracket lie a few fs off their source
-                # times, so each run aims 10 % inside the resolution, which
-                # spares a last run of one pulse.
                 low, high = brackets[rising]
-                count = measure.interior_count(high[1] - low[1], 0.9 * resolution_ps, STAIR_POINTS)
+                count = measure.interior_count(high[1] - low[1], resolution_ps, STAIR_POINTS)
                 tried[rising] = measure.stage_points(low[0], high[0], count)
         deck, schedule = vernier_deck(f"{name}_{stage}", setup, amplitude, [(rising, tried[rising]) for rising in pending])
         result = run_round(corner, folder, [deck], jobs)[0]
         readings = vernier_readings(result, schedule, vref, corner.vdd)
         for rising in pending:
-            own = sorted(reading[1:] for reading in readings if reading[0] == rising)
+            # A pulse after a new-state decision starts from the other state
+            # and can be sampled a few tenths of a ps apart, so each block is
+            # read up to its first new state, late to early as it ran.
+            own = [reading[1:] for reading in readings if reading[0] == rising]
+            own = sorted(own[:measure.through_first([old for _, _, old in own], 0)])
             if stage == 0:
                 if not (own[0][2] == 0 and own[-1][2] == 1):
                     raise SimulationError(f"{name}: the {label[rising]} step is not sampled "

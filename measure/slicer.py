@@ -189,6 +189,14 @@ def history_bounds(levels, decisions, first, bounds, tolerance=0.0):
     return narrowed
 
 
+def through_first(values, wanted):
+    """How many leading values to keep: up to and including the first equal to wanted, or all."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no value to read")
+    return values.index(wanted) + 1 if wanted in values else len(values)
+
+
 def rising_bracket(points, decisions):
     """Neighbouring points between which decisions step from 0 to 1.
 

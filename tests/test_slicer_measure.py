@@ -251,6 +251,14 @@ def test_stages_narrow_to_the_resolution():
     assert runs == 4
 
 
+def test_through_first_stops_at_the_first_wanted_value():
+    assert measure.through_first([1, 1, 0, 1, 0], 0) == 3
+    assert measure.through_first([0, 1, 1], 0) == 1
+    assert measure.through_first([1, 1, 1], 0) == 3
+    with pytest.raises(measure.MeasureError):
+        measure.through_first([], 0)
+
+
 def test_rising_bracket_known_answer():
     assert measure.rising_bracket([0.0, 1.0, 2.0, 3.0], [0, 0, 1, 1]) == (1, 2)
     assert measure.rising_bracket([-3.0, -1.0, 4.0], [0, 1, 1]) == (0, 1)
