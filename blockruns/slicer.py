@@ -466,10 +466,13 @@ CLOCK_DELAY = 14e-12        # ck's mid-rail rise after the source's, tt, centres
 
 # Near the instant the slicer's kickback bends the step at inp, and the
 # measured step time moves about 1.2 ps a ps of source time. The first run
-# tries six times, 32 ps apart across 160 ps, so that four runs of three
-# pulses close the bracket to about 0.15 ps measured. Five times 40 ps apart
-# left 0.19 ps or more and often needed a sixth run.
+# therefore tries six times, 32 ps apart across 160 ps, and each later run
+# spaces its pulses for three quarters of the resolution, so that four runs
+# of three pulses close the bracket to about 0.15 ps measured. Five times
+# 40 ps apart, spaced for the resolution itself, left 0.2 ps or more and
+# needed a sixth run.
 VERNIER_POINTS = 6
+AIM            = 0.75
 
 
 def vernier_deck(name, setup, amplitude, blocks):
@@ -547,7 +550,7 @@ def sampling_instants(corner, folder, vref, amplitude=0.04, name="sampling", win
                 tried[rising] = measure.stage_points(*window, VERNIER_POINTS, ends=True)
             else:
                 low, high = brackets[rising]
-                count = measure.interior_count(high[1] - low[1], resolution_ps, STAIR_POINTS)
+                count = measure.interior_count(high[1] - low[1], AIM * resolution_ps, STAIR_POINTS)
                 tried[rising] = measure.stage_points(low[0], high[0], count)
         deck, schedule = vernier_deck(f"{name}_{stage}", setup, amplitude, [(rising, tried[rising]) for rising in pending])
         result = run_round(corner, folder, [deck], jobs)[0]
