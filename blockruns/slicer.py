@@ -465,12 +465,12 @@ def scan_transfer(corner, folder, vref, name="scan", jobs=None, span_mv=240.0, r
 CLOCK_DELAY = 14e-12        # ck's mid-rail rise after the source's, tt, centres the window
 
 # Near the instant the slicer's kickback bends the step at inp, and the
-# measured step time moves about 1.2 ps a ps of source time. The first run
-# therefore tries six times, 32 ps apart across 160 ps, and each later run
-# spaces its pulses for three quarters of the resolution, so that four runs
-# of three pulses close the bracket to about 0.15 ps measured. Five times
-# 40 ps apart, spaced for the resolution itself, left 0.2 ps or more and
-# needed a sixth run.
+# measured step time moves 1.2 to 1.7 ps a ps of source time. The first run
+# therefore tries six times, 32 ps apart across 160 ps, each later run
+# spaces its pulses for three quarters of the resolution, and a run that
+# can close its bracket with one pulse more than STAIR_POINTS takes it.
+# Five times 40 ps apart, spaced for the resolution itself, left 0.2 ps or
+# more after four runs and needed a sixth run of one pulse.
 VERNIER_POINTS = 6
 AIM            = 0.75
 
@@ -550,7 +550,9 @@ def sampling_instants(corner, folder, vref, amplitude=0.04, name="sampling", win
                 tried[rising] = measure.stage_points(*window, VERNIER_POINTS, ends=True)
             else:
                 low, high = brackets[rising]
-                count = measure.interior_count(high[1] - low[1], AIM * resolution_ps, STAIR_POINTS)
+                count = measure.interior_count(high[1] - low[1], AIM * resolution_ps, STAIR_POINTS + 2)
+                if count > STAIR_POINTS + 1:
+                    count = STAIR_POINTS
                 tried[rising] = measure.stage_points(low[0], high[0], count)
         deck, schedule = vernier_deck(f"{name}_{stage}", setup, amplitude, [(rising, tried[rising]) for rising in pending])
         result = run_round(corner, folder, [deck], jobs)[0]
