@@ -277,7 +277,7 @@ def attempt_run(deck, corner, folder):
 
 
 def threshold_sequence(bounds, count_low, count_high):
-    """Levels of one run: rest, rise through the first bracket, then fall through the second.
+    """Levels of one run, which rests, rises through the first bracket and falls through the second.
 
     The run rests WARM_CYCLES cycles PRESET_MV below the threshold after a low
     decision, so that the levels above it follow a low decision, and steps to

@@ -190,7 +190,7 @@ def history_bounds(levels, decisions, first, bounds, tolerance=0.0):
 
 
 def through_first(values, wanted):
-    """How many leading values to keep: up to and including the first equal to wanted, or all."""
+    """Count of leading values up to and including the first equal to wanted, or all of them."""
     values = list(values)
     if not values:
         raise MeasureError("no value to read")

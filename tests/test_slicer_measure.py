@@ -303,7 +303,7 @@ def test_history_bounds_narrow_earlier_bounds():
 
 
 def test_history_bounds_keep_a_crossing_inside_the_tolerance():
-    # after a low decision: high at 1.00, then low at 1.02 two decisions later
+    # after a low decision high at 1.00, then low at 1.02 two decisions later
     levels = [0.0, 0.0, 1.0, 0.0, 1.02]
     decided = [0, 0, 1, 0, 0]
     infinite = [[-math.inf, math.inf], [-math.inf, math.inf]]
@@ -313,7 +313,7 @@ def test_history_bounds_keep_a_crossing_inside_the_tolerance():
 
 
 @pytest.mark.parametrize("levels, decided, first", [
-    ([0.0, 1.0, 0.0, 2.0], [0, 1, 0, 0], 1),         # after a low: high at 1, low at 2
+    ([0.0, 1.0, 0.0, 2.0], [0, 1, 0, 0], 1),         # after a low, high at 1 and low at 2
     ([0.0, 1.0], [0, 1, 1], 1),                       # lengths differ
     ([0.0, math.nan, 2.0], [0, 0, 1], 1),             # garbled level
     ([0.0, 1.0, 2.0], [0, 0.5, 1], 1),                # not a decision

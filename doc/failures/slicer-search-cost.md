@@ -1,0 +1,65 @@
+# Slicer searches too dear for the model bench
+
+**Block.** `slicer`, `calsw`, `trimdac` and `scandac`, in the slicer block runs of the model, lane, slicer and slicer_mc benches.
+
+**Seen.** The model and lane benches make four slicer searches at every corner. They find the trim DAC's mV a code from the thresholds at codes 0 and 63, the untrimmed offsets of the even, odd and scan slicers, and the sampling instants of the data and scan slicers. Each threshold and each instant was found by bisection, one ngspice run a step. Run as `block_runs` calls them at tt on 84963d7, the four searches took 96 runs and 12.6 CPU minutes of ngspice, 6.0 of them in the scan slicer's sampling instant. In 21 of that search's 22 runs the operating point fell through gmin stepping to source stepping.
+
+**Cause.** A bisection step pays an operating point and two to three clock cycles of transient for one bit. A clock cycle of a one-slicer deck costs 0.5 to 0.9 CPU s at the 2 ps step, and 1.1 to 1.8 s with the scan DAC. The stacks of eight in the lower bits of both DACs and in their bias diodes start out with no current, and the scan DAC's operating point met a singular matrix on them.
+
+Searches in one transient showed two properties of the slicer that the bisection had hidden.
+
+1. The first two decisions after the operating point stray from the later ones at the same level. At code 17 with dvt +40 mV (slicer bench, tt) the first decision turned high from -0.8 mV while the second stayed low up to 0 mV, and the bisection, which counted a split as high, read -0.81 mV where the later decisions give +0.93 mV. At code 0 the bisection read -97.0 mV against -92.9 mV, so the old trim DAC figure was 2.2 % high at tt.
+2. The slicer remembers its last decision. At tt the threshold after a high decision lies 0.25 to 0.42 mV above the threshold after a low one, and a level held between the two gives alternating decisions. At ss a rising step that follows a decision in its new state is sampled at least 0.15 ps earlier than one that follows the old state.
+
+**Fix.** Every run now tries a level or a step time on each clock cycle of one transient and rests two cycles before its first read decision. The calibration is unchanged, the logic's successive approximation with one decision run a trim bit.
+
+1. A threshold search steps the pad level once a cycle, 150 ps after the source edge while ck is low. A run rests two cycles 2 mV below the bracket of the threshold after a low decision, rises through that bracket, turns 2 mV above the bracket of the threshold after a high decision and falls through it. Each read decision bounds the threshold that its last decision selects. The first run tries five levels across the span, ends included, and each later run up to three levels in each open bracket. The figure is the mean of the two thresholds, since in data a decision follows a low or a high one about equally often.
+2. A sampling instant search slides a pulse a cycle, each step at its own time after the source edge and back 150 ps after it, the rising block first, the times from late to early. A block is read up to its first step decided in the new state, so that every read step follows an old-state decision, as in a single step. The first run tries six times across ±80 ps, and each later run three or, where that closes the bracket, four.
+3. Each stack node of both DACs has a nodeset at its drop below vdd at tt. No run of the new searches fell to source stepping at tt or ss.
+
+The resolutions are those of the bisection, and they are given in the following table with the need behind each.
+
+| search | resolution | need |
+|---|---|---|
+| offsets, each of the two thresholds | 0.2 mV, mean within ±0.1 mV | offset row of 6 mV, model's trim choice on a 2.8 mV step |
+| trim DAC, each threshold at codes 0 and 63 | 0.5 mV | mV a code within ±0.008, residual offset in the model within ±0.25 mV at any code |
+| sampling instant, rising and falling step | 0.2 ps | scan against data interpolator at equal code, 1 ps in the timing budget |
+
+The spans end at the resolution without a spare run. An offset span is 12.8 mV wide and centred on the stated dvt for an untrimmed case, and each trim span covers 128 mV on its own side of zero.
+
+**Checked.** Both methods ran at tt and ss from a script outside the tree that calls `trim_lsb`, `offsets_mv` and `sampling_instant_ps` twice as `block_runs` does, with the corner's header and cells (transistors). The bisection ran on 84963d7 and the new searches on a993b72, on a machine loaded to about 8 to 10 on 8 cores by other work. The figures are given in the following table.
+
+| figure | tt, bisection | tt, new | ss, bisection | ss, new |
+|---|---|---|---|---|
+| trim DAC, mV a code | 2.8671 | 2.8056 | 3.1052 | 3.1210 |
+| untrimmed offset, dvt +40 mV | 38.81 mV | 38.88 mV | 38.44 mV | 38.55 mV |
+| untrimmed offset, dvt -40 mV | -40.19 mV | -40.18 mV | -40.69 mV | -40.58 mV |
+| untrimmed offset, dvt 0 | -0.69 mV | -0.50 mV | -1.06 mV | -0.93 mV |
+| data slicer sampling instant | 19.62 ps | 19.76 ps | 29.12 ps | 29.14 ps |
+| scan slicer sampling instant | 20.81 ps | 20.83 ps | 30.15 ps | 30.18 ps |
+
+The runs and CPU minutes of each search in the same runs are given in the following table.
+
+| search | tt, bisection | tt, new | ss, bisection | ss, new |
+|---|---|---|---|---|
+| trim DAC | 22 runs, 1.96 | 8 runs, 1.25 | 22 runs, 1.14 | 8 runs, 1.15 |
+| offsets | 29 runs, 2.10 | 11 runs, 1.49 | 29 runs, 1.62 | 12 runs, 1.51 |
+| data sampling instant | 23 runs, 2.45 | 5 runs, 0.80 | 22 runs, 1.47 | 5 runs, 0.79 |
+| scan sampling instant | 22 runs, 6.04 | 5 runs, 1.41 | 22 runs, 2.66 | 5 runs, 1.41 |
+| whole script | 12.7 | 5.0 | 7.1 | 5.0 |
+
+The sampling instants now cost a quarter to a half of the bisection's. The thresholds cost two thirds of the bisection's at tt and the same at ss, though each is now two thresholds. With the scan DAC's reference patched as in the model-row fault, the scan slicer's instant at tt moved from 20.83 to 17.18 ps, by -3.65 ps.
+
+The slicer and slicer_mc benches use the same searches for the offset after trim. Their figures from `signoff sim` are given in the following table, the bisection's from 84963d7 at a load of about 4 to 9 and the new from a993b72 and its parent b659ac8, whose offset search is the same, at about 9.
+
+| bench, corner | bisection | new |
+|---|---|---|
+| slicer, tt, dvt -40 mV and +40 mV | -2.69 and -0.81 mV, 2.2 CPU minutes | -2.53 and +0.93 mV, 1.8 CPU minutes |
+| slicer, ss, dvt -40 mV and +40 mV | -1.19 and -0.94 mV, 1.0 CPU minutes | -0.78 and -0.63 mV, 1.9 CPU minutes |
+| slicer_mc, tt, worst of 10 seeds | 3.06 mV, 8.5 CPU minutes | 2.93 mV, 8.6 CPU minutes |
+
+The offsets that moved most sit at low trim codes, where the first decisions stray most, as at code 0. Seeds 4 and 8 of the mismatch bench, both at code 19, moved from -0.94 and -1.69 mV to +0.70 and +0.25 mV.
+
+**Not taken.** Several slicers in one deck save nothing, since ngspice starts in 0.02 CPU s and the operating point of three copies cost 5.7 s against 0.6 s for one before the stack nodesets. A 4 ps step halves a cycle's cost, but one offset run at tt stalled on the clock input's edge with every option set, and an 8 ps step stalled in its first cycle. KLU ran a staircase in 11.8 CPU s against 9.8 s. A staircase that only rises reads the threshold after a low decision alone, 0.1 to 0.2 mV below the mean.
+
+**Open.** At this load the four searches still take about 5 CPU minutes a corner against a share of about 2 in the model bench, and the mismatch bench is no cheaper, since its ten offsets after trim now each read two thresholds and its 60 calibration runs are unchanged. Those runs still read the first two decisions after the operating point, which stray as item 1 says. They were left as they are with the logic's algorithm.
