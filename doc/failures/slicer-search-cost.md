@@ -50,12 +50,12 @@ The runs and CPU minutes of each search in the same runs are given in the follow
 
 The sampling instants now cost a quarter to a half of the bisection's. The thresholds cost two thirds of the bisection's at tt and the same at ss, though each is now two thresholds. With the scan DAC's reference patched as in the model-row fault, the scan slicer's instant at tt moved from 20.83 to 17.18 ps, by -3.65 ps.
 
-The slicer and slicer_mc benches use the same searches for the offset after trim. Their figures from `signoff sim` are given in the following table, the bisection's from 84963d7 at a load of about 4 to 9 and the new from a993b72 and its parent b659ac8, whose offset search is the same, at about 9.
+The slicer and slicer_mc benches use the same searches for the offset after trim. Their figures from `signoff sim` are given in the following table. The slicer bench ran on 84963d7 and on bf88870 side by side at each corner. The mismatch bench ran on 84963d7 and on b659ac8, whose offset search is that of bf88870, one after the other at a load of about 8 to 10.
 
 | bench, corner | bisection | new |
 |---|---|---|
-| slicer, tt, dvt -40 mV and +40 mV | -2.69 and -0.81 mV, 2.2 CPU minutes | -2.53 and +0.93 mV, 1.8 CPU minutes |
-| slicer, ss, dvt -40 mV and +40 mV | -1.19 and -0.94 mV, 1.0 CPU minutes | -0.78 and -0.63 mV, 1.9 CPU minutes |
+| slicer, tt, dvt -40 mV and +40 mV | -2.69 and -0.81 mV, 2.05 CPU minutes | -2.53 and +0.93 mV, 1.81 CPU minutes |
+| slicer, ss, dvt -40 mV and +40 mV | -1.19 and -0.94 mV, 1.63 CPU minutes | -0.78 and -0.63 mV, 1.76 CPU minutes |
 | slicer_mc, tt, worst of 10 seeds | 3.06 mV, 8.5 CPU minutes | 2.93 mV, 8.6 CPU minutes |
 
 The offsets that moved most sit at low trim codes, where the first decisions stray most, as at code 0. Seeds 4 and 8 of the mismatch bench, both at code 19, moved from -0.94 and -1.69 mV to +0.70 and +0.25 mV.
