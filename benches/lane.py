@@ -274,8 +274,9 @@ def code_bits(code, width):
 def lane_deck(corner, blocks, codes, bits, neighbour_start):
     vdd = corner.vdd
     reset_end = CLOCK_DELAY + RESET_CYCLES * PERIOD + 40e-12
-    # ser8's first ck1 edge follows the third ck edge after reset; words launch 200 ps after ck1.
-    first_word = CLOCK_DELAY + (RESET_CYCLES + 3) * PERIOD + 200e-12
+    # ser8's first ck1 edge follows the third ck edge after reset, and its
+    # inputs change 50 to 350 ps after ck1, so words change on the fourth.
+    first_word = CLOCK_DELAY + (RESET_CYCLES + 4) * PERIOD
     stop = first_word + (WORDS + 2.8) * 4 * PERIOD
     lines = [sources.supply("bit", "vddbit"), sources.supply("clk", "vddclk"), sources.supply("nbr", "vddnbr"),
              sources.supply("log", "vddlog"),
@@ -286,6 +287,10 @@ def lane_deck(corner, blocks, codes, bits, neighbour_start):
              f"Vref vref_source 0 {blocks.vref:.6g}", f"Rref vref_source vref {sources.SOURCE_OHMS}",
              sources.static("cal", "cal", 0.0)]
 
+    # ngspice cuts its step to a tenth after every source corner, so every
+    # data source below ramps together with an edge of the TX clock source,
+    # whose corners the run pays for anyway.
+
     # Victim words, held at word 0 until the first launch window
     victim = bits["victim"]
     for j in range(8):
@@ -293,14 +298,15 @@ def lane_deck(corner, blocks, codes, bits, neighbour_start):
         stream = [stream[0]] + stream
         lines.append(sources.digital(f"d{j}", f"d{j}", stream, first_word - 4 * PERIOD, 4 * PERIOD, vdd))
 
-    # Neighbours, e 40 ps after ck rises and o 40 ps after it falls
+    # Neighbours, e changing with ck's fall and o with its rise, each about
+    # 20 ps before the buffered clock at the mux selects it
     for name in ("ne1", "ce1", "ne3", "ce3"):
         serial = np.concatenate([np.zeros(2 * neighbour_start, dtype=int), bits[name]])
         prefix = name[:2] + "_"
         lines.append(sources.digital(f"{prefix}e{name[-1]}", f"{name[0]}e{name[-1]}", serial[0::2],
-                                     CLOCK_DELAY + 40e-12, PERIOD, vdd))
+                                     CLOCK_DELAY + PERIOD / 2, PERIOD, vdd))
         lines.append(sources.digital(f"{prefix}o{name[-1]}", f"{name[0]}o{name[-1]}", serial[1::2],
-                                     CLOCK_DELAY + PERIOD / 2 + 40e-12, PERIOD, vdd))
+                                     CLOCK_DELAY + PERIOD, PERIOD, vdd))
 
     # Codes
     for prefix, code in (("te", codes["trim"]["even"]), ("to", codes["trim"]["odd"]), ("ts", codes["trim"]["scan"])):
