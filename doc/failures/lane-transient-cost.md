@@ -1,12 +1,12 @@
 # Lane transient above its CPU share
 
-**Block.** `lane` bench, the whole transistor lane's transient (review M2, architecture section 6).
+**Block.** `lane` bench, the whole transistor lane's transient (review finding M2, budgets in architecture section 6).
 
 **Seen.** The lane transient took 22 to 30 CPU minutes a corner in the last clean-clone run, about 6 CPU seconds a simulated bit, against a share of 12 CPU minutes a corner. The tt deck of 84963d7 gave the same cost and figures outside the sign-off run, as the table in the results below shows.
 
-**Cause.** Device evaluation and the time points that source corners force. The deck holds 2,917 BSIM-CMG devices and 8,409 circuit equations. Loading the devices takes 90 % of the run, factoring 4 % and solving 1 %. Each time point takes about four Newton iterations, and the rate is about 1,450 iterations a simulated ns in start-up and in traffic alike. ngspice cuts its step to a tenth after every corner of a PWL or pulse source and then doubles it back to the largest step, which costs about 3.6 extra time points a corner. The old deck had about 34 distinct source corners a ns: 16 of the TX clock source, 16 of the neighbours' e and o streams, and 2 of the victim's words. Only 53 % of its steps reached the 4 ps largest step.
+**Cause.** The cost is device evaluation, repeated at time points that source corners force. The deck holds 2,917 BSIM-CMG devices and 8,409 circuit equations. Loading the devices takes 90 % of the run, factoring 4 % and solving 1 %. Each time point takes about four Newton iterations, and the rate is about 1,450 iterations a simulated ns in start-up and in traffic alike. ngspice cuts its step to a tenth after every corner of a PWL or pulse source and then doubles it back to the largest step, which costs about 3.6 extra time points a corner. The old deck had about 34 distinct source corners a ns: 16 of the TX clock source, 16 of the neighbours' e and o streams, and 2 of the victim's words. Only 53 % of its steps reached the 4 ps largest step.
 
-**Fix.** Every data source of the deck ramps together with an edge of the TX clock source, so that its corners fall on corners that the run pays for anyway. The victim's words change with ck's fourth rise after reset, 160 ps after ck1 at tt, where they changed 200 ps after ck's third rise. Each neighbour's e stream changes with ck's fall and its o stream with ck's rise, where they changed 40 ps after the other edge. The neighbours' pad edges are unchanged, the devices are the same, and no tolerance or step moved. The tt deck needs 14 % fewer time points and 9.6 % fewer Newton iterations, which is about 2 CPU minutes of the 22 and leaves the transient well above its share. The fix is in `benches/lane.py` (`lane_deck`) with the test `tests/test_lane_deck.py`.
+**Fix.** Every data source of the deck ramps together with an edge of the TX clock source, so that its corners fall on corners that the run pays for anyway. The victim's words change with ck's fourth rise after reset, 160 ps after ck1 at tt, where they changed 200 ps after ck's third rise. Each neighbour's e stream changes with ck's fall and its o stream with ck's rise, where they changed 40 ps after the other edge. The neighbours' pad edges are unchanged, the devices are the same, and no tolerance or step moved. The tt deck needs 14 % fewer time points and 9.6 % fewer Newton iterations, which is about 2 CPU minutes of the 22 at equal load. The transient still misses its share by about 8 CPU minutes a corner, and none of the variants tried below closes that without a weakening. The fix is in `benches/lane.py` (`lane_deck`) with the test `tests/test_lane_deck.py`.
 
 ## 1 Runs
 
@@ -63,7 +63,19 @@ The full tt runs are compared in the following table. Eye heights and widths are
 | Newton iterations | 37,920 | 35,244 | 34,290 |
 | CPU | 21.9 min | 21.4 min | 22.9 min |
 
-The 8 ps step narrows the even eye by 3.3 ps and lowers it by 2.2 mV, so it is a weakening and is not taken. The fix moves the widths by 0.4 ps and the even height by 0.1 mV, and lowers the odd height by 3.0 mV. On the same 136 bits the samples of both slicers moved by 0.5 and 0.9 mV rms, with the sample instants 0.25 ps later on average. Its CPU minutes are higher than the base's only because each iteration took 37 ms against 33 ms under the machine's load.
+The 8 ps step narrows the even eye by 3.3 ps and lowers it by 2.2 mV, so it is a weakening and is not taken. The fix moves the widths by 0.4 ps and the even height by 0.1 mV, and lowers the odd height by 3.0 mV, so the worse slicer's height reads 1.5 mV lower. On the same 136 bits the samples of both slicers moved by 0.5 and 0.9 mV rms, with the sample instants 0.25 ps later on average. Its CPU minutes are higher than the base's only because each iteration took 37 ms against 33 ms under the machine's load.
+
+To tell the circuit from the time grid, the deck of the fix was run once more with every data source of the base deck added on its own 1 kohm load, so that ngspice met the base deck's corners as well. The following table gives that run beside the base.
+
+| full run, tt, 20 words | base, 84963d7 | fix with the base deck's corners on dummy loads |
+|---|---|---|
+| errors, bits compared, scan disagreements | 0, 136, 0 of 76 | 0, 136, 0 of 76 |
+| eye height, even and odd | 137.881, 139.363 mV | 137.885, 139.361 mV |
+| eye width, even and odd | 102.560, 106.168 ps | 102.559, 106.171 ps |
+| energy | 0.3375 pJ/bit | 0.3375 pJ/bit |
+| time points, iterations | 9,152, 37,920 | 9,172, 38,110 |
+
+On the base's time grid the fix gives the base's eyes within 0.005 mV and 0.003 ps. The circuit's response is therefore unchanged, and the 3.0 mV of the odd height is the spread of the 4 ps largest step between two grids. The base's extra corners fall at instants set by its sources, not by the victim's signal, so they do not make the base's grid the more accurate of the two. An earlier record gave 0.5 mV between the 3 ps and 4 ps steps on one deck, in the failure note on the whole lane's run cost.
 
 ## 4 Neighbours' pad edges
 
