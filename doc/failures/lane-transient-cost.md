@@ -2,9 +2,9 @@
 
 **Block.** `lane` bench, the whole transistor lane's transient (review finding M2, budgets in architecture section 6).
 
-**Seen.** The lane transient took 22 to 30 CPU minutes a corner in the last clean-clone run, about 6 CPU seconds a simulated bit, against a share of 12 CPU minutes a corner. The tt deck of 84963d7 gave the same cost and figures outside the sign-off run, as the table in the results below shows.
+**Seen.** The lane transient took 22 to 30 CPU minutes a corner in the last clean-clone run, about 6 CPU seconds a simulated bit, against a share of 12 CPU minutes a corner. The tt deck of 84963d7, run outside the sign-off run, took 21.9 CPU minutes and gave the clean-clone run's tt figures of 137.9 mV, 0.821 UI and 0.338 pJ/bit, with 0 errors in 136 bits.
 
-**Cause.** The cost is device evaluation, repeated at time points that source corners force. The deck holds 2,917 BSIM-CMG devices and 8,409 circuit equations. Loading the devices takes 90 % of the run, factoring 4 % and solving 1 %. Each time point takes about four Newton iterations, and the rate is about 1,450 iterations a simulated ns in start-up and in traffic alike. ngspice cuts its step to a tenth after every corner of a PWL or pulse source and then doubles it back to the largest step, which costs about 3.6 extra time points a corner. The old deck had about 34 distinct source corners a ns: 16 of the TX clock source, 16 of the neighbours' e and o streams, and 2 of the victim's words. Only 53 % of its steps reached the 4 ps largest step.
+**Cause.** The cost is device evaluation, repeated at time points that source corners force. The deck holds 2,917 BSIM-CMG devices and 8,409 circuit equations. Loading the devices takes 90 % of the run, factoring 4 % and solving 1 %. Each time point takes about four Newton iterations, and the rate is about 1,450 iterations a simulated ns in start-up and in traffic alike. ngspice cuts its step to a tenth after every corner of a PWL or pulse source and then doubles it back to the largest step, which costs about 3.6 extra time points a corner. The old deck had about 34 distinct source corners a ns, 16 of the TX clock source, 16 of the neighbours' e and o streams and 2 of the victim's words. Only 53 % of its steps reached the 4 ps largest step.
 
 **Fix.** Every data source of the deck ramps together with an edge of the TX clock source, so that its corners fall on corners that the run pays for anyway. The victim's words change with ck's fourth rise after reset, 160 ps after ck1 at tt, where they changed 200 ps after ck's third rise. Each neighbour's e stream changes with ck's fall and its o stream with ck's rise, where they changed 40 ps after the other edge. The neighbours' pad edges are unchanged, the devices are the same, and no tolerance or step moved. The tt deck needs 14 % fewer time points and 9.6 % fewer Newton iterations, which is about 2 CPU minutes of the 22 at equal load. The transient still misses its share by about 8 CPU minutes a corner, and none of the variants tried below closes that without a weakening. The fix is in `benches/lane.py` (`lane_deck`) with the test `tests/test_lane_deck.py`.
 
@@ -77,11 +77,30 @@ To tell the circuit from the time grid, the deck of the fix was run once more wi
 
 On the base's time grid the fix gives the base's eyes within 0.005 mV and 0.003 ps. The circuit's response is therefore unchanged, and the 3.0 mV of the odd height is the spread of the 4 ps largest step between two grids. The base's extra corners fall at instants set by its sources, not by the victim's signal, so they do not make the base's grid the more accurate of the two. An earlier record gave 0.5 mV between the 3 ps and 4 ps steps on one deck, in the failure note on the whole lane's run cost.
 
-## 4 Neighbours' pad edges
+## 4 Results at ss
 
-The neighbour's near-end pad was run alone for both timings of e and o, with seven TX clock buffers on ck as in the lane, one transmitter, the trace and the far-end pads and terminations, at a 0.25 ps step. The following table gives the differences between the two timings over 39 edges.
+The same comparison at ss, with the codes of section 1, is given in the following table.
 
-| corner | largest pad difference | rms pad difference | largest crossing shift | e and o set-up to the mux clock |
+| full run, ss, 20 words | base, 84963d7 | fix, 73ec458 |
+|---|---|---|
+| errors, bits compared | 0, 136 | 0, 136 |
+| scan disagreements | 0 of 72 | 0 of 76 |
+| eye height, even and odd | 143.33, 134.75 mV | 144.11, 135.01 mV |
+| eye width, even and odd | 102.72, 83.09 ps | 102.55, 83.71 ps |
+| eye width, even and odd | 0.8217, 0.6647 UI | 0.8204, 0.6697 UI |
+| energy | 0.2691 pJ/bit | 0.2691 pJ/bit |
+| simulated time | 25.85 ns | 25.90 ns |
+| time points | 8,894 | 7,706 |
+| Newton iterations | 33,875 | 30,534 |
+| CPU | 22.6 min | 21.2 min |
+
+The fix saves 13 % of the time points and 9.9 % of the iterations at ss. The samples moved by 0.2 and 0.1 mV rms, and the odd eye, the worse one, reads 0.62 ps wider and 0.27 mV higher. The width row at ss binds at 0.65 UI, so that 0.005 UI is on the optimistic side. The fix was not run on the base deck's time grid at ss. The later stop of the fix reads one more scan word.
+
+## 5 Neighbours' pad edges
+
+The neighbour's near-end pad was run alone for both timings of e and o, with seven TX clock buffers on ck as in the lane, one transmitter, the trace and the far-end pads and terminations, at a 0.25 ps step. The following table gives the differences between the two timings over 39 edges, with the mid-rail set-up of the new timing.
+
+| corner | largest pad difference | rms pad difference | largest crossing shift | set-up of the new e and o to the mux clock |
 |---|---|---|---|---|
 | tt | 0.44 mV | 0.04 mV | 0.017 ps | 11.5 and 10.9 ps |
 | ss | 1.28 mV | 0.14 mV | 0.086 ps | 13.9 and 12.8 ps |
@@ -89,7 +108,7 @@ The neighbour's near-end pad was run alone for both timings of e and o, with sev
 
 The neighbours launch the same edges, so the odd height's move comes from the new time grid, not from the crosstalk.
 
-## 5 Variants not taken
+## 6 Variants not taken
 
 The following table lists the variants that were weighed and not taken, with the reason for each.
 
@@ -98,6 +117,6 @@ The following table lists the variants that were weighed and not taken, with the
 | largest step 8 ps | eye moved by 2.2 mV and 3.3 ps at tt |
 | reltol 2e-3 | 5 % of the iterations, a tolerance change that would need its own full run |
 | neighbours as bench line sources through 50 ohm | saves 6 % of the devices and 1 % of the iterations, but their edges must follow the driver's launch, 73 ps after the clock source's edge at tt, so their corners cannot share the clock's and add the 16 a ns that the fix removes |
-| stop at 25.25 ns in place of 25.85 ns | same bits and eyes, but the sample check compares 127 samples in place of 132, for 2 % of the run |
+| stop at 25.25 ns in place of 25.85 ns | read on the base run's vectors cut at 25.25 ns, same bits and eyes, but the sample check compares 127 samples in place of 132, for 2 % of the run |
 | shorter start-up with initial conditions | the first 3.1 ns cost the same rate as traffic, 12 % of the run, and would need settled values for the clock path and the duty loop, which this work did not make |
 | fewer devices in the stand-in loads or the DACs | they are the clock lane's load and blocks of the IP, which stay transistors |
