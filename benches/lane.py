@@ -299,8 +299,8 @@ def lane_deck(corner, blocks, codes, bits, neighbour_start):
         lines.append(sources.digital(f"d{j}", f"d{j}", stream, first_word - 4 * PERIOD, 4 * PERIOD, vdd))
 
     # Neighbours, e changing with ck's fall and o with its rise. Each crosses
-    # mid-rail 10 to 14 ps before the buffered clock at its mux, and the
-    # neighbour's pad edges stay within 0.1 ps of those of the old timing.
+    # mid-rail 10 to 14 ps before the buffered clock at its mux, which gives
+    # the pad edges of a change 40 ps after the other edge within 0.1 ps.
     for name in ("ne1", "ce1", "ne3", "ce3"):
         serial = np.concatenate([np.zeros(2 * neighbour_start, dtype=int), bits[name]])
         prefix = name[:2] + "_"
