@@ -65,6 +65,8 @@ The pi deck now holds code 0 for 7 ns from zero with uic and each later code for
 | 12 | 27.68 ps | 27.81 ps | 1.57 ps | 1.61 ps |
 | 16 | 44.59 ps | 44.62 ps | 1.37 ps | 0.76 ps |
 
+On 7a6e70e the same deck reads duty errors of 0.38 to 0.50 ps at tt and -0.34 to -0.26 ps at ff over the five codes (`make block BENCH=blk_pi CORNER=tt` and `CORNER=ff`). The deck before was not run at tt and ff.
+
 ## 5 Attempts not taken
 
 Attempt 2 halved the pump's current with 4-fin sources against the 8-fin replica and used 60 fF split between the rails. Its settled duty error at ss doubled to 3.04 ps, so most of that error scales as the inverse of the pump current, as charge shared from the pump's stacked sources would. Attempt 3 kept the pump and used 120 fF split between the rails. It spread ckb least and takes out about a third of an error a period at ff, against about half for the taken circuit, but took 31 periods (7.75 ns) to start at ss, longer than the 28 periods for which the pi deck holds code 0. The taken circuit spreads ckb within 0.06 ps rms of attempt 3 at ss and starts in 19 periods there.

@@ -29,6 +29,7 @@ The swing of the four tap outputs, as the least and most share of the rail, and 
 |---|---|---|---|---|---|---|---|---|---|
 | tt | before | 177.8 mV | 85.7 to 86.7 % | 103.8 % | 63.71 ps | 61.03 ps | 61.52 ps | 63.75 ps | 1.47 ps |
 | tt | attempt 1 | 177.8 mV | 85.9 to 86.8 % | 104.2 % | 63.79 ps | 60.96 ps | 61.65 ps | 63.60 ps | 1.54 ps |
+| tt | attempt 4 | 177.8 mV | 92.7 to 93.2 % | 103.4 % | 63.78 ps | 61.01 ps | 61.45 ps | 63.76 ps | 1.49 ps |
 | ss | before | 170.2 mV | 80.5 to 81.7 % | 102.6 % | 60.75 ps | 61.49 ps | 58.26 ps | 69.50 ps | 7.00 ps |
 | ss | attempt 1 | 170.2 mV | 81.0 to 81.9 % | | 61.03 ps | 61.26 ps | 58.56 ps | 69.15 ps | 6.65 ps |
 | ss | attempt 2 | 170.2 mV | 89.1 to 90.1 % | 102.2 % | 60.75 ps | 61.65 ps | 57.86 ps | 69.74 ps | 7.24 ps |
@@ -36,9 +37,11 @@ The swing of the four tap outputs, as the least and most share of the rail, and 
 | ss | attempt 4 | 170.2 mV | 89.6 to 90.2 % | 102.7 % | 61.07 ps | 61.39 ps | 58.16 ps | 69.39 ps | 6.89 ps |
 | ff | before | 179.5 mV | 88.3 to 89.4 % | 103.8 % | 63.31 ps | 62.56 ps | 61.84 ps | 62.29 ps | 0.81 ps |
 | ff | attempt 1 | 179.5 mV | 88.8 to 89.5 % | 104.7 % | 62.74 ps | 63.12 ps | 61.35 ps | 62.79 ps | 1.15 ps |
+| ff | attempt 4 | 179.5 mV | 94.5 to 95.0 % | 103.7 % | 62.24 ps | 63.65 ps | 60.74 ps | 63.37 ps | 1.76 ps |
 | C4 | before | 135.6 mV | 76.1 to 77.5 % | 102.2 % | 69.27 ps | 55.11 ps | 64.72 ps | 60.90 ps | 7.39 ps |
 | C4 | attempt 1 | 135.6 mV | 76.7 to 78.3 % | 103.5 % | 68.58 ps | 55.77 ps | 64.24 ps | 61.42 ps | 6.74 ps |
+| C4 | attempt 4 | 135.6 mV | 87.0 to 88.0 % | 102.9 % | 68.15 ps | 56.27 ps | 63.82 ps | 61.76 ps | 6.23 ps |
 
 The run of attempt 1 at ss was made before the deck read `i4m`. The spacing errors before agree with the pi bench of the clean-clone run within 0.07 ps at tt and ff, and read 7.00 against 6.51 ps at ss. The same deck with the duty loop of 7a6e70e gives the same figures at C4, since only the interpolator at the ports changed.
 
-Attempt 1 adds gain and leaves the outputs where they were, which shows that the chains limit without it. It lowers the spacing error by 0.35 ps at ss and 0.65 ps at C4 and raises it by 0.07 ps at tt and 0.34 ps at ff, and adds two stages of delay to the receive clock path. Attempts 2 to 4 bring the outputs to about 90 % of the rail at ss and leave the spacing error within 0.1 ps of the circuit before, or raise it.
+Attempt 1 adds gain and leaves the outputs where they were, which shows that the chains limit without it. It lowers the spacing error by 0.35 ps at ss and 0.65 ps at C4 and raises it by 0.07 ps at tt and 0.34 ps at ff, and adds two stages of delay to the receive clock path. Attempts 2 to 4 bring the outputs to about 90 % of the rail at ss. Attempts 2 and 3 raise the spacing error there. Attempt 4, the gain and the stronger outputs together, reaches 87 to 95 % of the rail at every corner and lowers the spacing error by 1.16 ps at C4 and 0.11 ps at ss, but raises it from 0.81 to 1.76 ps at ff, where the interpolator's INL is the largest of the three corners.
