@@ -59,8 +59,10 @@ def sources(periods=PERIODS, jitter=JITTER, seed=SEED):
     deck sets the rms with .param jitterscale, from 0 to SCALE.
     """
     offsets = edge_offsets(periods, jitter, seed)
-    lines = ["* pi_jitter_sources.inc   written by benches/blocks/phase_jitter.py, do not edit",
-             f"* {periods} periods, {jitter * 1e12:g} ps rms on every edge times jitterscale, seed {seed}"]
+    rule = "* " + "-" * 76
+    lines = [rule, "* pi_jitter_sources.inc   jittered quadrature sources of the pi jitter deck", rule, "",
+             "* Written by benches/blocks/phase_jitter.py, do not edit.",
+             f"* {periods} periods, {jitter * 1e12:g} ps rms on every edge times jitterscale, seed {seed}."]
     for (phase, start), row in zip(PHASES, offsets):
         for scale in (0.0, SCALE):
             points(start, row, scale)
