@@ -54,7 +54,8 @@ Xdv   ck  0  dq  dqb  vdd 0  div2
 * Period k runs from k times 250 ps. Its duty error is the first fall of ck
 * after the period's first rise, less that rise, less 125 ps. A period has
 * settled when it and every later one of the same code lie within 0.5 ps of
-* the mean of the code's last eight periods.
+* the mean of the code's last eight periods. A rise that the code step moves
+* past the next period's start is read in both periods.
 .control
 run
 let mid     = @vdd[dc]/2
