@@ -10,7 +10,7 @@
 
 ## 1 Runs
 
-Every figure comes from transistors, ngspice on the ASAP7 models before layout, on the block decks of c7da0ab. The first runs used those decks before their last edits, which added the jitter scale, printed every period and took the step deck's last period off. None of these edits moves a figure at tt or ss. The circuit before is that of 84963d7, and the circuit after is that of 7a6e70e. Attempts 2 and 3 ran on edited copies of `analog/` of 84963d7 through a copy of the design configuration, and were not committed. The runs are given in the following table.
+Every figure comes from transistors, ngspice on the ASAP7 models before layout, on the block decks of c7da0ab. The first runs used those decks before their last edits, which added the jitter scale, printed every period and took the step deck's last period off. None of these edits moves a figure at tt or ss. The circuit before is that of 84963d7, and the circuit after is that of 7a6e70e. Attempts 2 and 3 ran on edited copies of `analog/` of 84963d7 through a copy of the design configuration, and were not committed. The circuit after first ran as such a copy as well. Rerun from the tree of d1d8aae, the pi jitter deck and the pi deck at ss gave the same figures to the last printed digit. The runs are given in the following table.
 
 | deck | command | what it reads |
 |---|---|---|
