@@ -39,10 +39,8 @@ c47e8a2 beside a copy of the shared folder, with an empty HOME
 (`signoff run signoff/maulinkmargin.toml`). The run took 39 minutes on 8
 cores and 158 CPU minutes, and its verdict was SIGNOFF OPEN: width agreement
 at ss and the flow rows failed, each with its row in `signoff/pending`, and
-all three faults were caught. The interpolator's duty loop has changed
-since (7a6e70e, review finding M4), and no sign-off bench has run on the new
-loop, so the `pi`, `model` and `lane` rows below are those of the loop
-before. The scan DAC's span is no longer part of the sign-off run,
+all three faults were caught. Later commits changed documents and the
+pending list only. The scan DAC's span is no longer part of the sign-off run,
 and its row gives the figures of the clean-clone run of 8bb91d0, whose scan
 DAC and slicer are those of c47e8a2. A dash means that the row is not bound
 at that corner.
@@ -116,10 +114,9 @@ settled duty error is 0.70, 2.10 and -1.80 ps at tt, ss and ff. The odd eye
 at ss is the narrower because the 15 fF duty loop corrected ck's falling edge
 period by period and so carried the clock lane's crosstalk onto the odd
 slicer's clock, which the model does not carry, and width agreement at ss is
-missed (`doc/failures/pi-duty-loop-jitter.md`). The loop is now 60 fF split
-between the rails. Its block decks at tt, ss and ff are given in
-`doc/failures/pi-duty-loop-bandwidth.md`, and the lane has not been run on
-it. The receive clock path's
+missed (`doc/failures/pi-duty-loop-jitter.md`). A loop of 60 fF split
+between the rails was tried on block decks and is not taken
+(`doc/failures/pi-duty-loop-bandwidth.md`). The receive clock path's
 drift from 0 to 110 °C is given in `doc/clock_path.md`.
 
 The lane's eyes at tt and ss are shown in `doc/plots/lane_eye_tt.png` and

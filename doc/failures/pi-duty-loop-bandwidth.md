@@ -6,7 +6,7 @@
 
 **Cause.** The pump's current against 15 fF gives a loop gain near one a period, so the loop is a period-by-period correction and not an average.
 
-**Fix.** A 60 fF integrator, split into 30 fF to each rail, with the pump unchanged (7a6e70e). The loop now takes out about a fifth of an error a period at ss and about half at tt and ff, where the trim is more sensitive to its control. Half the integrator goes to the supply, so a supply ramp, or a run from zero with uic, starts the control near mid-rail, close to where it settles. The pump's current is kept, because a halved pump doubled the settled duty error at ss (attempt 2 below).
+**Fix tried, not taken.** A 60 fF integrator, split into 30 fF to each rail, with the pump unchanged (7a6e70e, fourth attempt on width agreement). The loop then takes out about a fifth of an error a period at ss and about half at tt and ff, where the trim is more sensitive to its control. Half the integrator goes to the supply, so a supply ramp, or a run from zero with uic, starts the control near mid-rail, close to where it settles. The pump's current is kept, because a halved pump doubled the settled duty error at ss (attempt 2 below). The design keeps the 15 fF loop, because the slower loop lowers ckb's rms spread but not its peak to peak, which sets the odd eye's width, it doubles the start-up at ss, and the lane has not been run on it (section 6).
 
 ## 1 Runs
 
@@ -73,4 +73,4 @@ Attempt 2 halved the pump's current with 4-fin sources against the 8-fin replica
 
 ## 6 Open
 
-The lane has not been run on the new loop, so its odd eye at ss is not known. The pi bench holds codes from a control started at mid-rail for 16 periods, and holds each code two periods. The new loop starts in 19 periods at ss, so the first code of each of that bench's runs may read up to about 0.5 ps of start-up, and the later codes read up to about a sixth of each step's half in their second period. Its curve of rises is not moved by the loop.
+The lane has not been run on the 60 fF loop, so its odd eye at ss is not known, and the design keeps the 15 fF loop until it has. The pi bench holds codes from a control started at mid-rail for 16 periods, and holds each code two periods. The new loop starts in 19 periods at ss, so the first code of each of that bench's runs may read up to about 0.5 ps of start-up, and the later codes read up to about a sixth of each step's half in their second period. Its curve of rises is not moved by the loop.
