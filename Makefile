@@ -68,15 +68,15 @@ eye:
 	$(PYTHON) benches/eye_plot.py $(or $(RUN),build/signoff/maulinkmargin.sim.lane/spec/lane/$(CORNER)) \
 	    doc/plots/lane_eye_$(CORNER).png
 
-# Receive clock path delay at both ends of the temperature range, each process.
-# Each signoff sim empties its run folder, so the bench's log is kept at once.
-# A missed pi row leaves the path figures good and is printed, and a bench
-# that did not print them fails the table.
+# Receive clock path delay at both ends of the temperature range, each process,
+# from the pi command bench of the block configuration. Each signoff sim
+# empties its run folder, so the bench's log is kept at once, and a bench that
+# did not print the path fails the table.
 DRIFT_RUNS := tt_0 tt_110 ss_0 ss_110 ff_0 ff_110
 
 # Each code held eight periods, so that the duty loop settles before its edges are read
 duty-held:
-	PI_HOLD_PERIODS=8 signoff sim $(CONFIG) pi --corner $(CORNER) --out build/signoff/duty_held_$(CORNER)
+	PI_HOLD_PERIODS=8 signoff sim $(BLOCKS) pi --corner $(CORNER) --out build/signoff/duty_held_$(CORNER)
 
 # Scan DAC thresholds at codes 0, 63, 64 and 127, which no row reads
 scan-span:
@@ -86,7 +86,7 @@ drift:
 	@mkdir -p build/drift
 	@for run in $(DRIFT_RUNS); do \
 	    corner=$${run%_*}; temperature=$${run#*_}; \
-	    signoff sim $(CONFIG) pi --corner $$corner --at temp=$$temperature; \
+	    signoff sim $(BLOCKS) pi --corner $$corner --at temp=$$temperature; \
 	    echo "make drift: $$run, signoff sim exit $$?"; \
 	    logs=$$(find build/signoff/maulinkmargin.sim.pi -name command.log); \
 	    [ $$(echo $$logs | wc -w) -eq 1 ] || { echo "make drift: $$run left no single bench log"; exit 1; }; \

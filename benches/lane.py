@@ -21,8 +21,10 @@ from blockruns import slicer as slicer_runs          # noqa: E402
 from blockruns import sources                        # noqa: E402
 from cosim import run as logic_run                   # noqa: E402
 from measure import bits as bit_measure              # noqa: E402
+from measure import clock_path                       # noqa: E402
 from measure import energy as energy_measure         # noqa: E402
 from measure import lane as lane_measure             # noqa: E402
+from measure import pi as pi_measure                 # noqa: E402
 from model import bathtub as bathtub_model           # noqa: E402
 from model import case as model_case                 # noqa: E402
 from model import link as link_model                 # noqa: E402
@@ -78,8 +80,7 @@ def say_cost(folder, training):
 class Blocks:
     levels:        link_runs.Levels
     steps:         link_runs.StepResponses
-    delays:        np.ndarray     # s, data interpolator t(code) from the source's rising edge
-    duty:          np.ndarray     # s, ck falling edge less half a period after its rise, a code
+    curve:         pi_runs.Curve  # the data interpolator's curve behind the clock tree, in ps
     trim_lsb:      float          # V a code, signed
     scan_zero:     int            # scan DAC code of zero threshold
     offsets:       dict           # V, untrimmed threshold at trim code 32 of each slicer
@@ -90,33 +91,49 @@ class Blocks:
     def vref(self):
         return self.levels.vref
 
+    @property
+    def delays(self):
+        """s, data interpolator t(code) from the source's rising edge."""
+        return self.curve.delays * 1e-12
+
+    @property
+    def duty(self):
+        """s, ck's high time less half a period, a code."""
+        return self.curve.duty * 1e-12
+
 
 def block_runs(corner, folder, jobs):
-    """Vref, then the interpolator curve, the step responses and the slicer runs side by side.
+    """Vref, then the step responses, the interpolator curve and the slicer runs side by side.
 
-    Each of the six searches runs up to jobs ngspice runs at once, and the
+    The curve's pad source is built from the step responses, so it starts
+    when they end. Each search runs up to jobs ngspice runs at once, and the
     machine-wide core slots hold the whole sign-off run to one a core.
     """
     levels = link_runs.levels(corner, folder / "levels")
     vref, mid = levels.vref, 1 << (TRIM_BITS - 1)
     cases = [(EVEN_OFFSET, mid, ()), (ODD_OFFSET, mid, ()), (0.0, mid, ())]
     with concurrent.futures.ThreadPoolExecutor(6) as pool:
-        # The same runs as the pi bench's, so that one bench makes them and the others read them.
-        curve = pool.submit(pi_runs.measure_stepped, corner, folder / "pi", max_step="1p", jobs=jobs, path=True)
         steps = pool.submit(link_runs.responses, corner, folder / "link", vref)
+        curve = pool.submit(lambda: pi_runs.measure(corner, folder / "pi", steps.result(), jobs=jobs))
         lsb = pool.submit(slicer_runs.trim_lsb, corner, folder / "trim", vref, jobs=jobs)
         offsets = pool.submit(slicer_runs.offsets_mv, corner, folder / "offsets", cases, vref, jobs=jobs)
         sampling = pool.submit(slicer_runs.sampling_instant_ps, corner, folder / "sampling", vref, jobs=jobs)
         scan_sampling = pool.submit(slicer_runs.sampling_instant_ps, corner, folder / "sampling_scan", vref,
                                     name="sampling_scan", jobs=jobs, scan_dac=True)
-    figures = curve.result()
     even, odd, scan = offsets.result()
-    return Blocks(levels=levels, steps=steps.result(),
-                  delays=np.array([entry["delay"] for entry in figures]) * 1e-12,
-                  duty=np.array([entry["duty"] for entry in figures]) * 1e-12,
+    return Blocks(levels=levels, steps=steps.result(), curve=curve.result(),
                   trim_lsb=lsb.result() * 1e-3, scan_zero=1 << (SCAN_BITS - 1),
                   offsets={"even": even * 1e-3, "odd": odd * 1e-3, "scan": scan * 1e-3},
                   sampling=sampling.result() * 1e-12, scan_sampling=scan_sampling.result() * 1e-12)
+
+
+def print_curve(blocks):
+    """The interpolator curve's figures and the receive clock path, from this bench's own curve."""
+    curve = blocks.curve
+    for name, value in pi_measure.curve_figures(curve.delays, curve.duty, curve.phases).items():
+        say(name, value, 6)
+    for name, value in clock_path.path_figures(curve.path, curve.pad, curve.delays[0]).items():
+        say(name, value, 6)
 
 
 # ============================================================================
@@ -415,6 +432,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     blocks = block_runs(corner, folder, jobs)
     say("block_runs_cpu_minutes", cpu_minutes())
+    print_curve(blocks)
     case = model_inputs(blocks, corner)
     write_case(case, folder / "model_case.json")
     before = cpu_minutes()

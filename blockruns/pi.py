@@ -1,18 +1,23 @@
 # ----------------------------------------------------------------------------
-# blockruns/pi.py   interpolator delay at each code through the clock lane
+# blockruns/pi.py   interpolator curve behind the real clock tree
 # ----------------------------------------------------------------------------
 
 import dataclasses
 
 import numpy as np
 
+from blockruns import link as link_runs
 from measure import clock_path
-from spice import Deck, SimulationError, run, run_many
+from model import link as link_model
+from spice import Deck, SimulationError, run_many
 
-CODES    = 64
-PERIOD   = 250e-12
-EDGE     = 15e-12          # TX clock source edges
-SETTLE   = 4.5e-9          # start-up of the AC couplings, the averaged quadrature chains at ss last
+CODES         = 64
+PERIOD        = 250e-12
+EDGE          = 15e-12          # TX clock source edge, 0 to 100 %
+HOLD          = 2 * PERIOD      # each code held, read in its last period
+LINE_OHMS     = 50              # clock line's source impedance at the pad
+PAD_TOLERANCE = 0.25e-3         # V, largest error of the far-end clock's harmonics
+MAX_STEP      = "1p"
 
 
 # ============================================================================
@@ -42,87 +47,140 @@ def controls(code):
     return levels
 
 
-def pins(code, high="vdd", low="0"):
-    """sel3..sel0 wt15..wt0 tied to the rails, in the port order of pi."""
-    levels = controls(code)
-    names = [f"sel{n}" for n in range(3, -1, -1)] + [f"wt{j}" for j in range(15, -1, -1)]
-    return " ".join(high if levels[name] else low for name in names)
+PINS = tuple(f"sel{n}" for n in range(3, -1, -1)) + tuple(f"wt{j}" for j in range(15, -1, -1))
 
 
 # ============================================================================
-# Clock lane deck
+# Clock at the pad
 # ============================================================================
 
-# The neighbours of the clock line are terminated and quiet, so the curve holds
-# no crosstalk; the lane adds the clock line's crosstalk jitter on its own.
-FRONT = """
-* TX clock, buffered, through the clock lane transmitter
-Vtx   txs   0     PULSE(0 {vdd} 0 15p 15p 110p 250p)
-Rtx   txs   txa   100
-Xtxb  txa   txck  vdd 0  clkbuf
-Xtx   txck  npad  vdd vdrv 0  txclk
+# The TX clock source rises through mid-rail at EDGE / 2 and falls half a
+# period later, and every delay of the curve is read from that rise.
+ORIGIN = EDGE / 2
 
-* Channel, clock on line 2, quiet neighbours terminated at both ends
-Xch   n1 npad n3 f1 f2 f3 0  trace3
-Xn1t  n1  0  term
-Xn1p  n1  0  pad
-Xn3t  n3  0  term
-Xn3p  n3  0  pad
-Xf1t  f1  0  term
-Xf1p  f1  0  pad
-Xf3t  f3  0  term
-Xf3p  f3  0  pad
-"""
 
-FRONT_INCLUDES = ("analog/txclk.sp", "channel/trace3.sp")
+def far_end_clock(steps, points=1000):
+    """One settled period of the 4 GHz clock at the far end, from the link's step responses.
 
-# The pi bench's cell list holds neither slicer nor div2, so their files come in
-# as includes wherever the corner's netlist lacks them.
-LOAD_CELLS = ("slicer", "div2")
+    The clock lane is the data lane's mux, driver and trace carrying 1010, so
+    its far end is the sum of the rising responses launched at each source
+    rise and the falling ones at each fall. Returns time from 0 to a period
+    and volts, the ends equal.
+    """
+    link = link_model.Link(np.asarray(steps.time), np.asarray(steps.rise), np.asarray(steps.fall),
+                           unit_interval=PERIOD / 2)
+    time = np.linspace(0.0, PERIOD, points + 1)[:-1]
+    volts = np.full(time.size, link.low)
+    # Every pair of edges older than the responses' window adds nothing, so
+    # the sum stops one period past it.
+    for older in range(int(np.ceil(link.time[-1] / PERIOD)) + 2):
+        volts += link.step(link.rise, time - ORIGIN + older * PERIOD)
+        volts += link.step(link.fall, time - ORIGIN - PERIOD / 2 + older * PERIOD)
+    return np.append(time, PERIOD), np.append(volts, volts[0])
 
-LANE = """
-* Supplies
-Vdd   vdd_source   0  {vdd}
-Rdd   vdd_source   vdd  10m
-Vdrv  vdrv_source  0  {vdd}
-Rdrv  vdrv_source  vdrv 10m
-{front}
-* Clock lane receiver, every interpolator of the tree a stand-in load
-Xrx   f2  i q ib qb  vdd 0  rxclk near={near}
 
-* The limiter chains idle at their trip point, where Newton finds no
-* operating point, so the first stage of each is held low for the start.
-.ic v(xrx.xquad.i1)=0 v(xrx.xquad.q1)=0 v(xrx.xquad.iv1)=0 v(xrx.xquad.qv1)=0
+def harmonics(time, volts, tolerance=PAD_TOLERANCE, most=40):
+    """Mean, then amplitude and phase (degrees, of a sine) of the fewest harmonics within tolerance of one period.
 
-.tran 0.5p {stop} 0 {max_step}
-{measures}
-"""
+    time and volts hold one period on an even grid, the ends equal.
+    """
+    time, volts = np.asarray(time, dtype=float), np.asarray(volts, dtype=float)
+    if time.ndim != 1 or time.size < 8 or volts.shape != time.shape:
+        raise ValueError("harmonics need one period of eight points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise ValueError("harmonics need finite time and volts")
+    spacing = np.diff(time)
+    if np.any(spacing <= 0) or np.ptp(spacing) > 1e-6 * spacing[0] or abs(volts[-1] - volts[0]) > tolerance:
+        raise ValueError("harmonics need an even grid over one closed period")
+    period = time[-1] - time[0]
+    samples = volts[:-1]
+    spectrum = np.fft.rfft(samples) / samples.size
+    angle = 2 * np.pi * (time[:-1] - time[0]) / period
+    waves = np.full(samples.size, spectrum[0].real)
+    for count in range(1, min(most, spectrum.size - 1) + 1):
+        waves += 2 * np.abs(spectrum[count]) * np.cos(count * angle + np.angle(spectrum[count]))
+        if np.max(np.abs(waves - samples)) <= tolerance:
+            terms = [(2 * float(np.abs(spectrum[n])), float(np.degrees(np.angle(spectrum[n]))) + 90.0)
+                     for n in range(1, count + 1)]
+            return float(spectrum[0].real), terms
+    raise ValueError(f"{most} harmonics miss the period by more than {tolerance * 1e3:.2f} mV")
 
-# The ports carry the 16 near interpolators as stand-ins, the far buffers 16 more.
+
+def pad_source(time, volts, name="line", node="clkpad"):
+    """Twice the far-end clock behind the line's 50 ohm, as a mean and sine sources in series.
+
+    The pad's own 50 ohm termination halves the source, so the pad swings as
+    the far end of the terminated line does. Sines set no breakpoint, where a
+    PWL of the same period cut ngspice's step at each of its 31 corners and
+    cost a fifth more.
+    """
+    mean, terms = harmonics(time, volts)
+    lines = [f"V{name}0  {name}1  0  {2 * mean:.6g}"]
+    for count, (amplitude, phase) in enumerate(terms, start=1):
+        lines.append(f"V{name}{count}  {name}{count + 1}  {name}{count}  "
+                     f"SIN(0 {2 * amplitude:.6g} {count / PERIOD:.6g} 0 0 {phase:.6g})")
+    lines.append(f"R{name}  {name}{len(terms) + 1}  {node}  {LINE_OHMS}")
+    return "\n".join(lines)
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+# The tree's near ports carry 16 interpolators, the measured ones and piload
+# stand-ins for the rest, and the far buffers carry 16 stand-ins more.
 NEAR = 16
 
-
-# Each interpolator of a code run carries the slicer and divider loads that it has in rxbit.
-def interpolator(index, code):
-    return "\n".join([
-        f"Xpd{index}  i q ib qb {pins(code)}  ckd{index}  ckbd{index}  vdd 0  pi",
-        f"Xse{index}  0 vdd ckd{index}   tpe{index} tne{index} qe{index} qbe{index}  vdd 0  slicer",
-        f"Xso{index}  0 vdd ckbd{index}  tpo{index} tno{index} qo{index} qbo{index}  vdd 0  slicer",
-        f"Xdd{index}  ckd{index}  0  dd{index}  ddb{index}  vdd 0  div2"])
+# A bench's cell list may lack the load cells, so their files come in as
+# includes wherever the corner's netlist lacks them.
+LOAD_CELLS = ("slicer", "div2", "latch")
 
 
 def load_includes(corner):
-    text = corner.netlist.read_text().lower()
-    return tuple(f"analog/{cell}.sp" for cell in LOAD_CELLS if f".subckt {cell} " not in text)
+    return link_runs.missing_cells(corner, LOAD_CELLS)
 
 
-# ============================================================================
-# Clock lane phases
-# ============================================================================
+def interpolator(index, nodes):
+    """One interpolator with the loads that it has in rxbit on ck and ckb."""
+    n = index
+    return "\n".join([
+        f"Xpd{n}     i q ib qb {nodes}  ck{n} ckb{n}  vdd 0  pi",
+        f"Xse_{n}    0 vdd ck{n}   tpe{n} tne{n} qe{n} qbe{n}  vdd 0  slicer",
+        f"Xso_{n}    0 vdd ckb{n}  tpo{n} tno{n} qo{n} qbo{n}  vdd 0  slicer",
+        f"Xd2_{n}    ck{n}  0  c2_{n} c2b_{n}  vdd 0  div2",
+        f"Xre_{n}    qe{n}     ckb{n}  ye_{n}   vdd 0  latch",
+        f"Xrc1_{n}   0         ck{n}   rc1_{n}  vdd 0  latch",
+        f"Xrc2_{n}   rc1_{n}   ckb{n}  rc2_{n}  vdd 0  latch",
+        f"Xrc3_{n}   rc2_{n}   ck{n}   rc3_{n}  vdd 0  latch",
+        f"Xrc4_{n}   rc3_{n}   ckb{n}  rc4_{n}  vdd 0  latch"])
 
-# The clock lane runs once with all 32 interpolators of the tree as stand-in
-# loads, and one settled period of i, q, ib and qb is kept for the code runs.
-PHASES = ("i", "q", "ib", "qb")
+
+def change_time(step, start, hold):
+    """Control change into measured step (0 first), half a period before its hold starts."""
+    return start + step * hold - PERIOD / 2
+
+
+def read_time(step, start, hold):
+    """Start of the last period of measured step's hold, where its edges are read."""
+    return start + (step + 1) * hold - 3 * PERIOD / 2
+
+
+def stepped_sources(index, codes, vdd, start, hold):
+    """PWL sources behind 100 ohm on one interpolator's pins, holding codes[0] to start, then each code for hold."""
+    lines, nodes = [], []
+    for name in PINS:
+        levels = [controls(code)[name] * vdd for code in codes]
+        points = [(0.0, levels[0])]
+        for step in range(1, len(codes)):
+            if levels[step] != levels[step - 1]:
+                time = change_time(step - 1, start, hold)
+                points += [(time, levels[step - 1]), (time + EDGE, levels[step])]
+        node = f"p{index}_{name}"
+        lines.append(f"V{node} {node}_source 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
+        lines.append(f"R{node} {node}_source {node} 100")
+        nodes.append(node)
+    return lines, " ".join(nodes)
+
 
 # Receive clock path to the ck rise at code 0, node and edge, pad first.
 # clkrx inverts once, quad's buffer and first limiter six times, the phase
@@ -130,77 +188,120 @@ PHASES = ("i", "q", "ib", "qb")
 # and pi six times (line, blend, output stage, two trim stages and driver).
 # The averaged limiter takes i from the falling edges of the first limiters,
 # so the path starts on the pad's rising edge.
-PAD_PATH   = (("v(f2)", "rise"), ("v(xrx.ck)", "fall"), ("v(xrx.xquad.ia)", "fall"),
+PAD_PATH   = (("v(clkpad)", "rise"), ("v(xrx.ck)", "fall"), ("v(xrx.xquad.ia)", "fall"),
               ("v(xrx.xquad.is)", "fall"), ("v(xrx.i1)", "rise"), ("v(i)", "rise"))
-PI_PATH    = (("v(i)", "rise"), ("v(xpd0.la)", "fall"), ("v(xpd0.mix)", "rise"))
 PATH_NAMES = ("clkrx", "quad", "average", "limiter", "tree")
-
-# clkrx, quad and the averaged limiter each hold coupling capacitors, whose
-# lead at 4 GHz can exceed the stage's own lag, so their output may cross up to
-# a quarter period before the input; clkrx's does at tt. A CMOS stage and the
-# phase average only lag.
-PAD_LEADS = (PERIOD / 4, PERIOD / 4, 0.0, PERIOD / 4, 0.0)
-
-# A CMOS stage read on a wrapped edge shows as nearly a period.
-LONGEST = 3 * PERIOD / 4
+PHASES     = ("i", "q", "ib", "qb")
 
 
-def phases_deck(corner, front=FRONT, front_includes=FRONT_INCLUDES, max_step="1p", path=False):
-    half = corner.vdd / 2
-    stop = SETTLE + 2 * PERIOD
-    measures_lines = [f".meas tran rise_{phase} when v({phase})={half:.4f} rise=1 td={SETTLE:.4g}" for phase in PHASES]
-    measures_lines.append(f".meas tran supply avg i(vdd) from={SETTLE:.4g} to={SETTLE + PERIOD:.4g}")
-    body = LANE.format(vdd=f"{corner.vdd:g}", front=front, near=NEAR,
-                       stop=f"{stop:.6g}", max_step=max_step, measures="\n".join(measures_lines))
-    names = tuple(line.split()[2] for line in measures_lines)
-    vectors = tuple(f"v({phase})" for phase in PHASES)
-    if path:
-        vectors += tuple(node for node, _ in PAD_PATH[:-1])
-    return Deck(name="pi_phases", body=body, measures=names, stop=stop, vectors=vectors,
-                includes=("analog/rxclk.sp",) + tuple(front_includes))
+def pi_path_nodes(index):
+    return (("v(i)", "rise"), (f"v(xpd{index}.la)", "fall"), (f"v(xpd{index}.mix)", "rise"))
+
+
+CURVE_RUN = """
+* Supplies
+Vdd   vdd_source   0  {vdd}
+Rdd   vdd_source   vdd  10m
+
+* Far end of the clock line
+{pad}
+
+* Clock lane receiver and tree
+Xrx   clkpad  i q ib qb  vdd 0  rxclk near={near}
+
+* Measured interpolators and their loads
+{interpolators}
+
+* The operating point of the tree and its interpolators fails or takes
+* thousands of iterations, so the run starts from zero with uic. Each duty
+* loop's control starts at mid-rail, which it leaves in fewer periods than it
+* would leave a rail.
+.ic {control_ics}
+
+.tran 0.5p {stop} 0 {max_step} uic
+{measures}
+"""
 
 
 @dataclasses.dataclass
-class Phases:
-    time:     np.ndarray      # s, one period from 0, the source's edges at n periods
-    waves:    dict            # V, each phase over that period
-    rises:    np.ndarray      # ps, mid-rail rise of i, q, ib and qb after the source edge
-    supply:   float           # A, mean supply current of the clock lane
-    path:     tuple = ()      # ps, (stage, delay) from the pad to i, pad first
-    pad:      float = 0.0     # ps, pad crossing of the path after the source edge
+class Plan:
+    """Codes of one run, one list an interpolator, and when they are held."""
+    groups: list                 # codes of each interpolator, the first held while the run settles
+    start:  float                # s, first measured code's hold starts
+    hold:   float = HOLD         # s, each measured code
+
+    @property
+    def steps(self):
+        return max(len(codes) for codes in self.groups) - 1
+
+    @property
+    def stop(self):
+        return self.start + self.steps * self.hold + PERIOD / 2
 
 
-def settled_period(result):
-    """The last whole period of each phase, on time from 0, ends made equal."""
-    time = result.scale
-    start = SETTLE + PERIOD
-    if time[-1] < start + PERIOD * (1 - 1e-6):
-        raise SimulationError(f"pi_phases: run ended at {time[-1]:.4g} s")
-    inside = (time > start) & (time < start + PERIOD)
-    local = np.concatenate([[0.0], time[inside] - start, [PERIOD]])
-    waves = {}
-    for phase in PHASES:
-        values = result.vectors[f"v({phase})"]
-        first, last = np.interp([start, start + PERIOD], time, values)
-        # Judge the drift against the kept period's swing, since the whole run's
-        # swing grows with the settling time and would hide a slow drift.
-        if abs(last - first) > 0.05 * np.ptp(values[inside]):
-            raise SimulationError(f"pi_phases: {phase} moved {abs(last - first) * 1e3:.1f} mV in a period, "
-                                  "the clock lane has not settled")
-        waves[phase] = np.concatenate([[first], values[inside], [first]])
-    return local, waves
+def curve_deck(name, plan, corner, far_end, path_index=None, max_step=MAX_STEP):
+    """The tree fed at its pad with the plan's interpolators on its near ports.
+
+    With path_index, the deck writes the receive clock path's nodes through
+    that interpolator.
+    """
+    if not 0 < len(plan.groups) < NEAR:
+        raise ValueError(f"{len(plan.groups)} measured interpolators, the near ports take 1 to {NEAR - 1}")
+    half = corner.vdd / 2
+    blocks, measures_lines = [], []
+    for index, codes in enumerate(plan.groups):
+        lines, nodes = stepped_sources(index, codes, corner.vdd, plan.start, plan.hold)
+        blocks += lines
+        blocks.append(interpolator(index, nodes))
+        for step in range(len(codes) - 1):
+            read = read_time(step, plan.start, plan.hold)
+            measures_lines.append(f".meas tran ckrise{step}_{index} when v(ck{index})={half:.4f} rise=1 td={read:.6g}")
+            for count in (1, 2):
+                measures_lines.append(f".meas tran ckfall{step}_{index}_{count} when v(ck{index})={half:.4f} "
+                                      f"fall={count} td={read:.6g}")
+    for step in range(plan.steps):
+        read = read_time(step, plan.start, plan.hold)
+        for phase in PHASES:
+            measures_lines.append(f".meas tran {phase}rise{step} when v({phase})={half:.4f} rise=1 td={read:.6g}")
+    body = CURVE_RUN.format(vdd=f"{corner.vdd:g}", pad=pad_source(*far_end),
+                            near=NEAR - len(plan.groups), interpolators="\n".join(blocks),
+                            control_ics=" ".join(f"v(xpd{i}.dc)={half:.4f}" for i in range(len(plan.groups))),
+                            stop=f"{plan.stop:.6g}", max_step=max_step, measures="\n".join(measures_lines))
+    names = tuple(line.split()[2] for line in measures_lines)
+    vectors = ()
+    if path_index is not None:
+        vectors = tuple(node for node, _ in PAD_PATH[:-1] + pi_path_nodes(path_index))
+    return Deck(name=name, body=body, measures=names, stop=plan.stop, vectors=vectors,
+                includes=("analog/rxclk.sp",) + load_includes(corner))
 
 
-def clock_phases(corner, folder, front=FRONT, front_includes=FRONT_INCLUDES, max_step="1p", path=False):
-    """The settled clock lane's four phases, their rises, its supply current and, if asked, the pad's path stages."""
-    result = run(phases_deck(corner, front, front_includes, max_step, path), corner, folder)
-    time, waves = settled_period(result)
-    origin = EDGE / 2 * 1e12
-    rises = np.mod(np.array([result.measures[f"rise_{p}"] for p in PHASES]) * 1e12 - origin, PERIOD * 1e12)
-    phases = Phases(time=time, waves=waves, rises=rises, supply=-result.measures["supply"])
-    if path:
-        phases.path, phases.pad = pad_path(result)
-    return phases
+# ============================================================================
+# Figures of a run
+# ============================================================================
+
+def first_fall_after(rise, falls):
+    """The first of the falls after rise, in the same unit."""
+    later = [fall for fall in falls if fall is not None and np.isfinite(fall) and fall > rise]
+    if not later:
+        raise SimulationError(f"no fall of ck follows its rise at {rise:.4g}")
+    return min(later)
+
+
+def run_figures(result, plan):
+    """Delay and duty error of each code read in a run, and the four phases' rises at its read, in ps."""
+    found = result.measures
+    origin = ORIGIN * 1e12
+    period = PERIOD * 1e12
+    figures = {}
+    for index, codes in enumerate(plan.groups):
+        for step, code in enumerate(codes[1:]):
+            rise = found[f"ckrise{step}_{index}"] * 1e12
+            fall = first_fall_after(rise, [found[f"ckfall{step}_{index}_{count}"] * 1e12 for count in (1, 2)])
+            phases = np.mod(np.array([found[f"{phase}rise{step}"] for phase in PHASES]) * 1e12 - origin, period)
+            figures[code] = {"delay": float(np.mod(rise - origin, period)),
+                             "duty": float(fall - rise - period / 2),
+                             "phases": phases, "rise": rise}
+    return figures
 
 
 def node_crossings(result, node, edge, start, stop):
@@ -213,161 +314,103 @@ def node_crossings(result, node, edge, start, stop):
     return clock_path.crossings(time * 1e12, result.vectors[node], level, edge)
 
 
-def pad_path(result):
-    """Stages from the pad to i, back from the settled period's i rise, and the pad crossing's phase."""
-    start = SETTLE + PERIOD
-    period = PERIOD * 1e12
-    times = {node: node_crossings(result, node, edge, start, start + PERIOD) for node, edge in PAD_PATH}
-    ends = times["v(i)"][(times["v(i)"] >= start * 1e12) & (times["v(i)"] < start * 1e12 + period)]
-    if ends.size != 1:
-        raise SimulationError(f"pi_phases: i rises {ends.size} times in the settled period")
-    chain = [(name, times[node], lead * 1e12)
-             for name, (node, _), lead in zip(PATH_NAMES[::-1], PAD_PATH[-2::-1], PAD_LEADS[::-1])]
-    try:
-        stages = clock_path.stages_back(ends[0], chain, period, LONGEST * 1e12)
-    except ValueError as error:
-        raise SimulationError(f"pi_phases: {error}") from None
-    pad = ends[0] - sum(delay for _, delay in stages)
-    return tuple(stages), float(np.mod(pad - EDGE / 2 * 1e12, period))
+# clkrx, quad and the averaged limiter each hold coupling capacitors, whose
+# lead at 4 GHz can exceed the stage's own lag, so their output may cross up to
+# a quarter period before the input; clkrx's does at tt. A CMOS stage and the
+# phase average only lag.
+PAD_LEADS = (PERIOD / 4, PERIOD / 4, 0.0, PERIOD / 4, 0.0)
+
+# A CMOS stage read on a wrapped edge shows as nearly a period.
+LONGEST = 3 * PERIOD / 4
 
 
-# ============================================================================
-# Stepped codes
-# ============================================================================
+def receive_path(result, index, end, window):
+    """Stages from the pad to ck's rise at end (ps), back through interpolator index, and the pad's phase.
 
-# Each interpolator steps through neighbouring codes as the logic steps them,
-# holding each for two periods and reading the edges in the last. The phases
-# are replayed by behavioural sources, which set no breakpoint at each sample,
-# so the time step stays the analysis's own. The duty loop settles over
-# several periods, so its settled duty needs longer holds (make duty-held).
-HOLD  = 2 * PERIOD
-START = 16 * PERIOD          # the output coupling and the duty loop settle first, the loop last at ss
-
-
-def replay_sources(phases):
-    lines = []
-    for phase in PHASES:
-        points = ", ".join(f"{time:.6g}, {value:.6g}" for time, value in zip(phases.time, phases.waves[phase]))
-        lines.append(f"B{phase} {phase} 0 V = pwl(time - {PERIOD:g}*floor(time/{PERIOD:g}), {points})")
-    return lines
-
-
-def stepped_sources(index, codes, vdd, hold=HOLD):
-    """PWL sources behind the bench's source impedance on one interpolator's sel and wt pins."""
-    names = [f"sel{n}" for n in range(3, -1, -1)] + [f"wt{j}" for j in range(15, -1, -1)]
-    lines, nodes = [], []
-    for name in names:
-        levels = [controls(code)[name] * vdd for code in codes]
-        points = [(0.0, levels[0])]
-        for step in range(1, len(codes)):
-            if levels[step] != levels[step - 1]:
-                time = START + step * hold - PERIOD / 2
-                points += [(time, levels[step - 1]), (time + EDGE, levels[step])]
-        node = f"p{index}_{name}"
-        lines.append(f"V{node} {node}_source 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
-        lines.append(f"R{node} {node}_source {node} 100")
-        nodes.append(node)
-    return lines, " ".join(nodes)
-
-
-CODE_RUN = """
-* Supplies
-Vdd   vdd_source   0  {vdd}
-Rdd   vdd_source   vdd  10m
-
-* Clock lane phases of the settled lane, one period repeated
-{phases}
-
-{interpolators}
-
-* The output stage idles at its trip point, where Newton finds no operating
-* point, so it is held low for the start. The duty loop's control starts at
-* mid-rail, because from the rail it needs some 20 periods at ss to settle.
-.ic {output_ics}
-
-.tran 0.5p {stop} 0 {max_step}
-{measures}
-"""
-
-
-def stepped_deck(name, groups, corner, phases, max_step="1p", path=False, hold=HOLD):
-    half = corner.vdd / 2
-    blocks, measures_lines = [], []
-    for index, codes in enumerate(groups):
-        lines, nodes = stepped_sources(index, codes, corner.vdd, hold)
-        blocks += lines
-        blocks.append(interpolator(index, codes[0]).replace(pins(codes[0]), nodes, 1))
-        for step in range(len(codes)):
-            start = START + step * hold + hold - 3 * PERIOD / 2
-            measures_lines.append(f".meas tran ckrise{step}_{index} when v(ckd{index})={half:.4f} rise=1 td={start:.6g}")
-            measures_lines.append(f".meas tran ckfall{step}_{index} when v(ckd{index})={half:.4f} fall=1 td={start:.6g}")
-    stop = START + max(len(codes) for codes in groups) * hold + PERIOD / 2
-    body = CODE_RUN.format(vdd=f"{corner.vdd:g}", phases="\n".join(replay_sources(phases)),
-                           interpolators="\n".join(blocks),
-                           output_ics=" ".join(f"v(xpd{i}.mixb)=0 v(xpd{i}.dc)={half:.4f}" for i in range(len(groups))),
-                           stop=f"{stop:.6g}", max_step=max_step, measures="\n".join(measures_lines))
-    names = tuple(line.split()[2] for line in measures_lines)
-    vectors = tuple(node for node, _ in PI_PATH) if path and groups[0][0] == 0 else ()
-    return Deck(name=name, body=body, measures=names, stop=stop, vectors=vectors, includes=load_includes(corner))
-
-
-def pi_path(result, phases):
-    """Stages from i to the ck rise at code 0, back from that rise, after the pad's stages."""
-    period = PERIOD * 1e12
-    end = result.measures["ckrise0_0"] * 1e12
-    times = {node: node_crossings(result, node, edge, START, START + PERIOD) for node, edge in PI_PATH}
-    chain = [(node, times[node], 0.0) for node, _ in PI_PATH[::-1]]
-    try:
-        parts = clock_path.stages_back(end, chain, period, LONGEST * 1e12)
-    except ValueError as error:
-        raise SimulationError(f"pi_codes0: {error}") from None
-    return phases.path + (("pi", sum(delay for _, delay in parts)),)
-
-
-def stepped_figures(result, groups, phases, path=False):
-    """Delay and duty error of every code of a stepped run, in ps."""
-    found = result.measures
-    origin = EDGE / 2 * 1e12
-    period = PERIOD * 1e12
-    figures = {}
-    for index, codes in enumerate(groups):
-        for step, code in enumerate(codes):
-            rise = found[f"ckrise{step}_{index}"] * 1e12
-            fall = found[f"ckfall{step}_{index}"] * 1e12
-            figures[code] = {"delay": float(np.mod(rise - origin, period)),
-                             "duty": float(np.mod(fall - rise, period) - period / 2),
-                             "phases": phases.rises, "supply": phases.supply}
-    if path and groups[0][0] == 0:
-        figures[0]["path"] = pi_path(result, phases)
-        figures[0]["pad"] = phases.pad
-    return figures
-
-
-# Four runs of one interpolator and 16 codes each, side by side, cost about
-# what one run of all four would and finish four times sooner on free cores.
-RUN_CODES = 16
-
-
-def measure_stepped(corner, folder, max_step="1p", front=FRONT, front_includes=FRONT_INCLUDES, jobs=None, path=False,
-                    hold=HOLD):
-    """All 64 codes: the clock lane's phases once, then the codes on those phases, each held for hold.
-
-    With path, code 0 also carries the receive clock path's stages as "path"
-    and the pad crossing's phase after the source edge as "pad".
+    The nodes are read over window (s, start and stop), the period that holds
+    the rise. Returns ((stage, ps), ...) pad first and the pad crossing's
+    phase after the source edge in ps.
     """
-    phases = clock_phases(corner, folder, front, front_includes, max_step, path)
-    runs = [[list(range(first, first + RUN_CODES))] for first in range(0, CODES, RUN_CODES)]
-    decks = [stepped_deck(f"pi_codes{first // RUN_CODES}", groups, corner, phases, max_step, path, hold)
-             for first, groups in zip(range(0, CODES, RUN_CODES), runs)]
+    period = PERIOD * 1e12
+    nodes = PAD_PATH[:-1] + pi_path_nodes(index)
+    start, stop = window[0] - PERIOD, window[1]
+    times = {node: node_crossings(result, node, edge, start, stop) for node, edge in nodes}
+    pi_chain = [(node, times[node], 0.0) for node, _ in pi_path_nodes(index)[::-1]]
+    try:
+        pi_parts = clock_path.stages_back(end, pi_chain, period, LONGEST * 1e12)
+        i_rise = end - sum(delay for _, delay in pi_parts)
+        pad_chain = [(name, times[node], lead * 1e12)
+                     for name, (node, _), lead in zip(PATH_NAMES[::-1], PAD_PATH[-2::-1], PAD_LEADS[::-1])]
+        stages = clock_path.stages_back(i_rise, pad_chain, period, LONGEST * 1e12)
+    except ValueError as error:
+        raise SimulationError(f"receive clock path: {error}") from None
+    pad = i_rise - sum(delay for _, delay in stages)
+    path = tuple(stages) + (("pi", sum(delay for _, delay in pi_parts)),)
+    return path, float(np.mod(pad - ORIGIN * 1e12, period))
+
+
+# ============================================================================
+# Curve
+# ============================================================================
+
+# One run of four interpolators, 16 codes each, costs the least. Each run
+# pays for a tree and its settling, and each interpolator for the settling.
+INTERPOLATORS = 4
+RUNS          = 1
+START         = 3e-9            # s, the tree starts and each duty loop settles from zero
+
+
+def plans(hold=HOLD, runs=RUNS, interpolators=INTERPOLATORS, start=START):
+    """Every code read once, each interpolator stepping through neighbouring codes.
+
+    Each interpolator settles on the code below its first, so that every code
+    is read two periods after a step from its neighbour, as the logic steps it.
+    """
+    count = runs * interpolators
+    if CODES % count:
+        raise ValueError(f"{count} interpolators do not share {CODES} codes evenly")
+    each = CODES // count
+    result = []
+    for run in range(runs):
+        groups = []
+        for index in range(interpolators):
+            first = (run * interpolators + index) * each
+            groups.append([(first - 1) % CODES] + list(range(first, first + each)))
+        result.append(Plan(groups=groups, start=start, hold=hold))
+    return result
+
+
+@dataclasses.dataclass
+class Curve:
+    delays: np.ndarray           # ps, ck rise after the source rise at each code, within a period
+    duty:   np.ndarray           # ps, ck high time less half a period at each code
+    phases: np.ndarray           # ps, rises of i, q, ib and qb at each code's read, one row a code
+    path:   tuple                # (stage, ps), pad to ck at code 0, pad first
+    pad:    float                # ps, pad crossing of the path after the source edge
+
+
+def measure(corner, folder, steps, hold=HOLD, jobs=None, max_step=MAX_STEP):
+    """All 64 codes behind the real tree, fed at the pad by the far-end clock of steps."""
+    far_end = far_end_clock(steps)
+    schedule = plans(hold)
+    path_run, path_index = next((number, index) for number, plan in enumerate(schedule)
+                                for index, codes in enumerate(plan.groups) if 0 in codes[1:])
+    decks = [curve_deck(f"pi_curve{number}", plan, corner, far_end,
+                        path_index if number == path_run else None, max_step)
+             for number, plan in enumerate(schedule)]
     figures = {}
-    for groups, result in zip(runs, run_many(decks, corner, folder, jobs=jobs)):
-        figures |= stepped_figures(result, groups, phases, path)
-    return [figures[code] for code in sorted(figures)]
+    results = run_many(decks, corner, folder, jobs=jobs)
+    for plan, result in zip(schedule, results):
+        figures |= run_figures(result, plan)
+    if sorted(figures) != list(range(CODES)):
+        raise SimulationError(f"the curve read {len(figures)} codes of {CODES}")
 
-
-def curve(corner, folder, max_step="1p"):
-    """The 64 delays (ps, wrapped to one period) and the worst ck duty error (ps)."""
-    figures = measure_stepped(corner, folder, max_step=max_step)
-    delays = np.array([entry["delay"] for entry in figures])
-    duty = max((entry["duty"] for entry in figures), key=abs)
-    return delays, duty
+    # Receive clock path at code 0
+    plan = schedule[path_run]
+    step = plan.groups[path_index][1:].index(0)
+    window = (read_time(step, plan.start, plan.hold), read_time(step, plan.start, plan.hold) + PERIOD)
+    path, pad = receive_path(results[path_run], path_index, figures[0]["rise"], window)
+    return Curve(delays=np.array([figures[code]["delay"] for code in range(CODES)]),
+                 duty=np.array([figures[code]["duty"] for code in range(CODES)]),
+                 phases=np.array([figures[code]["phases"] for code in range(CODES)]),
+                 path=path, pad=pad)

@@ -110,6 +110,15 @@ def phase_check(pad_phase, total, code_phase, period=PERIOD, tolerance=0.5):
     return float(error)
 
 
+def path_figures(path, pad_phase, code_phase, period=PERIOD):
+    """Each stage and the total as clock_path_NAME_ps and clock_path_ps, checked against the code 0 phase."""
+    total = path_total(path, period)
+    phase_check(pad_phase, total, code_phase, period)
+    figures = {f"clock_path_{name}_ps": float(value) for name, value in path}
+    figures["clock_path_ps"] = total
+    return figures
+
+
 # ============================================================================
 # Drift from bench printouts
 # ============================================================================

@@ -26,40 +26,6 @@ def checked(values, count=None, name="delays"):
 
 
 # ============================================================================
-# Phase of repeated crossings
-# ============================================================================
-
-def phase(crossings, origin, period=PERIOD):
-    """Mean delay of crossings after the edges origin + n*period, in [0, period).
-
-    Each crossing is wrapped against the first one before averaging, so crossings
-    that straddle the wrap are not averaged to half a period.
-    """
-    times = checked(crossings, name="crossings")
-    wrapped = np.mod(times - origin, period)
-    spread = np.mod(wrapped - wrapped[0] + period / 2, period) - period / 2
-    if np.max(np.abs(spread)) > period / 8:
-        raise ValueError(f"crossings spread by {np.ptp(spread):.3g} ps, the waveform has not settled")
-    return float(np.mod(wrapped[0] + np.mean(spread), period))
-
-
-def high_time(rises, falls, period=PERIOD):
-    """Mean time from each rising crossing to the next falling one."""
-    rises, falls = checked(rises, name="rises"), checked(falls, name="falls")
-    times = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if later.size:
-            times.append(later[0] - rise)
-    if not times:
-        raise ValueError("no falling crossing follows a rising one")
-    times = np.array(times)
-    if np.any(times >= period):
-        raise ValueError("a high time is longer than a period")
-    return float(np.mean(times))
-
-
-# ============================================================================
 # Code curve
 # ============================================================================
 
@@ -105,3 +71,37 @@ def spacing_error(rises, period=PERIOD):
     times = checked(rises, name="phase crossings")
     spacing = np.mod(np.roll(times, -1) - times, period)
     return float(np.max(np.abs(spacing - period / times.size)))
+
+
+# ============================================================================
+# Figures of a whole curve
+# ============================================================================
+
+PHASE_NAMES = ("i", "q", "ib", "qb")
+
+
+def curve_figures(delays, duty, phases):
+    """The curve's figures by name in print order, from each code's delay, duty error and phase rises.
+
+    The duty error and the quadrature spacing error are the worst over the
+    codes, the duty error with its sign.
+    """
+    delays = checked(delays, CODES)
+    duty = checked(duty, CODES, name="duty errors")
+    rows = np.asarray(phases, dtype=float)
+    if rows.shape != (CODES, len(PHASE_NAMES)) or not np.all(np.isfinite(rows)):
+        raise ValueError(f"phases: expected {CODES} rows of {len(PHASE_NAMES)} finite rises")
+    steps = wrapped_steps(delays)
+    worst_duty = float(duty[np.argmax(np.abs(duty))])
+    errors = [spacing_error(row) for row in rows]
+    worst = rows[int(np.argmax(errors))]
+    spacing = np.mod(np.roll(worst, -1) - worst, PERIOD)
+    figures = {"pi_codes": code_count(delays), "pi_periods": periods_covered(delays),
+               "pi_nonmonotonic_steps": nonmonotonic_steps(delays), "pi_inl_ps": inl(delays),
+               "pi_step_min_ps": float(np.min(steps)), "pi_step_max_ps": float(np.max(steps)),
+               "pi_tphase_ps": float(delays[0]),
+               "pi_dcd_ps": abs(worst_duty), "pi_dcd_signed_ps": worst_duty,
+               "pi_quad_error_ps": float(max(errors))}
+    for first, second, value in zip(PHASE_NAMES, PHASE_NAMES[1:] + PHASE_NAMES[:1], spacing):
+        figures[f"pi_spacing_{first}_{second}_ps"] = float(value)
+    return figures

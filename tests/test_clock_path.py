@@ -6,10 +6,10 @@ import numpy as np
 import pytest
 
 from blockruns import pi as block
-from measure.clock_path import (ALLOWANCE, crossings, drift_rows, drift_table, main, mid_level, path_total,
-                                input_crossing, phase_check, printed, retrain_step, stages_back)
+from measure.clock_path import (ALLOWANCE, crossings, drift_rows, drift_table, main, mid_level, path_figures,
+                                path_total, input_crossing, phase_check, printed, retrain_step, stages_back)
 from measure.pi import PERIOD
-from spice import Corner, SimulationError
+from spice import SimulationError
 from spice.ngspice import Result
 
 TIME = np.arange(0.0, 2000.0, 0.7)      # ps, a step that meets no crossing exactly
@@ -151,68 +151,111 @@ def test_phase_check():
 
 
 # ============================================================================
-# Path in the clock lane runs
+# Path in the curve run
 # ============================================================================
 
-def lane_result(pad, clkrx, quad, tree, average=75.0, limiter=20.0):
-    """The phase run's written nodes, the pad rising at pad + n periods after the source edge."""
-    time = np.arange(0.0, block.SETTLE * 1e12 + 2 * PERIOD, 0.7)
-    rise = pad + block.EDGE / 2 * 1e12
-    vectors = {"v(f2)": wave(time, rise, "rise"),
-               "v(xrx.ck)": wave(time, rise + clkrx, "fall", 0.25, 0.45),
-               "v(xrx.xquad.ia)": wave(time, rise + clkrx + quad, "fall", 0.0, 0.7),
-               "v(xrx.xquad.is)": wave(time, rise + clkrx + quad + average, "fall", 0.2, 0.4),
-               "v(xrx.i1)": wave(time, rise + clkrx + quad + average + limiter, "rise", 0.0, 0.7),
-               "v(i)": wave(time, rise + clkrx + quad + average + limiter + tree, "rise", 0.0, 0.7)}
-    return Result(measures={}, scale=time * 1e-12, vectors=vectors, folder=None)
+READ = 3000.0        # ps, start of the period that holds code 0's ck rise
+
+
+def curve_result(pad, clkrx, quad, tree, average=75.0, limiter=20.0, line=60.0, blend=40.0, output=30.0):
+    """The curve run's written nodes, the pad rising at pad + n periods after the source edge, and ck's rise."""
+    time = np.arange(0.0, READ + 2 * PERIOD, 0.7)
+    rise = pad + block.ORIGIN * 1e12
+    stages = np.cumsum([rise, clkrx, quad, average, limiter, tree, line, blend])
+    vectors = {"v(clkpad)": wave(time, stages[0], "rise"),
+               "v(xrx.ck)": wave(time, stages[1], "fall", 0.25, 0.45),
+               "v(xrx.xquad.ia)": wave(time, stages[2], "fall", 0.0, 0.7),
+               "v(xrx.xquad.is)": wave(time, stages[3], "fall", 0.2, 0.4),
+               "v(xrx.i1)": wave(time, stages[4], "rise", 0.0, 0.7),
+               "v(i)": wave(time, stages[5], "rise", 0.0, 0.7),
+               "v(xpd2.la)": wave(time, stages[6], "fall", 0.2, 0.6),
+               "v(xpd2.mix)": wave(time, stages[7], "rise", 0.25, 0.45)}
+    end = stages[7] + output
+    end += np.ceil((READ - end) / PERIOD) * PERIOD
+    return Result(measures={}, scale=time * 1e-12, vectors=vectors, folder=None), end
+
+
+def read_path(result, end, index=2):
+    return block.receive_path(result, index, end, (READ * 1e-12, (READ + PERIOD) * 1e-12))
 
 
 @pytest.mark.parametrize("clkrx,quad,average,limiter,tree", [(-5.0, 59.0, 75.0, 21.0, 21.0),
                                                              (10.0, 20.0, 85.0, 58.0, 80.0),
                                                              (60.0, -30.0, 40.0, -20.0, 150.0)])
-def test_pad_path(clkrx, quad, average, limiter, tree):
-    stages, pad = block.pad_path(lane_result(232.0, clkrx, quad, tree, average, limiter))
-    assert [name for name, _ in stages] == ["clkrx", "quad", "average", "limiter", "tree"]
-    assert [value for _, value in stages] == pytest.approx([clkrx, quad, average, limiter, tree], abs=0.01)
+def test_receive_path(clkrx, quad, average, limiter, tree):
+    result, end = curve_result(232.0, clkrx, quad, tree, average, limiter)
+    path, pad = read_path(result, end)
+    assert [name for name, _ in path] == ["clkrx", "quad", "average", "limiter", "tree", "pi"]
+    assert [value for _, value in path] == pytest.approx([clkrx, quad, average, limiter, tree, 130.0], abs=0.01)
     assert pad == pytest.approx(232.0, abs=0.01)
-
-
-def test_pad_path_with_a_leading_tree_fails():
-    with pytest.raises(SimulationError, match="lead"):
-        block.pad_path(lane_result(232.0, 20.0, 60.0, -7.0))
-
-
-def test_pad_path_with_a_leading_average_fails():
-    with pytest.raises(SimulationError, match="lead"):
-        block.pad_path(lane_result(232.0, 20.0, 60.0, 21.0, average=-10.0))
-
-
-def test_pad_path_without_a_clock_fails():
-    result = lane_result(232.0, -7.0, 66.0, 21.0)
-    result.vectors["v(xrx.i1)"] = np.full(result.scale.size, 0.35)
-    with pytest.raises(SimulationError):
-        block.pad_path(result)
-
-
-def code_result(line, blend, output, i_rise=30.0):
-    """The code 0 run's written nodes and its ck rise after the i rise at i_rise + n periods."""
-    time = np.arange(0.0, (block.START + 2 * PERIOD * 1e-12) * 1e12, 0.7)
-    vectors = {"v(i)": wave(time, i_rise, "rise", 0.0, 0.7),
-               "v(xpd0.la)": wave(time, i_rise + line, "fall", 0.2, 0.6),
-               "v(xpd0.mix)": wave(time, i_rise + line + blend, "rise", 0.25, 0.45)}
-    start = block.START * 1e12 + PERIOD / 2
-    rise = i_rise + line + blend + output
-    rise += np.ceil((start - rise) / PERIOD) * PERIOD
-    return Result(measures={"ckrise0_0": rise * 1e-12}, scale=time * 1e-12, vectors=vectors, folder=None)
+    assert phase_check(pad, path_total(path), np.mod(end - block.ORIGIN * 1e12, PERIOD)) == pytest.approx(0, abs=0.02)
 
 
 @pytest.mark.parametrize("line,blend,output", [(60.0, 40.0, 30.0), (30.0, 100.0, 110.0), (100.0, 90.0, 120.0)])
-def test_pi_path(line, blend, output):
-    phases = block.Phases(time=None, waves=None, rises=None, supply=0.0,
-                          path=(("clkrx", -7.0), ("quad", 66.0), ("tree", 21.0)), pad=232.0)
-    path = block.pi_path(code_result(line, blend, output), phases)
-    assert [name for name, _ in path] == ["clkrx", "quad", "tree", "pi"]
-    assert path[3][1] == pytest.approx(line + blend + output, abs=0.01)
+def test_receive_path_through_the_interpolator(line, blend, output):
+    result, end = curve_result(232.0, 20.0, 60.0, 21.0, line=line, blend=blend, output=output)
+    path, _ = read_path(result, end)
+    assert path[-1][1] == pytest.approx(line + blend + output, abs=0.01)
+
+
+def test_receive_path_with_a_leading_tree_fails():
+    result, end = curve_result(232.0, 20.0, 60.0, -7.0)
+    with pytest.raises(SimulationError, match="lead"):
+        read_path(result, end)
+
+
+def test_receive_path_with_a_leading_average_fails():
+    result, end = curve_result(232.0, 20.0, 60.0, 21.0, average=-10.0)
+    with pytest.raises(SimulationError, match="lead"):
+        read_path(result, end)
+
+
+def test_receive_path_without_a_clock_fails():
+    result, end = curve_result(232.0, -7.0, 66.0, 21.0)
+    result.vectors["v(xrx.i1)"] = np.full(result.scale.size, 0.35)
+    with pytest.raises(SimulationError):
+        read_path(result, end)
+
+
+def test_receive_path_without_a_line_edge_fails():
+    result, end = curve_result(232.0, 20.0, 60.0, 21.0)
+    result.vectors["v(xpd2.la)"] = np.full(result.scale.size, 0.3)
+    with pytest.raises(SimulationError):
+        read_path(result, end)
+
+
+def test_receive_path_of_another_interpolator_fails():
+    result, end = curve_result(232.0, 20.0, 60.0, 21.0)
+    with pytest.raises(KeyError):
+        read_path(result, end, index=0)
+
+
+# ============================================================================
+# Path figures
+# ============================================================================
+
+PATH = (("clkrx", -5.0), ("quad", 59.0), ("average", 75.0), ("limiter", 21.0), ("tree", 21.0), ("pi", 130.0))
+
+
+def test_path_figures():
+    figures = path_figures(PATH, 232.0, np.mod(232.0 + 301.0, PERIOD))
+    assert figures["clock_path_clkrx_ps"] == pytest.approx(-5.0)
+    assert figures["clock_path_pi_ps"] == pytest.approx(130.0)
+    assert figures["clock_path_ps"] == pytest.approx(301.0)
+    assert list(figures)[-1] == "clock_path_ps"
+
+
+@pytest.mark.parametrize("code_phase", [np.mod(232.0 + 301.0 + 3.0, PERIOD), np.mod(232.0 + 301.0 - 3.0, PERIOD)])
+def test_path_figures_off_the_code_phase_fail(code_phase):
+    with pytest.raises(ValueError):
+        path_figures(PATH, 232.0, code_phase)
+
+
+def test_path_figures_of_a_garbled_path_fail():
+    with pytest.raises(ValueError):
+        path_figures(PATH[:-1] + (("pi", np.nan),), 232.0, 10.0)
+    with pytest.raises(ValueError):
+        path_figures((), 232.0, 10.0)
 
 
 # ============================================================================
@@ -273,25 +316,3 @@ def test_drift_from_logs(tmp_path, capsys):
     (tmp_path / "tt_0.log").write_text("temperature_c = 25\nclock_path_ps = 190\n")
     with pytest.raises(ValueError, match="25"):
         main(paths)
-
-
-def test_pi_path_without_a_line_edge_fails():
-    phases = block.Phases(time=None, waves=None, rises=None, supply=0.0, path=(("tree", 21.0),), pad=232.0)
-    result = code_result(60.0, 40.0, 30.0)
-    result.vectors["v(xpd0.la)"] = np.full(result.scale.size, 0.3)
-    with pytest.raises(SimulationError):
-        block.pi_path(result, phases)
-
-
-def test_path_nodes_written_only_when_asked(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt slicer a\n.ends\n.subckt div2 a\n.ends\n")
-    corner = Corner(name="tt", process="tt", vdd=0.7, temp=25.0, rscale=1.0, cscale=1.0, wire=1.0,
-                          header=tmp_path / "header.spice", netlist=netlist)
-    assert "v(f2)" in block.phases_deck(corner, path=True).vectors
-    assert "v(f2)" not in block.phases_deck(corner).vectors
-    phases = block.Phases(time=np.array([0.0, PERIOD * 1e-12]), waves={name: np.zeros(2) for name in block.PHASES},
-                          rises=None, supply=0.0)
-    assert "v(xpd0.la)" in block.stepped_deck("pi_codes0", [[0, 1]], corner, phases, path=True).vectors
-    assert block.stepped_deck("pi_codes0", [[0, 1]], corner, phases).vectors == ()
-    assert block.stepped_deck("pi_codes1", [[16, 17]], corner, phases, path=True).vectors == ()

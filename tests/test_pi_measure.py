@@ -2,16 +2,12 @@
 # test_pi_measure.py   interpolator steps and INL on curves known by hand
 # ----------------------------------------------------------------------------
 
-import re
-
 import numpy as np
 import pytest
 
-from blockruns.pi import PHASES, SETTLE, controls, settled_period
-from measure.pi import (CODES, PERIOD, STEP, code_count, high_time, inl, nonmonotonic_steps,
-                        phase, spacing_error, unwrapped, wrapped_steps)
-from spice import SimulationError
-from spice.ngspice import Result
+from blockruns.pi import controls
+from measure.pi import (CODES, PERIOD, STEP, code_count, curve_figures, inl, nonmonotonic_steps,
+                        spacing_error, unwrapped, wrapped_steps)
 
 OFFSET = 180.0      # ps, a delay at code 0 that puts the wrap inside the curve
 
@@ -100,30 +96,6 @@ def test_spacing_error_sign():
 
 
 # ============================================================================
-# Crossing phase and high time
-# ============================================================================
-
-def test_phase_of_crossings_straddling_the_wrap():
-    crossings = [1000.0 + 249.0, 1250.0 + 251.0, 1500.0 + 250.0]
-    assert phase(crossings, origin=0.0) == pytest.approx(0.0, abs=1e-9) or \
-        phase(crossings, origin=0.0) == pytest.approx(PERIOD, abs=1e-9)
-
-
-def test_phase_of_crossings():
-    assert phase([1037.5, 1287.5, 1537.5], origin=7.5) == pytest.approx(30.0)
-
-
-def test_phase_refuses_unsettled_crossings():
-    with pytest.raises(ValueError):
-        phase([1000.0, 1290.0, 1500.0], origin=0.0)
-
-
-def test_high_time():
-    assert high_time([100.0, 350.0], [220.0, 470.0]) == pytest.approx(120.0)
-    assert high_time([100.0, 350.0], [70.0, 232.0, 482.0]) == pytest.approx(132.0)
-
-
-# ============================================================================
 # Missing or garbled input
 # ============================================================================
 
@@ -140,13 +112,6 @@ def test_missing_code_fails(function):
     delays[17] = np.nan
     with pytest.raises(ValueError):
         function(delays)
-
-
-def test_missing_crossing_fails():
-    with pytest.raises(ValueError):
-        phase([1000.0, np.nan], origin=0.0)
-    with pytest.raises(ValueError):
-        high_time([100.0], [])
 
 
 # ============================================================================
@@ -191,61 +156,70 @@ def test_bad_code_fails(code):
 
 
 # ============================================================================
-# Settled period of the clock lane phases
+# Figures of a whole curve
 # ============================================================================
 
-def phase_run(stop, drift=0.0):
-    """A sine on each phase, a quarter period apart, rising drift volts a second."""
-    period = PERIOD * 1e-12
-    time = np.linspace(0.0, stop, int(stop / 1.3e-12))
-    vectors = {f"v({name})": 0.35 + 0.3 * np.sin(2 * np.pi * (time / period - k / 4)) + drift * time
-               for k, name in enumerate(PHASES)}
-    return Result(measures={}, scale=time, vectors=vectors, folder=None)
+QUADRATURE = (10.0, 72.5, 135.0, 197.5)      # ps, rises of i, q, ib and qb, exact spacing
 
 
-def test_settled_period_starts_on_the_source_edge():
-    stop = SETTLE + 2 * PERIOD * 1e-12
-    time, waves = settled_period(phase_run(stop))
-    assert time[0] == 0.0 and time[-1] == pytest.approx(PERIOD * 1e-12)
-    # q lags i by a quarter period: i rises through 0.35 V at 0, q at 62.5 ps
-    assert waves["i"][0] == pytest.approx(0.35, abs=1e-3)
-    assert np.interp(62.5e-12, time, waves["q"]) == pytest.approx(0.35, abs=2e-3)
-    assert waves["qb"][0] == pytest.approx(0.65, abs=1e-3)
-    for wave in waves.values():
-        assert wave[0] == wave[-1]
+def curve(duty=None, phases=None):
+    duty = np.zeros(CODES) if duty is None else duty
+    phases = np.tile(QUADRATURE, (CODES, 1)) if phases is None else phases
+    return curve_figures(ramp(), duty, phases)
 
 
-def test_unsettled_phases_fail():
-    with pytest.raises(SimulationError, match="not settled"):
-        settled_period(phase_run(SETTLE + 2 * PERIOD * 1e-12, drift=0.3 / (PERIOD * 1e-12)))
+def test_figures_of_a_perfect_curve():
+    figures = curve()
+    assert figures["pi_codes"] == 64
+    assert figures["pi_periods"] == pytest.approx(1.0)
+    assert figures["pi_nonmonotonic_steps"] == 0
+    assert figures["pi_inl_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["pi_step_min_ps"] == pytest.approx(STEP)
+    assert figures["pi_step_max_ps"] == pytest.approx(STEP)
+    assert figures["pi_tphase_ps"] == pytest.approx(OFFSET)
+    assert figures["pi_quad_error_ps"] == pytest.approx(0.0, abs=1e-9)
+    for name in ("i_q", "q_ib", "ib_qb", "qb_i"):
+        assert figures[f"pi_spacing_{name}_ps"] == pytest.approx(62.5)
 
 
-def test_short_phase_run_fails():
-    with pytest.raises(SimulationError, match="ended"):
-        settled_period(phase_run(SETTLE + 1.5 * PERIOD * 1e-12))
+def test_figures_of_a_bent_curve():
+    delays = ramp()
+    delays[20:] = np.mod(delays[20:] + 1.5, PERIOD)       # step 19 to 20 is 1.5 ps long, the wrap 1.5 ps short
+    figures = curve_figures(delays, np.zeros(CODES), np.tile(QUADRATURE, (CODES, 1)))
+    assert figures["pi_step_max_ps"] == pytest.approx(STEP + 1.5)
+    assert figures["pi_step_min_ps"] == pytest.approx(STEP - 1.5)
+    assert figures["pi_codes"] == 64
 
 
-# ============================================================================
-# Held codes
-# ============================================================================
+@pytest.mark.parametrize("first,second", [(3.0, -5.0), (-5.0, 3.0)])
+def test_duty_keeps_the_sign_of_the_worst(first, second):
+    duty = np.zeros(CODES)
+    duty[5], duty[50] = first, second
+    figures = curve(duty=duty)
+    assert figures["pi_dcd_ps"] == pytest.approx(5.0)
+    assert figures["pi_dcd_signed_ps"] == pytest.approx(-5.0)
 
-def test_held_codes_are_read_in_their_last_period(tmp_path):
-    from blockruns import pi as block
-    from spice import Corner
-    (tmp_path / "header.spice").write_text(".temp 25\n")
-    (tmp_path / "cells.spice").write_text(".subckt slicer a\n.ends\n.subckt div2 a\n.ends\n")
-    corner = Corner(name="tt", process="tt", vdd=0.7, temp=25, rscale=1, cscale=1, wire=1,
-                    header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
-    time = np.linspace(0, block.PERIOD, 5)
-    phases = block.Phases(time=time, waves={phase: np.zeros(5) for phase in block.PHASES},
-                          rises=np.zeros(4), supply=0.0)
-    reads = {}
-    for periods in (2, 8):
-        deck = block.stepped_deck("held", [[0, 1, 2]], corner, phases, hold=periods * block.PERIOD)
-        found = re.findall(r"ckrise(\d)_0 .* td=(\S+)", deck.body)
-        reads[periods] = [float(value) for _, value in found]
-        assert deck.stop == pytest.approx(block.START + 3 * periods * block.PERIOD + block.PERIOD / 2)
-    # Two periods read the second; eight read the eighth, six periods later
-    for step in range(3):
-        assert reads[2][step] == pytest.approx(block.START + (2 * step + 0.5) * block.PERIOD, rel=1e-5)
-        assert reads[8][step] == pytest.approx(block.START + (8 * step + 6.5) * block.PERIOD, rel=1e-5)
+
+@pytest.mark.parametrize("bent", [3, 60])
+def test_spacings_come_from_the_worst_code(bent):
+    phases = np.tile(QUADRATURE, (CODES, 1))
+    phases[bent, 1] += 4.0                                 # q late by 4 ps at one code
+    phases[63 - bent, 2] += 1.0                            # ib late by 1 ps at another
+    figures = curve(phases=phases)
+    assert figures["pi_quad_error_ps"] == pytest.approx(4.0)
+    assert figures["pi_spacing_i_q_ps"] == pytest.approx(66.5)
+    assert figures["pi_spacing_q_ib_ps"] == pytest.approx(58.5)
+    assert figures["pi_spacing_ib_qb_ps"] == pytest.approx(62.5)
+
+
+@pytest.mark.parametrize("field", ["delays", "duty", "phases"])
+@pytest.mark.parametrize("fault", ["short", "nan"])
+def test_figures_of_a_garbled_curve_fail(field, fault):
+    inputs = {"delays": ramp(), "duty": np.zeros(CODES), "phases": np.tile(QUADRATURE, (CODES, 1))}
+    if fault == "short":
+        inputs[field] = inputs[field][:-1]
+    else:
+        inputs[field] = np.array(inputs[field], dtype=float)
+        inputs[field].flat[7] = np.nan
+    with pytest.raises(ValueError):
+        curve_figures(inputs["delays"], inputs["duty"], inputs["phases"])

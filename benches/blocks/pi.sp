@@ -56,6 +56,13 @@ Xse   0 vdd ck   tpe tne qe qbe  vdd 0  slicer
 Xso   0 vdd ckb  tpo tno qo qbo  vdd 0  slicer
 Xdv   ck  0  dq  dqb  vdd 0  div2
 
+* Latches of rxbit, two on ck and three on ckb
+Xre   qe   ckb  ye   vdd 0  latch
+Xrc1  0    ck   rc1  vdd 0  latch
+Xrc2  rc1  ckb  rc2  vdd 0  latch
+Xrc3  rc2  ck   rc3  vdd 0  latch
+Xrc4  rc3  ckb  rc4  vdd 0  latch
+
 * The duty loop settles over some 16 periods from its operating point, so
 * each code's edges are read after 4.75 ns.
 .tran 0.5p 5.3n 0 1p
