@@ -239,6 +239,12 @@ class Plan:
         return self.start + self.steps * self.hold + PERIOD / 2
 
 
+def after_read(name, node, level, edge, read):
+    """A crossing's time after read. ngspice prints a time to six digits, a tenth of a ps past 10 ns."""
+    return (f".meas tran {name} trig at={read:.9g} "
+            f"targ v({node}) val={level:.4f} {edge} td={read:.9g}")
+
+
 def curve_deck(name, plan, corner, far_end, path_index=None, max_step=MAX_STEP):
     """The tree fed at its pad with the plan's interpolators on its near ports.
 
@@ -255,14 +261,14 @@ def curve_deck(name, plan, corner, far_end, path_index=None, max_step=MAX_STEP):
         blocks.append(interpolator(index, nodes))
         for step in range(len(codes) - 1):
             read = read_time(step, plan.start, plan.hold)
-            measures_lines.append(f".meas tran ckrise{step}_{index} when v(ck{index})={half:.4f} rise=1 td={read:.6g}")
+            measures_lines.append(after_read(f"ckrise{step}_{index}", f"ck{index}", half, "rise=1", read))
             for count in (1, 2):
-                measures_lines.append(f".meas tran ckfall{step}_{index}_{count} when v(ck{index})={half:.4f} "
-                                      f"fall={count} td={read:.6g}")
+                measures_lines.append(after_read(f"ckfall{step}_{index}_{count}", f"ck{index}", half,
+                                                 f"fall={count}", read))
     for step in range(plan.steps):
         read = read_time(step, plan.start, plan.hold)
         for phase in PHASES:
-            measures_lines.append(f".meas tran {phase}rise{step} when v({phase})={half:.4f} rise=1 td={read:.6g}")
+            measures_lines.append(after_read(f"{phase}rise{step}", phase, half, "rise=1", read))
     body = CURVE_RUN.format(vdd=f"{corner.vdd:g}", pad=pad_source(*far_end),
                             near=NEAR - len(plan.groups), interpolators="\n".join(blocks),
                             control_ics=" ".join(f"v(xpd{i}.dc)={half:.4f}" for i in range(len(plan.groups))),
@@ -288,19 +294,24 @@ def first_fall_after(rise, falls):
 
 
 def run_figures(result, plan):
-    """Delay and duty error of each code read in a run, and the four phases' rises at its read, in ps."""
+    """Delay and duty error of each code read in a run, and the four phases' rises at its read, in ps.
+
+    Each measure is the crossing's time after its read time.
+    """
     found = result.measures
     origin = ORIGIN * 1e12
     period = PERIOD * 1e12
     figures = {}
     for index, codes in enumerate(plan.groups):
         for step, code in enumerate(codes[1:]):
-            rise = found[f"ckrise{step}_{index}"] * 1e12
-            fall = first_fall_after(rise, [found[f"ckfall{step}_{index}_{count}"] * 1e12 for count in (1, 2)])
-            phases = np.mod(np.array([found[f"{phase}rise{step}"] for phase in PHASES]) * 1e12 - origin, period)
+            read = read_time(step, plan.start, plan.hold) * 1e12
+            rise = read + found[f"ckrise{step}_{index}"] * 1e12
+            falls = [read + found[f"ckfall{step}_{index}_{count}"] * 1e12 for count in (1, 2)]
+            fall = first_fall_after(rise, falls)
+            phases = np.array([found[f"{phase}rise{step}"] for phase in PHASES]) * 1e12
             figures[code] = {"delay": float(np.mod(rise - origin, period)),
                              "duty": float(fall - rise - period / 2),
-                             "phases": phases, "rise": rise}
+                             "phases": np.mod(read + phases - origin, period), "rise": rise}
     return figures
 
 

@@ -220,23 +220,36 @@ def test_fall_after_the_rise_in_both_orders():
         block.first_fall_after(100.0, [40.0, None])
 
 
+READ = block.read_time(0, 3e-9, block.HOLD) * 1e12      # ps, 3125 ps
+
+
 def run_of(rise, falls):
-    """A one-code run's measures in s from ps."""
-    measures = {"ckrise0_0": rise * 1e-12, "ckfall0_0_1": falls[0] * 1e-12, "ckfall0_0_2": falls[1] * 1e-12}
-    for name, rise_at in zip(block.PHASES, (3010.0, 3072.5, 3135.0, 3197.5)):
-        measures[f"{name}rise0"] = rise_at * 1e-12
+    """A one-code run's measures, each in s after the read, from crossings in ps."""
+    measures = {"ckrise0_0": (rise - READ) * 1e-12, "ckfall0_0_1": (falls[0] - READ) * 1e-12,
+                "ckfall0_0_2": (falls[1] - READ) * 1e-12}
+    for name, rise_at in zip(block.PHASES, (3135.0, 3197.5, 3260.0, 3322.5)):
+        measures[f"{name}rise0"] = (rise_at - READ) * 1e-12
     return Result(measures=measures, scale=None, vectors={}, folder=None)
 
 
-@pytest.mark.parametrize("rise,falls,delay,duty", [(3100.0, (3228.0, 3478.0), 92.5, 3.0),
-                                                   (3240.0, (3112.0, 3362.0), 232.5, -3.0)])
+@pytest.mark.parametrize("rise,falls,delay,duty", [(3225.0, (3353.0, 3603.0), 217.5, 3.0),
+                                                   (3365.0, (3237.0, 3487.0), 107.5, -3.0)])
 def test_run_figures(rise, falls, delay, duty):
     plan = block.Plan(groups=[[4, 5]], start=3e-9)
     figures = block.run_figures(run_of(rise, falls), plan)
     assert list(figures) == [5]
     assert figures[5]["delay"] == pytest.approx(delay)
     assert figures[5]["duty"] == pytest.approx(duty)
-    assert figures[5]["phases"] == pytest.approx([2.5, 65.0, 127.5, 190.0])
+    assert figures[5]["phases"] == pytest.approx([127.5, 190.0, 2.5, 65.0])
+
+
+def test_deck_measures_from_the_read_time(corner):
+    plan = block.Plan(groups=[[4, 5, 6]], start=3e-9)
+    deck = block.curve_deck("pi_curve0", plan, corner, block.far_end_clock(smooth_steps()))
+    found = re.findall(r"\.meas tran ckrise(\d)_0 trig at=(\S+) targ v\(ck0\) val=0.3500 rise=1 td=(\S+)", deck.body)
+    assert [int(step) for step, _, _ in found] == [0, 1]
+    assert [float(at) for _, at, _ in found] == pytest.approx([READ * 1e-12, READ * 1e-12 + 2 * block.PERIOD])
+    assert all(at == td for _, at, td in found)
 
 
 def test_run_figures_with_a_missing_measure_fail():

@@ -103,12 +103,13 @@ trained instant on each side and stays out of the bathtub opening. The
 `model` bench trains 16 bits whose skews lie on the quarter-code grid from
 -0.5 to +0.5 UI with the RTL under cocotb, and prints beside it the model's
 own training, which follows the same rules, at all 129 quarter-code skews.
-The `pi`, `model` and `lane` benches share one interpolator curve at a 1 ps
-step, and the `model` and `lane` benches the same block runs: a run that one
-bench has made is read by the others from `build/spice/`, under a key of its
-deck and of the subcircuits that the deck reaches. The `pi` bench's duty
-figure is read with each code held two periods, while the interpolator's
-duty loop settles over several, and the model takes it as read. With each
+The `model` and `lane` benches each make their own block runs. From commit
+3dcf14f on, each measures the interpolator curve behind
+the real clock receiver, quadrature and tree, fed at the clock pad through
+50 ohm by the corner's far-end clock, and the `model` bench prints the
+interpolator rows (`doc/failures/pi-curve-real-tree.md`). The duty figure is
+read with each code held two periods, while the interpolator's duty loop
+settles over several, and the model takes it as read. With each
 code held eight periods (`make duty-held` on dcedcbc, transistors) the
 settled duty error is 0.70, 2.10 and -1.80 ps at tt, ss and ff. The odd eye
 at ss is the narrower because the duty loop's trim stage adds jitter to the
@@ -184,9 +185,9 @@ The commands are given in the following table.
 | `make logic` | runs the logic bench, the cocotb cases around the model under Icarus |
 | `make model-case` | writes the committed tt model case `tests/cases/model_tt.json` from a model bench run |
 | `make block BENCH=blk_div2 CORNER=ss` | runs one block deck of `benches/blocks/design.toml` |
-| `make crossed BENCH=blk_div2` | runs one block deck, or the pi bench with `BENCH=pi`, at the four crossed corners of `benches/blocks/crossed.toml` |
-| `make duty-held CORNER=ss` | runs the pi bench with each code held eight periods, so that the duty loop settles before the duty is read |
-| `make drift` | runs the pi bench at 0 and 110 °C at tt, ss and ff and prints the receive clock path's delay and drift |
+| `make crossed BENCH=blk_div2` | runs one block deck, or the pi command bench with `BENCH=pi`, at the four crossed corners of `benches/blocks/crossed.toml` |
+| `make duty-held CORNER=ss` | runs the pi command bench of `benches/blocks/design.toml` with each code held eight periods, so that the duty loop settles before the duty is read |
+| `make drift` | runs the pi command bench of `benches/blocks/design.toml` at 0 and 110 °C at tt, ss and ff and prints the receive clock path's delay and drift |
 | `make scan-span CORNER=ss` | runs the slicer bench with the scan DAC's thresholds at codes 0, 63, 64 and 127, which the sign-off run leaves out |
 | `make plots`, `make eye CORNER=ss` | writes the training trace and a lane eye plot |
 
@@ -203,7 +204,7 @@ The folders are listed in the following table.
 | `channel/` | `trace3.sp`, three coupled 6 mm lines, and the plot script |
 | `rtl/` | the logic, one SystemVerilog module a file |
 | `cosim/` | the lane's emulation from the model that the RTL trains against under cocotb |
-| `benches/` | the sign-off benches (`channel.py`, `slicer.py`, `slicer_mc.py`, `pi.py`, `lane.py` as `model` and `lane`, `logic.py`), plot scripts, and block decks in `benches/blocks/` |
+| `benches/` | the sign-off benches (`channel.py`, `slicer.py`, `slicer_mc.py`, `lane.py` as `model` and `lane`, `logic.py`), the interpolator curve on its own (`pi.py`), plot scripts, and block decks in `benches/blocks/` |
 | `blockruns/` | block simulations shared by the benches |
 | `model/` | the link model: step-response eye, training, peak distortion, bathtub |
 | `measure/` | measurement code: eye, bits, lane, energy, interpolator, slicer, channel |
