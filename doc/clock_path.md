@@ -12,12 +12,12 @@ same amount.
 
 The path is measured in the six parts given in the following table, each
 from the mid-swing crossing of its input to that of its output. The pad is
-node `f2` of the `pi` bench, the far end of the clock line, where the
-receiver's termination and pad capacitance sit.
+node `clkpad` of the interpolator curve's run, the far end of the clock line,
+where the receiver's termination and pad capacitance sit.
 
 | part | from | to | content |
 |---|---|---|---|
-| clkrx | pad `f2`, rising | `clkrx` output `ck`, falling | input coupling, self-biased inverter |
+| clkrx | pad `clkpad`, rising | `clkrx` output `ck`, falling | input coupling, self-biased inverter |
 | quad | `ck`, falling | first chain's output `ia`, falling | two-pole low-pass with its inverting buffer, RC-CR, coupling, five limiter stages |
 | average | `ia`, falling | averaged node `is`, falling | two resistors that sum neighbouring phases into 20 fF |
 | limiter | `is`, falling | quadrature output `i`, rising | coupling and the averaged chain's limiter stages |
@@ -30,11 +30,12 @@ leave through the same mux, predriver and driver cells, are outside it.
 
 ## 2 Measurement
 
-The `pi` bench prints the path at its corner. The clock lane run writes the
-pad, the receiver output, the quadrature output and the tree output, and the
-code run that holds code 0 writes the tree output, the interpolator's line a
-and its blend node. Each of these nodes is read at the mid-swing of its own
-settled period, and the interpolator's `ck` at half the supply.
+The `model` bench and the pi command bench print the path at their corner.
+The curve's run writes the pad, the receiver output, the quadrature output,
+the tree output, and the line a and blend node of the interpolator that reads
+code 0. Each of these nodes is read at the mid-swing of the period that holds
+code 0's `ck` rise and the period before, and the interpolator's `ck` at half
+the supply.
 
 The path is followed back from the `ck` rise at code 0, one stage at a time.
 Each stage is read from the one input crossing in a window of one period
@@ -46,7 +47,7 @@ their windows reach a quarter period past the output crossing. The `clkrx` outpu
 tt and 25 °C. A missing or doubled crossing fails the bench, and so does a
 CMOS stage read as three quarters of a period or more, which is how a stage
 read on a wrapped edge shows. The sum is checked against the phase of `ck`
-at code 0 after the source edge (`tphase_ps`) to 0.5 ps, which catches a
+at code 0 after the source edge (`pi_tphase_ps`) to 0.5 ps, which catches a
 stage read on the wrong edge on the interpolator's side but not one a whole
 period off. The pad's phase comes from the same stages, so a stage read on
 the wrong edge on the pad's side is not caught, which is listed in
@@ -67,7 +68,7 @@ The bench prints the figures given in the following table.
 
 ## 3 Drift from 0 to 110 °C
 
-`make drift` runs `signoff sim signoff/maulinkmargin.toml pi --corner C --at
+`make drift` runs `signoff sim benches/blocks/design.toml pi --corner C --at
 temp=T` for C of tt, ss and ff and T of 0 and 110 °C, and prints the table
 below from the bench's printout. `signoff sim` honours `--at temp` for this
 command bench. It writes `.temp 0.0` or `.temp 110.0` in the corner's header
