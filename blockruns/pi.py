@@ -368,7 +368,7 @@ def receive_path(result, index, end, window):
 # pays for a tree and its settling, and each interpolator for the settling.
 INTERPOLATORS = 4
 RUNS          = 1
-START         = 3e-9            # s, the tree starts and each duty loop settles from zero
+START         = 5.5e-9          # s, the tree starts and each duty loop settles from zero, the quadrature last at ss
 
 
 def plans(hold=HOLD, runs=RUNS, interpolators=INTERPOLATORS, start=START):
