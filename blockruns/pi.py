@@ -364,10 +364,13 @@ def receive_path(result, index, end, window):
 # Curve
 # ============================================================================
 
-# One run of four interpolators, 16 codes each, costs the least. Each run
-# pays for a tree and its settling, and each interpolator for the settling.
-INTERPOLATORS = 4
-RUNS          = 1
+# One run of four interpolators, 16 codes each, costs the least CPU, since
+# each run pays for a tree and its settling. Two runs of two side by side cost
+# about a sixth more and end in about half the time, which the sign-off run's
+# longest path, the lane bench and the model-row fault's rerun, needs within
+# the CI machine's wall-clock limit.
+INTERPOLATORS = 2
+RUNS          = 2
 START         = 5.5e-9          # s, the tree starts and each duty loop settles from zero, the quadrature last at ss
 
 
