@@ -12,18 +12,18 @@ The curve now runs behind the real tree. A bench source through 50 ohm drives th
 
 ## 2 Curves compared
 
-The replayed and the new curve are compared in the following table, with the deskew error that the model bench trains on each. The replayed figures come from the pi and model benches of the clean-clone run of c47e8a2. The new ones come from `signoff sim signoff/maulinkmargin.toml model --corner C`, at tt on dd7a1fd, whose first code stepped after 3 ns, and at ss and ff on d206167, which steps it after 5.5 ns (section 3). All are transistors at a 1 ps largest step.
+The replayed and the new curve are compared in the following table, with the deskew error that the model bench trains on each. The replayed figures come from the pi and model benches of the clean-clone run of c47e8a2. The new ones come from `signoff sim signoff/maulinkmargin.toml model --corner C` on d206167, which steps the first code after 5.5 ns (section 3). All are transistors at a 1 ps largest step.
 
 | figure | tt replayed | tt new | ss replayed | ss new | ff replayed | ff new |
 |---|---|---|---|---|---|---|
 | INL | 3.87 ps | 3.28 ps | 5.53 ps | 5.57 ps | 6.49 ps | 6.75 ps |
-| smallest step | 2.48 ps | 2.58 ps | 2.03 ps | 2.25 ps | 1.51 ps | 1.51 ps |
+| smallest step | 2.48 ps | 2.61 ps | 2.03 ps | 2.25 ps | 1.51 ps | 1.51 ps |
 | largest step | not printed | 5.61 ps | not printed | 6.49 ps | not printed | 7.38 ps |
 | non-monotonic steps | 0 | 0 | 0 | 0 | 0 | 0 |
 | ck duty error, codes held two periods | 3.95 ps | 2.07 ps | 4.37 ps | 4.38 ps | 10.05 ps | 9.52 ps |
-| quadrature spacing error | 1.49 ps | 1.10 ps | 6.51 ps | 6.36 ps | 0.75 ps | 0.95 ps |
+| quadrature spacing error | 1.49 ps | 1.08 ps | 6.51 ps | 6.36 ps | 0.75 ps | 0.95 ps |
 | receive clock path, pad to ck at code 0 | 358.5 ps | 357.3 ps | 498.4 ps | 495.4 ps | 242.6 ps | 242.5 ps |
-| deskew error, 16 bits trained by the RTL | 7.28 ps | 4.35 ps | 11.22 ps | 9.53 ps | 10.68 ps | 12.07 ps |
+| deskew error, 16 bits trained by the RTL | 7.28 ps | 3.78 ps | 11.22 ps | 9.53 ps | 10.68 ps | 12.07 ps |
 
 The new curve moves INL by less than 0.6 ps and the clock path by less than 3.1 ps. Its duty errors are all positive. The duty error at tt falls from 3.95 to 2.07 ps. The new curve pairs each rise with the fall that follows it and reads every code after a one-code step, and the replayed one did neither. Which of the two moved the figure was not separated.
 
@@ -35,7 +35,7 @@ With the first code stepping after 3 ns, the curve at ss printed INL 7.64 ps, tw
 
 ## 4 Cost
 
-The curve costs 15 to 21 CPU minutes a corner, three to four times its share of 4 to 5. The measured interpolator with its slicers, ÷2 and latches costs about 0.28 CPU minutes a simulated ns at a 1 ps step under the machine's load, and the tree about 0.24. Reading 64 codes held two periods each is 32 interpolator-ns on its own, 7 to 9 CPU minutes, before the tree and the settling. No variant below meets the share without a coarser step.
+The curve costs 19 to 21 CPU minutes a corner, three to four times its share of 4 to 5. The measured interpolator with its slicers, ÷2 and latches costs about 0.28 CPU minutes a simulated ns at a 1 ps step under the machine's load, and the tree about 0.24. Reading 64 codes held two periods each is 32 interpolator-ns on its own, 7 to 9 CPU minutes, before the tree and the settling. No variant below meets the share without a coarser step.
 
 The full curves at tt are given in the following table (`python3 benches/pi.py` as the pi command bench of `benches/blocks/design.toml`, `/tmp` trial runs on the working tree before 3dcf14f, whose decks differ from it in instance names only, transistors). The CPU minutes are those of the curve's ngspice run alone.
 
@@ -49,6 +49,7 @@ In the model bench the curve's run cost the CPU minutes given in the following t
 | corner | commit | settling | curve CPU minutes | bench CPU minutes | bench wall minutes |
 |---|---|---|---|---|---|
 | tt | dd7a1fd | 3 ns | 16.42 | 33.54 | 26.38 |
+| tt | d206167 | 5.5 ns | 19.36 | 35.59 | 24.74 |
 | ss | dd7a1fd | 3 ns | 14.81 | 27.17 | 25.44 |
 | ss | d206167 | 5.5 ns | 19.12 | 31.17 | 27.93 |
 | ff | d206167 | 5.5 ns | 21.42 | 36.27 | 29.99 |
