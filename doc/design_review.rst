@@ -10,7 +10,9 @@ Design review
 
 The plan of the data slice was reviewed twice before design work. The
 first review found R1 to R17, the second the cases S1 to S3. The first lane
-was reviewed after it landed and gave L1 to L19. This table keeps
+was reviewed after it landed and gave L1 to L19. The tree that closed the
+logic, the model bench and the three corners was reviewed next and gave M1
+to M15, and the plan's change after it P1 to P5. This table keeps
 each failing case, its severity, the fix, the test or run that covers it and
 its state in the current tree. A state of *open* names the entry in
 ``signoff/pending`` that keeps it visible.
@@ -37,7 +39,7 @@ The findings and their coverage are listed in the following table.
      - Linear AC-coupled ``clkrx``, two-pole low-pass, limiters after the
        RC-CR, four phase paths of equal depth.
      - ``pi`` bench through the whole clock lane, ``pi_inl`` at every corner.
-     - Built: linear clkrx, buffered two-pole low-pass, RC-CR, limiter chains of five stages for every phase. ``pi`` bench through the whole clock lane: INL 5.00, 8.57 and 9.67 ps at tt, ss and ff, monotonic at tt and ff. One step of -0.17 ps at ss is open in ``signoff/pending``.
+     - Built: linear clkrx, buffered two-pole low-pass, RC-CR, limiter chains of five stages for every phase, phase-averaged quadrature. The ``model`` bench measures the curve behind the real clock receiver, quadrature and tree: INL 3.28, 5.57 and 6.75 ps at tt, ss and ff, no non-monotonic step, in the clean-clone run of 91da359 (transistors).
    * - R2
      - The scan slicer fed the 500 MHz logic directly and centred an eye
        29 ps off.
@@ -46,13 +48,13 @@ The findings and their coverage are listed in the following table.
        dummy slicer and dummy divider for equal interpolator load.
      - ``lane`` prints the scan slicer's disagreements with the data slicer.
        The cocotb framing of scan words belongs to the logic.
-     - Built: scan demux4 on its own divider chain, dummy slicer on the scan ckb, dummy divider on the scan chain. ``lane`` reports 0 disagreements of 76 at tt and ss between the scan and the even data slicer. The logic bench frames scan words as ``demux4`` does, with a random divider start state a bit (``cosim``).
+     - Built: scan demux4 on its own divider chain, dummy slicer on the scan ckb, dummy divider on the scan chain. ``lane`` reports 0 disagreements of 76, 72 and 72 at tt, ss and ff between the scan and the even data slicer in the clean-clone run of 91da359. The logic bench frames scan words as ``demux4`` does, with a random divider start state a bit (``cosim``).
    * - R3
      - The centring budget summed to 15 to 18 ps against 12 ps.
      - serious
      - INL target 2.5 ps, quarter-code edges, one rounding, 1.5 x INL.
      - ``deskew`` row of the ``model`` bench, skews in quarter-code steps.
-     - Built: quarter-code edges and one rounding in the RTL's deskew, equal to the model's training in the unit test. ``deskew`` row of the ``model`` bench: 11.19, 13.20 and 20.24 ps for the worst of 16 bits at tt, ss and ff (first attempt), and 12.97, 15.16 and 21.68 ps for the model's own training at 129 skews, open in ``signoff/pending``.
+     - Open (``deskew`` at ff). Quarter-code edges and one rounding in the RTL's deskew, equal to the model's training in the unit tests. In the clean-clone run of 91da359 the ``deskew`` row read 5.38, 11.41 and 38.61 ps at tt, ss and ff, the worst of the RTL's 16 grid bits and the model's own training at 129 grid and 128 off-grid skews. At ff one RTL bit was centred at code 7 (failure note on one bit of the RTL's deskew at ff), and the model's own training read 13.15 ps, above 12 ps because the curve's INL and duty error at ff exceed the budget's terms.
    * - R4
      - The forwarded clock's duty error lands on the odd slicer.
      - serious
@@ -79,7 +81,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - Training at each corner against that corner's model.
      - ``lane`` finds its codes on the model of its own corner.
-     - Built: the ``model`` and ``lane`` benches run the RTL's training under cocotb in Icarus on the model of their own corner, and the lane runs on the trim, data and scan codes that the RTL found. ``prbs7_errors``: 0 errors in 136 bits at tt and ss, the ff lane not yet run to its end on this tree.
+     - Built: the ``model`` and ``lane`` benches run the RTL's training under cocotb in Icarus on the model of their own corner, and the lane runs on the trim, data and scan codes that the RTL found. ``prbs7_errors``: 0 errors in 136 bits at tt, ss and ff in the clean-clone run of 91da359.
    * - R8
      - Deskew on the 64-code circle can centre on the crossing.
      - serious
@@ -98,7 +100,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Own supplies for the bit, the clock lane and the neighbours.
      - ``energy`` row from the ``lane`` bench.
-     - Built: supplies vddbit, vddclk and vddnbr in ``lane.sp``, energy as (E_bit + E_clock/16) over the compared bits: 0.322 pJ/bit at tt on transistors.
+     - Built: supplies vddbit, vddclk and vddnbr in ``lane.sp``, energy as (E_bit + E_clock/16) over the compared bits: 0.338 pJ/bit at tt on transistors in the clean-clone run of 91da359.
    * - R11
      - Signed or wrapped figures pass a lone bound.
      - moderate
@@ -134,13 +136,13 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Benches and corners side by side, no circuit fault on the lane.
      - CI time of each landing.
-     - Fixed: the whole ``.ci/run`` took 101 minutes on 8 cores and 494 CPU minutes in the run first recorded in this row. On a clean clone of c47e8a2 it took 39 minutes and 158 CPU minutes, inside the 200 that it must fit, with benches and corners side by side under machine-wide core slots and no circuit fault on the lane (review row L17).
+     - Open (``run-cost``). The whole ``.ci/run`` took 101 minutes on 8 cores and 494 CPU minutes in the run first recorded in this row, and 39 minutes and 158 CPU minutes on c47e8a2, when benches read each other's runs. With every bench making its own runs, the clean-clone run of 91da359 took 75 minutes and 325 CPU minutes, over the 180 of architecture section 6.
    * - R17
      - The timing margin was undefined.
      - moderate
      - Bathtub opening at 1e-12 at the effective threshold.
      - ``timing_margin`` (stretch) and the model's bathtub unit test.
-     - Built: ``timing_margin`` from the ``model`` bench, 0.574, 0.631 and 0.550 UI at tt, ss and ff (stretch, estimate), with the margin about the trained point printed beside it.
+     - Built: ``timing_margin`` from the ``model`` bench, 0.648, 0.641 and 0.585 UI at tt, ss and ff (stretch, estimate) in the clean-clone run of 91da359, with the margin about the trained point printed beside it.
    * - S1
      - Offset calibration shorts both slicer inputs to Vref, but no block
        held a switch, so the built slice could not calibrate.
@@ -180,25 +182,25 @@ The findings and their coverage are listed in the following table.
      - serious
      - Vref from a DC run of driver, trace, pad and termination in each bench.
      - ``slicer_offset`` at the lane's own common mode.
-     - Fixed: every bench takes Vref from an operating point of txdata, trace, pads and terminations at its corner, 120.4, 109.4 and 130.2 mV at tt, ss and ff. ``slicer_offset``: at most 2.69 mV over both signs at tt, ss and ff, and 3.06 mV over the 10 mismatch seeds at tt.
+     - Fixed: every bench takes Vref from an operating point of txdata, trace, pads and terminations at its corner, 120.4, 109.4 and 130.2 mV at tt, ss and ff. ``slicer_offset``: at most 2.53 mV over both signs at tt, ss and ff, and 2.93 mV over the 10 mismatch seeds at tt, in the clean-clone run of 91da359.
    * - L3
      - Agreement compared model and transistor eyes on different bits.
      - serious
      - The model eye on exactly the transistor eye's bits and history.
      - ``height_agreement``, ``width_agreement``.
-     - Fixed: the model's eye takes the transistor eye's bit slots and preceding bits. Height agreement 1.9, 3.7 and 7.5 %, width agreement 0.7, 23.1 and 5.8 % at tt, ss and ff in the clean-clone run of bf2b9d2, where the odd slicer's clock at ss carries the duty loop's jitter, which the model does not (``width_agreement`` open).
+     - Fixed: the model's eye takes the transistor eye's bit slots and preceding bits, and each phase is compared with the same phase (M8). In the clean-clone run of 91da359 height agreement read 6.03, 18.38 and 26.93 % and width agreement 0.47, 22.45 and 5.12 % at tt, ss and ff, the odd phase the worse in both missed rows (``height_agreement`` at ff and ``width_agreement`` at ss open).
    * - L4
      - The odd eye was probed at the even slicer's input.
      - moderate
      - Each phase judged at its own slicer input, the worse reported.
      - ``eye_height``, ``eye_width``.
-     - Fixed: the lane records ``inpo``, judges dck samples on ``inpe`` and dckb samples on ``inpo`` and reports the worse. 137.9 mV and 0.821 UI at tt, 134.7 mV and 0.665 UI at ss, 109.0 mV and 0.756 UI at ff, the worse slicer, in the clean-clone run of bf2b9d2.
+     - Fixed: the lane records ``inpo``, judges dck samples on ``inpe`` and dckb samples on ``inpo`` and reports the worse. 128.5 mV and 0.822 UI at tt, 117.3 mV and 0.668 UI at ss, 101.5 mV and 0.762 UI at ff, the worse slicer, in the clean-clone run of 91da359.
    * - L5
      - The interpolator rows ran at a 2 ps step with one crossing a code.
      - moderate
      - 1 ps or finer, or several crossings averaged a code.
      - ``pi_monotonic``, ``pi_inl``, both steps in a failure note.
-     - Fixed: the pi bench runs the interpolator curve at a 1 ps step. The curve replays the settled clock lane's phases into four runs of 16 codes, which settle ten periods first. At 1 and 2 ps the INL is 5.08 and 5.18 ps at tt, 8.51 and 8.49 ps at ss, 9.72 and 9.75 ps at ff, with no non-monotonic step (failure note on the interpolator's time step). The model and lane benches read the pi bench's 1 ps curve from the shared runs.
+     - Fixed: the curve runs at a 1 ps largest step, behind the real tree. At tt a 2 ps step moved INL by 0.02 ps and the smallest step by 0.01 ps and would halve the curve's cost, but the curve stays at 1 ps (failure note on the real-tree curve).
    * - L6
      - The lane's measurement code had no test and took the eye's shift from the highest eye.
      - moderate
@@ -210,25 +212,25 @@ The findings and their coverage are listed in the following table.
      - serious
      - No block run that nothing reads, one ngspice process a core overall.
      - CI wall and CPU time of each landing.
-     - Fixed: the slicer bench keeps calibration and offset, the block decks left the sign-off run for a design configuration, and every ngspice run takes a machine-wide core slot. The runner's control section quits, which had doubled every analysis, the interpolator curve replays the settled clock lane's phases, and the slicer searches run at a 2 ps step. Runs are now shared between benches under a key of their deck and the subcircuits it reaches, so the model bench reads the lane bench's block runs and both read the pi bench's curve, and the lane runs at a 4 ps step. The scan DAC's span, which no row or model reads, left the sign-off run for ``make scan-span``. A clean-clone ``.ci/run`` of c47e8a2 took 39 minutes on 8 cores and 158 CPU minutes, inside its budget of 200 (R16).
+     - Fixed, then reopened as M2: the slicer bench keeps calibration and offset, the block decks left the sign-off run for a design configuration, every ngspice run takes a machine-wide core slot, and the runner's control section quits. Runs are no longer shared between benches (M1), so the sign-off run pays for every block run of every bench (``run-cost``).
    * - L8
      - The receive clock path drifts after training, unmeasured.
      - serious
      - Path delay printed, drift from 0 to 110 C stated, re-centring in traffic as the first mode beyond the specification.
      - ``pi`` bench figure, datasheet.
-     - Fixed: the ``pi`` bench prints the receive clock path delay, pad to ck at code 0, in six parts. ``make drift`` on bf2b9d2, with the phase-averaged quadrature and the duty loop, gives 354.92 to 368.64 ps at tt, 493.84 to 498.42 ps at ss and 242.63 to 259.67 ps at ff from 0 to 110 C, a drift of +13.72, +4.58 and +17.03 ps (transistors). The datasheet of the clock path retrains after 20 C and names background re-centring with the scan slicer as the first mode beyond the specification, not built.
+     - Fixed: the ``model`` bench prints the receive clock path delay, pad to ck at code 0, in six parts, 357.3, 495.4 and 242.5 ps at tt, ss and ff in the clean-clone run of 91da359. ``make drift`` now runs the pi command bench of the block configuration and has not been run on the curve behind the real tree; its figures of bf2b9d2 are 354.92 to 368.64 ps at tt, 493.84 to 498.42 ps at ss and 242.63 to 259.67 ps at ff from 0 to 110 C. The datasheet of the clock path retrains after 20 C and names background re-centring with the scan slicer as the first mode beyond the specification, not built.
    * - L9
      - The interpolator's duty error, up to 26 ps at ss, lands on the odd slicer.
      - serious
      - Duty correction at the quadrature outputs, the interpolator's own part in the model.
      - ``pi`` duty figure at every corner, ``deskew``.
-     - Partly fixed (``duty-correction``). A duty loop moves ck's falling edge through a starved trim stage, and the quadrature generator averages its two limiter chains' neighbouring outputs, which took the spacing error to 1.49, 6.51 and 0.75 ps at tt, ss and ff. With each code held eight periods the settled duty error is 0.70, 2.10 and -1.80 ps (``make duty-held`` on dcedcbc, transistors). The pi bench holds each code two periods and prints 3.95, 4.37 and 10.05 ps, which the model takes as read, and ``deskew`` is met at every corner. The trim stage adds jitter to the odd slicer's clock, so ``width_agreement`` at ss is missed (failure notes on the duty loop's code steps and jitter).
+     - Partly fixed (``duty-correction``). A duty loop moves ck's falling edge through a starved trim stage, and the quadrature generator averages its two limiter chains' neighbouring outputs. In the clean-clone run of 91da359 the spacing error read 1.08, 6.36 and 0.95 ps and the duty error with codes held two periods 2.07, 4.38 and 9.52 ps at tt, ss and ff, which the model takes as read. With each code held eight periods the settled duty error was 0.70, 2.10 and -1.80 ps (``make duty-held`` on dcedcbc, transistors).
    * - L10
      - The scan slicer, loaded by both DACs, samples about 2 ps after the data slicers.
      - moderate
      - Equal DAC loading, or the scan slicer's own instant in the model.
      - Slicer aperture figure, ``deskew``.
-     - Fixed in the model: the scan slicer's sampling instant is measured with the scan DAC attached (20.93 against 19.77 ps at tt, 30.38 against 29.17 ps at ss, 14.34 against 12.39 ps at ff) and the model and the logic bench's emulation use it.
+     - Fixed in the model: the scan slicer's sampling instant is measured with the scan DAC attached (20.83 against 19.76 ps at tt, 30.18 against 29.14 ps at ss, 14.48 against 12.53 ps at ff in the clean-clone run of 91da359) and the model and the logic bench's emulation use it.
    * - L11
      - The divide-by-4 stages in rxbit were never reset.
      - serious
@@ -270,16 +272,124 @@ The findings and their coverage are listed in the following table.
      - serious
      - CPU minutes of every bench printed, a cheap interpolator curve, the model-row fault where its rerun is short.
      - ``.ci/run`` prints wall and CPU time.
-     - Fixed: ``.ci/run`` prints its wall and CPU time, every bench prints its CPU minutes, and the README records them. The interpolator curve at 1 ps costs about 7 to 9 CPU minutes a corner with the duty loop and is made once for the pi, model and lane benches. The model-row fault slips the scan DAC's reference, so its rerun is the scan slicer's runs and the model, 17.2 CPU minutes at three corners, against 33.7 for the earlier fault in the duty loop's replica, whose rerun held the interpolator's code runs. The logic bench polls the training for 30 us of simulation, about three times what it takes. A clean-clone ``.ci/run`` of c47e8a2 took 39 minutes on 8 cores and 158 CPU minutes, so a 2-core machine would take about 80 minutes.
+     - Open (``run-cost``): ``.ci/run`` prints its wall and CPU time, and every bench prints its CPU minutes, the model and lane benches by kind of run. The curve behind the real tree costs 20 to 22 CPU minutes a corner and is made by the model and lane benches and the model-row fault's rerun. The model-row fault is aimed at ``deskew_tt``, so its rerun is one model bench at tt. The clean-clone run of 91da359 took 75 minutes and 325 CPU minutes.
    * - L18
      - Deskew does not split the interpolator's own duty error.
      - moderate
      - The model places the odd slicer at each code's measured falling edge.
      - ``deskew`` with the per-code falling edges.
-     - Fixed in the model and the logic bench's emulation. ``deskew`` is met at tt, ss and ff with the duty loop and the averaged quadrature (7.28, 11.22 and 10.68 ps on the model benches of 96e07ea).
+     - Fixed in the model and the logic bench's emulation: the odd slicer sits at each code's measured falling edge. ``deskew`` is open at ff (R3).
    * - L19
      - A wall-clock limit in the runner failed the lane on a loaded machine.
      - serious
      - No timeout in seconds in the project's runs, never more ngspice processes than cores.
      - ``.ci/run`` on a clean clone on a loaded machine.
      - Fixed: the runner has no time limit and every ngspice run waits for one of as many machine-wide slots as there are cores, trying every slot again while all are busy. signoff's bench ``minutes`` is the only time-out. A clean-clone ``.ci/run`` beside other work on the same machine passed in 47 minutes.
+   * - M1
+     - Runs passed between benches through a store of runs, and a run that failed was kept and read again.
+     - serious
+     - No shared runs and no cache. Every bench makes its own runs in its run folder.
+     - Runner unit tests (every call runs ngspice, a failed run is never read again, no store in the runner); the ``model`` bench prints the interpolator rows from its own curve.
+     - Fixed: ``spice/ngspice.py`` keeps no store and removes a folder's earlier outputs before each run. In the clean-clone run of 91da359 the model bench's runs at tt cost 30.1 CPU minutes and the lane bench's 52.2, each its own.
+   * - M2
+     - The sign-off run was affordable only through the shared runs.
+     - serious
+     - Parts measured, then cut. Model-row fault on ``deskew_tt``. Whole run at most 180 CPU minutes.
+     - ``.ci/run`` on a clean clone prints its CPU minutes, and each bench its split by kind of run.
+     - Open (``run-cost``). The runner records each ngspice run's own CPU time and the model and lane benches print it by kind of run. The slicer searches read a threshold or a sampling instant from one transient, 5.0 against 12.6 CPU minutes at tt (failure note on the slicer searches), and the lane deck's sources change on the TX clock's edges, 10 % fewer Newton iterations (failure note on the lane transient's cost). In the clean-clone run of 91da359 the model bench took 29.5 to 32.3 CPU minutes a corner against 10, its curve 20.1 to 22.2, the lane transient 19.2 to 24.6 against 12, and the whole run 325 CPU minutes against 180.
+   * - M3
+     - The interpolator curve was driven by zero-impedance behavioural sources.
+     - serious
+     - Curve behind the real clock receiver, quadrature and tree, fed at the pad through 50 ohm.
+     - Interpolator rows at tt, ss and ff; failure note comparing both curves; the runner refuses a deck with a B, E, F, G, H or A element or a code model, and a unit test reads the decks of a channel bench run, every block deck and every cell.
+     - Fixed: a bench source through 50 ohm drives rxclk's pad with the corner's far-end clock from the link's own step responses, and two runs of two interpolators with rxbit's loads hang on the tree's near ports. Against the replayed curve the INL moved by less than 0.6 ps at every corner (failure note on the real-tree curve). In the clean-clone run of 91da359: 64 codes, no non-monotonic step and INL 3.28, 5.57 and 6.75 ps at tt, ss and ff.
+   * - M4
+     - The duty loop passes the clock lane's crosstalk onto dckb.
+     - serious
+     - Loop bandwidth well below the period rate, cause restated.
+     - ``eye_width`` at ss on the odd slicer, ``width_agreement``; pi jitter block deck with and without the slower loop.
+     - Open (``width_agreement``, fourth attempt not taken). On the pi jitter block deck at ss a 60 fF loop split between the rails lowers ckb's rms spread from 3.00 to 2.65 ps but not its peak to peak, and doubles the start-up at ss, so the 15 fF loop stays (failure note on the duty loop's bandwidth).
+   * - M5
+     - Each end trains only if the far end copies its own sequencer.
+     - serious
+     - Transmit schedule of fixed windows on each end's timer, guarded receive steps, a start stops the forwarded clock.
+     - cocotb case of two slices wired crosswise, started apart in both orders.
+     - Open: later work on the logic's two ends, not built in this tree.
+   * - M6
+     - Deskew passed on the bench's grid and failed between its points.
+     - serious
+     - Interpolator INL toward 2.5 ps at ff, skews off the grid through the model's own training.
+     - ``deskew`` at tt, ss and ff on the RTL's 16 grid skews, the model's 129 grid skews and 128 skews drawn off the grid with a fixed seed; unit test of the RTL's deskew engine on the model's counts at six off-grid skews.
+     - Open (``deskew`` at ff, ``pi-inl-target``). In the clean-clone run of 91da359 deskew read 5.38, 11.41 and 38.61 ps at tt, ss and ff. At ff one of the RTL's bits was centred at code 7 (failure note on one bit of the RTL's deskew at ff), and the model's own training read 13.10 ps on the grid and 13.15 ps off it, with the curve's INL at 6.75 ps against the 4 ps asked.
+   * - M7
+     - The logic is too large for two flow runs in a sign-off run.
+     - serious
+     - Logic held to about 15,000 cells, engines shared where it pays.
+     - Flow bench prints cells and CPU minutes.
+     - Open: later work on the logic's size and the flow, not built in this tree.
+   * - M8
+     - Agreement compared each side's worse phase, not phase with phase.
+     - moderate
+     - Agreement for each phase, the worse reported.
+     - ``height_agreement``, ``width_agreement``; unit test with unequal phases in both orders.
+     - Fixed: ``measure/lane.py`` compares even with even and odd with odd and reports the worse, and the lane prints both. The review's case reads 28.6 %. In the clean-clone run of 91da359 this showed the odd phase's height at ff 26.93 % off (``height_agreement`` open), where the comparison of the worse phases had read 7.5 %.
+   * - M9
+     - Two of the three tool rows were the project's own use of the tool.
+     - moderate
+     - ``schematic`` key in the block configurations, rows narrowed to what the tool does wrong.
+     - ``make crossed`` with a corner list; pending read line by line.
+     - Fixed: both block configurations name their schematics, ``signoff sim`` then takes a corner list and ``--at vdd``, and ``make crossed`` runs the four crossings in one list. ``tool-sim-at-vdd`` is narrowed to the refusal of rscale and cscale, and ``tool-ic-rename`` names its trigger, an instance inside rxclk named like the deck's own (the node rename alone did not keep the .ic).
+   * - M10
+     - The margin scan takes same-cycle words at frame 48, not 32.
+     - moderate
+     - Scan word one register earlier, or the datasheet states the range.
+     - Scan framing case with the scan word early and late.
+     - Open: later work on the logic, not built in this tree.
+   * - M11
+     - The logic bench cannot tell the odd slicer's flag from the scan slicer's, nor see code 63.
+     - moderate
+     - Untrimmable offsets of both signs on odd and scan slicers of other bits.
+     - Offset cases checking each flag bit.
+     - Open: later work on the logic, not built in this tree.
+   * - M12
+     - The curve and blk_pi loaded ck and ckb with fewer latches than rxbit.
+     - moderate
+     - The five latch loads on both.
+     - Interpolator rows, ``deskew``.
+     - Fixed: each measured interpolator of the curve and of ``blk_pi`` carries the even slicer, the divide-by-2 and two latches on ck and the odd slicer and three latches on ckb, as in rxbit.
+   * - M13
+     - The quadrature taps do not reach the rails at ss.
+     - moderate
+     - Gain in each tap chain, so that the phase average sees equal rail-to-rail inputs.
+     - Quadrature spacing error at ss and C4, model bench at C4.
+     - Open after four attempts (``quad-tap-gain``, ``model-c4``). The splitters ahead of the tap outputs swing rail to rail at every corner, and the outputs stop at 80.5 to 81.7 % of the rail at ss under the averaging resistors. Two more gain stages, 12-fin outputs, 16 kohm averaging and two of these together gave spacing errors of 6.65, 7.24, 8.27 and 6.89 ps at ss against 7.00 ps on the rxclk lane block deck, none better at every corner (failure note on the quadrature taps' gain). The model bench at C4 has not been run.
+   * - M14
+     - The logic bench's committed tt case came from an earlier circuit.
+     - moderate
+     - Case regenerated from the current tree by its generator.
+     - Logic bench on the regenerated case; unit test that fails on a case lacking a field that the generator writes.
+     - Fixed: ``tests/cases/model_tt.json`` regenerated by ``make model-case`` from the model bench of 2358658, and the logic bench passes 16 of 16 cases on it. ``tests/test_model_case.py`` takes the field list from the generator and holds planted and committed cases to it.
+   * - M15
+     - The review table's states were stale.
+     - moderate
+     - States from the latest clean-clone run.
+     - This table read against the README.
+     - Fixed: the states of this table are those of the clean-clone run of 91da359 where that run measured them, and name the run or commit that made any other figure.
+   * - P3
+     - The real-tree curve alone costs about the whole model bench share.
+     - serious
+     - Every part measured before it is cut, the model-row fault aimed at ``deskew_tt``.
+     - ``.ci/run`` CPU split in the README.
+     - Measured: the curve costs 19 to 21 CPU minutes a corner at a 1 ps step, against a model bench share of 10 (failure note on the real-tree curve). The model-row fault is an averaging resistor of the quadrature at 80 kohm for 8 kohm, aimed at ``deskew_tt``, so its rerun is one model bench at tt (27.3 ps in a trial). Open with ``run-cost``.
+   * - P4
+     - The Icarus trainings are more and longer than counted.
+     - serious
+     - Crosswise cases in the logic bench alone, shortest windows, off-grid skews by the model's own training.
+     - Logic bench CPU minutes in the rest line.
+     - Partly built: the off-grid skews are trained by the model's own training, 0.17 CPU minutes a corner for 257 skews. The windows belong to the logic's two-end schedule, later work.
+   * - P5
+     - 200 CPU minutes does not fit 2 cores at the measured spread.
+     - serious
+     - The whole run held to 180 CPU minutes.
+     - ``.ci/run`` on a clean clone.
+     - Open (``run-cost``). The clean-clone run of 91da359 took 325 CPU minutes.

@@ -35,44 +35,50 @@ The figures of the slice are given in the following table. Each names its
 bench and says whether it comes from transistors (ASAP7 BSIM-CMG devices in
 ngspice, pre-layout, with wire loads and junction areas), from the model or
 from the RTL. They come from one run of `.ci/run` on a clean clone of commit
-c47e8a2 beside a copy of the shared folder, with an empty HOME
-(`signoff run signoff/maulinkmargin.toml`). The run took 39 minutes on 8
-cores and 158 CPU minutes, and its verdict was SIGNOFF OPEN: width agreement
-at ss and the flow rows failed, each with its row in `signoff/pending`, and
-all three faults were caught. Later commits changed documents and the
-pending list only. The scan DAC's span is no longer part of the sign-off run,
-and its row gives the figures of the clean-clone run of 8bb91d0, whose scan
-DAC and slicer are those of c47e8a2. A dash means that the row is not bound
-at that corner.
+91da359 beside a copy of the shared folder, with an empty HOME
+(`signoff run signoff/maulinkmargin.toml`). The run took 75 minutes on 8
+cores and 325 CPU minutes, and its last line was SIGNOFF FAIL. Every bench made
+each of its runs itself, and the interpolator curve ran behind the real clock
+receiver, quadrature and tree. Its one failing check was `spec`, because the
+height agreement at ff, now read phase with phase, missed its limit with no
+row in `signoff/pending`. That row has been added since, with its reading.
+Width agreement at ss, deskew at ff and the seven flow rows failed with their
+rows in `signoff/pending`, and all three faults were caught. Later commits changed documents and
+the pending list only. The scan DAC's span is no longer part of the sign-off
+run, and its row gives the figures of the clean-clone run of 8bb91d0, whose
+scan DAC and slicer circuits are those of this tree and whose searches were
+bisections. A dash means that the row is not bound at that corner.
 
 | figure | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
 | PRBS7 bits compared | at least 127 | 136 | 136 | 136 | `lane`, transistors |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | `lane`, transistors |
 | scan slicer disagreements with the even slicer | none set | 0 of 76 | 0 of 72 | 0 of 72 | `lane`, transistors |
-| eye height at the data phase, worse slicer | at least 60 mV at ss | 137.9 mV | 134.7 mV | 109.0 mV | `lane`, transistors |
-| eye width at Vref, worse slicer | at least 0.65 UI at ss | 0.821 UI | 0.665 UI | 0.756 UI | `lane`, transistors |
-| energy, bit and a sixteenth of the clock lane | at most 1.0 pJ/bit at tt | 0.338 pJ/bit | 0.269 pJ/bit | 0.429 pJ/bit | `lane`, transistors |
-| model eye height on the lane's bits | none set | 135.3 mV | 139.7 mV | 117.2 mV | `lane`, model |
-| model eye width on the lane's bits | none set | 0.826 UI | 0.818 UI | 0.800 UI | `lane`, model |
-| height agreement, model against transistors | at most 20 % | 1.9 % | 3.7 % | 7.5 % | `lane`, model and transistors |
-| width agreement, model against transistors | at most 20 % | 0.7 % | 23.1 % (missed) | 5.8 % | `lane`, model and transistors |
-| deskew error, worst of 16 bits trained by the RTL | at most 12 ps | 7.28 ps | 11.22 ps | 10.68 ps | `model`, model and RTL |
-| deskew error, the model's own training at 129 skews | none set | 7.13 ps | 11.33 ps | 11.32 ps | `model`, model |
-| timing margin at 1e-12 (stretch, estimate) | at least 0.35 UI | 0.638 UI | 0.642 UI | 0.628 UI | `model`, model |
+| eye height at the data phase, worse slicer | at least 60 mV at ss | 128.5 mV | 117.3 mV | 101.5 mV | `lane`, transistors |
+| eye width at Vref, worse slicer | at least 0.65 UI at ss | 0.822 UI | 0.668 UI | 0.762 UI | `lane`, transistors |
+| energy, bit and a sixteenth of the clock lane | at most 1.0 pJ/bit at tt | 0.338 pJ/bit | 0.269 pJ/bit | 0.432 pJ/bit | `lane`, transistors |
+| model eye height on the lane's bits, worse phase | none set | 136.2 mV | 138.4 mV | 122.5 mV | `lane`, model |
+| model eye width on the lane's bits, worse phase | none set | 0.826 UI | 0.818 UI | 0.800 UI | `lane`, model |
+| height agreement, phase with phase, worse | at most 20 % | 6.03 % | 18.38 % | 26.93 % (missed) | `lane`, model and transistors |
+| width agreement, phase with phase, worse | at most 20 % | 0.47 % | 22.45 % (missed) | 5.12 % | `lane`, model and transistors |
+| deskew error, worst of all parts below | at most 12 ps | 5.38 ps | 11.41 ps | 38.61 ps (missed) | `model`, model and RTL |
+| deskew error, 16 grid skews trained by the RTL | none set | 4.23 ps | 9.54 ps | 38.61 ps | `model`, model and RTL |
+| deskew error, the model's own training at 129 grid skews | none set | 5.29 ps | 11.41 ps | 13.10 ps | `model`, model |
+| deskew error, the model's own training at 128 skews off the grid | none set | 5.38 ps | 10.06 ps | 13.15 ps | `model`, model |
+| timing margin at 1e-12 (stretch, estimate) | at least 0.35 UI | 0.648 UI | 0.641 UI | 0.585 UI | `model`, model |
 | clock lane crosstalk, peak move of the clock's edges | none set | 10.49 ps | 10.71 ps | 11.84 ps | `model`, model |
-| margin about the trained instant, less that crosstalk | none set | 0.214 UI | 0.183 UI | 0.183 UI | `model`, model |
-| slicer offset after trim, dvt +40 mV | at most 6 mV | 0.81 mV | 0.94 mV | 1.06 mV | `slicer`, transistors |
-| slicer offset after trim, dvt -40 mV | at most 6 mV | 2.69 mV | 1.19 mV | 1.06 mV | `slicer`, transistors |
+| margin about the trained instant, less that crosstalk | none set | 0.222 UI | 0.211 UI | -0.127 UI | `model`, model |
+| interpolator codes a period | at least 64 | 64 | 64 | 64 | `model`, transistors |
+| interpolator non-monotonic steps | 0 | 0 | 0 | 0 | `model`, transistors |
+| interpolator smallest and largest step | none set | 2.61, 5.61 ps | 2.25, 6.49 ps | 1.51, 7.38 ps | `model`, transistors |
+| interpolator INL | at most 10 ps | 3.28 ps | 5.57 ps | 6.75 ps | `model`, transistors |
+| interpolator ck duty error, codes held two periods | none set | 2.07 ps | 4.38 ps | 9.52 ps | `model`, transistors |
+| quadrature spacing error | none set | 1.08 ps | 6.36 ps | 0.95 ps | `model`, transistors |
+| receive clock path, pad to ck at code 0 | none set | 357.3 ps | 495.4 ps | 242.5 ps | `model`, transistors |
+| slicer offset after trim, dvt +40 mV | at most 6 mV | 0.93 mV | 0.63 mV | 1.38 mV | `slicer`, transistors |
+| slicer offset after trim, dvt -40 mV | at most 6 mV | 2.53 mV | 0.78 mV | 0.88 mV | `slicer`, transistors |
 | scan DAC span, smaller side | at least 100 mV | 125.6 mV | 144.4 mV | 137.3 mV | `slicer` in the run of 8bb91d0, now `make scan-span`, transistors |
-| slicer offset after trim, 10 mismatch seeds | at most 6 mV | 3.06 mV | - | - | `slicer_mc`, transistors |
-| interpolator codes a period | at least 64 | 64 | 64 | 64 | `pi`, transistors |
-| interpolator non-monotonic steps | 0 | 0 | 0 | 0 | `pi`, transistors |
-| interpolator smallest step | none set | 2.48 ps | 2.03 ps | 1.51 ps | `pi`, transistors |
-| interpolator INL | at most 10 ps | 3.87 ps | 5.53 ps | 6.49 ps | `pi`, transistors |
-| quadrature spacing error | none set | 1.49 ps | 6.51 ps | 0.75 ps | `pi`, transistors |
-| interpolator ck duty error, codes held two periods | none set | 3.95 ps | 4.37 ps | 10.05 ps | `pi`, transistors |
-| receive clock path, pad to ck at code 0 | none set | 358.5 ps | 498.4 ps | 242.6 ps | `pi`, transistors |
+| slicer offset after trim, 10 mismatch seeds | at most 6 mV | 2.93 mV | - | - | `slicer_mc`, transistors |
 | channel loss at 4 GHz | 3.8 to 4.2 dB | 4.00 dB | 4.00 dB | 4.00 dB | `channel`, trace model |
 | far-end coupling at 4 GHz, each neighbour | -26 to -24 dB | -25.01 dB | -25.01 dB | -25.01 dB | `channel`, trace model |
 | logic bench cases failed or missing | 0 | 0 | - | - | `logic`, RTL in Icarus around the model |
@@ -85,10 +91,10 @@ carries the +40 mV threshold offset and the odd one the -40 mV offset.
 
 | code | tt | ss | ff |
 |---|---|---|---|
-| even trim | 18 | 19 | 19 |
-| odd trim | 45 | 45 | 44 |
+| even trim | 18 | 19 | 18 |
+| odd trim | 46 | 44 | 45 |
 | scan trim | 32 | 32 | 32 |
-| data and scan interpolator | 18 | 13 | 17 |
+| data and scan interpolator | 15 | 9 | 15 |
 | Vref | 120.4 mV | 109.4 mV | 130.2 mV |
 | settled swing | 240.9 mV | 218.8 mV | 260.3 mV |
 
@@ -102,65 +108,78 @@ low-pass, on the corner's step responses. It comes off the margin about the
 trained instant on each side and stays out of the bathtub opening. The
 `model` bench trains 16 bits whose skews lie on the quarter-code grid from
 -0.5 to +0.5 UI with the RTL under cocotb, and prints beside it the model's
-own training, which follows the same rules, at all 129 quarter-code skews.
-The `model` and `lane` benches each make their own block runs. From commit
-3dcf14f on, each measures the interpolator curve behind
-the real clock receiver, quadrature and tree, fed at the clock pad through
-50 ohm by the corner's far-end clock, and the `model` bench prints the
-interpolator rows (`doc/failures/pi-curve-real-tree.md`). The duty figure is
-read with each code held two periods, while the interpolator's duty loop
-settles over several, and the model takes it as read. With each
-code held eight periods (`make duty-held` on dcedcbc, transistors) the
-settled duty error is 0.70, 2.10 and -1.80 ps at tt, ss and ff. The odd eye
-at ss is the narrower because the 15 fF duty loop corrected ck's falling edge
-period by period and so carried the clock lane's crosstalk onto the odd
-slicer's clock, which the model does not carry, and width agreement at ss is
-missed (`doc/failures/pi-duty-loop-jitter.md`). A loop of 60 fF split
-between the rails was tried on block decks and is not taken
-(`doc/failures/pi-duty-loop-bandwidth.md`). The receive clock path's
+own training, which follows the same rules, at all 129 quarter-code skews and
+at 128 skews drawn with a fixed seed between the grid's points. Its deskew
+figure is the worst of the three. At ff one of the RTL's 16 bits, at a skew
+of -3.9 ps, was centred at code 7 where the model's own training sets 13,
+and the model bench's eye and trained margin at ff are those of that bit
+(`doc/failures/logic-deskew-ff-one-bit.md`). Without it the deskew at ff
+is still 13.15 ps, since the curve's INL and duty error at ff exceed what the
+centring budget books.
+
+The `model` and `lane` benches each make their own block runs, and no run
+passes between benches. Each measures the interpolator curve behind the real
+clock receiver, quadrature and tree, fed at the clock pad through 50 ohm by
+the corner's far-end clock built from its own step responses, with rxbit's
+slicer, divider and five latch loads on every measured interpolator, in two
+runs of two interpolators at a 1 ps step (`doc/failures/pi-curve-real-tree.md`).
+The runner refuses any deck that holds a B, E, F, G, H or A element or a code
+model. The duty figure is read with each code held two periods, while the
+interpolator's duty loop settles over several, and the model takes it as
+read. With each code held eight periods (`make duty-held` on dcedcbc,
+transistors) the settled duty error was 0.70, 2.10 and -1.80 ps at tt, ss
+and ff. The odd eye at ss is the narrower because the 15 fF duty loop
+corrects ck's falling edge period by period and so carries the clock lane's
+crosstalk onto the odd slicer's clock, which the model does not carry, and
+width agreement at ss is missed (`doc/failures/pi-duty-loop-jitter.md`). A
+loop of 60 fF split between the rails was tried on block decks and is not
+taken (`doc/failures/pi-duty-loop-bandwidth.md`). The receive clock path's
 drift from 0 to 110 °C is given in `doc/clock_path.md`.
 
 The lane's eyes at tt and ss are shown in `doc/plots/lane_eye_tt.png` and
 `doc/plots/lane_eye_ss.png` (written by `make eye` from the lane bench's run
-folders), the deskew search of one bit on the tt model case in
-`doc/plots/training_trace_tt.png` (`make plots`), and the channel's loss and
-coupling in `doc/plots/channel_loss.png` (`channel/plot.py`). Both eyes come
-from the run above.
+folders of the clean-clone run of 91da359), the deskew search of one bit on
+the tt model case in `doc/plots/training_trace_tt.png` (`make plots` on the
+case regenerated from the model bench of 2358658), and the channel's loss
+and coupling in `doc/plots/channel_loss.png` (`channel/plot.py`).
 
 The CPU minutes of each bench in that run are given in the following table,
 as each bench printed them, with every ngspice and Icarus run that it starts.
-A bench that read a run from `build/spice/` did not pay for it, so the `pi`
-bench, whose curve the `lane` and `model` benches had made, shows almost
-none. The rest of the 158 minutes went to the unit tests, about 4 minutes,
-and to the three faults, 36 minutes: the logic bench again (9.3), the
-mismatch bench at tt (9.3), and the model bench at three corners (17.2),
-which runs again only the scan slicer's block runs, since the slipped device
-sits in the scan DAC.
+The model and lane benches print their ngspice runs by kind: the curve, the
+slicer searches (offsets, trim DAC and both sampling instants), the step
+responses and Vref, the RTL training with the model, and the lane transient.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| lane | 23.9 | 22.2 | 29.5 |
-| model | 11.1 | 8.2 | 6.7 |
-| pi | 0.0 | 0.0 | 0.0 |
-| slicer, both signs | 1.2 | 1.0 | 1.4 |
-| slicer_mc | 6.9 | - | - |
+| lane, whole | 52.2 | 48.5 | 56.7 |
+| lane, of which curve | 20.9 | 20.0 | 22.1 |
+| lane, of which transient | 22.1 | 19.2 | 24.6 |
+| lane, of which slicer searches | 4.8 | 4.9 | 5.5 |
+| lane, of which step responses and Vref | 2.2 | 2.2 | 2.2 |
+| lane, of which RTL training and model | 1.8 | 1.8 | 1.7 |
+| model, whole | 30.1 | 29.5 | 32.3 |
+| model, of which curve | 20.9 | 20.1 | 22.2 |
+| model, of which slicer searches | 4.9 | 4.7 | 5.3 |
+| model, of which step responses and Vref | 2.1 | 2.2 | 2.1 |
+| model, of which RTL training and model | 1.9 | 2.2 | 2.2 |
+| slicer, both signs | 1.8 | 1.7 | 1.7 |
+| slicer_mc | 7.6 | - | - |
 | channel | 0.0 | 0.0 | 0.0 |
-| logic | 5.6 | - | - |
+| logic | 8.0 | - | - |
 
-The run is inside 60 minutes on 8 cores and inside its 200 CPU minutes, whose
-share of a 2-core machine would be about 80 minutes. The lane's transient
-alone costs about 15 to 20 CPU minutes a corner. The figures were taken under
-the whole run's load, which raises each process's CPU time. The same lane
-decks cost 95.0 CPU minutes in the clean-clone run of 8bb91d0 and 75.6 in
-this one. That run took 210 CPU minutes, of which about 11 went to the scan
-span and 17 more to a model-row fault in the interpolator's duty loop, whose
-rerun held the interpolator's code runs.
-
-A second clean-clone run, of 531ae10, whose decks and benches are those of
-c47e8a2, gave the same figures in every row but took 52 minutes and 199 CPU
-minutes. Its lane bench took 41.4, 27.5 and 43.5 CPU minutes at tt, ss and
-ff. The CPU time of a whole run thus moves by about a quarter with the
-machine's state, and the margin to 200 minutes is small in such a run.
+The whole run took 325 CPU minutes against the 180 of architecture section
+6, the model bench 29.5 to 32.3 CPU minutes a corner against 10 and the lane
+transient 19.2 to 24.6 against 12 (`run-cost` in `signoff/pending`). The
+curve behind the real tree is two thirds of each model bench. The rest of
+the 325 minutes went to the unit tests, about 8 minutes, and to the three
+faults: the mismatch bench at tt again (7.9), the logic bench again (8.8)
+and the model bench at tt with the quadrature's averaging resistor slipped
+(29.7), which read deskew 27.33 ps at tt.
+The figures were taken under the whole run's load, which raises each
+process's CPU time. The slicer searches, which cost 12.6 CPU minutes at tt
+as bisections, read each threshold and sampling instant from one transient
+(`doc/failures/slicer-search-cost.md`), and the lane deck's sources change
+on the TX clock's edges (`doc/failures/lane-transient-cost.md`).
 
 Rows not yet met, and parts of the specification not built yet, are listed
 with their reasons in `signoff/pending`, which `make check` prints. The
@@ -208,10 +227,10 @@ The folders are listed in the following table.
 | `rtl/` | the logic, one SystemVerilog module a file |
 | `cosim/` | the lane's emulation from the model that the RTL trains against under cocotb |
 | `benches/` | the sign-off benches (`channel.py`, `slicer.py`, `slicer_mc.py`, `lane.py` as `model` and `lane`, `logic.py`), the interpolator curve on its own (`pi.py`), plot scripts, and block decks in `benches/blocks/` |
-| `blockruns/` | block simulations shared by the benches |
+| `blockruns/` | block simulations, each made by every bench that needs it in its own run folder |
 | `model/` | the link model: step-response eye, training, peak distortion, bathtub |
 | `measure/` | measurement code: eye, bits, lane, energy, interpolator, slicer, channel |
-| `spice/` | the ngspice runner, its core slots and the runs shared between benches in `build/spice/` |
+| `spice/` | the ngspice runner, its core slots, its deck guard and each run's CPU time |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `tests/` | unit tests, the logic bench's cases in `tests/logic/`, the model case in `tests/cases/`, fault patches in `tests/faults/` |
 | `doc/` | logic datasheet, clock path datasheet, review table, crossed corners, design failures and plots |
