@@ -424,16 +424,6 @@ def offsets_mv(corner, folder, cases, vref, name="offsets", span_mv=OFFSET_SPAN_
 # DAC transfers
 # ============================================================================
 
-def trim_transfer(corner, folder, vref, name="trim", jobs=None, span_mv=160.0):
-    """Trim DAC mV per code and span, from thresholds at codes 0, 31, 32 and 63."""
-    top = (1 << TRIM_BITS) - 1
-    codes = (0, top // 2, top // 2 + 1, top)
-    setups = {code: Setup(vref=vref, trim_code=code) for code in codes}
-    spans = {code: (-span_mv, span_mv) if code in (0, top) else (-span_mv / 8, span_mv / 8) for code in codes}
-    thresholds = threshold_searches(corner, folder, name, setups, spans, jobs=jobs)
-    return measure.transfer(codes, thresholds) | {"thresholds": thresholds}
-
-
 def trim_lsb(corner, folder, vref, name="trim", jobs=None, span_mv=128.0, resolution_mv=0.5):
     """Trim DAC mV per code from thresholds at codes 0 and 63, the model's one figure of the DAC.
 
@@ -581,46 +571,6 @@ def sampling_instants(corner, folder, vref, amplitude=0.04, name="sampling", win
 def sampling_instant_ps(corner, folder, vref, **options):
     """Mean sampling instant of a rising and a falling step, ps after ck's mid-rail rise."""
     return sampling_instants(corner, folder, vref, **options)["sampling_ps"]
-
-
-def clock_to_q(corner, folder, vref, amplitude=0.03, name="clk_to_q"):
-    """Delay from ck's mid-rail rise to q or qb's, the slower of a high and a low decision.
-
-    The pad is low for the decisions on source edges 0 to 1, high for edge 2 and
-    low again for edge 3. The supply current of the slicer and its trim DAC is
-    averaged over edges 2 and 3 as their power.
-    """
-    setup = Setup(vref=vref)
-    rise_at, fall_at = edge_time(1) + PERIOD / 2, edge_time(2) + PERIOD / 2
-    low, high = vref - amplitude, vref + amplitude
-    source = (f"PWL(0 {low:.6g} {rise_at:.6g} {low:.6g} {rise_at + EDGE:.6g} {high:.6g} "
-              f"{fall_at:.6g} {high:.6g} {fall_at + EDGE:.6g} {low:.6g} 1 {low:.6g})")
-    deck = decision_deck(name, setup, [source], (3, 4))
-    stop = edge_time(4)
-    text = deck.body.replace("vdd 0 slicer", "vdds 0 slicer").replace("vdd 0 trimdac", "vdds 0 trimdac")
-    text = re.sub(r"\.tran .*", f".tran 1p {stop:.6g} 0 1p", text)
-    text += "\n" + "\n".join([
-        "Vdds vdds 0 {vdd}",
-        f".meas tran edge_high WHEN v(ck0)={{vdd/2}} RISE=3",
-        f".meas tran edge_low  WHEN v(ck0)={{vdd/2}} RISE=4",
-        f".meas tran q_rise    WHEN v(q0)={{vdd/2}}  RISE=1 FROM={edge_time(2):.6g}",
-        f".meas tran qb_rise   WHEN v(qb0)={{vdd/2}} RISE=1 FROM={edge_time(3):.6g}",
-        f".meas tran supply    AVG i(Vdds) FROM={edge_time(2):.6g} TO={edge_time(4):.6g}"])
-    deck = dataclasses.replace(deck, body=text, stop=stop,
-                               measures=("edge_high", "edge_low", "q_rise", "qb_rise", "supply"))
-    result = run_round(corner, folder, [deck])[0]
-    values = result.measures
-    high_delay = (values["q_rise"] - values["edge_high"]) * 1e12
-    low_delay = (values["qb_rise"] - values["edge_low"]) * 1e12
-    if not (0 < high_delay < PERIOD * 1e12 and 0 < low_delay < PERIOD * 1e12):
-        raise SimulationError(f"{name}: clock to q of {high_delay:.1f} and {low_delay:.1f} ps is not inside a period")
-    return {"clk_to_q_ps": max(high_delay, low_delay), "high_ps": high_delay, "low_ps": low_delay,
-            "power_uw": -values["supply"] * corner.vdd * 1e6}
-
-
-def clk_to_q_ps(corner, folder, vref, **options):
-    """Clock to q of the slower decision, ps from ck's mid-rail rise."""
-    return clock_to_q(corner, folder, vref, **options)["clk_to_q_ps"]
 
 
 # ============================================================================
