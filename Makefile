@@ -41,11 +41,11 @@ model:
 logic:
 	$(PYTHON) benches/logic.py
 
-# The committed tt case of the logic bench, from the model bench's run folder
+# The committed case of a corner, tt for the logic bench, from the model bench's run folder
 model-case:
-	signoff sim $(CONFIG) model --corner tt
-	$(PYTHON) tests/cases/make_model_case.py build/signoff/maulinkmargin.sim.model/spec/model/tt/model_case.json \
-	    tests/cases/model_tt.json
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(PYTHON) tests/cases/make_model_case.py build/signoff/maulinkmargin.sim.model/spec/model/$(CORNER)/model_case.json \
+	    tests/cases/model_$(CORNER).json
 
 # Block decks while designing, for example make block BENCH=blk_div2 CORNER=ss
 block:

@@ -205,7 +205,7 @@ The commands are given in the following table.
 | `make lane` | runs the lane bench at tt (`make lane CORNER=ss` at another corner): block runs, the RTL's training on the model, the whole transistor lane |
 | `make model` | runs the model bench at a corner: block runs, the RTL's training of 16 skewed bits, deskew error and timing margin |
 | `make logic` | runs the logic bench, the cocotb cases around the model under Icarus |
-| `make model-case` | writes the committed tt model case `tests/cases/model_tt.json` from a model bench run |
+| `make model-case` | writes the committed model case of a corner from a model bench run, `tests/cases/model_tt.json` at tt and `tests/cases/model_ff.json` with `CORNER=ff` |
 | `make block BENCH=blk_div2 CORNER=ss` | runs one block deck of `benches/blocks/design.toml` |
 | `make crossed BENCH=blk_div2` | runs one block deck, or the pi command bench with `BENCH=pi`, at the four crossed corners of `benches/blocks/crossed.toml` |
 | `make duty-held CORNER=ss` | runs the pi command bench of `benches/blocks/design.toml` with each code held eight periods, so that the duty loop settles before the duty is read |
@@ -232,5 +232,5 @@ The folders are listed in the following table.
 | `measure/` | measurement code: eye, bits, lane, energy, interpolator, slicer, channel |
 | `spice/` | the ngspice runner, its core slots, its deck guard and each run's CPU time |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
-| `tests/` | unit tests, the logic bench's cases in `tests/logic/`, the model case in `tests/cases/`, fault patches in `tests/faults/` |
+| `tests/` | unit tests, the logic bench's cases in `tests/logic/`, the model cases of tt and ff in `tests/cases/`, fault patches in `tests/faults/` |
 | `doc/` | logic datasheet, clock path datasheet, review table, crossed corners, design failures and plots |
