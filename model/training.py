@@ -118,28 +118,34 @@ def edge(passing, failing, beyond, errors_failing, errors_beyond):
 def scan_eye(errors_at, lock):
     """Both edges of the eye about a locked code, stepping out one code at a time.
 
-    Each side starts from the lock. A side with no failing code within 31
-    codes has its edge put at 31.5, since the code 32 on samples the
-    neighbouring bit. An eye open on both sides is refused.
+    Each side starts from the lock. A failing code whose next code out counts
+    no error lies inside the eye, and the search goes on from that next code.
+    A side with no failing code within 31 codes has its edge put at 31.5,
+    since the code 32 on samples the neighbouring bit. An eye open on both
+    sides is refused.
     """
     found, unbounded = [], 0
     for direction in (-1, 1):
-        previous = lock
-        for distance in range(1, REACH + 1):
+        previous, distance = lock, 1
+        while distance <= REACH:
             code = lock + direction * distance
             errors = errors_at(code % CODES, previous % CODES)
-            if errors > 0:
-                break
-            previous = code
+            if errors == 0:
+                previous, distance = code, distance + 1
+                continue
+            beyond = code + direction
+            errors_beyond = errors_at(beyond % CODES, code % CODES) if distance < REACH else None
+
+            # A clean code beyond continues the search, since this code's errors were noise in the eye
+            if errors_beyond == 0:
+                previous, distance = beyond, distance + 2
+                continue
+            found.append(edge(code - direction, code, beyond, errors, errors_beyond))
+            break
         else:
             # The code 32 on samples the neighbouring bit, so it fails without a visit
             found.append(lock + direction * (REACH + 0.5))
             unbounded += 1
-            continue
-        failing = code
-        beyond = failing + direction
-        errors_beyond = errors_at(beyond % CODES, failing % CODES) if distance < REACH else None
-        found.append(edge(failing - direction, failing, beyond, errors, errors_beyond))
     if unbounded == 2:
         raise TrainingError(f"no failing code on either side within {REACH} codes of the lock at {lock}")
     left, right = found

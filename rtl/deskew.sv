@@ -310,11 +310,24 @@ module deskew #(
                         after_walk  <= SETTLING;
                         after_count <= STEP_CHECK;
                     end
-                BEYOND_CHECK: begin
-                    state       <= SIDE_DONE;
-                    edge_offset <= (measured > first_errors) ? fitted_offset : half_offset;
-                    edge_open   <= 1'b0;
-                end
+                // A clean code beyond continues the search, because a lone noise
+                // error next to a lock at the eye's edge would end the side early.
+                BEYOND_CHECK:
+                    if (measured == '0 && distance + 5'd1 == 5'(REACH)) begin
+                        state       <= SIDE_DONE;
+                        edge_offset <= right_side ? 8'sd126 : -8'sd126;
+                        edge_open   <= 1'b1;
+                    end else if (measured == '0) begin
+                        state       <= WALK;
+                        distance    <= distance + 5'd2;
+                        target      <= outward;
+                        after_walk  <= SETTLING;
+                        after_count <= STEP_CHECK;
+                    end else begin
+                        state       <= SIDE_DONE;
+                        edge_offset <= (measured > first_errors) ? fitted_offset : half_offset;
+                        edge_open   <= 1'b0;
+                    end
 
                 // Back to the lock before the right side
                 SIDE_DONE:

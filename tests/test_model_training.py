@@ -120,6 +120,33 @@ def test_unequal_eyes_whichever_locks_first():
     assert first.centre == second.centre == pytest.approx(3.0)
 
 
+def with_noise(errors_at, noisy):
+    """Counts of errors_at with the codes in noisy reading one error instead of none."""
+    def counted(code, previous=None):
+        errors = errors_at(code, previous)
+        return 1 if code in noisy and errors == 0 else errors
+    return counted
+
+
+@pytest.mark.parametrize("centre, noisy, code", [(12.5, {1}, 13), (51.5, {63}, 52)])
+def test_noise_error_next_to_a_lock_at_the_edge(centre, noisy, code):
+    # The lock at 0 is the eye's left edge for the first centre and its right
+    # edge for the second, and one error on the eye's side must not end the side.
+    clean = deskew(eyes(centre, (centre + 32) % CODES, 12.5, 12.5))
+    result = deskew(with_noise(eyes(centre, (centre + 32) % CODES, 12.5, 12.5), noisy))
+    assert result.eyes[0].lock == clean.eyes[0].lock == 0
+    assert result.eyes[0].centre == clean.eyes[0].centre == centre
+    assert result.data_code == clean.data_code == code
+
+
+def test_noise_error_at_the_reach_leaves_the_side_open():
+    def arcs(code, previous=None):
+        inside = code <= 5 or 30 <= code or 14 <= code <= 27
+        return 0 if inside else 6
+    eye = deskew(with_noise(arcs, {34})).eyes[0]
+    assert (eye.lock, eye.left, eye.right) == (0, -31.5, 5.5)
+
+
 def test_closed_and_open_eyes_raise():
     with pytest.raises(TrainingError):
         deskew(lambda code, previous: 5)

@@ -19,6 +19,9 @@ PATTERN    = generate(127)
 DROPPED    = 5          # decisions a recentre drops
 MOST_TICKS = 60000      # clk cycles a deskew may take
 CASE       = Path(__file__).resolve().parents[2] / "cases" / "model_tt.json"
+FF_CASE    = Path(__file__).resolve().parents[2] / "cases" / "model_ff.json"
+FF_SKEW    = -3.90625e-12   # s, bit 7 of the model bench at ff
+FF_READ    = {0: 0, 1: 1}   # counts read there at the first lock and one code right of it
 OFF_GRID   = 6          # skews of the model bench's off-grid draw replayed on the engine
 PAST_END   = 60         # errors shown once the model's counts run out
 
@@ -120,8 +123,20 @@ class Replay(ScanStream):
             self.read.append((int(self.dut.scan_code.value), state == LOCK_CHECK, int(self.dut.measured.value)))
 
 
-def model_visits(case, skew):
-    """The model's own deskew of a case at a skew, with every code, kind and count that it read."""
+def with_noise(errors_at, noisy):
+    """Counts of errors_at with the codes in noisy reading one error instead of none."""
+    def counted(code, previous=None):
+        errors = errors_at(code, previous)
+        return 1 if code in noisy and errors == 0 else errors
+    return counted
+
+
+def model_visits(case, skew, read=None):
+    """The model's own deskew of a case at a skew, with every code, kind and count that it read.
+
+    read replaces the count of a code at its first visit, the lock attempt
+    or a step, with a count seen under noise.
+    """
     link = model_case.link_of(case)
     bits = model_case.patterns()
     residuals = {slicer: trim.residual for slicer, trim in calibrate_case(case).items()}
@@ -129,11 +144,32 @@ def model_visits(case, skew):
     counted = scan_errors(link, sampler, bits["victim"], model_case.neighbour_patterns(link, bits))
     visits = []
 
+    replaced = dict(read or {})
+
     def errors_at(code, previous=None):
-        errors = counted(code, previous)
-        visits.append((code, previous is None, int(errors)))
+        errors = int(counted(code, previous))
+        errors = replaced.pop(code, errors)
+        visits.append((code, previous is None, errors))
         return errors
     return deskew(errors_at), visits
+
+
+async def replayed(dut, case, skew, label, read=None):
+    """The engine on the model's counts in the model's order, its reads and codes held to the model's."""
+    expected, visits = model_visits(case, skew, read)
+    stream = Replay(dut, visits)
+    failed, data_code, scan_code, first_centre = await run(dut, stream.count, stream)
+    assert not failed, f"{label}: the engine failed, the model found code {expected.data_code}"
+    read, wanted = compared(stream.read), compared(visits)
+    apart = next((k for k, (mine, theirs) in enumerate(zip(read, wanted)) if mine != theirs),
+                 min(len(read), len(wanted)))
+    assert read == wanted, (f"{label}: {len(read)} counts read against the model's {len(wanted)}, from "
+                            f"read {apart} on {read[apart:apart + 2]} against {wanted[apart:apart + 2]}")
+    assert data_code == expected.data_code, f"{label}: code {data_code}, model {expected.data_code}"
+    assert scan_code == data_code, f"{label}: scan code {scan_code} left off the data code"
+    assert first_centre == round(8 * expected.eyes[0].centre), \
+        f"{label}: first centre {first_centre / 8}, model {expected.eyes[0].centre}"
+    return expected
 
 
 def compared(visits):
@@ -272,17 +308,32 @@ async def model_counts_off_the_grid(dut):
     case = json.loads(CASE.read_text())
     for skew in off_grid_skews(case["unit_interval"])[:OFF_GRID]:
         label = f"skew {skew * 1e12:+.3f} ps"
-        expected, visits = model_visits(case, skew)
+        expected = await replayed(dut, case, skew, label)
         assert expected.data_code == train_bits(case, [skew])[0]["data_code"], f"{label}: replay is not the sweep"
-        stream = Replay(dut, visits)
-        failed, data_code, scan_code, first_centre = await run(dut, stream.count, stream)
-        assert not failed, f"{label}: the engine failed, the model found code {expected.data_code}"
-        read, wanted = compared(stream.read), compared(visits)
-        apart = next((k for k, (mine, theirs) in enumerate(zip(read, wanted)) if mine != theirs),
-                     min(len(read), len(wanted)))
-        assert read == wanted, (f"{label}: {len(read)} counts read against the model's {len(wanted)}, from "
-                                f"read {apart} on {read[apart:apart + 2]} against {wanted[apart:apart + 2]}")
-        assert data_code == expected.data_code, f"{label}: code {data_code}, model {expected.data_code}"
-        assert scan_code == data_code, f"{label}: scan code {scan_code} left off the data code"
-        assert first_centre == round(8 * expected.eyes[0].centre), \
-            f"{label}: first centre {first_centre / 8}, model {expected.eyes[0].centre}"
+
+
+@cocotb.test()
+async def noise_next_to_a_lock_at_the_edge(dut):
+    # The lock at 0 is the first eye's left edge, then its right edge, and one
+    # error on the eye's side of the lock must not end that side.
+    await reset(dut)
+    for centre, noisy, code in ((12.5, {1}, 13), (51.5, {63}, 52)):
+        errors_at = with_noise(eyes(centre, (centre + 32) % CODES, 12.5, 12.5), noisy)
+        await agrees(dut, errors_at, f"centre {centre}, an error at {noisy}")
+        failed, data_code, _, first_centre = await run(dut, errors_at)
+        assert (failed, data_code, first_centre) == (0, code, 8 * centre), \
+            f"centre {centre}: code {data_code}, first centre {first_centre / 8}"
+    await agrees(dut, with_noise(arcs((30, 5), (14, 27)), {34}), "an error 30 codes out, none at 31")
+
+
+@cocotb.test()
+async def noise_read_at_ff_in_the_model_bench(dut):
+    # The model's counts of the ff case at bit 7's skew, with the two counts
+    # that the RTL read under noise in the model bench, a clean lock at code 0
+    # and one error at code 1, where the model counts one error and none.
+    await reset(dut)
+    case = json.loads(FF_CASE.read_text())
+    expected = await replayed(dut, case, FF_SKEW, "ff bit 7", FF_READ)
+    clean = train_bits(case, [FF_SKEW])[0]["data_code"]
+    assert expected.eyes[0].lock == 0 and abs(expected.data_code - clean) <= 1, \
+        f"code {expected.data_code} under noise, {clean} without"

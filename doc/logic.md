@@ -137,7 +137,10 @@ Deskew steps the scan interpolator and checks the scan stream with the 8-bit
 PRBS7 checker, so it needs neither the data slicer nor word alignment. It
 locks at the first of codes 0, 8, ..., 56 whose window has no error. From the
 lock it steps one code at a time, modulo 64, left and right to the first
-failing code, never more than 31 codes out. A side without a failing code has
+failing code, never more than 31 codes out. A failing code whose next code
+out counts no error lies inside the eye, because one noise error there would
+otherwise end the side next to a lock at the eye's edge, and the search goes
+on from that next code. A side without a failing code has
 its edge at 31.5 codes from the lock. With E1 errors at the first failing
 code f and E2 at the code beyond it, the edge is f - d (E1 / (E2 - E1)),
 d the step's sign, held between the last passing and the first failing code,
