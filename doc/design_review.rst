@@ -54,7 +54,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - INL target 2.5 ps, quarter-code edges, one rounding, 1.5 x INL.
      - ``deskew`` row of the ``model`` bench, skews in quarter-code steps.
-     - Open (``deskew`` at ff). Quarter-code edges and one rounding in the RTL's deskew, equal to the model's training in the unit tests. In the clean-clone run of 91da359 the ``deskew`` row read 5.38, 11.41 and 38.61 ps at tt, ss and ff, the worst of the RTL's 16 grid bits and the model's own training at 129 grid and 128 off-grid skews. At ff one RTL bit was centred at code 7 (failure note on one bit of the RTL's deskew at ff), and the model's own training read 13.15 ps, above 12 ps because the curve's INL and duty error at ff exceed the budget's terms.
+     - Open (``deskew`` at ff). Quarter-code edges and one rounding in the RTL's deskew, equal to the model's training in the unit tests. In the clean-clone run of 91da359 the ``deskew`` row read 5.38, 11.41 and 38.61 ps at tt, ss and ff, the worst of the RTL's 16 grid bits and the model's own training at 129 grid and 128 off-grid skews. At ff one RTL bit was centred at code 7 (failure note on one bit of the RTL's deskew at ff), and the model's own training read 13.15 ps, above 12 ps because the curve's INL and duty error at ff exceed the budget's terms. That bit's cause, one noise error next to a lock at the eye's edge, is fixed in the RTL and the model alike in 987157b, and the RTL's training of the committed ff case then reads 12.12 ps at worst.
    * - R4
      - The forwarded clock's duty error lands on the odd slicer.
      - serious
@@ -320,7 +320,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - Interpolator INL toward 2.5 ps at ff, skews off the grid through the model's own training.
      - ``deskew`` at tt, ss and ff on the RTL's 16 grid skews, the model's 129 grid skews and 128 skews drawn off the grid with a fixed seed; unit test of the RTL's deskew engine on the model's counts at six off-grid skews.
-     - Open (``deskew`` at ff, ``pi-inl-target``). In the clean-clone run of 91da359 deskew read 5.38, 11.41 and 38.61 ps at tt, ss and ff. At ff one of the RTL's bits was centred at code 7 (failure note on one bit of the RTL's deskew at ff), and the model's own training read 13.10 ps on the grid and 13.15 ps off it, with the curve's INL at 6.75 ps against the 4 ps asked.
+     - Open (``deskew`` at ff, ``pi-inl-target``). In the clean-clone run of 91da359 deskew read 5.38, 11.41 and 38.61 ps at tt, ss and ff. At ff one of the RTL's bits was centred at code 7 (failure note on one bit of the RTL's deskew at ff), and the model's own training read 13.10 ps on the grid and 13.15 ps off it, with the curve's INL at 6.75 ps against the 4 ps asked. The RTL bit's cause, one noise error next to a lock at the eye's edge, is fixed in 987157b, and the RTL's training of the committed ff case then reads 12.12 ps at worst.
    * - M7
      - The logic is too large for two flow runs in a sign-off run.
      - serious

@@ -113,9 +113,13 @@ at 128 skews drawn with a fixed seed between the grid's points. Its deskew
 figure is the worst of the three. At ff one of the RTL's 16 bits, at a skew
 of -3.9 ps, was centred at code 7 where the model's own training sets 13,
 and the model bench's eye and trained margin at ff are those of that bit
-(`doc/failures/logic-deskew-ff-one-bit.md`). Without it the deskew at ff
-is still 13.15 ps, since the curve's INL and duty error at ff exceed what the
-centring budget books.
+(`doc/failures/logic-deskew-ff-one-bit.md`). One noise error next to a lock
+at the eye's edge had ended its edge search, and since 987157b the search goes
+on past a failing code whose next code is clean. The RTL's training of the
+committed ff case then centres that bit at code 13 and reads 12.12 ps at
+worst (model and RTL, not yet a model bench run). Without that bit the deskew
+at ff is still 13.15 ps, since the curve's INL and duty error at ff exceed
+what the centring budget books.
 
 The `model` and `lane` benches each make their own block runs, and no run
 passes between benches. Each measures the interpolator curve behind the real
