@@ -4,7 +4,7 @@
 
 **Seen.** In the clean-clone run of 91da359 the model bench at ff printed `deskew_logic_error_ps` 38.61 ps for the worst of its 16 bits, against 12 ps. The bit was bit 7, at a skew of -3.906 ps, and the RTL set its data code to 7, where its neighbours at -12.70 and +3.906 ps took codes 11 and 16. The model's own training, which follows the RTL's rules without noise, sets code 13 at that skew (centring error 5.88 ps), and its worst over the 129 grid skews and the 128 skews off the grid was 13.10 and 13.15 ps. The training ended in mission mode, so alignment passed on the wrong code.
 
-**Reproduced.** `signoff sim signoff/maulinkmargin.toml model --corner ff` on f52158c printed the same figures: 38.61 ps at bit 7, code 7, and 13.10 and 13.15 ps for the model's own training (model and RTL, on the interpolator curve from transistors). The bench printed 4.56 CPU minutes and 2.4 minutes of wall time, with 2.04 CPU minutes for the curve. Its run folder's case, written by `tests/cases/make_model_case.py` as `make model-case CORNER=ff` does, is committed as `tests/cases/model_ff.json` (747f4b4). The RTL's training of that case at the bench's 16 skews with seed 1 set the bench's 16 codes again, bit 7 at code 7. The command was the following, on 747f4b4.
+**Reproduced.** `signoff sim signoff/maulinkmargin.toml model --corner ff` on f52158c printed the same figures: 38.61 ps at bit 7, code 7, and 13.10 and 13.15 ps for the model's own training (model and RTL, on the interpolator curve from transistors). It ran on the faster ngspice 45 build that working sessions have (FARM_NGSPICE=1), not the stock build of CI, so its CPU minutes are not comparable with the sign-off run's and are not given. Its run folder's case, written by `tests/cases/make_model_case.py` as `make model-case CORNER=ff` does, is committed as `tests/cases/model_ff.json` (747f4b4). The RTL's training of that case at the bench's 16 skews with seed 1 set the bench's 16 codes again, bit 7 at code 7. The command was the following, on 747f4b4.
 
 ```
 python3 -c "import json; from benches.lane import logic_skews; from cosim import run; \
