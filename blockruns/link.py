@@ -11,8 +11,9 @@ from spice import Deck, SimulationError, run
 
 STEP_WINDOW = 2.5e-9             # each step settles for this long before the next
 CLOCK_DELAY = 100e-12            # first rising edge of the TX clock source
-SETTLE      = 1.0e-9             # quiet lines before the first step
+SETTLE      = 0.25e-9            # one clock period before the first step, see below
 SAMPLE_STEP = 1.0e-12            # grid of the step responses handed to the model
+SIMULATION_STEP = 1.0e-12        # largest time step of the run
 
 
 @dataclasses.dataclass
@@ -25,6 +26,54 @@ class StepResponses:
     low:       float             # settled levels at the slicer input
     high:      float
     vref:      float             # mid-swing of the DC run's far-end levels
+
+
+# ============================================================================
+# Operating point
+# ============================================================================
+
+# With every node starting at zero, the operating point of the step run and
+# of each level of the DC run fell to dynamic gmin stepping, about 900 and
+# 1100 iterations. A nodeset puts each transmitter stage at its rail for its
+# data bit with ck low, and the three held slicers in reset. The step run's
+# operating point then takes about 20 iterations on the same levels. The DC
+# run's second level starts from the first one's solution, which the nodeset
+# cannot reach, and still steps gmin.
+HELD_TAIL = 0.05                 # V, tail of a held slicer, both inputs near or below vref
+
+
+def transmitter_nodesets(instance, bit):
+    """Mux, predriver and driver inputs of one txdata instance, its e and o at bit, ck low."""
+    def rail(high):
+        return "{vdd}" if high else "0"
+    mux = f"{instance}.xmux"
+    nodes = [(f"{mux}.ckb", rail(True)), (f"{mux}.ckt", rail(False)), (f"{mux}.n1", rail(False)),
+             (f"{mux}.x", rail(not bit)), (f"{mux}.p0", rail(not bit)), (f"{mux}.n0", rail(not bit)),
+             (f"{instance}.q", rail(bit))]
+    if not bit:
+        nodes.append((f"{mux}.p1", rail(True)))
+    # The a chain inverts q at each stage into up, the b chain starts in phase.
+    for index, node in enumerate(("xpre.a1", "xpre.a2", "xpre.a3", "up")):
+        nodes.append((f"{instance}.{node}", rail(bool(bit) == (index % 2 == 1))))
+    for index, node in enumerate(("xpre.b0", "xpre.b1", "xpre.b2", "dn")):
+        nodes.append((f"{instance}.{node}", rail(bool(bit) == (index % 2 == 0))))
+    return nodes
+
+
+def clock_buffer_nodesets(instance, output):
+    """A clkbuf whose input is low."""
+    return [(f"{instance}.ab", "{vdd}"), (output, "0")]
+
+
+def held_slicer_nodesets(instance, tp, tn):
+    """A slicer whose ck is held low, in reset."""
+    return [(f"{instance}.ckn", "{vdd}"), (f"{instance}.tail", f"{HELD_TAIL:g}"), (tp, "0"), (tn, "0"),
+            (f"{instance}.ap", "0"), (f"{instance}.am", "0"),
+            (f"{instance}.apb", "{vdd}"), (f"{instance}.amb", "{vdd}")]
+
+
+def nodeset_line(nodes):
+    return ".nodeset " + " ".join(f"v({node})={value}" for node, value in nodes)
 
 
 # ============================================================================
@@ -55,7 +104,10 @@ def line_bits(line, cycles):
 
 
 def deck(corner, vref):
-    stop = SETTLE + len(EVENTS) * STEP_WINDOW + 0.2e-9
+    # The run starts from the operating point with every line quiet, and v(inp)
+    # stayed within 0.4 uV of it through 1 ns of TX clock before the first step
+    # at tt, so one clock period serves. The run ends with the last window.
+    stop = launch_edge(len(EVENTS) - 1) + STEP_WINDOW
     cycles = int(stop / sources.CLOCK_PERIOD) + 2
     # e changes 40 ps after ck rises and o 40 ps after it falls, each while the
     # mux passes the other, so every bit leaves on a clock edge.
@@ -80,8 +132,13 @@ def deck(corner, vref):
               "Xse inp inme ckoff tpe tne qe qbe vdd 0 slicer",
               "Xso inpo inmo ckoff tpo tno qo qbo vdd 0 slicer",
               "Xss inps inms ckoff tps tns qs qbs vdd 0 slicer",
-              f"Vref vref_source 0 {vref:.6g}", f"Rref vref_source vref {sources.SOURCE_OHMS}",
-              f".tran {SAMPLE_STEP:g} {stop:g} 0 {SAMPLE_STEP:g}"]
+              f"Vref vref_source 0 {vref:.6g}", f"Rref vref_source vref {sources.SOURCE_OHMS}"]
+    nodes = clock_buffer_nodesets("xtxbuf", "txck")
+    for line in pads:
+        nodes += transmitter_nodesets(f"x{line}tx", 0)
+    for instance, suffix in (("xse", "e"), ("xso", "o"), ("xss", "s")):
+        nodes += held_slicer_nodesets(instance, f"tp{suffix}", f"tn{suffix}")
+    lines += [nodeset_line(nodes), f".tran {SIMULATION_STEP:g} {stop:g} 0 {SIMULATION_STEP:g}"]
     return Deck("link_steps", "\n".join(lines), vectors=("v(inp)",), stop=stop,
                 includes=("channel/trace3.sp", "analog/txdata.sp", "analog/rxfront.sp"))
 
@@ -116,7 +173,10 @@ def levels_deck(corner):
     lines += ["Xtrace tx1 tx2 tx3 rx1 rx2 rx3 0 trace3"]
     for far in ("rx1", "rx2", "rx3"):
         lines += [f"Xpad_{far} {far} 0 pad", f"Xterm_{far} {far} 0 term"]
-    lines += [f".dc Vdata 0 {vdd} {vdd}",
+    nodes = clock_buffer_nodesets("xtxbuf", "txck")
+    for line in ("victim", "neighbour1", "neighbour3"):
+        nodes += transmitter_nodesets(f"x{line}tx", 0)
+    lines += [nodeset_line(nodes), f".dc Vdata 0 {vdd} {vdd}",
               ".meas dc far_low  find v(rx2) at=0",
               f".meas dc far_high find v(rx2) at={vdd}"]
     return Deck("link_levels", "\n".join(lines), measures=("far_low", "far_high"),

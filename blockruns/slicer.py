@@ -64,6 +64,29 @@ def stack_nodesets(code, bits):
     return nodes
 
 
+# The clock chain and the slicer, with ck low, leave the tail, tp and tn on
+# leakage alone, and every operating point fell to dynamic gmin stepping,
+# about 600 iterations and 40 % of a search's CPU. A nodeset puts ck low, the
+# latch's internal nodes in reset and the tail 20 mV above vref, and the
+# operating point then converges in about ten iterations on the same levels.
+# The outputs q and qb get none, since their keepers start the run balanced.
+TAIL_ABOVE_VREF = 0.02
+RESET_DRAIN     = 0.025
+
+
+def clock_nodesets(copies):
+    nodes = [("clockin", "0"), ("clockmid", "{vdd}")] + [(f"ck{k}", "0") for k in range(copies)]
+    return " ".join(f"v({node})={value}" for node, value in nodes)
+
+
+def slicer_nodesets(k, vref):
+    nodes = [(f"xslicer{k}.ckn", "{vdd}"), (f"xslicer{k}.tail", f"{vref + TAIL_ABOVE_VREF:.4g}"),
+             (f"tp{k}", f"{RESET_DRAIN:g}"), (f"tn{k}", f"{RESET_DRAIN:g}"),
+             (f"xslicer{k}.ap", "0"), (f"xslicer{k}.am", "0"),
+             (f"xslicer{k}.apb", "{vdd}"), (f"xslicer{k}.amb", "{vdd}")]
+    return " ".join(f"v({node})={value}" for node, value in nodes)
+
+
 def dac_nodesets(instance, code, bits):
     nodes = [("reference", "0.25"), ("biashigh", BIAS), ("biaslow", BIAS)]
     for bit in range(bits):
@@ -126,7 +149,7 @@ def clock_chain(copies):
     for k in range(copies):
         lines += [f"Nbufp{k} ck{k} clockmid vdd vdd pmos_lvt l=20n nfin=4",
                   f"Nbufn{k} ck{k} clockmid 0   0   nmos_lvt l=20n nfin=4"]
-    return lines
+    return lines + [".nodeset " + clock_nodesets(copies)]
 
 
 def copy_lines(k, setup, pad_source):
@@ -138,6 +161,7 @@ def copy_lines(k, setup, pad_source):
              f"Xswitch{k} pad{k} ref{k} cal inp{k} inm{k} vdd 0 calsw",
              f"Xslicer{k} inp{k} inm{k} ck{k} tp{k} tn{k} q{k} qb{k} vdd 0 slicer {slicer_parameters(setup)}",
              f"Xtrim{k} " + " ".join(f"trim{b}" for b in reversed(range(TRIM_BITS))) + f" tp{k} tn{k} vdd 0 trimdac"]
+    lines.append(".nodeset " + slicer_nodesets(k, setup.vref))
     lines.append(".nodeset " + dac_nodesets(f"xtrim{k}", setup.trim_code, TRIM_BITS))
     if setup.scan_code is not None:
         lines.append(f"Xscan{k} " + " ".join(f"scan{b}" for b in reversed(range(SCAN_BITS)))
@@ -198,6 +222,10 @@ RETURN        = 150e-12       # a timing pulse returns this long after its sourc
 PRESET_MV     = 2.0           # rest and turn levels outside a threshold's bracket
 SETTLE        = 10e-12        # quiet pad between one source ramp and the next
 
+# A 4 ps step halves a cycle's cost, but stalled on the clock input's edge
+# in some runs whatever the solver options, so the step stays at 2 ps.
+SEQUENCE_STEP = 2e-12
+
 
 def events_source(initial, events):
     """PWL that holds each level until an event's time, then ramps to its level over one edge."""
@@ -215,9 +243,7 @@ def sequence_deck(name, setup, source, cycles, vectors=("v(q0)",)):
     """One slicer whose pad follows the given source, run over the given clock cycles."""
     lines = common_lines(setup, 1) + copy_lines(0, setup, source)
     stop = edge_time(cycles)
-    # A 4 ps step halves a cycle's cost, but stalled on the clock input's edge
-    # in some runs whatever the solver options, so the step stays at 2 ps.
-    lines.append(f".tran 2p {stop:.6g} 0 2p")
+    lines.append(f".tran {SEQUENCE_STEP:g} {stop:.6g} 0 {SEQUENCE_STEP:g}")
     return Deck(name, "\n".join(lines), stop=stop, vectors=tuple(vectors), options=OPTIONS[0])
 
 

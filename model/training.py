@@ -298,17 +298,25 @@ def train_bits(case, skews):
     skews are in seconds, data later for a positive skew. Returns one dict a
     skew, in order, with the data code, the scan code and the trim codes.
     """
+    return trained_skews(case, skews)[0]
+
+
+def trained_skews(case, skews):
+    """train_bits' entries with each skew's sampler, link and patterns built once for every skew."""
     link = model_case.link_of(case)
     bits = model_case.patterns()
+    neighbours = model_case.neighbour_patterns(link, bits)
     trims = calibrate_case(case)
     residuals = {slicer: trim.residual for slicer, trim in trims.items()}
-    trained = []
+    codes = {slicer: trim.code for slicer, trim in trims.items()}
+    trained, samplers = [], []
     for skew in skews:
         sampler = model_case.sampler_of(case, residuals, skew)
-        result = train(link, sampler, bits["victim"], model_case.neighbour_patterns(link, bits))
+        result = train(link, sampler, bits["victim"], neighbours)
         trained.append({"skew": float(skew), "data_code": result.data_code, "scan_code": result.scan_code,
-                        "trim": {slicer: trim.code for slicer, trim in trims.items()}})
-    return trained
+                        "trim": dict(codes)})
+        samplers.append(sampler)
+    return trained, samplers, link, bits["victim"], neighbours
 
 
 # ============================================================================
@@ -338,13 +346,8 @@ def off_grid_skews(unit_interval, count=OFF_GRID, seed=OFF_GRID_SEED):
 
 def sweep(case, skews):
     """The model's own training at each skew, and the worse of the even and odd centring errors in s."""
-    trained = train_bits(case, skews)
-    link = model_case.link_of(case)
-    bits = model_case.patterns()
-    residuals = {slicer: trim.residual for slicer, trim in calibrate_case(case).items()}
-    samplers = [model_case.sampler_of(case, residuals, skew) for skew in skews]
-    errors = centring_errors(link, samplers, [entry["data_code"] for entry in trained], bits["victim"],
-                             model_case.neighbour_patterns(link, bits))
+    trained, samplers, link, victim, neighbours = trained_skews(case, skews)
+    errors = centring_errors(link, samplers, [entry["data_code"] for entry in trained], victim, neighbours)
     return trained, errors.max(axis=1)
 
 
