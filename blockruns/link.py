@@ -216,6 +216,10 @@ def responses(corner, folder, vref):
     result = run(deck(corner, vref), corner, folder)
     time, volts = result.scale, result.vectors["v(inp)"]
     grid = np.arange(0.0, STEP_WINDOW, SAMPLE_STEP)
+    # np.interp holds the last value past the run's end, so a short run fails here.
+    if time.size < 2 or launch_edge(len(EVENTS) - 1) + grid[-1] > time[-1]:
+        raise SimulationError(f"step run ends at {time[-1] if time.size else 0:.4g} s, "
+                              f"before its last window")
 
     def window(index):
         return np.interp(launch_edge(index) + grid, time, volts)

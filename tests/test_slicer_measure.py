@@ -401,3 +401,49 @@ def test_events_source_refuses_overlapping_ramps():
     assert text == "PWL(0 0.1 1e-10 0.1 1.15e-10 0.2 2e-10 0.2 2.15e-10 0.1)"
     with pytest.raises(SimulationError):
         blocks.events_source(0.1, [(100e-12, 0.2), (120e-12, 0.1)])
+
+
+# ============================================================================
+# Operating point
+# ============================================================================
+
+def nodesets_of(body):
+    found = {}
+    for line in body.splitlines():
+        if line.startswith(".nodeset"):
+            for item in line.split()[1:]:
+                node, value = item.split("=", 1)
+                found[node] = value
+    return found
+
+
+@pytest.mark.parametrize("vref", [0.12, 0.11])
+def test_sequence_deck_starts_the_slicer_in_reset(vref):
+    deck = blocks.staircase_deck("stair", blocks.Setup(vref=vref), [0.0, 1.0, -1.0])
+    found = nodesets_of(deck.body)
+    assert found["v(ck0)"] == "0" and found["v(clockin)"] == "0" and found["v(clockmid)"] == "{vdd}"
+    assert found["v(xslicer0.ckn)"] == "{vdd}"
+    assert float(found["v(xslicer0.tail)"]) == pytest.approx(vref + 0.02)
+    assert found["v(tp0)"] == found["v(tn0)"] == "0.025"
+    assert found["v(xslicer0.apb)"] == found["v(xslicer0.amb)"] == "{vdd}"
+    assert found["v(xslicer0.ap)"] == found["v(xslicer0.am)"] == "0"
+    # The keepers start balanced, so q and qb get no nodeset
+    assert "v(q0)" not in found and "v(qb0)" not in found
+    # Every top-level node named in a nodeset is a net of the deck
+    nets = set()
+    for line in deck.body.splitlines():
+        if line and line[0] in "NRVX":
+            nets.update(line.split()[1:])
+    for node in found:
+        name = node[2:-1]
+        if "." not in name:
+            assert name in nets, name
+
+
+def test_decision_deck_sets_every_copy():
+    setup = blocks.Setup(vref=0.12, cal=True)
+    deck = blocks.decision_deck("two", setup, ["0.12", "0.13"], (1, 2))
+    found = nodesets_of(deck.body)
+    for k in (0, 1):
+        assert found[f"v(ck{k})"] == "0" and found[f"v(xslicer{k}.ckn)"] == "{vdd}"
+        assert float(found[f"v(xslicer{k}.tail)"]) == pytest.approx(0.14)
