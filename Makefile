@@ -10,7 +10,7 @@ CROSSED  := benches/blocks/crossed.toml
 CROSSING ?= c1,c2,c3,c4
 PYTHON   ?= python3
 
-.PHONY: check test signoff lane model logic model-case block crossed plots eye duty-held scan-span drift pda scan wireload2x datasheet
+.PHONY: check test signoff lane model logic model-case block block-profile crossed plots eye duty-held scan-span drift pda scan wireload2x datasheet
 
 # ============================================================================
 # Continuous integration
@@ -50,6 +50,11 @@ model-case:
 # Block decks while designing, for example make block BENCH=blk_div2 CORNER=ss
 block:
 	signoff sim $(BLOCKS) $(BENCH) --corner $(CORNER)
+
+# The model bench's slicer searches, step responses and Vref alone, with the
+# cost of each part, two ngspice runs at once
+block-profile:
+	MAULINK_JOBS=2 signoff sim $(BLOCKS) block_profile --corner $(CORNER)
 
 # Block decks at the crossed corners, all four in one corner list:
 # make crossed BENCH=blk_div2, or CROSSING=c2 for one. Every crossing runs,

@@ -66,6 +66,11 @@ class Corner:
 # Deck
 # ============================================================================
 
+# The block-run profile sets this, so that each run's log holds ngspice's own
+# counts of time points and Newton iterations. No bench sets it.
+REPORT_USAGE = False
+
+
 @dataclasses.dataclass
 class Deck:
     name:     str                  # run folder and file stem
@@ -87,6 +92,8 @@ class Deck:
             lines.append(f".options {self.options}")
         lines.append(self.body.strip())
         lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run"]
+        if REPORT_USAGE:
+            lines.append("rusage all")
         if self.vectors:
             lines.append(f"wrdata {self.name}.dat " + " ".join(self.vectors))
         # Batch mode runs the analysis once more after the control section
@@ -152,6 +159,27 @@ def read_vectors(path, deck):
     if deck.stop and scale[-1] < deck.stop * (1 - 1e-6):
         raise SimulationError(f"{deck.name}: run ended at {scale[-1]:.4g} s of {deck.stop:.4g} s")
     return scale, {name: table[:, i + 1] for i, name in enumerate(deck.vectors)}
+
+
+# ngspice's rusage lines, by the name that the profile gives each count
+USAGE_LINES = {"time_points":          "Accepted timepoints",
+               "rejected_points":      "Rejected timepoints",
+               "iterations":           "Total iterations",
+               "transient_iterations": "Transient iterations",
+               "analysis_s":           "Total analysis time (seconds)",
+               "transient_s":          "Transient analysis time"}
+
+
+def read_usage(log_text, name="run"):
+    """ngspice's own counts of one run from its rusage lines, every count required."""
+    found = {}
+    for key, label in USAGE_LINES.items():
+        match = re.search(rf"(?m)^{re.escape(label)} = ({NUMBER})\s*$", log_text)
+        if not match:
+            raise SimulationError(f"{name}: no '{label}' line in the log")
+        found[key] = float(match[1])
+    found["operating_point_iterations"] = found["iterations"] - found["transient_iterations"]
+    return found
 
 
 MEASURE_FAILED = re.compile(r"(?im)^\s*(?:error: measure\s+\w+\b.*|\.meas\w*\s+\w+\s+\w+\b.*\bfailed!?\s*)$")

@@ -179,7 +179,11 @@ The figures were taken under the whole run's load, which raises each
 process's CPU time. The slicer searches, which cost 12.6 CPU minutes at tt
 as bisections, read each threshold and sampling instant from one transient
 (`doc/failures/slicer-search-cost.md`), and the lane deck's sources change
-on the TX clock's edges (`doc/failures/lane-transient-cost.md`).
+on the TX clock's edges (`doc/failures/lane-transient-cost.md`). Since that
+run every slicer, step and Vref run starts from nodesets, which spare the
+operating points' gmin stepping and cut the slicer searches by 29 to 42 %
+of their CPU time with the same figures (`make block-profile`,
+`doc/failures/step-response-cost.md`).
 
 Rows not yet met, and parts of the specification not built yet, are listed
 with their reasons in `signoff/pending`, which `make check` prints. The

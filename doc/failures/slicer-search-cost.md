@@ -62,4 +62,56 @@ The offsets that moved most sit at low trim codes, where the first decisions str
 
 **Not taken.** Several slicers in one deck save nothing, since ngspice starts in 0.02 CPU s and the operating point of three copies cost 5.7 s against 0.6 s for one before the stack nodesets. A 4 ps step halves a cycle's cost, but one offset run at tt stalled on the clock input's edge with every option set, and an 8 ps step stalled in its first cycle. KLU ran a staircase in 11.8 CPU s against 9.8 s. A staircase that only rises reads the threshold after a low decision alone, 0.1 to 0.2 mV below the mean.
 
-**Open.** At this load the four searches still take about 5 CPU minutes a corner against a share of about 2 in the model bench, and the mismatch bench is no cheaper, since its ten offsets after trim now each read two thresholds and its 60 calibration runs are unchanged. Those runs still read the first two decisions after the operating point, which stray as item 1 says. They were left as they are with the logic's algorithm.
+**Open.** The searches' runs are now all transient at the 2 ps step, and each search's run and cycle count is set by its resolution, so the next cut needs a larger step that never stalls or a search that adapts within one run. The mismatch bench's ten offsets after trim still each read two thresholds, and its 60 calibration runs still read the first two decisions after the operating point, which stray as item 1 says. They were left as they are with the logic's algorithm.
+
+## Operating points
+
+**Seen.** In the clean-clone run of 91da359 the four searches cost 4.7 to 5.5 CPU minutes a corner in each model and lane bench. Each run of the searches was profiled outside the sign-off run, with ngspice's own counts of time points and Newton iterations. Every operating point fell to dynamic gmin stepping and took 600 to 1,400 Newton iterations before the first time point, where a time point of the transient takes 2.4 to 3.3. The operating points were 30 to 45 % of the searches' analysis time at tt, ss and ff.
+
+**Cause.** With ck low the slicer is in reset. Its tail, tp and tn then rest on leakage, ckn and the clock chain sit at the rails, and Newton's iteration from zero on every node does not converge within its limit. A nodeset on the slicer's nodes alone or on the clock chain's alone left gmin stepping in place, and only both together removed it.
+
+**Fix.** Every slicer deck sets ck and the clock input low, the clock chain's middle node and ckn at vdd, ap and am at 0, apb and amb at vdd, tp and tn at 25 mV and the tail 20 mV above vref (`clock_nodesets` and `slicer_nodesets` in `blockruns/slicer.py`). A nodeset only seeds the first Newton iterations, and the operating point is the circuit's own. The outputs q and qb get none. Their keepers start balanced, and a nodeset on them at the level that the operating point finds changed the run's transient (6,782 Newton iterations against 4,098). The searches, their levels and step times, the 2 ps step and every tolerance are unchanged. The fix serves the slicer and slicer_mc benches too, since they build their decks with the same code.
+
+**Checked.** The base of f52158c and the fix of 734e381 ran side by side at each corner, one ngspice each, on a machine loaded to about 7 to 9 on 8 cores by other work. A script outside the tree called `levels`, `responses`, `trim_lsb`, `offsets_mv` and `sampling_instants` as `block_runs` does, with ngspice's `rusage` added to each deck. It was started by `signoff sim` from a scratch configuration with the model bench's corners and cells, so that the runs have the corner's header and cells (transistors). The runs, simulated time, time points, Newton iterations and CPU minutes of each search are given in the following table. The operating point's iterations are in brackets.
+
+| search, corner | runs | simulated | time points | iterations, base | iterations, fix | CPU min, base | CPU min, fix |
+|---|---|---|---|---|---|---|---|
+| trim DAC, tt | 8 | 19.90 ns | 11,244 | 41,249 (6,054) | 35,295 (131) | 0.228 | 0.150 |
+| offsets, tt | 11 | 24.55 ns | 13,860 | 50,213 (6,910) | 43,426 (137) | 0.202 | 0.165 |
+| data sampling instant, tt | 5 | 13.25 ns | 7,638 | 26,876 (3,135) | 23,798 (60) | 0.104 | 0.081 |
+| scan sampling instant, tt | 5 | 13.00 ns | 7,494 | 27,212 (4,000) | 23,285 (60) | 0.195 | 0.120 |
+| trim DAC, ss | 8 | 19.90 ns | 11,244 | 40,182 (5,777) | 34,497 (92) | 0.257 | 0.183 |
+| offsets, ss | 12 | 25.85 ns | 14,594 | 53,113 (8,510) | 44,738 (132) | 0.347 | 0.226 |
+| data sampling instant, ss | 5 | 13.00 ns | 7,491 | 26,425 (3,570) | 22,910 (55) | 0.182 | 0.093 |
+| scan sampling instant, ss | 5 | 13.00 ns | 7,491 | 27,116 (4,325) | 22,876 (55) | 0.229 | 0.138 |
+| trim DAC, ff | 8 | 19.90 ns | 11,244 | 42,435 (6,863) | 35,655 (165) | 0.250 | 0.177 |
+| offsets, ff | 12 | 25.85 ns | 14,594 | 56,752 (10,333) | 47,451 (1,099) | 0.442 | 0.230 |
+| data sampling instant, ff | 5 | 12.75 ns | 7,355 | 27,066 (3,980) | 23,247 (95) | 0.190 | 0.101 |
+| scan sampling instant, ff | 5 | 13.00 ns | 7,499 | 30,456 (6,546) | 25,507 (1,610) | 0.282 | 0.166 |
+
+The four searches took 0.729, 1.014 and 1.164 CPU minutes at tt, ss and ff with the base and 0.516, 0.640 and 0.674 with the fix, 29 to 42 % less. The transient's iterations agree within 0.1 %. The CPU time of one run moved by up to a quarter between repeats at this load, so the iterations are the figure that compares the two, and the clean-clone run's CPU minutes are five to seven times these. At ff two runs of 30 still stepped gmin, one offset run and one scan sampling run. Gmin stepping leaves the latch's outputs either balanced or decided. It left them decided in 5, 6 and 5 of the base's 29 or 30 runs at tt, ss and ff, and the nodesets leave them balanced but in one run at ff. The two rest cycles before the first read decision absorb either start, as the unchanged figures below show.
+
+Every figure of the searches is the same in the base and the fix at each corner, to the last printed digit of the thresholds and within 1e-7 ps for the sampling instants. They are given in the following table.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trim DAC, mV a code | 2.80556 | 3.12103 | 2.96429 |
+| untrimmed offset, dvt +40 mV | 38.875 mV | 38.550 mV | 39.600 mV |
+| untrimmed offset, dvt -40 mV | -40.175 mV | -40.575 mV | -39.475 mV |
+| untrimmed offset, dvt 0 | -0.500 mV | -0.925 mV | 0.125 mV |
+| data slicer sampling instant | 19.7624 ps | 29.1357 ps | 12.5341 ps |
+| scan slicer sampling instant | 20.8316 ps | 30.1813 ps | 14.4758 ps |
+
+The slicer and slicer_mc benches ran with `MAULINK_JOBS=1 signoff sim signoff/maulinkmargin.toml slicer --corner tt --at dvt=-0.04,0.04` (and `--corner ss`) and `MAULINK_JOBS=1 signoff sim signoff/maulinkmargin.toml slicer_mc --corner tt`, from an export of f52158c and from the worktree at 734e381. The slicer benches of base and fix ran one after the other, and the mismatch benches side by side. Their figures and the CPU minutes that each bench printed are given in the following table.
+
+| bench, corner | base, f52158c | fix, 734e381 |
+|---|---|---|
+| slicer, tt, dvt -40 mV and +40 mV | -2.525 and +0.925 mV, codes 46 and 17, 0.306 and 0.331 CPU min | -2.525 and +0.925 mV, codes 46 and 17, 0.124 and 0.200 CPU min |
+| slicer, ss, dvt -40 mV and +40 mV | -0.775 and -0.625 mV, codes 45 and 18, 0.283 and 0.341 CPU min | -0.775 and -0.625 mV, codes 45 and 18, 0.154 and 0.154 CPU min |
+| slicer_mc, tt, worst of 10 seeds | 2.925 mV, 2.46 CPU min | 2.925 mV, 1.84 CPU min |
+
+All ten seeds of the mismatch bench gave the same trim codes and offsets in both.
+
+**Resolutions.** Each search already stops at the resolution that its row or the model needs, given in the table of the fix above. The untrimmed offsets set the model's trim codes, and at ss the odd slicer's crossing of its trim lies 0.0005 of a code, 0.002 mV, from the next code. A coarser offset or trim DAC search would therefore move a trim code that the lane and the logic's case then carry, and the resolutions were kept. A trim DAC transfer read from one slow ramp at its 0.5 mV resolution would take 256 clock cycles for each 128 mV span, against 40 cycles of the search a code.
+
+**Not taken, second pass.** A 4 ps step stalled again on the trim DAC's span run at code 63 at tt, with "timestep too small" on the clock input at 2.3615 ns, and with gear integration at 1.3655 ns. A 3 ps step ran that deck to its end with 1,227 time points against 1,716. It was not taken, since a stall fails the bench and only every search at every corner could show that 3 ps never stalls.
