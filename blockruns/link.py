@@ -9,10 +9,10 @@ import numpy as np
 from blockruns import sources
 from spice import Deck, SimulationError, run
 
-STEP_WINDOW = 2.5e-9             # each step settles for this long before the next
-CLOCK_DELAY = 100e-12            # first rising edge of the TX clock source
-SETTLE      = 0.25e-9            # one clock period before the first step, see below
-SAMPLE_STEP = 1.0e-12            # grid of the step responses handed to the model
+STEP_WINDOW     = 2.5e-9         # each step settles for this long before the next
+CLOCK_DELAY     = 100e-12        # first rising edge of the TX clock source
+SETTLE          = 0.25e-9        # one clock period before the first step, see deck()
+SAMPLE_STEP     = 1.0e-12        # grid of the step responses handed to the model
 SIMULATION_STEP = 1.0e-12        # largest time step of the run
 
 
@@ -33,8 +33,8 @@ class StepResponses:
 # ============================================================================
 
 # With every node starting at zero, the operating point of the step run and
-# of each level of the DC run fell to dynamic gmin stepping, about 900 and
-# 1100 iterations. A nodeset puts each transmitter stage at its rail for its
+# of each level of the DC run fell to dynamic gmin stepping, about 800 and
+# 1,000 iterations. A nodeset puts each transmitter stage at its rail for its
 # data bit with ck low, and the three held slicers in reset. The step run's
 # operating point then takes about 20 iterations on the same levels. The DC
 # run's second level starts from the first one's solution, which the nodeset
@@ -105,8 +105,9 @@ def line_bits(line, cycles):
 
 def deck(corner, vref):
     # The run starts from the operating point with every line quiet, and v(inp)
-    # stayed within 0.4 uV of it through 1 ns of TX clock before the first step
-    # at tt, so one clock period serves. The run ends with the last window.
+    # stayed within 1 uV of it through 1 ns of TX clock before the first step
+    # at tt, ss and ff, so one clock period serves. The run ends with the last
+    # window.
     stop = launch_edge(len(EVENTS) - 1) + STEP_WINDOW
     cycles = int(stop / sources.CLOCK_PERIOD) + 2
     # e changes 40 ps after ck rises and o 40 ps after it falls, each while the

@@ -66,10 +66,11 @@ def stack_nodesets(code, bits):
 
 # The clock chain and the slicer, with ck low, leave the tail, tp and tn on
 # leakage alone, and every operating point fell to dynamic gmin stepping,
-# about 600 iterations and 40 % of a search's CPU. A nodeset puts ck low, the
-# latch's internal nodes in reset and the tail 20 mV above vref, and the
-# operating point then converges in about ten iterations on the same levels.
-# The outputs q and qb get none, since their keepers start the run balanced.
+# 600 to 1,400 iterations and 30 to 45 % of a search's analysis time. A
+# nodeset puts ck low, the latch's internal nodes in reset and the tail 20 mV
+# above vref, and the operating point then converges in 10 to 25 iterations
+# on the same levels. q and qb get none, since a nodeset at their balanced
+# level changed the run's transient.
 TAIL_ABOVE_VREF = 0.02
 RESET_DRAIN     = 0.025
 
@@ -223,7 +224,8 @@ PRESET_MV     = 2.0           # rest and turn levels outside a threshold's brack
 SETTLE        = 10e-12        # quiet pad between one source ramp and the next
 
 # A 4 ps step halves a cycle's cost, but stalled on the clock input's edge
-# in some runs whatever the solver options, so the step stays at 2 ps.
+# in some runs whatever the solver options or integration method, so the
+# step stays at 2 ps.
 SEQUENCE_STEP = 2e-12
 
 
