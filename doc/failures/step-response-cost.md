@@ -58,6 +58,8 @@ The model's figures were read with `run_model` of the model bench on the committ
 | timing margin at 1e-12 | 0.6483 UI | 0.6483 UI | 0.6453 UI | 0.6454 UI |
 | margin about the trained instant | 0.2221 UI | 0.2221 UI | 0.1772 UI | 0.1772 UI |
 
+The model bench itself ran at tt on d40648a with `MAULINK_CORES=2 MAULINK_JOBS=1 signoff sim signoff/maulinkmargin.toml model --corner tt`, from its own runs of every block and its own curve. It printed Vref 120.4 mV, swing 240.9 mV, trim codes 18, 46 and 32, data code 14, deskew 5.381 ps (4.202 ps for the logic's 16 bits), timing margin 0.6483 UI and 0.2221 UI about the trained instant, and met its rows. It took 4.92 CPU minutes on this machine, of which 0.84 went to the slicer searches, 0.29 to the step responses and Vref, 2.45 to the curve and 1.29 to the training.
+
 At tt one of the logic's 16 bits, at a skew of -37.1 ps, trained data code 6 where the base trained 5. The worst of the 16 moved from that bit's 4.227 ps to the bit at +20.5 ps with 4.201 ps, about a fortieth of the quarter code on which the training places its edges. Every other code of the logic's bits is the same at both corners.
 
 ## 3 Not taken
