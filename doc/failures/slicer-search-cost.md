@@ -114,7 +114,7 @@ All ten seeds of the mismatch bench gave the same trim codes and offsets in both
 
 `make block-profile CORNER=tt` on 27f2345 runs the same parts of the fix on two ngspice runs at once. It repeated the fix's counts of the first table and its figures to the last digit, in 0.77 CPU minutes and 46 s.
 
-**Resolutions.** Each search already stops at the resolution that its row or the model needs, given in the table of the fix above. The untrimmed offsets set the model's trim codes, and at ss the odd slicer's crossing of its trim lies 0.0005 of a code, 0.002 mV, from the next code. A coarser offset or trim DAC search would therefore move a trim code that the lane and the logic's case then carry, and the resolutions were kept. A trim DAC transfer read from one slow ramp at its 0.5 mV resolution would take 256 clock cycles for each 128 mV span, against 40 cycles of the search a code.
+**Resolutions.** Each search already stops at the resolution that its row or the model needs, given in the table of resolutions above. The untrimmed offsets set the model's trim codes, and at ss the odd slicer's crossing of its trim lies 0.0005 of a code, 0.002 mV, from the next code. A coarser offset or trim DAC search would therefore move a trim code that the lane and the logic's case then carry, and the resolutions were kept. A trim DAC transfer read from one slow ramp at its 0.5 mV resolution would take 256 clock cycles for each 128 mV span, against 40 cycles of the search a code.
 
 **Not taken, second pass.** A 4 ps step stalled again on the trim DAC's span run at code 63 at tt, with "timestep too small" on the clock input at 2.3615 ns, and with gear integration at 1.3655 ns. A 3 ps step ran that deck to its end with 1,227 time points against 1,716. It was not taken, since a stall fails the bench and only every search at every corner could show that 3 ps never stalls.
 
