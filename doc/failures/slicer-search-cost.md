@@ -89,7 +89,7 @@ The offsets that moved most sit at low trim codes, where the first decisions str
 | data sampling instant, ff | 5 | 12.75 ns | 7,355 | 27,066 (3,980) | 23,247 (95) | 0.190 | 0.101 |
 | scan sampling instant, ff | 5 | 13.00 ns | 7,499 | 30,456 (6,546) | 25,507 (1,610) | 0.282 | 0.166 |
 
-The four searches took 0.729, 1.014 and 1.164 CPU minutes at tt, ss and ff with the base and 0.516, 0.640 and 0.674 with the fix, 29 to 42 % less. The transient's iterations agree within 0.1 %. The CPU time of one run moved by up to a quarter between repeats at this load, so the iterations are the figure that compares the two, and the clean-clone run's CPU minutes are five to seven times these. At ff two runs of 30 still stepped gmin, one offset run and one scan sampling run. Gmin stepping leaves the latch's outputs either balanced or decided. It left them decided in 5, 6 and 5 of the base's 29 or 30 runs at tt, ss and ff, and the nodesets leave them balanced but in one run at ff. The two rest cycles before the first read decision absorb either start, as the unchanged figures below show.
+The four searches took 0.729, 1.014 and 1.164 CPU minutes at tt, ss and ff with the base and 0.516, 0.640 and 0.674 with the fix, 29 to 42 % less. The transient's iterations agree within 0.1 %. The CPU time of one run moved by up to a quarter between repeats at this load, so the iterations are the figure that compares the two. These runs used the faster ngspice 45 build of working sessions (FARM_NGSPICE=1), and the stock build that CI runs took five to seven times these CPU minutes in the clean-clone run, so the CPU minutes of this section compare the base with the fix only. At ff two runs of 30 still stepped gmin, one offset run and one scan sampling run. Gmin stepping leaves the latch's outputs either balanced or decided. It left them decided in 5, 6 and 5 of the base's 29 or 30 runs at tt, ss and ff, and the nodesets leave them balanced but in one run at ff. The two rest cycles before the first read decision absorb either start, as the unchanged figures below show.
 
 Every figure of the searches is the same in the base and the fix at each corner, to the last printed digit of the thresholds and within 1e-7 ps for the sampling instants. They are given in the following table.
 
@@ -102,7 +102,7 @@ Every figure of the searches is the same in the base and the fix at each corner,
 | data slicer sampling instant | 19.7624 ps | 29.1357 ps | 12.5341 ps |
 | scan slicer sampling instant | 20.8316 ps | 30.1813 ps | 14.4758 ps |
 
-The slicer and slicer_mc benches ran with `MAULINK_JOBS=1 signoff sim signoff/maulinkmargin.toml slicer --corner tt --at dvt=-0.04,0.04` (and `--corner ss`) and `MAULINK_JOBS=1 signoff sim signoff/maulinkmargin.toml slicer_mc --corner tt`, from an export of f52158c and from the worktree at 734e381. The slicer benches of base and fix ran one after the other, and the mismatch benches side by side. Their figures and the CPU minutes that each bench printed are given in the following table.
+The slicer and slicer_mc benches ran with `MAULINK_JOBS=1 signoff sim signoff/maulinkmargin.toml slicer --corner tt --at dvt=-0.04,0.04` (and `--corner ss`) and `MAULINK_JOBS=1 signoff sim signoff/maulinkmargin.toml slicer_mc --corner tt`, from an export of f52158c and from the worktree at 734e381. The slicer benches of base and fix ran one after the other, and the mismatch benches side by side. Their figures and the CPU minutes that each bench printed, on the faster session build of ngspice, are given in the following table.
 
 | bench, corner | base, f52158c | fix, 734e381 |
 |---|---|---|

@@ -10,7 +10,7 @@
 
 ## 1 Runs
 
-The base of f52158c and the fix of 734e381 ran side by side at each corner, one ngspice each, in the same runs as the slicer searches of the note on slicer searches too dear for the model bench, section Operating points. A script outside the tree called `levels` and `responses` as `block_runs` does. It was started by `signoff sim` from a scratch configuration with the model bench's corners and cells, so that the runs have the corner's header and cells (transistors). The machine ran other work beside them at a load of about 7 to 9 on 8 cores. The CPU time of one run moved by up to a quarter between repeats at that load, and the counts are the figures that compare the two. `make block-profile` (`benches/block_profile.py`) now prints these counts for every part.
+The base of f52158c and the fix of 734e381 ran side by side at each corner, one ngspice each, in the same runs as the slicer searches of the note on slicer searches too dear for the model bench, section Operating points. A script outside the tree called `levels` and `responses` as `block_runs` does. It was started by `signoff sim` from a scratch configuration with the model bench's corners and cells, so that the runs have the corner's header and cells (transistors). The machine ran other work beside them at a load of about 7 to 9 on 8 cores. The CPU time of one run moved by up to a quarter between repeats at that load, and the runs used the faster ngspice 45 build of working sessions (FARM_NGSPICE=1), so the counts are the figures that compare the two and the CPU minutes compare them only with each other. `make block-profile` (`benches/block_profile.py`) now prints these counts for every part.
 
 The runs are given in the following table, with the operating point's iterations in brackets.
 
@@ -58,7 +58,7 @@ The model's figures were read with `run_model` of the model bench on the committ
 | timing margin at 1e-12 | 0.6483 UI | 0.6483 UI | 0.6453 UI | 0.6454 UI |
 | margin about the trained instant | 0.2221 UI | 0.2221 UI | 0.1772 UI | 0.1772 UI |
 
-The model bench itself ran at tt on d40648a with `MAULINK_CORES=2 MAULINK_JOBS=1 signoff sim signoff/maulinkmargin.toml model --corner tt`, from its own runs of every block and its own curve. It printed Vref 120.4 mV, swing 240.9 mV, trim codes 18, 46 and 32, data code 14, deskew 5.381 ps (4.202 ps for the logic's 16 bits), timing margin 0.6483 UI and 0.2221 UI about the trained instant, and met its rows. It took 4.92 CPU minutes on this machine, of which 0.84 went to the slicer searches, 0.29 to the step responses and Vref, 2.45 to the curve and 1.29 to the training.
+The model bench itself ran at tt on d40648a with `MAULINK_CORES=2 MAULINK_JOBS=1 signoff sim signoff/maulinkmargin.toml model --corner tt`, from its own runs of every block and its own curve. It printed Vref 120.4 mV, swing 240.9 mV, trim codes 18, 46 and 32, data code 14, deskew 5.381 ps (4.202 ps for the logic's 16 bits), timing margin 0.6483 UI and 0.2221 UI about the trained instant, and met its rows. It took 4.92 CPU minutes on the faster ngspice 45 build of working sessions (FARM_NGSPICE=1), not CI's stock build, of which 0.84 went to the slicer searches, 0.29 to the step responses and Vref, 2.45 to the curve and 1.29 to the training.
 
 At tt one of the logic's 16 bits, at a skew of -37.1 ps, trained data code 6 where the base trained 5. The worst of the 16 moved from that bit's 4.227 ps to the bit at +20.5 ps with 4.201 ps, about a fortieth of the quarter code on which the training places its edges. Every other code of the logic's bits is the same at both corners.
 
