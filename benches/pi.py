@@ -50,6 +50,20 @@ def main():
     for name, value in clock_path.path_figures(curve.path, curve.pad, curve.delays[0]).items():
         print(f"{name} = {value:.6g}")
 
+    # Trial: first-period rises against the read ones
+    import numpy as np
+    difference = curve.first - curve.delays
+    print("trial_delays_ps = " + " ".join(f"{v:.4f}" for v in curve.delays))
+    print("trial_first_ps = " + " ".join(f"{v:.4f}" for v in curve.first))
+    print("trial_after_change_ps = " + " ".join(f"{v:.2f}" for v in curve.after))
+    print("trial_duty_ps = " + " ".join(f"{v:.4f}" for v in curve.duty))
+    for row in curve.phases:
+        print("trial_phases_ps = " + " ".join(f"{v:.4f}" for v in row))
+    print(f"trial_first_diff_max_ps = {np.max(np.abs(difference)):.4f}")
+    averaged = (curve.first + curve.delays) / 2
+    for name, value in measure.curve_figures(averaged, curve.duty, curve.phases).items():
+        print(f"trial_averaged_{name} = {value:.6g}")
+
     # Cost
     for part, minutes in cpu_split(folder).items():
         print(f"cpu_{part}_minutes = {minutes:.4g}")

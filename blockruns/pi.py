@@ -245,6 +245,12 @@ def after_read(name, node, level, edge, read):
             f"targ v({node}) val={level:.4f} {edge} td={read:.9g}")
 
 
+# Trial: coupling and bias nodes of the tree, written to see their settling
+SETTLE_NODES = ("v(xrx.xrx.g)", "v(xrx.xquad.lp1)", "v(xrx.xquad.lp2)", "v(xrx.xquad.vb)",
+                "v(xrx.xquad.i0)", "v(xrx.xquad.q0)", "v(xrx.xquad.is)", "v(xrx.xquad.qs)",
+                "v(xrx.xquad.vbv)", "v(xrx.xquad.iv0)", "v(xrx.xquad.qv0)")
+
+
 def curve_deck(name, plan, corner, far_end, path_index=None, max_step=MAX_STEP):
     """The tree fed at its pad with the plan's interpolators on its near ports.
 
@@ -262,6 +268,8 @@ def curve_deck(name, plan, corner, far_end, path_index=None, max_step=MAX_STEP):
         for step in range(len(codes) - 1):
             read = read_time(step, plan.start, plan.hold)
             measures_lines.append(after_read(f"ckrise{step}_{index}", f"ck{index}", half, "rise=1", read))
+            measures_lines.append(after_read(f"ckfirst{step}_{index}", f"ck{index}", half, "rise=1",
+                                             read - PERIOD))
             for count in (1, 2):
                 measures_lines.append(after_read(f"ckfall{step}_{index}_{count}", f"ck{index}", half,
                                                  f"fall={count}", read))
@@ -277,6 +285,8 @@ def curve_deck(name, plan, corner, far_end, path_index=None, max_step=MAX_STEP):
     vectors = ()
     if path_index is not None:
         vectors = tuple(node for node, _ in PAD_PATH[:-1] + pi_path_nodes(path_index))
+        vectors += SETTLE_NODES + tuple(f"v(xpd{index}.{node})" for index in range(len(plan.groups))
+                                        for node in ("dc", "mixg", "vb", "vr"))
     return Deck(name=name, body=body, measures=names, stop=plan.stop, vectors=vectors,
                 includes=("analog/rxclk.sp",) + load_includes(corner))
 
@@ -308,10 +318,12 @@ def run_figures(result, plan):
             rise = read + found[f"ckrise{step}_{index}"] * 1e12
             falls = [read + found[f"ckfall{step}_{index}_{count}"] * 1e12 for count in (1, 2)]
             fall = first_fall_after(rise, falls)
+            first = read - period + found[f"ckfirst{step}_{index}"] * 1e12
             phases = np.array([found[f"{phase}rise{step}"] for phase in PHASES]) * 1e12
             figures[code] = {"delay": float(np.mod(rise - origin, period)),
                              "duty": float(fall - rise - period / 2),
-                             "phases": np.mod(read + phases - origin, period), "rise": rise}
+                             "phases": np.mod(read + phases - origin, period), "rise": rise,
+                             "first": float(np.mod(first - origin, period)), "first_after_change": first - (read - period)}
     return figures
 
 
@@ -401,6 +413,8 @@ class Curve:
     phases: np.ndarray           # ps, rises of i, q, ib and qb at each code's read, one row a code
     path:   tuple                # (stage, ps), pad to ck at code 0, pad first
     pad:    float                # ps, pad crossing of the path after the source edge
+    first:  np.ndarray = None    # trial: ps, ck rise in the first period of each code's hold
+    after:  np.ndarray = None    # trial: ps, that rise after the control change
 
 
 def measure(corner, folder, steps, hold=HOLD, jobs=None, max_step=MAX_STEP):
@@ -427,4 +441,6 @@ def measure(corner, folder, steps, hold=HOLD, jobs=None, max_step=MAX_STEP):
     return Curve(delays=np.array([figures[code]["delay"] for code in range(CODES)]),
                  duty=np.array([figures[code]["duty"] for code in range(CODES)]),
                  phases=np.array([figures[code]["phases"] for code in range(CODES)]),
-                 path=path, pad=pad)
+                 path=path, pad=pad,
+                 first=np.array([figures[code]["first"] for code in range(CODES)]),
+                 after=np.array([figures[code]["first_after_change"] for code in range(CODES)]))
