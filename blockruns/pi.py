@@ -14,7 +14,8 @@ from spice import Deck, SimulationError, run_many
 CODES         = 64
 PERIOD        = 250e-12
 EDGE          = 15e-12          # TX clock source edge, 0 to 100 %
-HOLD          = 2 * PERIOD      # each code held, read in its last period
+HOLD          = 2 * PERIOD      # each code held to its read, duty read in that period
+READS         = 2               # periods whose ck rises are averaged a code, the first at the read
 LINE_OHMS     = 50              # clock line's source impedance at the pad
 PAD_TOLERANCE = 0.25e-3         # V, largest error of the far-end clock's harmonics
 MAX_STEP      = "1p"
@@ -155,25 +156,25 @@ def interpolator(index, nodes):
         f"Xrc4_{n}   rc3_{n}   ckb{n}  rc4_{n}  vdd 0  latch"])
 
 
-def change_time(step, start, hold):
+def change_time(step, plan):
     """Control change into measured step (0 first), half a period before its hold starts."""
-    return start + step * hold - PERIOD / 2
+    return plan.start + step * plan.span - PERIOD / 2
 
 
-def read_time(step, start, hold):
-    """Start of the last period of measured step's hold, where its edges are read."""
-    return start + (step + 1) * hold - 3 * PERIOD / 2
+def read_time(step, plan, read=0):
+    """Start of the period of measured step where its edges are read, the last period of its hold first."""
+    return change_time(step, plan) + plan.hold - PERIOD + read * PERIOD
 
 
-def stepped_sources(index, codes, vdd, start, hold):
-    """PWL sources behind 100 ohm on one interpolator's pins, holding codes[0] to start, then each code for hold."""
+def stepped_sources(index, codes, vdd, plan):
+    """PWL sources behind 100 ohm on one interpolator's pins, holding codes[0] to start, then each code a span."""
     lines, nodes = [], []
     for name in PINS:
         levels = [controls(code)[name] * vdd for code in codes]
         points = [(0.0, levels[0])]
         for step in range(1, len(codes)):
             if levels[step] != levels[step - 1]:
-                time = change_time(step - 1, start, hold)
+                time = change_time(step - 1, plan)
                 points += [(time, levels[step - 1]), (time + EDGE, levels[step])]
         node = f"p{index}_{name}"
         lines.append(f"V{node} {node}_source 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
@@ -213,10 +214,10 @@ Xrx   clkpad  i q ib qb  vdd 0  rxclk near={near}
 {interpolators}
 
 * The operating point of the tree and its interpolators fails or takes
-* thousands of iterations, so the run starts from zero with uic. Each duty
-* loop's control starts at mid-rail, which it leaves in fewer periods than it
-* would leave a rail.
-.ic {control_ics}
+* thousands of iterations, so the run starts from uic. The pad starts at its
+* mean and every coupling and bias node at mid-rail, near where each settles,
+* which shortens the settling at ss to about {settle_ns} ns.
+.ic {ics}
 
 .tran 0.5p {stop} 0 {max_step} uic
 {measures}
@@ -228,7 +229,13 @@ class Plan:
     """Codes of one run, one list an interpolator, and when they are held."""
     groups: list                 # codes of each interpolator, the first held while the run settles
     start:  float                # s, first measured code's hold starts
-    hold:   float = HOLD         # s, each measured code
+    hold:   float = HOLD         # s, each measured code to its read
+    reads:  int = READS          # periods read a code, the first at the end of the hold
+
+    @property
+    def span(self):
+        """s from one code's change to the next."""
+        return self.hold + (self.reads - 1) * PERIOD
 
     @property
     def steps(self):
@@ -236,7 +243,7 @@ class Plan:
 
     @property
     def stop(self):
-        return self.start + self.steps * self.hold + PERIOD / 2
+        return self.start + self.steps * self.span + PERIOD / 2
 
 
 def after_read(name, node, level, edge, read):
@@ -245,13 +252,28 @@ def after_read(name, node, level, edge, read):
             f"targ v({node}) val={level:.4f} {edge} td={read:.9g}")
 
 
-# Trial: coupling and bias nodes of the tree, written to see their settling
-SETTLE_NODES = ("v(xrx.xrx.g)", "v(xrx.xquad.lp1)", "v(xrx.xquad.lp2)", "v(xrx.xquad.vb)",
-                "v(xrx.xquad.i0)", "v(xrx.xquad.q0)", "v(xrx.xquad.is)", "v(xrx.xquad.qs)",
-                "v(xrx.xquad.vbv)", "v(xrx.xquad.iv0)", "v(xrx.xquad.qv0)")
+# Coupling and bias nodes of clkrx and quad, whose settled means lie within
+# 25 mV of mid-rail at ss (x, the CR tap, rests at 0 V as uic starts it)
+TREE_BIAS  = ("xrx.xrx.g", "xrx.ck", "xrx.xquad.lp1", "xrx.xquad.lp2", "xrx.xquad.y", "xrx.xquad.vb",
+              "xrx.xquad.i0", "xrx.xquad.q0", "xrx.xquad.is", "xrx.xquad.qs", "xrx.xquad.ds",
+              "xrx.xquad.es", "xrx.xquad.vbv", "xrx.xquad.iv0", "xrx.xquad.qv0")
+
+# Those of each interpolator, the duty loop's control among them
+PI_BIAS    = ("dc", "mixg", "vb", "vr")
 
 
-def curve_deck(name, plan, corner, far_end, path_index=None, max_step=MAX_STEP):
+def initial_conditions(corner, far_end, count, settle_ics=True):
+    """.ic values of the pad, the tree's and each interpolator's bias nodes; only the controls without settle_ics."""
+    half = f"{corner.vdd / 2:.4f}"
+    pad_mean, _ = harmonics(*far_end)
+    nodes = [(f"xpd{index}.{node}", half) for index in range(count)
+             for node in (PI_BIAS if settle_ics else ("dc",))]
+    if settle_ics:
+        nodes = [("clkpad", f"{pad_mean:.4f}")] + [(node, half) for node in TREE_BIAS] + nodes
+    return " ".join(f"v({node})={value}" for node, value in nodes)
+
+
+def curve_deck(name, plan, corner, far_end, path_index=None, max_step=MAX_STEP, settle_ics=True):
     """The tree fed at its pad with the plan's interpolators on its near ports.
 
     With path_index, the deck writes the receive clock path's nodes through
@@ -259,34 +281,34 @@ def curve_deck(name, plan, corner, far_end, path_index=None, max_step=MAX_STEP):
     """
     if not 0 < len(plan.groups) < NEAR:
         raise ValueError(f"{len(plan.groups)} measured interpolators, the near ports take 1 to {NEAR - 1}")
+    if plan.reads < 1:
+        raise ValueError(f"{plan.reads} reads a code, at least 1")
     half = corner.vdd / 2
     blocks, measures_lines = [], []
     for index, codes in enumerate(plan.groups):
-        lines, nodes = stepped_sources(index, codes, corner.vdd, plan.start, plan.hold)
+        lines, nodes = stepped_sources(index, codes, corner.vdd, plan)
         blocks += lines
         blocks.append(interpolator(index, nodes))
         for step in range(len(codes) - 1):
-            read = read_time(step, plan.start, plan.hold)
-            measures_lines.append(after_read(f"ckrise{step}_{index}", f"ck{index}", half, "rise=1", read))
-            measures_lines.append(after_read(f"ckfirst{step}_{index}", f"ck{index}", half, "rise=1",
-                                             read - PERIOD))
+            for read in range(plan.reads):
+                measures_lines.append(after_read(f"ckrise{step}_{index}_{read}", f"ck{index}", half, "rise=1",
+                                                 read_time(step, plan, read)))
             for count in (1, 2):
                 measures_lines.append(after_read(f"ckfall{step}_{index}_{count}", f"ck{index}", half,
-                                                 f"fall={count}", read))
+                                                 f"fall={count}", read_time(step, plan)))
     for step in range(plan.steps):
-        read = read_time(step, plan.start, plan.hold)
+        read = read_time(step, plan)
         for phase in PHASES:
             measures_lines.append(after_read(f"{phase}rise{step}", phase, half, "rise=1", read))
     body = CURVE_RUN.format(vdd=f"{corner.vdd:g}", pad=pad_source(*far_end),
                             near=NEAR - len(plan.groups), interpolators="\n".join(blocks),
-                            control_ics=" ".join(f"v(xpd{i}.dc)={half:.4f}" for i in range(len(plan.groups))),
+                            settle_ns=f"{START * 1e9:g}",
+                            ics=initial_conditions(corner, far_end, len(plan.groups), settle_ics),
                             stop=f"{plan.stop:.6g}", max_step=max_step, measures="\n".join(measures_lines))
     names = tuple(line.split()[2] for line in measures_lines)
     vectors = ()
     if path_index is not None:
         vectors = tuple(node for node, _ in PAD_PATH[:-1] + pi_path_nodes(path_index))
-        vectors += SETTLE_NODES + tuple(f"v(xpd{index}.{node})" for index in range(len(plan.groups))
-                                        for node in ("dc", "mixg", "vb", "vr"))
     return Deck(name=name, body=body, measures=names, stop=plan.stop, vectors=vectors,
                 includes=("analog/rxclk.sp",) + load_includes(corner))
 
@@ -306,7 +328,9 @@ def first_fall_after(rise, falls):
 def run_figures(result, plan):
     """Delay and duty error of each code read in a run, and the four phases' rises at its read, in ps.
 
-    Each measure is the crossing's time after its read time.
+    Each measure is the crossing's time after its read time. The delay is the
+    mean of the rises of the read periods, each less its whole periods after
+    the first, and spread is the largest difference between them.
     """
     found = result.measures
     origin = ORIGIN * 1e12
@@ -314,16 +338,21 @@ def run_figures(result, plan):
     figures = {}
     for index, codes in enumerate(plan.groups):
         for step, code in enumerate(codes[1:]):
-            read = read_time(step, plan.start, plan.hold) * 1e12
-            rise = read + found[f"ckrise{step}_{index}"] * 1e12
+            read = read_time(step, plan) * 1e12
+            rises = np.array([read_time(step, plan, count) * 1e12 - count * period
+                              + found[f"ckrise{step}_{index}_{count}"] * 1e12 for count in range(plan.reads)])
+            # Rises a period or more apart in the read periods mean a missed edge
+            if np.ptp(rises) > period / 4:
+                raise SimulationError(f"ck{index} at code {code}: rises of its read periods part by "
+                                      f"{np.ptp(rises):.1f} ps")
+            rise = rises[0]
             falls = [read + found[f"ckfall{step}_{index}_{count}"] * 1e12 for count in (1, 2)]
             fall = first_fall_after(rise, falls)
-            first = read - period + found[f"ckfirst{step}_{index}"] * 1e12
             phases = np.array([found[f"{phase}rise{step}"] for phase in PHASES]) * 1e12
-            figures[code] = {"delay": float(np.mod(rise - origin, period)),
+            figures[code] = {"delay": float(np.mod(np.mean(rises) - origin, period)),
                              "duty": float(fall - rise - period / 2),
                              "phases": np.mod(read + phases - origin, period), "rise": rise,
-                             "first": float(np.mod(first - origin, period)), "first_after_change": first - (read - period)}
+                             "spread": float(np.ptp(rises)), "rises": np.mod(rises - origin, period)}
     return figures
 
 
@@ -383,10 +412,10 @@ def receive_path(result, index, end, window):
 # the CI machine's wall-clock limit.
 INTERPOLATORS = 2
 RUNS          = 2
-START         = 5.5e-9          # s, the tree starts and each duty loop settles from zero, the quadrature last at ss
+START         = 5.5e-9          # s, the tree starts and each duty loop settles, the quadrature last at ss
 
 
-def plans(hold=HOLD, runs=RUNS, interpolators=INTERPOLATORS, start=START):
+def plans(hold=HOLD, runs=RUNS, interpolators=INTERPOLATORS, start=START, reads=READS):
     """Every code read once, each interpolator stepping through neighbouring codes.
 
     Each interpolator settles on the code below its first, so that every code
@@ -402,7 +431,7 @@ def plans(hold=HOLD, runs=RUNS, interpolators=INTERPOLATORS, start=START):
         for index in range(interpolators):
             first = (run * interpolators + index) * each
             groups.append([(first - 1) % CODES] + list(range(first, first + each)))
-        result.append(Plan(groups=groups, start=start, hold=hold))
+        result.append(Plan(groups=groups, start=start, hold=hold, reads=reads))
     return result
 
 
@@ -413,18 +442,19 @@ class Curve:
     phases: np.ndarray           # ps, rises of i, q, ib and qb at each code's read, one row a code
     path:   tuple                # (stage, ps), pad to ck at code 0, pad first
     pad:    float                # ps, pad crossing of the path after the source edge
-    first:  np.ndarray = None    # trial: ps, ck rise in the first period of each code's hold
-    after:  np.ndarray = None    # trial: ps, that rise after the control change
+    spread: np.ndarray = None    # ps, largest difference between the rises averaged at each code
+    rises:  np.ndarray = None    # ps, each read period's rise at each code, one row a code
 
 
-def measure(corner, folder, steps, hold=HOLD, jobs=None, max_step=MAX_STEP):
+def measure(corner, folder, steps, hold=HOLD, jobs=None, max_step=MAX_STEP, reads=READS, runs=RUNS,
+            interpolators=INTERPOLATORS, start=START, settle_ics=True):
     """All 64 codes behind the real tree, fed at the pad by the far-end clock of steps."""
     far_end = far_end_clock(steps)
-    schedule = plans(hold)
+    schedule = plans(hold, runs=runs, interpolators=interpolators, start=start, reads=reads)
     path_run, path_index = next((number, index) for number, plan in enumerate(schedule)
                                 for index, codes in enumerate(plan.groups) if 0 in codes[1:])
     decks = [curve_deck(f"pi_curve{number}", plan, corner, far_end,
-                        path_index if number == path_run else None, max_step)
+                        path_index if number == path_run else None, max_step, settle_ics)
              for number, plan in enumerate(schedule)]
     figures = {}
     results = run_many(decks, corner, folder, jobs=jobs)
@@ -436,11 +466,11 @@ def measure(corner, folder, steps, hold=HOLD, jobs=None, max_step=MAX_STEP):
     # Receive clock path at code 0
     plan = schedule[path_run]
     step = plan.groups[path_index][1:].index(0)
-    window = (read_time(step, plan.start, plan.hold), read_time(step, plan.start, plan.hold) + PERIOD)
+    window = (read_time(step, plan), read_time(step, plan) + PERIOD)
     path, pad = receive_path(results[path_run], path_index, figures[0]["rise"], window)
     return Curve(delays=np.array([figures[code]["delay"] for code in range(CODES)]),
                  duty=np.array([figures[code]["duty"] for code in range(CODES)]),
                  phases=np.array([figures[code]["phases"] for code in range(CODES)]),
                  path=path, pad=pad,
-                 first=np.array([figures[code]["first"] for code in range(CODES)]),
-                 after=np.array([figures[code]["first_after_change"] for code in range(CODES)]))
+                 spread=np.array([figures[code]["spread"] for code in range(CODES)]),
+                 rises=np.array([figures[code]["rises"] for code in range(CODES)]))
