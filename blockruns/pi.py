@@ -363,7 +363,10 @@ def node_crossings(result, node, edge, start, stop):
     if not np.any(inside):
         raise SimulationError(f"{node}: nothing written from {start:.4g} to {stop:.4g} s")
     level = clock_path.mid_level(result.vectors[node][inside], node)
-    return clock_path.crossings(time * 1e12, result.vectors[node], level, edge)
+    # After a breakpoint ngspice restarts with steps below the written time's
+    # ten digits, so the first of each repeated time is kept.
+    kept = np.concatenate(([True], np.diff(time) > 0))
+    return clock_path.crossings(time[kept] * 1e12, result.vectors[node][kept], level, edge)
 
 
 # clkrx, quad and the averaged limiter each hold coupling capacitors, whose

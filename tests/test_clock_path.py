@@ -191,6 +191,15 @@ def test_receive_path(clkrx, quad, average, limiter, tree):
     assert phase_check(pad, path_total(path), np.mod(end - block.ORIGIN * 1e12, PERIOD)) == pytest.approx(0, abs=0.02)
 
 
+def test_receive_path_over_repeated_time_points():
+    # A breakpoint's restart writes the same time several times over
+    result, end = curve_result(232.0, 10.0, 20.0, 80.0, 85.0, 58.0)
+    repeated = np.sort(np.concatenate((np.arange(result.scale.size), [1500] * 6, [4200] * 3)))
+    restarted = Result(measures={}, scale=result.scale[repeated], folder=None,
+                       vectors={node: values[repeated] for node, values in result.vectors.items()})
+    assert read_path(restarted, end) == read_path(result, end)
+
+
 @pytest.mark.parametrize("line,blend,output", [(60.0, 40.0, 30.0), (30.0, 100.0, 110.0), (100.0, 90.0, 120.0)])
 def test_receive_path_through_the_interpolator(line, blend, output):
     result, end = curve_result(232.0, 20.0, 60.0, 21.0, line=line, blend=blend, output=output)
