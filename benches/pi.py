@@ -44,30 +44,11 @@ def main():
     steps = link_runs.responses(corner, folder / "link", levels.vref)
 
     # Curve behind the clock tree
-    trial = os.environ
-    settings = dict(max_step=trial.get("PI_TRIAL_MAX_STEP", curve_runs.MAX_STEP),
-                    reads=int(trial.get("PI_TRIAL_READS", curve_runs.READS)),
-                    runs=int(trial.get("PI_TRIAL_RUNS", curve_runs.RUNS)),
-                    interpolators=int(trial.get("PI_TRIAL_INTERPOLATORS", curve_runs.INTERPOLATORS)),
-                    start=float(trial.get("PI_TRIAL_START", curve_runs.START)),
-                    settle_ics=trial.get("PI_TRIAL_ICS", "1") == "1")
-    print("trial_settings = " + " ".join(f"{key}:{value}" for key, value in settings.items()))
-    curve = curve_runs.measure(corner, folder / "pi", steps, hold=hold * curve_runs.PERIOD, **settings)
+    curve = curve_runs.measure(corner, folder / "pi", steps, hold=hold * curve_runs.PERIOD)
     for name, value in measure.curve_figures(curve.delays, curve.duty, curve.phases).items():
         print(f"{name} = {value:.6g}")
     for name, value in clock_path.path_figures(curve.path, curve.pad, curve.delays[0]).items():
         print(f"{name} = {value:.6g}")
-
-    # Trial: each code's reads, and the figures of the first read alone
-    print("trial_delays_ps = " + " ".join(f"{value:.4f}" for value in curve.delays))
-    for count in range(curve.rises.shape[1]):
-        print(f"trial_rises{count}_ps = " + " ".join(f"{value:.4f}" for value in curve.rises[:, count]))
-    print("trial_duty_ps = " + " ".join(f"{value:.4f}" for value in curve.duty))
-    for row in curve.phases:
-        print("trial_phases_ps = " + " ".join(f"{value:.4f}" for value in row))
-    print(f"trial_spread_max_ps = {max(curve.spread):.4f}")
-    for name, value in measure.curve_figures(curve.rises[:, 0], curve.duty, curve.phases).items():
-        print(f"trial_first_read_{name} = {value:.6g}")
 
     # Cost
     for part, minutes in cpu_split(folder).items():

@@ -14,11 +14,10 @@ from spice import Deck, SimulationError, run_many
 CODES         = 64
 PERIOD        = 250e-12
 EDGE          = 15e-12          # TX clock source edge, 0 to 100 %
-HOLD          = 2 * PERIOD      # each code held to its read, duty read in that period
-READS         = 2               # periods whose ck rises are averaged a code, the first at the read
+HOLD          = 2 * PERIOD      # each code held, read in its last period
 LINE_OHMS     = 50              # clock line's source impedance at the pad
 PAD_TOLERANCE = 0.25e-3         # V, largest error of the far-end clock's harmonics
-MAX_STEP      = "1p"
+MAX_STEP      = "1p"            # 2 ps moves the receive clock path by up to 0.5 ps
 
 
 # ============================================================================
@@ -156,25 +155,25 @@ def interpolator(index, nodes):
         f"Xrc4_{n}   rc3_{n}   ckb{n}  rc4_{n}  vdd 0  latch"])
 
 
-def change_time(step, plan):
+def change_time(step, start, hold):
     """Control change into measured step (0 first), half a period before its hold starts."""
-    return plan.start + step * plan.span - PERIOD / 2
+    return start + step * hold - PERIOD / 2
 
 
-def read_time(step, plan, read=0):
-    """Start of the period of measured step where its edges are read, the last period of its hold first."""
-    return change_time(step, plan) + plan.hold - PERIOD + read * PERIOD
+def read_time(step, start, hold):
+    """Start of the last period of measured step's hold, where its edges are read."""
+    return start + (step + 1) * hold - 3 * PERIOD / 2
 
 
-def stepped_sources(index, codes, vdd, plan):
-    """PWL sources behind 100 ohm on one interpolator's pins, holding codes[0] to start, then each code a span."""
+def stepped_sources(index, codes, vdd, start, hold):
+    """PWL sources behind 100 ohm on one interpolator's pins, holding codes[0] to start, then each code for hold."""
     lines, nodes = [], []
     for name in PINS:
         levels = [controls(code)[name] * vdd for code in codes]
         points = [(0.0, levels[0])]
         for step in range(1, len(codes)):
             if levels[step] != levels[step - 1]:
-                time = change_time(step - 1, plan)
+                time = change_time(step - 1, start, hold)
                 points += [(time, levels[step - 1]), (time + EDGE, levels[step])]
         node = f"p{index}_{name}"
         lines.append(f"V{node} {node}_source 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
@@ -214,10 +213,10 @@ Xrx   clkpad  i q ib qb  vdd 0  rxclk near={near}
 {interpolators}
 
 * The operating point of the tree and its interpolators fails or takes
-* thousands of iterations, so the run starts from uic. The pad starts at its
-* mean and every coupling and bias node at mid-rail, near where each settles,
-* which shortens the settling at ss to about {settle_ns} ns.
-.ic {ics}
+* thousands of iterations, so the run starts from zero with uic. Each duty
+* loop's control starts at mid-rail, which it leaves in fewer periods than it
+* would leave a rail.
+.ic {control_ics}
 
 .tran 0.5p {stop} 0 {max_step} uic
 {measures}
@@ -229,13 +228,7 @@ class Plan:
     """Codes of one run, one list an interpolator, and when they are held."""
     groups: list                 # codes of each interpolator, the first held while the run settles
     start:  float                # s, first measured code's hold starts
-    hold:   float = HOLD         # s, each measured code to its read
-    reads:  int = READS          # periods read a code, the first at the end of the hold
-
-    @property
-    def span(self):
-        """s from one code's change to the next."""
-        return self.hold + (self.reads - 1) * PERIOD
+    hold:   float = HOLD         # s, each measured code
 
     @property
     def steps(self):
@@ -243,7 +236,7 @@ class Plan:
 
     @property
     def stop(self):
-        return self.start + self.steps * self.span + PERIOD / 2
+        return self.start + self.steps * self.hold + PERIOD / 2
 
 
 def after_read(name, node, level, edge, read):
@@ -252,28 +245,7 @@ def after_read(name, node, level, edge, read):
             f"targ v({node}) val={level:.4f} {edge} td={read:.9g}")
 
 
-# Coupling and bias nodes of clkrx and quad, whose settled means lie within
-# 25 mV of mid-rail at ss (x, the CR tap, rests at 0 V as uic starts it)
-TREE_BIAS  = ("xrx.xrx.g", "xrx.ck", "xrx.xquad.lp1", "xrx.xquad.lp2", "xrx.xquad.y", "xrx.xquad.vb",
-              "xrx.xquad.i0", "xrx.xquad.q0", "xrx.xquad.is", "xrx.xquad.qs", "xrx.xquad.ds",
-              "xrx.xquad.es", "xrx.xquad.vbv", "xrx.xquad.iv0", "xrx.xquad.qv0")
-
-# Those of each interpolator, the duty loop's control among them
-PI_BIAS    = ("dc", "mixg", "vb", "vr")
-
-
-def initial_conditions(corner, far_end, count, settle_ics=True):
-    """.ic values of the pad, the tree's and each interpolator's bias nodes; only the controls without settle_ics."""
-    half = f"{corner.vdd / 2:.4f}"
-    pad_mean, _ = harmonics(*far_end)
-    nodes = [(f"xpd{index}.{node}", half) for index in range(count)
-             for node in (PI_BIAS if settle_ics else ("dc",))]
-    if settle_ics:
-        nodes = [("clkpad", f"{pad_mean:.4f}")] + [(node, half) for node in TREE_BIAS] + nodes
-    return " ".join(f"v({node})={value}" for node, value in nodes)
-
-
-def curve_deck(name, plan, corner, far_end, path_index=None, max_step=MAX_STEP, settle_ics=True):
+def curve_deck(name, plan, corner, far_end, path_index=None, max_step=MAX_STEP):
     """The tree fed at its pad with the plan's interpolators on its near ports.
 
     With path_index, the deck writes the receive clock path's nodes through
@@ -281,29 +253,25 @@ def curve_deck(name, plan, corner, far_end, path_index=None, max_step=MAX_STEP, 
     """
     if not 0 < len(plan.groups) < NEAR:
         raise ValueError(f"{len(plan.groups)} measured interpolators, the near ports take 1 to {NEAR - 1}")
-    if plan.reads < 1:
-        raise ValueError(f"{plan.reads} reads a code, at least 1")
     half = corner.vdd / 2
     blocks, measures_lines = [], []
     for index, codes in enumerate(plan.groups):
-        lines, nodes = stepped_sources(index, codes, corner.vdd, plan)
+        lines, nodes = stepped_sources(index, codes, corner.vdd, plan.start, plan.hold)
         blocks += lines
         blocks.append(interpolator(index, nodes))
         for step in range(len(codes) - 1):
-            for read in range(plan.reads):
-                measures_lines.append(after_read(f"ckrise{step}_{index}_{read}", f"ck{index}", half, "rise=1",
-                                                 read_time(step, plan, read)))
+            read = read_time(step, plan.start, plan.hold)
+            measures_lines.append(after_read(f"ckrise{step}_{index}", f"ck{index}", half, "rise=1", read))
             for count in (1, 2):
                 measures_lines.append(after_read(f"ckfall{step}_{index}_{count}", f"ck{index}", half,
-                                                 f"fall={count}", read_time(step, plan)))
+                                                 f"fall={count}", read))
     for step in range(plan.steps):
-        read = read_time(step, plan)
+        read = read_time(step, plan.start, plan.hold)
         for phase in PHASES:
             measures_lines.append(after_read(f"{phase}rise{step}", phase, half, "rise=1", read))
     body = CURVE_RUN.format(vdd=f"{corner.vdd:g}", pad=pad_source(*far_end),
                             near=NEAR - len(plan.groups), interpolators="\n".join(blocks),
-                            settle_ns=f"{START * 1e9:g}",
-                            ics=initial_conditions(corner, far_end, len(plan.groups), settle_ics),
+                            control_ics=" ".join(f"v(xpd{i}.dc)={half:.4f}" for i in range(len(plan.groups))),
                             stop=f"{plan.stop:.6g}", max_step=max_step, measures="\n".join(measures_lines))
     names = tuple(line.split()[2] for line in measures_lines)
     vectors = ()
@@ -328,9 +296,7 @@ def first_fall_after(rise, falls):
 def run_figures(result, plan):
     """Delay and duty error of each code read in a run, and the four phases' rises at its read, in ps.
 
-    Each measure is the crossing's time after its read time. The delay is the
-    mean of the rises of the read periods, each less its whole periods after
-    the first, and spread is the largest difference between them.
+    Each measure is the crossing's time after its read time.
     """
     found = result.measures
     origin = ORIGIN * 1e12
@@ -338,21 +304,14 @@ def run_figures(result, plan):
     figures = {}
     for index, codes in enumerate(plan.groups):
         for step, code in enumerate(codes[1:]):
-            read = read_time(step, plan) * 1e12
-            rises = np.array([read_time(step, plan, count) * 1e12 - count * period
-                              + found[f"ckrise{step}_{index}_{count}"] * 1e12 for count in range(plan.reads)])
-            # Rises a period or more apart in the read periods mean a missed edge
-            if np.ptp(rises) > period / 4:
-                raise SimulationError(f"ck{index} at code {code}: rises of its read periods part by "
-                                      f"{np.ptp(rises):.1f} ps")
-            rise = rises[0]
+            read = read_time(step, plan.start, plan.hold) * 1e12
+            rise = read + found[f"ckrise{step}_{index}"] * 1e12
             falls = [read + found[f"ckfall{step}_{index}_{count}"] * 1e12 for count in (1, 2)]
             fall = first_fall_after(rise, falls)
             phases = np.array([found[f"{phase}rise{step}"] for phase in PHASES]) * 1e12
-            figures[code] = {"delay": float(np.mod(np.mean(rises) - origin, period)),
+            figures[code] = {"delay": float(np.mod(rise - origin, period)),
                              "duty": float(fall - rise - period / 2),
-                             "phases": np.mod(read + phases - origin, period), "rise": rise,
-                             "spread": float(np.ptp(rises)), "rises": np.mod(rises - origin, period)}
+                             "phases": np.mod(read + phases - origin, period), "rise": rise}
     return figures
 
 
@@ -408,17 +367,16 @@ def receive_path(result, index, end, window):
 # Curve
 # ============================================================================
 
-# One run of four interpolators, 16 codes each, costs the least CPU, since
-# each run pays for a tree and its settling. Two runs of two side by side cost
-# about a sixth more and end in about half the time, which the sign-off run's
-# longest path, the lane bench and the model-row fault's rerun, needs within
-# the CI machine's wall-clock limit.
+# Two runs of two interpolators, 16 codes each, side by side. A time point of
+# a run of four costs twice that of a run of two, so one run of four costs a
+# twentieth more CPU and ends in twice the time, and four runs of one cost a
+# tenth more (Interpolator curve replayed through behavioural sources, section 4.4).
 INTERPOLATORS = 2
 RUNS          = 2
-START         = 5.5e-9          # s, the tree starts and each duty loop settles, the quadrature last at ss
+START         = 5.5e-9          # s, the tree starts and each duty loop settles from zero, the quadrature last at ss
 
 
-def plans(hold=HOLD, runs=RUNS, interpolators=INTERPOLATORS, start=START, reads=READS):
+def plans(hold=HOLD, runs=RUNS, interpolators=INTERPOLATORS, start=START):
     """Every code read once, each interpolator stepping through neighbouring codes.
 
     Each interpolator settles on the code below its first, so that every code
@@ -434,7 +392,7 @@ def plans(hold=HOLD, runs=RUNS, interpolators=INTERPOLATORS, start=START, reads=
         for index in range(interpolators):
             first = (run * interpolators + index) * each
             groups.append([(first - 1) % CODES] + list(range(first, first + each)))
-        result.append(Plan(groups=groups, start=start, hold=hold, reads=reads))
+        result.append(Plan(groups=groups, start=start, hold=hold))
     return result
 
 
@@ -445,19 +403,16 @@ class Curve:
     phases: np.ndarray           # ps, rises of i, q, ib and qb at each code's read, one row a code
     path:   tuple                # (stage, ps), pad to ck at code 0, pad first
     pad:    float                # ps, pad crossing of the path after the source edge
-    spread: np.ndarray = None    # ps, largest difference between the rises averaged at each code
-    rises:  np.ndarray = None    # ps, each read period's rise at each code, one row a code
 
 
-def measure(corner, folder, steps, hold=HOLD, jobs=None, max_step=MAX_STEP, reads=READS, runs=RUNS,
-            interpolators=INTERPOLATORS, start=START, settle_ics=True):
+def measure(corner, folder, steps, hold=HOLD, jobs=None, max_step=MAX_STEP):
     """All 64 codes behind the real tree, fed at the pad by the far-end clock of steps."""
     far_end = far_end_clock(steps)
-    schedule = plans(hold, runs=runs, interpolators=interpolators, start=start, reads=reads)
+    schedule = plans(hold)
     path_run, path_index = next((number, index) for number, plan in enumerate(schedule)
                                 for index, codes in enumerate(plan.groups) if 0 in codes[1:])
     decks = [curve_deck(f"pi_curve{number}", plan, corner, far_end,
-                        path_index if number == path_run else None, max_step, settle_ics)
+                        path_index if number == path_run else None, max_step)
              for number, plan in enumerate(schedule)]
     figures = {}
     results = run_many(decks, corner, folder, jobs=jobs)
@@ -469,11 +424,9 @@ def measure(corner, folder, steps, hold=HOLD, jobs=None, max_step=MAX_STEP, read
     # Receive clock path at code 0
     plan = schedule[path_run]
     step = plan.groups[path_index][1:].index(0)
-    window = (read_time(step, plan), read_time(step, plan) + PERIOD)
+    window = (read_time(step, plan.start, plan.hold), read_time(step, plan.start, plan.hold) + PERIOD)
     path, pad = receive_path(results[path_run], path_index, figures[0]["rise"], window)
     return Curve(delays=np.array([figures[code]["delay"] for code in range(CODES)]),
                  duty=np.array([figures[code]["duty"] for code in range(CODES)]),
                  phases=np.array([figures[code]["phases"] for code in range(CODES)]),
-                 path=path, pad=pad,
-                 spread=np.array([figures[code]["spread"] for code in range(CODES)]),
-                 rises=np.array([figures[code]["rises"] for code in range(CODES)]))
+                 path=path, pad=pad)

@@ -163,15 +163,12 @@ def test_plans_that_share_codes_unevenly_fail():
         block.plans(runs=3, interpolators=4)
 
 
-@pytest.mark.parametrize("periods,reads", [(2, 1), (8, 1), (2, 2), (8, 3)])
-def test_read_times_follow_the_hold(periods, reads):
-    plan = block.Plan(groups=[[4, 5, 6]], start=3e-9, hold=periods * block.PERIOD, reads=reads)
-    span = (periods + reads - 1) * block.PERIOD
-    assert block.change_time(1, plan) == pytest.approx(3e-9 + span - block.PERIOD / 2)
-    # The first read period ends the hold, and the last ends where the next code's change begins
-    assert block.read_time(0, plan) == pytest.approx(block.change_time(0, plan) + (periods - 1) * block.PERIOD)
-    assert block.read_time(0, plan, reads - 1) + block.PERIOD == pytest.approx(block.change_time(1, plan))
-    assert plan.stop == pytest.approx(3e-9 + 2 * span + block.PERIOD / 2)
+def test_read_times_follow_the_hold():
+    for periods in (2, 8):
+        hold = periods * block.PERIOD
+        assert block.change_time(1, 3e-9, hold) == pytest.approx(3e-9 + hold - block.PERIOD / 2)
+        # The read period ends where the next code's change begins
+        assert block.read_time(0, 3e-9, hold) + block.PERIOD == pytest.approx(block.change_time(1, 3e-9, hold))
 
 
 @pytest.fixture
@@ -183,7 +180,7 @@ def corner(tmp_path):
 
 
 def test_deck_has_the_tree_the_loads_and_no_ideal_element(corner):
-    plan = block.Plan(groups=[[63, 0, 1], [15, 16, 17], [31, 32, 33]], start=3e-9, reads=1)
+    plan = block.Plan(groups=[[63, 0, 1], [15, 16, 17], [31, 32, 33]], start=3e-9)
     deck = block.curve_deck("pi_curve0", plan, corner, block.far_end_clock(smooth_steps()))
     elements = [line.split()[0] for line in deck.body.split("\n") if line and line[0].isalpha()]
     assert not [name for name in elements if name[0].upper() in "BEFGHA"]
@@ -223,79 +220,41 @@ def test_fall_after_the_rise_in_both_orders():
         block.first_fall_after(100.0, [40.0, None])
 
 
-PLAN = block.Plan(groups=[[4, 5]], start=3e-9, reads=2)
-READ = block.read_time(0, PLAN) * 1e12      # ps, 3125 ps
+READ = block.read_time(0, 3e-9, block.HOLD) * 1e12      # ps, 3125 ps
 
 
-def run_of(rises, falls):
-    """A one-code run's measures, each in s after its read period's start, from crossings in ps.
-
-    rises holds ck's rise in each read period, less the whole periods after the first.
-    """
-    measures = {"ckfall0_0_1": (falls[0] - READ) * 1e-12, "ckfall0_0_2": (falls[1] - READ) * 1e-12}
-    for count, rise in enumerate(rises):
-        measures[f"ckrise0_0_{count}"] = (rise - READ) * 1e-12
+def run_of(rise, falls):
+    """A one-code run's measures, each in s after the read, from crossings in ps."""
+    measures = {"ckrise0_0": (rise - READ) * 1e-12, "ckfall0_0_1": (falls[0] - READ) * 1e-12,
+                "ckfall0_0_2": (falls[1] - READ) * 1e-12}
     for name, rise_at in zip(block.PHASES, (3135.0, 3197.5, 3260.0, 3322.5)):
         measures[f"{name}rise0"] = (rise_at - READ) * 1e-12
     return Result(measures=measures, scale=None, vectors={}, folder=None)
 
 
-@pytest.mark.parametrize("rises,falls,delay,duty,spread", [
-    ((3225.0, 3226.0), (3353.0, 3603.0), 218.0, 3.0, 1.0),
-    ((3226.0, 3225.0), (3354.0, 3604.0), 218.0, 3.0, 1.0),
-    ((3365.0, 3364.0), (3237.0, 3487.0), 107.0, -3.0, 1.0)])
-def test_run_figures_average_the_read_periods(rises, falls, delay, duty, spread):
-    figures = block.run_figures(run_of(rises, falls), PLAN)
+@pytest.mark.parametrize("rise,falls,delay,duty", [(3225.0, (3353.0, 3603.0), 217.5, 3.0),
+                                                   (3365.0, (3237.0, 3487.0), 107.5, -3.0)])
+def test_run_figures(rise, falls, delay, duty):
+    plan = block.Plan(groups=[[4, 5]], start=3e-9)
+    figures = block.run_figures(run_of(rise, falls), plan)
     assert list(figures) == [5]
     assert figures[5]["delay"] == pytest.approx(delay)
-    # The duty pairs the first read period's rise with the fall after it
     assert figures[5]["duty"] == pytest.approx(duty)
-    assert figures[5]["spread"] == pytest.approx(spread)
-    assert figures[5]["rises"] == pytest.approx(np.mod(np.array(rises) - block.ORIGIN * 1e12, block.PERIOD * 1e12))
     assert figures[5]["phases"] == pytest.approx([127.5, 190.0, 2.5, 65.0])
 
 
-def test_run_figures_with_one_read_take_that_rise():
-    plan = block.Plan(groups=[[4, 5]], start=3e-9, reads=1)
-    figures = block.run_figures(run_of((3225.0,), (3353.0, 3603.0)), plan)
-    assert figures[5]["delay"] == pytest.approx(217.5)
-    assert figures[5]["spread"] == 0.0
-
-
-def test_run_figures_with_a_missed_edge_in_a_read_period_fail():
-    with pytest.raises(SimulationError, match="part by"):
-        block.run_figures(run_of((3225.0, 3475.0), (3353.0, 3603.0)), PLAN)
-
-
-def test_deck_measures_from_each_read_period(corner):
-    plan = block.Plan(groups=[[4, 5, 6]], start=3e-9, reads=2)
+def test_deck_measures_from_the_read_time(corner):
+    plan = block.Plan(groups=[[4, 5, 6]], start=3e-9)
     deck = block.curve_deck("pi_curve0", plan, corner, block.far_end_clock(smooth_steps()))
-    found = re.findall(r"\.meas tran ckrise(\d)_0_(\d) trig at=(\S+) targ v\(ck0\) val=0.3500 rise=1 td=(\S+)",
-                       deck.body)
-    assert [(int(step), int(count)) for step, count, _, _ in found] == [(0, 0), (0, 1), (1, 0), (1, 1)]
-    period = block.PERIOD
-    assert [float(at) for _, _, at, _ in found] == pytest.approx(
-        [READ * 1e-12, READ * 1e-12 + period, READ * 1e-12 + 3 * period, READ * 1e-12 + 4 * period])
-    assert all(at == td for _, _, at, td in found)
-    falls = re.findall(r"\.meas tran ckfall1_0_1 trig at=(\S+)", deck.body)
-    assert [float(at) for at in falls] == pytest.approx([READ * 1e-12 + 3 * period])
-
-
-def test_deck_starts_the_bias_nodes_near_mid_rail(corner):
-    plan = block.Plan(groups=[[4, 5], [20, 21]], start=3e-9)
-    far_end = block.far_end_clock(smooth_steps())
-    ics = re.search(r"(?m)^\.ic (.*)$", block.curve_deck("pi_curve0", plan, corner, far_end).body)[1].split()
-    values = dict(item.split("=") for item in ics)
-    assert float(values["v(clkpad)"]) == pytest.approx((LOW + HIGH) / 2, abs=1e-4)
-    assert values["v(xrx.xquad.i0)"] == values["v(xpd1.dc)"] == values["v(xpd0.mixg)"] == "0.3500"
-    assert "v(xrx.xquad.x)" not in values
-    bare = re.search(r"(?m)^\.ic (.*)$", block.curve_deck("pi_curve0", plan, corner, far_end,
-                                                          settle_ics=False).body)[1].split()
-    assert bare == ["v(xpd0.dc)=0.3500", "v(xpd1.dc)=0.3500"]
+    found = re.findall(r"\.meas tran ckrise(\d)_0 trig at=(\S+) targ v\(ck0\) val=0.3500 rise=1 td=(\S+)", deck.body)
+    assert [int(step) for step, _, _ in found] == [0, 1]
+    assert [float(at) for _, at, _ in found] == pytest.approx([READ * 1e-12, READ * 1e-12 + 2 * block.PERIOD])
+    assert all(at == td for _, at, td in found)
 
 
 def test_run_figures_with_a_missing_measure_fail():
-    result = run_of((3100.0, 3100.0), (3228.0, 3478.0))
-    del result.measures["ckrise0_0_1"]
+    plan = block.Plan(groups=[[4, 5]], start=3e-9)
+    result = run_of(3100.0, (3228.0, 3478.0))
+    del result.measures["ckrise0_0"]
     with pytest.raises(KeyError):
-        block.run_figures(result, PLAN)
+        block.run_figures(result, plan)
