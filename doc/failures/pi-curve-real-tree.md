@@ -117,7 +117,7 @@ The figures of each variant are given in the following table. The CPU minutes ar
 | F | ss | 5.66 ps | 1.37, 6.49 ps | 0 | -23.22 ps | 6.69 ps | 494.5 ps | 1.67 |
 | G | ss | 5.74 ps | 0.68, 6.53 ps | 0 | -32.08 ps | 7.60 ps | 495.5 ps | 1.48 |
 
-Variant A gives the figures of the clean-clone run of 91da359 to their last printed digit. On this machine its curve costs 1.73 to 1.84 CPU minutes a corner, not the 20 to 22 of that run, so at the old settings it already fits a share of a few CPU minutes. No lever below is taken, since none keeps the figures and saves more than the load's swing.
+Variant A gives the figures of the clean-clone run of 91da359 to their last printed digit, and so does the pi command bench on b08dba9, which keeps the old settings, with its curve at 1.76, 1.50 and 1.54 CPU minutes at tt, ss and ff. On this machine its curve costs 1.73 to 1.84 CPU minutes a corner, not the 20 to 22 of that run, so at the old settings it already fits a share of a few CPU minutes. No lever below is taken, since none both keeps the figures and saves more than the load's swing.
 
 ### 4.2 Largest step and averaged crossings
 
@@ -135,13 +135,13 @@ Averaging does not remove the 2 ps step's error either. Against 1 ps, each code'
 
 ### 4.3 Settling before the first code
 
-Variant E starts the pad at its mean and the coupling and bias nodes of `clkrx`, `quad` and each interpolator (g, ck, lp1, lp2, y, vb, i0, q0, is, qs, ds, es, vbv, iv0, qv0, dc, mixg, vb and vr) at mid-rail, where their settled means lie within 25 mV at ss. In two runs of deck F at ss to 8 ns with ngspice on its own, with and without them, the spacing of i to q came within 0.02 ps of its settled 60.88 ps at 3.5 ns against 4.5 ns. At ss each code's delay, duty and spacing at 4.5 ns (K) lie within 0.03, 0.16 and 0.002 ps of those at 5.5 ns (E), the first codes of each interpolator (0, 16, 32 and 48) among them, and at tt and ff within 0.001, 0.05 and 0.001 ps. At 4.0 ns the first code of a run still shows its duty loop 1.0 ps off, and at 2.5 and 2.0 ns the curve at ss is wrong (F and G). Without the initial conditions 4.5 ns is short at ss, where the spacing error reads 6.51 against 6.36 ps (J).
+Variant E starts the pad at its mean and the coupling and bias nodes at mid-rail, where their settled means lie within 25 mV at ss. These are g and ck of `clkrx`, lp1, lp2, y, vb, i0, q0, is, qs, ds, es, vbv, iv0 and qv0 of `quad`, and dc, mixg, vb and vr of each interpolator. In two runs of deck F at ss to 8 ns with ngspice on its own, with and without them, the spacing of i to q came within 0.02 ps of its settled 60.88 ps at 3.5 ns against 4.5 ns. At ss each code's delay, duty and spacing at 4.5 ns (K) lie within 0.03, 0.16 and 0.002 ps of those at 5.5 ns (E), the first codes of each interpolator (0, 16, 32 and 48) among them, and at tt and ff within 0.001, 0.05 and 0.001 ps. At 4.0 ns the first code of a run still shows its duty loop 1.0 ps off, and at 2.5 and 2.0 ns the curve at ss is wrong (F and G). Without the initial conditions 4.5 ns is short at ss, where the spacing error reads 6.51 against 6.36 ps (J).
 
 The initial conditions leave the circuit in another state, however. At every corner the delays of whole interpolators, or of runs of their codes, move together by about 0.12 ps against A, at 5.5 ns as at 4.5 ns, which moves INL by up to 0.06 ps and the duty error by up to 0.23 ps. The element that keeps this two-valued state was not found. It bounds how closely any start reproduces the curve. The saving, 1 ns of each run's 13.6 ns or 7 %, is smaller than the swing of the CPU minutes with the load, and the start is not taken.
 
 ### 4.4 Runs of interpolators and cost per time point
 
-The decks of A, B, D and L at tt were rerun side by side with ngspice on its own, so that each pair saw the same load. Their CPU seconds are given in the following table. A run of 13.6 ns wrote 13,738 time points at 1 ps and 6,907 at 2 ps, so nearly every point sits at the largest step.
+Copies of the decks of A, B, D and L at tt were rerun side by side with ngspice on its own (`ngspice -b`), so that the runs of each set saw the same load. Their CPU seconds are given in the following table. A run of 13.6 ns wrote 13,738 time points at 1 ps and 6,907 at 2 ps, so nearly every point sits at the largest step.
 
 | runs side by side | deck, interpolators, step | CPU seconds | of the run of two at 1 ps |
 |---|---|---|---|
