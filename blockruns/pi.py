@@ -17,7 +17,7 @@ EDGE          = 15e-12          # TX clock source edge, 0 to 100 %
 HOLD          = 2 * PERIOD      # each code held, read in its last period
 LINE_OHMS     = 50              # clock line's source impedance at the pad
 PAD_TOLERANCE = 0.25e-3         # V, largest error of the far-end clock's harmonics
-MAX_STEP      = "1p"
+MAX_STEP      = "1p"            # 2 ps moves the receive clock path by up to 0.5 ps
 
 
 # ============================================================================
@@ -322,7 +322,10 @@ def node_crossings(result, node, edge, start, stop):
     if not np.any(inside):
         raise SimulationError(f"{node}: nothing written from {start:.4g} to {stop:.4g} s")
     level = clock_path.mid_level(result.vectors[node][inside], node)
-    return clock_path.crossings(time * 1e12, result.vectors[node], level, edge)
+    # After a breakpoint ngspice restarts with steps below the written time's
+    # ten digits, so the first of each repeated time is kept.
+    kept = np.concatenate(([True], np.diff(time) > 0))
+    return clock_path.crossings(time[kept] * 1e12, result.vectors[node][kept], level, edge)
 
 
 # clkrx, quad and the averaged limiter each hold coupling capacitors, whose
@@ -364,11 +367,10 @@ def receive_path(result, index, end, window):
 # Curve
 # ============================================================================
 
-# One run of four interpolators, 16 codes each, costs the least CPU, since
-# each run pays for a tree and its settling. Two runs of two side by side cost
-# about a sixth more and end in about half the time, which the sign-off run's
-# longest path, the lane bench and the model-row fault's rerun, needs within
-# the CI machine's wall-clock limit.
+# Two runs of two interpolators, 16 codes each, side by side. A time point of
+# a run of four costs twice that of a run of two, so one run of four costs a
+# twentieth more CPU and ends in twice the time, and four runs of one cost a
+# tenth more (Interpolator curve replayed through behavioural sources, section 4.4).
 INTERPOLATORS = 2
 RUNS          = 2
 START         = 5.5e-9          # s, the tree starts and each duty loop settles from zero, the quadrature last at ss
