@@ -117,7 +117,7 @@ The figures of each variant are given in the following table. The CPU minutes ar
 | F | ss | 5.66 ps | 1.37, 6.49 ps | 0 | -23.22 ps | 6.69 ps | 494.5 ps | 1.67 |
 | G | ss | 5.74 ps | 0.68, 6.53 ps | 0 | -32.08 ps | 7.60 ps | 495.5 ps | 1.48 |
 
-Variant A gives the figures of the clean-clone run of 91da359 to their last printed digit, and so does the pi command bench on b08dba9, which keeps the old settings, with its curve at 1.76, 1.50 and 1.54 CPU minutes at tt, ss and ff. On this machine its curve costs 1.73 to 1.84 CPU minutes a corner, not the 20 to 22 of that run, so at the old settings it already fits a share of a few CPU minutes. No lever below is taken, since none both keeps the figures and saves more than the load's swing.
+Variant A gives the figures of the clean-clone run of 91da359 to their last printed digit, and so does the pi command bench on b08dba9, which keeps the old settings, with its curve at 1.76, 1.50 and 1.54 CPU minutes at tt, ss and ff. These runs used the faster ngspice 45 build of working sessions (FARM_NGSPICE=1), where the curve costs 1.73 to 1.84 CPU minutes a corner. The stock build that CI runs took 20 to 22 for the same decks in the clean-clone run, so the CPU minutes of this section compare the variants with each other only. No lever below is taken, since none both keeps the figures and saves more than the load's swing, but for the 2 ps step that review L5 keeps out.
 
 ### 4.2 Largest step and averaged crossings
 
