@@ -361,6 +361,13 @@ def lane_deck(corner, blocks, codes, bits, neighbour_start):
     vectors = ("v(xlane.xrxb.inpe)", "v(xlane.xrxb.inpo)", "v(xlane.xrxb.dck)", "v(xlane.xrxb.dckb)", "v(wd)", "v(ws)",
                "v(e0)", "v(e1)", "v(e2)", "v(e3)", "v(o0)", "v(o1)", "v(o2)", "v(o3)",
                "v(s0)", "v(s1)", "v(s2)", "v(s3)", "v(ck1)", "i(vbit)", "i(vclk)")
+    # Data clock, slicer and reference nodes, read by measure/odd_phase.py
+    vectors += ("v(xlane.xrxb.xpid.dc)", "v(xlane.xrxb.xpid.st)", "v(xlane.xrxb.xpid.te)",
+                "v(xlane.i)", "v(xlane.q)", "v(xlane.ib)", "v(xlane.qb)", "v(xlane.rxd)",
+                "v(vref)", "v(xlane.xrxb.inme)", "v(xlane.xrxb.inmo)",
+                "v(xlane.xrxb.xse.ckn)", "v(xlane.xrxb.xso.ckn)",
+                "v(xlane.xrxb.xse.ap)", "v(xlane.xrxb.xse.am)", "v(xlane.xrxb.xso.ap)", "v(xlane.xrxb.xso.am)",
+                "v(xlane.xrxb.qe)", "v(xlane.xrxb.qbe)", "v(xlane.xrxb.qo)", "v(xlane.xrxb.qbo)")
     # KLU factors the lane's matrix about a tenth faster than Sparse 1.3.
     return Deck("lane", "\n".join(lines), vectors=vectors, stop=stop, options="klu",
                 includes=("channel/trace3.sp", "analog/ser8.sp", "analog/txdata.sp", "analog/txclk.sp",
