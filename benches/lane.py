@@ -101,6 +101,11 @@ class Blocks:
         """s, ck's high time less half a period, a code."""
         return self.curve.duty * 1e-12
 
+    @property
+    def odd_delay_error(self):
+        """s, ckb's settled rise after ck's rise less half a period, where the odd slicer samples."""
+        return float(np.mean(self.curve.odd_spacing)) * 1e-12
+
 
 def block_runs(corner, folder, jobs):
     """Vref, then the step responses, the interpolator curve and the slicer runs side by side.
@@ -134,6 +139,8 @@ def print_curve(blocks):
         say(name, value, 6)
     for name, value in clock_path.path_figures(curve.path, curve.pad, curve.delays[0]).items():
         say(name, value, 6)
+    say("pi_odd_spacing_ps", float(np.mean(curve.odd_spacing)), 6)
+    say("pi_odd_spacing_spread_ps", float(np.ptp(curve.odd_spacing)), 6)
 
 
 # ============================================================================
@@ -150,7 +157,7 @@ def model_inputs(blocks, corner):
             "neighbour_fall": [steps.neighbour[1][1].tolist(), steps.neighbour[3][1].tolist()],
             "low": steps.low, "high": steps.high, "vref": blocks.vref,
             "data_delay": blocks.delays.tolist(), "duty_error": worst_duty,
-            "duty_per_code": blocks.duty.tolist(),
+            "duty_per_code": blocks.duty.tolist(), "odd_delay_error": blocks.odd_delay_error,
             "sampling_instant": blocks.sampling, "scan_sampling_instant": blocks.scan_sampling,
             "path_offset": -PERIOD / 2, "trim_lsb": blocks.trim_lsb, "offsets": blocks.offsets}
 

@@ -18,6 +18,7 @@ HOLD          = 2 * PERIOD      # each code held, read in its last period
 LINE_OHMS     = 50              # clock line's source impedance at the pad
 PAD_TOLERANCE = 0.25e-3         # V, largest error of the far-end clock's harmonics
 MAX_STEP      = "1p"
+SETTLED       = 4               # periods read before the first code change, the duty loop settled
 
 
 # ============================================================================
@@ -165,6 +166,15 @@ def read_time(step, start, hold):
     return start + (step + 1) * hold - 3 * PERIOD / 2
 
 
+def settled_read_time(period, start):
+    """Start of one of the settled periods before the first code change, 0 the latest.
+
+    The latest period read ends a period before the change, so that no edge
+    that it pairs reaches the change.
+    """
+    return start - PERIOD / 2 - (period + 2) * PERIOD
+
+
 def stepped_sources(index, codes, vdd, start, hold):
     """PWL sources behind 100 ohm on one interpolator's pins, holding codes[0] to start, then each code for hold."""
     lines, nodes = [], []
@@ -265,6 +275,13 @@ def curve_deck(name, plan, corner, far_end, path_index=None, max_step=MAX_STEP):
             for count in (1, 2):
                 measures_lines.append(after_read(f"ckfall{step}_{index}_{count}", f"ck{index}", half,
                                                  f"fall={count}", read))
+        # ckb's rise after ck's, with the first code held and the loop settled
+        for period in range(SETTLED):
+            read = settled_read_time(period, plan.start)
+            measures_lines.append(after_read(f"ckset{period}_{index}", f"ck{index}", half, "rise=1", read))
+            for count in (1, 2):
+                measures_lines.append(after_read(f"ckbset{period}_{index}_{count}", f"ckb{index}", half,
+                                                 f"rise={count}", read))
     for step in range(plan.steps):
         read = read_time(step, plan.start, plan.hold)
         for phase in PHASES:
@@ -313,6 +330,27 @@ def run_figures(result, plan):
                              "duty": float(fall - rise - period / 2),
                              "phases": np.mod(read + phases - origin, period), "rise": rise}
     return figures
+
+
+def settled_spacing(result, plan):
+    """ckb's rise after ck's rise less half a period, in ps, each interpolator and settled period.
+
+    The odd slicer samples on ckb's rise, which the duty loop does not sense,
+    and a code held for the whole run lets the loop settle, as the lane holds
+    its trained code.
+    """
+    found = result.measures
+    period = PERIOD * 1e12
+    spacing = []
+    for index in range(len(plan.groups)):
+        for settled in range(SETTLED):
+            rise = found[f"ckset{settled}_{index}"] * 1e12
+            later = [found[f"ckbset{settled}_{index}_{count}"] * 1e12 for count in (1, 2)]
+            later = [edge for edge in later if edge is not None and np.isfinite(edge) and edge > rise]
+            if not later:
+                raise SimulationError(f"no rise of ckb{index} follows ck{index}'s settled rise {settled}")
+            spacing.append(min(later) - rise - period / 2)
+    return np.array(spacing)
 
 
 def node_crossings(result, node, edge, start, stop):
@@ -401,6 +439,7 @@ class Curve:
     phases: np.ndarray           # ps, rises of i, q, ib and qb at each code's read, one row a code
     path:   tuple                # (stage, ps), pad to ck at code 0, pad first
     pad:    float                # ps, pad crossing of the path after the source edge
+    odd_spacing: np.ndarray = None  # ps, ckb's rise after ck's less half a period, settled, each interpolator and period
 
 
 def measure(corner, folder, steps, hold=HOLD, jobs=None, max_step=MAX_STEP):
@@ -412,10 +451,11 @@ def measure(corner, folder, steps, hold=HOLD, jobs=None, max_step=MAX_STEP):
     decks = [curve_deck(f"pi_curve{number}", plan, corner, far_end,
                         path_index if number == path_run else None, max_step)
              for number, plan in enumerate(schedule)]
-    figures = {}
+    figures, spacing = {}, []
     results = run_many(decks, corner, folder, jobs=jobs)
     for plan, result in zip(schedule, results):
         figures |= run_figures(result, plan)
+        spacing.append(settled_spacing(result, plan))
     if sorted(figures) != list(range(CODES)):
         raise SimulationError(f"the curve read {len(figures)} codes of {CODES}")
 
@@ -427,4 +467,4 @@ def measure(corner, folder, steps, hold=HOLD, jobs=None, max_step=MAX_STEP):
     return Curve(delays=np.array([figures[code]["delay"] for code in range(CODES)]),
                  duty=np.array([figures[code]["duty"] for code in range(CODES)]),
                  phases=np.array([figures[code]["phases"] for code in range(CODES)]),
-                 path=path, pad=pad)
+                 path=path, pad=pad, odd_spacing=np.concatenate(spacing))

@@ -84,8 +84,8 @@ def sampler_of(case, skew=0.0, offsets=None):
     check_case(case)
     offsets = case["offsets"] if offsets is None else offsets
     try:
-        # Each code's own duty error and the scan slicer's own instant, where the case has them
-        duty = case.get("duty_per_code", case["duty_error"])
+        # ckb's settled rise, else each code's own duty error, and the scan slicer's own instant, where the case has them
+        duty = case.get("odd_delay_error", case.get("duty_per_code", case["duty_error"]))
         return link_model.Sampler(data_delay=np.asarray(case["data_delay"]),
                                   sampling_instant=float(case["sampling_instant"]),
                                   scan_sampling_instant=case.get("scan_sampling_instant"),

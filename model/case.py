@@ -42,11 +42,13 @@ def link_of(case):
 def sampler_of(case, residuals, skew=0.0):
     """Sampler of a bit whose data arrive skew later, with the residual offsets after trim.
 
-    Each code's own duty error places the odd slicer when the case has it,
-    else the one figure of the case does.
+    The odd slicer fires on ckb's rise. The case's settled delay of that rise
+    places it where the case has one, since the lane holds its code and its
+    duty loop settles. Else each code's own duty error does, read two periods
+    after a code step, and else the one figure of the case.
     """
     case = check(case)
-    duty = case.get("duty_per_code", case["duty_error"])
+    duty = case.get("odd_delay_error", case.get("duty_per_code", case["duty_error"]))
     return link_model.Sampler(data_delay=np.asarray(case["data_delay"]),
                               sampling_instant=case["sampling_instant"],
                               scan_sampling_instant=case.get("scan_sampling_instant"),

@@ -68,7 +68,7 @@ def test_generator_requires_every_field_of_the_bench_case(generated_fields):
     steps = types.SimpleNamespace(time=wave, rise=wave, fall=1 - wave, low=0.0, high=0.24,
                                   neighbour={1: (wave, wave), 3: (wave, wave)})
     blocks = types.SimpleNamespace(steps=steps, vref=0.12, delays=np.zeros(64), duty=np.full(64, 1e-12),
-                                   sampling=1e-12, scan_sampling=2e-12, trim_lsb=1e-3,
+                                   odd_delay_error=-1e-12, sampling=1e-12, scan_sampling=2e-12, trim_lsb=1e-3,
                                    offsets={"even": 0.0, "odd": 0.0, "scan": 0.0})
     corner = types.SimpleNamespace(name="tt", vdd=0.7)
     case = bench.model_inputs(blocks, corner)

@@ -258,3 +258,49 @@ def test_run_figures_with_a_missing_measure_fail():
     del result.measures["ckrise0_0"]
     with pytest.raises(KeyError):
         block.run_figures(result, plan)
+
+
+# ============================================================================
+# Settled ckb spacing
+# ============================================================================
+
+def settled_run(groups, rise, rises):
+    """Settled reads of every interpolator and period, ck's rise and ckb's two rises in ps after each read."""
+    measures = {}
+    for index in range(groups):
+        for period in range(block.SETTLED):
+            measures[f"ckset{period}_{index}"] = rise * 1e-12
+            for count, at in zip((1, 2), rises):
+                measures[f"ckbset{period}_{index}_{count}"] = at * 1e-12
+    return Result(measures=measures, scale=None, vectors={}, folder=None)
+
+
+@pytest.mark.parametrize("rise,rises,spacing", [(100.0, (223.0, 473.0), -2.0),
+                                                (150.0, (20.0, 270.0), -5.0),
+                                                (10.0, (138.0, 388.0), 3.0)])
+def test_settled_spacing_pairs_the_first_ckb_rise_after_ck(rise, rises, spacing):
+    plan = block.Plan(groups=[[4, 5], [20, 21]], start=3e-9)
+    found = block.settled_spacing(settled_run(2, rise, rises), plan)
+    assert found.shape == (2 * block.SETTLED,)
+    assert found == pytest.approx(np.full(found.size, spacing))
+
+
+def test_settled_spacing_with_no_later_ckb_rise_or_a_missing_measure_fails():
+    plan = block.Plan(groups=[[4, 5]], start=3e-9)
+    with pytest.raises(SimulationError):
+        block.settled_spacing(settled_run(1, 200.0, (20.0, 150.0)), plan)
+    result = settled_run(1, 100.0, (223.0, 473.0))
+    del result.measures["ckbset0_0_2"]
+    with pytest.raises(KeyError):
+        block.settled_spacing(result, plan)
+
+
+def test_settled_reads_end_before_the_first_code_change(corner):
+    plan = block.Plan(groups=[[4, 5, 6]], start=3e-9)
+    deck = block.curve_deck("pi_curve0", plan, corner, block.far_end_clock(smooth_steps()))
+    found = re.findall(r"\.meas tran ckbset(\d)_0_1 trig at=(\S+) targ v\(ckb0\) val=0.3500 rise=1", deck.body)
+    assert [int(period) for period, _ in found] == list(range(block.SETTLED))
+    latest = max(float(at) for _, at in found)
+    # ckb's rise that pairs the latest read's ck rise lies within 1.5 periods of the read
+    assert latest + 1.5 * block.PERIOD <= block.change_time(0, 3e-9, block.HOLD) + 1e-15
+    assert min(float(at) for _, at in found) == pytest.approx(latest - (block.SETTLED - 1) * block.PERIOD)
