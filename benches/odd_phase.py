@@ -206,8 +206,19 @@ def main(folder):
         say(f"{name}_best_offset_ps", best * 1e12)
         say(f"{name}_best_height_mv", height * 1e3)
         say(f"{name}_height_at_zero_mv", heights[SWEEP.size // 2] * 1e3)
-    (folder.parent / f"odd_phase_{case['corner']}_sweeps.json").write_text(json.dumps(
+    (folder / "odd_phase_sweeps.json").write_text(json.dumps(
         {"offsets_ps": (SWEEP * 1e12).tolist(), **{name: (heights * 1e3).tolist() for name, heights in sweeps.items()}}))
+
+    # Pad crossings of Vref before each bit, by the slicer that decides the bit and the edge's direction
+    crossed, slopes = eye_measure.crossings(time, rxd, case["vref"])
+    inside = (crossed > chosen.times[0] - UI) & (crossed < chosen.times[-1])
+    crossed, slopes = crossed[inside], slopes[inside]
+    following_sample = np.searchsorted(chosen.times, crossed)
+    before_sample = crossed - chosen.times[following_sample]
+    into_odd = chosen.odd[following_sample]
+    for slicer, mask in (("odd", into_odd), ("even", ~into_odd)):
+        for edge, direction in (("rise", slopes > 0), ("fall", slopes < 0)):
+            say_spread(f"pad_{edge}_into_{slicer}_bit_before_sample", odd_phase.Spread.of(before_sample[mask & direction]))
 
     # ------------------------------------------------------------------------
     # Kickback on the inputs and on Vref
