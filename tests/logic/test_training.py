@@ -26,7 +26,7 @@ MATCHED         = 32            # words in a row received as sent
 LATENCY         = 64            # clk cycles searched for the loopback latency
 INJECTED        = [bit % 4 for bit in range(tables.BITS)]
 SETTLE_NS       = 200           # loopback and checker latency, about 60 clk cycles
-MOVED_BITS      = range(8)      # bits held off centre, the rest stay trained
+MOVED_BITS      = 8             # bits held off centre, the first in bit order that have a held code
 MIN_WRONG       = 4             # even and odd samples sure to be wrong at the held code
 HOLD_BLOCKS     = 16            # PRBS7 periods of each slicer counted off centre
 CLEAN_BLOCKS    = 4             # counted at the trained codes
@@ -198,14 +198,18 @@ def sure_decisions(built, bit, code, trims, margin):
 
 
 def held_code(built, bit, trained, trims, margin):
-    """Nearest code to the trained one that decides the same bits and closes the model's eye."""
+    """Nearest code to the trained one that decides the same bits and closes the model's eye, else None.
+
+    A bit whose eye closes only where one slicer has moved on to the next bit
+    has none, since its checker would then count a slip and not the eye.
+    """
     first = built.index[bit, :2, :, 0]
     for step in range(1, tables.CODES // 2):
         for code in ((trained + step) % tables.CODES, (trained - step) % tables.CODES):
             same = np.array_equal(first[:, code], first[:, trained])
             if same and sure_decisions(built, bit, code, trims, margin)[0] >= MIN_WRONG:
                 return code
-    raise AssertionError(f"bit {bit}: no code decides the trained bits with the model's eye closed")
+    return None
 
 
 async def counts_over(bench, bits, blocks):
@@ -229,9 +233,12 @@ async def prbs7_off_centre(dut):
     built, bits = SESSION["tables"], SESSION["bits"]
     margin = SURE * run.NOISE
     held = {}
-    for bit in MOVED_BITS:
+    for bit in range(tables.BITS):
         trims = (bits[bit]["trim_even"], bits[bit]["trim_odd"])
-        held[bit] = held_code(built, bit, bits[bit]["data_code"], trims, margin)
+        code = held_code(built, bit, bits[bit]["data_code"], trims, margin)
+        if code is not None and len(held) < MOVED_BITS:
+            held[bit] = code
+    assert len(held) == MOVED_BITS, f"only bits {sorted(held)} have a code that closes the model's eye"
 
     # Locked PRBS7 through the lane at the trained codes
     bench.lane.loopback.value = 1

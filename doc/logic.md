@@ -395,15 +395,18 @@ decisions at its trained code, found by the model's deskew, so that the
 
 ### 5.3 Data code off centre
 
-`prbs7_off_centre` writes CODES of bits 0 to 7 in mission mode, which the
+`prbs7_off_centre` writes CODES of 8 bits in mission mode, which the
 logic cannot tell from a mis-trained code. For each bit it holds the
 nearest code to the trained one that decides the same bits and at which at
 least 4 even and odd samples of a PRBS7 period are wrong by more than three
-noise sigmas on the model. Each slicer decides every window once a PRBS7
-period, so over n periods the count lies between the sure errors times
-n - 1 and the decisions not sure to be right times n + 1. Bits 8 to 15 stay
-at their trained codes and count no error, and all 16 count none once the
-trained codes are back.
+noise sigmas on the model. The 8 bits are the first in bit order that have
+such a code. A bit whose eye closes only where one slicer has already moved
+on to the next bit has none, because its checker would count a slip and
+not the eye. Each slicer decides every window once a PRBS7 period, so over
+n periods the count lies between the sure errors times n - 1 and the
+decisions not sure to be right times n + 1. The other 8 bits stay at their
+trained codes and count no error, and all 16 count none once the trained
+codes are back.
 
 ### 5.4 Results
 
@@ -430,3 +433,12 @@ following table, with the range that the model allows.
 In a trial run with the emulation's data decisions taken straight from the
 transmitted bits again, the same case counted no error on any held bit and
 failed.
+
+The tt model case was written again from the model bench of 78e47e5, whose
+model places the odd slicer on ckb's settled rise. On it bit 7's eye closes
+only where its odd slicer has moved on to the next bit, so the case held
+bits 0 to 6 and 8 (`signoff sim signoff/maulinkmargin.toml logic` on that
+case, 16 of 16 cases passed, 3.58 CPU minutes). Bits 0 to 3 went from codes
+62 and 63 to 48 and 49, bits 4 and 5 from codes 0 and 1 to 13 and 14, bit 6
+from 12 to 27 and bit 8 from 17 to 31, and each count lay within the range
+of the model.
