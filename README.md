@@ -44,7 +44,8 @@ height agreement at ff, now read phase with phase, missed its limit with no
 row in `signoff/pending`. That row has been added since, with its reading.
 Width agreement at ss, deskew at ff and the seven flow rows failed with their
 rows in `signoff/pending`, and all three faults were caught. Later commits changed documents and
-the pending list only. The scan DAC's span is no longer part of the sign-off
+the pending list only, up to 52dac9f, which moves the model's odd sampling
+instant (below). The scan DAC's span is no longer part of the sign-off
 run, and its row gives the figures of the clean-clone run of 8bb91d0, whose
 scan DAC and slicer circuits are those of this tree and whose searches were
 bisections. A dash means that the row is not bound at that corner.
@@ -125,16 +126,28 @@ slicer, divider and five latch loads on every measured interpolator, in two
 runs of two interpolators at a 1 ps step (`doc/failures/pi-curve-real-tree.md`).
 The runner refuses any deck that holds a B, E, F, G, H or A element or a code
 model. The duty figure is read with each code held two periods, while the
-interpolator's duty loop settles over several, and the model takes it as
-read. With each code held eight periods (`make duty-held` on dcedcbc,
-transistors) the settled duty error was 0.70, 2.10 and -1.80 ps at tt, ss
-and ff. The odd eye at ss is the narrower because the 15 fF duty loop
-corrects ck's falling edge period by period and so carries the clock lane's
-crosstalk onto the odd slicer's clock, which the model does not carry, and
-width agreement at ss is missed (`doc/failures/pi-duty-loop-jitter.md`). A
-loop of 60 fF split between the rails was tried on block decks and is not
-taken (`doc/failures/pi-duty-loop-bandwidth.md`). The receive clock path's
-drift from 0 to 110 °C is given in `doc/clock_path.md`.
+interpolator's duty loop settles over several, and the model takes it as read
+for the table's figures (52dac9f changes that, below). With each code held
+eight periods (`make duty-held` on dcedcbc, transistors) the settled duty
+error was 0.70, 2.10 and -1.80 ps at tt, ss and ff. The odd eye at ss is the
+narrower because the 15 fF duty loop corrects ck's falling edge period by
+period and so carries the clock lane's crosstalk onto the odd slicer's clock,
+which the model does not carry, and width agreement at ss is missed
+(`doc/failures/pi-duty-loop-jitter.md`). A loop of 60 fF split between the
+rails was tried on block decks and on the lane at ff, where it halved ckb's
+spread, and is not taken until the lane at ss and tt has run on it
+(`doc/failures/pi-duty-loop-bandwidth.md`). The receive clock path's drift
+from 0 to 110 °C is given in `doc/clock_path.md`.
+
+Since 52dac9f the model places the odd slicer on ckb's rise, read with the
+first code held and the duty loop settled in each curve run, in place of ck's
+fall read two periods after a code step. The lane holds its code, and its ckb
+rose within 0.23 ps of that settled rise at every corner. On that commit's
+tree the lane bench read height agreements of 5.85, 16.58 and 21.12 % at tt,
+ss and ff, with the same transistor eyes and width agreements as the table.
+The model bench read deskew errors of 7.45, 7.52 and 11.31 ps and timing
+margins of 0.644, 0.633 and 0.608 UI, so the deskew error at ff meets its
+limit there (failure note on the odd eye's height).
 
 The lane's eyes at tt and ss are shown in `doc/plots/lane_eye_tt.png` and
 `doc/plots/lane_eye_ss.png` (written by `make eye` from the lane bench's run

@@ -6,7 +6,7 @@
 
 **Cause.** The pump's current against 15 fF gives a loop gain near one a period, so the loop is a period-by-period correction and not an average.
 
-**Fix tried, not taken.** A 60 fF integrator, split into 30 fF to each rail, with the pump unchanged (7a6e70e, fourth attempt on width agreement). The loop then takes out about a fifth of an error a period at ss and about half at tt and ff, where the trim is more sensitive to its control. Half the integrator goes to the supply, so a supply ramp, or a run from zero with uic, starts the control near mid-rail, close to where it settles. The pump's current is kept, because a halved pump doubled the settled duty error at ss (attempt 2 below). The design keeps the 15 fF loop, because the slower loop lowers ckb's rms spread but not its peak to peak, which sets the odd eye's width, it doubles the start-up at ss, and the lane has not been run on it (section 6).
+**Fix tried, not taken.** A 60 fF integrator, split into 30 fF to each rail, with the pump unchanged (7a6e70e, fourth attempt on width agreement). The loop then takes out about a fifth of an error a period at ss and about half at tt and ff, where the trim is more sensitive to its control. Half the integrator goes to the supply, so a supply ramp, or a run from zero with uic, starts the control near mid-rail, close to where it settles. The pump's current is kept, because a halved pump doubled the settled duty error at ss (attempt 2 below). The design keeps the 15 fF loop, because the slower loop lowers ckb's rms spread but not its peak to peak, which sets the odd eye's width, it doubles the start-up at ss, and the lane has run on it at ff only, where it halved ckb's peak to peak spread (sections 6 and 7).
 
 ## 1 Runs
 
@@ -73,4 +73,8 @@ Attempt 2 halved the pump's current with 4-fin sources against the 8-fin replica
 
 ## 6 Open
 
-The lane has not been run on the 60 fF loop, so its odd eye at ss is not known, and the design keeps the 15 fF loop until it has. The pi bench holds codes from a control started at mid-rail for 16 periods, and holds each code two periods. The new loop starts in 19 periods at ss, so the first code of each of that bench's runs may read up to about 0.5 ps of start-up, and the later codes read up to about a sixth of each step's half in their second period. Its curve of rises is not moved by the loop.
+The lane has run on the 60 fF loop at ff only (section 7), so its odd eye at ss is not known, and the design keeps the 15 fF loop until it has. The pi bench holds codes from a control started at mid-rail for 16 periods, and holds each code two periods. The new loop starts in 19 periods at ss, so the first code of each of that bench's runs may read up to about 0.5 ps of start-up, and the later codes read up to about a sixth of each step's half in their second period. Its curve of rises is not moved by the loop.
+
+## 7 Lane at ff
+
+The lane at ff has now run on the 60 fF split loop, as a9ce9a5, with the model placing the odd slicer on ckb's settled rise (`signoff sim signoff/maulinkmargin.toml lane --corner ff`, transistors). ckb's rise spread 2.15 ps rms and 9.81 ps peak to peak against 4.43 and 20.71 ps with the 15 fF loop on 84900ff, and the odd eye rose from 101.5 to 108.1 mV and from 0.762 to 0.814 UI. The height agreement at ff read 13.86 %, against 21.12 % on 1655cee, which differs only in the loop. The lane at ss and tt has not run on it, so the design keeps the 15 fF loop (failure note on the odd eye's height).
