@@ -101,6 +101,11 @@ class Blocks:
         """s, ck's high time less half a period, a code."""
         return self.curve.duty * 1e-12
 
+    @property
+    def odd_delay_error(self):
+        """s, ckb's settled rise after ck's rise less half a period, where the odd slicer samples."""
+        return float(np.mean(self.curve.odd_spacing)) * 1e-12
+
 
 def block_runs(corner, folder, jobs):
     """Vref, then the step responses, the interpolator curve and the slicer runs side by side.
@@ -134,6 +139,8 @@ def print_curve(blocks):
         say(name, value, 6)
     for name, value in clock_path.path_figures(curve.path, curve.pad, curve.delays[0]).items():
         say(name, value, 6)
+    say("pi_odd_spacing_ps", float(np.mean(curve.odd_spacing)), 6)
+    say("pi_odd_spacing_spread_ps", float(np.ptp(curve.odd_spacing)), 6)
 
 
 # ============================================================================
@@ -150,7 +157,7 @@ def model_inputs(blocks, corner):
             "neighbour_fall": [steps.neighbour[1][1].tolist(), steps.neighbour[3][1].tolist()],
             "low": steps.low, "high": steps.high, "vref": blocks.vref,
             "data_delay": blocks.delays.tolist(), "duty_error": worst_duty,
-            "duty_per_code": blocks.duty.tolist(),
+            "duty_per_code": blocks.duty.tolist(), "odd_delay_error": blocks.odd_delay_error,
             "sampling_instant": blocks.sampling, "scan_sampling_instant": blocks.scan_sampling,
             "path_offset": -PERIOD / 2, "trim_lsb": blocks.trim_lsb, "offsets": blocks.offsets}
 
@@ -361,6 +368,13 @@ def lane_deck(corner, blocks, codes, bits, neighbour_start):
     vectors = ("v(xlane.xrxb.inpe)", "v(xlane.xrxb.inpo)", "v(xlane.xrxb.dck)", "v(xlane.xrxb.dckb)", "v(wd)", "v(ws)",
                "v(e0)", "v(e1)", "v(e2)", "v(e3)", "v(o0)", "v(o1)", "v(o2)", "v(o3)",
                "v(s0)", "v(s1)", "v(s2)", "v(s3)", "v(ck1)", "i(vbit)", "i(vclk)")
+    # Data clock, slicer and reference nodes, read by measure/odd_phase.py
+    vectors += ("v(xlane.xrxb.xpid.dc)", "v(xlane.xrxb.xpid.st)", "v(xlane.xrxb.xpid.te)",
+                "v(xlane.i)", "v(xlane.q)", "v(xlane.ib)", "v(xlane.qb)", "v(xlane.rxd)",
+                "v(vref)", "v(xlane.xrxb.inme)", "v(xlane.xrxb.inmo)",
+                "v(xlane.xrxb.xse.ckn)", "v(xlane.xrxb.xso.ckn)",
+                "v(xlane.xrxb.xse.ap)", "v(xlane.xrxb.xse.am)", "v(xlane.xrxb.xso.ap)", "v(xlane.xrxb.xso.am)",
+                "v(xlane.xrxb.qe)", "v(xlane.xrxb.qbe)", "v(xlane.xrxb.qo)", "v(xlane.xrxb.qbo)")
     # KLU factors the lane's matrix about a tenth faster than Sparse 1.3.
     return Deck("lane", "\n".join(lines), vectors=vectors, stop=stop, options="klu",
                 includes=("channel/trace3.sp", "analog/ser8.sp", "analog/txdata.sp", "analog/txclk.sp",
