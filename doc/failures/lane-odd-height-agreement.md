@@ -24,7 +24,7 @@ Every figure comes from the runs in the following table. Lane runs are transisto
 | B2 | the same | circuit of a9ce9a5 | not printed | not printed |
 | B3 | `signoff sim benches/blocks/design.toml blk_pi_step --corner ff` | circuit of a9ce9a5 | not printed | not printed |
 
-L1 carries the design of 91da359. L2 adds the model's odd instant from ckb's settled rise. L3 adds the 60 fF split loop to L2. L4 and L5 carry the tree of L2, whose circuit 6c00725 restores. These runs shared the machine with a few others, and their CPU minutes are far below the 56.7 of the clean-clone run, which ran under the whole sign-off run's load.
+L1 carries the design of 91da359. L2 adds the model's odd instant from ckb's settled rise. L3 adds the 60 fF split loop to L2. L4 and L5 carry the tree of L2, whose circuit 6c00725 restores. These runs used the faster ngspice 45 build of working sessions (FARM_NGSPICE=1), so their CPU minutes are far below the 56.7 of the clean-clone run, which ran CI's stock build, and compare the runs with each other only.
 
 ## 2 Data clock at ff
 
