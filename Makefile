@@ -10,7 +10,7 @@ CROSSED  := benches/blocks/crossed.toml
 CROSSING ?= c1,c2,c3,c4
 PYTHON   ?= python3
 
-.PHONY: check test signoff lane model logic model-case block crossed plots eye duty-held scan-span drift pda scan wireload2x datasheet
+.PHONY: check test signoff lane lane-transient model logic model-case block crossed plots eye duty-held scan-span drift pda scan wireload2x datasheet
 
 # ============================================================================
 # Continuous integration
@@ -34,6 +34,13 @@ signoff:
 # RSCALE overrides the corner's resistor scale (review R13: ss with 40 ohm).
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER) $(if $(RSCALE),--at rscale=$(RSCALE))
+
+# The lane transient alone on given codes: trim even, odd and scan, data and
+# scan interpolator, for example make lane-transient CORNER=ss CODES=19,44,32,9,9
+lane-transient:
+	@[ -n "$(CODES)" ] || { echo "make lane-transient: CODES is not set"; exit 1; }
+	LANE_CODES=$(CODES) signoff sim $(BLOCKS) lane_transient --corner $(CORNER) \
+	    --out build/signoff/lane_transient_$(CORNER)
 
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -34,10 +34,11 @@ from spice import Corner, Deck, SimulationError, cpu_minutes, cpu_split, run  # 
 UI            = sources.UNIT_INTERVAL
 PERIOD        = sources.CLOCK_PERIOD
 CLOCK_DELAY   = 100e-12        # first rising edge of the TX clock source
-RESET_CYCLES  = 8              # TX and RX dividers held in reset
+RESET_CYCLES  = 4              # TX and RX dividers held in reset
 WORDS         = 20             # ser8 words of eight bits sent, 136 compared
 SEEDS         = {"victim": 0b1111111, "ne1": 0b1010110, "ne3": 0b0110011,
                  "ce1": 0b1100101, "ce3": 0b0011110}
+NEIGHBOUR_LEAD = 8             # bits of each neighbour's PRBS7 skipped before its first launch slot
 EVEN_OFFSET   = 0.04           # V, threshold offset on the even data slicer
 ODD_OFFSET    = -0.04          # V, on the odd data slicer
 TRIM_BITS     = 6
@@ -281,6 +282,17 @@ def patterns(words):
     return {name: prbs.generate(count, 7, seed) for name, seed in SEEDS.items()}
 
 
+def neighbour_serial(bits, name):
+    """A neighbour's bit in each launch slot from the TX clock's first fall.
+
+    Victim bit k leaves in slot k + 20 and meets bit k + 28 of each
+    neighbour, as with the eight-cycle reset of earlier runs. The lane's eye
+    widths move by up to 6 ps with the neighbours' bits, so the lead keeps
+    the recorded eyes comparable (failure note on the lane transient's cost).
+    """
+    return np.asarray(bits[name])[NEIGHBOUR_LEAD:]
+
+
 # ============================================================================
 # Lane deck
 # ============================================================================
@@ -290,7 +302,7 @@ def code_bits(code, width):
     return [(code >> bit) & 1 for bit in reversed(range(width))]
 
 
-def lane_deck(corner, blocks, codes, bits, neighbour_start):
+def lane_deck(corner, blocks, codes, bits):
     vdd = corner.vdd
     reset_end = CLOCK_DELAY + RESET_CYCLES * PERIOD + 40e-12
     # ser8's first ck1 edge follows the third ck edge after reset, and its
@@ -321,7 +333,7 @@ def lane_deck(corner, blocks, codes, bits, neighbour_start):
     # mid-rail 10 to 14 ps before the buffered clock at its mux, which gives
     # the pad edges of a change 40 ps after the other edge within 0.1 ps.
     for name in ("ne1", "ce1", "ne3", "ce3"):
-        serial = np.concatenate([np.zeros(2 * neighbour_start, dtype=int), bits[name]])
+        serial = neighbour_serial(bits, name)
         prefix = name[:2] + "_"
         lines.append(sources.digital(f"{prefix}e{name[-1]}", f"{name[0]}e{name[-1]}", serial[0::2],
                                      CLOCK_DELAY + PERIOD / 2, PERIOD, vdd))
@@ -362,7 +374,7 @@ def lane_deck(corner, blocks, codes, bits, neighbour_start):
                "v(e0)", "v(e1)", "v(e2)", "v(e3)", "v(o0)", "v(o1)", "v(o2)", "v(o3)",
                "v(s0)", "v(s1)", "v(s2)", "v(s3)", "v(ck1)", "i(vbit)", "i(vclk)")
     # KLU factors the lane's matrix about a tenth faster than Sparse 1.3.
-    return Deck("lane", "\n".join(lines), vectors=vectors, stop=stop, options="klu",
+    return Deck("lane", "\n".join(lines), vectors=vectors, stop=stop, options="klu", statistics=True,
                 includes=("channel/trace3.sp", "analog/ser8.sp", "analog/txdata.sp", "analog/txclk.sp",
                           "analog/rxfront.sp", "analog/demux4.sp", "analog/rxclk.sp", "analog/rxbit.sp",
                           "analog/lane.sp")), first_word
@@ -410,14 +422,14 @@ def transistor_figures(result, corner, blocks, bits, first_word):
     return figures
 
 
-def model_at_lane_bits(case, figures, chosen, bits, neighbour_start):
+def model_at_lane_bits(case, figures, chosen, bits):
     """The model's eye on the bits and history of the transistor eye, neighbours as launched."""
     link = model_case.link_of(case)
     slots = int(chosen.slot.max()) + 16
     line = lane_measure.slot_pattern(bits["victim"][:8 * WORDS], chosen.shift, slots)
     neighbours = []
     for name in ("ne1", "ne3"):
-        serial = np.concatenate([np.zeros(2 * neighbour_start, dtype=np.int8), bits[name]])
+        serial = neighbour_serial(bits, name).astype(np.int8)
         if serial.size < slots:
             raise ValueError(f"neighbour {name} has {serial.size} bits for {slots} slots")
         neighbours.append(serial[:slots])
@@ -430,33 +442,10 @@ def model_at_lane_bits(case, figures, chosen, bits, neighbour_start):
 # Main
 # ============================================================================
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--bench", choices=("model", "lane"), default="lane")
-    arguments = parser.parse_args()
-    jobs = int(os.environ.get("MAULINK_JOBS", "4"))
-    started = clock.time()
-
-    corner = Corner.from_environment()
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    blocks = block_runs(corner, folder, jobs)
-    say("block_runs_cpu_minutes", cpu_minutes())
-    print_curve(blocks)
-    case = model_inputs(blocks, corner)
-    write_case(case, folder / "model_case.json")
-    before = cpu_minutes()
-    figures = run_model(case, folder, arguments.bench)
-    training = cpu_minutes() - before
-    print_model(blocks, figures)
-    if arguments.bench == "model":
-        say_cost(folder, training)
-        say("wall_minutes", (clock.time() - started) / 60)
-        return 0
-
-    # Transistor lane
+def lane_figures(corner, blocks, codes, folder):
+    """The whole transistor lane on the given codes, its figures printed; returns them with the run."""
     bits = patterns(WORDS)
-    neighbour_start = 0
-    deck, first_word = lane_deck(corner, blocks, figures.codes, bits, neighbour_start)
+    deck, first_word = lane_deck(corner, blocks, codes, bits)
     result = run(deck, corner, folder)
     lane = transistor_figures(result, corner, blocks, bits, first_word)
     framing, chosen, eyes = lane["framing"], lane["chosen"], lane["eyes"]
@@ -490,8 +479,108 @@ def main():
     energy_clock = energy_measure.energy(time, corner.vdd, -result.vectors["i(vclk)"], start, stop)
     say("energy_pj_per_bit", energy_measure.pj_per_bit(energy_bit, energy_clock, count, CLOCK_SHARE))
 
+    # Cost of the transient
+    for name, value in result.statistics.items():
+        say(f"lane_{name}", value, 6)
+    say("lane_simulated_ns", time[-1] * 1e9)
+    return lane, bits
+
+
+# ============================================================================
+# Transient on given codes
+# ============================================================================
+
+@dataclasses.dataclass
+class TransientBlocks:
+    levels:    link_runs.Levels
+    steps:     link_runs.StepResponses
+    sampling:  float              # s, data slicer sampling instant after ck's crossing
+    scan_zero: int                # scan DAC code of zero threshold
+
+    @property
+    def vref(self):
+        return self.levels.vref
+
+
+CODE_NAMES = ("even trim", "odd trim", "scan trim", "data code", "scan code")
+
+
+def given_codes(text):
+    """Trim codes of the even, odd and scan slicers and both interpolator codes, as LANE_CODES gives them."""
+    words = [word.strip() for word in (text or "").split(",")]
+    if len(words) != len(CODE_NAMES) or not all(word.isdigit() for word in words):
+        raise SimulationError(f"LANE_CODES={text!r} is not five whole numbers, " + ", ".join(CODE_NAMES))
+    values = [int(word) for word in words]
+    for name, value, limit in zip(CODE_NAMES, values, (1 << TRIM_BITS,) * 3 + (CODES,) * 2):
+        if value >= limit:
+            raise SimulationError(f"LANE_CODES: {name} {value} is outside 0 to {limit - 1}")
+    even, odd, scan, data, scan_code = values
+    return {"trim": {"even": even, "odd": odd, "scan": scan}, "data_code": data, "scan_code": scan_code}
+
+
+def transient_blocks(corner, folder):
+    """Vref, the step responses and the data slicer's sampling instant, from this run's own block runs."""
+    levels = link_runs.levels(corner, folder / "levels")
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        steps = pool.submit(link_runs.responses, corner, folder / "link", levels.vref)
+        sampling = pool.submit(slicer_runs.sampling_instant_ps, corner, folder / "sampling", levels.vref, jobs=1)
+    return TransientBlocks(levels=levels, steps=steps.result(), sampling=sampling.result() * 1e-12,
+                           scan_zero=1 << (SCAN_BITS - 1))
+
+
+def transient_main(corner, folder):
+    """The lane transient alone on fixed codes, for make lane-transient; the sign-off benches never call it."""
+    codes = given_codes(os.environ.get("LANE_CODES"))
+    for slicer, code in codes["trim"].items():
+        say(f"trim_code_{slicer}", code)
+    say("data_code", codes["data_code"])
+    say("scan_code", codes["scan_code"])
+    blocks = transient_blocks(corner, folder)
+    say("vref_mv", blocks.vref * 1e3, 6)
+    say("sampling_ps", blocks.sampling * 1e12, 6)
+    say("block_runs_cpu_minutes", cpu_minutes())
+    lane_figures(corner, blocks, codes, folder)
+    for part, minutes in cpu_split(folder).items():
+        say(f"cpu_{part}_minutes", minutes)
+    say("cpu_minutes", cpu_minutes())
+    return 0
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--bench", choices=("model", "lane", "transient"), default="lane")
+    arguments = parser.parse_args()
+    jobs = int(os.environ.get("MAULINK_JOBS", "4"))
+    started = clock.time()
+
+    corner = Corner.from_environment()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    if arguments.bench == "transient":
+        return transient_main(corner, folder)
+    blocks = block_runs(corner, folder, jobs)
+    say("block_runs_cpu_minutes", cpu_minutes())
+    print_curve(blocks)
+    case = model_inputs(blocks, corner)
+    write_case(case, folder / "model_case.json")
+    before = cpu_minutes()
+    figures = run_model(case, folder, arguments.bench)
+    training = cpu_minutes() - before
+    print_model(blocks, figures)
+    if arguments.bench == "model":
+        say_cost(folder, training)
+        say("wall_minutes", (clock.time() - started) / 60)
+        return 0
+
+    # Transistor lane
+    lane, bits = lane_figures(corner, blocks, figures.codes, folder)
+
     # Agreement of the model's eye on the same bits
-    model_eye = model_at_lane_bits(case, figures, chosen, bits, neighbour_start)
+    eyes = lane["eyes"]
+    model_eye = model_at_lane_bits(case, figures, lane["chosen"], bits)
     say("model_sent_height_mv", model_eye.height * 1e3)
     say("model_sent_width_ui", model_eye.width / UI)
     say("model_sent_height_even_mv", model_eye.height_even * 1e3)

@@ -68,14 +68,15 @@ class Corner:
 
 @dataclasses.dataclass
 class Deck:
-    name:     str                  # run folder and file stem
-    body:     str                  # elements, sources, analysis line and .meas lines
-    measures: tuple = ()           # .meas names that must be printed
-    may_fail: tuple = ()           # .meas names that a search expects to fail at times
-    vectors:  tuple = ()           # expressions written with wrdata, against the scale
-    stop:     float = 0.0          # transient end time, checked against the written scale
-    includes: tuple = ()           # levels above the leaf cells, relative to the project root
-    options:  str = ""             # extra .options line
+    name:       str                # run folder and file stem
+    body:       str                # elements, sources, analysis line and .meas lines
+    measures:   tuple = ()         # .meas names that must be printed
+    may_fail:   tuple = ()         # .meas names that a search expects to fail at times
+    vectors:    tuple = ()         # expressions written with wrdata, against the scale
+    stop:       float = 0.0        # transient end time, checked against the written scale
+    includes:   tuple = ()         # levels above the leaf cells, relative to the project root
+    options:    str = ""           # extra .options line
+    statistics: bool = False       # ngspice's run statistics printed after the analysis
 
     def text(self, corner):
         lines = [f"{self.name}",
@@ -87,6 +88,8 @@ class Deck:
             lines.append(f".options {self.options}")
         lines.append(self.body.strip())
         lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run"]
+        if self.statistics:
+            lines.append("rusage all")
         if self.vectors:
             lines.append(f"wrdata {self.name}.dat " + " ".join(self.vectors))
         # Batch mode runs the analysis once more after the control section
@@ -97,10 +100,11 @@ class Deck:
 
 @dataclasses.dataclass
 class Result:
-    measures: dict
-    scale:    np.ndarray
-    vectors:  dict
-    folder:   Path
+    measures:   dict
+    scale:      np.ndarray
+    vectors:    dict
+    folder:     Path
+    statistics: dict = dataclasses.field(default_factory=dict)
 
 
 # ============================================================================
@@ -152,6 +156,29 @@ def read_vectors(path, deck):
     if deck.stop and scale[-1] < deck.stop * (1 - 1e-6):
         raise SimulationError(f"{deck.name}: run ended at {scale[-1]:.4g} s of {deck.stop:.4g} s")
     return scale, {name: table[:, i + 1] for i, name in enumerate(deck.vectors)}
+
+
+# Run statistics that rusage prints, by the name a bench prints them under
+STATISTICS = {"equations":        "Circuit Equations",
+              "time_points":      "Transient timepoints",
+              "accepted_points":  "Accepted timepoints",
+              "rejected_points":  "Rejected timepoints",
+              "iterations":       "Transient iterations",
+              "analysis_seconds": "Transient analysis time",
+              "load_seconds":     "Transient load time",
+              "factor_seconds":   "Transient factor time",
+              "solve_seconds":    "Transient solve time"}
+
+
+def read_statistics(log_text, deck):
+    """The transient's statistics from rusage, each printed once as 'label = value'."""
+    found = {}
+    for name, label in STATISTICS.items():
+        values = re.findall(rf"(?m)^{re.escape(label)}\s*=\s*({NUMBER})\s*$", log_text)
+        if len(values) != 1:
+            raise SimulationError(f"{deck.name}: statistic '{label}' printed {len(values)} times, expected once")
+        found[name] = float(values[0])
+    return found
 
 
 MEASURE_FAILED = re.compile(r"(?im)^\s*(?:error: measure\s+\w+\b.*|\.meas\w*\s+\w+\s+\w+\b.*\bfailed!?\s*)$")
@@ -381,7 +408,8 @@ def run(deck, corner, folder):
 
     measures = read_measures(log_text, deck)
     scale, vectors = read_vectors(folder / f"{deck.name}.dat", deck)
-    return Result(measures, scale, vectors, folder)
+    statistics = read_statistics(log_text, deck) if deck.statistics else {}
+    return Result(measures, scale, vectors, folder, statistics)
 
 
 def run_many(decks, corner, folder, jobs=None):

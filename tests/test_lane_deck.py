@@ -29,7 +29,7 @@ def deck(tmp_path):
     (tmp_path / "cells.spice").write_text("")
     corner = Corner(name="tt", process="tt", vdd=0.7, temp=25, rscale=1, cscale=1, wire=1,
                     header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
-    return lane.lane_deck(corner, StandIn, CODES, lane.patterns(WORDS), 0)
+    return lane.lane_deck(corner, StandIn, CODES, lane.patterns(WORDS))
 
 
 def pwl_of(body, name):
@@ -84,8 +84,8 @@ def test_neighbour_bits_reach_the_mux_in_serial_order(deck):
     # e is selected while ck is low and o while ck is high, so serial bit 2k
     # must be on e at fall k and bit 2k + 1 on o at rise k + 1.
     body, bits = deck[0].body, lane.patterns(WORDS)
-    for name, pattern in (("ne_e1", bits["ne1"][0::2]), ("ne_o1", bits["ne1"][1::2]),
-                          ("ce_e3", bits["ce3"][0::2]), ("ce_o3", bits["ce3"][1::2])):
+    ne1, ce3 = lane.neighbour_serial(bits, "ne1"), lane.neighbour_serial(bits, "ce3")
+    for name, pattern in (("ne_e1", ne1[0::2]), ("ne_o1", ne1[1::2]), ("ce_e3", ce3[0::2]), ("ce_o3", ce3[1::2])):
         times, levels = pwl_of(body, name)
         odd = "_o" in name
         selects = lane.CLOCK_DELAY + np.arange(pattern.size) * lane.PERIOD + (lane.PERIOD if odd else lane.PERIOD / 2)
@@ -100,3 +100,31 @@ def test_no_corner_between_clock_corners_but_the_reset(deck):
     names = re.findall(r"(?m)^V(\w+) \S+ \S+ PWL\(", body)
     off = [name for name in names if not on(pwl_of(body, name)[0][1:], grid)]
     assert off == ["rst"]
+
+
+# ============================================================================
+# Neighbours' bits beside the victim's
+# ============================================================================
+
+def test_neighbour_streams_skip_the_lead_of_their_sequence():
+    bits = lane.patterns(WORDS)
+    for name in ("ne1", "ne3", "ce1", "ce3"):
+        serial = lane.neighbour_serial(bits, name)
+        assert serial.size == bits[name].size - lane.NEIGHBOUR_LEAD
+        assert serial[:40].tolist() == bits[name][lane.NEIGHBOUR_LEAD:lane.NEIGHBOUR_LEAD + 40].tolist()
+
+
+# ============================================================================
+# Codes of the transient on its own
+# ============================================================================
+
+def test_given_codes_in_order():
+    codes = lane.given_codes("19,44,32,9,11")
+    assert codes == {"trim": {"even": 19, "odd": 44, "scan": 32}, "data_code": 9, "scan_code": 11}
+
+
+@pytest.mark.parametrize("text", [None, "", "19,44,32,9", "19,44,32,9,9,9", "19,44,x,9,9", "19,-4,32,9,9",
+                                  "64,44,32,9,9", "19,44,32,64,9"])
+def test_missing_or_garbled_codes_fail(text):
+    with pytest.raises(lane.SimulationError):
+        lane.given_codes(text)

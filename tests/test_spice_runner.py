@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from spice import Corner, Deck, SimulationError, ngspice as runner
-from spice.ngspice import check_log, core_slot, read_measures, read_vectors, run, slot_count
+from spice.ngspice import check_log, core_slot, read_measures, read_statistics, read_vectors, run, slot_count
 
 LOG = """
 No. of Data Rows : 1038
@@ -58,6 +58,45 @@ def test_ngspice_errors_fail(line):
 
 def test_singular_matrix_warning_at_the_operating_point_passes():
     check_log("Warning: singular matrix:  check node n.x1.nm1#t\nNo. of Data Rows : 10\n", Deck("t", ""))
+
+
+# ============================================================================
+# Run statistics
+# ============================================================================
+
+RUSAGE = """
+Circuit Equations = 8409
+Transient timepoints = 7882
+Accepted timepoints = 7805
+Rejected timepoints = 77
+Transient analysis time = 157.131
+Transient load time = 135.254
+Transient factor time = 15.6325
+Transient solve time = 0.00446832
+Transient iterations = 34178
+Transient iterations for the last time point = 0
+"""
+
+
+def test_statistics_read_by_label():
+    found = read_statistics(RUSAGE, Deck("t", ""))
+    assert found["time_points"] == 7882 and found["accepted_points"] == 7805 and found["rejected_points"] == 77
+    assert found["iterations"] == 34178 and found["equations"] == 8409
+    assert found["load_seconds"] == pytest.approx(135.254) and found["analysis_seconds"] == pytest.approx(157.131)
+
+
+def test_statistics_in_the_deck_only_when_asked(tmp_path):
+    corner = bench_folder(tmp_path)
+    assert "rusage all" in Deck("t", ".tran 1p 1n", statistics=True).text(corner).split("\n")
+    assert "rusage all" not in Deck("t", ".tran 1p 1n").text(corner)
+
+
+@pytest.mark.parametrize("log", [RUSAGE.replace("Transient iterations = 34178\n", ""),
+                                 RUSAGE.replace("= 7882", "= lots"),
+                                 RUSAGE + "Transient timepoints = 9\n"])
+def test_missing_garbled_or_repeated_statistics_fail(log):
+    with pytest.raises(SimulationError, match="statistic"):
+        read_statistics(log, Deck("t", ""))
 
 
 # ============================================================================
