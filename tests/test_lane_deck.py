@@ -128,3 +128,8 @@ def test_given_codes_in_order():
 def test_missing_or_garbled_codes_fail(text):
     with pytest.raises(lane.SimulationError):
         lane.given_codes(text)
+
+
+def test_only_the_written_vectors_are_saved(deck):
+    saved = re.findall(r"(?m)^\.save (.*)$", deck[0].body)
+    assert len(saved) == 1 and saved[0].split() == list(deck[0].vectors)
