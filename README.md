@@ -204,6 +204,7 @@ The commands are given in the following table.
 | `make check` | runs the unit tests, then `signoff run signoff/maulinkmargin.toml`, then prints `signoff/pending` |
 | `make lane` | runs the lane bench at tt (`make lane CORNER=ss` at another corner): block runs, the RTL's training on the model, the whole transistor lane |
 | `make model` | runs the model bench at a corner: block runs, the RTL's training of 16 skewed bits, deskew error and timing margin |
+| `make lane-transient CORNER=ss CODES=19,44,32,9,9` | runs the lane bench's transient alone on given trim codes (even, odd, scan) and interpolator codes (data, scan), with its own Vref, step responses and sampling instant, and prints its figures and ngspice's run statistics |
 | `make logic` | runs the logic bench, the cocotb cases around the model under Icarus |
 | `make model-case` | writes the committed tt model case `tests/cases/model_tt.json` from a model bench run |
 | `make block BENCH=blk_div2 CORNER=ss` | runs one block deck of `benches/blocks/design.toml` |

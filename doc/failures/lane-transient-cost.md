@@ -1,12 +1,12 @@
 # Lane transient above its CPU share
 
-**Block.** `lane` bench, the whole transistor lane's transient (review finding M2, budgets in architecture section 6).
+**Block.** `lane` bench, the whole transistor lane's transient (review findings M2, L7 and P3, budgets in architecture section 6).
 
-**Seen.** The lane transient took 22 to 30 CPU minutes a corner in the last clean-clone run, about 6 CPU seconds a simulated bit, against a share of 12 CPU minutes a corner. The tt deck of 84963d7, run outside the sign-off run, took 21.9 CPU minutes and gave the clean-clone run's tt figures of 137.9 mV, 0.821 UI and 0.338 pJ/bit, with 0 errors in 136 bits.
+**Seen.** The lane transient took 19.2 to 24.6 CPU minutes a corner in the clean-clone run of 91da359 against a share of 12 CPU minutes a corner. Its deck made 34,178 Newton iterations at tt, so that run paid about 39 ms an iteration. Run alone on that run's codes, the same deck cost 16.5 CPU minutes at tt and 11.4 at ss, at 29 and 22 ms an iteration, with the ngspice 45 build that the sign-off run uses in CI (section 8).
 
-**Cause.** The cost is device evaluation, repeated at time points that source corners force. The deck holds 2,917 BSIM-CMG devices and 8,409 circuit equations. Loading the devices takes 90 % of the run, factoring 4 % and solving 1 %. Each time point takes about four Newton iterations, and the rate is about 1,450 iterations a simulated ns in start-up and in traffic alike. ngspice cuts its step to a tenth after every corner of a PWL or pulse source and then doubles it back to the largest step, which costs about 3.6 extra time points a corner. The old deck had about 34 distinct source corners a ns, 16 of the TX clock source, 16 of the neighbours' e and o streams and 2 of the victim's words. Only 53 % of its steps reached the 4 ps largest step.
+**Cause.** The cost is device evaluation, repeated at time points that source corners force. The deck holds 2,917 BSIM-CMG devices and 8,409 circuit equations. Loading the devices takes 90 % of the run, factoring 4 % and solving 1 %. Each time point takes about four Newton iterations, and the rate is about 1,450 iterations a simulated ns in start-up and in traffic alike. ngspice cuts its step to a tenth after every corner of a PWL or pulse source and then doubles it back to the largest step, which costs about 3.6 extra time points a corner. The old deck had about 34 distinct source corners a ns, 16 of the TX clock source, 16 of the neighbours' e and o streams and 2 of the victim's words. Only 53 % of its steps reached the 4 ps largest step. The CPU time of one iteration moves with the machine's load, from 18 to 39 ms in the runs of this note, so iteration counts compare decks and CPU minutes compare machines.
 
-**Fix.** Every data source of the deck ramps together with an edge of the TX clock source, so that its corners fall on corners that the run pays for anyway. The victim's words change with ck's fourth rise after reset, 160 ps after ck1 at tt, where they changed 200 ps after ck's third rise. Each neighbour's e stream changes with ck's fall and its o stream with ck's rise, where they changed 40 ps after the other edge. The neighbours' pad edges are unchanged, the devices are the same, and no tolerance or step moved. The tt deck needs 14 % fewer time points and 9.6 % fewer Newton iterations, which is about 2 CPU minutes of the 22 at equal load. The transient still misses its share by about 8 CPU minutes a corner, and none of the variants tried below closes that without a weakening. The fix is in `benches/lane.py` (`lane_deck`) with the test `tests/test_lane_deck.py`.
+**Fix.** Every data source of the deck ramps together with an edge of the TX clock source, so that its corners fall on corners that the run pays for anyway (sections 1 to 6). The dividers are held in reset for 4 TX clock cycles in place of 8, and each neighbour's streams start 8 bits into its PRBS7, so that every victim bit still meets the same neighbour bits (section 9). The run keeps only the vectors that it writes. At tt the deck now makes 32,869 iterations in place of 37,920 before the first fix, 13 % fewer, with the eyes of the base within 0.014 mV and 0.03 ps. The transient still misses its share under the sign-off run's load, and none of the variants of sections 6 and 10 closes that without a weakening (section 11). The fix is in `benches/lane.py` (`lane_deck`, `neighbour_serial`) with the tests `tests/test_lane_deck.py`.
 
 ## 1 Runs
 
@@ -120,3 +120,108 @@ The following table lists the variants that were weighed and not taken, with the
 | stop at 25.25 ns in place of 25.85 ns | read on the base run's vectors cut at 25.25 ns, same bits and eyes, but the sample check compares 127 samples in place of 132, for 2 % of the run |
 | shorter start-up with initial conditions | the first 3.1 ns cost the same rate as traffic, 12 % of the run, and would need settled values for the clock path and the duty loop, which this work did not make |
 | fewer devices in the stand-in loads or the DACs | they are the clock lane's load and blocks of the IP, which stay transistors |
+
+## 7 Transient on fixed codes
+
+`make lane-transient CORNER=ss CODES=19,44,32,9,9` runs the lane bench's transient alone on given trim codes of the even, odd and scan slicers and given data and scan interpolator codes. It is the command bench `lane_transient` of `benches/blocks/design.toml`, outside the sign-off run, and it makes its own Vref, step responses and sampling instant, which cost 0.4 CPU minutes. It prints the lane bench's transistor figures and ngspice's run statistics. The lane bench prints the same statistics and still makes every run of its own. The codes of the runs below are those of README section 2, which the logic found in the clean-clone run of 91da359, and are given in the following table.
+
+| input | tt | ss |
+|---|---|---|
+| even, odd and scan trim codes | 18, 46, 32 | 19, 44, 32 |
+| data and scan interpolator code | 15 | 9 |
+| Vref, from the run's own levels run | 120.43 mV | 109.39 mV |
+| sampling instant, from the run's own block run | 19.76 ps | 29.14 ps |
+
+## 8 Profile of the deck of f52158c
+
+Every figure of sections 8 to 10 comes from transistors. The base deck is that of f52158c with ngspice's run statistics added, which the code of ecde0b7 also writes with `RESET_CYCLES` at 8 and `NEIGHBOUR_LEAD` at 0. Its runs repeat README section 2's tt and ss eyes, scan disagreements and energy to the printed digits. CPU minutes are those of the ngspice 45 build that CI runs. The full runs of the base deck are given in the following table.
+
+| full run, base deck | tt | ss |
+|---|---|---|
+| simulated time | 25.90 ns | 25.90 ns |
+| time points, of which rejected | 7,882, 77 | 7,706, 3 |
+| Newton iterations | 34,178 | 30,597 |
+| load, factor and solve time of the transient | 933, 35 and 8 s | 631, 24 and 5 s |
+| CPU | 16.5 min | 11.4 min |
+| CPU an iteration | 29 ms | 22 ms |
+
+Short runs of the base deck that stop at 6.85 ns split the iterations by cause, and are given in the following table. The probes are no candidates, since they change what the victim sees. Holding the neighbours' streams at zero removes their corners, a clock built as a series of 16 sine sources of its odd harmonics to the 31st has no corners, and the four neighbour transmitters with their TX clock buffers, 176 devices, are left out with their lines held by 50 ohm.
+
+| short run, tt, 6.85 ns | equations | time points | iterations |
+|---|---|---|---|
+| base deck | 8,409 | 2,111 | 9,024 |
+| neighbours' streams held at zero | 8,409 | 2,059 | 8,814 |
+| clock as a series of sine sources | 8,439 | 2,050 | 8,824 |
+| both of the above | 8,439 | 1,766 | 7,926 |
+| neighbour transmitters left out | 7,985 | 2,062 | 8,733 |
+| neighbour transmitters left out, clock as sine sources | 8,015 | 1,767 | 7,873 |
+| trapezoidal rule replaced by gear | 8,409 | 2,386 | 10,175 |
+| vntol 1e-5 | 8,409 | 2,111 | 8,887 |
+| abstol 1e-10 | 8,409 | 2,111 | 8,960 |
+| reltol 2e-3 | 8,409 | 2,067 | 8,714 |
+
+The source corners that remain cost 12 % of the iterations, and only a deck without any corner of the clock and of the neighbours reaches them. The neighbour transmitters cost 3 % of the iterations and 6 % of the devices. No tolerance saves more than 3.4 %, and gear costs 13 % more.
+
+## 9 Start-up of four cycles
+
+The receive clock settles long before the first compared bit. At tt, dck's rising edges reach the spread of a few ps that the clock lane's crosstalk leaves by 2.1 ns, and at ss the receive clock starts at 2.3 ns and reaches it by 3.0 ns, while the first compared sample of the base falls at 4.9 ns. The reset of 4 cycles moves the victim's words and every sample 1 ns earlier and leaves the receive clock's start where it was. The neighbours' streams start at bit 8 of their PRBS7, so that victim bit k meets neighbour bit k + 28 as before. Without that lead the even and odd eye widths at tt moved by +6.2 and -2.3 ps and the odd height by -1.7 mV, with the same deck otherwise, so the lane's eyes depend on the neighbours' bits by several ps. The full runs are compared in the following table, the base deck against the deck of 1cf8541, with the codes of section 7 and the commands of section 11. The tt run of the fix was made on ecde0b7, whose deck differs only in the saved vectors, and gave the same time points and figures on 1cf8541.
+
+| full run | tt, base | tt, fix | ss, base | ss, fix |
+|---|---|---|---|---|
+| errors, bits compared | 0, 136 | 0, 136 | 0, 136 | 0, 136 |
+| scan disagreements | 0 of 76 | 0 of 76 | 0 of 72 | 0 of 72 |
+| samples checked against the demux | 132 | 132 | 132 | 131 |
+| eye height, even and odd | 129.856, 128.466 mV | 129.868, 128.466 mV | 129.334, 117.252 mV | 129.334, 117.260 mV |
+| eye width, even and odd | 102.802, 106.154 ps | 102.816, 106.157 ps | 103.103, 83.512 ps | 103.103, 83.482 ps |
+| eye width, even and odd | 0.8224, 0.8492 UI | 0.8225, 0.8493 UI | 0.8248, 0.6681 UI | 0.8248, 0.6679 UI |
+| energy | 0.3376 pJ/bit | 0.3376 pJ/bit | 0.2693 pJ/bit | 0.2693 pJ/bit |
+| simulated time | 25.90 ns | 24.90 ns | 25.90 ns | 24.90 ns |
+| time points | 7,882 | 7,572 | 7,706 | 7,409 |
+| Newton iterations | 34,178 | 32,869 | 30,597 | 29,416 |
+| CPU | 16.5 min | 11.5 min | 11.4 min | 10.9 min |
+| CPU an iteration | 29 ms | 21 ms | 22 ms | 22 ms |
+
+The fix saves 3.8 % of the iterations at tt and 3.9 % at ss. The eyes move by at most 0.014 mV and 0.03 ps, far below the figures' resolution, and the ss odd width, the binding one, reads 0.0002 UI narrower. The tt CPU minutes differ mostly by the machine's load, and at ss, where both runs met the same load, the fix saved 4.5 %. The run keeps only its 21 written vectors, and its memory falls from 579 MB to 98 MB with the same time points and figures.
+
+The same comparison at ff, with the README's ff codes 18, 45, 32 and 15, is given in the following table. Its CPU minutes are left out, since these two runs used another ngspice build than CI's.
+
+| full run, ff | base | fix |
+|---|---|---|
+| errors, bits compared, scan disagreements | 0, 136, 0 of 72 | 0, 136, 0 of 72 |
+| samples checked against the demux | 133 | 133 |
+| eye height, even and odd | 112.527, 101.523 mV | 112.526, 101.527 mV |
+| eye width, even and odd | 108.047, 95.229 ps | 108.047, 95.307 ps |
+| energy | 0.4324 pJ/bit | 0.4324 pJ/bit |
+| time points, of which rejected | 8,155, 237 | 7,839, 228 |
+| Newton iterations | 37,731 | 36,277 |
+
+At ff the fix saves 3.9 % of the iterations, and the odd width reads 0.08 ps wider, within the 0.001 UI that the width is printed to.
+
+The model's eye on the lane's bits moves with the fix though every victim bit meets the same neighbour bits. On the committed tt model case with the codes of section 7, its heights are unchanged and its widths move from 0.8263 and 0.8472 UI to 0.8342 and 0.8554 UI. The model holds each neighbour's line at the start of its first step for the whole pattern, `neighbour_rise[0]` for a first zero and `neighbour_fall[0]` for a first one, since every later step is closed on the level it starts from. At tt neighbour 1's falling response starts 2.11 mV below its rising one, a tail of the step deck within the model's settle tolerance, so the whole victim waveform moves by 2.1 mV with neighbour 1's first bit, which was one and is now zero. The width agreement row therefore moves with the lane's start, by about 1 % at tt. The model is not changed here.
+
+## 10 Variants not taken
+
+The variants that were measured in this work and not taken are listed in the following table with the reason for each.
+
+| variant | reason |
+|---|---|
+| neighbours as bench sources through the driver's output impedance | a PWL puts its corners 73 ps after the clock's at tt and adds up to 16 a ns. Only a deck with no corner at all would save about 13 % of the iterations and 6 % of the devices (section 8). That needs the clock and all four neighbours built from sine series and the crosstalk shown unchanged at tt and ss, which this work did not reach |
+| clock as a series of sine sources alone | 2 % of the iterations while the neighbours' corners remain, and a changed clock edge |
+| reset of 2 cycles | the receive dividers leave reset before the receive clock runs at tt, the bit latency changed from 4 to 2, and the odd width moved by 0.37 ps at tt |
+| stop 0.65 ns earlier | same bits and eyes on the fix's vectors, but 127 samples checked against the demux in place of 132, 2.6 % of the run |
+| gear, vntol, abstol, reltol | section 8, 1 to 3.4 % or more iterations, each a tolerance change |
+
+## 11 Cost against the share
+
+At tt the deck of 1cf8541 makes 32,869 iterations, and 12 CPU minutes allow 22 ms an iteration. The runs of this note paid 21 to 29 ms an iteration alone on the machine and the clean-clone run of 91da359 about 39 ms, which gives 11.5 to 21.4 CPU minutes at tt. The share of 12 is therefore met by a lane transient run alone on a quiet machine and missed under the whole sign-off run's load. A deck without any source corner and without the neighbour transmitters would save about a further 18 %, which is not enough at 39 ms an iteration either.
+
+The commands of this note are given in the following table.
+
+| run | command | commit |
+|---|---|---|
+| base, tt | `make lane-transient CORNER=tt CODES=18,46,32,15,15` | deck of f52158c, bench of ecde0b7 before its reset change |
+| base, ss | `lane_deck()` with `RESET_CYCLES` 8 and `NEIGHBOUR_LEAD` 0 through `spice.run`, from a script outside the repository | ecde0b7 |
+| fix, tt | `make lane-transient CORNER=tt CODES=18,46,32,15,15` | ecde0b7, and 1cf8541 for the saved vectors |
+| fix, ss | `make lane-transient CORNER=ss CODES=19,44,32,9,9` | 1cf8541 |
+| fix and base, ff | `make lane-transient CORNER=ff CODES=18,45,32,15,15`, and the base as for ss | 1cf8541, ecde0b7 |
+| short runs and variants | `lane_deck()` through `spice.run`, changed as sections 8 and 10 say, from a script outside the repository | ecde0b7 |
