@@ -197,7 +197,15 @@ The same comparison at ff, with the README's ff codes 18, 45, 32 and 15, is give
 
 At ff the fix saves 3.9 % of the iterations, and the odd width reads 0.08 ps wider, within the 0.001 UI that the width is printed to.
 
-The model's eye on the lane's bits moves with the fix though every victim bit meets the same neighbour bits. On the committed tt model case with the codes of section 7, its heights are unchanged and its widths move from 0.8263 and 0.8472 UI to 0.8342 and 0.8554 UI. The model holds each neighbour's line at the start of its first step for the whole pattern, `neighbour_rise[0]` for a first zero and `neighbour_fall[0]` for a first one, since every later step is closed on the level it starts from. At tt neighbour 1's falling response starts 2.11 mV below its rising one, a tail of the step deck within the model's settle tolerance, so the whole victim waveform moves by 2.1 mV with neighbour 1's first bit, which was one and is now zero. The width agreement row therefore moves with the lane's start, by about 1 % at tt. The model is not changed here.
+The model's eye on the lane's bits moves with the fix though every victim bit meets the same neighbour bits. On the committed tt model case with the codes of section 7, its heights are unchanged and its widths move from 0.8263 and 0.8472 UI to 0.8342 and 0.8554 UI. The model holds each neighbour's line at the start of its first step for the whole pattern, `neighbour_rise[0]` for a first zero and `neighbour_fall[0]` for a first one, since every later step is closed on the level it starts from. At tt neighbour 1's falling response starts 2.11 mV below its rising one, a tail of the step deck within the model's settle tolerance, so the whole victim waveform moves by 2.1 mV with neighbour 1's first bit, which was one and is now zero. The width agreement row therefore moves with the lane's start. The lane bench on 1cf8541 (`make lane` and `make lane CORNER=ss`) met every row at tt and read the transistor eyes of section 9 at both corners, with the agreements given in the following table beside those of the clean-clone run of 91da359.
+
+| lane bench | tt, 91da359 | tt, 1cf8541 | ss, 91da359 | ss, 1cf8541 |
+|---|---|---|---|---|
+| model width on the lane's bits, worse phase | 0.826 UI | 0.834 UI | 0.818 UI | 0.825 UI |
+| height agreement, worse phase | 6.03 % | 6.03 % | 18.38 % | 18.37 % |
+| width agreement, worse phase | 0.47 % | 1.42 % | 22.45 % | 23.47 % |
+
+The width agreement at ss, a pending row, reads 1.0 % worse with the lane's odd eye unchanged. The model is not changed here. Its neighbours would start at their quiet level whatever their first bit if the model held each neighbour's line at `neighbour_rise[0]`, or the step deck let the victim's tail settle before the neighbours' windows. Setting `RESET_CYCLES` to 8 and `NEIGHBOUR_LEAD` to 0 restores the earlier deck.
 
 ## 10 Variants not taken
 
