@@ -73,14 +73,15 @@ REPORT_USAGE = False
 
 @dataclasses.dataclass
 class Deck:
-    name:     str                  # run folder and file stem
-    body:     str                  # elements, sources, analysis line and .meas lines
-    measures: tuple = ()           # .meas names that must be printed
-    may_fail: tuple = ()           # .meas names that a search expects to fail at times
-    vectors:  tuple = ()           # expressions written with wrdata, against the scale
-    stop:     float = 0.0          # transient end time, checked against the written scale
-    includes: tuple = ()           # levels above the leaf cells, relative to the project root
-    options:  str = ""             # extra .options line
+    name:       str                # run folder and file stem
+    body:       str                # elements, sources, analysis line and .meas lines
+    measures:   tuple = ()         # .meas names that must be printed
+    may_fail:   tuple = ()         # .meas names that a search expects to fail at times
+    vectors:    tuple = ()         # expressions written with wrdata, against the scale
+    stop:       float = 0.0        # transient end time, checked against the written scale
+    includes:   tuple = ()         # levels above the leaf cells, relative to the project root
+    options:    str = ""           # extra .options line
+    statistics: bool = False       # ngspice's run statistics printed after the analysis
 
     def text(self, corner):
         lines = [f"{self.name}",
@@ -92,7 +93,7 @@ class Deck:
             lines.append(f".options {self.options}")
         lines.append(self.body.strip())
         lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run"]
-        if REPORT_USAGE:
+        if self.statistics or REPORT_USAGE:
             lines.append("rusage all")
         if self.vectors:
             lines.append(f"wrdata {self.name}.dat " + " ".join(self.vectors))
@@ -104,10 +105,11 @@ class Deck:
 
 @dataclasses.dataclass
 class Result:
-    measures: dict
-    scale:    np.ndarray
-    vectors:  dict
-    folder:   Path
+    measures:   dict
+    scale:      np.ndarray
+    vectors:    dict
+    folder:     Path
+    statistics: dict = dataclasses.field(default_factory=dict)
 
 
 # ============================================================================
@@ -161,7 +163,18 @@ def read_vectors(path, deck):
     return scale, {name: table[:, i + 1] for i, name in enumerate(deck.vectors)}
 
 
-# ngspice's rusage lines, by the name that the profile gives each count
+# Run statistics that rusage prints, by the name a bench prints them under
+STATISTICS = {"equations":        "Circuit Equations",
+              "time_points":      "Transient timepoints",
+              "accepted_points":  "Accepted timepoints",
+              "rejected_points":  "Rejected timepoints",
+              "iterations":       "Transient iterations",
+              "analysis_seconds": "Transient analysis time",
+              "load_seconds":     "Transient load time",
+              "factor_seconds":   "Transient factor time",
+              "solve_seconds":    "Transient solve time"}
+
+# The same lines as the block-run profile names them, operating point included
 USAGE_LINES = {"time_points":          "Accepted timepoints",
                "rejected_points":      "Rejected timepoints",
                "iterations":           "Total iterations",
@@ -170,14 +183,25 @@ USAGE_LINES = {"time_points":          "Accepted timepoints",
                "transient_s":          "Transient analysis time"}
 
 
-def read_usage(log_text, name="run"):
-    """ngspice's own counts of one run from its rusage lines, every count required."""
+def read_labels(log_text, labels, name):
+    """Each labelled rusage count of a log, printed exactly once as 'label = value'."""
     found = {}
-    for key, label in USAGE_LINES.items():
-        match = re.search(rf"(?m)^{re.escape(label)} = ({NUMBER})\s*$", log_text)
-        if not match:
-            raise SimulationError(f"{name}: no '{label}' line in the log")
-        found[key] = float(match[1])
+    for key, label in labels.items():
+        values = re.findall(rf"(?m)^{re.escape(label)}\s*=\s*({NUMBER})\s*$", log_text)
+        if len(values) != 1:
+            raise SimulationError(f"{name}: statistic '{label}' printed {len(values)} times, expected once")
+        found[key] = float(values[0])
+    return found
+
+
+def read_statistics(log_text, deck):
+    """The transient's statistics from rusage."""
+    return read_labels(log_text, STATISTICS, deck.name)
+
+
+def read_usage(log_text, name="run"):
+    """ngspice's own counts of one run, with the operating point's iterations."""
+    found = read_labels(log_text, USAGE_LINES, name)
     found["operating_point_iterations"] = found["iterations"] - found["transient_iterations"]
     return found
 
@@ -409,7 +433,8 @@ def run(deck, corner, folder):
 
     measures = read_measures(log_text, deck)
     scale, vectors = read_vectors(folder / f"{deck.name}.dat", deck)
-    return Result(measures, scale, vectors, folder)
+    statistics = read_statistics(log_text, deck) if deck.statistics else {}
+    return Result(measures, scale, vectors, folder, statistics)
 
 
 def run_many(decks, corner, folder, jobs=None):
