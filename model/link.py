@@ -156,8 +156,12 @@ class Link:
         neighbour_bits = () if neighbour_bits is None else neighbour_bits
         if len(neighbour_bits) not in (0, len(self.neighbour_rise)):
             raise ValueError(f"{len(neighbour_bits)} neighbour patterns for {len(self.neighbour_rise)} neighbours")
+        # A neighbour adds its transitions only. Its falling response may
+        # start a tail's few mV off its rising one, and a line started at its
+        # first bit's level would hold that offset over the whole pattern.
         for pattern, rise, fall in zip(neighbour_bits, self.neighbour_rise, self.neighbour_fall):
-            volts = volts + self.line(rise, fall, pattern, time, neighbour_delay)
+            first = rise[0] if check_bits("neighbour bits", pattern)[0] == 0 else fall[0]
+            volts = volts + self.line(rise, fall, pattern, time, neighbour_delay) - first + rise[0]
         return volts
 
     def grid(self, count):

@@ -93,6 +93,23 @@ def test_neighbour_terms_add_with_their_sign_and_time():
     assert np.allclose(delayed, volts, atol=1e-9)
 
 
+@pytest.mark.parametrize("start", [0, 1])
+def test_neighbour_first_bit_adds_no_level(start):
+    peak, at, tail = 0.006, 60e-12, -0.002
+    rise_x, fall_x = bump(TIME, peak, at), bump(TIME, -peak, at) + tail
+    link = make_link(((rise_x,), (fall_x,)))
+    quiet = np.zeros(20, dtype=int)
+    held = np.full(20, start)
+    edge = held.copy()
+    edge[8:] = 1 - start
+    time = np.array([4 * UNIT, 8 * UNIT + at, 15 * UNIT])
+    # 2 mV of tail at the fall's start would sit on the victim for the whole pattern
+    assert link.waveform(quiet, (held,), time) - LOW == pytest.approx(0.0, abs=1e-9)
+    volts = link.waveform(quiet, (edge,), time) - LOW
+    assert volts[0] == pytest.approx(0.0, abs=1e-9) and volts[2] == pytest.approx(0.0, abs=1e-9)
+    assert volts[1] == pytest.approx(peak if start == 0 else -peak, abs=1e-9)
+
+
 def test_duty_error_moves_odd_launches():
     link = make_link(duty_error=8e-12)
     assert link.launch(np.array([0, 1, 2, 3])).tolist() == pytest.approx([0, 129e-12, 250e-12, 379e-12])
