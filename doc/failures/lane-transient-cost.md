@@ -205,7 +205,7 @@ The model's eye on the lane's bits moves with the fix though every victim bit me
 | height agreement, worse phase | 6.03 % | 6.03 % | 18.38 % | 18.37 % |
 | width agreement, worse phase | 0.47 % | 1.42 % | 22.45 % | 23.47 % |
 
-The width agreement at ss, a pending row, reads 1.0 % worse with the lane's odd eye unchanged. The model is not changed here. Its neighbours would start at their quiet level whatever their first bit if the model held each neighbour's line at `neighbour_rise[0]`, or the step deck let the victim's tail settle before the neighbours' windows. Setting `RESET_CYCLES` to 8 and `NEIGHBOUR_LEAD` to 0 restores the earlier deck.
+The width agreement at ss, a pending row, reads 1.0 % worse with the lane's odd eye unchanged. The model is not changed here. Its neighbours would start at their quiet level whatever their first bit if the model held each neighbour's line at `neighbour_rise[0]`, or the step deck let the victim's tail settle before the neighbours' windows. Setting `RESET_CYCLES` to 8 and `NEIGHBOUR_LEAD` to 0 restores the earlier deck. Since 4584439 the model adds only each neighbour's transitions, with its line at `neighbour_rise[0]` whatever its first bit, and a unit test holds a neighbour's first bit in both orders. Its effect on the agreements is read in the next clean-clone run.
 
 ## 10 Variants not taken
 
