@@ -288,13 +288,9 @@ Nkyn     ck     ckb    vss    vss nmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(
 * sources mirror a replica of the same stacks with the switches held on, and
 * the trim's sizes put the control near the replica's voltage at every corner,
 * where the two stacks' currents match.
-* The loop holds the mean duty of some seven periods. A code held for two
+* The loop holds the mean duty of the last periods. A code held for two
 * periods leaves the edge that crossed the code change in that mean, so read
-* the settled duty on codes held for eight periods or more.
-* The integrator is four times the 15 fF that corrected ck's fall period by
-* period, which put each period's edge jitter onto the next fall and so onto
-* ckb, where the odd slicer samples. Half of it goes to the supply, so that a
-* supply ramp starts the control near mid-rail, close to where it settles.
+* the settled duty on codes held for eight periods.
 Nc1p     ckx    ck     vdd    vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: sense buffer, loaded by the pump switches only
 Nc1n     ckx    ck     vss    vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: matches the pmos
 Nc2p     cks    ckx    vdd    vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: restores ck's polarity
@@ -314,9 +310,8 @@ Nqbp     dc     vr     q2     vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(
 Nqbn     dc     vr     q3     vss nmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: series pair, high output resistance
 Nqan     q3     vr     q4     vss nmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: second of the series pair
 Nqwn     q4     cks    vss    vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: down switch at the rail, on while ck is high
-Cint_vdd dc   vdd  {30f*cscale}   ; 30 fF: half the integrator, to the supply
-Cint_vss dc   vss  {30f*cscale}   ; 30 fF: 60 fF in all, takes out a fifth of an error a period at ss, half at tt and ff
-Rlk      dc   vr   {1Meg*rscale}  ; 1 Mohm: pulls an idle control to the replica's voltage
+Cint dc   vss  {15f*cscale}   ; 15 fF: settles in a few periods at tt and ff, 5 fF rang at ff every other period
+Rlk  dc   vr   {1Meg*rscale}  ; 1 Mohm: starts the control at the replica's voltage
 
 * Wire loads
 Cw_aip   aip   vss {0.15f*wire*cscale}
