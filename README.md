@@ -134,14 +134,14 @@ interpolator's duty loop settles over several, and the model takes it as read
 for the table's figures (52dac9f changes that, below). With each code held
 eight periods (`make duty-held` on dcedcbc, transistors) the settled duty
 error was 0.70, 2.10 and -1.80 ps at tt, ss and ff. The odd eye at ss is the
-narrower because the 15 fF duty loop corrects ck's falling edge period by
-period and so carries the clock lane's crosstalk onto the odd slicer's clock,
-which the model does not carry, and width agreement at ss is missed
-(`doc/failures/pi-duty-loop-jitter.md`). A loop of 60 fF split between the
-rails was tried on block decks and on the lane at ff, where it halved ckb's
-spread, and is not taken until the lane at ss and tt has run on it
-(`doc/failures/pi-duty-loop-bandwidth.md`). The receive clock path's drift
-from 0 to 110 °C is given in `doc/clock_path.md`.
+narrower because ck's rise, spread by the clock lane's crosstalk, reaches
+the odd slicer half a period later and the falling edge's trim stage adds
+its own spread, neither of which the model carries, and width agreement at
+ss is missed (`doc/failures/pi-duty-loop-jitter.md`). A loop of 60 fF split
+between the rails halved ckb's spread on the lane at ff, but on the lane at
+ss it narrowed the odd eye from 0.668 to 0.645 UI, below the eye width's
+limit, and it is not taken (`doc/failures/pi-duty-loop-bandwidth.md`). The receive
+clock path's drift from 0 to 110 °C is given in `doc/clock_path.md`.
 
 Since 52dac9f the model places the odd slicer on ckb's rise, read with the
 first code held and the duty loop settled in each curve run, in place of ck's

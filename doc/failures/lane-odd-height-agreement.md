@@ -6,7 +6,7 @@
 
 **Cause.** Measured at ff on the lane's own waveforms (section 2). Five parts make up the 27.4 mV, and none of them is a slow or metastable decision. The largest single part is the model's own, which put the odd sample 5.96 ps late. It placed the odd slicer half a period plus the curve's duty for the code after ck's rise. That duty is ck's fall, read two periods after a code step, +3.59 ps at code 15. The odd slicer samples on ckb's rise, and in the lane, which holds its code, ckb rose 2.33 ps early, because the loop settles ck's high time 0.70 ps short and ckb rises 1.62 ps before ck falls. The other parts are the circuit's. The 15 fF duty loop rings every other period at ff and doubles ckb's jitter. The odd slicer's kickback stays on `inpo` at its instant, and the bits that the odd slicer decides arrive with rising edges 4.5 ps later than falling ones, which the model's one pair of step responses does not carry. Both phases sample 3.4 ps earlier in the lane than in the model. Each part matters because both the lane and the model sample some 35 ps before the height's peak, where the height climbs 1.2 to 1.3 mV a ps.
 
-**Fix.** The model now places the odd slicer on ckb's settled rise, read in each curve run before the first code change (52dac9f). That alone takes the agreement at ff to 21.12 %, and the model bench's deskew error at ff from 38.61 to 11.31 ps (section 7). A duty loop of 60 fF split between the rails (a9ce9a5) stops the ringing, and with it the lane at ff read 13.86 %. That loop is not taken until the lane at ss and tt has run on it (section 5).
+**Fix.** The model now places the odd slicer on ckb's settled rise, read in each curve run before the first code change (52dac9f). That alone takes the agreement at ff to 21.12 %, and the model bench's deskew error at ff from 38.61 to 11.31 ps (section 7). A duty loop of 60 fF split between the rails (a9ce9a5) stops the ringing, and with it the lane at ff read 13.86 %. That loop is not taken, since on the lane at ss it narrowed the odd eye to 0.645 UI, below the eye width's limit (section 5).
 
 ## 1 Runs
 
@@ -93,7 +93,7 @@ The following table gives the lane at ff on each attempt.
 
 The model's odd instant (52dac9f) is taken. The curve runs read ck's rise and ckb's first two rises after four read times, the latest two periods before the first code change, and the model case carries their mean as `odd_delay_error`. `duty_per_code` stays in the case and is printed as before. Widths do not move with it, since an eye's width does not depend on where its instants sit within it.
 
-The 60 fF split loop (a9ce9a5, the fourth attempt of the failure note on the duty loop's bandwidth) is not taken yet, and 6c00725 returns to 15 fF. At ff it halves ckb's spread, stops the alternation and raises the odd eye by 6.6 mV and 0.052 UI. At ss the block decks gave it a smaller gain and a start-up of 19 periods, and the lane at ss and tt has not run on it.
+The 60 fF split loop (a9ce9a5, the fourth attempt of the failure note on the duty loop's bandwidth) is not taken, and 6c00725 returns to 15 fF. At ff it halves ckb's spread, stops the alternation and raises the odd eye by 6.6 mV and 0.052 UI. On the lane at ss it narrowed the odd eye from 0.668 to 0.645 UI, below the 0.65 UI limit, and raised the height agreement from 16.58 to 19.94 %, so it stays a recorded attempt (failure note on the duty loop's bandwidth, section 8).
 
 ## 6 Other corners
 

@@ -35,4 +35,4 @@ At ss the lane on 5e7278d locked ck at half rate after start-up, with dck's peri
 
 The third attempt is not taken. Its lane at ss stopped at both commits, its duty error at ss on 850e895 misses 3 ps, and its curve costs more. With two 32-code runs, which the model bench has not judged on it, the pi bench on 850e895 took 8.3, 8.8 and 9.3 CPU minutes at tt, ss and ff, against 6.6, 6.2 and 6.7 for the same runs of the trim stage's loop (pi benches outside the sign-off run, each beside other runs, transistors), and the sign-off run makes the curve once for the pi, model and lane benches at each corner. The design keeps the trim stage with its 15 fF integrator.
 
-**Cause restated.** The lane's supplies are sources behind 10 mohm, and the review of the logic, the model bench and the corners (finding M4) found ckb moving by 0.05 ps rms with clean phases on the pi block deck, so supply disturbance cannot spread dckb as seen. The disturbance is the clock lane's crosstalk on the phases' edges. The 15 fF loop corrected ck's fall period by period and so carried each period's edge error onto the next fall. With jittered phases on the pi jitter deck at ss a 60 fF loop split between the rails lowers ckb's rms spread by 12 to 14 %, to below ck's rise (failure note on the duty loop's bandwidth, 7a6e70e, transistors). The 60 fF trial above put the integrator on one rail, where a run from zero starts the control at 0 V. The split loop is not taken, since ckb's peak to peak spread does not fall at ss on the block deck and the lane has run on it at ff only. At ff the 15 fF loop also rings every other period, and there the split loop halves ckb's spread in the lane (failure note on the odd eye's height).
+**Cause restated.** The lane's supplies are sources behind 10 mohm, and the review of the logic, the model bench and the corners (finding M4) found ckb moving by 0.05 ps rms with clean phases on the pi block deck, so supply disturbance cannot spread dckb as seen. The disturbance is the clock lane's crosstalk on the phases' edges. The 15 fF loop corrected ck's fall period by period and so carried each period's edge error onto the next fall. With jittered phases on the pi jitter deck at ss a 60 fF loop split between the rails lowers ckb's rms spread by 12 to 14 %, to below ck's rise (failure note on the duty loop's bandwidth, 7a6e70e, transistors). The 60 fF trial above put the integrator on one rail, where a run from zero starts the control at 0 V. The split loop is not taken. On the lane at ss it lowers ckb's spread against an ideal clock but raises its spread against ck's rise from 6.23 to 7.02 ps rms, and the odd eye narrows from 0.668 to 0.645 UI (failure note on the duty loop's bandwidth, section 8). At ff the 15 fF loop also rings every other period, and there the split loop halves ckb's spread in the lane (failure note on the odd eye's height).

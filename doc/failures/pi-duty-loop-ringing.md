@@ -8,4 +8,4 @@
 
 **Fix.** 8 fins in the starved pull-up put the control within 30 mV of the replica at tt, ss and ff, and a 15 fF integrator keeps the loop from ringing.
 
-**Seen again.** The 15 fF integrator still rings at ff in the lane. Over the 75 periods of the compared bits at ff, ckb's rise after ck's alternated from one period to the next with a correlation of -0.73, and ckb's rise spread 4.43 ps rms against ck's 2.23 ps (lane bench of 84900ff, transistors). The 60 fF split loop of the failure note on the duty loop's bandwidth brought the correlation to -0.48 and ckb's spread to 2.15 ps (lane bench of a9ce9a5), and is not taken yet (failure note on the odd eye's height).
+**Seen again.** The 15 fF integrator still rings at ff in the lane. Over the 75 periods of the compared bits at ff, ckb's rise after ck's alternated from one period to the next with a correlation of -0.73, and ckb's rise spread 4.43 ps rms against ck's 2.23 ps (lane bench of 84900ff, transistors). The 60 fF split loop of the failure note on the duty loop's bandwidth brought the correlation to -0.48 and ckb's spread to 2.15 ps (lane bench of a9ce9a5), and is not taken, since on the lane at ss it narrowed the odd eye below the eye width's limit (failure note on the duty loop's bandwidth, section 8).
