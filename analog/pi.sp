@@ -22,6 +22,10 @@
 * ============================================================================
 * Line a and line b are slowed so far that two edges 62.5 ps apart are both
 * still moving when the blend node crosses, which keeps the steps even (R14).
+* Each line is slowed by gate capacitance, not by an ideal capacitor. Its value
+* follows the devices' corner and not the 20 % spread of the ideal capacitors,
+* so the ramp slows at ff, where the drivers are strongest, and an ideal 20 fF
+* there gave 64 ps ramps, so short that the blend bent into an S (review M6).
 Naip1    aip    i      vdd    vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: tristate pull-up, 8 against 6 fins sets the duty cycle
 Naip2    la     sel1   aip    vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: enabled while sel1 is low
 Nain2    la     sel0   ain    vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: enabled while sel0 is high
@@ -30,7 +34,8 @@ Naibp1   aibp   ib     vdd    vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(
 Naibp2   la     sel0   aibp   vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: enabled while sel0 is low
 Naibn2   la     sel1   aibn   vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: enabled while sel1 is high
 Naibn1   aibn   ib     vss    vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: edge set by the line capacitor
-Cla  la  vss  {20f*cscale}   ; 20 fF: ramps of about 100 ps on line a at tt
+Nlacn    vss    la     vss    vss nmos_lvt l=20n nfin=215 asej={ajn(215)} adej={ajn(215)} psej={pjn(215)} pdej={pjn(215)}  ; 215 fins: gate capacitor on line a, ramps of about 100 ps at tt
+Nlacp    vdd    la     vdd    vdd pmos_lvt l=20n nfin=215 asej={ajn(215)} adej={ajn(215)} psej={pjn(215)} pdej={pjn(215)}  ; 215 fins: the pmos half keeps the capacitance even over the swing
 Nbqp1    bqp    q      vdd    vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: tristate pull-up, 8 against 6 fins sets the duty cycle
 Nbqp2    lb     sel3   bqp    vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: enabled while sel3 is low
 Nbqn2    lb     sel2   bqn    vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: enabled while sel2 is high
@@ -39,7 +44,8 @@ Nbqbp1   bqbp   qb     vdd    vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(
 Nbqbp2   lb     sel2   bqbp   vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: enabled while sel2 is low
 Nbqbn2   lb     sel3   bqbn   vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: enabled while sel3 is high
 Nbqbn1   bqbn   qb     vss    vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: edge set by the line capacitor
-Clb  lb  vss  {20f*cscale}   ; 20 fF: ramps of about 100 ps on line b at tt
+Nlbcn    vss    lb     vss    vss nmos_lvt l=20n nfin=215 asej={ajn(215)} adej={ajn(215)} psej={pjn(215)} pdej={pjn(215)}  ; 215 fins: gate capacitor on line b, as on line a
+Nlbcp    vdd    lb     vdd    vdd pmos_lvt l=20n nfin=215 asej={ajn(215)} adej={ajn(215)} psej={pjn(215)} pdej={pjn(215)}  ; 215 fins: the pmos half keeps the capacitance even over the swing
 
 * ============================================================================
 * Blend, 16 units into mix
@@ -91,7 +97,7 @@ Nb3n1    ub3n   lb     vss    vss nmos_lvt l=20n nfin=4 asej={ajn(4)} adej={ajn(
 * Unit 4
 Nw4p     wb4    wt4    vdd    vdd pmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}
 Nw4n     wb4    wt4    vss    vss nmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}
-Na4p1    ua4p   la     vdd    vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: the first units to switch carry less, so the steps stay even
+Na4p1    ua4p   la     vdd    vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: units 4 to 13 carry the smallest share, so the middle steps stay even
 Na4p2    mix    wb4    ua4p   vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
 Na4n2    mix    wt4    ua4n   vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
 Na4n1    ua4n   la     vss    vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
@@ -201,25 +207,25 @@ Nb13n1   ub13n  lb     vss    vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(
 * Unit 14
 Nw14p    wb14   wt14   vdd    vdd pmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}
 Nw14n    wb14   wt14   vss    vss nmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}
-Na14p1   ua14p  la     vdd    vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
-Na14p2   mix    wb14   ua14p  vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
-Na14n2   mix    wt14   ua14n  vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
-Na14n1   ua14n  la     vss    vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
-Nb14p1   ub14p  lb     vdd    vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
-Nb14p2   mix    wt14   ub14p  vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
-Nb14n2   mix    wb14   ub14n  vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
-Nb14n1   ub14n  lb     vss    vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
+Na14p1   ua14p  la     vdd    vdd pmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}
+Na14p2   mix    wb14   ua14p  vdd pmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}
+Na14n2   mix    wt14   ua14n  vss nmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}
+Na14n1   ua14n  la     vss    vss nmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}
+Nb14p1   ub14p  lb     vdd    vdd pmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}
+Nb14p2   mix    wt14   ub14p  vdd pmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}
+Nb14n2   mix    wb14   ub14n  vss nmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}
+Nb14n1   ub14n  lb     vss    vss nmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}
 * Unit 15
 Nw15p    wb15   wt15   vdd    vdd pmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}
 Nw15n    wb15   wt15   vss    vss nmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}
-Na15p1   ua15p  la     vdd    vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
-Na15p2   mix    wb15   ua15p  vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
-Na15n2   mix    wt15   ua15n  vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
-Na15n1   ua15n  la     vss    vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
-Nb15p1   ub15p  lb     vdd    vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
-Nb15p2   mix    wt15   ub15p  vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
-Nb15n2   mix    wb15   ub15n  vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
-Nb15n1   ub15n  lb     vss    vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
+Na15p1   ua15p  la     vdd    vdd pmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}  ; 3 fins: units 15 and 14 switch first, against the other line's late edge, and carry more
+Na15p2   mix    wb15   ua15p  vdd pmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}
+Na15n2   mix    wt15   ua15n  vss nmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}
+Na15n1   ua15n  la     vss    vss nmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}
+Nb15p1   ub15p  lb     vdd    vdd pmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}
+Nb15p2   mix    wt15   ub15p  vdd pmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}
+Nb15n2   mix    wb15   ub15n  vss nmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}
+Nb15n1   ub15n  lb     vss    vss nmos_lvt l=20n nfin=3 asej={ajn(3)} adej={ajn(3)} psej={pjn(3)} pdej={pjn(3)}
 Cmix mix vss {12f*cscale}   ; 12 fF: blend node slewed by the unit currents
 
 * ============================================================================
