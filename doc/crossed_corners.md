@@ -192,6 +192,54 @@ is read on codes held two periods, as in the sign-off run (review L9).
 | quadrature spacing error, ps | none set | 5.64 | 5.86 | 1.86 | 7.39 |
 | receive clock path, pad to ck, ps | none set | 493.8 | 287.3 | 333.5 | 404.3 |
 
+### 4.5 Model bench at C4
+
+Review M13 asks for the `model` bench once at C4. The crossed configuration
+carries the sign-off configuration's `model` bench with the same command and
+cells, and `signoff sim benches/blocks/crossed.toml model --corner c4` runs
+it there. It ran on ebf972b, the tree before the change of section 4.6, and
+on 48ce3f1. Both runs stopped in the block runs, before the model and the
+RTL's training, with the same message.
+
+| run | commit | result |
+|---|---|---|
+| model bench at C4 | ebf972b | stopped, exit 1: decisions after a low decision flip both ways between -1.4 and -1.2 (mV) |
+| model bench at C4 | 48ce3f1 | the same message |
+
+The message comes from the offset search of the three slicers, which steps
+each slicer's input one level a clock cycle and brackets its threshold after
+a low and after a high decision. The even (+40 mV) and odd (-40 mV) slicers
+were bracketed. The scan slicer, read again from the run's own folders,
+decided high at -1.4 mV and low at -1.2 mV in its second narrowing run, each
+time after a low decision, an inversion of 0.2 mV against the search's
+tolerance of 0.1 mV, half its resolution. The search fails rather than
+guess a threshold, so the bench prints no figure at C4. The interpolator
+is not part of this search, which is why the change of section 4.6 does not
+move it. No deskew, margin or eye figure exists at C4 yet.
+
+### 4.6 Interpolator at C4 after the blend change
+
+The interpolator's lines carry gate capacitors in place of ideal ones since
+48ce3f1 (failure note on the blend bent into an S at ff). The `pi` command
+bench at C4 before and after the change gives the following figures
+(`signoff sim benches/blocks/crossed.toml pi --corner c4`, transistors).
+
+| figure | limit | C4, ebf972b | C4, 48ce3f1 |
+|---|---|---|---|
+| codes a period | at least 64 | 64 | 64 |
+| non-monotonic steps | 0 | 0 | 0 |
+| smallest step, ps | none set | 2.66 | 2.62 |
+| largest step, ps | none set | 5.87 | 5.36 |
+| INL, ps | at most 10 | 6.56 | 6.13 |
+| duty error on two-period holds, ps | none set | 2.95 | 2.92 |
+| quadrature spacing error, ps | none set | 6.94 | 6.94 |
+| receive clock path, pad to ck, ps | none set | 404.2 | 408.4 |
+
+The INL at C4 falls by 0.43 ps and the smallest step by 0.04 ps. The
+spacing error of 6.94 ps, the quadrature's part, sets most of the INL there,
+as at ss. The figures before the change differ from those of section 4.4,
+which come from a1d6910, an earlier interpolator and duty loop.
+
 ## 5 Repairs at the crossings
 
 ### 5.1 Scan DAC mid-code step
@@ -294,10 +342,14 @@ The cases left open at the crossings are listed in the following table.
 |---|---|---|
 | txdata crossing difference at C4 | 6.973 ps against the 6 ps budget item | open, a repair in mux2 or predrv moves the lane at every corner |
 | driver swing at C4 | 173.7 mV against the 170 mV budget item | met by 3.7 mV; the lane at ss with 40 ohm is not run |
-| clock lane far-end swing at C4 | 136.7 mV, where the clkrx deck gives its receiver 213 mV | run: the pi bench at C4 drives the clock lane from its transmitter and gives an INL of 7.40 ps with no non-monotonic step |
-| quadrature spacing at C4 | 54.1 to 70.4 ps in quad, 54.12 to 70.36 ps in rxclk | run: the interpolator's INL at C4 is 7.40 ps against 10 ps |
+| clock lane far-end swing at C4 | 136.7 mV, where the clkrx deck gives its receiver 213 mV | run: the pi bench at C4 drives the clock lane from its transmitter and gives an INL of 7.40 ps on a1d6910 and 6.13 ps on 48ce3f1 with no non-monotonic step |
+| quadrature spacing at C4 | 54.1 to 70.4 ps in quad, 54.12 to 70.36 ps in rxclk | run: the interpolator's INL at C4 is 6.13 ps on 48ce3f1 against 10 ps, with a spacing error of 6.94 ps |
+| model bench at C4 | no figure: the scan slicer's offset search stops on a 0.2 mV inversion | open, section 4.5 |
 
 The rxclk and pi decks and the `pi` command bench were run at the crossings
-after the clock changes (section 4.4). The other command benches (`slicer` at
-both signs of the offset, `slicer_mc`, `model` and `lane`) were not run at the
-crossings. With the repaired scan DAC the `slicer` bench ran at tt only.
+after the clock changes (section 4.4), and the `pi` bench again at C4 after
+the blend change (section 4.6). The `model` bench ran at C4 and stopped in
+the scan slicer's offset search (section 4.5). The other command benches
+(`slicer` at both signs of the offset, `slicer_mc` and `lane`) were not run
+at the crossings. With the repaired scan DAC the `slicer` bench ran at tt
+only.
