@@ -320,7 +320,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - Interpolator INL toward 2.5 ps at ff, skews off the grid through the model's own training.
      - ``deskew`` at tt, ss and ff on the RTL's 16 grid skews, the model's 129 grid skews and 128 skews drawn off the grid with a fixed seed; unit test of the RTL's deskew engine on the model's counts at six off-grid skews.
-     - Open (``deskew`` at ff, ``pi-inl-target``). In the clean-clone run of 91da359 deskew read 5.38, 11.41 and 38.61 ps at tt, ss and ff. At ff one of the RTL's bits was centred at code 7 (failure note on one bit of the RTL's deskew at ff), and the model's own training read 13.10 ps on the grid and 13.15 ps off it, with the curve's INL at 6.75 ps against the 4 ps asked. The RTL bit's cause, one noise error next to a lock at the eye's edge, is fixed in 987157b, and the RTL's training of the committed ff case then reads 12.12 ps at worst.
+     - Open (``deskew`` at ff, ``pi-inl-target``). In the clean-clone run of 91da359 deskew read 5.38, 11.41 and 38.61 ps at tt, ss and ff. At ff one of the RTL's bits was centred at code 7 (failure note on one bit of the RTL's deskew at ff), and the model's own training read 13.10 ps on the grid and 13.15 ps off it, with the curve's INL at 6.75 ps against the 4 ps asked. The RTL bit's cause, one noise error next to a lock at the eye's edge, is fixed in 987157b, and the RTL's training of the committed ff case then reads 12.12 ps at worst. On ebf972b the model bench at ff reads 13.15 ps. Eight attempts on the interpolator's lines and blend units brought its INL at ff to 4.53 ps at best (48ce3f1, deskew at ff 12.63 ps), and none is taken, since the best lengthens the clock path at tt and lowers the lane's eye height at tt (failure note on the blend bent into an S at ff).
    * - M7
      - The logic is too large for two flow runs in a sign-off run.
      - serious
@@ -362,7 +362,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Gain in each tap chain, so that the phase average sees equal rail-to-rail inputs.
      - Quadrature spacing error at ss and C4, model bench at C4.
-     - Open after four attempts (``quad-tap-gain``, ``model-c4``). The splitters ahead of the tap outputs swing rail to rail at every corner, and the outputs stop at 80.5 to 81.7 % of the rail at ss under the averaging resistors. Two more gain stages, 12-fin outputs, 16 kohm averaging and two of these together gave spacing errors of 6.65, 7.24, 8.27 and 6.89 ps at ss against 7.00 ps on the rxclk lane block deck, none better at every corner (failure note on the quadrature taps' gain). The model bench at C4 has not been run.
+     - Open after four attempts (``quad-tap-gain``, ``model-c4``). The splitters ahead of the tap outputs swing rail to rail at every corner, and the outputs stop at 80.5 to 81.7 % of the rail at ss under the averaging resistors. Two more gain stages, 12-fin outputs, 16 kohm averaging and two of these together gave spacing errors of 6.65, 7.24, 8.27 and 6.89 ps at ss against 7.00 ps on the rxclk lane block deck, none better at every corner (failure note on the quadrature taps' gain). The model bench at C4 ran on ebf972b and stopped in the scan slicer's offset search, which read a 0.2 mV inversion against its 0.1 mV tolerance, so it printed no figure there (crossed corners datasheet, section 4.5).
    * - M14
      - The logic bench's committed tt case came from an earlier circuit.
      - moderate

@@ -117,7 +117,9 @@ and the model bench's eye and trained margin at ff are those of that bit
 at the eye's edge had ended its edge search, and since 987157b the search goes
 on past a failing code whose next code is clean. The RTL's training of the
 committed ff case then centres that bit at code 13 and reads 12.12 ps at
-worst (model and RTL, not yet a model bench run). Without that bit the deskew
+worst, and the model bench at ff on ebf972b reads the same 12.12 ps for the
+RTL's 16 bits (`signoff sim signoff/maulinkmargin.toml model --corner ff`,
+model and RTL). Without that bit the deskew
 at ff is still 13.15 ps, since the curve's INL and duty error at ff exceed
 what the centring budget books.
 

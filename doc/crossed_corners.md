@@ -197,8 +197,8 @@ is read on codes held two periods, as in the sign-off run (review L9).
 Review M13 asks for the `model` bench once at C4. The crossed configuration
 carries the sign-off configuration's `model` bench with the same command and
 cells, and `signoff sim benches/blocks/crossed.toml model --corner c4` runs
-it there. It ran on ebf972b, the tree before the change of section 4.6, and
-on 48ce3f1. Both runs stopped in the block runs, before the model and the
+it there. It ran on ebf972b and on the attempt of section 4.6,
+48ce3f1. Both runs stopped in the block runs, before the model and the
 RTL's training, with the same message.
 
 | run | commit | result |
@@ -214,14 +214,16 @@ decided high at -1.4 mV and low at -1.2 mV in its second narrowing run, each
 time after a low decision, an inversion of 0.2 mV against the search's
 tolerance of 0.1 mV, half its resolution. The search fails rather than
 guess a threshold, so the bench prints no figure at C4. The interpolator
-is not part of this search, which is why the change of section 4.6 does not
+is not part of this search, which is why the attempt of section 4.6 does not
 move it. No deskew, margin or eye figure exists at C4 yet.
 
-### 4.6 Interpolator at C4 after the blend change
+### 4.6 Interpolator at C4 with the blend change
 
-The interpolator's lines carry gate capacitors in place of ideal ones since
-48ce3f1 (failure note on the blend bent into an S at ff). The `pi` command
-bench at C4 before and after the change gives the following figures
+The best attempt on the interpolator's INL at ff, 48ce3f1, puts gate
+capacitors on the interpolator's lines and makes the fourth large blend unit
+a small one. It is not taken, since rows at tt are worse (failure note on the
+blend bent into an S at ff). The `pi` command bench at C4 on the tree
+and on that attempt gives the following figures
 (`signoff sim benches/blocks/crossed.toml pi --corner c4`, transistors).
 
 | figure | limit | C4, ebf972b | C4, 48ce3f1 |
@@ -342,13 +344,13 @@ The cases left open at the crossings are listed in the following table.
 |---|---|---|
 | txdata crossing difference at C4 | 6.973 ps against the 6 ps budget item | open, a repair in mux2 or predrv moves the lane at every corner |
 | driver swing at C4 | 173.7 mV against the 170 mV budget item | met by 3.7 mV; the lane at ss with 40 ohm is not run |
-| clock lane far-end swing at C4 | 136.7 mV, where the clkrx deck gives its receiver 213 mV | run: the pi bench at C4 drives the clock lane from its transmitter and gives an INL of 7.40 ps on a1d6910 and 6.13 ps on 48ce3f1 with no non-monotonic step |
-| quadrature spacing at C4 | 54.1 to 70.4 ps in quad, 54.12 to 70.36 ps in rxclk | run: the interpolator's INL at C4 is 6.13 ps on 48ce3f1 against 10 ps, with a spacing error of 6.94 ps |
+| clock lane far-end swing at C4 | 136.7 mV, where the clkrx deck gives its receiver 213 mV | run: the pi bench at C4 drives the clock lane from its transmitter and gives an INL of 7.40 ps on a1d6910 and 6.56 ps on ebf972b with no non-monotonic step |
+| quadrature spacing at C4 | 54.1 to 70.4 ps in quad, 54.12 to 70.36 ps in rxclk | run: the interpolator's INL at C4 is 6.56 ps on ebf972b against 10 ps, with a spacing error of 6.94 ps |
 | model bench at C4 | no figure: the scan slicer's offset search stops on a 0.2 mV inversion | open, section 4.5 |
 
 The rxclk and pi decks and the `pi` command bench were run at the crossings
-after the clock changes (section 4.4), and the `pi` bench again at C4 after
-the blend change (section 4.6). The `model` bench ran at C4 and stopped in
+after the clock changes (section 4.4), and the `pi` bench again at C4 on
+ebf972b and on an attempt at the blend (section 4.6). The `model` bench ran at C4 and stopped in
 the scan slicer's offset search (section 4.5). The other command benches
 (`slicer` at both signs of the offset, `slicer_mc` and `lane`) were not run
 at the crossings. With the repaired scan DAC the `slicer` bench ran at tt

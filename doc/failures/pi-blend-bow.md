@@ -7,5 +7,3 @@
 **Cause.** Equal units blend a fast edge nonlinearly (review R14).
 
 **Fix.** Weighted units (4 fins for units 0 to 3, 2 for the rest) and a code map in which the same units move first in every quadrant, 12.9 to 17.8 ps a 4-code step.
-
-Units 0 to 2 now carry 4 fins and unit 3 two, since with the lines' gate capacitors a fourth large unit made the step into code 13 the largest at every corner (failure note on the blend bent into an S at ff).
