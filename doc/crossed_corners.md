@@ -199,7 +199,8 @@ carries the sign-off configuration's `model` bench with the same command and
 cells, and `signoff sim benches/blocks/crossed.toml model --corner c4` runs
 it there. It ran on ebf972b and on the attempt of section 4.6,
 48ce3f1. Both runs stopped in the block runs, before the model and the
-RTL's training, with the same message.
+RTL's training, with the same message. The two runs are given in the
+following table.
 
 | run | commit | result |
 |---|---|---|
