@@ -22,6 +22,10 @@
 * ============================================================================
 * Line a and line b are slowed so far that two edges 62.5 ps apart are both
 * still moving when the blend node crosses, which keeps the steps even (R14).
+* Each line is slowed by gate capacitance, not by an ideal capacitor. Its value
+* follows the devices' corner and not the 20 % spread of the ideal capacitors,
+* so the ramp slows at ff, where the drivers are strongest, and an ideal 20 fF
+* there gave 64 ps ramps, so short that the blend bent into an S (review M6).
 Naip1    aip    i      vdd    vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: tristate pull-up, 8 against 6 fins sets the duty cycle
 Naip2    la     sel1   aip    vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: enabled while sel1 is low
 Nain2    la     sel0   ain    vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: enabled while sel0 is high
@@ -30,7 +34,8 @@ Naibp1   aibp   ib     vdd    vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(
 Naibp2   la     sel0   aibp   vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: enabled while sel0 is low
 Naibn2   la     sel1   aibn   vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: enabled while sel1 is high
 Naibn1   aibn   ib     vss    vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: edge set by the line capacitor
-Cla  la  vss  {20f*cscale}   ; 20 fF: ramps of about 100 ps on line a at tt
+Nlacn    vss    la     vss    vss nmos_lvt l=20n nfin=215 asej={ajn(215)} adej={ajn(215)} psej={pjn(215)} pdej={pjn(215)}  ; 215 fins: gate capacitor on line a, ramps of about 100 ps at tt
+Nlacp    vdd    la     vdd    vdd pmos_lvt l=20n nfin=215 asej={ajn(215)} adej={ajn(215)} psej={pjn(215)} pdej={pjn(215)}  ; 215 fins: the pmos half keeps the capacitance even over the swing
 Nbqp1    bqp    q      vdd    vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: tristate pull-up, 8 against 6 fins sets the duty cycle
 Nbqp2    lb     sel3   bqp    vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: enabled while sel3 is low
 Nbqn2    lb     sel2   bqn    vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: enabled while sel2 is high
@@ -39,7 +44,8 @@ Nbqbp1   bqbp   qb     vdd    vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(
 Nbqbp2   lb     sel2   bqbp   vdd pmos_lvt l=20n nfin=8 asej={ajn(8)} adej={ajn(8)} psej={pjn(8)} pdej={pjn(8)}  ; 8 fins: enabled while sel2 is low
 Nbqbn2   lb     sel3   bqbn   vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: enabled while sel3 is high
 Nbqbn1   bqbn   qb     vss    vss nmos_lvt l=20n nfin=6 asej={ajn(6)} adej={ajn(6)} psej={pjn(6)} pdej={pjn(6)}  ; 6 fins: edge set by the line capacitor
-Clb  lb  vss  {20f*cscale}   ; 20 fF: ramps of about 100 ps on line b at tt
+Nlbcn    vss    lb     vss    vss nmos_lvt l=20n nfin=215 asej={ajn(215)} adej={ajn(215)} psej={pjn(215)} pdej={pjn(215)}  ; 215 fins: gate capacitor on line b, as on line a
+Nlbcp    vdd    lb     vdd    vdd pmos_lvt l=20n nfin=215 asej={ajn(215)} adej={ajn(215)} psej={pjn(215)} pdej={pjn(215)}  ; 215 fins: the pmos half keeps the capacitance even over the swing
 
 * ============================================================================
 * Blend, 16 units into mix
@@ -47,7 +53,7 @@ Clb  lb  vss  {20f*cscale}   ; 20 fF: ramps of about 100 ps on line b at tt
 * Unit 0
 Nw0p     wb0    wt0    vdd    vdd pmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: static weight inverter
 Nw0n     wb0    wt0    vss    vss nmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}  ; 1 fin: static weight inverter
-Na0p1    ua0p   la     vdd    vdd pmos_lvt l=20n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: units 0 to 3 switch last and carry the larger share
+Na0p1    ua0p   la     vdd    vdd pmos_lvt l=20n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}  ; 4 fins: units 0 to 2 switch last and carry the larger share
 Na0p2    mix    wb0    ua0p   vdd pmos_lvt l=20n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}
 Na0n2    mix    wt0    ua0n   vss nmos_lvt l=20n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}
 Na0n1    ua0n   la     vss    vss nmos_lvt l=20n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}
@@ -80,14 +86,14 @@ Nb2n1    ub2n   lb     vss    vss nmos_lvt l=20n nfin=4 asej={ajn(4)} adej={ajn(
 * Unit 3
 Nw3p     wb3    wt3    vdd    vdd pmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}
 Nw3n     wb3    wt3    vss    vss nmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}
-Na3p1    ua3p   la     vdd    vdd pmos_lvt l=20n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}
-Na3p2    mix    wb3    ua3p   vdd pmos_lvt l=20n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}
-Na3n2    mix    wt3    ua3n   vss nmos_lvt l=20n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}
-Na3n1    ua3n   la     vss    vss nmos_lvt l=20n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}
-Nb3p1    ub3p   lb     vdd    vdd pmos_lvt l=20n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}
-Nb3p2    mix    wt3    ub3p   vdd pmos_lvt l=20n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}
-Nb3n2    mix    wb3    ub3n   vss nmos_lvt l=20n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}
-Nb3n1    ub3n   lb     vss    vss nmos_lvt l=20n nfin=4 asej={ajn(4)} adej={ajn(4)} psej={pjn(4)} pdej={pjn(4)}
+Na3p1    ua3p   la     vdd    vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}  ; 2 fins: a fourth 4-fin unit made the step into code 13 the largest at tt, ss and ff
+Na3p2    mix    wb3    ua3p   vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
+Na3n2    mix    wt3    ua3n   vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
+Na3n1    ua3n   la     vss    vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
+Nb3p1    ub3p   lb     vdd    vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
+Nb3p2    mix    wt3    ub3p   vdd pmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
+Nb3n2    mix    wb3    ub3n   vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
+Nb3n1    ub3n   lb     vss    vss nmos_lvt l=20n nfin=2 asej={ajn(2)} adej={ajn(2)} psej={pjn(2)} pdej={pjn(2)}
 * Unit 4
 Nw4p     wb4    wt4    vdd    vdd pmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}
 Nw4n     wb4    wt4    vss    vss nmos_lvt l=20n nfin=1 asej={ajn(1)} adej={ajn(1)} psej={pjn(1)} pdej={pjn(1)}
