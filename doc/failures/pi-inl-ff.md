@@ -120,3 +120,20 @@ At the crossed corner C4 the `pi` command bench reads an INL of 6.56 ps before a
 ## 5 Cost
 
 Every run above used a faster ngspice build than CI's, whose figures agree and whose CPU time does not, so no CPU figure is given.
+
+## 6 Attempt 8 taken
+
+Since 52dac9f the model places the odd slicer on ckb's settled rise, and the deskew engine no longer ends an edge search on one noise error. On that tree attempt 8 was run again as dccbec1 (merged in 1162d9c) against the circuit of ebf972b. Its lane and model benches at tt, ss and ff give the figures in the following table (`signoff sim signoff/maulinkmargin.toml lane --corner C` and `model --corner C` on dccbec1, transistors, the agreement and deskew against the model). The earlier circuit's figures come from the lane benches of 1db62ae at ss and ff, the lane bench of b0d9dee at tt (failure note on the duty loop's bandwidth, section 8) and the model benches of 18cde6c, whose circuits are those of ebf972b.
+
+| figure | limit | tt, before | tt, taken | ss, before | ss, taken | ff, before | ff, taken |
+|---|---|---|---|---|---|---|---|
+| interpolator INL | at most 10 ps | 3.28 ps | 2.43 ps | 5.57 ps | 5.26 ps | 6.75 ps | 4.53 ps |
+| deskew, worst of all parts | at most 12 ps | 7.45 ps | 8.07 ps | 7.52 ps | 6.86 ps | 11.31 ps | 9.73 ps |
+| timing margin at 1e-12 | at least 0.35 UI | 0.644 UI | 0.654 UI | 0.633 UI | 0.645 UI | 0.608 UI | 0.624 UI |
+| eye height, worse slicer | at least 60 mV at ss | 128.5 mV | 125.1 mV | 117.3 mV | 114.8 mV | 101.5 mV | 99.4 mV |
+| eye width, worse slicer | at least 0.65 UI at ss | 0.822 UI | 0.822 UI | 0.668 UI | 0.684 UI | 0.763 UI | 0.740 UI |
+| height agreement, worse phase | at most 20 % | 5.85 % | 8.48 % | 16.57 % | 17.79 % | 21.12 % | 18.45 % |
+| width agreement, worse phase | at most 20 % | 0.47 % | 1.52 % | 23.47 % | 20.59 % | 6.74 % | 10.03 % |
+| energy | at most 1.0 pJ/bit at tt | 0.338 pJ/bit | 0.340 pJ/bit | 0.269 pJ/bit | 0.268 pJ/bit | 0.432 pJ/bit | 0.448 pJ/bit |
+
+The circuit is taken. It lowers the INL at every corner, meets the 2.5 ps design target at tt and comes within 0.53 ps of the 4 ps asked for at ff. It widens the binding eye at ss from 0.668 to 0.684 UI, the row with the thinnest margin, and takes the deskew at ff from 11.31 to 9.73 ps. The height agreement now meets its limit at every corner. The eye heights fall by 2.1 to 3.4 mV, 54.8 mV above the 60 mV limit at ss, and the deskew at tt rises by 0.6 ps. The width agreement at ss stays above its limit at 20.59 %. The model-row fault still fails its row on this circuit (28.45 ps at tt, on a copy of dccbec1).
