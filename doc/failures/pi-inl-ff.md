@@ -6,7 +6,7 @@
 
 **Cause.** At ff the lines that feed the blend switch too fast for two edges 62.5 ps apart to overlap, so the blend follows the earlier line until the later one starts and bends into an S. The ideal 20 fF line capacitor is 16 fF at ff, where the tristate drivers are strongest, and the line's fall from 80 to 20 % takes 64 ps against 94 ps at tt. The quadrature is not the cause at ff, where its spacing error is 0.95 ps. At ss the spacing error of 6.36 ps sets most of the INL (failure note on the quadrature taps' gain).
 
-**Fix.** Not taken. Eight attempts were made (sections 2 and 3). The best, attempt 8 (48ce3f1), slows each line by 215 fins of gate capacitance, nmos and pmos, in place of the ideal 20 fF, and makes the fourth large blend unit a small one (units 0 to 2 at 4 fins, unit 3 at 2). The gate capacitance follows the devices' corner and not the ±20 % of the ideal capacitors, so the line ramps at tt as before and slows at ff. It reads an INL of 2.43, 5.26 and 4.53 ps at tt, ss and ff, betters every figure of the curve at tt and ss, and takes the model bench's deskew at ff from 13.15 to 12.63 ps. It also lengthens the receive clock path at tt by 2.4 ps and its drift from 0 to 110 °C by 1.1 ps, and at tt the lane trained code 14 in place of 15 and read an eye height of 125.1 mV against 128.5 mV, and the model bench's deskew rose from 5.38 to 5.41 ps (section 4). Rows at tt are worse, so the circuit of ebf972b stays, and e8e5511 returns `analog/pi.sp` to it. At ss the same attempt betters every lane figure and brings the width agreement within its 20 % at 19.46 %.
+**Fix.** Attempt 8, taken in 1162d9c (section 6). Eight attempts were made (sections 2 and 3). The best, attempt 8 (48ce3f1), slows each line by 215 fins of gate capacitance, nmos and pmos, in place of the ideal 20 fF, and makes the fourth large blend unit a small one (units 0 to 2 at 4 fins, unit 3 at 2). The gate capacitance follows the devices' corner and not the ±20 % of the ideal capacitors, so the line ramps at tt as before and slows at ff. It reads an INL of 2.43, 5.26 and 4.53 ps at tt, ss and ff, betters every figure of the curve at tt and ss, and takes the model bench's deskew at ff from 13.15 to 12.63 ps. It also lengthens the receive clock path at tt by 2.4 ps and its drift from 0 to 110 °C by 1.1 ps, and at tt the lane trained code 14 in place of 15 and read an eye height of 125.1 mV against 128.5 mV, and the model bench's deskew rose from 5.38 to 5.41 ps (section 4). Rows at tt were worse, so e8e5511 returned `analog/pi.sp` to the circuit of ebf972b. On the tree that places the odd slicer on ckb's settled rise it was run again and taken (section 6). At ss the same attempt betters every lane figure and brings the width agreement within its 20 % at 19.46 %.
 
 ## 1 Where the INL at ff comes from
 
