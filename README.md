@@ -35,47 +35,46 @@ The figures of the slice are given in the following table. Each names its
 bench and says whether it comes from transistors (ASAP7 BSIM-CMG devices in
 ngspice, pre-layout, with wire loads and junction areas), from the model or
 from the RTL. They come from one run of `.ci/run` on a clean clone of commit
-91da359 beside a copy of the shared folder, with an empty HOME
-(`signoff run signoff/maulinkmargin.toml`). The run took 75 minutes on 8
-cores and 325 CPU minutes, and its last line was SIGNOFF FAIL. Every bench made
-each of its runs itself, and the interpolator curve ran behind the real clock
-receiver, quadrature and tree. Its one failing check was `spec`, because the
-height agreement at ff, now read phase with phase, missed its limit with no
-row in `signoff/pending`. That row has been added since, with its reading.
-Width agreement at ss, deskew at ff and the seven flow rows failed with their
-rows in `signoff/pending`, and all three faults were caught. Later commits changed documents and
-the pending list only, up to 52dac9f, which moves the model's odd sampling
-instant (below). The scan DAC's span is no longer part of the sign-off
-run, and its row gives the figures of the clean-clone run of 8bb91d0, whose
-scan DAC and slicer circuits are those of this tree and whose searches were
-bisections. A dash means that the row is not bound at that corner.
+ab0d434 beside a copy of the shared folder, with an empty HOME and CI's stock
+ngspice 45 build (`FARM_NGSPICE=0`), which runs
+`signoff run signoff/maulinkmargin.toml`. The run took 41 minutes on 8 cores and 179 CPU
+minutes, and its last line was SIGNOFF OPEN. Every bench made each of its
+runs itself, and the interpolator curve ran behind the real clock receiver,
+quadrature and tree. Its one open check was `spec`, where 20 of 28 items
+passed. Width agreement at ss, 20.59 % against at most 20 %, and the seven
+flow rows failed, each with its row in `signoff/pending`, and every other row
+was met. All three faults were caught. The scan DAC's span is not part of the
+sign-off run, and its row gives the figures of the clean-clone run of
+8bb91d0, whose scan DAC and slicer circuits are those of this tree and whose
+searches were bisections. A dash means that the row is not bound at that
+corner.
 
 | figure | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
 | PRBS7 bits compared | at least 127 | 136 | 136 | 136 | `lane`, transistors |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | `lane`, transistors |
 | scan slicer disagreements with the even slicer | none set | 0 of 76 | 0 of 72 | 0 of 72 | `lane`, transistors |
-| eye height at the data phase, worse slicer | at least 60 mV at ss | 128.5 mV | 117.3 mV | 101.5 mV | `lane`, transistors |
-| eye width at Vref, worse slicer | at least 0.65 UI at ss | 0.822 UI | 0.668 UI | 0.762 UI | `lane`, transistors |
-| energy, bit and a sixteenth of the clock lane | at most 1.0 pJ/bit at tt | 0.338 pJ/bit | 0.269 pJ/bit | 0.432 pJ/bit | `lane`, transistors |
-| model eye height on the lane's bits, worse phase | none set | 136.2 mV | 138.4 mV | 122.5 mV | `lane`, model |
-| model eye width on the lane's bits, worse phase | none set | 0.826 UI | 0.818 UI | 0.800 UI | `lane`, model |
-| height agreement, phase with phase, worse | at most 20 % | 6.03 % | 18.38 % | 26.93 % (missed) | `lane`, model and transistors |
-| width agreement, phase with phase, worse | at most 20 % | 0.47 % | 22.45 % (missed) | 5.12 % | `lane`, model and transistors |
-| deskew error, worst of all parts below | at most 12 ps | 5.38 ps | 11.41 ps | 38.61 ps (missed) | `model`, model and RTL |
-| deskew error, 16 grid skews trained by the RTL | none set | 4.23 ps | 9.54 ps | 38.61 ps | `model`, model and RTL |
-| deskew error, the model's own training at 129 grid skews | none set | 5.29 ps | 11.41 ps | 13.10 ps | `model`, model |
-| deskew error, the model's own training at 128 skews off the grid | none set | 5.38 ps | 10.06 ps | 13.15 ps | `model`, model |
-| timing margin at 1e-12 (stretch, estimate) | at least 0.35 UI | 0.648 UI | 0.641 UI | 0.585 UI | `model`, model |
-| clock lane crosstalk, peak move of the clock's edges | none set | 10.49 ps | 10.71 ps | 11.84 ps | `model`, model |
-| margin about the trained instant, less that crosstalk | none set | 0.222 UI | 0.211 UI | -0.127 UI | `model`, model |
+| eye height at the data phase, worse slicer | at least 60 mV at ss | 125.1 mV | 114.8 mV | 99.4 mV | `lane`, transistors |
+| eye width at Vref, worse slicer | at least 0.65 UI at ss | 0.822 UI | 0.684 UI | 0.740 UI | `lane`, transistors |
+| energy, bit and a sixteenth of the clock lane | at most 1.0 pJ/bit at tt | 0.340 pJ/bit | 0.268 pJ/bit | 0.448 pJ/bit | `lane`, transistors |
+| model eye height on the lane's bits, worse phase | none set | 133.3 mV | 135.2 mV | 117.8 mV | `lane`, model |
+| model eye width on the lane's bits, worse phase | none set | 0.835 UI | 0.825 UI | 0.815 UI | `lane`, model |
+| height agreement, phase with phase, worse | at most 20 % | 8.48 % | 17.79 % | 18.45 % | `lane`, model and transistors |
+| width agreement, phase with phase, worse | at most 20 % | 1.52 % | 20.59 % (missed) | 10.03 % | `lane`, model and transistors |
+| deskew error, worst of all parts below | at most 12 ps | 8.07 ps | 6.86 ps | 9.73 ps | `model`, model and RTL |
+| deskew error, 16 grid skews trained by the RTL | none set | 5.40 ps | 5.58 ps | 9.43 ps | `model`, model and RTL |
+| deskew error, the model's own training at 129 grid skews | none set | 8.07 ps | 6.17 ps | 9.72 ps | `model`, model |
+| deskew error, the model's own training at 128 skews off the grid | none set | 7.21 ps | 6.86 ps | 9.73 ps | `model`, model |
+| timing margin at 1e-12 (stretch, estimate) | at least 0.35 UI | 0.654 UI | 0.645 UI | 0.624 UI | `model`, model |
+| clock lane crosstalk, peak move of the clock's edges | none set | 8.56 ps | 9.33 ps | 9.19 ps | `model`, model |
+| margin about the trained instant, less that crosstalk | none set | 0.212 UI | 0.226 UI | 0.214 UI | `model`, model |
 | interpolator codes a period | at least 64 | 64 | 64 | 64 | `model`, transistors |
 | interpolator non-monotonic steps | 0 | 0 | 0 | 0 | `model`, transistors |
-| interpolator smallest and largest step | none set | 2.61, 5.61 ps | 2.25, 6.49 ps | 1.51, 7.38 ps | `model`, transistors |
-| interpolator INL | at most 10 ps | 3.28 ps | 5.57 ps | 6.75 ps | `model`, transistors |
-| interpolator ck duty error, codes held two periods | none set | 2.07 ps | 4.38 ps | 9.52 ps | `model`, transistors |
+| interpolator smallest and largest step | none set | 2.78, 5.21 ps | 2.66, 5.66 ps | 1.94, 5.90 ps | `model`, transistors |
+| interpolator INL | at most 10 ps | 2.43 ps | 5.26 ps | 4.53 ps | `model`, transistors |
+| interpolator ck duty error, codes held two periods | none set | 1.99 ps | 4.11 ps | 8.58 ps | `model`, transistors |
 | quadrature spacing error | none set | 1.08 ps | 6.36 ps | 0.95 ps | `model`, transistors |
-| receive clock path, pad to ck at code 0 | none set | 357.3 ps | 495.4 ps | 242.5 ps | `model`, transistors |
+| receive clock path, pad to ck at code 0 | none set | 359.7 ps | 491.7 ps | 254.3 ps | `model`, transistors |
 | slicer offset after trim, dvt +40 mV | at most 6 mV | 0.93 mV | 0.63 mV | 1.38 mV | `slicer`, transistors |
 | slicer offset after trim, dvt -40 mV | at most 6 mV | 2.53 mV | 0.78 mV | 0.88 mV | `slicer`, transistors |
 | scan DAC span, smaller side | at least 100 mV | 125.6 mV | 144.4 mV | 137.3 mV | `slicer` in the run of 8bb91d0, now `make scan-span`, transistors |
@@ -95,119 +94,151 @@ carries the +40 mV threshold offset and the odd one the -40 mV offset.
 | even trim | 18 | 19 | 18 |
 | odd trim | 46 | 44 | 45 |
 | scan trim | 32 | 32 | 32 |
-| data and scan interpolator | 15 | 9 | 15 |
+| data and scan interpolator | 14 | 9 | 11 |
 | Vref | 120.4 mV | 109.4 mV | 130.2 mV |
 | settled swing | 240.9 mV | 218.8 mV | 260.3 mV |
 
-A short transistor run proves no low error rate: the lane compares 136
-bits, and ngspice's devices are silent in transient.
-The timing margin is an estimate from the model, with 1.5 ps rms random
-jitter and 2 mV rms noise at 1e-12. The clock lane's crosstalk is the
-largest move of a 1010 clock's crossings by two PRBS7 neighbours, over every
-alignment of the neighbours and after the clock receiver's two-pole
-low-pass, on the corner's step responses. It comes off the margin about the
-trained instant on each side and stays out of the bathtub opening. The
-`model` bench trains 16 bits whose skews lie on the quarter-code grid from
--0.5 to +0.5 UI with the RTL under cocotb, and prints beside it the model's
-own training, which follows the same rules, at all 129 quarter-code skews and
-at 128 skews drawn with a fixed seed between the grid's points. Its deskew
-figure is the worst of the three. At ff one of the RTL's 16 bits, at a skew
-of -3.9 ps, was centred at code 7 where the model's own training sets 13,
-and the model bench's eye and trained margin at ff are those of that bit
-(`doc/failures/logic-deskew-ff-one-bit.md`). One noise error next to a lock
-at the eye's edge had ended its edge search, and since 987157b the search goes
-on past a failing code whose next code is clean. The RTL's training of the
-committed ff case then centres that bit at code 13 and reads 12.12 ps at
-worst, and the model bench at ff on ebf972b reads the same 12.12 ps for the
-RTL's 16 bits (`signoff sim signoff/maulinkmargin.toml model --corner ff`,
-model and RTL). Without that bit the deskew
-at ff is still 13.15 ps, since the curve's INL and duty error at ff exceed
-what the centring budget books.
+A short transistor run proves no low error rate: the lane compares 136 bits,
+and ngspice's devices are silent in transient. The timing margin is an
+estimate from the model, with 1.5 ps rms random jitter and 2 mV rms noise at
+1e-12. The clock lane's crosstalk is the largest move of a 1010 clock's
+crossings by two PRBS7 neighbours, over every alignment of the neighbours and
+after the clock receiver's two-pole low-pass, on the corner's step responses.
+It comes off the margin about the trained instant on each side and stays out
+of the bathtub opening. The model adds only each neighbour's transitions to
+the victim, with the neighbour's line started at its rising response's first
+value whatever its first bit (4584439). The crosstalk is read through the
+same sum, and it reads 8.56 to 9.33 ps here against 10.49 to 11.84 ps in the
+clean-clone run of 91da359.
+
+The `model` bench trains 16 bits whose skews lie on the quarter-code grid
+from -0.5 to +0.5 UI with the RTL under cocotb, and prints beside it the
+model's own training, which follows the same rules, at all 129 quarter-code
+skews and at 128 skews drawn with a fixed seed between the grid's points. Its
+deskew figure is the worst of the three, and it meets its 12 ps at every
+corner. In the clean-clone run of 91da359 one of the RTL's 16 bits at ff was
+centred 38.61 ps off, because one noise error next to a lock at the eye's
+edge had ended its edge search. Since 987157b the RTL and the model take a
+failing code whose next code out counts no error as inside the eye and go on
+with the search (failure note on one bit of the RTL's deskew at ff).
 
 The `model` and `lane` benches each make their own block runs, and no run
 passes between benches. Each measures the interpolator curve behind the real
 clock receiver, quadrature and tree, fed at the clock pad through 50 ohm by
 the corner's far-end clock built from its own step responses, with rxbit's
 slicer, divider and five latch loads on every measured interpolator, in two
-runs of two interpolators at a 1 ps step (`doc/failures/pi-curve-real-tree.md`).
-The runner refuses any deck that holds a B, E, F, G, H or A element or a code
-model. The duty figure is read with each code held two periods, while the
-interpolator's duty loop settles over several, and the model takes it as read
-for the table's figures (52dac9f changes that, below). With each code held
-eight periods (`make duty-held` on dcedcbc, transistors) the settled duty
-error was 0.70, 2.10 and -1.80 ps at tt, ss and ff. The odd eye at ss is the
-narrower because ck's rise, spread by the clock lane's crosstalk, reaches
-the odd slicer half a period later and the falling edge's trim stage adds
-its own spread, neither of which the model carries, and width agreement at
-ss is missed (`doc/failures/pi-duty-loop-jitter.md`). A loop of 60 fF split
-between the rails halved ckb's spread on the lane at ff, but on the lane at
-ss it narrowed the odd eye from 0.668 to 0.645 UI, below the eye width's
-limit, and it is not taken (`doc/failures/pi-duty-loop-bandwidth.md`). The receive
-clock path's drift from 0 to 110 °C is given in `doc/clock_path.md`.
+runs of two interpolators at a 1 ps step (failure note on the real-tree
+curve). The runner refuses any deck that holds a B, E, F, G, H or A element
+or a code model. Since dccbec1 each of the interpolator's two lines is slowed
+by 215 fins of gate capacitance, nmos and pmos, in place of an ideal 20 fF,
+and blend units 0 to 2 are its only 4-fin units. The gate capacitance follows
+the devices' corner, so the lines ramp at ff much as at tt. The INL reads
+2.43, 5.26 and 4.53 ps at tt, ss and ff against 3.28, 5.57 and 6.75 ps in the
+clean-clone run of 91da359. At ff it stays 0.53 ps above the 4 ps that review
+M6 asks for, and at ss the quadrature spacing error of 6.36 ps sets most of
+it (failure note on the interpolator blend bent into an S at ff, section 6).
 
-Since 52dac9f the model places the odd slicer on ckb's rise, read with the
-first code held and the duty loop settled in each curve run, in place of ck's
-fall read two periods after a code step. The lane holds its code, and its ckb
-rose within 0.23 ps of that settled rise at every corner. On that commit's
-tree the lane bench read height agreements of 5.85, 16.58 and 21.12 % at tt,
-ss and ff, with the same transistor eyes and width agreements as the table.
-The model bench read deskew errors of 7.45, 7.52 and 11.31 ps and timing
-margins of 0.644, 0.633 and 0.608 UI, so the deskew error at ff meets its
-limit there (failure note on the odd eye's height).
+The duty figure is read with each code held two periods, while the
+interpolator's duty loop settles over several. With each code held eight
+periods (`make duty-held` on dcedcbc, transistors, the circuit before
+dccbec1) the settled duty error was 0.70, 2.10 and -1.80 ps at tt, ss and ff.
+The model places the odd slicer on ckb's rise read in each curve run with the
+first code held and the duty loop settled, since the lane holds its code
+(52dac9f). In this run that rise came -1.68, -0.94 and -2.41 ps from half a
+period after ck's rise at tt, ss and ff. The height agreement, read phase
+with phase, meets its 20 % at every corner (failure note on the odd eye's
+height below the model's once phases are paired).
+
+The odd eye at ss is the narrower, and the width agreement at ss is missed.
+On the lane bench of b0d9dee at ss, whose circuit precedes dccbec1, the odd
+eye would be 0.847 UI wide with jitter-free instants. ck's rise, spread 4.65
+ps rms by the clock lane's crosstalk, reaches the odd slicer half a period
+later and cost 0.085 UI, and the spacing from ck's rise to ckb's rise, spread
+6.23 ps rms by the falling edge's trim stage, cost 0.094 UI. The model
+carries neither. A duty loop of 60 fF split between the rails halved ckb's
+spread on the lane at ff, but on the lane at ss it narrowed the odd eye to
+0.645 UI, below the eye width's limit, and it is not taken (failure note on
+the duty loop's bandwidth, section 8). The receive clock path's drift from 0
+to 110 °C is given in the clock path datasheet for the circuit before
+dccbec1. With the gate-capacitor lines it drifts by 14.5 ps at tt against
+13.4 ps before (failure note on the interpolator blend bent into an S at ff,
+section 4, on 48ce3f1).
 
 The lane's eyes at tt and ss are shown in `doc/plots/lane_eye_tt.png` and
 `doc/plots/lane_eye_ss.png` (written by `make eye` from the lane bench's run
-folders of the clean-clone run of 91da359), the deskew search of one bit on
+folders of the clean-clone run of ab0d434), the deskew search of one bit on
 the tt model case in `doc/plots/training_trace_tt.png` (`make plots` on the
-case regenerated from the model bench of 2358658), and the channel's loss
-and coupling in `doc/plots/channel_loss.png` (`channel/plot.py`).
+case regenerated from the model bench of 2358658, before the case was written
+again from the model bench of 78e47e5), and the channel's loss and coupling
+in `doc/plots/channel_loss.png` (`channel/plot.py`).
 
 The CPU minutes of each bench in that run are given in the following table,
-as each bench printed them, with every ngspice and Icarus run that it starts.
-The model and lane benches print their ngspice runs by kind: the curve, the
-slicer searches (offsets, trim DAC and both sampling instants), the step
-responses and Vref, the RTL training with the model, and the lane transient.
+as each bench printed them on CI's stock ngspice build, with every ngspice
+and Icarus run that it starts. The model and lane benches print their ngspice
+runs by kind: the curve, the slicer searches (offsets, trim DAC and both
+sampling instants), the step responses and Vref, the RTL training with the
+model, and the lane transient.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| lane, whole | 52.2 | 48.5 | 56.7 |
-| lane, of which curve | 20.9 | 20.0 | 22.1 |
-| lane, of which transient | 22.1 | 19.2 | 24.6 |
-| lane, of which slicer searches | 4.8 | 4.9 | 5.5 |
-| lane, of which step responses and Vref | 2.2 | 2.2 | 2.2 |
-| lane, of which RTL training and model | 1.8 | 1.8 | 1.7 |
-| model, whole | 30.1 | 29.5 | 32.3 |
-| model, of which curve | 20.9 | 20.1 | 22.2 |
-| model, of which slicer searches | 4.9 | 4.7 | 5.3 |
-| model, of which step responses and Vref | 2.1 | 2.2 | 2.1 |
-| model, of which RTL training and model | 1.9 | 2.2 | 2.2 |
-| slicer, both signs | 1.8 | 1.7 | 1.7 |
-| slicer_mc | 7.6 | - | - |
+| lane, whole | 30.9 | 27.8 | 30.8 |
+| lane, of which curve | 13.8 | 12.8 | 13.3 |
+| lane, of which transient | 13.5 | 11.4 | 13.6 |
+| lane, of which slicer searches | 1.8 | 1.8 | 1.9 |
+| lane, of which step responses and Vref | 0.9 | 0.8 | 0.8 |
+| lane, of which RTL training and model | 0.8 | 0.7 | 0.8 |
+| model, whole | 17.5 | 16.2 | 17.0 |
+| model, of which curve | 13.9 | 12.4 | 13.0 |
+| model, of which slicer searches | 1.8 | 1.9 | 2.0 |
+| model, of which step responses and Vref | 0.8 | 0.9 | 0.9 |
+| model, of which RTL training and model | 0.8 | 0.9 | 0.9 |
+| slicer, both signs | 0.8 | 0.5 | 0.6 |
+| slicer_mc | 3.6 | - | - |
 | channel | 0.0 | 0.0 | 0.0 |
-| logic | 8.0 | - | - |
+| logic | 3.9 | - | - |
 
-The whole run took 325 CPU minutes against the 180 of architecture section
-6, the model bench 29.5 to 32.3 CPU minutes a corner against 10 and the lane
-transient 19.2 to 24.6 against 12 (`run-cost` in `signoff/pending`). The
-curve behind the real tree is two thirds of each model bench. The rest of
-the 325 minutes went to the unit tests, about 8 minutes, and to the three
-faults: the mismatch bench at tt again (7.9), the logic bench again (8.8)
-and the model bench at tt with the quadrature's averaging resistor slipped
-(29.7), which read deskew 27.33 ps at tt.
-The figures were taken under the whole run's load, which raises each
-process's CPU time. The slicer searches, which cost 12.6 CPU minutes at tt
-as bisections, read each threshold and sampling instant from one transient
-(`doc/failures/slicer-search-cost.md`), and the lane deck's sources change
-on the TX clock's edges (`doc/failures/lane-transient-cost.md`). Since that
-run every slicer, step and Vref run starts from nodesets, which spare the
-operating points' gmin stepping and cut the slicer searches by 29 to 42 %
-of their CPU time with the same figures (`make block-profile`,
-`doc/failures/step-response-cost.md`).
+The whole run took 179 CPU minutes, one minute within the 180 of architecture
+section 6. The model bench took 16.2 to 17.5 CPU minutes a corner against its
+share of 10, and the lane transient 13.5 and 13.6 at tt and ff against 12,
+which it met at ss with 11.4 (`run-cost` in `signoff/pending`). The curve
+behind the real tree is 12.4 to 13.9 CPU minutes of each model bench, 76 to
+79 % of it. The three faults' reruns took 25.6 CPU minutes: the mismatch
+bench at tt again (4.2), which read 11.28 mV, the logic bench again (4.1),
+which failed 7 cases, and the model bench at tt with the quadrature's
+averaging resistor slipped (17.4), which read deskew 28.45 ps at tt. The
+rest, about 4 CPU minutes, went to the 564 unit tests, which ran 190 s of
+wall time, the package install and signoff itself.
+
+The figures were taken under the whole run's load, which moves each process's
+CPU time. The lane transient paid 23 to 25 ms a Newton iteration here against
+about 39 ms in the clean-clone run of 91da359, so the whole run's one minute
+of room is no margin. The slicer searches took 1.8 to 2.0 CPU minutes a
+corner against 4.7 to 5.5 in that run, and the step responses and Vref 0.8 to
+0.9 against 2.1 to 2.2. Since that run every slicer, step and Vref run starts
+from nodesets, which spare the operating points' gmin stepping with the same
+figures and cut the slicer searches by 29 to 42 % in a side-by-side
+measurement (failure notes on the slicer searches and on the step responses'
+cost). The lane deck's start-up holds the dividers in reset for 4 TX clock
+cycles in place of 8, with the neighbours' streams led by 8 bits, for 3.8 %
+fewer iterations, and the deck keeps only the vectors that it writes (failure
+note on the lane transient above its CPU share). The curve's levers, a 2 ps
+step, averaged crossings, one or four interpolators a run and a shorter
+start, were measured at tt, ss and ff and none is taken (failure note on the
+real-tree curve, section 4).
+
+The following is not met. Width agreement at ss misses its 20 % at 20.59 %,
+and the seven flow rows have no flow to measure them. The interpolator's INL
+at ff, 4.53 ps, is 0.53 ps above the 4 ps that review M6 asks for, and its
+2.5 ps design target is met at tt alone. The model bench exceeds its CPU
+share of 10 at every corner, and the lane transient its share of 12 at tt and
+ff. The model bench at the crossed corner C4 stopped in the scan slicer's
+offset search on ebf972b and 48ce3f1 and printed no figure there (crossed
+corners datasheet, section 4.5).
 
 Rows not yet met, and parts of the specification not built yet, are listed
 with their reasons in `signoff/pending`, which `make check` prints. The
-review findings and their state are in `doc/design_review.rst`, and the
-block decks at corners that cross the locked ones in `doc/crossed_corners.md`.
+review findings and their state are in the design review, and the block decks
+at corners that cross the locked ones in the crossed corners datasheet.
 
 ## 3 Set-up
 
