@@ -168,8 +168,7 @@ The lane's eyes at tt and ss are shown in `doc/plots/lane_eye_tt.png` and
 `doc/plots/lane_eye_ss.png` (written by `make eye` from the lane bench's run
 folders of the clean-clone run of ab0d434), the deskew search of one bit on
 the tt model case in `doc/plots/training_trace_tt.png` (`make plots` on the
-case regenerated from the model bench of 2358658, before the case was written
-again from the model bench of 78e47e5), and the channel's loss and coupling
+committed case, written from the model bench of 78e47e5), and the channel's loss and coupling
 in `doc/plots/channel_loss.png` (`channel/plot.py`).
 
 The CPU minutes of each bench in that run are given in the following table,
