@@ -222,8 +222,9 @@ move it. No deskew, margin or eye figure exists at C4 yet.
 
 The best attempt on the interpolator's INL at ff, 48ce3f1, puts gate
 capacitors on the interpolator's lines and makes the fourth large blend unit
-a small one. It is not taken, since rows at tt are worse (failure note on the
-blend bent into an S at ff). The `pi` command bench at C4 on the tree
+a small one. It was first not taken, since rows at tt were worse, and was
+taken in dccbec1 on the tree that places the odd slicer on ckb's settled rise
+(failure note on the blend bent into an S at ff, section 6). The `pi` command bench at C4 on the tree
 and on that attempt gives the following figures
 (`signoff sim benches/blocks/crossed.toml pi --corner c4`, transistors).
 

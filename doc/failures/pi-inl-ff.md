@@ -123,7 +123,7 @@ Every run above used a faster ngspice build than CI's, whose figures agree and w
 
 ## 6 Attempt 8 taken
 
-Since 52dac9f the model places the odd slicer on ckb's settled rise, and the deskew engine no longer ends an edge search on one noise error. On that tree attempt 8 was run again as dccbec1 (merged in 1162d9c) against the circuit of ebf972b. Its lane and model benches at tt, ss and ff give the figures in the following table (`signoff sim signoff/maulinkmargin.toml lane --corner C` and `model --corner C` on dccbec1, transistors, the agreement and deskew against the model). The earlier circuit's figures come from the lane benches of 1db62ae at ss and ff, the lane bench of b0d9dee at tt (failure note on the duty loop's bandwidth, section 8) and the model benches of 18cde6c, whose circuits are those of ebf972b.
+Since 52dac9f the model places the odd slicer on ckb's settled rise, and the deskew engine no longer ends an edge search on one noise error. On that tree attempt 8 was run again as dccbec1 (merged in 1162d9c) against the circuit of ebf972b. Its lane and model benches at tt, ss and ff give the figures in the following table (`signoff sim signoff/maulinkmargin.toml lane --corner C` and `model --corner C` on dccbec1, transistors, the agreement and deskew against the model). The earlier circuit's figures come from the lane benches of 1db62ae at ss and ff, the lane bench of b0d9dee at tt (failure note on the duty loop's bandwidth, section 8) and the model benches of 18cde6c, whose circuits are those of ebf972b. The lane benches before came before 4584439, which makes the model's neighbours add their transitions only, so the agreements of the table move with both changes, not separated.
 
 | figure | limit | tt, before | tt, taken | ss, before | ss, taken | ff, before | ff, taken |
 |---|---|---|---|---|---|---|---|
