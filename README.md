@@ -197,7 +197,10 @@ model, and the lane transient.
 | logic | 3.9 | - | - |
 
 The whole run took 179 CPU minutes, one minute within the 180 of architecture
-section 6. The model bench took 16.2 to 17.5 CPU minutes a corner against its
+section 6 but 19 above the 160 that leave 20 for the flow and its fault. The
+logic bench, whose code did not change, took 3.9 CPU minutes against 8.0 in
+the run of 91da359, so part of the fall from 325 minutes is the machine and
+its load. The model bench took 16.2 to 17.5 CPU minutes a corner against its
 share of 10, and the lane transient 13.5 and 13.6 at tt and ff against 12,
 which it met at ss with 11.4 (`run-cost` in `signoff/pending`). The curve
 behind the real tree is 12.4 to 13.9 CPU minutes of each model bench, 76 to
@@ -228,9 +231,9 @@ real-tree curve, section 4).
 The following is not met. Width agreement at ss misses its 20 % at 20.59 %,
 and the seven flow rows have no flow to measure them. The interpolator's INL
 at ff, 4.53 ps, is 0.53 ps above the 4 ps that review M6 asks for, and its
-2.5 ps design target is met at tt alone. The model bench exceeds its CPU
-share of 10 at every corner, and the lane transient its share of 12 at tt and
-ff. The model bench at the crossed corner C4 stopped in the scan slicer's
+2.5 ps design target is met at tt alone. The whole run exceeds the 160 CPU
+minutes that leave room for the flow, the model bench its CPU share of 10 at
+every corner, and the lane transient its share of 12 at tt and ff. The model bench at the crossed corner C4 stopped in the scan slicer's
 offset search on ebf972b and 48ce3f1 and printed no figure there (crossed
 corners datasheet, section 4.5).
 
