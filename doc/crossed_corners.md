@@ -206,6 +206,7 @@ following table.
 |---|---|---|
 | model bench at C4 | ebf972b | stopped, exit 1: decisions after a low decision flip both ways between -1.4 and -1.2 (mV) |
 | model bench at C4 | 48ce3f1 | the same message |
+| model bench at C4 | 9316629, with the slicer decks' nodesets and the interpolator of 48ce3f1 | the same message |
 
 The message comes from the offset search of the three slicers, which steps
 each slicer's input one level a clock cycle and brackets its threshold after
