@@ -200,7 +200,13 @@ The whole run took 179 CPU minutes, one minute within the 180 of architecture
 section 6 but 19 above the 160 that leave 20 for the flow and its fault. The
 logic bench, whose code did not change, took 3.9 CPU minutes against 8.0 in
 the run of 91da359, so part of the fall from 325 minutes is the machine and
-its load. The model bench took 16.2 to 17.5 CPU minutes a corner against its
+its load. A second clean-clone run, of 9316629, whose decks and code
+are those of ab0d434 and whose later commits change documents only, printed
+the same figures and SIGNOFF OPEN in 35 minutes and 157 CPU minutes. Its
+model bench took 15.7 to 16.8 CPU minutes a corner (curve 11.6 to 12.5), its
+lane transient 10.9, 9.7 and 11.2 at tt, ss and ff, and its model-row fault's
+rerun 10.8. The same decks thus cost 157 and 179 CPU minutes in two runs, and
+the whole run's budget is met in the one and missed in the other. The model bench took 16.2 to 17.5 CPU minutes a corner against its
 share of 10, and the lane transient 13.5 and 13.6 at tt and ff against 12,
 which it met at ss with 11.4 (`run-cost` in `signoff/pending`). The curve
 behind the real tree is 12.4 to 13.9 CPU minutes of each model bench, 76 to
