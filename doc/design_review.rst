@@ -296,7 +296,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - Parts measured, then cut. Model-row fault on ``deskew_tt``. Whole run at most 180 CPU minutes.
      - ``.ci/run`` on a clean clone prints its CPU minutes, and each bench its split by kind of run.
-     - Open (``run-cost``). The runner records each ngspice run's own CPU time and the model and lane benches print it by kind of run. In the clean-clone run of ab0d434 the model bench took 16.2 to 17.5 CPU minutes a corner against 10, its curve 12.4 to 13.9, the lane transient 11.4 to 13.6 against 12, and the whole run 179 CPU minutes against 180, where the run of 91da359 took 325. The lane transient paid 23 to 25 ms a Newton iteration against about 39 ms in the run of 91da359, and a run's CPU time moves with the machine's load, so the whole run's one minute of room is no margin, and no attempt since that run brings the model bench within its share. The slicer searches read a threshold or a sampling instant from one transient, 5.0 against 12.6 CPU minutes at tt as bisections (failure note on the slicer searches). Nodesets on the slicers, the clock chain and the transmitter stages end the operating points' gmin stepping in the slicer, step and Vref runs, with the same figures, and are taken (734e381). They cut the slicer searches' CPU time by 29 to 42 % on the session's faster ngspice build (failure notes on the slicer searches and on the step responses' cost). The lane deck's sources change on the TX clock's edges, as in the run of 91da359. Since then its start-up holds the dividers in reset for 4 TX clock cycles with the neighbours' streams led by 8 bits, and it keeps only the vectors that it writes. Both are taken (ecde0b7, 1cf8541), and they save 3.8 % of the lane transient's iterations at tt and its memory from 579 to 98 MB, with the eyes within 0.014 mV and 0.03 ps (failure note on the lane transient's cost). The curve's levers, a 2 ps step, averaged crossings, one or four interpolators a run, a shorter start and a start near the settled bias, were measured at tt, ss and ff and none is taken (failure note on the real-tree curve, section 4). None both keeps the figures and saves more than the load's swing, except the 2 ps step, which review L5 keeps out.
+     - Open (``run-cost``). The runner records each ngspice run's own CPU time and the model and lane benches print it by kind of run. In the clean-clone run of ab0d434 the model bench took 16.2 to 17.5 CPU minutes a corner against 10, its curve 12.4 to 13.9, the lane transient 11.4 to 13.6 against 12, and the whole run 179 CPU minutes against 180, where the run of 91da359 took 325. A second clean-clone run, of 9316629, with the same decks and figures, took 157 CPU minutes, its model bench 15.7 to 16.8 and its lane transient 9.7 to 11.2, so the whole run met the 160 that leave room for the flow in one of the two runs. The lane transient paid 23 to 25 ms a Newton iteration against about 39 ms in the run of 91da359, and a run's CPU time moves with the machine's load, so the whole run's one minute of room is no margin, and no attempt since that run brings the model bench within its share. The slicer searches read a threshold or a sampling instant from one transient, 5.0 against 12.6 CPU minutes at tt as bisections (failure note on the slicer searches). Nodesets on the slicers, the clock chain and the transmitter stages end the operating points' gmin stepping in the slicer, step and Vref runs, with the same figures, and are taken (734e381). They cut the slicer searches' CPU time by 29 to 42 % on the session's faster ngspice build (failure notes on the slicer searches and on the step responses' cost). The lane deck's sources change on the TX clock's edges, as in the run of 91da359. Since then its start-up holds the dividers in reset for 4 TX clock cycles with the neighbours' streams led by 8 bits, and it keeps only the vectors that it writes. Both are taken (ecde0b7, 1cf8541), and they save 3.8 % of the lane transient's iterations at tt and its memory from 579 to 98 MB, with the eyes within 0.014 mV and 0.03 ps (failure note on the lane transient's cost). The curve's levers, a 2 ps step, averaged crossings, one or four interpolators a run, a shorter start and a start near the settled bias, were measured at tt, ss and ff and none is taken (failure note on the real-tree curve, section 4). None both keeps the figures and saves more than the load's swing, except the 2 ps step, which review L5 keeps out.
    * - M3
      - The interpolator curve was driven by zero-impedance behavioural sources.
      - serious
