@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import case as model_case
 from model import link as link_model
 from model import prbs
 
@@ -84,14 +85,12 @@ def sampler_of(case, skew=0.0, offsets=None):
     check_case(case)
     offsets = case["offsets"] if offsets is None else offsets
     try:
-        # ckb's settled rise, else each code's own duty error, and the scan slicer's own instant, where the case has them
-        duty = case.get("odd_delay_error", case.get("duty_per_code", case["duty_error"]))
         return link_model.Sampler(data_delay=np.asarray(case["data_delay"]),
                                   sampling_instant=float(case["sampling_instant"]),
                                   scan_sampling_instant=case.get("scan_sampling_instant"),
                                   path_offset=float(case["path_offset"]) - float(skew),
                                   vref=float(case["vref"]),
-                                  duty_error=np.asarray(duty) if np.ndim(duty) else float(duty),
+                                  duty_error=model_case.odd_duty(case),
                                   scan_delay=None if case.get("scan_delay") is None
                                   else np.asarray(case["scan_delay"]),
                                   even_offset=float(offsets["even"]), odd_offset=float(offsets["odd"]),

@@ -39,21 +39,26 @@ def link_of(case):
                            unit_interval=case["unit_interval"])
 
 
-def sampler_of(case, residuals, skew=0.0):
-    """Sampler of a bit whose data arrive skew later, with the residual offsets after trim.
+def odd_duty(case):
+    """The odd slicer's delay error of a case, s, one figure or one a code.
 
     The odd slicer fires on ckb's rise. The case's settled delay of that rise
     places it where the case has one, since the lane holds its code and its
     duty loop settles. Else each code's own duty error does, read two periods
     after a code step, and else the one figure of the case.
     """
-    case = check(case)
     duty = case.get("odd_delay_error", case.get("duty_per_code", case["duty_error"]))
+    return np.asarray(duty) if np.ndim(duty) else float(duty)
+
+
+def sampler_of(case, residuals, skew=0.0):
+    """Sampler of a bit whose data arrive skew later, with the residual offsets after trim."""
+    case = check(case)
     return link_model.Sampler(data_delay=np.asarray(case["data_delay"]),
                               sampling_instant=case["sampling_instant"],
                               scan_sampling_instant=case.get("scan_sampling_instant"),
                               path_offset=case["path_offset"] - skew, vref=case["vref"],
-                              duty_error=np.asarray(duty) if np.ndim(duty) else float(duty),
+                              duty_error=odd_duty(case),
                               even_offset=residuals["even"], odd_offset=residuals["odd"],
                               scan_offset=residuals["scan"], unit_interval=case["unit_interval"])
 
