@@ -206,7 +206,12 @@ the same figures and SIGNOFF OPEN in 35 minutes and 157 CPU minutes. Its
 model bench took 15.7 to 16.8 CPU minutes a corner (curve 11.6 to 12.5), its
 lane transient 10.9, 9.7 and 11.2 at tt, ss and ff, and its model-row fault's
 rerun 10.8. The same decks thus cost 157 and 179 CPU minutes in two runs, and
-the whole run's budget is met in the one and missed in the other. The model bench took 16.2 to 17.5 CPU minutes a corner against its
+the whole run's budget is met in the one and missed in the other. A third, of 8749f11,
+which changes only how the model reads the odd slicer's delay from a case,
+printed the same verdict and failing rows in 26 minutes and 111 CPU minutes,
+its model bench 9.7 to 10.9 CPU minutes a corner and its lane transient 7.2
+to 9.0. The machine's state moves a run's CPU time by more than any cut made
+here. The model bench took 16.2 to 17.5 CPU minutes a corner against its
 share of 10, and the lane transient 13.5 and 13.6 at tt and ff against 12,
 which it met at ss with 11.4 (`run-cost` in `signoff/pending`). The curve
 behind the real tree is 12.4 to 13.9 CPU minutes of each model bench, 76 to
