@@ -233,3 +233,19 @@ The commands of this note are given in the following table.
 | fix, ss | `make lane-transient CORNER=ss CODES=19,44,32,9,9` | 1cf8541 |
 | fix and base, ff | `make lane-transient CORNER=ff CODES=18,45,32,15,15`, and the base as for ss | 1cf8541, ecde0b7 |
 | short runs and variants | `lane_deck()` through `spice.run`, changed as sections 8 and 10 say, from a script outside the repository | ecde0b7 |
+
+## 12 Stand-in pairs merged
+
+The stand-in load of the other 30 interpolators in `rxclk` held each line of a quadrant as its own copy. Quadrants 0 and 3 set line a alike (i enabled, ib disabled), as do quadrants 1 and 2 (ib enabled), and quadrants 0 and 1 set line b alike (q enabled), as do 2 and 3 (qb enabled). Each pair of identical line halves on the same inputs is now one line half with `m=2` and twice the capacitance, which is the same circuit with 80 fewer devices in every deck that holds `rxclk`. An `m=2` device gave the current of two devices to 1e-6 in an operating point on the kit's BSIM-CMG model. The runs below compare the tree before (d4e26d7) and after (the commit of this section), all on transistors.
+
+| run | before | after |
+|---|---|---|
+| `signoff sim benches/blocks/design.toml pi --corner tt`, INL, smallest and largest step | 2.4311, 2.7825, 5.2125 ps | 2.4311, 2.7824, 5.2125 ps |
+| the same, duty error, quadrature spacing error, clock path | 1.9934, 1.0759, 359.67 ps | 1.9934, 1.0759, 359.67 ps |
+| the same, curve CPU minutes with CI's stock ngspice build, side by side | 8.07 | 7.35 |
+| `blk_rxclk` and `blk_rxclk_lane` at ss, every figure | as after | equal to the printed digits |
+| `make lane-transient CORNER=tt CODES=18,45,32,18,18`, eye heights even and odd | 139.6, 140.8 mV | 139.6, 140.8 mV |
+| the same, eye widths even and odd | 0.8228, 0.8454 UI | 0.8228, 0.8454 UI |
+| the same, circuit equations, Newton iterations | 8,425, 32,979 | 8,225, 32,985 |
+
+The curve costs 9 % less in the side-by-side runs. The lane deck loses 2.7 % of its devices, and its two runs, made side by side on this session's faster ngspice build, differ in CPU time by less than the machine's load moves it.
