@@ -243,7 +243,8 @@ The stand-in load of the other 30 interpolators in `rxclk` held each line of a q
 | `signoff sim benches/blocks/design.toml pi --corner tt`, INL, smallest and largest step | 2.4311, 2.7825, 5.2125 ps | 2.4311, 2.7824, 5.2125 ps |
 | the same, duty error, quadrature spacing error, clock path | 1.9934, 1.0759, 359.67 ps | 1.9934, 1.0759, 359.67 ps |
 | the same, curve CPU minutes with CI's stock ngspice build, side by side | 8.07 | 7.35 |
-| `blk_rxclk` and `blk_rxclk_lane` at ss, every figure | as after | equal to the printed digits |
+| `blk_rxclk_lane` at ss, quadrature spacing error and tap `ia` share of the rail | 7.003 ps, 0.81744 | 7.003 ps, 0.81744 |
+| `blk_rxclk` at ss, spacing from q to ib and supply current | 61.791 ps, 3.5238 mA | 61.791 ps, 3.5238 mA |
 | `make lane-transient CORNER=tt CODES=18,45,32,18,18`, eye heights even and odd | 139.6, 140.8 mV | 139.6, 140.8 mV |
 | the same, eye widths even and odd | 0.8228, 0.8454 UI | 0.8228, 0.8454 UI |
 | the same, circuit equations, Newton iterations | 8,425, 32,979 | 8,225, 32,985 |
