@@ -220,8 +220,18 @@ STAIR_POINTS  = 3             # levels or step times a run, inside the bracket
 STAIR_RUNS    = 12            # runs inside the bracket before a search gives up
 LEVEL_CHANGE  = 150e-12       # pad level change after a source edge, with ck low
 RETURN        = 150e-12       # a timing pulse returns this long after its source edge
-PRESET_MV     = 2.0           # rest and turn levels outside a threshold's bracket
 SETTLE        = 10e-12        # quiet pad between one source ramp and the next
+
+# The slicer's threshold follows how firmly its last decision was made, since
+# the trim DAC's stacks keep charge from the time that tp and tn spent high.
+# At C4 the threshold after a low decision was 0.20 mV higher after a level
+# 0.1 mV from the threshold than after one 5 mV away, and 0.10 mV lower
+# again after one 100 mV away. Each read level therefore follows a preset
+# level PRESET_MV outside its bracket, as each bit of the lane follows a data
+# bit. 50 mV is half the lane's least eye height at the data phase, 99.4 mV
+# at ff, and a preset there leaves the threshold within 0.05 mV of one at
+# 100 mV.
+PRESET_MV     = 50.0
 
 # A 4 ps step halves a cycle's cost, but stalled on the clock input's edge
 # in some runs whatever the solver options or integration method, so the
@@ -304,29 +314,52 @@ def attempt_run(deck, corner, folder):
         return error
 
 
-def threshold_sequence(bounds, count_low, count_high):
-    """Levels of one run, which rests, rises through the first bracket and falls through the second.
+def preset_sequence(rising, falling, below, above):
+    """Levels of one run and the indices of its read levels, each read level after a preset.
 
-    The run rests WARM_CYCLES cycles PRESET_MV below the threshold after a low
-    decision, so that the levels above it follow a low decision, and steps to
-    PRESET_MV above the threshold after a high decision before it falls, so
-    that those levels follow a high one. The margin keeps the two preset
-    levels clear of a threshold that lies next to a bracket's end.
+    The run rests WARM_CYCLES cycles at the lower preset, then reads each
+    rising level after a cycle at that preset, so that it follows a firm low
+    decision, and each falling level after a cycle at the upper preset, so
+    that it follows a firm high one.
+    """
+    levels = [below if rising else above] * (WARM_CYCLES - 1)
+    reads = []
+    for preset, group in ((below, rising), (above, falling)):
+        for level in group:
+            levels.append(preset)
+            reads.append(len(levels))
+            levels.append(level)
+    return levels, reads
+
+
+def threshold_sequence(bounds, count_low, count_high):
+    """Levels and read indices of one run, which rises through the first bracket and falls through the second.
+
+    The presets lie PRESET_MV below the bracket of the threshold after a low
+    decision and PRESET_MV above the bracket of the threshold after a high
+    decision.
     """
     (low_low, low_high), (high_low, high_high) = bounds
     rising = measure.stage_points(low_low, low_high, count_low) if count_low else []
     falling = measure.stage_points(high_low, high_high, count_high)[::-1] if count_high else []
-    below, above = low_low - PRESET_MV, high_high + PRESET_MV
-    return [below if rising else above] * WARM_CYCLES + rising + ([above] if rising and falling else []) + falling
+    return preset_sequence(rising, falling, low_low - PRESET_MV, high_high + PRESET_MV)
+
+
+def span_sequence(low, high):
+    """Levels and read indices of a span check, SPAN_POINTS levels rising and falling, ends included."""
+    points = measure.stage_points(low, high, SPAN_POINTS, ends=True)
+    return preset_sequence(points, points[::-1], low - PRESET_MV, high + PRESET_MV)
 
 
 def threshold_bands(corner, folder, name, setups, spans, resolution_mv=0.2, jobs=None):
     """Threshold in mV of each setup after a low and after a high decision, each to resolution_mv.
 
     The pad is stepped around vref with inm at vref, as in the lane, one level
-    a clock cycle in one transient, each level changed while ck is low. Every
-    decision after the first WARM_CYCLES bounds the threshold that its last
-    decision selects. A first run rises and falls through SPAN_POINTS levels
+    a clock cycle in one transient, each level changed while ck is low, and
+    each read level follows a preset (preset_sequence). Every decision after
+    the first WARM_CYCLES bounds the threshold that its last decision selects,
+    and a preset's own decision lies far outside every bracket. A first run
+    rises and falls through SPAN_POINTS levels
     across the span, ends included, and a span without both flips moves by its
     own width, STAGES times at most. Each later run tries up to STAIR_POINTS
     levels inside each bracket that is still wider than resolution_mv. The
@@ -340,21 +373,20 @@ def threshold_bands(corner, folder, name, setups, spans, resolution_mv=0.2, jobs
         pending = [key for key in setups if key not in checked]
         if not pending:
             break
-        levels = {}
-        for key in pending:
-            points = measure.stage_points(*span[key], SPAN_POINTS, ends=True)
-            levels[key] = [points[0]] * WARM_CYCLES + points + points[::-1]
-        decks = [staircase_deck(f"{name}_{key}_span{stage}", setups[key], levels[key]) for key in pending]
+        plans = {key: span_sequence(*span[key]) for key in pending}
+        decks = [staircase_deck(f"{name}_{key}_span{stage}", setups[key], plans[key][0]) for key in pending]
         for key, result in zip(pending, run_round(corner, folder, decks, jobs)):
-            decided = staircase_decisions(result, len(levels[key]), corner.vdd)
-            found = measure.history_bounds(levels[key], decided, WARM_CYCLES, infinite)
+            levels, reads = plans[key]
+            decided = staircase_decisions(result, len(levels), corner.vdd)
+            found = measure.history_bounds(levels, decided, WARM_CYCLES, infinite)
+            read = [decided[index] for index in reads]
             low, high = span[key]
             if all(math.isfinite(value) for side in found for value in side):
                 bounds[key] = found
                 checked.add(key)
-            elif not any(decided[WARM_CYCLES:]):
+            elif not any(read):
                 span[key] = [high, high + (high - low)]
-            elif all(decided[WARM_CYCLES:]):
+            elif all(read):
                 span[key] = [low - (high - low), low]
             else:
                 raise SimulationError(f"{name}: {key} flips inside the span after one last decision only")
@@ -369,7 +401,7 @@ def threshold_bands(corner, folder, name, setups, spans, resolution_mv=0.2, jobs
         pending = [key for key in setups if open_count(key, 0) or open_count(key, 1)]
         if not pending:
             break
-        levels = {key: threshold_sequence(bounds[key], open_count(key, 0), open_count(key, 1)) for key in pending}
+        levels = {key: threshold_sequence(bounds[key], open_count(key, 0), open_count(key, 1))[0] for key in pending}
         decks = [staircase_deck(f"{name}_{key}_stair{stage}", setups[key], levels[key]) for key in pending]
         for key, result in zip(pending, run_round(corner, folder, decks, jobs)):
             decided = staircase_decisions(result, len(levels[key]), corner.vdd)

@@ -302,13 +302,16 @@ def test_history_bounds_narrow_earlier_bounds():
     assert bounds == [[1.0, 1.4], [1.5, 1.6]]
 
 
-def test_history_bounds_keep_a_crossing_inside_the_tolerance():
-    # after a low decision high at 1.00, then low at 1.02 two decisions later
-    levels = [0.0, 0.0, 1.0, 0.0, 1.02]
-    decided = [0, 0, 1, 0, 0]
+@pytest.mark.parametrize("levels, decided, side", [
+    ([0.0, 0.0, 1.0, 0.0, 1.02], [0, 0, 1, 0, 0], 0),     # after a low, high at 1.00 before low at 1.02
+    ([0.0, 0.0, 1.02, 0.0, 1.0], [0, 0, 0, 0, 1], 0),     # after a low, low at 1.02 before high at 1.00
+    ([2.0, 2.0, 1.0, 2.0, 1.02], [1, 1, 1, 1, 0], 1),     # after a high, high at 1.00 before low at 1.02
+    ([2.0, 2.0, 1.02, 2.0, 1.0], [1, 1, 0, 1, 1], 1),     # after a high, low at 1.02 before high at 1.00
+])
+def test_history_bounds_keep_a_crossing_inside_the_tolerance(levels, decided, side):
     infinite = [[-math.inf, math.inf], [-math.inf, math.inf]]
-    assert measure.history_bounds(levels, decided, 2, infinite, tolerance=0.05)[0] == pytest.approx([1.0, 1.02])
-    with pytest.raises(measure.MeasureError):
+    assert measure.history_bounds(levels, decided, 2, infinite, tolerance=0.05)[side] == pytest.approx([1.0, 1.02])
+    with pytest.raises(measure.MeasureError, match="low" if side == 0 else "high"):
         measure.history_bounds(levels, decided, 2, infinite, tolerance=0.01)
 
 
@@ -388,12 +391,54 @@ def test_staircase_decisions_read_each_level():
         blocks.staircase_decisions(run, len(levels) + 1, VDD)     # past the run's end
 
 
-def test_threshold_sequence_rises_then_falls():
+def test_threshold_sequence_reads_each_level_after_a_preset():
     bounds = [[-4.0, 4.0], [0.0, 8.0]]
-    levels = blocks.threshold_sequence(bounds, 3, 3)
+    levels, reads = blocks.threshold_sequence(bounds, 3, 3)
     below, above = -4.0 - blocks.PRESET_MV, 8.0 + blocks.PRESET_MV
-    assert levels == pytest.approx([below] * blocks.WARM_CYCLES + [-2.0, 0.0, 2.0, above, 6.0, 4.0, 2.0])
-    assert blocks.threshold_sequence(bounds, 0, 1) == pytest.approx([above] * blocks.WARM_CYCLES + [4.0])
+    assert levels == pytest.approx([below] * blocks.WARM_CYCLES + [-2.0, below, 0.0, below, 2.0,
+                                                                   above, 6.0, above, 4.0, above, 2.0])
+    assert reads == [2, 4, 6, 8, 10, 12]
+    assert reads[0] == blocks.WARM_CYCLES
+    levels, reads = blocks.threshold_sequence(bounds, 0, 1)
+    assert levels == pytest.approx([above] * blocks.WARM_CYCLES + [4.0])
+    assert reads == [2]
+
+
+def test_span_sequence_reads_each_end_both_ways():
+    levels, reads = blocks.span_sequence(-6.4, 6.4)
+    read = [levels[index] for index in reads]
+    assert read == pytest.approx([-6.4, -3.2, 0.0, 3.2, 6.4, 6.4, 3.2, 0.0, -3.2, -6.4])
+    presets = [levels[index - 1] for index in reads]
+    assert presets == pytest.approx([-6.4 - blocks.PRESET_MV] * 5 + [6.4 + blocks.PRESET_MV] * 5)
+
+
+def firmness_slicer(after_low, after_high, levels, near=0.3, shift=0.25):
+    """A hysteretic slicer whose threshold rises by shift after a decision on a level within near of its own."""
+    decided, last = [0], math.inf
+    for level in levels[1:]:
+        threshold = (after_high if decided[-1] else after_low) + (shift if last < near else 0.0)
+        decided.append(int(level > threshold))
+        last = abs(level - threshold)
+    return decided
+
+
+def test_presets_read_the_firm_thresholds_of_a_slicer_that_remembers_firmness():
+    infinite = [[-math.inf, math.inf], [-math.inf, math.inf]]
+    # back to back, 1.52 follows a low decision 0.1 from its threshold and reads low 0.12 above a high at 1.40
+    back_to_back = [-2.0, -2.0, 1.4, 3.0, 1.8, 1.52]
+    assert firmness_slicer(1.3, 1.9, back_to_back) == [0, 0, 1, 1, 0, 0]
+    with pytest.raises(measure.MeasureError):
+        measure.history_bounds(back_to_back, firmness_slicer(1.3, 1.9, back_to_back), 2, infinite, tolerance=0.1)
+    # after presets every read follows a firm decision and brackets the firm thresholds
+    bounds = [[1.0, 1.8], [1.6, 2.4]]
+    levels, reads = blocks.threshold_sequence(bounds, 3, 3)
+    decided = firmness_slicer(1.3, 1.9, levels)
+    assert [decided[index] for index in reads] == [0, 1, 1, 1, 1, 0]
+    assert measure.history_bounds(levels, decided, 2, bounds, tolerance=0.1) == [[1.2, 1.4], [1.8, 2.0]]
+    # a low at 1.6 after a high at 1.4, both after presets, still fails
+    decided[reads[2]] = 0
+    with pytest.raises(measure.MeasureError):
+        measure.history_bounds(levels, decided, 2, bounds, tolerance=0.1)
 
 
 def test_events_source_refuses_overlapping_ramps():
