@@ -362,7 +362,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Gain in each tap chain, so that the phase average sees equal rail-to-rail inputs.
      - Quadrature spacing error at ss and C4, model bench at C4.
-     - Open after four attempts (``quad-tap-gain``, ``model-c4``). The splitters ahead of the tap outputs swing rail to rail at every corner, and the outputs stop at 80.5 to 81.7 % of the rail at ss under the averaging resistors. Two more gain stages, 12-fin outputs, 16 kohm averaging and two of these together gave spacing errors of 6.65, 7.24, 8.27 and 6.89 ps at ss against 7.00 ps on the rxclk lane block deck, none better at every corner (failure note on the quadrature taps' gain). The model bench at C4 ran on ebf972b and on 48ce3f1, whose interpolator dccbec1 takes, and stopped both times in the scan slicer's offset search, which read a 0.2 mV inversion against its 0.1 mV tolerance, so it printed no figure there (crossed corners datasheet, section 4.5). Both runs came before the slicer decks' nodesets of 734e381. On 9316629, with them, the model bench at C4 stopped in the same search between -1.4 and -1.2 mV.
+     - Open after four attempts (``quad-tap-gain``). The splitters ahead of the tap outputs swing rail to rail at every corner, and the outputs stop at 80.5 to 81.7 % of the rail at ss under the averaging resistors. Two more gain stages, 12-fin outputs, 16 kohm averaging and two of these together gave spacing errors of 6.65, 7.24, 8.27 and 6.89 ps at ss against 7.00 ps on the rxclk lane block deck, none better at every corner (failure note on the quadrature taps' gain). The model bench at C4 ran on ebf972b and on 48ce3f1, whose interpolator dccbec1 takes, and stopped both times in the scan slicer's offset search, which read a 0.2 mV inversion against its 0.1 mV tolerance, so it printed no figure there (crossed corners datasheet, section 4.5). Both runs came before the slicer decks' nodesets of 734e381. On 9316629, with them, the model bench at C4 stopped in the same search between -1.4 and -1.2 mV. A level read right after a near decision read its threshold 0.20 to 0.25 mV higher than after a firm one, a trace held by the trim DAC's stacks, so since d282df2 each read level follows a 50 mV preset as a lane bit follows a data bit, with the tolerance unchanged (failure note on the offset search at C4). On d282df2 the model bench at C4 printed a deskew error of 8.255 ps, a timing margin of 0.6299 UI, an INL of 6.127 ps with a spacing error of 6.945 ps and a model eye of 97.91 mV and 0.779 UI.
    * - M14
      - The logic bench's committed tt case came from an earlier circuit.
      - moderate

@@ -197,27 +197,58 @@ is read on codes held two periods, as in the sign-off run (review L9).
 Review M13 asks for the `model` bench once at C4. The crossed configuration
 carries the sign-off configuration's `model` bench with the same command and
 cells, and `signoff sim benches/blocks/crossed.toml model --corner c4` runs
-it there. It ran on ebf972b and on the attempt of section 4.6,
-48ce3f1. Both runs stopped in the block runs, before the model and the
-RTL's training, with the same message. The two runs are given in the
-following table.
+it there. Its figures on d282df2 are given in the following table beside
+those of `signoff sim signoff/maulinkmargin.toml model --corner tt` on the
+same commit. The limits are those of the locked rows, which bind the locked
+corners only. The interpolator and slicer figures come from transistors, the
+eye and margin from the model, and the deskew error from the model and the
+RTL.
+
+| figure | limit | tt | C4 |
+|---|---|---|---|
+| deskew error, worst of all parts below | at most 12 ps | 8.073 ps | 8.255 ps |
+| deskew error, 16 grid skews trained by the RTL | none set | 5.311 ps | 7.038 ps |
+| deskew error, the model's own training at 129 grid skews | none set | 8.073 ps | 8.255 ps |
+| deskew error, the model's own training at 128 skews off the grid | none set | 7.212 ps | 7.838 ps |
+| timing margin at 1e-12 (stretch, estimate) | at least 0.35 UI | 0.6538 UI | 0.6299 UI |
+| margin about the trained instant, less the clock lane's crosstalk | none set | 0.2124 UI | 0.1909 UI |
+| clock lane crosstalk, peak move of the clock's edges | none set | 8.561 ps | 9.071 ps |
+| model eye height, worse phase | none set | 127 mV | 97.91 mV |
+| model eye width, worse phase | none set | 0.8084 UI | 0.779 UI |
+| interpolator codes a period | at least 64 | 64 | 64 |
+| interpolator non-monotonic steps | 0 | 0 | 0 |
+| interpolator INL | at most 10 ps | 2.431 ps | 6.127 ps |
+| quadrature spacing error | none set | 1.076 ps | 6.945 ps |
+| receive clock path, pad to ck at code 0 | none set | 359.67 ps | 408.37 ps |
+| Vref and settled swing | none set | 120.4, 240.9 mV | 90.51, 181 mV |
+| trim codes, even, odd and scan | none set | 18, 46, 32 | 19, 44, 32 |
+| data and scan interpolator codes | none set | 13, 13 | 63, 63 |
+
+Every locked limit that the bench's figures meet at tt is met at C4 too.
+The INL and the spacing error repeat those of the `pi` bench at C4 on
+48ce3f1 (section 4.6), whose interpolator d282df2 carries.
+
+Before d282df2 the bench stopped at C4 in its block runs, before the model
+and the RTL's training. The runs are given in the following table.
 
 | run | commit | result |
 |---|---|---|
 | model bench at C4 | ebf972b | stopped, exit 1: decisions after a low decision flip both ways between -1.4 and -1.2 (mV) |
 | model bench at C4 | 48ce3f1 | the same message |
 | model bench at C4 | 9316629, with the slicer decks' nodesets and the interpolator of 48ce3f1 | the same message |
+| model bench at C4 | d282df2, each read level after a 50 mV preset | passed, figures above |
 
-The message comes from the offset search of the three slicers, which steps
-each slicer's input one level a clock cycle and brackets its threshold after
-a low and after a high decision. The even (+40 mV) and odd (-40 mV) slicers
-were bracketed. The scan slicer, read again from the run's own folders,
-decided high at -1.4 mV and low at -1.2 mV in its second narrowing run, each
-time after a low decision, an inversion of 0.2 mV against the search's
-tolerance of 0.1 mV, half its resolution. The search fails rather than
-guess a threshold, so the bench prints no figure at C4. The interpolator
-is not part of this search, which is why the attempt of section 4.6 does not
-move it. No deskew, margin or eye figure exists at C4 yet.
+The message came from the offset search of the dvt 0 slicer, which stands
+for the scan slicer. A level read right after a near decision read its
+threshold 0.20 to 0.25 mV higher than after a firm one, because the trim
+DAC's stacks carry charge from the time that tp and tn spent high. Since
+d282df2 each read level of the threshold searches follows a preset cycle
+50 mV outside its bracket, as a lane bit follows a data bit, and the
+crossing tolerance of 0.1 mV is unchanged (failure note on the offset search
+at C4). At tt the same bench then printed the trim codes, eye, deskew and
+margin of the main tree, and only the RTL's deskew error of its 16 bits
+moved, from 5.396 to 5.311 ps, with the dvt 0 slicer's offset from -0.500 to
+-0.600 mV.
 
 ### 4.6 Interpolator at C4 with the blend change
 
@@ -349,12 +380,12 @@ The cases left open at the crossings are listed in the following table.
 | driver swing at C4 | 173.7 mV against the 170 mV budget item | met by 3.7 mV; the lane at ss with 40 ohm is not run |
 | clock lane far-end swing at C4 | 136.7 mV, where the clkrx deck gives its receiver 213 mV | run: the pi bench at C4 drives the clock lane from its transmitter and gives an INL of 7.40 ps on a1d6910 and 6.56 ps on ebf972b with no non-monotonic step |
 | quadrature spacing at C4 | 54.1 to 70.4 ps in quad, 54.12 to 70.36 ps in rxclk | run: the interpolator's INL at C4 is 6.56 ps on ebf972b against 10 ps, with a spacing error of 6.94 ps |
-| model bench at C4 | no figure: the scan slicer's offset search stops on a 0.2 mV inversion | open, section 4.5 |
+| model bench at C4 | deskew 8.255 ps, margin 0.6299 UI, model eye 97.91 mV and 0.779 UI on d282df2 | run, section 4.5 |
 
 The rxclk and pi decks and the `pi` command bench were run at the crossings
 after the clock changes (section 4.4), and the `pi` bench again at C4 on
-ebf972b and on an attempt at the blend (section 4.6). The `model` bench ran at C4 and stopped in
-the scan slicer's offset search (section 4.5). The other command benches
+ebf972b and on an attempt at the blend (section 4.6). The `model` bench ran at C4 on
+d282df2 and printed every figure (section 4.5). The other command benches
 (`slicer` at both signs of the offset, `slicer_mc` and `lane`) were not run
 at the crossings. With the repaired scan DAC the `slicer` bench ran at tt
 only.
