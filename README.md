@@ -244,9 +244,15 @@ and the seven flow rows have no flow to measure them. The interpolator's INL
 at ff, 4.53 ps, is 0.53 ps above the 4 ps that review M6 asks for, and its
 2.5 ps design target is met at tt alone. The whole run exceeds the 160 CPU
 minutes that leave room for the flow, the model bench its CPU share of 10 at
-every corner, and the lane transient its share of 12 at tt and ff. The model bench at the crossed corner C4 stopped in the scan slicer's
-offset search on ebf972b and 48ce3f1 and printed no figure there (crossed
-corners datasheet, section 4.5).
+every corner, and the lane transient its share of 12 at tt and ff.
+
+The model bench at the crossed corner C4 stopped in the scan slicer's offset
+search up to d4e26d7, where a level read right after a near decision read its
+threshold 0.2 mV higher than after a firm one. Since d282df2 each level of
+the threshold searches is read after a 50 mV preset, as a lane bit follows a
+data bit, and the bench at C4 printed a deskew error of 8.255 ps and a timing
+margin of 0.6299 UI (crossed corners datasheet, section 4.5). The figures of
+this section come from the run of ab0d434, before that change.
 
 Rows not yet met, and parts of the specification not built yet, are listed
 with their reasons in `signoff/pending`, which `make check` prints. The
