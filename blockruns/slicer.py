@@ -32,9 +32,11 @@ LOW     = "0.05"
 
 # ngspice still reports a singular matrix at times, on a switch or on a
 # device's thermal node, and a time step can stall (the trim DAC at code 63
-# at ff, a mismatch seed at tt). A deck that fails either way is run again
-# with the next set of solver options, and fails once all of them have.
-OPTIONS = ("gmin=1e-8", "pivrel=1e-9 rshunt=1e9", "gmin=1e-9")
+# at ff, a mismatch seed at tt, a trim staircase at ff that stalled under the
+# first three sets and ran under a tighter abstol). A deck that fails either
+# way is run again with the next set of solver options, and fails once all of
+# them have.
+OPTIONS = ("gmin=1e-8", "pivrel=1e-9 rshunt=1e9", "gmin=1e-9", "gmin=1e-8 abstol=1e-13")
 RETRIED = re.compile(r"(?i)singular matrix|timestep too small")
 
 
