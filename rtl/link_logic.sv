@@ -300,6 +300,20 @@ module link_logic #(
     // Each bit
     // ========================================================================
 
+    // Deskew, one controller for all bits in lock step
+    deskew #(.BITS(BITS)) scan_deskew (
+        .clk        (clk),
+        .reset_n    (reset_n),
+        .start      (deskew_start),
+        .scan_word  (scan_read),
+        .scan_valid (scan_valid),
+        .scan_code  (deskew_scan_code),
+        .recentre   (deskew_recentre),
+        .done       (deskew_done),
+        .failed     (deskew_failed),
+        .data_code  (deskew_data_code)
+    );
+
     for (genvar b = 0; b < BITS; b++) begin : bits
         logic [3:0]  even;
         logic [3:0]  odd;
@@ -391,20 +405,6 @@ module link_logic #(
         assign flag_odd[b]    = odd_done[b] && odd_flagged;
         assign flag_scan[b]   = scan_trim_done[b] && scan_flagged;
         assign offset_done[b] = even_done[b] && odd_done[b] && scan_trim_done[b];
-
-        // Deskew
-        deskew scan_deskew (
-            .clk        (clk),
-            .reset_n    (reset_n),
-            .start      (deskew_start),
-            .scan_word  (scan_read[8*b +: 8]),
-            .scan_valid (scan_valid[b]),
-            .scan_code  (deskew_scan_code[6*b +: 6]),
-            .recentre   (deskew_recentre[b]),
-            .done       (deskew_done[b]),
-            .failed     (deskew_failed[b]),
-            .data_code  (deskew_data_code[6*b +: 6])
-        );
 
         // Word alignment
         align word_align (

@@ -20,10 +20,10 @@ for folder in (ROOT, UNITS):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-# Module and the sources it needs
+# Module, the sources it needs and its parameters
 CASES = [
-    ("ofscal", ["ofscal.sv"]),
-    ("deskew", ["deskew.sv", "prbs_checker.sv"]),
+    ("ofscal", ["ofscal.sv"],                                      {}),
+    ("deskew", ["deskew.sv", "deskew_bit.sv", "deskew_centre.sv"], {"BITS": 4}),
 ]
 
 
@@ -33,15 +33,15 @@ def cocotb_tests(module):
     return re.findall(r"^@cocotb\.test\(\)\s*\nasync def (\w+)", text, re.MULTILINE)
 
 
-@pytest.mark.parametrize("module, sources", CASES, ids=[module for module, _ in CASES])
-def test_unit(module, sources):
+@pytest.mark.parametrize("module, sources, parameters", CASES, ids=[module for module, _, _ in CASES])
+def test_unit(module, sources, parameters):
     folder = BUILD / module
     expected = cocotb_tests(module)
     assert expected, f"no cocotb test found in test_{module}.py"
 
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl" / source for source in sources], hdl_toplevel=module,
-                 build_args=["-g2012"], build_dir=folder, always=True,
+                 parameters=parameters, build_args=["-g2012"], build_dir=folder, always=True,
                  timescale=("1ps", "1ps"))
     results = runner.test(test_module=f"test_{module}", hdl_toplevel=module,
                           build_dir=folder, test_dir=folder,
