@@ -19,6 +19,7 @@ from model import training
 SESSION = {}
 
 TRAINING_US     = 30            # a training takes about 10.3 us of simulation on the tt case
+CLK_NS          = 2             # a clk cycle
 ORDER           = ("IDLE", "DIVIDER_RESET", "CLOCK_DETECT", "OFFSET", "DESKEW", "ALIGN", "MISSION")
 CENTRING_PS     = 12.0
 WORDS           = 64            # core words sent in mission mode
@@ -59,18 +60,24 @@ async def sequence_order(dut):
     SESSION.update(bench=bench, case=case, skews=skews, tables=built)
     await bench.reset()
 
-    seen = [await bench.state()]
+    seen, entered = [await bench.state()], {}
     await bench.start()
     for _ in range(int(TRAINING_US * 1000 / 6)):
         state = await bench.state()
         if state != seen[-1]:
             seen.append(state)
+            entered[state] = get_sim_time("ns")
         if state in ("MISSION", "FAILED"):
             break
     SESSION["state"] = seen[-1]
     status = await bench.read(harness.STATUS)
     SESSION["bits"] = await bench.bit_results()
     dut._log.info(f"states {' '.join(seen)}, STATUS 0x{status:04x}")
+
+    # Each step's length from the STATUS reads, within one read of 3 clk cycles
+    lengths = [f"{step} {(entered[after] - entered[step]) / CLK_NS:.0f}"
+               for step, after in zip(ORDER[2:], ORDER[3:]) if step in entered and after in entered]
+    dut._log.info(f"clk cycles of each step, {', '.join(lengths)}")
 
     assert tuple(seen) == ORDER, f"states {seen}"
     assert status & 0x0F30 == 0x0010, f"STATUS 0x{status:04x}: not trained, or a time-out bit set"
