@@ -72,7 +72,9 @@ The modules and their functions are given in the following table.
 | `regs` | register block of section 4 |
 | `seq` | training sequencer with a time-out at every step |
 | `ofscal` | offset calibration of one slicer by successive approximation, flag at the end of range |
-| `deskew` | edge search with the scan slicer, data code at the circular midpoint of the even and odd eyes |
+| `deskew` | edge search with the scan slicer of all bits in lock step, data code at the circular midpoint of the even and odd eyes |
+| `deskew_bit` | PRBS7 checker, walk and edge state of one bit in deskew |
+| `deskew_centre` | edge, centre and data code of the bit that deskew serves |
 | `align` | word alignment over all 16 bit offsets on the alignment word |
 | `prbs_generator` | PRBS7 and PRBS31, 16 bits a cycle |
 | `prbs_checker` | PRBS7 and PRBS31 checker, 8 or 16 bits a cycle, one count a wrong bit |
@@ -133,47 +135,102 @@ The scan DAC sits at 64 while the slicers are calibrated.
 
 ### 3.4 Deskew
 
-Deskew steps the scan interpolator and checks the scan stream with the 8-bit
-PRBS7 checker, so it needs neither the data slicer nor word alignment. It
-locks at the first of codes 0, 8, ..., 56 whose window has no error. From the
-lock it steps one code at a time, modulo 64, left and right to the first
-failing code, never more than 31 codes out. A failing code whose next code
-out counts no error lies inside the eye, because one noise error there would
-otherwise end the side next to a lock at the eye's edge, and the search goes
-on from that next code. A side without a failing code has
-its edge at 31.5 codes from the lock. With E1 errors at the first failing
-code f and E2 at the code beyond it, the edge is f - d (E1 / (E2 - E1)),
-d the step's sign, held between the last passing and the first failing code,
-and put halfway where E2 is not above E1. Edges are kept in quarter codes. The
-centre is L + ((R - L) mod 64) / 2. The second eye is locked at codes 32 on
-from the first centre, tried in the order 0, -4, +4, -8, +8, -12, +12 about
-it. The data code is the circular mean of the first centre and the second
-less 32 codes, rounded once, and the scan code is set to it.
+Deskew steps the scan interpolator of every bit and checks its scan stream
+with an 8-bit PRBS7 checker, so it needs neither the data slicer nor word
+alignment. Each bit locks at the first of codes 0, 8, ..., 56 whose window has
+no error. From the lock it steps one code at a time, modulo 64, left and right
+to the first failing code, never more than 31 codes out. A failing code whose
+next code out counts no error lies inside the eye, because one noise error
+there would otherwise end the side next to a lock at the eye's edge, and the
+search goes on from that next code. A side without a failing code has its
+edge at 31.5 codes from the lock. With E1 errors at the first failing code f
+and E2 at the code beyond it, the edge is f - d (E1 / (E2 - E1)), d the step's
+sign, held between the last passing and the first failing code, and put
+halfway where E2 is not above E1. Edges are kept in quarter codes. The centre
+is L + ((R - L) mod 64) / 2. The second eye is locked at codes 32 on from the
+first centre, tried in the order 0, -4, +4, -8, +8, -12, +12 about it. The
+data code is the circular mean of the first centre and the second less 32
+codes, rounded once, and the scan code is set to it.
 
-The checker runs free while the code steps. The scan FIFO is recentred only at
-a lock attempt, because a recentre drops or repeats decisions.
+All bits run in lock step under one controller. Every bit's scan code is its
+own base code plus a step offset that all bits share. The base and the offset
+of each phase are given in the following table.
 
-`deskew` counts the errors of 128 decisions, 16 scan words, at every code it
-visits. The scan interpolator moves one code a step with 16 `clk` cycles of
-settling after each, and the count starts 16 cycles later with a `clear` of
-the checker. A lock attempt recentres the scan FIFO, waits 16 cycles,
-restarts the checker and counts once it has seeded. A window holding a word of
-eight zeros fails the attempt, because a stream of zeros seeds the checker
-with zeros and then counts no error. After the left edge the code walks back
-to the lock before the right side, so the checker never sees a jump of phase.
+| phase | base of a bit | shared offset |
+|---|---|---|
+| lock attempts of the first eye | 0 | 0, 8, ..., 56 |
+| lock attempts of the second eye | 32 codes on from the bit's first centre | 0, -4, +4, -8, +8, -12, +12 |
+| edge search | the bit's lock | the distance out, negative on the left |
+| walk to the data code | the data code | 0 |
 
-The edge needs no divider. With n the number of the values 1, 3, 5 and 7
-times E2 - E1 that 8 E1 reaches, the left edge is 4f + n quarter codes. With
-n the number that 8 E1 passes, the right edge is 4f - n. Both are the model's
-rounding of the edge x to floor(4x + 1/2) on unwrapped codes. Centres are
-kept in eighth codes and the mean in sixteenth codes, so nothing is rounded
-before the data code.
+A bit that locks holds its code while the others try later codes. All bits
+step together, and a side ends when every bit has found its edge or the walk
+has reached 31 codes. A bit whose side has ended walks on with the others and
+counts nothing. A bit that fails holds its code, and the others go on.
 
-An engine fails when no lock attempt of an eye passes or when neither side of
-an eye has a failing code. A failed engine raises `failed` with `done` and
-leaves its scan code where it stopped. A finished engine walks the scan code
-to the data code. Deskew takes about 4000 `clk` cycles on a clean eye and
-about 12000 at most.
+The parts of deskew are given in the following table.
+
+| module | instances | holds |
+|---|---|---|
+| `deskew` | 1 | state machine, lock attempt, eye and side, distance out, settle and word counters, the bit served by the arithmetic |
+| `deskew_bit` | one a bit | PRBS7 checker, error count of one window, scan code, base code, lock and side state, E1 and the failing distance, left edge, first centre, `done` and `failed` |
+| `deskew_centre` | 1 | no state, the edge, centre, opposite code and data code of the bit served |
+
+At every code of an edge search the scan interpolators move one code and
+settle for 16 `clk` cycles, and the count starts 4 cycles later, after the
+scan FIFO's latency. It clears the error count of every bit still searching
+and counts the errors of 128 decisions, 16 scan words, in cycles where each
+of those bits' FIFOs holds a valid word, so that every bit counts the same
+decisions. A code of an edge search takes 40 cycles. A bit that stops
+counting keeps its last count, which is E2, or E1 for a failing code 31 out.
+
+A lock attempt recentres the scan FIFO of each bit not yet locked, waits 16
+cycles, restarts those bits' checkers, waits until they have seeded and 16
+cycles more, and counts. A locked bit is neither recentred nor restarted,
+because a recentre drops or repeats decisions and its free-running checker
+would then fail at every code. A window holding a word of eight zeros fails
+the attempt, because a stream of zeros seeds the checker with zeros and then
+counts no error. Between counts the codes walk one code a step with 16 cycles
+of settling after each, and after the left edge every bit walks back to its
+lock before the right side, so that no checker sees a jump of phase.
+
+After each side the controller gives the bits to the edge and centre
+arithmetic one a cycle, 16 cycles a side. After the left side a bit keeps its
+left edge. After the right side the arithmetic gives the eye's centre, which
+a bit keeps after the first eye, taking 32 codes on from it as its base. After
+the second eye the bit takes the data code as its base. The edge needs no
+divider. With n the number of the values 1, 3, 5 and 7 times E2 - E1 that 8 E1
+reaches, the left edge is 4f + n quarter codes. With n the number that 8 E1
+passes, the right edge is 4f - n. Both are the model's rounding of the edge x
+to floor(4x + 1/2) on unwrapped codes. Centres are kept in eighth codes and
+the mean in sixteenth codes, so nothing is rounded before the data code.
+
+A bit fails when no lock attempt of an eye passes or when neither side of an
+eye has a failing code. A failed bit raises `failed` with `done` at once and
+holds its scan code. The other bits walk to their data codes and raise `done`
+together. Each phase lasts as long as its slowest bit. By the state
+machine's cycle counts a step with every lock attempt used and every side
+walked to 31 codes takes about 10,900 `clk` cycles. The engines before the
+lock step took about 12,000 at most.
+
+The length and size of deskew are given in the following table. The lengths
+are those of the DESKEW state on the logic bench's training case, 16 bits on
+the tt model, which `sequence_order` logs from its STATUS reads to within 3
+cycles (`make logic`, RTL in Icarus around the model). The figure of 9ef1757
+comes from a copy of it with the logging of 88f39a7. The cells come from
+Yosys with `read_slang`, `synth`, `dfflibmap` and `abc` on the asap7 SS RVT
+Liberty of the stock flow, which maps the whole logic of 9ef1757 to 69,149
+cells with 10,495 flip-flops.
+
+| figure | 16 engines, 9ef1757 | lock step, 88f39a7 |
+|---|---|---|
+| DESKEW on the training case | 4,680 cycles | 5,082 cycles |
+| cells of deskew, 16 bits | 16 x 1,254 = 20,064 | 7,642 |
+| flip-flops of deskew, 16 bits | 16 x 139 = 2,224 | 1,105 |
+| area of deskew, 16 bits | 2,744 um2 | 1,110 um2 |
+| one `deskew_bit` alone | - | 473 cells, 67 flip-flops |
+| `deskew_centre` alone | - | 422 cells |
+| `link_logic` | 69,149 cells | 56,312 cells |
 
 ### 3.5 Word alignment
 
