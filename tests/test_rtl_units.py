@@ -30,6 +30,7 @@ CASES = [
     ("rxfifo",         {"WIDTH": 4},   "width4"),
     ("txfifo",         {},             ""),
     ("align",          {},             ""),
+    ("scan",           {"BITS": 2},    ""),
 ]
 
 
