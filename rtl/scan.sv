@@ -153,7 +153,7 @@ module scan #(
     assign data_pair = {data_late, data_later};
     always_comb begin
         for (int k = 0; k < 15; k++)
-            parity_bits[k] = data_pair[2 * k + int'(offset[0])];
+            parity_bits[k] = offset[0] ? data_pair[2 * k + 1] : data_pair[2 * k];
     end
     assign shift_4    = offset[3] ? parity_bits[4 +: 11] : parity_bits[0 +: 11];
     assign shift_2    = offset[2] ? shift_4[2 +: 9]      : shift_4[0 +: 9];
