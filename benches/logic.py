@@ -26,6 +26,7 @@ EXPECTED = (
     "test_training.prbs31_errors",
     "test_training.prbs7_off_centre",
     "test_training.margin_scan_across_wrap",
+    "test_training.margin_scan_frame",
     "test_timeouts.clock_detect_timeout",
     "test_timeouts.offset_timeout",
     "test_timeouts.deskew_timeout",

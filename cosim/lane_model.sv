@@ -84,6 +84,7 @@ module lane_model #(
     logic [BITS-1:0]   data_clock_stop = '0;
     logic [BITS-1:0]   scan_clock_stop = '0;
     logic [8*BITS-1:0] inject          = '0;
+    integer            scan_lead       = 0;     // 4 GHz periods that the scan decisions lead the data decisions
     integer            loads           = 0;
     logic              windows_read    = 1'b0;
     integer            code_errors     = 0;
@@ -407,9 +408,7 @@ module lane_model #(
 
                 if (calibrating || (!loopback && tx_pattern === 2'd1)) begin
                     integer sample;
-                    sample = scan_sample + scan_shift;
-                    if (sample >= PATTERN)
-                        sample = sample - PATTERN;
+                    sample = ((scan_sample + scan_shift + scan_lead) % PATTERN + PATTERN) % PATTERN;
                     scan = scan_cache[sample +: 4];
                     if (scan_near[sample +: 4] != 0)
                         for (int i = 0; i < 4; i++)
@@ -417,7 +416,8 @@ module lane_model #(
                                 scan[i] = noisy(SCAN, scan_code, sample + i);
                 end else begin
                     integer slot;
-                    slot = scan_slot + 2 * scan_turns + first_index(SCAN, scan_code) - first_index(EVEN, 0);
+                    slot = scan_slot + 2 * (scan_turns + scan_lead) + first_index(SCAN, scan_code)
+                         - first_index(EVEN, 0);
                     for (int i = 0; i < 4; i++)
                         scan[i] = through_eye(SCAN, scan_code, slot + 2 * i);
                 end

@@ -11,10 +11,14 @@ from cosim.harness import Bench
 from model import training
 
 SPAN_CODES    = 28          # offsets drawn within this many trim codes of zero
-BEYOND        = 0.120       # V, one slicer past the trim range
-BEYOND_BIT    = 9
+BEYOND        = 0.120       # V, past the trim range on either side
 LIMIT_US      = 40
 FLAGS         = {"even": harness.FLAG_EVEN, "odd": harness.FLAG_ODD, "scan": harness.FLAG_SCAN}
+
+# Slicers past the trim range, bit and offset, a different pair of bits for each flag register
+UNTRIMMABLE   = {"even": ((9, +BEYOND), (4, -BEYOND)),
+                 "odd":  ((3, -BEYOND), (12, +BEYOND)),
+                 "scan": ((5, +BEYOND), (14, -BEYOND))}
 
 
 def expected(offset, lsb):
@@ -58,14 +62,31 @@ async def offset_calibration(dut):
 
 @cocotb.test()
 async def offset_beyond_range(dut):
-    """+120 mV on one even slicer is flagged, and training goes on."""
+    """Slicers of both signs past the trim range flagged in their own register at code 0 or 63, training going on."""
     case = logic_cases.synthetic_case()
+    lsb = case["trim_lsb"]
     offsets = [dict(case["offsets"]) for _ in range(tables.BITS)]
-    offsets[BEYOND_BIT]["even"] = BEYOND
+    for slicer, placed in UNTRIMMABLE.items():
+        for bit, offset in placed:
+            offsets[bit][slicer] = offset
     _, bench, state, flags, bits = await calibrate(dut, offsets)
-    model = expected(BEYOND, case["trim_lsb"])
-    assert model.flagged
     assert state == "DESKEW", f"training stopped in {state}"
-    assert flags == {"even": 1 << BEYOND_BIT, "odd": 0, "scan": 0}, f"flags {flags}"
-    assert bits[BEYOND_BIT]["trim_even"] == model.code, \
-        f"code {bits[BEYOND_BIT]['trim_even']}, the end of range is {model.code}"
+
+    wanted = {slicer: sum(1 << bit for bit, _ in placed) for slicer, placed in UNTRIMMABLE.items()}
+    faults = [f"{slicer} flags 0x{flags[slicer]:04x}, expected 0x{wanted[slicer]:04x}"
+              for slicer in tables.SLICERS if flags[slicer] != wanted[slicer]]
+    for bit, found in enumerate(bits):
+        for slicer in tables.SLICERS:
+            model = expected(offsets[bit][slicer], lsb)
+            code = found[f"trim_{slicer}"]
+            if model.flagged:
+                # A higher code raises the threshold, so a positive offset ends at code 0
+                end = 0 if offsets[bit][slicer] > 0 else 63
+                if model.code != end:
+                    faults.append(f"bit {bit} {slicer}: the model ends at code {model.code}, not {end}")
+                if code != end:
+                    faults.append(f"bit {bit} {slicer}: code {code} for {offsets[bit][slicer] * 1e3:+.0f} mV, "
+                                  f"the end of range is {end}")
+            elif abs(code - model.code) > 1:
+                faults.append(f"bit {bit} {slicer}: code {code}, model {model.code}")
+    assert not faults, "\n".join(faults)

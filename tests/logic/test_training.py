@@ -37,6 +37,9 @@ SCAN_LEVELS     = (88, 118)     # thresholds of the vertical cut, 37 to 84 mV ab
 SURE            = 3             # noise sigmas beyond which the model is sure of a decision
 POLLS           = 400           # register polls without a new result before the scan counts as stuck
 POLL_NS         = 200           # between polls of an empty result queue
+SAME_CYCLE      = 32            # frame offset that pairs the data and scan words of one cycle
+WORD_PERIODS    = 8             # 4 GHz periods of a 16-bit data word
+FRAME_LEADS     = (0, WORD_PERIODS, -WORD_PERIODS)
 
 
 async def trained_bench(dut):
@@ -429,3 +432,39 @@ async def margin_scan_across_wrap(dut):
     dut._log.info(f"bit {bit} at code {home}: model edges {left:.2f} and {right:.2f}, opening {opening} codes, "
                   f"model width {width:.2f} codes")
     assert abs(opening - width) <= 2, f"opening {opening} codes against the model's {width:.2f}"
+
+
+@cocotb.test()
+async def margin_scan_frame(dut):
+    """Frame offset 32 for the words of one cycle, moved by 16 when the scan word leads or lags by a word."""
+    bench = await trained_bench(dut)
+    bit = logic_cases.SCAN_BIT
+    home = SESSION["bits"][bit]["data_code"]
+
+    others = ((1 << tables.BITS) - 1) & ~(1 << bit)
+    bench.lane.data_clock_stop.value = others
+    bench.lane.scan_clock_stop.value = others
+    await bench.write(harness.CONTROL, harness.control(tx_source=harness.PRBS7))
+    found = {}
+    try:
+        for lead in FRAME_LEADS:
+            bench.lane.scan_lead.value = lead
+            points = await margin_scan(bench, bit, home, home, (tables.SCAN_ZERO, tables.SCAN_ZERO))
+            assert len(points) == 1, f"scan word {lead:+d} periods ahead: points {points}"
+            found[lead] = points[0]
+    finally:
+        bench.lane.scan_lead.value = 0
+        bench.lane.data_clock_stop.value = 0
+        bench.lane.scan_clock_stop.value = 0
+    dut._log.info(f"bit {bit} at code {home}: "
+                  + ", ".join(f"scan word {lead:+d} periods ahead frame {point[3]} count {point[2]}"
+                              for lead, point in found.items()))
+
+    # The emulated demuxes decide in step and both FIFOs are recentred alike,
+    # so the words of one cycle meet within one FIFO entry, 8 bits, of 32.
+    same = found[0][3]
+    assert abs(same - SAME_CYCLE) < 8, f"words of one cycle met at frame {same}, not within an entry of 32"
+    for lead, (_, _, count, frame) in found.items():
+        assert frame == same + 2 * lead, \
+            f"scan word {lead:+d} periods ahead: frame {frame}, expected {same + 2 * lead}"
+        assert count == 0, f"scan word {lead:+d} periods ahead: {count} disagreements at the trained code"
