@@ -199,8 +199,7 @@ DAC at mid-eye, and keeps the offset with the fewest disagreements, because a
 full turn of the scan phase costs the scan divider one 4 GHz cycle. It then
 counts disagreements at every threshold of the scan for that phase. Each
 point's count goes into a result queue of four entries that the host reads
-through SCAN_POINT and SCAN_RESULT, and the engine waits while the queue is
-full.
+through SCAN_POINT and SCAN_RESULT.
 
 The engine drives the selected bit's scan code and scan threshold while
 SCAN_CONTROL reads busy. It walks the scan code one code a step from the bit's
@@ -209,19 +208,42 @@ with 16 `clk` cycles of settling after every step, recentre and threshold.
 The thresholds of a phase run upward from the first to the last, and a last
 below the first gives the first alone.
 
-The frame offsets are 0 to 63. At offset r, scan decision i of a scan word is
-compared with bit r + 2i of five data words in a row, the scan word taken two
-words late, so that offset 32 pairs the words of one cycle. The 64 offsets
-cover both eye parities and a latency difference of two data words, 32 bits,
-either way between the data FIFO and the scan FIFO. Each offset is compared
-over 64 decisions at threshold 64, one offset after the other, and a tie goes
-to the lower offset. The comparison needs traffic that differs from its own
-shifts, which a scrambled or PRBS stream gives.
+The frame offsets are 0 to 63. The engine holds the selected bit's data
+words of the two cycles before and its scan words of this cycle and the three
+before. Offset 16w + s, with w from 0 to 3 and s from 0 to 15, compares scan
+decision i of the scan word of w cycles before with bit s + 2i of the two data
+words, the earlier in bits 0 to 15. Offset r thus pairs scan decision i with
+bit 2i + r - 32 of the data word of the scan word's own cycle, and the 64
+offsets cover both eye parities and a scan word from 32 bits late to 31 bits
+early against the data word. Each offset is compared over 64 decisions at
+threshold 64, one offset after the other, and a tie goes to the lower offset.
+The comparison needs traffic that differs from its own shifts, which a
+scrambled or PRBS stream gives.
+
+The offset chosen for a scan word whose decisions are the even bits of one
+data word is given in the following table, by the cycle of that data word.
+The held words move on every cycle, since a FIFO keeps its words valid from a
+recentre to the next divider reset, and a point counts only the cycles in
+which both FIFO words are valid.
+
+| data word matching the scan word | scan word against the data word | frame offset |
+|---|---|---|
+| one cycle before the scan word's | one word, 16 bits, late | 16 |
+| the scan word's cycle | same cycle | 32 |
+| one cycle after the scan word's | one word early | 48 |
 
 Each point counts the disagreements of SCAN_WINDOW decisions, rounded up to
-whole scan words of 8. The data decisions are the raw FIFO words, so the scan
-needs no word alignment. A start clears the result queue. A start during a
-training step is ignored, and a training start stops a running scan.
+whole scan words of 8 and one word at least, and the count saturates at
+0xFFFF. The data decisions are the raw FIFO words, so the scan needs no word
+alignment. A start clears the result queue. A start during a training step is
+ignored, and a training start stops a running scan.
+
+The points in the result queue belong to one phase and share its scan code
+and frame offset, and their thresholds follow each other. The engine waits
+while the queue is full, and the first point of the next phase waits until
+the host has emptied the queue, so a scan of more than one phase needs the
+host to read the results while it runs. The points of the last phase stay in
+the queue after the scan ends.
 
 ### 3.7 FIFOs
 
@@ -358,7 +380,9 @@ bits. The cases keep the net turn within one either way, and the bench has no
 check of it.
 
 The source of each bit's received decisions is given in the following table.
-The bench's `loopback` control is low unless a case sets it.
+The bench's `loopback` control is low unless a case sets it. Its `scan_lead`
+control, 0 unless a case sets it, gives every scan decision the pattern bit
+that many 4 GHz periods later, so that the scan word leads the data word.
 
 | condition | received decisions |
 |---|---|
@@ -386,8 +410,10 @@ wrap, and those after the first use the slice that it trained.
 | `prbs7_errors`, `prbs31_errors` | no error at the trained codes through the tables, and each injected error counted once |
 | `prbs7_off_centre` | errors of the model's closed eye at a data code held off centre, none at the trained codes |
 | `margin_scan_across_wrap` | open and closed scan points where the model is sure, opening within 2 codes of the model's width |
+| `margin_scan_frame` | frame offset within 8 of 32 for the words of one cycle, 16 higher with the scan word a word early and 16 lower with it a word late, no disagreement at the trained code |
 | `clock_detect_timeout`, `offset_timeout`, `deskew_timeout`, `align_timeout` | each step's time-out stops the sequencer in FAILED with its own bit |
-| `offset_calibration`, `offset_beyond_range` | every trim code within a code of the model's calibration, and a slicer beyond range flagged while training goes on |
+| `offset_calibration` | every trim code within a code of the model's calibration |
+| `offset_beyond_range` | an even, an odd and a scan slicer beyond trim range on each side, on six bits, each flagged in its own register and held at code 0 or 63, the other slicers within a code of the model, while training goes on |
 | `registers` | reset values and fields of the register map |
 | `transmit_phases` | serial bits equal to the core words at 8 ser8 start phases |
 | `reset_release` | every output and register 0 or 1 after reset with the divided clocks stopped |
