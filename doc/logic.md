@@ -471,3 +471,9 @@ case, 16 of 16 cases passed, 3.58 CPU minutes). Bits 0 to 3 went from codes
 62 and 63 to 48 and 49, bits 4 and 5 from codes 0 and 1 to 13 and 14, bit 6
 from 12 to 27 and bit 8 from 17 to 31, and each count lay within the range
 of the model.
+
+A run of `benches/logic.py` on commit fdeb1fc, with its pool held to two
+Icarus processes, passed all 17 cases with no unknown output bit after
+reset. In `margin_scan_frame` the scan of bit 6 at its trained code 12 chose
+frame offset 32, and 48 and 16 with the scan word one word early and one
+word late, with no disagreement at any of them.
