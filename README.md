@@ -35,19 +35,19 @@ The figures of the slice are given in the following table. Each names its
 bench and says whether it comes from transistors (ASAP7 BSIM-CMG devices in
 ngspice, pre-layout, with wire loads and junction areas), from the model or
 from the RTL. They come from one run of `.ci/run` on a clean clone of commit
-ab0d434 beside a copy of the shared folder, with an empty HOME and CI's stock
+93a7469 beside a copy of the shared folder, with an empty HOME and CI's stock
 ngspice 45 build (`FARM_NGSPICE=0`), which runs
-`signoff run signoff/maulinkmargin.toml`. The run took 41 minutes on 8 cores and 179 CPU
-minutes, and its last line was SIGNOFF OPEN. Every bench made each of its
-runs itself, and the interpolator curve ran behind the real clock receiver,
-quadrature and tree. Its one open check was `spec`, where 20 of 28 items
-passed. Width agreement at ss, 20.59 % against at most 20 %, and the seven
+`signoff run signoff/maulinkmargin.toml`. The run took 28 minutes on 8 cores
+and 113 CPU minutes, and its last line was SIGNOFF OPEN. Every bench made
+each of its runs itself, and the interpolator curve ran behind the real clock
+receiver, quadrature and tree. Its one open check was `spec`, where 20 of 28
+items passed. Width agreement at ss, 20.59 % against at most 20 %, and the seven
 flow rows failed, each with its row in `signoff/pending`, and every other row
-was met. All three faults were caught. The scan DAC's span is not part of the
-sign-off run, and its row gives the figures of the clean-clone run of
-8bb91d0, whose scan DAC and slicer circuits are those of this tree and whose
-searches were bisections. A dash means that the row is not bound at that
-corner.
+was met. All three faults were caught, and 569 unit tests passed. The scan
+DAC's span is not part of the sign-off run, and its row gives the figures of
+the clean-clone run of 8bb91d0, whose scan DAC and slicer circuits are those
+of this tree and whose searches were bisections. A dash means that the row is
+not bound at that corner.
 
 | figure | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
@@ -61,13 +61,13 @@ corner.
 | model eye width on the lane's bits, worse phase | none set | 0.835 UI | 0.825 UI | 0.815 UI | `lane`, model |
 | height agreement, phase with phase, worse | at most 20 % | 8.48 % | 17.79 % | 18.45 % | `lane`, model and transistors |
 | width agreement, phase with phase, worse | at most 20 % | 1.52 % | 20.59 % (missed) | 10.03 % | `lane`, model and transistors |
-| deskew error, worst of all parts below | at most 12 ps | 8.07 ps | 6.86 ps | 9.73 ps | `model`, model and RTL |
-| deskew error, 16 grid skews trained by the RTL | none set | 5.40 ps | 5.58 ps | 9.43 ps | `model`, model and RTL |
+| deskew error, worst of all parts below | at most 12 ps | 8.07 ps | 6.91 ps | 9.73 ps | `model`, model and RTL |
+| deskew error, 16 grid skews trained by the RTL | none set | 5.31 ps | 5.19 ps | 9.43 ps | `model`, model and RTL |
 | deskew error, the model's own training at 129 grid skews | none set | 8.07 ps | 6.17 ps | 9.72 ps | `model`, model |
-| deskew error, the model's own training at 128 skews off the grid | none set | 7.21 ps | 6.86 ps | 9.73 ps | `model`, model |
+| deskew error, the model's own training at 128 skews off the grid | none set | 7.21 ps | 6.91 ps | 9.73 ps | `model`, model |
 | timing margin at 1e-12 (stretch, estimate) | at least 0.35 UI | 0.654 UI | 0.645 UI | 0.624 UI | `model`, model |
 | clock lane crosstalk, peak move of the clock's edges | none set | 8.56 ps | 9.33 ps | 9.19 ps | `model`, model |
-| margin about the trained instant, less that crosstalk | none set | 0.212 UI | 0.226 UI | 0.214 UI | `model`, model |
+| margin about the trained instant, less that crosstalk | none set | 0.212 UI | 0.227 UI | 0.214 UI | `model`, model |
 | interpolator codes a period | at least 64 | 64 | 64 | 64 | `model`, transistors |
 | interpolator non-monotonic steps | 0 | 0 | 0 | 0 | `model`, transistors |
 | interpolator smallest and largest step | none set | 2.78, 5.21 ps | 2.66, 5.66 ps | 1.94, 5.90 ps | `model`, transistors |
@@ -75,10 +75,10 @@ corner.
 | interpolator ck duty error, codes held two periods | none set | 1.99 ps | 4.11 ps | 8.58 ps | `model`, transistors |
 | quadrature spacing error | none set | 1.08 ps | 6.36 ps | 0.95 ps | `model`, transistors |
 | receive clock path, pad to ck at code 0 | none set | 359.7 ps | 491.7 ps | 254.3 ps | `model`, transistors |
-| slicer offset after trim, dvt +40 mV | at most 6 mV | 0.93 mV | 0.63 mV | 1.38 mV | `slicer`, transistors |
-| slicer offset after trim, dvt -40 mV | at most 6 mV | 2.53 mV | 0.78 mV | 0.88 mV | `slicer`, transistors |
+| slicer offset after trim, dvt +40 mV | at most 6 mV | 0.925 mV | 0.775 mV | 1.375 mV | `slicer`, transistors |
+| slicer offset after trim, dvt -40 mV | at most 6 mV | 2.525 mV | 0.675 mV | 0.875 mV | `slicer`, transistors |
 | scan DAC span, smaller side | at least 100 mV | 125.6 mV | 144.4 mV | 137.3 mV | `slicer` in the run of 8bb91d0, now `make scan-span`, transistors |
-| slicer offset after trim, 10 mismatch seeds | at most 6 mV | 2.93 mV | - | - | `slicer_mc`, transistors |
+| slicer offset after trim, 10 mismatch seeds | at most 6 mV | 3.025 mV | - | - | `slicer_mc`, transistors |
 | channel loss at 4 GHz | 3.8 to 4.2 dB | 4.00 dB | 4.00 dB | 4.00 dB | `channel`, trace model |
 | far-end coupling at 4 GHz, each neighbour | -26 to -24 dB | -25.01 dB | -25.01 dB | -25.01 dB | `channel`, trace model |
 | logic bench cases failed or missing | 0 | 0 | - | - | `logic`, RTL in Icarus around the model |
@@ -144,7 +144,7 @@ periods (`make duty-held` on dcedcbc, transistors, the circuit before
 dccbec1) the settled duty error was 0.70, 2.10 and -1.80 ps at tt, ss and ff.
 The model places the odd slicer on ckb's rise read in each curve run with the
 first code held and the duty loop settled, since the lane holds its code
-(52dac9f). In this run that rise came -1.68, -0.94 and -2.41 ps from half a
+(52dac9f). In this run that rise came -1.68, -0.94 and -2.40 ps from half a
 period after ck's rise at tt, ss and ff. The height agreement, read phase
 with phase, meets its 20 % at every corner (failure note on the odd eye's
 height below the model's once phases are paired).
@@ -166,93 +166,97 @@ section 4, on 48ce3f1).
 
 The lane's eyes at tt and ss are shown in `doc/plots/lane_eye_tt.png` and
 `doc/plots/lane_eye_ss.png` (written by `make eye` from the lane bench's run
-folders of the clean-clone run of ab0d434), the deskew search of one bit on
-the tt model case in `doc/plots/training_trace_tt.png` (`make plots` on the
-committed case, written from the model bench of 78e47e5), and the channel's loss and coupling
-in `doc/plots/channel_loss.png` (`channel/plot.py`).
+folders of the clean-clone run of ab0d434, whose lane figures this run
+repeats), the deskew search of one bit on the tt model case in
+`doc/plots/training_trace_tt.png` (`make plots` on the committed case, written
+from the model bench of 78e47e5), and the channel's loss and coupling in
+`doc/plots/channel_loss.png` (`channel/plot.py`).
 
 The CPU minutes of each bench in that run are given in the following table,
 as each bench printed them on CI's stock ngspice build, with every ngspice
 and Icarus run that it starts. The model and lane benches print their ngspice
-runs by kind: the curve, the slicer searches (offsets, trim DAC and both
-sampling instants), the step responses and Vref, the RTL training with the
-model, and the lane transient.
+runs by kind, which are the curve, the slicer searches (offsets, trim DAC and
+both sampling instants), the step responses and Vref, the RTL training with
+the model, and the lane transient. The last three rows are the faults'
+reruns at tt.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| lane, whole | 30.9 | 27.8 | 30.8 |
-| lane, of which curve | 13.8 | 12.8 | 13.3 |
-| lane, of which transient | 13.5 | 11.4 | 13.6 |
-| lane, of which slicer searches | 1.8 | 1.8 | 1.9 |
-| lane, of which step responses and Vref | 0.9 | 0.8 | 0.8 |
-| lane, of which RTL training and model | 0.8 | 0.7 | 0.8 |
-| model, whole | 17.5 | 16.2 | 17.0 |
-| model, of which curve | 13.9 | 12.4 | 13.0 |
-| model, of which slicer searches | 1.8 | 1.9 | 2.0 |
-| model, of which step responses and Vref | 0.8 | 0.9 | 0.9 |
-| model, of which RTL training and model | 0.8 | 0.9 | 0.9 |
-| slicer, both signs | 0.8 | 0.5 | 0.6 |
-| slicer_mc | 3.6 | - | - |
-| channel | 0.0 | 0.0 | 0.0 |
-| logic | 3.9 | - | - |
+| lane, whole | 18.35 | 16.88 | 19.75 |
+| lane, of which curve | 6.91 | 6.41 | 7.27 |
+| lane, of which transient | 8.13 | 7.31 | 9.01 |
+| lane, of which slicer searches | 1.98 | 1.90 | 2.01 |
+| lane, of which step responses and Vref | 0.64 | 0.65 | 0.64 |
+| lane, of which RTL training and model | 0.61 | 0.55 | 0.51 |
+| model, whole | 10.17 | 9.96 | 10.87 |
+| model, of which curve | 6.87 | 6.67 | 7.28 |
+| model, of which slicer searches | 1.94 | 1.92 | 2.06 |
+| model, of which step responses and Vref | 0.65 | 0.66 | 0.63 |
+| model, of which RTL training and model | 0.67 | 0.68 | 0.63 |
+| slicer, both signs | 0.69 | 0.62 | 0.71 |
+| slicer_mc | 3.15 | - | - |
+| channel | 0.00 | 0.00 | 0.00 |
+| logic | 2.45 | - | - |
+| fault rerun, slicer_mc with the trim DAC's upper mirror at one fin | 3.49 | - | - |
+| fault rerun, logic with deskew's centre taken without the code wrap | 2.65 | - | - |
+| fault rerun, model with the quadrature's averaging resistor at 80 kohm | 10.44 | - | - |
 
-The whole run took 179 CPU minutes, one minute within the 180 of architecture
-section 6 but 19 above the 160 that leave 20 for the flow and its fault. The
-logic bench, whose code did not change, took 3.9 CPU minutes against 8.0 in
-the run of 91da359, so part of the fall from 325 minutes is the machine and
-its load. A second clean-clone run, of 9316629, whose decks and code
-are those of ab0d434 and whose later commits change documents only, printed
-the same figures and SIGNOFF OPEN in 35 minutes and 157 CPU minutes. Its
-model bench took 15.7 to 16.8 CPU minutes a corner (curve 11.6 to 12.5), its
-lane transient 10.9, 9.7 and 11.2 at tt, ss and ff, and its model-row fault's
-rerun 10.8. The same decks thus cost 157 and 179 CPU minutes in two runs, and
-the whole run's budget is met in the one and missed in the other. A third, of 8749f11,
-which changes only how the model reads the odd slicer's delay from a case,
-printed the same verdict and failing rows in 26 minutes and 111 CPU minutes,
-its model bench 9.7 to 10.9 CPU minutes a corner and its lane transient 7.2
-to 9.0. The machine's state moves a run's CPU time by more than any cut made
-here. The model bench took 16.2 to 17.5 CPU minutes a corner against its
-share of 10, and the lane transient 13.5 and 13.6 at tt and ff against 12,
-which it met at ss with 11.4 (`run-cost` in `signoff/pending`). The curve
-behind the real tree is 12.4 to 13.9 CPU minutes of each model bench, 76 to
-79 % of it. The three faults' reruns took 25.6 CPU minutes: the mismatch
-bench at tt again (4.2), which read 11.28 mV, the logic bench again (4.1),
-which failed 7 cases, and the model bench at tt with the quadrature's
-averaging resistor slipped (17.4), which read deskew 28.45 ps at tt. The
-rest, about 4 CPU minutes, went to the 564 unit tests, which ran 190 s of
-wall time, the package install and signoff itself.
+The whole run took 113 CPU minutes, within the 160 of architecture section 6
+that leave 20 for the flow and its fault. The benches took 93.6 of them and
+the faults' reruns 16.6. The mismatch bench's rerun read 11.2 mV, the logic
+bench's failed 7 cases, and the model bench's rerun read a deskew error of
+28.45 ps at tt. The rest, about 3 CPU minutes, went to the 569 unit tests,
+which ran 141 s of wall time, the package install and signoff itself. In the
+run's last minutes, while the faults were rerun, five logic jobs outside the
+run read files and started Icarus runs on the same machine.
 
-The figures were taken under the whole run's load, which moves each process's
-CPU time. The lane transient paid 23 to 25 ms a Newton iteration here against
-about 39 ms in the clean-clone run of 91da359, so the whole run's one minute
-of room is no margin. The slicer searches took 1.8 to 2.0 CPU minutes a
-corner against 4.7 to 5.5 in that run, and the step responses and Vref 0.8 to
-0.9 against 2.1 to 2.2. Since that run every slicer, step and Vref run starts
-from nodesets, which spare the operating points' gmin stepping with the same
-figures and cut the slicer searches by 29 to 42 % in a side-by-side
-measurement (failure notes on the slicer searches and on the step responses'
-cost). The lane deck's start-up holds the dividers in reset for 4 TX clock
-cycles in place of 8, with the neighbours' streams led by 8 bits, for 3.8 %
-fewer iterations, and the deck keeps only the vectors that it writes (failure
-note on the lane transient above its CPU share). The curve's levers, a 2 ps
-step, averaged crossings, one or four interpolators a run and a shorter
-start, were measured at tt, ss and ff and none is taken (failure note on the
-real-tree curve, section 4).
+The model bench took 10.0 to 10.9 CPU minutes a corner against its share of
+10, which it met at ss alone, and the lane transient 7.3 to 9.0 against its
+share of 12 (`run-cost` in `signoff/pending`). The curve is 6.7 to 7.3 CPU
+minutes of each model bench, 67 to 68 % of it. The lane transient paid about
+15 ms a Newton iteration, against 23 to 25 ms in the clean-clone run of
+ab0d434.
+
+Three changes since the run of ab0d434 bear on the cost. Each pair of
+identical line halves in rxclk's stand-in load is one line half with m=2, the
+same circuit, and the curve cost 9 % less side by side on CI's stock build
+(82f0076, failure note on the lane transient's cost, section 12). Each level
+of the threshold searches is read after a 50 mV preset, which took the trim
+DAC and offset searches at tt from 0.79 to 1.24 CPU minutes side by side on
+CI's stock build (d282df2, failure note on the offset search at C4). The
+slicer block runs retry a stalled deck with a fourth solver option set
+(93a7469, failure note on slicer block runs stalled on a time step).
+Clean-clone runs of the decks before these changes, of ab0d434, 9316629 and
+8749f11, took 179, 157 and 111 CPU minutes with the same verdict and failing
+rows. The machine's state thus moves a run's CPU time by more than any of
+these changes.
+
+Nodesets on the slicer, step and Vref runs, a lane start-up of 4 reset
+cycles and only the written vectors saved are taken. The curve's levers, a
+2 ps step, averaged crossings, one or four interpolators a run and a shorter
+start, were measured at tt, ss and ff, and none is taken (failure notes on
+the slicer searches, the step responses' cost, the lane transient's cost and
+the real-tree curve, section 4).
 
 The following is not met. Width agreement at ss misses its 20 % at 20.59 %,
 and the seven flow rows have no flow to measure them. The interpolator's INL
 at ff, 4.53 ps, is 0.53 ps above the 4 ps that review M6 asks for, and its
-2.5 ps design target is met at tt alone. The whole run exceeds the 160 CPU
-minutes that leave room for the flow, the model bench its CPU share of 10 at
-every corner, and the lane transient its share of 12 at tt and ff.
+2.5 ps design target is met at tt alone. The model bench exceeds its CPU
+share of 10 at tt and ff with 10.2 and 10.9. The whole run met the 160 CPU
+minutes that leave room for the flow here, but the run of ab0d434 took 179.
 
 The model bench at the crossed corner C4 stopped in the scan slicer's offset
 search up to d4e26d7, where a level read right after a near decision read its
 threshold 0.2 mV higher than after a firm one. Since d282df2 each level of
 the threshold searches is read after a 50 mV preset, as a lane bit follows a
 data bit, and the bench at C4 printed a deskew error of 8.255 ps and a timing
-margin of 0.6299 UI (crossed corners datasheet, section 4.5). The figures of
-this section come from the run of ab0d434, before that change.
+margin of 0.6299 UI on d282df2 (crossed corners datasheet, section 4.5). The
+figures of this section come from a tree with that change. Against the run of
+ab0d434 the slicer offsets at ss read 0.775 and 0.675 mV in place of 0.63 and
+0.78 mV, the mismatch bench 3.025 in place of 2.93 mV, the RTL's deskew at tt
+and ss 5.31 and 5.19 in place of 5.40 and 5.58 ps, and the deskew error at ss
+6.91 in place of 6.86 ps. Every other figure of the results and codes tables
+moved by one in its last digit at most.
 
 Rows not yet met, and parts of the specification not built yet, are listed
 with their reasons in `signoff/pending`, which `make check` prints. The
