@@ -31,6 +31,7 @@ module link_logic #(
     input  logic [15:0]        tx_word,
     output logic [7:0]         tx_data,
     output logic [1:0]         tx_pattern,
+    output logic               clock_enable,
 
     // Core
     output logic [16*BITS-1:0] rx_word,
@@ -54,7 +55,26 @@ module link_logic #(
     logic [1:0]         tx_source_control;
     logic               rx_order31;
     logic               code_override;
-    logic [15:0]        timeout;
+    logic               retry;
+    logic [3:0]         retries;
+    logic [3:0]         retries_made;
+    logic [9:0]         window_cal;
+    logic [9:0]         window_deskew;
+    logic [9:0]         window_align;
+    logic [7:0]         guard;
+    logic [7:0]         stop_cycles;
+
+    // Transmit schedule
+    logic               schedule_start;
+    logic               schedule_open;
+    logic               stopping;
+    logic               running;
+    logic [1:0]         window;
+    logic               step_open;
+    logic               step_closed;
+    logic [13:0]        wait_limit;
+    logic               clock_moving;
+    logic               clock_present;
 
     // Sequencer
     logic               recentre;
@@ -80,6 +100,7 @@ module link_logic #(
     logic [16*BITS-1:0] data_read;
     logic [BITS-1:0]    data_valid;
     logic [BITS-1:0]    data_seen;
+    logic [BITS-1:0]    data_moving;
     logic [8*BITS-1:0]  scan_read;
     logic [BITS-1:0]    scan_valid;
     logic [BITS-1:0]    scan_seen;
@@ -99,6 +120,7 @@ module link_logic #(
     logic [BITS-1:0]    deskew_done;
     logic [BITS-1:0]    deskew_failed;
     logic [BITS-1:0]    align_done;
+    logic [BITS-1:0]    aligned_valid;
     logic [4*BITS-1:0]  align_offset;
     logic [16*BITS-1:0] prbs_errors;
     logic [BITS-1:0]    prbs_clear;
@@ -142,7 +164,8 @@ module link_logic #(
     logic [15:0]        prbs_word;
     logic [15:0]        tx_selected;
 
-    assign calibrating = offset_step && !code_override;
+    assign calibrating  = offset_step && !code_override;
+    assign clock_moving = |data_moving;
 
     // ========================================================================
     // Registers and sequencer
@@ -160,11 +183,21 @@ module link_logic #(
         .tx_source         (tx_source_control),
         .rx_order31        (rx_order31),
         .code_override     (code_override),
-        .timeout           (timeout),
         .state             (state),
         .trained           (trained),
         .failed            (failed),
         .timeouts          (timeouts),
+        .clock_present     (clock_present),
+        .tx_running        (running),
+        .tx_window         (window),
+        .retry             (retry),
+        .retries           (retries),
+        .retries_made      (retries_made),
+        .window_cal        (window_cal),
+        .window_deskew     (window_deskew),
+        .window_align      (window_align),
+        .guard             (guard),
+        .stop_cycles       (stop_cycles),
         .clocks_seen       (data_seen & scan_seen),
         .flag_even         (flag_even),
         .flag_odd          (flag_odd),
@@ -212,14 +245,22 @@ module link_logic #(
         .reset_n           (reset_n),
         .start             (start),
         .code_override     (code_override),
-        .timeout           (timeout),
-        .tx_source_control (tx_source_control),
+        .retry             (retry),
+        .retries           (retries),
+        .schedule_start    (schedule_start),
+        .schedule_open     (schedule_open),
+        .stopping          (stopping),
+        .running           (running),
+        .window            (window),
+        .step_open         (step_open),
+        .step_closed       (step_closed),
+        .wait_limit        (wait_limit),
+        .clock_moving      (clock_moving),
         .data_seen         (data_seen),
         .scan_seen         (scan_seen),
         .data_ready        (data_valid),
         .scan_ready        (scan_valid),
         .rx_divider_reset  (rx_divider_reset),
-        .tx_divider_reset  (tx_divider_reset),
         .recentre          (recentre),
         .data_recentre     (data_recentre),
         .cal               (sequencer_cal),
@@ -233,7 +274,6 @@ module link_logic #(
         .align_start       (align_start),
         .align_done        (align_done),
         .load_align        (load_align),
-        .tx_source         (tx_source),
         .state             (state),
         .training          (training),
         .offset_step       (offset_step),
@@ -242,7 +282,32 @@ module link_logic #(
         .failed            (failed),
         .timeouts          (timeouts),
         .deskew_fail       (deskew_fail),
-        .align_fail        (align_fail)
+        .align_fail        (align_fail),
+        .clock_present     (clock_present),
+        .retries_made      (retries_made)
+    );
+
+    txsched transmit_schedule (
+        .clk               (clk),
+        .reset_n           (reset_n),
+        .start             (schedule_start),
+        .schedule          (schedule_open),
+        .code_override     (code_override),
+        .window_cal        (window_cal),
+        .window_deskew     (window_deskew),
+        .window_align      (window_align),
+        .guard             (guard),
+        .stop_cycles       (stop_cycles),
+        .tx_source_control (tx_source_control),
+        .clock_enable      (clock_enable),
+        .tx_divider_reset  (tx_divider_reset),
+        .stopping          (stopping),
+        .running           (running),
+        .window            (window),
+        .step_open         (step_open),
+        .step_closed       (step_closed),
+        .wait_limit        (wait_limit),
+        .tx_source         (tx_source)
     );
 
     // ========================================================================
@@ -332,7 +397,8 @@ module link_logic #(
             .recentre    (recentre || data_recentre),
             .read_data   (data_read[16*b +: 16]),
             .read_valid  (data_valid[b]),
-            .write_seen  (data_seen[b])
+            .write_seen  (data_seen[b]),
+            .write_moving (data_moving[b])
         );
 
         rxfifo #(.WIDTH(4)) scan_fifo (
@@ -345,7 +411,8 @@ module link_logic #(
                                    || (scan_selected && scan_engine_recentre)),
             .read_data   (scan_read[8*b +: 8]),
             .read_valid  (scan_valid[b]),
-            .write_seen  (scan_seen[b])
+            .write_seen  (scan_seen[b]),
+            .write_moving ()
         );
 
         // Offset calibration of the three slicers
@@ -418,8 +485,11 @@ module link_logic #(
             .done            (align_done[b]),
             .offset          (align_offset[4*b +: 4]),
             .aligned_word    (rx_word[16*b +: 16]),
-            .aligned_valid   (rx_valid[b])
+            .aligned_valid   (aligned_valid[b])
         );
+
+        // Received words are valid in mission mode only
+        assign rx_valid[b] = aligned_valid[b] && trained;
 
         prbs_checker #(.WIDTH(16)) word_checker (
             .clk     (clk),

@@ -20,17 +20,29 @@ module regs #(
     output logic [1:0]        tx_source,
     output logic              rx_order31,
     output logic              code_override,
-    output logic [15:0]       timeout,
     input  logic [3:0]        state,
     input  logic              trained,
     input  logic              failed,
     input  logic [3:0]        timeouts,
+    input  logic              clock_present,
+    input  logic              tx_running,
+    input  logic [1:0]        tx_window,
     input  logic [BITS-1:0]   clocks_seen,
     input  logic [BITS-1:0]   flag_even,
     input  logic [BITS-1:0]   flag_odd,
     input  logic [BITS-1:0]   flag_scan,
     input  logic [BITS-1:0]   deskew_fail,
     input  logic [BITS-1:0]   align_fail,
+
+    // Transmit schedule and retry
+    output logic              retry,
+    output logic [3:0]        retries,
+    input  logic [3:0]        retries_made,
+    output logic [9:0]        window_cal,
+    output logic [9:0]        window_deskew,
+    output logic [9:0]        window_align,
+    output logic [7:0]        guard,
+    output logic [7:0]        stop_cycles,
 
     // Codes of each bit, loaded by training or written by the host
     output logic [6*BITS-1:0] data_code,
@@ -75,13 +87,18 @@ module regs #(
 
     localparam logic [7:0] CONTROL      = 8'h00;
     localparam logic [7:0] STATUS       = 8'h01;
-    localparam logic [7:0] TIMEOUT      = 8'h02;
+    localparam logic [7:0] RETRY        = 8'h02;
     localparam logic [7:0] CLOCKS_SEEN  = 8'h03;
     localparam logic [7:0] FLAG_EVEN    = 8'h04;
     localparam logic [7:0] FLAG_ODD     = 8'h05;
     localparam logic [7:0] FLAG_SCAN    = 8'h06;
     localparam logic [7:0] DESKEW_FAIL  = 8'h07;
     localparam logic [7:0] ALIGN_FAIL   = 8'h08;
+    localparam logic [7:0] WINDOW_CAL    = 8'h0A;
+    localparam logic [7:0] WINDOW_DESKEW = 8'h0B;
+    localparam logic [7:0] WINDOW_ALIGN  = 8'h0C;
+    localparam logic [7:0] GUARD         = 8'h0D;
+    localparam logic [7:0] STOP          = 8'h0E;
     localparam logic [3:0] CODES        = 4'h1;
     localparam logic [3:0] TRIM_DATA    = 4'h2;
     localparam logic [3:0] TRIM_SCAN    = 4'h3;
@@ -117,7 +134,13 @@ module regs #(
             tx_source        <= 2'd0;
             rx_order31       <= 1'b0;
             code_override    <= 1'b0;
-            timeout          <= 16'h1000;
+            retry            <= 1'b0;
+            retries          <= 4'd3;
+            window_cal       <= 10'd64;
+            window_deskew    <= 10'd768;
+            window_align     <= 10'd32;
+            guard            <= 8'd64;
+            stop_cycles      <= 8'd128;
             scan_start       <= 1'b0;
             scan_bit         <= 4'd0;
             scan_first_code  <= 6'd0;
@@ -137,8 +160,14 @@ module regs #(
                         tx_source     <= write_data[3:2];
                         rx_order31    <= write_data[4];
                         code_override <= write_data[5];
+                        retry         <= write_data[6];
                     end
-                    TIMEOUT:      timeout  <= write_data;
+                    RETRY:         retries       <= write_data[3:0];
+                    WINDOW_CAL:    window_cal    <= write_data[9:0];
+                    WINDOW_DESKEW: window_deskew <= write_data[9:0];
+                    WINDOW_ALIGN:  window_align  <= write_data[9:0];
+                    GUARD:         guard         <= write_data[7:0];
+                    STOP:          stop_cycles   <= write_data[7:0];
                     SCAN_CONTROL: scan_bit <= write_data[3:0];
                     SCAN_PHASE: begin
                         scan_first_code <= write_data[5:0];
@@ -211,9 +240,14 @@ module regs #(
     always_comb begin
         read_value = '0;
         case (address)
-            CONTROL:      read_value = {10'd0, code_override, rx_order31, tx_source, prbs_check, 1'b0};
-            STATUS:       read_value = {4'd0, timeouts, 2'd0, failed, trained, state};
-            TIMEOUT:      read_value = timeout;
+            CONTROL:       read_value = {9'd0, retry, code_override, rx_order31, tx_source, prbs_check, 1'b0};
+            STATUS:        read_value = {tx_window, tx_running, clock_present, timeouts, 2'd0, failed, trained, state};
+            RETRY:         read_value = {4'd0, retries_made, 4'd0, retries};
+            WINDOW_CAL:    read_value = {6'd0, window_cal};
+            WINDOW_DESKEW: read_value = {6'd0, window_deskew};
+            WINDOW_ALIGN:  read_value = {6'd0, window_align};
+            GUARD:         read_value = {8'd0, guard};
+            STOP:          read_value = {8'd0, stop_cycles};
             CLOCKS_SEEN:  read_value = 16'(clocks_seen);
             FLAG_EVEN:    read_value = 16'(flag_even);
             FLAG_ODD:     read_value = 16'(flag_odd);

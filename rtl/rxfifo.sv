@@ -14,7 +14,8 @@ module rxfifo #(
     input  logic               recentre,
     output logic [2*WIDTH-1:0] read_data,
     output logic               read_valid,
-    output logic               write_seen
+    output logic               write_seen,
+    output logic               write_moving
 );
 
     localparam int POINTER = $clog2(DEPTH);
@@ -72,6 +73,9 @@ module rxfifo #(
     end
 
     assign read_next = read_pointer + 1'b1;
+
+    // The synchronised pointer moves in every cycle while write_clock runs
+    assign write_moving = sync_second != sync_first;
 
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
