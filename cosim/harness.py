@@ -14,13 +14,18 @@ BITS = tables.BITS
 # Register map, Logic datasheet section 4
 CONTROL        = 0x00
 STATUS         = 0x01
-TIMEOUT        = 0x02
+RETRY          = 0x02
 CLOCKS_SEEN    = 0x03
 FLAG_EVEN      = 0x04
 FLAG_ODD       = 0x05
 FLAG_SCAN      = 0x06
 DESKEW_FAIL    = 0x07
 ALIGN_FAIL     = 0x08
+WINDOW_CAL     = 0x0A
+WINDOW_DESKEW  = 0x0B
+WINDOW_ALIGN   = 0x0C
+GUARD          = 0x0D
+STOP           = 0x0E
 CODES          = 0x10
 TRIM_DATA      = 0x20
 TRIM_SCAN      = 0x30
@@ -39,6 +44,7 @@ START          = 1 << 0
 PRBS_CHECK     = 1 << 1
 RX_ORDER31     = 1 << 4
 CODE_OVERRIDE  = 1 << 5
+RETRY_ENABLE   = 1 << 6
 
 # Transmit sources
 CORE_WORDS     = 0
@@ -46,10 +52,15 @@ PRBS7          = 1
 PRBS31         = 2
 ALIGN_PATTERN  = 3
 
-STATES = ("IDLE", "DIVIDER_RESET", "CLOCK_DETECT", "OFFSET", "DESKEW", "ALIGN", "MISSION", "FAILED")
+STATES = ("IDLE", "DIVIDER_RESET", "CLOCK_DETECT", "OFFSET", "DESKEW", "ALIGN", "MISSION", "FAILED",
+          "STOP", "CLOCK_LOST")
 
 # STATUS time-out bits 11:8
 TIMEOUT_BITS   = {"CLOCK_DETECT": 1 << 8, "OFFSET": 1 << 9, "DESKEW": 1 << 10, "ALIGN": 1 << 11}
+
+# Shortest windows that hold every step on the benches' eyes, in units of 16
+# clk cycles, Logic datasheet section 3.9. A start writes them.
+WINDOWS        = {WINDOW_CAL: 20, WINDOW_DESKEW: 328, WINDOW_ALIGN: 18}
 
 POLL           = 1000       # ns of simulation between status reads
 RESET_FIGURE   = "reset_unknowns.json"
@@ -58,13 +69,14 @@ RESET_FIGURE   = "reset_unknowns.json"
 OUTPUTS = {"rx_divider_reset": 1, "tx_divider_reset": 1, "cal": 16, "trim_even": 96, "trim_odd": 96,
            "trim_scan": 96, "scan_threshold": 112, "data_select": 64, "scan_select": 64,
            "data_weight": 256, "scan_weight": 256, "tx_data": 8, "tx_pattern": 2, "rx_word": 256,
-           "rx_valid": 16, "trained": 1, "failed": 1, "reg_read_data": 16}
+           "rx_valid": 16, "trained": 1, "failed": 1, "reg_read_data": 16, "clock_enable": 1}
 OUTPUT_BITS = sum(OUTPUTS.values())
 
 
-def control(tx_source=CORE_WORDS, start=False, prbs_check=False, order31=False, override=False):
+def control(tx_source=CORE_WORDS, start=False, prbs_check=False, order31=False, override=False, retry=False):
     return ((START if start else 0) | (PRBS_CHECK if prbs_check else 0) | (tx_source << 2)
-            | (RX_ORDER31 if order31 else 0) | (CODE_OVERRIDE if override else 0))
+            | (RX_ORDER31 if order31 else 0) | (CODE_OVERRIDE if override else 0)
+            | (RETRY_ENABLE if retry else 0))
 
 
 def folder():
@@ -156,7 +168,10 @@ class Bench:
     # Sequencer
     # ------------------------------------------------------------------------
 
-    async def start(self, **fields):
+    async def start(self, windows=None, **fields):
+        """The benches' windows, any of them replaced by windows, then a start."""
+        for address, units in {**WINDOWS, **(windows or {})}.items():
+            await self.write(address, units)
         await self.write(CONTROL, control(start=True, **fields))
 
     async def wait_state(self, wanted, limit_us):

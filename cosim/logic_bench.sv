@@ -36,6 +36,7 @@ module logic_bench;
     logic              tx_clock;
     logic [7:0]        tx_data;
     logic [1:0]        tx_pattern;
+    logic              clock_enable;
     logic [16*BITS-1:0] rx_word;
     logic [BITS-1:0]   rx_valid;
     logic              trained;
@@ -69,6 +70,7 @@ module logic_bench;
         .tx_word          (tx_word),
         .tx_data          (tx_data),
         .tx_pattern       (tx_pattern),
+        .clock_enable     (clock_enable),
         .rx_word          (rx_word),
         .rx_valid         (rx_valid),
         .trained          (trained),

@@ -8,8 +8,7 @@ import cocotb
 
 from cosim import harness, tables
 
-TIMEOUT     = 0x400     # 16384 clk cycles a step, above a deskew that steps 31 codes out on every side
-TRAINING_US = 150       # simulation allowed for the whole training, four steps at their time-out
+TRAINING_US = 150       # simulation allowed for the whole training, every window at its length
 
 
 @cocotb.test()
@@ -21,7 +20,6 @@ async def training(dut):
     bench = harness.Bench(dut)
     await bench.load(case, run["skews"], tables.Lane.draw(run["seed"], noise=run["noise"]))
     await bench.reset()
-    await bench.write(harness.TIMEOUT, TIMEOUT)
     await bench.start()
     finished = await bench.wait_finish(TRAINING_US)
     status = await bench.read(harness.STATUS)

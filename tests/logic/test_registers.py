@@ -9,8 +9,10 @@ from cosim.harness import Bench
 
 # Writable bits of every rw register, Logic datasheet section 4. CONTROL's
 # start bit and SCAN_CONTROL's start bit are strobes and are left out.
-RW = {harness.CONTROL: 0x003E, harness.TIMEOUT: 0xFFFF, harness.SCAN_CONTROL: 0x000F,
-      harness.SCAN_PHASE: 0x3F3F, harness.SCAN_LEVEL: 0x7F7F, harness.SCAN_WINDOW: 0xFFFF}
+RW = {harness.CONTROL: 0x007E, harness.RETRY: 0x000F, harness.WINDOW_CAL: 0x03FF,
+      harness.WINDOW_DESKEW: 0x03FF, harness.WINDOW_ALIGN: 0x03FF, harness.GUARD: 0x00FF, harness.STOP: 0x00FF,
+      harness.SCAN_CONTROL: 0x000F, harness.SCAN_PHASE: 0x3F3F, harness.SCAN_LEVEL: 0x7F7F,
+      harness.SCAN_WINDOW: 0xFFFF}
 for bit in range(harness.BITS):
     RW[harness.CODES + bit] = 0x3F3F
     RW[harness.TRIM_DATA + bit] = 0x3F3F
@@ -22,7 +24,8 @@ READ_ONLY = (harness.STATUS, harness.CLOCKS_SEEN, harness.FLAG_EVEN, harness.FLA
              harness.SCAN_FRAME)
 
 # Values after reset that the datasheet states
-RESET = {harness.CONTROL: 0x0000, harness.STATUS: 0x0000, harness.TIMEOUT: 0x1000,
+RESET = {harness.CONTROL: 0x0000, harness.STATUS: 0x0000, harness.RETRY: 0x0003, harness.WINDOW_CAL: 0x0040,
+         harness.WINDOW_DESKEW: 0x0300, harness.WINDOW_ALIGN: 0x0020, harness.GUARD: 0x0040, harness.STOP: 0x0080,
          harness.CLOCKS_SEEN: 0x0000, harness.FLAG_EVEN: 0x0000, harness.FLAG_ODD: 0x0000,
          harness.FLAG_SCAN: 0x0000, harness.DESKEW_FAIL: 0x0000, harness.ALIGN_FAIL: 0x0000,
          harness.SCAN_CONTROL: 0x0000, harness.SCAN_POINT: 0x0000}

@@ -15,6 +15,8 @@ NARROW_TAU    = 130e-12     # s, an eye of 16 codes, so that deskew is short
 STUCK_BIT     = 5
 LIMIT_US      = 60
 STATE_READS   = 400         # back-to-back STATUS reads, 6 ns each
+OFFSET_WINDOW = 16          # units of 16 clk cycles, clock detect ends before its step closes, calibration after
+DESKEW_WINDOW = 128         # units of 16 clk cycles
 
 
 async def failed_on(dut, bench, step, limit_us=LIMIT_US):
@@ -42,7 +44,6 @@ async def clock_detect_timeout(dut):
     await bench.load(logic_cases.synthetic_case(), np.zeros(tables.BITS), tables.Lane.draw(logic_cases.SEED))
     await bench.reset()
     bench.lane.scan_clock_stop.value = 1 << STUCK_BIT
-    await bench.write(harness.TIMEOUT, 32)
     await bench.start()
     await failed_on(dut, bench, "CLOCK_DETECT")
     seen = await bench.read(harness.CLOCKS_SEEN)
@@ -51,12 +52,11 @@ async def clock_detect_timeout(dut):
 
 @cocotb.test()
 async def offset_timeout(dut):
-    """The shortest non-zero TIMEOUT, 16 clk cycles a step."""
+    """A calibration window whose step closes before calibration ends."""
     bench = Bench(dut)
     await bench.load(logic_cases.synthetic_case(), np.zeros(tables.BITS), tables.Lane.draw(logic_cases.SEED))
     await bench.reset()
-    await bench.write(harness.TIMEOUT, 1)
-    await bench.start()
+    await bench.start(windows={harness.WINDOW_CAL: OFFSET_WINDOW})
 
     # Calibration's length, from back-to-back STATUS reads
     entered = left = None
@@ -79,8 +79,7 @@ async def deskew_timeout(dut):
     bench = Bench(dut)
     await bench.load(closed_case(), np.zeros(tables.BITS), tables.Lane.draw(logic_cases.SEED))
     await bench.reset()
-    await bench.write(harness.TIMEOUT, 128)
-    await bench.start()
+    await bench.start(windows={harness.WINDOW_DESKEW: DESKEW_WINDOW})
     await failed_on(dut, bench, "DESKEW")
     failed = await bench.read(harness.DESKEW_FAIL)
     assert failed == 0xFFFF, f"DESKEW_FAIL 0x{failed:04x}"
@@ -96,10 +95,8 @@ async def align_timeout(dut):
     bench.lane.corrupt.value = 1
     await bench.start()
 
-    # Deskew runs at the full time-out, alignment at the shortest
     state = await bench.wait_state(("ALIGN", "MISSION", "FAILED"), LIMIT_US)
     assert state == "ALIGN", f"training reached {state} instead of ALIGN"
-    await bench.write(harness.TIMEOUT, 1)
     await failed_on(dut, bench, "ALIGN")
     failed = await bench.read(harness.ALIGN_FAIL)
     bench.lane.corrupt.value = 0

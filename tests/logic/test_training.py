@@ -19,7 +19,7 @@ from model import training
 SESSION = {}
 
 TRAINING_US     = 30            # a training takes about 10.3 us of simulation on the tt case
-ORDER           = ("IDLE", "DIVIDER_RESET", "CLOCK_DETECT", "OFFSET", "DESKEW", "ALIGN", "MISSION")
+ORDER           = ("IDLE", "STOP", "DIVIDER_RESET", "CLOCK_DETECT", "OFFSET", "DESKEW", "ALIGN", "MISSION")
 CENTRING_PS     = 12.0
 WORDS           = 64            # core words sent in mission mode
 MATCHED         = 32            # words in a row received as sent
