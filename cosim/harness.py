@@ -59,7 +59,7 @@ STATES = ("IDLE", "DIVIDER_RESET", "CLOCK_DETECT", "OFFSET", "DESKEW", "ALIGN", 
 TIMEOUT_BITS   = {"CLOCK_DETECT": 1 << 8, "OFFSET": 1 << 9, "DESKEW": 1 << 10, "ALIGN": 1 << 11}
 
 # Shortest windows that hold every step on the benches' eyes, in units of 16
-# clk cycles, Logic datasheet section 3.9. A start writes them.
+# clk cycles, Logic datasheet section 3.10. A start writes them.
 WINDOWS        = {WINDOW_CAL: 20, WINDOW_DESKEW: 328, WINDOW_ALIGN: 18}
 
 POLL           = 1000       # ns of simulation between status reads

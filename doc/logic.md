@@ -9,10 +9,19 @@ a small FIFO written on that demux's own 1 GHz clock, and the transmit words
 leave through a FIFO read on ser8's 1 GHz clock `ck1`. Every divided-clock
 domain is reset asynchronously by the divider reset that also stops its clock.
 
-The sequencer runs divider reset, clock detect, offset calibration, deskew
-and word alignment, then mission mode. Every step has a time-out. A step that
-times out sets its status bit and the sequencer stops in the state `FAILED`,
-with the calibration switches open and every code held.
+Each end sends on its own transmit schedule of fixed windows, and its
+receiver trains on what the far end sends in the same windows. A start stops
+this end's forwarded clock for a time, and then the transmitter sends PRBS7
+in the calibration and deskew windows, the alignment word in the alignment
+window and CONTROL's source after it. The sequencer runs divider reset, clock
+detect and offset calibration in the first window, deskew in the second and
+word alignment in the third, each from a guard after its window opens, then
+mission mode. A step that has not ended a guard before its window closes
+times out, sets its status bit and stops the sequencer in the state `FAILED`,
+with the calibration switches open and every code held, while the
+transmitter keeps its schedule. An end whose receive clock stops leaves any
+state and restarts its own schedule when the clock returns, so that a start
+of either end restarts both.
 
 Bit order is the same everywhere. Bit 0 of a word is the first in time, a
 16-bit word is two ser8 words (bits 7:0 first), and a demux word of four
@@ -30,6 +39,7 @@ following table.
 | `reset_n` | in | 1 | asynchronous reset of the `clk` domain, low active |
 | `rx_divider_reset` | out | 1 | `rst` of every `rxbit`, high holds the RX dividers and stops `wd` and `ws` |
 | `tx_divider_reset` | out | 1 | `rst` of `ser8`, high stops `ck1` |
+| `clock_enable` | out | 1 | `d1` of the clock lane's mux in `txclk`, low stops the forwarded clock |
 | `rx_data_clock` | in | BITS | `wd` of each bit, 1 GHz |
 | `rx_scan_clock` | in | BITS | `ws` of each bit, 1 GHz |
 | `rx_even` | in | 4 x BITS | even demux outputs `e0` to `e3` |
@@ -70,7 +80,8 @@ The modules and their functions are given in the following table.
 |---|---|
 | `link_logic` | top level, one set of per-bit modules for each of the 16 bits |
 | `regs` | register block of section 4 |
-| `seq` | training sequencer with a time-out at every step |
+| `seq` | training sequencer, each step inside its window, receive clock loss and return |
+| `txsched` | transmit schedule of windows on this end's own timer, forwarded clock stop |
 | `ofscal` | offset calibration of one slicer by successive approximation, flag at the end of range |
 | `deskew` | edge search with the scan slicer, data code at the circular midpoint of the even and odd eyes |
 | `align` | word alignment over all 16 bit offsets on the alignment word |
@@ -235,7 +246,9 @@ leaves one cycle after the recentre with `read_valid`. At every phase of the
 write clock an entry is read at least 4 ns after its write and at least 2 ns
 before its place is written again. The divider reset `write_reset` also clears
 the read side, so `read_valid` stays low from a divider reset to the next
-recentre and `write_seen` to the next move of the write pointer.
+recentre and `write_seen` to the next move of the write pointer. The
+synchronised pointer of a running write clock moves in every `clk` cycle,
+and `write_moving` is high in each cycle in which it moved.
 
 `txfifo` holds 4 words. After `tx_reset` falls, `ck1` fills a two-register
 synchroniser of the write pointer on its first two edges, places the read side
@@ -244,6 +257,110 @@ word on its fourth. `tx_data` is 0 until then. At every start phase a word is
 read at least 3 ns after its write and at least 2 ns before its place is
 written again.
 
+### 3.8 Transmit schedule
+
+`txsched` sends each end's training traffic on its own timer, whatever its
+receiver does. A start holds `clock_enable` low for STOP cycles, which stops
+the forwarded clock at the clock lane's mux while the data lanes keep
+running, and resets ser8's divider in its first 16 cycles. The windows open
+when the sequencer opens them, at the end of STOP or later (section 3.9), and
+follow each other without a gap. Their lengths are given in the following
+table. WINDOW_CAL, WINDOW_DESKEW, WINDOW_ALIGN and GUARD are taken at every
+start and at every opening of the windows, so that a host write during an
+attempt changes only the next.
+
+| window | length | transmitter sends | receive steps |
+|---|---|---|---|
+| 0 calibration | WINDOW_CAL x 16 | PRBS7 | divider reset, clock detect, FIFO recentre, offset calibration |
+| 1 deskew | WINDOW_DESKEW x 16 | PRBS7 | deskew of all bits |
+| 2 alignment | WINDOW_ALIGN x 16 | alignment word 0x0F35 | settle, data FIFO recentre, settle, word alignment |
+| 3 mission | without end | CONTROL's tx_source | mission mode |
+
+From a start to the opening of window 0 the transmitter sends PRBS7. Before
+the first start, and in every window with `code_override` set, it sends
+CONTROL's source. The first step of each window starts GUARD cycles after the
+window opens, and a step that has not ended when GUARD cycles are left in its
+window times out. Mission mode starts GUARD cycles after window 3 opens,
+when the far end sends core words too.
+
+### 3.9 Start, loss and return
+
+A start is a host write of CONTROL.start, or an automatic retry after a
+time-out while CONTROL.retry is set, at most RETRY.retries times after the
+last host start. The sequencer takes a host start in IDLE, MISSION, FAILED
+and CLOCK_LOST. A start goes to STOP, which stops this end's forwarded clock
+and resets the receive dividers in its first 16 cycles.
+
+The receive clock is judged from the receive FIFOs of the data slicers,
+whose write clocks the forwarded clock drives. While `rx_divider_reset` is
+low, from 4 cycles after it falls, the clock is lost when no bit's
+synchronised write pointer has moved for 8 cycles (LOSS), and present again
+once one has moved in 8 cycles in a row (RETURN). While the dividers are
+held, and for those 4 cycles, the clock is neither lost nor present. A lost
+clock sends every step and mission mode to CLOCK_LOST, with `rx_valid` low,
+while the transmitter keeps its schedule. In CLOCK_LOST a return opens the
+windows again from window 0, with the receive steps from divider reset, and
+this end's forwarded clock keeps running. The wait ends as a clock detect
+time-out after WINDOW_CAL x 16 - GUARD cycles. FAILED stays on a present
+clock and restarts on a return after a loss.
+
+During its own STOP an end only records whether its receive clock is
+present. At STOP's end it opens its windows if the clock is present, and
+otherwise waits in CLOCK_LOST for the return, so it opens them at the later
+of STOP's end and the return. A wait that times out with the windows not yet
+open opens them, so that the transmitter still ends in window 3.
+
+The two ends' windows therefore open within a start skew S of each other,
+counted here from the edge E on which one end's STOP ends and its
+`clock_enable` rises. That end's receive clock, from the far end, runs, so
+it opens its windows on edge E + 1. The far end's clock path takes 254 to
+492 ps from the pad and its ÷4 divider at most 1 ns more, so its first write
+clock edge falls before edge E + 1, or before E + 2 when it meets that edge.
+The Gray pointer then crosses two synchroniser registers (E + 2), the
+sequencer registers the move (E + 3), counts RETURN = 8 moves in a row
+(E + 11) and opens its windows on the next edge (E + 12). S is therefore
+11 cycles, 12 when the first write clock edge misses edge E + 1. Two ends
+whose STOPs overlap each wait for the other's return, and the one whose
+STOP ends later opens on its own STOP's end or on the return, whichever is
+later, so their skew stays within the same bound. The datasheet states S as
+16 cycles, and GUARD's reset value of 64 cycles holds it four times over.
+
+### 3.10 Shortest windows
+
+A step starts one cycle after GUARD cycles of its window and must end a
+cycle before GUARD cycles are left, so a window of W cycles holds a step of
+L cycles when W >= 2 x GUARD + L + 1. The benches write their windows at
+every start from one table, `WINDOWS` in `cosim/harness.py`, and the
+registers' reset values hold the longest steps of today's engines.
+
+The steps' lengths were counted on the RTL in Icarus around the model by
+`python3 benches/step_cycles.py` on commit 09a973c, with the reset windows,
+on the logic bench's training case at tt and on the model bench's 16 grid
+skews and the lane bench's 16 bits without skew at tt and ff. The repository
+holds no model case of ss, whose eyes were not counted. The worst length of
+each step and the windows are given in the following table.
+
+| window | step | worst length | bench of the worst | shortest window | benches' window |
+|---|---|---|---|---|---|
+| calibration | divider reset to the trims' load | 181 cycles | all five alike | 310 cycles | 20 units, 320 cycles |
+| deskew | engines' start to the codes' load | 4,877 cycles | model, ff | 5,006 cycles | 328 units, 5,248 cycles |
+| alignment | first settle to the offsets' load | 139 cycles | all five alike | 268 cycles | 18 units, 288 cycles |
+
+The deskew window keeps 242 cycles beyond the shortest, about four codes of
+the edge walk, because the same eye's deskew length moved by 54 cycles
+between two runs whose noise fell on other decisions, and the ss eyes were
+not counted. The deskew engines of a later change set this window again
+from their own count. With these windows every one of the five trainings
+reached mission mode (`python3 benches/step_cycles.py --windows benches` on
+09a973c).
+
+A training from the start to mission mode takes STOP + 1 + 16 x (WINDOW_CAL
++ WINDOW_DESKEW + WINDOW_ALIGN) + GUARD + 1 cycles whatever the eyes, 6,051
+cycles (12.1 us) at the benches' windows. On the logic bench's training case
+the sequencer of commit 9ef1757, whose steps followed each other without
+windows, took 5,001 cycles (10.0 us) from leaving IDLE to MISSION, counted by
+the same script.
+
 ## 4 Registers
 
 The registers are 16 bits wide and listed in the following table. Fields not
@@ -251,15 +368,20 @@ named read 0.
 
 | address | name | access | fields |
 |---|---|---|---|
-| 0x00 | CONTROL | rw | 0 start (writes 1 start training, reads 0), 1 prbs_check enable, 3:2 tx_source, 4 rx_order31, 5 code_override |
-| 0x01 | STATUS | ro | 3:0 state, 4 trained, 5 failed, 11:8 time-out of clock detect, offset calibration, deskew, alignment |
-| 0x02 | TIMEOUT | rw | time-out of every step in units of 16 `clk` cycles, reset 0x1000 |
+| 0x00 | CONTROL | rw | 0 start (writes 1 start training, reads 0), 1 prbs_check enable, 3:2 tx_source, 4 rx_order31, 5 code_override, 6 retry |
+| 0x01 | STATUS | ro | 3:0 state, 4 trained, 5 failed, 11:8 time-out of clock detect, offset calibration, deskew, alignment, 12 receive clock present, 13 windows open, 15:14 transmit window |
+| 0x02 | RETRY | rw | 3:0 retries after time-outs, reset 3, 11:8 retries made since the last host start (ro) |
 | 0x03 | CLOCKS_SEEN | ro | bit b set when `wd` and `ws` of bit b were seen running |
 | 0x04 | FLAG_EVEN | ro | even slicer of bit b beyond trim range |
 | 0x05 | FLAG_ODD | ro | odd slicer beyond trim range |
 | 0x06 | FLAG_SCAN | ro | scan slicer beyond trim range |
 | 0x07 | DESKEW_FAIL | ro | bit b found no lock or no edge, or did not finish |
 | 0x08 | ALIGN_FAIL | ro | bit b found no offset |
+| 0x0A | WINDOW_CAL | rw | 9:0 calibration window in units of 16 `clk` cycles, reset 64 |
+| 0x0B | WINDOW_DESKEW | rw | 9:0 deskew window in units of 16 `clk` cycles, reset 768 |
+| 0x0C | WINDOW_ALIGN | rw | 9:0 alignment window in units of 16 `clk` cycles, reset 32 |
+| 0x0D | GUARD | rw | 7:0 guard at both ends of a window in `clk` cycles, reset 64 |
+| 0x0E | STOP | rw | 7:0 forwarded clock stop at a start in `clk` cycles, reset 128 |
 | 0x10 + b | CODES | rw | 5:0 data code, 13:8 scan code of bit b, reset 0x0000 |
 | 0x20 + b | TRIM_DATA | rw | 5:0 even trim, 13:8 odd trim of bit b, reset 0x2020 |
 | 0x30 + b | TRIM_SCAN | rw | 5:0 scan trim, 14:8 scan threshold of bit b, reset 0x4020 |
@@ -285,30 +407,41 @@ The sequencer states read in STATUS are given in the following table.
 | 5 | ALIGN |
 | 6 | MISSION |
 | 7 | FAILED |
+| 8 | STOP |
+| 9 | CLOCK_LOST |
 
-The sequencer leaves IDLE, MISSION and FAILED on a start and ignores a start
-in the other states. `rx_divider_reset` and `tx_divider_reset` are high while
-`reset_n` is low and for 16 `clk` cycles in DIVIDER_RESET. CLOCK_DETECT waits
-until the write clocks of all 32 receive FIFOs were seen, recentres every FIFO
-and waits for every `read_valid`. OFFSET raises `cal` on all bits and runs the
-48 calibrations. DESKEW selects PRBS7 and runs the 16 deskew engines. ALIGN
-applies the codes from deskew and selects the alignment word. It waits 64
-cycles, recentres every data FIFO, waits 64 cycles more and starts `align` on
-all bits. The data FIFOs are recentred there because a jump of the data code
-can slip the data divider by a clock cycle.
+A training goes from IDLE through STOP, DIVIDER_RESET, CLOCK_DETECT, OFFSET,
+DESKEW and ALIGN to MISSION. `rx_divider_reset` is high from reset to the
+first start, in the first 16 cycles of STOP and for 16 cycles in
+DIVIDER_RESET, which starts GUARD cycles after window 0 opens.
+`tx_divider_reset` is high from reset to the first start and in the first 16
+cycles of STOP. CLOCK_DETECT waits until the write clocks of all 32 receive
+FIFOs were seen, recentres every FIFO and waits for every `read_valid`.
+OFFSET follows at once, raises `cal` on all bits and runs the 48
+calibrations. DESKEW starts the 16 deskew engines GUARD cycles after window 1
+opens. ALIGN applies the codes from deskew at once, and from GUARD cycles
+after window 2 opens it waits 64 cycles, recentres every data FIFO, waits 64
+cycles more and starts `align` on all bits. The data FIFOs are recentred
+there because a jump of the data code can slip the data divider by a clock
+cycle. A step that ends early waits in the state of the next, and the
+sequencer goes to MISSION GUARD cycles after window 3 opens. `rx_valid` is
+high in MISSION only.
 
-Every step from CLOCK_DETECT on counts its cycles from its first, and after
-TIMEOUT x 16 cycles it sets its bit of STATUS and goes to FAILED. The
-registers take the engines' codes in the last cycle of OFFSET, DESKEW and
-ALIGN, on a time-out too, so that FAILED holds every code with `cal` low. A
-bit whose deskew failed holds DESKEW until its time-out, which sets its
-DESKEW_FAIL bit, and a bit not aligned at the time-out sets its ALIGN_FAIL bit.
-A flagged slicer does not stop training. A start clears the time-out bits, DESKEW_FAIL and
-ALIGN_FAIL.
+A step times out when GUARD cycles are left in its window or its window has
+closed. It then sets its bit of STATUS and goes to FAILED, or to STOP for a
+retry. The registers take the engines' codes in the last cycle of OFFSET,
+DESKEW and ALIGN, on a time-out too once the engines have started, so that
+FAILED holds every code with `cal` low. A bit whose deskew failed holds
+DESKEW until its time-out, which sets its DESKEW_FAIL bit, and a bit not
+aligned at the time-out sets its ALIGN_FAIL bit. A flagged slicer does not
+stop training. A start and every opening of the windows clear the time-out
+bits, DESKEW_FAIL and ALIGN_FAIL.
 
 The transmit sources of `tx_source` and `tx_pattern` are given in the
-following table. The sequencer selects the PRBS7 during deskew and the
-alignment word during alignment, and CONTROL's field in every other state.
+following table. The transmit schedule selects PRBS7 from a start to the
+alignment window and the alignment word in it (section 3.8), and CONTROL's
+field before the first start, in the mission window and with
+`code_override` set.
 
 | value | source |
 |---|---|
@@ -321,7 +454,7 @@ Outside the training steps CODES, TRIM_DATA and TRIM_SCAN drive the slice,
 and a host write takes effect at once. Training loads them with its results,
 so they read the codes in use. With `code_override` set, ALIGN drives the word
 alignment as well, no training step drives the slice, and a start skips offset
-calibration, deskew and alignment. Every slice control leaves the logic from a
+calibration, deskew and alignment and goes to MISSION after clock detect. Every slice control leaves the logic from a
 register, so that no combinational glitch reaches a DAC or an interpolator.
 
 ## 5 Logic bench
