@@ -10,7 +10,7 @@ CROSSED  := benches/blocks/crossed.toml
 CROSSING ?= c1,c2,c3,c4
 PYTHON   ?= python3
 
-.PHONY: check test signoff lane lane-transient model logic model-case block block-profile crossed plots eye duty-held scan-span drift pda scan wireload2x datasheet
+.PHONY: check test signoff lane lane-transient model logic cells model-case block block-profile crossed plots eye duty-held scan-span drift pda scan wireload2x datasheet
 
 # ============================================================================
 # Continuous integration
@@ -47,6 +47,10 @@ model:
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# Cells, flip-flops and area of the logic on the asap7 SS RVT cells
+cells:
+	$(PYTHON) benches/cells.py
 
 # The committed case of a corner, tt for the logic bench, from the model bench's run folder
 model-case:

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 # The simulator's Python path is this process's, so the cases' folder goes in too.
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
+import cells                           # noqa: E402
 from cosim import harness, run         # noqa: E402
 from spice import cpu_minutes          # noqa: E402
 
@@ -45,7 +46,9 @@ GROUPS = {
     "reset":    ("test_reset", "test_registers"),
     "others":   ("test_offsets", "test_transmit"),
 }
-PROCESSES = min(len(GROUPS), os.cpu_count() or 1)
+# MAULINK_JOBS caps the processes side by side, the synthesis of the cell
+# count among them.
+PROCESSES = min(len(GROUPS), int(os.environ.get("MAULINK_JOBS", 0)) or os.cpu_count() or 1)
 
 
 def run_group(runner, folder, name):
@@ -71,11 +74,18 @@ def main():
         print(f"logic bench: the design does not build: {error}", file=sys.stderr)
         return 1
 
+    # The cell count takes the first process that a group leaves
     outcomes = {}
     with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
         futures = {name: pool.submit(run_group, runners[name], folder, name) for name in GROUPS}
+        counted = pool.submit(cells.synthesise, folder / "cells")
         for name, future in futures.items():
             outcomes.update(future.result())
+        try:
+            size = counted.result()
+        except (cells.CellsError, OSError) as error:
+            print(f"logic bench: the cell count failed: {error}", file=sys.stderr)
+            size = None
     if not outcomes:
         print("logic bench: no simulation ran", file=sys.stderr)
         return 1
@@ -91,7 +101,14 @@ def main():
     print(f"failures = {len(EXPECTED) - len(passed)}")
     print(f"passed = {len(passed)}")
     print(f"reset_unknowns = {unknowns}")
+    if size is not None:
+        print(f"cells = {size['cells']}")
+        print(f"flops = {size['flops']}")
+        print(f"area_um2 = {size['area_um2']:.0f}")
     print(f"cpu_minutes = {cpu_minutes():.3g}")
+    if size is None or size["latches"]:
+        print("logic bench: no cell count, or latches among the cells", file=sys.stderr)
+        return 1
     return 0
 
 

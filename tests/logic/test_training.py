@@ -19,6 +19,7 @@ from model import training
 SESSION = {}
 
 TRAINING_US     = 30            # a training takes about 10.3 us of simulation on the tt case
+CLK_NS          = 2             # clk period
 ORDER           = ("IDLE", "DIVIDER_RESET", "CLOCK_DETECT", "OFFSET", "DESKEW", "ALIGN", "MISSION")
 CENTRING_PS     = 12.0
 WORDS           = 64            # core words sent in mission mode
@@ -61,16 +62,19 @@ async def sequence_order(dut):
 
     seen = [await bench.state()]
     await bench.start()
+    started = get_sim_time("ns")
     for _ in range(int(TRAINING_US * 1000 / 6)):
         state = await bench.state()
         if state != seen[-1]:
             seen.append(state)
         if state in ("MISSION", "FAILED"):
             break
+    cycles = (get_sim_time("ns") - started) / CLK_NS
     SESSION["state"] = seen[-1]
     status = await bench.read(harness.STATUS)
     SESSION["bits"] = await bench.bit_results()
-    dut._log.info(f"states {' '.join(seen)}, STATUS 0x{status:04x}")
+    dut._log.info(f"states {' '.join(seen)}, STATUS 0x{status:04x}, "
+                  f"training {cycles:.0f} clk cycles from the start's write to the STATUS read of {seen[-1]}")
 
     assert tuple(seen) == ORDER, f"states {seen}"
     assert status & 0x0F30 == 0x0010, f"STATUS 0x{status:04x}: not trained, or a time-out bit set"
