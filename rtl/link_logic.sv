@@ -83,12 +83,10 @@ module link_logic #(
     logic [8*BITS-1:0]  scan_read;
     logic [BITS-1:0]    scan_valid;
     logic [BITS-1:0]    scan_seen;
-    logic [6*BITS-1:0]  even_code;
-    logic [6*BITS-1:0]  odd_code;
-    logic [6*BITS-1:0]  scan_trim_code;
-    logic [BITS-1:0]    even_done;
-    logic [BITS-1:0]    odd_done;
-    logic [BITS-1:0]    scan_trim_done;
+    logic [1:0]         trim_slicer;
+    logic [BITS-1:0]    trim_load;
+    logic [6*BITS-1:0]  trim_code;
+    logic               calibrated;
     logic [BITS-1:0]    flag_even;
     logic [BITS-1:0]    flag_odd;
     logic [BITS-1:0]    flag_scan;
@@ -178,10 +176,10 @@ module link_logic #(
         .trim_scan         (register_trim_scan),
         .scan_threshold    (register_threshold),
         .align_offset      (register_offset),
-        .load_trims        ({BITS{load_trims}}),
-        .trained_trim_even (even_code),
-        .trained_trim_odd  (odd_code),
-        .trained_trim_scan (scan_trim_code),
+        .trim_hold         (calibrating),
+        .load_trims        (trim_load),
+        .trim_slicer       (trim_slicer),
+        .trained_trim      (trim_code),
         .load_data_code    ({BITS{load_codes}} & deskew_done & ~deskew_failed),
         .trained_data_code (deskew_data_code),
         .load_scan_code    ({BITS{load_codes}}),
@@ -297,14 +295,44 @@ module link_logic #(
     assign prbs_restart = (prbs_check && !prbs_check_before) || rx_order31 != rx_order31_before;
 
     // ========================================================================
+    // Offset calibration, shared by the bits
+    // ========================================================================
+
+    // The trial codes go straight into the trim registers, which drive the DACs.
+    ofscal #(.BITS(BITS)) offset_calibration (
+        .clk        (clk),
+        .reset_n    (reset_n),
+        .start      (offset_start),
+        .enable     (calibrating),
+        .data_words (data_read),
+        .data_valid (data_valid),
+        .scan_words (scan_read),
+        .scan_valid (scan_valid),
+        .trim_even  (register_trim_even),
+        .trim_odd   (register_trim_odd),
+        .trim_scan  (register_trim_scan),
+        .slicer     (trim_slicer),
+        .load       (trim_load),
+        .code       (trim_code),
+        .done       (calibrated),
+        .flag_even  (flag_even),
+        .flag_odd   (flag_odd),
+        .flag_scan  (flag_scan)
+    );
+
+    assign offset_done = {BITS{calibrated}};
+
+    assign trim_even = register_trim_even;
+    assign trim_odd  = register_trim_odd;
+    assign trim_scan = register_trim_scan;
+
+    // ========================================================================
     // Each bit
     // ========================================================================
 
     for (genvar b = 0; b < BITS; b++) begin : bits
         logic [3:0]  even;
         logic [3:0]  odd;
-        logic [7:0]  even_decisions;
-        logic [7:0]  odd_decisions;
         logic        scan_selected;
         logic [5:0]  data_code;
         logic [5:0]  scan_code;
@@ -313,9 +341,6 @@ module link_logic #(
         logic [3:0]  scan_select_next;
         logic [15:0] data_weight_next;
         logic [15:0] scan_weight_next;
-        logic        even_flagged;
-        logic        odd_flagged;
-        logic        scan_flagged;
         logic        checker_seeded;
         logic        checker_locked;
 
@@ -347,50 +372,6 @@ module link_logic #(
             .read_valid  (scan_valid[b]),
             .write_seen  (scan_seen[b])
         );
-
-        // Offset calibration of the three slicers
-        for (genvar i = 0; i < 8; i++) begin : decisions
-            assign even_decisions[i] = data_read[16*b + 2*i];
-            assign odd_decisions[i]  = data_read[16*b + 2*i + 1];
-        end
-
-        ofscal even_calibration (
-            .clk       (clk),
-            .reset_n   (reset_n),
-            .start     (offset_start),
-            .decisions (even_decisions),
-            .valid     (data_valid[b]),
-            .code      (even_code[6*b +: 6]),
-            .done      (even_done[b]),
-            .flagged   (even_flagged)
-        );
-
-        ofscal odd_calibration (
-            .clk       (clk),
-            .reset_n   (reset_n),
-            .start     (offset_start),
-            .decisions (odd_decisions),
-            .valid     (data_valid[b]),
-            .code      (odd_code[6*b +: 6]),
-            .done      (odd_done[b]),
-            .flagged   (odd_flagged)
-        );
-
-        ofscal scan_calibration (
-            .clk       (clk),
-            .reset_n   (reset_n),
-            .start     (offset_start),
-            .decisions (scan_read[8*b +: 8]),
-            .valid     (scan_valid[b]),
-            .code      (scan_trim_code[6*b +: 6]),
-            .done      (scan_trim_done[b]),
-            .flagged   (scan_flagged)
-        );
-
-        assign flag_even[b]   = even_done[b] && even_flagged;
-        assign flag_odd[b]    = odd_done[b] && odd_flagged;
-        assign flag_scan[b]   = scan_trim_done[b] && scan_flagged;
-        assign offset_done[b] = even_done[b] && odd_done[b] && scan_trim_done[b];
 
         // Deskew
         deskew scan_deskew (
@@ -464,9 +445,6 @@ module link_logic #(
         always_ff @(posedge clk or negedge reset_n) begin
             if (!reset_n) begin
                 cal[b]                   <= 1'b0;
-                trim_even[6*b +: 6]      <= 6'd32;
-                trim_odd[6*b +: 6]       <= 6'd32;
-                trim_scan[6*b +: 6]      <= 6'd32;
                 scan_threshold[7*b +: 7] <= MID_EYE;
                 data_select[4*b +: 4]    <= 4'b0101;
                 scan_select[4*b +: 4]    <= 4'b0101;
@@ -474,9 +452,6 @@ module link_logic #(
                 scan_weight[16*b +: 16]  <= 16'hFFFF;
             end else begin
                 cal[b]                   <= sequencer_cal && !code_override;
-                trim_even[6*b +: 6]      <= calibrating ? even_code[6*b +: 6]      : register_trim_even[6*b +: 6];
-                trim_odd[6*b +: 6]       <= calibrating ? odd_code[6*b +: 6]       : register_trim_odd[6*b +: 6];
-                trim_scan[6*b +: 6]      <= calibrating ? scan_trim_code[6*b +: 6] : register_trim_scan[6*b +: 6];
                 scan_threshold[7*b +: 7] <= threshold;
                 data_select[4*b +: 4]    <= data_select_next;
                 scan_select[4*b +: 4]    <= scan_select_next;

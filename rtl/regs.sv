@@ -40,10 +40,10 @@ module regs #(
     output logic [6*BITS-1:0] trim_scan,
     output logic [7*BITS-1:0] scan_threshold,
     output logic [4*BITS-1:0] align_offset,
+    input  logic              trim_hold,
     input  logic [BITS-1:0]   load_trims,
-    input  logic [6*BITS-1:0] trained_trim_even,
-    input  logic [6*BITS-1:0] trained_trim_odd,
-    input  logic [6*BITS-1:0] trained_trim_scan,
+    input  logic [1:0]        trim_slicer,
+    input  logic [6*BITS-1:0] trained_trim,
     input  logic [BITS-1:0]   load_data_code,
     input  logic [6*BITS-1:0] trained_data_code,
     input  logic [BITS-1:0]   load_scan_code,
@@ -158,7 +158,9 @@ module regs #(
     // Codes of each bit
     // ========================================================================
 
-    // A training load in the same cycle as a host write wins.
+    // A training load in the same cycle as a host write wins. The trim
+    // registers drive the trim DACs, and offset calibration writes its trial
+    // codes into them, so host writes of a trim wait for its end.
     for (genvar b = 0; b < BITS; b++) begin : codes
         always_ff @(posedge clk or negedge reset_n) begin
             if (!reset_n) begin
@@ -178,22 +180,25 @@ module regs #(
                             data_code[6*b +: 6] <= write_data[5:0];
                             scan_code[6*b +: 6] <= write_data[13:8];
                         end
-                        TRIM_DATA: begin
-                            trim_even[6*b +: 6] <= write_data[5:0];
-                            trim_odd[6*b +: 6]  <= write_data[13:8];
-                        end
+                        TRIM_DATA:
+                            if (!trim_hold) begin
+                                trim_even[6*b +: 6] <= write_data[5:0];
+                                trim_odd[6*b +: 6]  <= write_data[13:8];
+                            end
                         TRIM_SCAN: begin
-                            trim_scan[6*b +: 6]      <= write_data[5:0];
+                            if (!trim_hold)
+                                trim_scan[6*b +: 6] <= write_data[5:0];
                             scan_threshold[7*b +: 7] <= write_data[14:8];
                         end
                         ALIGN:   align_offset[4*b +: 4] <= write_data[3:0];
                         default: ;
                     endcase
-                if (load_trims[b]) begin
-                    trim_even[6*b +: 6] <= trained_trim_even[6*b +: 6];
-                    trim_odd[6*b +: 6]  <= trained_trim_odd[6*b +: 6];
-                    trim_scan[6*b +: 6] <= trained_trim_scan[6*b +: 6];
-                end
+                if (load_trims[b])
+                    case (trim_slicer)
+                        2'd0:    trim_even[6*b +: 6] <= trained_trim[6*b +: 6];
+                        2'd1:    trim_odd[6*b +: 6]  <= trained_trim[6*b +: 6];
+                        default: trim_scan[6*b +: 6] <= trained_trim[6*b +: 6];
+                    endcase
                 if (load_data_code[b])
                     data_code[6*b +: 6] <= trained_data_code[6*b +: 6];
                 if (load_scan_code[b])

@@ -1,17 +1,22 @@
 # ----------------------------------------------------------------------------
-# test_ofscal.py   offset calibration engine against the search rule
+# test_ofscal.py   offset calibration of every slicer against the search rule
 # ----------------------------------------------------------------------------
 
 import math
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge
+from cocotb.triggers import FallingEdge, ReadOnly
 
 from measure.slicer import successive_approximation
 
 COUNT      = 64         # decisions counted at each trial code, the engine's parameter
-MOST_TICKS = 2000       # clk cycles a calibration may take
+SLICERS    = ("even", "odd", "scan")
+TRIAL      = 26         # clk cycles of one trial: settle, count and decide
+SLICE_TICKS = 3 * (6 * TRIAL + 1)    # three slicers, each with its preset cycle
+MOST_TICKS = SLICE_TICKS + 20
+SEED       = 7
 
 
 def slicer(offset, volts_per_code, noise):
@@ -35,71 +40,116 @@ def step_at(edge, ones_at_edge):
 
 
 # ============================================================================
-# Slicer decisions
+# Slicers and trim registers
 # ============================================================================
 
-class Decisions:
-    """Eight decisions a cycle, any COUNT in a row holding the ones of the engine's code."""
+class Slice:
+    """Trim registers written by the engine's loads, and each slicer's decisions at its own code.
+
+    A load seen before a rising edge lands in the register at that edge, as
+    the register block's trim register takes it.
+    """
 
     def __init__(self, dut, ones_at):
-        self.dut, self.ones_at, self.sent = dut, ones_at, 0
-        self.trials, self.armed = [], False
+        self.dut, self.ones_at = dut, ones_at
+        self.bits = len(ones_at)
+        self.codes = [[32] * 3 for _ in range(self.bits)]
+        self.trials = [[[] for _ in range(3)] for _ in range(self.bits)]
+        self.sent = 0
 
-    async def drive(self):
-        while True:
-            await FallingEdge(self.dut.clk)
-            code = int(self.dut.code.value)
-            if self.armed and (not self.trials or self.trials[-1] != code):
-                self.trials.append(code)
-            ones = self.ones_at(code)
-            high = {position * COUNT // ones for position in range(ones)} if ones else set()
-            word = 0
+    def word(self, bit, index):
+        ones = self.ones_at[bit][index](self.codes[bit][index])
+        high = {position * COUNT // ones for position in range(ones)} if ones else set()
+        return [int(((self.sent + i) % COUNT) in high) for i in range(8)]
+
+    def drive(self):
+        data = scan = 0
+        for bit in range(self.bits):
+            even, odd, scanned = (self.word(bit, index) for index in range(3))
             for i in range(8):
-                word |= (((self.sent + i) % COUNT) in high) << i
-            self.dut.decisions.value = word
-            self.dut.valid.value = 1
-            self.sent += 8
+                data |= (even[i] << (16 * bit + 2 * i)) | (odd[i] << (16 * bit + 2 * i + 1))
+                scan |= scanned[i] << (8 * bit + i)
+        self.dut.data_words.value = data
+        self.dut.scan_words.value = scan
+        for index, name in enumerate(("trim_even", "trim_odd", "trim_scan")):
+            getattr(self.dut, name).value = sum(self.codes[bit][index] << (6 * bit) for bit in range(self.bits))
+        self.sent += 8
+
+    def loads(self):
+        load = int(self.dut.load.value)
+        if not load:
+            return []
+        index, code = int(self.dut.slicer.value), int(self.dut.code.value)
+        assert index < 3, f"slicer {index} does not exist"
+        return [(bit, index, (code >> (6 * bit)) & 0x3F) for bit in range(self.bits) if (load >> bit) & 1]
+
+    def store(self, written):
+        for bit, index, code in written:
+            self.codes[bit][index] = code
+            self.trials[bit][index].append(code)
 
 
 async def reset(dut):
-    dut.start.value = 0
-    dut.decisions.value = 0
-    dut.valid.value = 0
+    bits = int(dut.BITS.value)
+    for name in ("start", "data_words", "scan_words"):
+        getattr(dut, name).value = 0
+    # The register block's trim registers come out of reset at 32
+    for name in ("trim_even", "trim_odd", "trim_scan"):
+        getattr(dut, name).value = sum(32 << (6 * bit) for bit in range(bits))
+    dut.enable.value = 1
+    dut.data_valid.value = dut.scan_valid.value = (1 << bits) - 1
     dut.reset_n.value = 0
     cocotb.start_soon(Clock(dut.clk, 2, "ns").start())
     for _ in range(3):
-        await RisingEdge(dut.clk)
+        await FallingEdge(dut.clk)
     dut.reset_n.value = 1
-    await RisingEdge(dut.clk)
-
-
-async def calibrate(dut, ones_at):
-    """Code, flag and trial codes of one calibration."""
-    decisions = Decisions(dut, ones_at)
-    driver = cocotb.start_soon(decisions.drive())
     await FallingEdge(dut.clk)
+
+
+async def calibrate(dut, ones_at, stop_after=None):
+    """Codes, flags and trial codes of one calibration of every bit's three slicers."""
+    bits = int(dut.BITS.value)
+    ones_at = ones_at + [ones_at[-1]] * (bits - len(ones_at))
+    state = Slice(dut, ones_at)
+    state.drive()
     dut.start.value = 1
     await FallingEdge(dut.clk)
     dut.start.value = 0
-    # Trial codes from here, the code stays at 32 for a settle time
-    decisions.armed = True
-    for _ in range(MOST_TICKS):
-        await RisingEdge(dut.clk)
+    ticks = 0
+    for ticks in range(MOST_TICKS):
+        state.drive()
+        await ReadOnly()
         if int(dut.done.value):
             break
-    driver.cancel()
+        written = state.loads()
+        await FallingEdge(dut.clk)
+        state.store(written)
+        if stop_after is not None and ticks + 1 == stop_after:
+            return state, ticks + 1
     assert int(dut.done.value), "calibration did not finish"
-    return int(dut.code.value), int(dut.flagged.value), decisions.trials
+    await FallingEdge(dut.clk)
+    flags = [[(int(getattr(dut, f"flag_{name}").value) >> bit) & 1 for name in SLICERS] for bit in range(bits)]
+    return state, flags, ticks
 
 
 async def agrees(dut, ones_at, label):
-    """The engine's code and flag equal the search rule's for the same shares."""
-    code, flagged, trials = await calibrate(dut, ones_at)
-    expected, expected_flag = successive_approximation(6, lambda trial: ones_at(trial) / COUNT)
-    assert (code, flagged) == (expected, int(expected_flag)), \
-        f"{label}: code {code} flag {flagged}, rule {expected} flag {expected_flag}"
-    assert trials[0] == 32 and len(trials) <= 6 + 1, f"{label}: trial codes {trials}"
-    return code
+    """Every slicer's code and flag equal the search rule's for the same shares."""
+    state, flags, ticks = await calibrate(dut, ones_at)
+    assert ticks <= SLICE_TICKS + 2, f"{label}: {ticks} cycles"
+    codes = []
+    for bit, rules in enumerate(state.ones_at):
+        row = []
+        for index, rule in enumerate(rules):
+            expected, expected_flag = successive_approximation(6, lambda trial: rule(trial) / COUNT)
+            found = state.codes[bit][index]
+            assert (found, flags[bit][index]) == (expected, int(expected_flag)), \
+                f"{label}: bit {bit} {SLICERS[index]} code {found} flag {flags[bit][index]}, " \
+                f"rule {expected} flag {expected_flag}"
+            trials = state.trials[bit][index]
+            assert trials[0] == 32 and len(trials) == 7, f"{label}: bit {bit} {SLICERS[index]} trials {trials}"
+            row.append(found)
+        codes.append(row)
+    return codes, ticks
 
 
 # ============================================================================
@@ -109,43 +159,65 @@ async def agrees(dut, ones_at, label):
 @cocotb.test()
 async def outputs_known_after_reset(dut):
     await reset(dut)
-    for name in ("code", "done", "flagged"):
+    for name in ("slicer", "load", "code", "done", "flag_even", "flag_odd", "flag_scan"):
         assert getattr(dut, name).value.is_resolvable, f"{name} unknown after reset"
-    assert int(dut.code.value) == 32 and int(dut.done.value) == 0
+    assert int(dut.load.value) == 0 and int(dut.done.value) == 0
 
 
 @cocotb.test()
 async def offsets_of_either_sign(dut):
     await reset(dut)
-    codes = {}
-    for offset in (0.040, -0.040, 0.0123, -0.0371, 0.0):
-        codes[offset] = await agrees(dut, slicer(offset, 2e-3, 0.0), f"offset {offset}")
-    # A positive offset needs a lower threshold code
-    assert codes[0.040] == 11 and codes[-0.040] == 51
-    assert codes[0.040] < codes[0.0] < codes[-0.040]
+    generator = np.random.default_rng(SEED)
+    drawn = generator.uniform(-0.05, 0.05, (int(dut.BITS.value), 3))
+    drawn[0] = (0.040, -0.040, 0.0)
+    rules = [[slicer(offset, 2e-3, 0.0) for offset in row] for row in drawn]
+    codes, ticks = await agrees(dut, rules, "drawn offsets")
+    # A positive offset needs a lower threshold code, and the slicers run one after the other
+    assert codes[0][:2] == [11, 51] and 11 < codes[0][2] < 51, f"bit 0 codes {codes[0]}"
+    assert SLICE_TICKS - 2 <= ticks, f"three slicers in {ticks} cycles"
 
 
 @cocotb.test()
 async def noisy_slicer(dut):
     await reset(dut)
-    for offset in (0.0105, -0.0231, 0.0302):
-        await agrees(dut, slicer(offset, 2e-3, 2e-3), f"noisy offset {offset}")
+    offsets = (0.0105, -0.0231, 0.0302)
+    rules = [[slicer(offsets[(bit + index) % 3], 2e-3, 2e-3) for index in range(3)]
+             for bit in range(int(dut.BITS.value))]
+    await agrees(dut, rules, "noisy offsets")
 
 
 @cocotb.test()
 async def half_ones_keeps_the_bit(dut):
     await reset(dut)
-    assert await agrees(dut, step_at(40, COUNT // 2), "half at 40") == 40
-    assert await agrees(dut, step_at(40, COUNT // 2 - 1), "just under half at 40") == 39
-    assert await agrees(dut, step_at(17, COUNT // 2), "half at 17") == 17
+    rules = [[step_at(40, COUNT // 2), step_at(40, COUNT // 2 - 1), step_at(17, COUNT // 2)],
+             [step_at(17, COUNT // 2), step_at(40, COUNT // 2), step_at(40, COUNT // 2 - 1)]]
+    codes, _ = await agrees(dut, rules, "half ones")
+    assert codes[0] == [40, 39, 17] and codes[1] == [17, 40, 39]
 
 
 @cocotb.test()
 async def beyond_range_is_flagged(dut):
     await reset(dut)
-    code, flagged, _ = await calibrate(dut, slicer(0.100, 2e-3, 0.0))
-    assert (code, flagged) == (0, 1)
-    code, flagged, _ = await calibrate(dut, slicer(-0.100, 2e-3, 0.0))
-    assert (code, flagged) == (63, 1)
-    code, flagged, _ = await calibrate(dut, slicer(0.002, 2e-3, 0.0))
-    assert flagged == 0
+    rules = [[slicer(0.100, 2e-3, 0.0), slicer(0.002, 2e-3, 0.0), slicer(-0.100, 2e-3, 0.0)],
+             [slicer(0.002, 2e-3, 0.0), slicer(-0.100, 2e-3, 0.0), slicer(0.100, 2e-3, 0.0)],
+             [slicer(0.002, 2e-3, 0.0)] * 3]
+    state, flags, _ = await calibrate(dut, rules)
+    assert (state.codes[0][0], state.codes[0][2], flags[0]) == (0, 63, [1, 0, 1]), \
+        f"bit 0 codes {state.codes[0]} flags {flags[0]}"
+    assert (state.codes[1][1], state.codes[1][2], flags[1]) == (63, 0, [0, 1, 1]), \
+        f"bit 1 codes {state.codes[1]} flags {flags[1]}"
+    assert flags[2] == [0, 0, 0]
+
+
+@cocotb.test()
+async def disable_stops_the_writes(dut):
+    await reset(dut)
+    rules = [[slicer(0.02, 2e-3, 0.0)] * 3]
+    state, _ = await calibrate(dut, rules, stop_after=40)
+    dut.enable.value = 0
+    for _ in range(3 * 6 * TRIAL):
+        await ReadOnly()
+        assert int(dut.load.value) == 0, "a trim load while the calibration step is off"
+        await FallingEdge(dut.clk)
+    assert not int(dut.done.value)
+    dut.enable.value = 1
