@@ -97,7 +97,8 @@ module link_logic #(
     logic [BITS-1:0]    deskew_done;
     logic [BITS-1:0]    deskew_failed;
     logic [BITS-1:0]    align_done;
-    logic [4*BITS-1:0]  align_offset;
+    logic [BITS-1:0]    align_load;
+    logic [3:0]         align_offset;
     logic [16*BITS-1:0] prbs_errors;
     logic [BITS-1:0]    prbs_clear;
 
@@ -184,8 +185,8 @@ module link_logic #(
         .trained_data_code (deskew_data_code),
         .load_scan_code    ({BITS{load_codes}}),
         .trained_scan_code (deskew_scan_code),
-        .load_align        ({BITS{load_align}} & align_done),
-        .trained_offset    (align_offset),
+        .load_align        (align_load),
+        .trained_offset    ({BITS{align_offset}}),
         .prbs_errors       (prbs_errors),
         .prbs_clear        (prbs_clear),
         .scan_start        (scan_start),
@@ -295,7 +296,7 @@ module link_logic #(
     assign prbs_restart = (prbs_check && !prbs_check_before) || rx_order31 != rx_order31_before;
 
     // ========================================================================
-    // Offset calibration, shared by the bits
+    // Offset calibration and word alignment, shared by the bits
     // ========================================================================
 
     // The trial codes go straight into the trim registers, which drive the DACs.
@@ -321,6 +322,22 @@ module link_logic #(
     );
 
     assign offset_done = {BITS{calibrated}};
+
+    // Each bit's offset lives in its ALIGN register, which the search writes.
+    align #(.BITS(BITS)) word_align (
+        .clk           (clk),
+        .reset_n       (reset_n),
+        .start         (align_start),
+        .word          (data_read),
+        .valid         (data_valid),
+        .override      (code_override),
+        .offset        (register_offset),
+        .load          (align_load),
+        .found_offset  (align_offset),
+        .done          (align_done),
+        .aligned_word  (rx_word),
+        .aligned_valid (rx_valid)
+    );
 
     assign trim_even = register_trim_even;
     assign trim_odd  = register_trim_odd;
@@ -385,21 +402,6 @@ module link_logic #(
             .done       (deskew_done[b]),
             .failed     (deskew_failed[b]),
             .data_code  (deskew_data_code[6*b +: 6])
-        );
-
-        // Word alignment
-        align word_align (
-            .clk             (clk),
-            .reset_n         (reset_n),
-            .start           (align_start),
-            .word            (data_read[16*b +: 16]),
-            .valid           (data_valid[b]),
-            .override        (code_override),
-            .override_offset (register_offset[4*b +: 4]),
-            .done            (align_done[b]),
-            .offset          (align_offset[4*b +: 4]),
-            .aligned_word    (rx_word[16*b +: 16]),
-            .aligned_valid   (rx_valid[b])
         );
 
         prbs_checker #(.WIDTH(16)) word_checker (

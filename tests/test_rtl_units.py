@@ -29,7 +29,7 @@ CASES = [
     ("rxfifo",         {},             ""),
     ("rxfifo",         {"WIDTH": 4},   "width4"),
     ("txfifo",         {},             ""),
-    ("align",          {},             ""),
+    ("align",          {"BITS": 2},    ""),
 ]
 
 
