@@ -26,6 +26,7 @@ TRIM_DATA      = 0x20
 TRIM_SCAN      = 0x30
 ALIGN          = 0x40
 PRBS_ERRORS    = 0x50
+PRBS_SELECT    = 0x51
 SCAN_CONTROL   = 0x60
 SCAN_PHASE     = 0x61
 SCAN_LEVEL     = 0x62

@@ -99,8 +99,10 @@ module link_logic #(
     logic [BITS-1:0]    align_done;
     logic [BITS-1:0]    align_load;
     logic [3:0]         align_offset;
-    logic [16*BITS-1:0] prbs_errors;
-    logic [BITS-1:0]    prbs_clear;
+    logic [3:0]         prbs_select;
+    logic               prbs_selected;
+    logic [15:0]        prbs_errors;
+    logic               prbs_clear;
 
     // Registers of each bit
     logic [6*BITS-1:0]  register_data_code;
@@ -136,6 +138,10 @@ module link_logic #(
     logic               prbs_check_before;
     logic               rx_order31_before;
     logic               prbs_restart;
+    logic [15:0]        checked_word;
+    logic               checked_valid;
+    logic               checker_seeded;
+    logic               checker_locked;
 
     // Transmit
     logic [15:0]        prbs_word;
@@ -187,6 +193,8 @@ module link_logic #(
         .trained_scan_code (deskew_scan_code),
         .load_align        (align_load),
         .trained_offset    ({BITS{align_offset}}),
+        .prbs_select       (prbs_select),
+        .prbs_selected     (prbs_selected),
         .prbs_errors       (prbs_errors),
         .prbs_clear        (prbs_clear),
         .scan_start        (scan_start),
@@ -293,7 +301,24 @@ module link_logic #(
         end
     end
 
-    assign prbs_restart = (prbs_check && !prbs_check_before) || rx_order31 != rx_order31_before;
+    // A new PRBS_SELECT seeds the checker on the newly selected bit.
+    assign prbs_restart = (prbs_check && !prbs_check_before) || rx_order31 != rx_order31_before
+                       || prbs_selected;
+    assign checked_word  = rx_word[16*prbs_select +: 16];
+    assign checked_valid = rx_valid[prbs_select] && prbs_check;
+
+    prbs_checker #(.WIDTH(16)) word_checker (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .order31 (rx_order31),
+        .restart (prbs_restart),
+        .word    (checked_word),
+        .valid   (checked_valid),
+        .clear   (prbs_clear),
+        .seeded  (checker_seeded),
+        .locked  (checker_locked),
+        .errors  (prbs_errors)
+    );
 
     // ========================================================================
     // Offset calibration and word alignment, shared by the bits
@@ -358,8 +383,6 @@ module link_logic #(
         logic [3:0]  scan_select_next;
         logic [15:0] data_weight_next;
         logic [15:0] scan_weight_next;
-        logic        checker_seeded;
-        logic        checker_locked;
 
         assign even = rx_even[4*b +: 4];
         assign odd  = rx_odd[4*b +: 4];
@@ -402,19 +425,6 @@ module link_logic #(
             .done       (deskew_done[b]),
             .failed     (deskew_failed[b]),
             .data_code  (deskew_data_code[6*b +: 6])
-        );
-
-        prbs_checker #(.WIDTH(16)) word_checker (
-            .clk     (clk),
-            .reset_n (reset_n),
-            .order31 (rx_order31),
-            .restart (prbs_restart),
-            .word    (rx_word[16*b +: 16]),
-            .valid   (rx_valid[b] && prbs_check),
-            .clear   (prbs_clear[b]),
-            .seeded  (checker_seeded),
-            .locked  (checker_locked),
-            .errors  (prbs_errors[16*b +: 16])
         );
 
         // Codes now driving the slice

@@ -51,9 +51,11 @@ module regs #(
     input  logic [BITS-1:0]   load_align,
     input  logic [4*BITS-1:0] trained_offset,
 
-    // Error counters
-    input  logic [16*BITS-1:0] prbs_errors,
-    output logic [BITS-1:0]    prbs_clear,
+    // PRBS check of one bit
+    output logic [3:0]        prbs_select,
+    output logic              prbs_selected,
+    input  logic [15:0]       prbs_errors,
+    output logic              prbs_clear,
 
     // Margin scan
     output logic              scan_start,
@@ -86,7 +88,8 @@ module regs #(
     localparam logic [3:0] TRIM_DATA    = 4'h2;
     localparam logic [3:0] TRIM_SCAN    = 4'h3;
     localparam logic [3:0] ALIGN        = 4'h4;
-    localparam logic [3:0] PRBS_ERRORS  = 4'h5;
+    localparam logic [7:0] PRBS_ERRORS  = 8'h50;
+    localparam logic [7:0] PRBS_SELECT  = 8'h51;
     localparam logic [7:0] SCAN_CONTROL = 8'h60;
     localparam logic [7:0] SCAN_PHASE   = 8'h61;
     localparam logic [7:0] SCAN_LEVEL   = 8'h62;
@@ -126,10 +129,15 @@ module regs #(
             scan_last_level  <= 7'd127;
             scan_window      <= 16'd1024;
             scan_pop         <= 1'b0;
+            prbs_select      <= 4'd0;
+            prbs_selected    <= 1'b0;
+            prbs_clear       <= 1'b0;
         end else begin
-            start      <= write && address == CONTROL && write_data[0];
-            scan_start <= write && address == SCAN_CONTROL && write_data[4];
-            scan_pop   <= write && address == SCAN_RESULT;
+            start         <= write && address == CONTROL && write_data[0];
+            scan_start    <= write && address == SCAN_CONTROL && write_data[4];
+            scan_pop      <= write && address == SCAN_RESULT;
+            prbs_selected <= write && address == PRBS_SELECT;
+            prbs_clear    <= write && (address == PRBS_ERRORS || address == PRBS_SELECT);
             if (write)
                 case (address)
                     CONTROL: begin
@@ -149,6 +157,7 @@ module regs #(
                         scan_last_level  <= write_data[14:8];
                     end
                     SCAN_WINDOW:  scan_window <= write_data;
+                    PRBS_SELECT:  prbs_select <= write_data[3:0];
                     default: ;
                 endcase
         end
@@ -171,9 +180,7 @@ module regs #(
                 trim_scan[6*b +: 6]      <= 6'd32;
                 scan_threshold[7*b +: 7] <= 7'd64;
                 align_offset[4*b +: 4]   <= 4'd0;
-                prbs_clear[b]            <= 1'b0;
             end else begin
-                prbs_clear[b] <= bit_write && page == PRBS_ERRORS && 32'(index) == b;
                 if (bit_write && 32'(index) == b)
                     case (page)
                         CODES: begin
@@ -232,6 +239,8 @@ module regs #(
             SCAN_POINT:   read_value = {scan_head_valid, scan_head_level, 2'd0, scan_head_code};
             SCAN_RESULT:  read_value = scan_head_count;
             SCAN_FRAME:   read_value = {10'd0, scan_head_frame};
+            PRBS_ERRORS:  read_value = prbs_errors;
+            PRBS_SELECT:  read_value = {12'd0, prbs_select};
             default:
                 if (index_in_range)
                     case (page)
@@ -239,7 +248,6 @@ module regs #(
                         TRIM_DATA:   read_value = {2'd0, trim_odd[6*index +: 6], 2'd0, trim_even[6*index +: 6]};
                         TRIM_SCAN:   read_value = {1'b0, scan_threshold[7*index +: 7], 2'd0, trim_scan[6*index +: 6]};
                         ALIGN:       read_value = {12'd0, align_offset[4*index +: 4]};
-                        PRBS_ERRORS: read_value = prbs_errors[16*index +: 16];
                         default:     read_value = '0;
                     endcase
         endcase

@@ -10,7 +10,8 @@ from cosim.harness import Bench
 # Writable bits of every rw register, Logic datasheet section 4. CONTROL's
 # start bit and SCAN_CONTROL's start bit are strobes and are left out.
 RW = {harness.CONTROL: 0x003E, harness.TIMEOUT: 0xFFFF, harness.SCAN_CONTROL: 0x000F,
-      harness.SCAN_PHASE: 0x3F3F, harness.SCAN_LEVEL: 0x7F7F, harness.SCAN_WINDOW: 0xFFFF}
+      harness.SCAN_PHASE: 0x3F3F, harness.SCAN_LEVEL: 0x7F7F, harness.SCAN_WINDOW: 0xFFFF,
+      harness.PRBS_SELECT: 0x000F}
 for bit in range(harness.BITS):
     RW[harness.CODES + bit] = 0x3F3F
     RW[harness.TRIM_DATA + bit] = 0x3F3F
@@ -25,12 +26,11 @@ READ_ONLY = (harness.STATUS, harness.CLOCKS_SEEN, harness.FLAG_EVEN, harness.FLA
 RESET = {harness.CONTROL: 0x0000, harness.STATUS: 0x0000, harness.TIMEOUT: 0x1000,
          harness.CLOCKS_SEEN: 0x0000, harness.FLAG_EVEN: 0x0000, harness.FLAG_ODD: 0x0000,
          harness.FLAG_SCAN: 0x0000, harness.DESKEW_FAIL: 0x0000, harness.ALIGN_FAIL: 0x0000,
-         harness.SCAN_CONTROL: 0x0000, harness.SCAN_POINT: 0x0000}
-for bit in range(harness.BITS):
-    RESET[harness.PRBS_ERRORS + bit] = 0x0000
+         harness.SCAN_CONTROL: 0x0000, harness.SCAN_POINT: 0x0000, harness.PRBS_ERRORS: 0x0000,
+         harness.PRBS_SELECT: 0x0000}
 
 STROBES  = {harness.CONTROL: harness.START, harness.SCAN_CONTROL: 1 << 4}
-UNNAMED  = (0x09, 0x0F, 0x67, 0x70, 0xFF)
+UNNAMED  = (0x09, 0x0F, 0x52, 0x5F, 0x67, 0x70, 0xFF)
 PATTERNS = (0xFFFF, 0x5555, 0xAAAA, 0x0000)
 
 
@@ -55,11 +55,10 @@ async def registers(dut):
                               f"fields 0x{mask:04x}")
 
     # A write clears the error count
-    for bit in range(harness.BITS):
-        await bench.write(harness.PRBS_ERRORS + bit, 0xFFFF)
-        found = await bench.read(harness.PRBS_ERRORS + bit)
-        if found != 0:
-            faults.append(f"PRBS_ERRORS of bit {bit} reads 0x{found:04x} after a write")
+    await bench.write(harness.PRBS_ERRORS, 0xFFFF)
+    found = await bench.read(harness.PRBS_ERRORS)
+    if found != 0:
+        faults.append(f"PRBS_ERRORS reads 0x{found:04x} after a write")
 
     for address in READ_ONLY:
         before = await bench.read(address)

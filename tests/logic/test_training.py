@@ -27,6 +27,8 @@ MATCHED         = 32            # words in a row received as sent
 LATENCY         = 64            # clk cycles searched for the loopback latency
 INJECTED        = [bit % 4 for bit in range(tables.BITS)]
 SETTLE_NS       = 200           # loopback and checker latency, about 60 clk cycles
+SEED_NS         = 40            # checker seeded and locked on a newly selected bit
+CLEAN_NS        = 100           # each bit checked clean before its injection
 MOVED_BITS      = 8             # bits held off centre, the first in bit order that have a held code
 MIN_WRONG       = 4             # even and odd samples sure to be wrong at the held code
 HOLD_BLOCKS     = 16            # PRBS7 periods of each slicer counted off centre
@@ -148,29 +150,40 @@ async def word_alignment(dut):
 # PRBS through the lane
 # ============================================================================
 
+async def select_bit(bench, bit):
+    """PRBS_SELECT of one bit, which seeds the checker on it and clears the count."""
+    await bench.write(harness.PRBS_SELECT, bit)
+    await Timer(SEED_NS, "ns")
+
+
 async def prbs_errors(bench, dut, order):
-    """Injected errors against PRBS_ERRORS, each bit with its own count, at the trained codes."""
+    """Injected errors against PRBS_ERRORS, each bit in turn with its own count, at the trained codes."""
     bench.lane.loopback.value = 1
     source = harness.PRBS7 if order == 7 else harness.PRBS31
     await bench.write(harness.CONTROL, harness.control(tx_source=source, order31=order == 31))
     await Timer(SETTLE_NS, "ns")
     await bench.write(harness.CONTROL, harness.control(tx_source=source, order31=order == 31, prbs_check=True))
     await Timer(SETTLE_NS, "ns")
-    for bit in range(tables.BITS):
-        await bench.write(harness.PRBS_ERRORS + bit, 0)
-    clean = [await bench.read(harness.PRBS_ERRORS + bit) for bit in range(tables.BITS)]
 
-    bench.lane.inject.value = sum(count << (8 * bit) for bit, count in enumerate(INJECTED))
-    for _ in range(100):
-        await Timer(50, "ns")
-        if int(bench.lane.inject.value) == 0:
-            break
-    await Timer(SETTLE_NS, "ns")
-    counted = [await bench.read(harness.PRBS_ERRORS + bit) for bit in range(tables.BITS)]
+    clean, counted, left = [], [], []
+    for bit in range(tables.BITS):
+        await select_bit(bench, bit)
+        await bench.write(harness.PRBS_ERRORS, 0)
+        await Timer(CLEAN_NS, "ns")
+        clean.append(await bench.read(harness.PRBS_ERRORS))
+        bench.lane.inject.value = INJECTED[bit] << (8 * bit)
+        for _ in range(100):
+            await Timer(50, "ns")
+            if int(bench.lane.inject.value) == 0:
+                break
+        left.append(int(bench.lane.inject.value))
+        bench.lane.inject.value = 0
+        await Timer(SETTLE_NS, "ns")
+        counted.append(await bench.read(harness.PRBS_ERRORS))
     bench.lane.loopback.value = 0
     await bench.write(harness.CONTROL, harness.control(tx_source=harness.PRBS7))
     assert clean == [0] * tables.BITS, f"PRBS{order} errors before injection {clean}"
-    assert int(bench.lane.inject.value) == 0, "the lane did not inject every error"
+    assert left == [0] * tables.BITS, f"the lane did not inject every error, left {left}"
     assert counted == INJECTED, f"PRBS{order} errors {counted}, injected {INJECTED}"
 
 
@@ -216,18 +229,26 @@ def held_code(built, bit, trained, trims, margin):
     return None
 
 
-async def counts_over(bench, bits, blocks):
-    """PRBS_ERRORS of each bit and the nanoseconds from its clear to its read."""
-    cleared = {}
-    for bit in bits:
-        await bench.write(harness.PRBS_ERRORS + bit, 0)
-        cleared[bit] = get_sim_time("ns")
+async def count_over(bench, blocks):
+    """PRBS_ERRORS of the selected bit and the nanoseconds from its clear to its read."""
+    await bench.write(harness.PRBS_ERRORS, 0)
+    cleared = get_sim_time("ns")
     await Timer(blocks * tables.PATTERN * PERIOD_NS, "ns")
+    count = await bench.read(harness.PRBS_ERRORS)
+    return count, get_sim_time("ns") - cleared
+
+
+async def counts_over(bench, bits, blocks):
+    """Each bit in turn seeded at its present code, then counted over the blocks."""
     found = {}
     for bit in bits:
-        count = await bench.read(harness.PRBS_ERRORS + bit)
-        found[bit] = (count, get_sim_time("ns") - cleared[bit])
+        await select_bit(bench, bit)
+        found[bit] = await count_over(bench, blocks)
     return found
+
+
+async def write_code(bench, bits, bit, data_code):
+    await bench.write(harness.CODES + bit, data_code | (bits[bit]["scan_code"] << 8))
 
 
 @cocotb.test()
@@ -252,15 +273,26 @@ async def prbs7_off_centre(dut):
     await Timer(SETTLE_NS, "ns")
     trained = await counts_over(bench, range(tables.BITS), CLEAN_BLOCKS)
 
-    # Codes held off centre as a mis-trained slice would hold them
+    # Each held bit seeded at its trained code, then held off centre as a
+    # mis-trained slice would hold it. The checker is seeded first because a
+    # seed taken from wrong decisions would count half the bits.
+    moved = {}
     for bit, code in held.items():
-        await bench.write(harness.CODES + bit, code | (bits[bit]["scan_code"] << 8))
+        await select_bit(bench, bit)
+        await write_code(bench, bits, bit, code)
+        await Timer(SETTLE_NS, "ns")
+        moved[bit] = await count_over(bench, HOLD_BLOCKS)
+        await write_code(bench, bits, bit, bits[bit]["data_code"])
+
+    # The other bits while all held bits are off centre
+    for bit, code in held.items():
+        await write_code(bench, bits, bit, code)
     await Timer(SETTLE_NS, "ns")
-    moved = await counts_over(bench, range(tables.BITS), HOLD_BLOCKS)
+    moved.update(await counts_over(bench, [bit for bit in range(tables.BITS) if bit not in held], HOLD_BLOCKS))
 
     # Trained codes back
     for bit in held:
-        await bench.write(harness.CODES + bit, bits[bit]["data_code"] | (bits[bit]["scan_code"] << 8))
+        await write_code(bench, bits, bit, bits[bit]["data_code"])
     await Timer(SETTLE_NS, "ns")
     restored = await counts_over(bench, range(tables.BITS), CLEAN_BLOCKS)
     bench.lane.loopback.value = 0
