@@ -98,11 +98,13 @@ module regs #(
     localparam logic [7:0] SCAN_RESULT  = 8'h65;
     localparam logic [7:0] SCAN_FRAME   = 8'h66;
 
-    logic [3:0]  page;
-    logic [3:0]  index;
-    logic        index_in_range;
-    logic        bit_write;
-    logic [15:0] read_value;
+    logic [3:0]         page;
+    logic [3:0]         index;
+    logic               index_in_range;
+    logic               bit_write;
+    logic [15:0]        read_value;
+    logic [41*BITS-1:0] bit_fields;
+    logic [40:0]        selected;
 
     assign page           = address[7:4];
     assign index          = address[3:0];
@@ -220,6 +222,15 @@ module regs #(
     // Read
     // ========================================================================
 
+    // Every per-bit register is read through one selection of the bit.
+    for (genvar b = 0; b < BITS; b++) begin : fields
+        assign bit_fields[41*b +: 41] = {align_offset[4*b +: 4], scan_threshold[7*b +: 7], trim_scan[6*b +: 6],
+                                         trim_odd[6*b +: 6], trim_even[6*b +: 6], scan_code[6*b +: 6],
+                                         data_code[6*b +: 6]};
+    end
+
+    assign selected = index_in_range ? bit_fields[41*index +: 41] : '0;
+
     always_comb begin
         read_value = '0;
         case (address)
@@ -242,14 +253,13 @@ module regs #(
             PRBS_ERRORS:  read_value = prbs_errors;
             PRBS_SELECT:  read_value = {12'd0, prbs_select};
             default:
-                if (index_in_range)
-                    case (page)
-                        CODES:       read_value = {2'd0, scan_code[6*index +: 6], 2'd0, data_code[6*index +: 6]};
-                        TRIM_DATA:   read_value = {2'd0, trim_odd[6*index +: 6], 2'd0, trim_even[6*index +: 6]};
-                        TRIM_SCAN:   read_value = {1'b0, scan_threshold[7*index +: 7], 2'd0, trim_scan[6*index +: 6]};
-                        ALIGN:       read_value = {12'd0, align_offset[4*index +: 4]};
-                        default:     read_value = '0;
-                    endcase
+                case (page)
+                    CODES:     read_value = {2'd0, selected[11:6], 2'd0, selected[5:0]};
+                    TRIM_DATA: read_value = {2'd0, selected[23:18], 2'd0, selected[17:12]};
+                    TRIM_SCAN: read_value = {1'b0, selected[36:30], 2'd0, selected[29:24]};
+                    ALIGN:     read_value = {12'd0, selected[40:37]};
+                    default:   read_value = '0;
+                endcase
         endcase
     end
 
