@@ -85,6 +85,14 @@ corner.
 | logic bench cases passed | at least 9 | 16 of 16 | - | - | `logic`, RTL in Icarus around the model |
 | output bits unknown after reset | 0 | 0 | - | - | `logic`, RTL in Icarus |
 
+The logic maps to 56,936 cells with 7,484 flip-flops and 7,452 um2 on the
+asap7 SS RVT cells, through the stock flow's synthesis steps at CORNER = WC
+(`make cells` on 0e1ba7d, which the `logic` bench also prints), against
+78,137 cells, 10,495 flip-flops and 10,317 um2 on 9ef1757, before offset
+calibration, word alignment and the PRBS check were shared between the bits.
+Architecture section 4 holds it to about 15,000 cells (failure note on the
+logic's size).
+
 The codes that the logic found on the model of each corner and that the
 transistor lane ran on are given in the following table. The even data slicer
 carries the +40 mV threshold offset and the odd one the -40 mV offset.

@@ -71,11 +71,11 @@ The modules and their functions are given in the following table.
 | `link_logic` | top level, one set of per-bit modules for each of the 16 bits |
 | `regs` | register block of section 4 |
 | `seq` | training sequencer with a time-out at every step |
-| `ofscal` | offset calibration of one slicer by successive approximation, flag at the end of range |
+| `ofscal` | offset calibration of the 48 slicers by successive approximation, one controller for all bits, flag at the end of range |
 | `deskew` | edge search with the scan slicer, data code at the circular midpoint of the even and odd eyes |
-| `align` | word alignment over all 16 bit offsets on the alignment word |
+| `align` | word alignment over all 16 bit offsets on the alignment word, one search serving the bits in turn |
 | `prbs_generator` | PRBS7 and PRBS31, 16 bits a cycle |
-| `prbs_checker` | PRBS7 and PRBS31 checker, 8 or 16 bits a cycle, one count a wrong bit |
+| `prbs_checker` | PRBS7 and PRBS31 checker, 8 or 16 bits a cycle, one count a wrong bit, one 16-bit checker on the bit that PRBS_SELECT names |
 | `scan` | margin scan over scan phase and threshold, counting disagreements with the data slicer |
 | `picode` | 6-bit interpolator code to quadrant select and thermometer weights |
 | `txfifo` | 16-bit words at 500 MHz to 8-bit ser8 words on `ck1` |
@@ -120,16 +120,25 @@ With `cal` high both inputs of all three slicers of a bit sit on Vref. A
 higher trim code raises the slicer's threshold, so the search sets the bits
 of the code from the most significant down and keeps a bit while the slicer
 still decides high on at least half of the counted decisions. A final code of
-0 or 63 flags the slicer as beyond trim range. The 48 slicers are calibrated
-at the same time.
+0 or 63 flags the slicer as beyond trim range.
+
+One `ofscal` calibrates every bit. It holds the slicer in turn, the bit of
+the code under trial and the settle and count timers, and each bit keeps one
+counter of ones. The bits calibrate their even, odd and scan slicers one
+after the other, all 16 bits in lock step. The trial code is written into the
+slicer's trim register of section 4, which drives the trim DAC, so the
+register always holds the code in use.
 
 The even slicer's decisions are bits 0, 2, ..., 14 of the bit's data FIFO
 word, the odd slicer's bits 1, 3, ..., 15, and the scan slicer's the 8 bits of
-its scan FIFO word. After each trial code `ofscal` waits 16 `clk` cycles for
-the FIFO and the trim DAC, then counts the ones of 64 decisions and keeps the
-bit on 32 or more. The six trials take 156 cycles. The trim code is 32 until
-the first calibration, the trial code during one and the result after it.
-The scan DAC sits at 64 while the slicers are calibrated.
+its scan FIFO word. A slicer's turn starts with one cycle that sets its code
+to 32. After each trial code `ofscal` waits 16 `clk` cycles for the FIFO and
+the trim DAC, then counts the ones of 64 decisions and keeps the bit on 32 or
+more. The counter of ones stops at 32. The six trials of a slicer take 156
+cycles, and the three slicers 471 cycles. A slicer keeps its code until its
+turn, 32 before the first calibration. Host writes of the trim codes are
+ignored while calibration runs. The scan DAC sits at 64 while the slicers are
+calibrated.
 
 ### 3.4 Deskew
 
@@ -178,17 +187,24 @@ about 12000 at most.
 ### 3.5 Word alignment
 
 During alignment the transmitter sends the alignment word 0x0F35 in every
-cycle. Its 16 rotations all differ. `align` looks for the bit offset r, 0 to
-15, at which bits r to r + 15 of the last two received words equal the word,
-and needs 8 words in a row at one offset. The offset covers the divider start
-state, the FIFO half and the eye parity, since all of them shift the serial
-stream by whole bits. Alignment runs after every code change of the data
-interpolator.
+cycle. Its 16 rotations all differ. One search in `align` serves the 16 bits
+in turn from bit 0. It looks for the bit offset r, 0 to 15, at which bits r to
+r + 15 of the bit's last two received words equal the word, and needs 8 words
+in a row at one offset. The offset covers the divider start state, the FIFO
+half and the eye parity, since all of them shift the serial stream by whole
+bits. Alignment runs after every code change of the data interpolator.
+
+A word that matches at no offset, or at another offset than the words before
+it, hands the search to the next bit not yet aligned, so that a bit without
+the alignment word holds up no other bit. Alignment of 16 bits that receive
+the word takes 128 cycles.
 
 The alignment word overlaps no shift of itself, so one pair of words matches
-at one offset at most. `done` rises on the clock edge of the eighth matching
-word. `aligned_word` and `aligned_valid` are registered and follow their valid
-word by one cycle.
+at one offset at most. On the clock edge of the eighth matching word the
+search writes the offset into the bit's ALIGN register and raises the bit's
+`done`. Each bit keeps its last word and a barrel shift, which frames the
+bit's words at the offset in its ALIGN register in every state. `aligned_word`
+and `aligned_valid` are registered and follow their valid word by one cycle.
 
 ### 3.6 Margin scan
 
@@ -231,11 +247,43 @@ through two registers, so the synchronised pointer lags the write pointer by
 the 4 entries written in those two cycles. A recentre puts the read pointer
 `DEPTH / 2` entries behind the write pointer itself, which is `4 - DEPTH / 2`
 entries from the synchronised pointer and none at `DEPTH = 8`. The first pair
-leaves one cycle after the recentre with `read_valid`. At every phase of the
-write clock an entry is read at least 4 ns after its write and at least 2 ns
-before its place is written again. The divider reset `write_reset` also clears
-the read side, so `read_valid` stays low from a divider reset to the next
-recentre and `write_seen` to the next move of the write pointer.
+leaves one cycle after the recentre with `read_valid`. The divider reset
+`write_reset` also clears the read side, so `read_valid` stays low from a
+divider reset to the next recentre and `write_seen` to the next move of the
+write pointer.
+
+The read margins follow from the write times. Entry e is written at e + d ns,
+d the phase of the write clock against `clk` between 0 and 1 ns, and `clk`
+rises at every even nanosecond. A recentre at edge n takes the pointer that
+the synchroniser sampled at edge n - 2, which counts 2n - 4 entries, or one
+more when a write falls on that edge. With the read pointer K entries ahead of
+that count, the pair read at edge n + j holds entries 2n - 4 + K + 2j - 2 and
+the one after it. The later entry is then 5 - K - d ns old and the earlier
+one is written again D + K - 6 + d ns after the read, D being the depth. The
+margins at the worst phase are given in the following table.
+
+| depth | K | read after the write | read before the next write |
+|---|---|---|---|
+| 8 | 0 | at least 4 ns | at least 2 ns |
+| 4 | 3, the best split | at least 1 ns | at least 1 ns |
+
+The two margins add up to D - 2 ns at any K. The read side must hold the read
+path from the storage flip-flops through the read multiplexer, taken here as
+0.2 ns at ss until the flow times it. Both sides must hold the move of the
+write clock after a recentre, up to 125 ps from a host write of a data code
+(half a turn of the interpolator) and about 15 ps from temperature, and the
+difference between the insertion delays of the divided clocks and `clk`. The
+left-over for that difference is given in the following table.
+
+| depth | left for the insertion delays, read side | left, write side |
+|---|---|---|
+| 8 | 3.66 ns | 1.86 ns |
+| 4 | 0.66 ns | 0.86 ns |
+
+The insertion delays are not known before the flow places the clock trees,
+so no margin can be stated for depth 4, and both FIFOs stay at depth 8.
+Reads keep any pair of entries, because a read of even-aligned pairs gives up
+1 ns at half the write clock's phases.
 
 `txfifo` holds 4 words. After `tx_reset` falls, `ck1` fills a two-register
 synchroniser of the write pointer on its first two edges, places the read side
@@ -261,10 +309,11 @@ named read 0.
 | 0x07 | DESKEW_FAIL | ro | bit b found no lock or no edge, or did not finish |
 | 0x08 | ALIGN_FAIL | ro | bit b found no offset |
 | 0x10 + b | CODES | rw | 5:0 data code, 13:8 scan code of bit b, reset 0x0000 |
-| 0x20 + b | TRIM_DATA | rw | 5:0 even trim, 13:8 odd trim of bit b, reset 0x2020 |
-| 0x30 + b | TRIM_SCAN | rw | 5:0 scan trim, 14:8 scan threshold of bit b, reset 0x4020 |
-| 0x40 + b | ALIGN | rw | 3:0 bit offset of bit b |
-| 0x50 + b | PRBS_ERRORS | rw | error count of bit b, a write clears it |
+| 0x20 + b | TRIM_DATA | rw | 5:0 even trim, 13:8 odd trim of bit b, driving the trim DACs, reset 0x2020 |
+| 0x30 + b | TRIM_SCAN | rw | 5:0 scan trim, driving the trim DAC, 14:8 scan threshold of bit b, reset 0x4020 |
+| 0x40 + b | ALIGN | rw | 3:0 bit offset of bit b, framing its received words |
+| 0x50 | PRBS_ERRORS | rw | error count of the bit that PRBS_SELECT names, a write clears it |
+| 0x51 | PRBS_SELECT | rw | 3:0 bit whose aligned words the checker checks, a write seeds the checker on that bit again and clears PRBS_ERRORS |
 | 0x60 | SCAN_CONTROL | rw | 3:0 bit, 4 start (reads busy), 5 done |
 | 0x61 | SCAN_PHASE | rw | 5:0 first code, 13:8 last code, swept upward modulo 64, reset 0x3F00 |
 | 0x62 | SCAN_LEVEL | rw | 6:0 first threshold, 14:8 last threshold, reset 0x7F00 |
@@ -291,20 +340,21 @@ in the other states. `rx_divider_reset` and `tx_divider_reset` are high while
 `reset_n` is low and for 16 `clk` cycles in DIVIDER_RESET. CLOCK_DETECT waits
 until the write clocks of all 32 receive FIFOs were seen, recentres every FIFO
 and waits for every `read_valid`. OFFSET raises `cal` on all bits and runs the
-48 calibrations. DESKEW selects PRBS7 and runs the 16 deskew engines. ALIGN
-applies the codes from deskew and selects the alignment word. It waits 64
-cycles, recentres every data FIFO, waits 64 cycles more and starts `align` on
-all bits. The data FIFOs are recentred there because a jump of the data code
-can slip the data divider by a clock cycle.
+three calibrations of every bit. DESKEW selects PRBS7 and runs the 16 deskew
+engines. ALIGN applies the codes from deskew and selects the alignment word.
+It waits 64 cycles, recentres every data FIFO, waits 64 cycles more and starts
+the alignment search. The data FIFOs are recentred there because a jump of
+the data code can slip the data divider by a clock cycle.
 
 Every step from CLOCK_DETECT on counts its cycles from its first, and after
-TIMEOUT x 16 cycles it sets its bit of STATUS and goes to FAILED. The
-registers take the engines' codes in the last cycle of OFFSET, DESKEW and
-ALIGN, on a time-out too, so that FAILED holds every code with `cal` low. A
-bit whose deskew failed holds DESKEW until its time-out, which sets its
-DESKEW_FAIL bit, and a bit not aligned at the time-out sets its ALIGN_FAIL bit.
-A flagged slicer does not stop training. A start clears the time-out bits, DESKEW_FAIL and
-ALIGN_FAIL.
+TIMEOUT x 16 cycles it sets its bit of STATUS and goes to FAILED. Offset
+calibration writes each trial code into its trim register and word alignment
+each offset into its ALIGN register as it finds it. The registers take the
+deskew engines' codes in the last cycle of DESKEW, on a time-out too, so that
+FAILED holds every code with `cal` low. A bit whose deskew failed holds DESKEW
+until its time-out, which sets its DESKEW_FAIL bit, and a bit not aligned at
+the time-out sets its ALIGN_FAIL bit. A flagged slicer does not stop training.
+A start clears the time-out bits, DESKEW_FAIL and ALIGN_FAIL.
 
 The transmit sources of `tx_source` and `tx_pattern` are given in the
 following table. The sequencer selects the PRBS7 during deskew and the
@@ -317,20 +367,38 @@ alignment word during alignment, and CONTROL's field in every other state.
 | 2 | PRBS31 |
 | 3 | alignment word |
 
-Outside the training steps CODES, TRIM_DATA and TRIM_SCAN drive the slice,
-and a host write takes effect at once. Training loads them with its results,
-so they read the codes in use. With `code_override` set, ALIGN drives the word
-alignment as well, no training step drives the slice, and a start skips offset
-calibration, deskew and alignment. Every slice control leaves the logic from a
-register, so that no combinational glitch reaches a DAC or an interpolator.
+Outside the training steps CODES, TRIM_DATA, TRIM_SCAN and ALIGN drive the
+slice and the framing, and a host write takes effect at once. Training loads
+them with its results, so they read the codes in use. With `code_override`
+set, every bit's words are valid at the offset in ALIGN, no training step
+drives the slice, and a start skips offset calibration, deskew and alignment.
+Every slice control leaves the logic from a register, so that no
+combinational glitch reaches a DAC or an interpolator. The trim registers
+drive the trim DACs themselves. The interpolator selects and weights and the
+scan threshold, which training and the margin scan switch, leave through
+registers of their own.
+
+The error count of PRBS_ERRORS is kept by one checker on the aligned words of
+the bit that PRBS_SELECT names. The checker seeds again on a write of
+PRBS_SELECT, when `prbs_check` is set and when `rx_order31` changes, so that
+the bits are checked one after the other, each seeded while its decisions
+are right.
 
 ## 5 Logic bench
 
 The logic bench runs `link_logic` under Icarus with cocotb against an
 emulation of the 16 receive bits and ser8. `make logic` and the sign-off
-bench `logic` run it, and it prints `failures`, `passed`, `reset_unknowns`
-and `cpu_minutes`. The cases run in four Icarus processes side by side, and
-the training cases share one slice trained by the first of them.
+bench `logic` run it, and it prints `failures`, `passed`, `reset_unknowns`,
+`cells`, `flops`, `area_um2` and `cpu_minutes`. The cases run in four Icarus
+processes side by side, or as many as `MAULINK_JOBS` allows, and the training
+cases share one slice trained by the first of them.
+
+The cell count maps `link_logic` with Yosys on the asap7 SS RVT cells as the
+stock flow's synthesis does at `CORNER = WC`, with its adder, latch and
+flip-flop maps, its cells that must not be used and its ABC script at a
+2000 ps period (`rtl/cells.tcl`, `make cells`). It runs beside the cases in
+the first process that a case group leaves. A synthesis that fails, or a
+latch among the cells, fails the bench.
 
 ### 5.1 Lane emulation
 
@@ -383,8 +451,8 @@ wrap, and those after the first use the slice that it trained.
 | `sequence_order` | training passes through every state from IDLE to MISSION with no time-out |
 | `deskew_centring` | every data code within 12 ps of the model's eye centre and within a code of the model's deskew |
 | `word_alignment` | core words received as sent through the tables, the 16 bits at the 16 bit offsets |
-| `prbs7_errors`, `prbs31_errors` | no error at the trained codes through the tables, and each injected error counted once |
-| `prbs7_off_centre` | errors of the model's closed eye at a data code held off centre, none at the trained codes |
+| `prbs7_errors`, `prbs31_errors` | each bit in turn through PRBS_SELECT, no error at the trained codes through the tables, and each injected error counted once |
+| `prbs7_off_centre` | each bit in turn through PRBS_SELECT, errors of the model's closed eye at a data code held off centre, none at the trained codes |
 | `margin_scan_across_wrap` | open and closed scan points where the model is sure, opening within 2 codes of the model's width |
 | `clock_detect_timeout`, `offset_timeout`, `deskew_timeout`, `align_timeout` | each step's time-out stops the sequencer in FAILED with its own bit |
 | `offset_calibration`, `offset_beyond_range` | every trim code within a code of the model's calibration, and a slicer beyond range flagged while training goes on |
@@ -408,8 +476,13 @@ on to the next bit has none, because its checker would count a slip and
 not the eye. Each slicer decides every window once a PRBS7 period, so over
 n periods the count lies between the sure errors times n - 1 and the
 decisions not sure to be right times n + 1. The other 8 bits stay at their
-trained codes and count no error, and all 16 count none once the trained
-codes are back.
+trained codes and count no error while all 8 held bits are off centre, and all
+16 count none once the trained codes are back.
+
+The one checker counts one bit at a time, so every bit is counted in turn
+over the same 4 or 16 PRBS7 periods as before. A held bit is selected and
+seeded at its trained code, then held off centre, counted and set back, since
+a checker seeded on wrong decisions would count about half of all bits.
 
 ### 5.4 Results
 
@@ -445,3 +518,26 @@ case, 16 of 16 cases passed, 3.58 CPU minutes). Bits 0 to 3 went from codes
 62 and 63 to 48 and 49, bits 4 and 5 from codes 0 and 1 to 13 and 14, bit 6
 from 12 to 27 and bit 8 from 17 to 31, and each count lay within the range
 of the model.
+
+With one offset calibration, one alignment search and one PRBS checker, the
+sign-off bench `logic` on commit 0e1ba7d (`signoff sim
+signoff/maulinkmargin.toml logic` with CI's stock build selected by
+`FARM_NGSPICE=0` and `MAULINK_JOBS=2`) passed all 16 cases with no unknown
+output bit after reset and printed 56,936 cells, 7,484 flip-flops and
+7,452 um2, in 5.24 CPU minutes with the cell count's synthesis. The same
+command on 9ef1757, whose bench has no cell count, took 2.54 CPU minutes. The
+training on the tt case took 5,421 `clk` cycles from the start's write to the
+STATUS read of MISSION, against 5,214 on 9ef1757. The held bits' counts over
+512 ns each are given in the following table, with the range that the model
+allows.
+
+| bit | trained code | held code | errors | model range |
+|---|---|---|---|---|
+| 0 | 63 | 49 | 298 | 150 to 576 |
+| 1 | 63 | 49 | 316 | 150 to 576 |
+| 2 | 62 | 48 | 172 | 60 to 342 |
+| 3 | 63 | 49 | 192 | 75 to 396 |
+| 4 | 0 | 14 | 523 | 390 to 702 |
+| 5 | 1 | 15 | 420 | 300 to 540 |
+| 6 | 12 | 27 | 137 | 75 to 288 |
+| 8 | 17 | 31 | 245 | 105 to 396 |
