@@ -104,12 +104,10 @@ module link_logic #(
     logic [8*BITS-1:0]  scan_read;
     logic [BITS-1:0]    scan_valid;
     logic [BITS-1:0]    scan_seen;
-    logic [6*BITS-1:0]  even_code;
-    logic [6*BITS-1:0]  odd_code;
-    logic [6*BITS-1:0]  scan_trim_code;
-    logic [BITS-1:0]    even_done;
-    logic [BITS-1:0]    odd_done;
-    logic [BITS-1:0]    scan_trim_done;
+    logic [1:0]         trim_slicer;
+    logic [BITS-1:0]    trim_load;
+    logic [6*BITS-1:0]  trim_code;
+    logic               calibrated;
     logic [BITS-1:0]    flag_even;
     logic [BITS-1:0]    flag_odd;
     logic [BITS-1:0]    flag_scan;
@@ -121,9 +119,12 @@ module link_logic #(
     logic [BITS-1:0]    deskew_failed;
     logic [BITS-1:0]    align_done;
     logic [BITS-1:0]    aligned_valid;
-    logic [4*BITS-1:0]  align_offset;
-    logic [16*BITS-1:0] prbs_errors;
-    logic [BITS-1:0]    prbs_clear;
+    logic [BITS-1:0]    align_load;
+    logic [3:0]         align_offset;
+    logic [3:0]         prbs_select;
+    logic               prbs_selected;
+    logic [15:0]        prbs_errors;
+    logic               prbs_clear;
 
     // Registers of each bit
     logic [6*BITS-1:0]  register_data_code;
@@ -159,6 +160,10 @@ module link_logic #(
     logic               prbs_check_before;
     logic               rx_order31_before;
     logic               prbs_restart;
+    logic [15:0]        checked_word;
+    logic               checked_valid;
+    logic               checker_seeded;
+    logic               checker_locked;
 
     // Transmit
     logic [15:0]        prbs_word;
@@ -211,16 +216,18 @@ module link_logic #(
         .trim_scan         (register_trim_scan),
         .scan_threshold    (register_threshold),
         .align_offset      (register_offset),
-        .load_trims        ({BITS{load_trims}}),
-        .trained_trim_even (even_code),
-        .trained_trim_odd  (odd_code),
-        .trained_trim_scan (scan_trim_code),
+        .trim_hold         (calibrating),
+        .load_trims        (trim_load),
+        .trim_slicer       (trim_slicer),
+        .trained_trim      (trim_code),
         .load_data_code    ({BITS{load_codes}} & deskew_done & ~deskew_failed),
         .trained_data_code (deskew_data_code),
         .load_scan_code    ({BITS{load_codes}}),
         .trained_scan_code (deskew_scan_code),
-        .load_align        ({BITS{load_align}} & align_done),
-        .trained_offset    (align_offset),
+        .load_align        (align_load),
+        .trained_offset    ({BITS{align_offset}}),
+        .prbs_select       (prbs_select),
+        .prbs_selected     (prbs_selected),
         .prbs_errors       (prbs_errors),
         .prbs_clear        (prbs_clear),
         .scan_start        (scan_start),
@@ -359,7 +366,75 @@ module link_logic #(
         end
     end
 
-    assign prbs_restart = (prbs_check && !prbs_check_before) || rx_order31 != rx_order31_before;
+    // A new PRBS_SELECT seeds the checker on the newly selected bit.
+    assign prbs_restart = (prbs_check && !prbs_check_before) || rx_order31 != rx_order31_before
+                       || prbs_selected;
+    assign checked_word  = rx_word[16*prbs_select +: 16];
+    assign checked_valid = rx_valid[prbs_select] && prbs_check;
+
+    prbs_checker #(.WIDTH(16)) word_checker (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .order31 (rx_order31),
+        .restart (prbs_restart),
+        .word    (checked_word),
+        .valid   (checked_valid),
+        .clear   (prbs_clear),
+        .seeded  (checker_seeded),
+        .locked  (checker_locked),
+        .errors  (prbs_errors)
+    );
+
+    // ========================================================================
+    // Offset calibration and word alignment, shared by the bits
+    // ========================================================================
+
+    // The trial codes go straight into the trim registers, which drive the DACs.
+    ofscal #(.BITS(BITS)) offset_calibration (
+        .clk        (clk),
+        .reset_n    (reset_n),
+        .start      (offset_start),
+        .enable     (calibrating),
+        .data_words (data_read),
+        .data_valid (data_valid),
+        .scan_words (scan_read),
+        .scan_valid (scan_valid),
+        .trim_even  (register_trim_even),
+        .trim_odd   (register_trim_odd),
+        .trim_scan  (register_trim_scan),
+        .slicer     (trim_slicer),
+        .load       (trim_load),
+        .code       (trim_code),
+        .done       (calibrated),
+        .flag_even  (flag_even),
+        .flag_odd   (flag_odd),
+        .flag_scan  (flag_scan)
+    );
+
+    assign offset_done = {BITS{calibrated}};
+
+    // Each bit's offset lives in its ALIGN register, which the search writes.
+    align #(.BITS(BITS)) word_align (
+        .clk           (clk),
+        .reset_n       (reset_n),
+        .start         (align_start),
+        .word          (data_read),
+        .valid         (data_valid),
+        .override      (code_override),
+        .offset        (register_offset),
+        .load          (align_load),
+        .found_offset  (align_offset),
+        .done          (align_done),
+        .aligned_word  (rx_word),
+        .aligned_valid (aligned_valid)
+    );
+
+    // Received words are valid in mission mode only
+    assign rx_valid = aligned_valid & {BITS{trained}};
+
+    assign trim_even = register_trim_even;
+    assign trim_odd  = register_trim_odd;
+    assign trim_scan = register_trim_scan;
 
     // ========================================================================
     // Each bit
@@ -382,8 +457,6 @@ module link_logic #(
     for (genvar b = 0; b < BITS; b++) begin : bits
         logic [3:0]  even;
         logic [3:0]  odd;
-        logic [7:0]  even_decisions;
-        logic [7:0]  odd_decisions;
         logic        scan_selected;
         logic [5:0]  data_code;
         logic [5:0]  scan_code;
@@ -392,11 +465,6 @@ module link_logic #(
         logic [3:0]  scan_select_next;
         logic [15:0] data_weight_next;
         logic [15:0] scan_weight_next;
-        logic        even_flagged;
-        logic        odd_flagged;
-        logic        scan_flagged;
-        logic        checker_seeded;
-        logic        checker_locked;
 
         assign even = rx_even[4*b +: 4];
         assign odd  = rx_odd[4*b +: 4];
@@ -429,81 +497,6 @@ module link_logic #(
             .write_moving ()
         );
 
-        // Offset calibration of the three slicers
-        for (genvar i = 0; i < 8; i++) begin : decisions
-            assign even_decisions[i] = data_read[16*b + 2*i];
-            assign odd_decisions[i]  = data_read[16*b + 2*i + 1];
-        end
-
-        ofscal even_calibration (
-            .clk       (clk),
-            .reset_n   (reset_n),
-            .start     (offset_start),
-            .decisions (even_decisions),
-            .valid     (data_valid[b]),
-            .code      (even_code[6*b +: 6]),
-            .done      (even_done[b]),
-            .flagged   (even_flagged)
-        );
-
-        ofscal odd_calibration (
-            .clk       (clk),
-            .reset_n   (reset_n),
-            .start     (offset_start),
-            .decisions (odd_decisions),
-            .valid     (data_valid[b]),
-            .code      (odd_code[6*b +: 6]),
-            .done      (odd_done[b]),
-            .flagged   (odd_flagged)
-        );
-
-        ofscal scan_calibration (
-            .clk       (clk),
-            .reset_n   (reset_n),
-            .start     (offset_start),
-            .decisions (scan_read[8*b +: 8]),
-            .valid     (scan_valid[b]),
-            .code      (scan_trim_code[6*b +: 6]),
-            .done      (scan_trim_done[b]),
-            .flagged   (scan_flagged)
-        );
-
-        assign flag_even[b]   = even_done[b] && even_flagged;
-        assign flag_odd[b]    = odd_done[b] && odd_flagged;
-        assign flag_scan[b]   = scan_trim_done[b] && scan_flagged;
-        assign offset_done[b] = even_done[b] && odd_done[b] && scan_trim_done[b];
-
-        // Word alignment
-        align word_align (
-            .clk             (clk),
-            .reset_n         (reset_n),
-            .start           (align_start),
-            .word            (data_read[16*b +: 16]),
-            .valid           (data_valid[b]),
-            .override        (code_override),
-            .override_offset (register_offset[4*b +: 4]),
-            .done            (align_done[b]),
-            .offset          (align_offset[4*b +: 4]),
-            .aligned_word    (rx_word[16*b +: 16]),
-            .aligned_valid   (aligned_valid[b])
-        );
-
-        // Received words are valid in mission mode only
-        assign rx_valid[b] = aligned_valid[b] && trained;
-
-        prbs_checker #(.WIDTH(16)) word_checker (
-            .clk     (clk),
-            .reset_n (reset_n),
-            .order31 (rx_order31),
-            .restart (prbs_restart),
-            .word    (rx_word[16*b +: 16]),
-            .valid   (rx_valid[b] && prbs_check),
-            .clear   (prbs_clear[b]),
-            .seeded  (checker_seeded),
-            .locked  (checker_locked),
-            .errors  (prbs_errors[16*b +: 16])
-        );
-
         // Codes now driving the slice
         assign scan_selected = scan_busy && 32'(scan_active_bit) == b;
         assign data_code     = register_data_code[6*b +: 6];
@@ -534,9 +527,6 @@ module link_logic #(
         always_ff @(posedge clk or negedge reset_n) begin
             if (!reset_n) begin
                 cal[b]                   <= 1'b0;
-                trim_even[6*b +: 6]      <= 6'd32;
-                trim_odd[6*b +: 6]       <= 6'd32;
-                trim_scan[6*b +: 6]      <= 6'd32;
                 scan_threshold[7*b +: 7] <= MID_EYE;
                 data_select[4*b +: 4]    <= 4'b0101;
                 scan_select[4*b +: 4]    <= 4'b0101;
@@ -544,9 +534,6 @@ module link_logic #(
                 scan_weight[16*b +: 16]  <= 16'hFFFF;
             end else begin
                 cal[b]                   <= sequencer_cal && !code_override;
-                trim_even[6*b +: 6]      <= calibrating ? even_code[6*b +: 6]      : register_trim_even[6*b +: 6];
-                trim_odd[6*b +: 6]       <= calibrating ? odd_code[6*b +: 6]       : register_trim_odd[6*b +: 6];
-                trim_scan[6*b +: 6]      <= calibrating ? scan_trim_code[6*b +: 6] : register_trim_scan[6*b +: 6];
                 scan_threshold[7*b +: 7] <= threshold;
                 data_select[4*b +: 4]    <= data_select_next;
                 scan_select[4*b +: 4]    <= scan_select_next;

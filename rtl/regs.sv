@@ -52,10 +52,10 @@ module regs #(
     output logic [6*BITS-1:0] trim_scan,
     output logic [7*BITS-1:0] scan_threshold,
     output logic [4*BITS-1:0] align_offset,
+    input  logic              trim_hold,
     input  logic [BITS-1:0]   load_trims,
-    input  logic [6*BITS-1:0] trained_trim_even,
-    input  logic [6*BITS-1:0] trained_trim_odd,
-    input  logic [6*BITS-1:0] trained_trim_scan,
+    input  logic [1:0]        trim_slicer,
+    input  logic [6*BITS-1:0] trained_trim,
     input  logic [BITS-1:0]   load_data_code,
     input  logic [6*BITS-1:0] trained_data_code,
     input  logic [BITS-1:0]   load_scan_code,
@@ -63,9 +63,11 @@ module regs #(
     input  logic [BITS-1:0]   load_align,
     input  logic [4*BITS-1:0] trained_offset,
 
-    // Error counters
-    input  logic [16*BITS-1:0] prbs_errors,
-    output logic [BITS-1:0]    prbs_clear,
+    // PRBS check of one bit
+    output logic [3:0]        prbs_select,
+    output logic              prbs_selected,
+    input  logic [15:0]       prbs_errors,
+    output logic              prbs_clear,
 
     // Margin scan
     output logic              scan_start,
@@ -103,7 +105,8 @@ module regs #(
     localparam logic [3:0] TRIM_DATA    = 4'h2;
     localparam logic [3:0] TRIM_SCAN    = 4'h3;
     localparam logic [3:0] ALIGN        = 4'h4;
-    localparam logic [3:0] PRBS_ERRORS  = 4'h5;
+    localparam logic [7:0] PRBS_ERRORS  = 8'h50;
+    localparam logic [7:0] PRBS_SELECT  = 8'h51;
     localparam logic [7:0] SCAN_CONTROL = 8'h60;
     localparam logic [7:0] SCAN_PHASE   = 8'h61;
     localparam logic [7:0] SCAN_LEVEL   = 8'h62;
@@ -112,11 +115,13 @@ module regs #(
     localparam logic [7:0] SCAN_RESULT  = 8'h65;
     localparam logic [7:0] SCAN_FRAME   = 8'h66;
 
-    logic [3:0]  page;
-    logic [3:0]  index;
-    logic        index_in_range;
-    logic        bit_write;
-    logic [15:0] read_value;
+    logic [3:0]         page;
+    logic [3:0]         index;
+    logic               index_in_range;
+    logic               bit_write;
+    logic [15:0]        read_value;
+    logic [41*BITS-1:0] bit_fields;
+    logic [40:0]        selected;
 
     assign page           = address[7:4];
     assign index          = address[3:0];
@@ -149,10 +154,15 @@ module regs #(
             scan_last_level  <= 7'd127;
             scan_window      <= 16'd1024;
             scan_pop         <= 1'b0;
+            prbs_select      <= 4'd0;
+            prbs_selected    <= 1'b0;
+            prbs_clear       <= 1'b0;
         end else begin
-            start      <= write && address == CONTROL && write_data[0];
-            scan_start <= write && address == SCAN_CONTROL && write_data[4];
-            scan_pop   <= write && address == SCAN_RESULT;
+            start         <= write && address == CONTROL && write_data[0];
+            scan_start    <= write && address == SCAN_CONTROL && write_data[4];
+            scan_pop      <= write && address == SCAN_RESULT;
+            prbs_selected <= write && address == PRBS_SELECT;
+            prbs_clear    <= write && (address == PRBS_ERRORS || address == PRBS_SELECT);
             if (write)
                 case (address)
                     CONTROL: begin
@@ -178,6 +188,7 @@ module regs #(
                         scan_last_level  <= write_data[14:8];
                     end
                     SCAN_WINDOW:  scan_window <= write_data;
+                    PRBS_SELECT:  prbs_select <= write_data[3:0];
                     default: ;
                 endcase
         end
@@ -187,7 +198,9 @@ module regs #(
     // Codes of each bit
     // ========================================================================
 
-    // A training load in the same cycle as a host write wins.
+    // A training load in the same cycle as a host write wins. The trim
+    // registers drive the trim DACs, and offset calibration writes its trial
+    // codes into them, so host writes of a trim wait for its end.
     for (genvar b = 0; b < BITS; b++) begin : codes
         always_ff @(posedge clk or negedge reset_n) begin
             if (!reset_n) begin
@@ -198,31 +211,32 @@ module regs #(
                 trim_scan[6*b +: 6]      <= 6'd32;
                 scan_threshold[7*b +: 7] <= 7'd64;
                 align_offset[4*b +: 4]   <= 4'd0;
-                prbs_clear[b]            <= 1'b0;
             end else begin
-                prbs_clear[b] <= bit_write && page == PRBS_ERRORS && 32'(index) == b;
                 if (bit_write && 32'(index) == b)
                     case (page)
                         CODES: begin
                             data_code[6*b +: 6] <= write_data[5:0];
                             scan_code[6*b +: 6] <= write_data[13:8];
                         end
-                        TRIM_DATA: begin
-                            trim_even[6*b +: 6] <= write_data[5:0];
-                            trim_odd[6*b +: 6]  <= write_data[13:8];
-                        end
+                        TRIM_DATA:
+                            if (!trim_hold) begin
+                                trim_even[6*b +: 6] <= write_data[5:0];
+                                trim_odd[6*b +: 6]  <= write_data[13:8];
+                            end
                         TRIM_SCAN: begin
-                            trim_scan[6*b +: 6]      <= write_data[5:0];
+                            if (!trim_hold)
+                                trim_scan[6*b +: 6] <= write_data[5:0];
                             scan_threshold[7*b +: 7] <= write_data[14:8];
                         end
                         ALIGN:   align_offset[4*b +: 4] <= write_data[3:0];
                         default: ;
                     endcase
-                if (load_trims[b]) begin
-                    trim_even[6*b +: 6] <= trained_trim_even[6*b +: 6];
-                    trim_odd[6*b +: 6]  <= trained_trim_odd[6*b +: 6];
-                    trim_scan[6*b +: 6] <= trained_trim_scan[6*b +: 6];
-                end
+                if (load_trims[b])
+                    case (trim_slicer)
+                        2'd0:    trim_even[6*b +: 6] <= trained_trim[6*b +: 6];
+                        2'd1:    trim_odd[6*b +: 6]  <= trained_trim[6*b +: 6];
+                        default: trim_scan[6*b +: 6] <= trained_trim[6*b +: 6];
+                    endcase
                 if (load_data_code[b])
                     data_code[6*b +: 6] <= trained_data_code[6*b +: 6];
                 if (load_scan_code[b])
@@ -236,6 +250,15 @@ module regs #(
     // ========================================================================
     // Read
     // ========================================================================
+
+    // Every per-bit register is read through one selection of the bit.
+    for (genvar b = 0; b < BITS; b++) begin : fields
+        assign bit_fields[41*b +: 41] = {align_offset[4*b +: 4], scan_threshold[7*b +: 7], trim_scan[6*b +: 6],
+                                         trim_odd[6*b +: 6], trim_even[6*b +: 6], scan_code[6*b +: 6],
+                                         data_code[6*b +: 6]};
+    end
+
+    assign selected = index_in_range ? bit_fields[41*index +: 41] : '0;
 
     always_comb begin
         read_value = '0;
@@ -261,16 +284,16 @@ module regs #(
             SCAN_POINT:   read_value = {scan_head_valid, scan_head_level, 2'd0, scan_head_code};
             SCAN_RESULT:  read_value = scan_head_count;
             SCAN_FRAME:   read_value = {10'd0, scan_head_frame};
+            PRBS_ERRORS:  read_value = prbs_errors;
+            PRBS_SELECT:  read_value = {12'd0, prbs_select};
             default:
-                if (index_in_range)
-                    case (page)
-                        CODES:       read_value = {2'd0, scan_code[6*index +: 6], 2'd0, data_code[6*index +: 6]};
-                        TRIM_DATA:   read_value = {2'd0, trim_odd[6*index +: 6], 2'd0, trim_even[6*index +: 6]};
-                        TRIM_SCAN:   read_value = {1'b0, scan_threshold[7*index +: 7], 2'd0, trim_scan[6*index +: 6]};
-                        ALIGN:       read_value = {12'd0, align_offset[4*index +: 4]};
-                        PRBS_ERRORS: read_value = prbs_errors[16*index +: 16];
-                        default:     read_value = '0;
-                    endcase
+                case (page)
+                    CODES:     read_value = {2'd0, selected[11:6], 2'd0, selected[5:0]};
+                    TRIM_DATA: read_value = {2'd0, selected[23:18], 2'd0, selected[17:12]};
+                    TRIM_SCAN: read_value = {1'b0, selected[36:30], 2'd0, selected[29:24]};
+                    ALIGN:     read_value = {12'd0, selected[40:37]};
+                    default:   read_value = '0;
+                endcase
         endcase
     end
 

@@ -12,7 +12,8 @@ from cosim.harness import Bench
 RW = {harness.CONTROL: 0x007E, harness.RETRY: 0x000F, harness.WINDOW_CAL: 0x03FF,
       harness.WINDOW_DESKEW: 0x03FF, harness.WINDOW_ALIGN: 0x03FF, harness.GUARD: 0x00FF, harness.STOP: 0x00FF,
       harness.SCAN_CONTROL: 0x000F, harness.SCAN_PHASE: 0x3F3F, harness.SCAN_LEVEL: 0x7F7F,
-      harness.SCAN_WINDOW: 0xFFFF}
+      harness.SCAN_WINDOW: 0xFFFF,
+      harness.PRBS_SELECT: 0x000F}
 for bit in range(harness.BITS):
     RW[harness.CODES + bit] = 0x3F3F
     RW[harness.TRIM_DATA + bit] = 0x3F3F
@@ -28,12 +29,11 @@ RESET = {harness.CONTROL: 0x0000, harness.STATUS: 0x0000, harness.RETRY: 0x0003,
          harness.WINDOW_DESKEW: 0x0300, harness.WINDOW_ALIGN: 0x0020, harness.GUARD: 0x0040, harness.STOP: 0x0080,
          harness.CLOCKS_SEEN: 0x0000, harness.FLAG_EVEN: 0x0000, harness.FLAG_ODD: 0x0000,
          harness.FLAG_SCAN: 0x0000, harness.DESKEW_FAIL: 0x0000, harness.ALIGN_FAIL: 0x0000,
-         harness.SCAN_CONTROL: 0x0000, harness.SCAN_POINT: 0x0000}
-for bit in range(harness.BITS):
-    RESET[harness.PRBS_ERRORS + bit] = 0x0000
+         harness.SCAN_CONTROL: 0x0000, harness.SCAN_POINT: 0x0000, harness.PRBS_ERRORS: 0x0000,
+         harness.PRBS_SELECT: 0x0000}
 
 STROBES  = {harness.CONTROL: harness.START, harness.SCAN_CONTROL: 1 << 4}
-UNNAMED  = (0x09, 0x0F, 0x67, 0x70, 0xFF)
+UNNAMED  = (0x09, 0x0F, 0x52, 0x5F, 0x67, 0x70, 0xFF)
 PATTERNS = (0xFFFF, 0x5555, 0xAAAA, 0x0000)
 
 
@@ -58,11 +58,10 @@ async def registers(dut):
                               f"fields 0x{mask:04x}")
 
     # A write clears the error count
-    for bit in range(harness.BITS):
-        await bench.write(harness.PRBS_ERRORS + bit, 0xFFFF)
-        found = await bench.read(harness.PRBS_ERRORS + bit)
-        if found != 0:
-            faults.append(f"PRBS_ERRORS of bit {bit} reads 0x{found:04x} after a write")
+    await bench.write(harness.PRBS_ERRORS, 0xFFFF)
+    found = await bench.read(harness.PRBS_ERRORS)
+    if found != 0:
+        faults.append(f"PRBS_ERRORS reads 0x{found:04x} after a write")
 
     for address in READ_ONLY:
         before = await bench.read(address)
