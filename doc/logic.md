@@ -462,32 +462,33 @@ every start from one table, `WINDOWS` in `cosim/harness.py`, and the
 registers' reset values hold the longest steps of today's engines.
 
 The steps' lengths were counted on the RTL in Icarus around the model by
-`python3 benches/step_cycles.py` on commit 09a973c, with the reset windows,
-on the logic bench's training case at tt and on the model bench's 16 grid
-skews and the lane bench's 16 bits without skew at tt and ff. The repository
-holds no model case of ss, whose eyes were not counted. The worst length of
-each step and the windows are given in the following table.
+`python3 benches/step_cycles.py` on the merge of the schedule, the lock-step
+deskew, the shared offset calibration and alignment search and the scan
+engine (1cf43db), with the reset windows, on the logic bench's training case
+at tt and on the model bench's 16 grid skews and the lane bench's 16 bits
+without skew at tt and ff. The repository holds no model case of ss, whose
+eyes were not counted. The worst length of each step and the windows are
+given in the following table.
 
 | window | step | worst length | bench of the worst | shortest window | benches' window |
 |---|---|---|---|---|---|
-| calibration | divider reset to the trims' load | 181 cycles | all five alike | 310 cycles | 20 units, 320 cycles |
-| deskew | engines' start to the codes' load | 4,877 cycles | model, ff | 5,006 cycles | 328 units, 5,248 cycles |
-| alignment | first settle to the offsets' load | 139 cycles | all five alike | 268 cycles | 18 units, 288 cycles |
+| calibration | divider reset to the last trim code | 496 cycles | all five alike | 625 cycles | 40 units, 640 cycles |
+| deskew | deskew's start to the codes' load | 5,122 cycles | logic, tt | 5,251 cycles | 344 units, 5,504 cycles |
+| alignment | first settle to the last offset | 259 cycles | all five alike | 388 cycles | 25 units, 400 cycles |
 
-The deskew window keeps 242 cycles beyond the shortest, about four codes of
-the edge walk, because the same eye's deskew length moved by 54 cycles
-between two runs whose noise fell on other decisions, and the ss eyes were
-not counted. The deskew engines of a later change set this window again
-from their own count. With these windows every one of the five trainings
-reached mission mode (`python3 benches/step_cycles.py --windows benches` on
-09a973c).
+The deskew window keeps 253 cycles beyond the shortest, about six codes of
+the lock-step walk, because the same eye's deskew length moved by tens of
+cycles between runs whose noise fell on other decisions, and the ss eyes were
+not counted. With these windows every one of the five trainings reached
+mission mode (`python3 benches/step_cycles.py --windows benches`), with
+deskew steps of 5,105, 5,082, 3,759, 5,082 and 3,633 cycles.
 
 A training from the start to mission mode takes STOP + 1 + 16 x (WINDOW_CAL
-+ WINDOW_DESKEW + WINDOW_ALIGN) + GUARD + 1 cycles whatever the eyes, 6,051
-cycles (12.1 us) at the benches' windows. On the logic bench's training case
++ WINDOW_DESKEW + WINDOW_ALIGN) + GUARD + 1 cycles whatever the eyes, 6,739
+cycles (13.5 us) at the benches' windows. On the logic bench's training case
 the sequencer of commit 9ef1757, whose steps followed each other without
 windows, took 5,001 cycles (10.0 us) from leaving IDLE to MISSION, counted by
-the same script.
+the same script on its own tree.
 
 ## 4 Registers
 
