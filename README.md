@@ -85,12 +85,17 @@ not bound at that corner.
 | logic bench cases passed | at least 9 | 16 of 16 | - | - | `logic`, RTL in Icarus around the model |
 | output bits unknown after reset | 0 | 0 | - | - | `logic`, RTL in Icarus |
 
-The logic maps to 56,936 cells with 7,484 flip-flops and 7,452 um2 on the
-asap7 SS RVT cells, through the stock flow's synthesis steps at CORNER = WC
-(`make cells` on 0e1ba7d, which the `logic` bench also prints), against
-78,137 cells, 10,495 flip-flops and 10,317 um2 on 9ef1757, before offset
-calibration, word alignment and the PRBS check were shared between the bits.
-Architecture section 4 holds it to about 15,000 cells (failure note on the
+The logic's size before and after the shared engines is given in the
+following table, on the asap7 SS RVT cells through the stock flow's synthesis
+steps at CORNER = WC (`make cells`, which the `logic` bench also prints).
+
+| logic | cells | flip-flops | area |
+|---|---|---|---|
+| every engine in every bit, 9ef1757 | 78,137 | 10,495 | 10,317 um2 |
+| shared offset calibration, alignment search and PRBS checker, lock-step deskew, smaller scan engine, two-end schedule, 7d15b4f | 43,379 | 6,382 | 5,830 um2 |
+
+Architecture section 4 holds the logic to about 15,000 cells, which it
+misses by 2.9 times (`logic-size` in `signoff/pending`, failure note on the
 logic's size).
 
 The codes that the logic found on the model of each corner and that the

@@ -33,10 +33,27 @@ cell count's synthesis, took 5.24 CPU minutes on 0e1ba7d against 2.54 on
 9ef1757 (`signoff sim signoff/maulinkmargin.toml logic` with
 `FARM_NGSPICE=0` and `MAULINK_JOBS=2`).
 
-**Still open.** 56,936 cells is 3.8 times the budget. What is left is
-mostly the 16 deskew engines, the 32 receive FIFOs with 1,536 storage
-flip-flops, the 16 barrel shifts and output registers that mission mode
-needs, the register block and the margin scan. FIFOs of depth 4 would save
-768 storage flip-flops, but leave no read margin that can be stated before
-the flow gives the clock insertion delays, and are not taken (logic
-datasheet, section 3.7).
+Merged with the lock-step deskew (failure note on the deskew's size), the
+smaller scan engine (failure note on the scan engine's size) and the two-end
+schedule, the logic maps to 43,379 cells with 6,382 flip-flops and 5,830 um2
+(`signoff sim signoff/maulinkmargin.toml logic` on 7d15b4f). The modules,
+each mapped alone by the same steps, are given in the following table.
+
+| module | instances | cells each | cells |
+|---|---|---|---|
+| `rxfifo`, 8 bits wide | 16 | 521 | 8,336 |
+| `rxfifo`, 4 bits wide | 16 | 303 | 4,848 |
+| `deskew`, controller and 16 bits | 1 | 8,055 | 8,055 |
+| `align`, search and 16 barrel shifts | 1 | 6,589 | 6,589 |
+| `regs` | 1 | 5,967 | 5,967 |
+| `ofscal`, one controller for 48 slicers | 1 | 1,985 | 1,985 |
+| `scan` | 1 | 1,911 | 1,911 |
+| `seq`, `txsched`, `prbs_checker` | 1 each | 754, 589, 651 | 1,994 |
+| output registers and `picode` of each bit, the rest of the whole | 16 | 231 | 3,694 |
+
+**Still open.** 43,379 cells is 2.9 times the budget. What is left is
+mostly the 32 receive FIFOs with 1,536 storage flip-flops, the 16 per-bit
+parts of deskew, the 16 barrel shifts and output registers that mission mode
+needs, and the register block. FIFOs of depth 4 would save 768 storage
+flip-flops, but leave no read margin that can be stated before the flow gives
+the clock insertion delays, and are not taken (logic datasheet, section 3.7).
