@@ -12,7 +12,9 @@ The plan of the data slice was reviewed twice before design work. The
 first review found R1 to R17, the second the cases S1 to S3. The first lane
 was reviewed after it landed and gave L1 to L19. The tree that closed the
 logic, the model bench and the three corners was reviewed next and gave M1
-to M15, and the plan's change after it P1 to P5. This table keeps
+to M15, and the plan's change after it P1 to P5. The logic's change for two
+ends and its size was reviewed by reading before it was built and gave Q1 to
+Q7. This table keeps
 each failing case, its severity, the fix, the test or run that covers it and
 its state in the current tree. A state of *open* names the entry in
 ``signoff/pending`` that keeps it visible.
@@ -326,7 +328,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - Logic held to about 15,000 cells, engines shared where it pays.
      - Flow bench prints cells and CPU minutes.
-     - Open: later work on the logic's size and the flow, not built in this tree.
+     - Open (``logic-size``): one offset calibration, one alignment search and one PRBS checker for all bits, deskew in lock step and a smaller scan engine take the logic from 78,137 to 43,379 cells and from 10,495 to 6,382 flip-flops (``make cells`` on 9ef1757 and the logic bench on 7d15b4f), 2.9 times the 15,000 of architecture section 4. The flow, which would give its CPU minutes, is later work.
    * - M8
      - Agreement compared each side's worse phase, not phase with phase.
      - moderate
@@ -344,13 +346,13 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Scan word one register earlier, or the datasheet states the range.
      - Scan framing case with the scan word early and late.
-     - Open: later work on the logic, not built in this tree.
+     - Fixed: the scan engine holds the data words of the two cycles before and the scan words of this cycle and the three before, so that offset 32 pairs the words of one cycle and the offsets cover a scan word from 32 bits late to 31 bits early. Taking the scan word one register earlier would have put same-cycle words at offset 64. The logic bench's ``margin_scan_frame`` chose frames 32, 48 and 16 with the scan word on time, a word early and a word late, and fails on the old engine (failure note on the scan frame).
    * - M11
      - The logic bench cannot tell the odd slicer's flag from the scan slicer's, nor see code 63.
      - moderate
      - Untrimmable offsets of both signs on odd and scan slicers of other bits.
      - Offset cases checking each flag bit.
-     - Open: later work on the logic, not built in this tree.
+     - Fixed: ``offset_beyond_range`` plants offsets of +120 mV and -120 mV on an even, an odd and a scan slicer of six bits and checks FLAG_EVEN, FLAG_ODD and FLAG_SCAN and codes 0 and 63. With FLAG_ODD and FLAG_SCAN swapped in ``link_logic`` it fails.
    * - M12
      - The curve and blk_pi loaded ck and ckb with fewer latches than rxbit.
      - moderate
@@ -375,6 +377,18 @@ The findings and their coverage are listed in the following table.
      - States from the latest clean-clone run.
      - This table read against the README.
      - Fixed: the states of this table are those of the clean-clone run of 93a7469 where that run measured them, and name the run or commit that made any other figure.
+   * - P1
+     - Receive windows guarded only at their start. With S = 2,048 cycles, a guard of 2,064 and a deskew window of 14,064, a slowest bit of 12,000 cycles ends at the window's end and its last 2,048 cycles see the far end's alignment word, so a data code lands 4.5 codes off.
+     - serious
+     - A step ends G before its window closes, a window holds at least 2G plus the worst step, and the step times out at the window's end less G.
+     - Crosswise case at the shortest windows, skew S in both orders, a lock near an eye's left edge, every bit's centring held to 12 ps.
+     - STATE_P1
+   * - P2
+     - A start on one end cannot succeed while the other is in mission mode, since the other end keeps sending core words.
+     - serious
+     - A start stops the starting end's forwarded clock for a stated time, and an end whose forwarded clock stops restarts its own schedule when it returns.
+     - Cases of one end restarted in mission mode and retried after a time-out.
+     - STATE_P2
    * - P3
      - The real-tree curve alone costs about the whole model bench share.
      - serious
@@ -386,10 +400,52 @@ The findings and their coverage are listed in the following table.
      - serious
      - Crosswise cases in the logic bench alone, shortest windows, off-grid skews by the model's own training.
      - Logic bench CPU minutes in the rest line.
-     - Partly built: the off-grid skews are trained by the model's own training, 0.17 CPU minutes a corner for 257 skews. The windows belong to the logic's two-end schedule, later work.
+     - Built: the off-grid skews are trained by the model's own training, and the benches program the shortest windows, 40, 344 and 25 units, so that a training takes 6,739 cycles (13.5 us) from start to mission mode against 5,001 cycles before the schedule (logic datasheet section 3.10). The crosswise cases run in the logic bench alone.
    * - P5
      - 200 CPU minutes does not fit 2 cores at the measured spread.
      - serious
      - The whole run held to 180 CPU minutes.
      - ``.ci/run`` on a clean clone.
      - Open (``run-cost``). The clean-clone run of 93a7469 took 113 CPU minutes, within the 180 and the 160 that leave room for the flow. Clean-clone runs of the decks before d282df2 took 179, 157 and 111, and that of 91da359 325. The model bench exceeds its share of 10 at tt and ff with 10.2 and 10.9 (M2).
+   * - Q1
+     - The receive clock's loss detector takes this end's own stopped receive dividers for a lost clock. The dividers sit in reset from power-up to the first start, so no FIFO pointer moves and neither end trains, and the 16-cycle divider reset of window 0 is longer than a loss time of 8 cycles, so an end restarts without end.
+     - serious
+     - Loss and return judged only while ``rx_divider_reset`` is low, from 4 cycles after it falls. The receive dividers reset during the stop.
+     - Unit bench of the schedule (``tests/logic/units/test_schedule.py``), loss and return cases.
+     - Fixed: ``seq`` judges loss and return only while ``rx_divider_reset`` is low, from 4 cycles after it falls, and the receive dividers reset in the first 16 cycles of STOP (logic datasheet sections 3.8 and 3.9). The schedule's unit bench checks steps inside their windows and a loss in mission mode.
+   * - Q2
+     - The wait for the receive clock's return has no time-out. With the far end held in reset and its clock low, an end waits for ever and sets no status bit.
+     - moderate
+     - The wait ends at the calibration window's end less G as a clock-detect time-out.
+     - Unit bench of the schedule, the clock-detect time-out case.
+     - Fixed: the wait for a return ends at the calibration window's end less GUARD and sets the clock-detect time-out bit, checked by the unit bench's ``clock_detect_timeout``.
+   * - Q3
+     - A return can arrive during the end's own stop. With A started at cycle 0 and B at 120, B sees A's clock return inside its own stop and restarts there, A starts 120 cycles after B, beyond G, and bits 12 to 15 time out in alignment.
+     - moderate
+     - During its own stop an end only records a return, and starts at the later of its stop's end and the return.
+     - Unit bench of the schedule, a return during the end's own stop.
+     - Fixed: during its own STOP an end records a return and starts at the later of STOP's end and the return, checked by ``return_during_own_stop``.
+   * - Q4
+     - Two planned bench cases cannot pass as written. A retry with the same short deskew window times out every time, and the far end's loss detection is inside its logic, not a control of the emulation.
+     - moderate
+     - Window lengths latched at each start, the retry case lengthens the window before the retry, and the skew case holds A's clock from B in the emulation for G + 32 cycles.
+     - Crosswise cases of the logic bench, the retry and the skew beyond G.
+     - STATE_Q4
+   * - Q5
+     - FIFO reads forced to even-aligned pairs lose 1 ns of read margin at half the write clock's phases.
+     - moderate
+     - Today's read selection kept.
+     - Logic datasheet section 3.7, the read margins of each depth.
+     - Fixed: both FIFOs keep depth 8 and read any pair of entries, at least 4 ns after the write and 2 ns before the next write at every phase (logic datasheet section 3.7). Depth 4 was weighed and not taken.
+   * - Q6
+     - In lock step each phase of the deskew search lasts as long as its slowest bit, 54 cycles a code outward and 18 back, so a 27-code eye with one bit locked at each edge needs 6,200 to 6,700 cycles against a 6,144-cycle window. A lock attempt's recentre can also shift a locked bit's scan words by 4 decisions.
+     - moderate
+     - One 16-cycle settle and 4 FIFO cycles a step, the window sized from the RTL's own cycle count, and a recentre only for bits not yet locked.
+     - ``benches/step_cycles.py`` on the benches' eyes, deskew unit bench with bits locked at different codes.
+     - Fixed: one 16-cycle settle and 4 FIFO cycles a code, and a lock attempt recentres only bits not yet locked. The deskew step took 5,122 cycles at most on the five trainings of ``benches/step_cycles.py`` on 1cf43db, and the benches' deskew window of 344 units (5,504 cycles) holds it with 253 cycles to spare (logic datasheet section 3.10).
+   * - Q7
+     - The proposed split sums to about 32,600 cells, 2.2 times the 15,000 target, and each flow run scaled from the first trial would take about 56 CPU minutes against 10.
+     - serious
+     - The cells of what is built counted, and the rest found or M7 taken back to review with the measured figures.
+     - ``make cells`` and the logic bench's ``cells`` figure.
+     - Open (``logic-size``): the logic maps to 43,379 cells with 6,382 flip-flops on 7d15b4f against 78,137 before, 2.9 times the budget. The receive FIFOs, deskew's per-bit parts, the barrel shifts and the register block are most of it (failure note on the logic's size).
