@@ -6,8 +6,9 @@
 * lane's and the neighbours': vddbit feeds the bit from ser8 to the demux,
 * vddclk the clock lane from its mux to the distribution tree, vddnbr the
 * four neighbour transmitters. The neighbours' e and o streams come from the
-* bench, the bit's eight streams go through ser8.
-.subckt lane d0 d1 d2 d3 d4 d5 d6 d7 ck rst
+* bench, the bit's eight streams go through ser8. cken is the logic's clock
+* enable, which holds the clock lane's pad low while it is low.
+.subckt lane d0 d1 d2 d3 d4 d5 d6 d7 ck rst cken
 + ne1 no1 ne3 no3 ce1 co1 ce3 co3
 + vref cal rxrst
 + te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0 ts5 ts4 ts3 ts2 ts1 ts0
@@ -38,7 +39,7 @@ Xckm3   ck ckm3   vddnbr vss  clkbuf
 * ============================================================================
 Xser    d0 d1 d2 d3 d4 d5 d6 d7 ckser rst e o ck1 vddbit vss  ser8
 Xtxd    e o ckdat txd vddbit vddbit vss  txdata
-Xtxc    ckclk txc vddclk vddclk vss  txclk
+Xtxc    ckclk cken txc vddclk vddclk vss  txclk
 Xtxn1   ne1 no1 ckn1 txn1 vddnbr vddnbr vss  txdata
 Xtxn3   ne3 no3 ckn3 txn3 vddnbr vddnbr vss  txdata
 Xtxm1   ce1 co1 ckm1 txm1 vddnbr vddnbr vss  txdata

@@ -323,7 +323,7 @@ def lane_deck(corner, blocks, codes, bits):
              f"Rrst rst_source rst {sources.SOURCE_OHMS}",
              f"Rrxrst rst_source rxrst {sources.SOURCE_OHMS}",
              f"Vref vref_source 0 {blocks.vref:.6g}", f"Rref vref_source vref {sources.SOURCE_OHMS}",
-             sources.static("cal", "cal", 0.0)]
+             sources.static("cal", "cal", 0.0), sources.static("cken", "cken", vdd)]
 
     # ngspice cuts its step to a tenth after every source corner, so every
     # data source below ramps together with an edge of the TX clock source,
@@ -357,7 +357,7 @@ def lane_deck(corner, blocks, codes, bits):
         for pin, level in pi_runs.controls(code).items():
             lines.append(sources.static(f"{prefix}{pin}", f"{prefix}{pin}", vdd * level))
 
-    ports = (" ".join(f"d{j}" for j in range(8)) + " txck rst ne1 no1 ne3 no3 ce1 co1 ce3 co3 vref cal rxrst "
+    ports = (" ".join(f"d{j}" for j in range(8)) + " txck rst cken ne1 no1 ne3 no3 ce1 co1 ce3 co3 vref cal rxrst "
              + " ".join(f"te{i}" for i in range(5, -1, -1)) + " "
              + " ".join(f"to{i}" for i in range(5, -1, -1)) + " "
              + " ".join(f"ts{i}" for i in range(5, -1, -1)) + " "

@@ -102,6 +102,19 @@ def test_no_corner_between_clock_corners_but_the_reset(deck):
     assert off == ["rst"]
 
 
+def test_clock_enable_held_high_through_the_source_impedance(deck):
+    body = deck[0].body
+    source = re.search(r"(?m)^Vcken (\S+) 0 (\S+)$", body)
+    resistor = re.search(r"(?m)^Rcken (\S+) cken (\S+)$", body)
+    assert source and resistor and resistor[1] == source[1]
+    assert float(source[2]) == pytest.approx(0.7) and float(resistor[2]) == lane.sources.SOURCE_OHMS
+    instance = re.search(r"(?m)^Xlane (.*) lane ", body)[1].split()
+    text = (Path(__file__).resolve().parents[1] / "analog" / "lane.sp").read_text()
+    ports = re.search(r"(?ms)^\.subckt lane (.*?)\n(?!\+)", text)[1].replace("\n+", " ").split()
+    ports = [port for port in ports if "=" not in port]
+    assert len(instance) == len(ports) and instance.index("cken") == ports.index("cken")
+
+
 # ============================================================================
 # Neighbours' bits beside the victim's
 # ============================================================================

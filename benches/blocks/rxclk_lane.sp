@@ -27,7 +27,9 @@ Rrx   vrxs   vrx   10m
 Vck     cks    0     PULSE(0 {vdd} 0 15p 15p 110p 250p)
 Rck     cks    ckr   100
 Xckb    ckr    ck    vdd 0  clkbuf
-Xtx     ck     npad  vdd vdrv 0  txclk
+Ven     ens    0     {vdd}
+Ren     ens    en    100
+Xtx     ck     en    npad  vdd vdrv 0  txclk
 Xtrace  first  npad  third  first_far  clockpad  third_far  0  trace3
 
 * Quiet neighbours, held at 50 ohm at the near end as a driver at rest
