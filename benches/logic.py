@@ -45,7 +45,9 @@ GROUPS = {
     "reset":    ("test_reset", "test_registers"),
     "others":   ("test_offsets", "test_transmit"),
 }
-PROCESSES = min(len(GROUPS), os.cpu_count() or 1)
+
+# Processes side by side, every core unless LOGIC_PROCESSES sets fewer
+PROCESSES = min(len(GROUPS), int(os.environ.get("LOGIC_PROCESSES", 0)) or os.cpu_count() or 1)
 
 
 def run_group(runner, folder, name):
