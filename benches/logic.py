@@ -35,16 +35,28 @@ EXPECTED = (
     "test_registers.registers",
     "test_transmit.transmit_phases",
     "test_reset.reset_release",
+    "test_crosswise.started_a_first",
+    "test_crosswise.restart_in_mission",
+    "test_crosswise.skew_beyond_guard",
+    "test_crosswise.started_b_first",
+    "test_crosswise.retry_after_timeout",
 )
 
 # One Icarus process a group, side by side. The training cases share one
 # trained slice, and the reset case needs a simulation fresh from time 0.
+# The crosswise cases run on two ends in their own bench, in two processes
+# that each train the link first.
+# The longest come first, so that they start first when processes are few.
 GROUPS = {
-    "training": ("test_training",),
-    "timeouts": ("test_timeouts",),
-    "reset":    ("test_reset", "test_registers"),
-    "others":   ("test_offsets", "test_transmit"),
+    "crosswise_a": (("test_crosswise",), run.CROSSWISE, ("started_a_first", "restart_in_mission",
+                                                         "skew_beyond_guard")),
+    "crosswise_b": (("test_crosswise",), run.CROSSWISE, ("started_b_first", "retry_after_timeout")),
+    "training":    (("test_training",), run.TOP, None),
+    "timeouts":    (("test_timeouts",), run.TOP, None),
+    "reset":       (("test_reset", "test_registers"), run.TOP, None),
+    "others":      (("test_offsets", "test_transmit"), run.TOP, None),
 }
+TOPS      = (run.TOP, run.CROSSWISE)
 
 # Processes side by side, every core unless LOGIC_PROCESSES sets fewer
 PROCESSES = min(len(GROUPS), int(os.environ.get("LOGIC_PROCESSES", 0)) or os.cpu_count() or 1)
@@ -54,8 +66,9 @@ def run_group(runner, folder, name):
     group = folder / name
     shutil.rmtree(group, ignore_errors=True)
     group.mkdir(parents=True)
+    modules, top, cases = GROUPS[name]
     try:
-        return run.outcomes(run.simulate(runner, group, GROUPS[name], log=group / "cocotb.log"))
+        return run.outcomes(run.simulate(runner, group, modules, log=group / "cocotb.log", top=top, cases=cases))
     except (run.RunError, OSError, SystemExit) as error:
         print(f"logic bench: group {name} gave no results: {error}", file=sys.stderr)
         return {}
@@ -65,10 +78,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Compiled once, then one runner a group that finds the compiled design
+    # Each top compiled once, then one runner a group that finds its compiled design
     try:
-        run.build(folder / "sim")
-        runners = {name: run.build(folder / "sim", always=False) for name in GROUPS}
+        for top in TOPS:
+            run.build(folder / top, top=top)
+        runners = {name: run.build(folder / top, always=False, top=top) for name, (_, top, _) in GROUPS.items()}
     except (run.RunError, OSError, SystemExit) as error:
         print(f"logic bench: the design does not build: {error}", file=sys.stderr)
         return 1

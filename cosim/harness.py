@@ -89,9 +89,12 @@ class BenchError(AssertionError):
 
 
 class Bench:
-    def __init__(self, dut):
+    """One end of a bench: its host side in dut, and the lane emulation that feeds its receive bits."""
+
+    def __init__(self, dut, lane=None, subfolder="."):
         self.dut = dut
-        self.lane = dut.lane
+        self.lane = dut.lane if lane is None else lane
+        self.subfolder = subfolder
         self.tables = None
 
     # ------------------------------------------------------------------------
@@ -110,6 +113,7 @@ class Bench:
             await FallingEdge(dut.clk)
         self.lane.inject.value = 0
         self.lane.corrupt.value = 0
+        self.lane.forward_hold.value = 0
         self.lane.data_clock_stop.value = 0
         self.lane.scan_clock_stop.value = 0
         self.lane.code_errors.value = 0
@@ -119,7 +123,7 @@ class Bench:
 
     async def load(self, case, skews, lane, offsets=None, loopback=False):
         """Writes the emulation's files for a case and has the lane read them."""
-        self.tables = tables.write(folder(), case, skews, lane, offsets)
+        self.tables = tables.write(folder() / self.subfolder, case, skews, lane, offsets)
         before = int(self.lane.loads.value)
         self.lane.loopback.value = int(loopback)
         self.lane.load.value = 1

@@ -5,11 +5,13 @@
 `timescale 1ps / 1ps
 
 module lane_model #(
-    parameter int BITS = 16
+    parameter int    BITS      = 16,
+    parameter string SUBFOLDER = "."       // of the +cosim folder, this emulation's files
 ) (
     input  logic               clk,
     input  logic               rx_divider_reset,
     input  logic               tx_divider_reset,
+    input  logic               clock_enable,
     output logic [BITS-1:0]    rx_data_clock,
     output logic [BITS-1:0]    rx_scan_clock,
     output logic [4*BITS-1:0]  rx_even,
@@ -81,6 +83,7 @@ module lane_model #(
     logic              load            = 1'b0;
     logic              loopback        = 1'b0;
     logic              corrupt         = 1'b0;
+    logic              forward_hold    = 1'b0;
     logic [BITS-1:0]   data_clock_stop = '0;
     logic [BITS-1:0]   scan_clock_stop = '0;
     logic [8*BITS-1:0] inject          = '0;
@@ -102,12 +105,12 @@ module lane_model #(
     end
 
     always @(posedge load) begin
-        $readmemh({folder, "/table.hex"}, table_counts);
-        $readmemh({folder, "/lane.hex"}, settings);
-        $readmemh({folder, "/noise.hex"}, noise);
+        $readmemh({folder, "/", SUBFOLDER, "/table.hex"}, table_counts);
+        $readmemh({folder, "/", SUBFOLDER, "/lane.hex"}, settings);
+        $readmemh({folder, "/", SUBFOLDER, "/noise.hex"}, noise);
         for (int i = 0; i < WINDOW_SIZE; i++)
             windows[i] = -1;
-        $readmemh({folder, "/window.hex"}, windows);
+        $readmemh({folder, "/", SUBFOLDER, "/window.hex"}, windows);
         windows_read = windows[WINDOW_SIZE - 1] >= 0;
         trim_lsb    = settings[0];
         scan_lsb    = settings[1];
@@ -176,6 +179,19 @@ module lane_model #(
             return -1;
         return 0;
     endfunction
+
+    // ========================================================================
+    // Forwarded clock
+    // ========================================================================
+
+    // The far end's clock lane runs while its enable is high and the bench
+    // does not hold it, and every receive divider stops with it. A return
+    // starts the dividers in the start states of a divider reset's release.
+    // Silicon keeps their states over a stop, but an end resets its dividers
+    // before it trains again.
+    logic forwarded;
+
+    assign forwarded = clock_enable === 1'b1 && !forward_hold;
 
     // ========================================================================
     // Receive bits
@@ -338,13 +354,13 @@ module lane_model #(
         // Data demux and wd
         always begin
             data_clock = 1'b0;
-            wait (rx_divider_reset === 1'b0 && !data_clock_stop[b]);
+            wait (rx_divider_reset === 1'b0 && forwarded && !data_clock_stop[b]);
             data_period = first_period($time, phase) + RESTART + settings[GLOBAL_WORDS + BIT_WORDS * b + 4];
             data_sample = (data_period - LATENCY + settings[GLOBAL_WORDS + BIT_WORDS * b + 6]) % PATTERN;
             data_slot   = first_slot(phase + (data_period - LATENCY) * PERIOD,
                                      settings[GLOBAL_WORDS + BIT_WORDS * b + 7]);
             #(phase + data_period * PERIOD - $time);
-            while (rx_divider_reset === 1'b0 && !data_clock_stop[b]) begin
+            while (rx_divider_reset === 1'b0 && forwarded && !data_clock_stop[b]) begin
                 data_clock = 1'b1;
                 #(2 * PERIOD);
                 data_clock = 1'b0;
@@ -393,13 +409,13 @@ module lane_model #(
         // Scan demux and ws
         always begin
             scan_clock = 1'b0;
-            wait (rx_divider_reset === 1'b0 && !scan_clock_stop[b]);
+            wait (rx_divider_reset === 1'b0 && forwarded && !scan_clock_stop[b]);
             scan_period = first_period($time, phase) + RESTART + settings[GLOBAL_WORDS + BIT_WORDS * b + 5];
             scan_sample = (scan_period - LATENCY + settings[GLOBAL_WORDS + BIT_WORDS * b + 6]) % PATTERN;
             scan_slot   = first_slot(phase + (scan_period - LATENCY) * PERIOD,
                                      settings[GLOBAL_WORDS + BIT_WORDS * b + 7]);
             #(phase + scan_period * PERIOD - $time);
-            while (rx_divider_reset === 1'b0 && !scan_clock_stop[b]) begin
+            while (rx_divider_reset === 1'b0 && forwarded && !scan_clock_stop[b]) begin
                 scan_clock = 1'b1;
                 #(2 * PERIOD);
                 scan_clock = 1'b0;

@@ -81,12 +81,14 @@ module logic_bench;
         .reg_read_data    (reg_read_data)
     );
 
+    // The logic's own transmitter and forwarded clock loop back to its receive bits
     lane_model #(
         .BITS(BITS)
     ) lane (
         .clk              (clk),
         .rx_divider_reset (rx_divider_reset),
         .tx_divider_reset (tx_divider_reset),
+        .clock_enable     (clock_enable),
         .rx_data_clock    (rx_data_clock),
         .rx_scan_clock    (rx_scan_clock),
         .rx_even          (rx_even),

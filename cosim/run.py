@@ -10,11 +10,13 @@ from pathlib import Path
 from cosim import tables
 from model import training as model_training
 
-ROOT     = Path(__file__).resolve().parents[1]
-TOP      = "logic_bench"
-NOISE    = 2e-3         # V rms at every slicer, as the model's bathtub assumes
-SEED     = 1            # cocotb's own random seed
-BENCH    = (ROOT / "cosim" / "lane_model.sv", ROOT / "cosim" / "logic_bench.sv")
+ROOT      = Path(__file__).resolve().parents[1]
+TOP       = "logic_bench"       # one end against its own transmitter
+CROSSWISE = "crosswise_bench"   # two ends wired crosswise
+NOISE     = 2e-3                # V rms at every slicer, as the model's bathtub assumes
+SEED      = 1                   # cocotb's own random seed
+BENCH     = tuple(ROOT / "cosim" / name
+                  for name in ("lane_model.sv", "logic_bench.sv", "logic_end.sv", "crosswise_bench.sv"))
 
 
 class RunError(RuntimeError):
@@ -38,21 +40,22 @@ def python_path():
         sys.path.insert(0, str(ROOT))
 
 
-def build(folder, always=True):
-    """A runner of link_logic with the lane emulation, compiled into folder unless already there."""
+def build(folder, always=True, top=TOP):
+    """A runner of a bench top, link_logic with the lane emulation, compiled into folder unless already there."""
     from cocotb_tools.runner import get_runner
     python_path()
     runner = get_runner("icarus")
-    runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=Path(folder), always=always,
+    runner.build(sources=sources(), hdl_toplevel=top, build_dir=Path(folder), always=always,
                  timescale=("1ps", "1ps"))
     return runner
 
 
-def simulate(runner, folder, modules, results="results.xml", log=None):
-    """One Icarus process over the cocotb test modules, the lane's files in folder."""
+def simulate(runner, folder, modules, results="results.xml", log=None, top=TOP, cases=None):
+    """One Icarus process over the cocotb test modules, or the named cases of them, the lanes' files in folder."""
     folder = Path(folder)
     python_path()
-    return Path(runner.test(test_module=",".join(modules), hdl_toplevel=TOP, test_dir=folder, seed=SEED,
+    return Path(runner.test(test_module=",".join(modules), hdl_toplevel=top, test_dir=folder, seed=SEED,
+                            testcase=list(cases) if cases else None,
                             extra_env={"COSIM_FOLDER": str(folder)}, plusargs=[f"+cosim={folder}"],
                             results_xml=str(folder / results), log_file=log))
 
