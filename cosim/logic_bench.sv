@@ -81,14 +81,15 @@ module logic_bench;
         .reg_read_data    (reg_read_data)
     );
 
-    // The logic's own transmitter and forwarded clock loop back to its receive bits
+    // The logic's own transmitter stands for the far end, whose forwarded clock
+    // runs on through this end's start, as a far end's does.
     lane_model #(
         .BITS(BITS)
     ) lane (
         .clk              (clk),
         .rx_divider_reset (rx_divider_reset),
         .tx_divider_reset (tx_divider_reset),
-        .clock_enable     (clock_enable),
+        .clock_enable     (1'b1),
         .rx_data_clock    (rx_data_clock),
         .rx_scan_clock    (rx_scan_clock),
         .rx_even          (rx_even),

@@ -107,7 +107,8 @@ let period_ps            = 1e12 * period
 let dcd_ps               = 1e12 * abs(high - period / 2)
 let duty_error_ps        = 1e12 * (high - period / 2)
 let power_mw             = 1000 * power
-let stopped_above_low_mv = 1000 * (stopped_max - vmin)
+let mid_mv               = 1000 * mid
+let stopped_peak_mv      = 1000 * stopped_max
 let first_rise_ps        = 1e12 * first_rise
 let after_swing_mv       = 1000 * (amax - amin)
 let after_high_ps        = 1e12 * after_high
@@ -119,7 +120,8 @@ echo "period_ps = $&period_ps"
 echo "dcd_ps = $&dcd_ps"
 echo "duty_error_ps = $&duty_error_ps"
 echo "power_mw = $&power_mw"
-echo "stopped_above_low_mv = $&stopped_above_low_mv"
+echo "mid_mv = $&mid_mv"
+echo "stopped_peak_mv = $&stopped_peak_mv"
 echo "first_rise_ps = $&first_rise_ps"
 echo "after_swing_mv = $&after_swing_mv"
 echo "after_high_ps = $&after_high_ps"
