@@ -167,8 +167,7 @@ async def end_faults(link, name, state):
     if state != "MISSION" or status & TIMEOUT_FIELD:
         faults.append(f"end {name} ended in {state}, STATUS 0x{status:04x}")
         return faults
-    bits = await bench.bit_results()
-    codes = [bit["data_code"] for bit in bits]
+    codes = [await bench.read(harness.CODES + bit) & 0x3F for bit in range(tables.BITS)]
     errors = run.centring_errors(link.case, link.skews, codes)
     worst = int(np.argmax(errors))
     bench.dut._log.info(f"end {name}: data codes {codes}, worst centring {errors[worst]:.2f} ps at bit {worst}")
