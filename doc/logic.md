@@ -67,6 +67,30 @@ ser8 takes its inputs between 50 and 350 ps after the rising edge of `ck1`
 and captures them on the falling edge, so `tx_data` is launched from
 registers on the rising edge.
 
+`clock_enable` drives the port `en` of the clock lane's transmitter `txclk`,
+which its mux selects while the 4 GHz clock is high, so the pad stays low
+while it is low. It changes on `clk`, at any phase of the 4 GHz clock, and
+a change while that clock is high shortens one pulse. The block deck
+`blk_txclk` drives `en` through 100 ohm with 15 ps edges, low at 4.1 ns and
+high at 6.1 ns, both while the clock is high (`signoff sim
+benches/blocks/design.toml blk_txclk --corner tt`, transistors). Its figures
+at the far end of the trace on commit c10d9e7, and those of the deck of
+commit 9ef1757, whose mux took vdd in place of `en`, are given in the
+following table. The figures with `en` high agree with those of 9ef1757
+within 0.001 ps and 0.001 mW.
+
+| figure, far end | 9ef1757, 3 to 4 ns | `en` high, 3 to 4 ns | 2 ns after the return, 8.1 to 9.1 ns |
+|---|---|---|---|
+| swing | 180.213 mV | 180.213 mV | 180.135 mV |
+| high time | 127.314 ps | 127.315 ps | 127.114 ps |
+| period | 249.971 ps | 249.971 ps | 249.956 ps |
+| duty error | 2.329 ps | 2.329 ps | 2.136 ps |
+| predriver and driver power | 1.531 mW | 1.531 mW | - |
+
+While `en` is low the far end stays at or below 9.69 mV, against a mid-swing
+of 115.4 mV, from 4.6 ns until the return. The first rise after the return
+crosses mid-swing 105.2 ps after `en` does.
+
 Each demux word of a bit holds four consecutive decisions of one slicer. The
 data FIFO writes `{o3, e3, o2, e2, o1, e1, o0, e0}` on each rising edge of
 `wd`, which is eight consecutive bits in time, and the scan FIFO writes
@@ -459,11 +483,17 @@ register, so that no combinational glitch reaches a DAC or an interpolator.
 
 ## 5 Logic bench
 
-The logic bench runs `link_logic` under Icarus with cocotb against an
-emulation of the 16 receive bits and ser8. `make logic` and the sign-off
-bench `logic` run it, and it prints `failures`, `passed`, `reset_unknowns`
-and `cpu_minutes`. The cases run in four Icarus processes side by side, and
-the training cases share one slice trained by the first of them.
+The logic bench runs `link_logic` under Icarus with cocotb in two benches.
+The single-end bench holds one `link_logic` against an emulation of its 16
+receive bits and ser8, whose far end is the logic's own transmitter. The
+crosswise bench holds two, ends A and B, each receiving what the other sends
+(section 5.2). `make logic` and the sign-off bench `logic` run both, and
+print `failures`, `passed`, `reset_unknowns` and `cpu_minutes`. The cases
+run in six Icarus processes side by side, four of the single-end bench and
+two of the crosswise bench, and the environment variable LOGIC_PROCESSES
+sets fewer. The training cases of the single-end bench share one slice
+trained by the first of them, and each crosswise process trains its link in
+its first case.
 
 ### 5.1 Lane emulation
 
@@ -505,11 +535,46 @@ traffic sees the intersymbol interference of its seven-bit window and the
 crosstalk at the pattern position that holds the window, not the link
 model's waveform for that traffic.
 
-### 5.2 Cases
+The receive clocks run while the transmitting end's `clock_enable` is high
+and the bench's `forward_hold` is low, and stop with the forwarded clock. A
+return starts the receive dividers in the start states of a divider reset's
+release. Silicon keeps their states over a stop, but an end resets its
+dividers before it trains again (section 3.9). In the single-end bench the
+emulation's `clock_enable` is tied high, because the far end that the
+logic's own transmitter stands for keeps its forwarded clock running through
+this end's start, as a real far end does.
 
-The cases and their checks are given in the following table. The training
-cases run on the tt model case with skews that put eyes across the code
-wrap, and those after the first use the slice that it trained.
+### 5.2 Crosswise bench
+
+The crosswise bench `crosswise_bench` holds two ends, `end_a` and `end_b`,
+each a `link_logic` with its own 500 MHz `clk` and host side. B's `clk` rises
+700 ps after A's. Two lane emulations are wired crosswise, as the following
+table gives, and each reads its tables from a folder of its own.
+
+| emulation | ser8, `tx_clock` and `clock_enable` of | receive bits and their controls of | tables |
+|---|---|---|---|
+| `lane_ab` | end A | end B | `ab` |
+| `lane_ba` | end B | end A | `ba` |
+
+Both emulations run with `loopback` high, so every decision, deskew's PRBS7
+included, is the far end's transmitted stream through the tables, and a
+start of one end stops the other end's receive clocks. Both use the tt model
+case with the skews of the single-end training case. Bit 6's left eye edge
+lies on the code wrap there, so its lock at code 0 falls next to its eye's
+left edge. Each emulation takes the training lane's settings, drawn with
+seed 7 for `lane_ab` and 8 for `lane_ba`.
+
+The bench holds A's clock from B by raising `forward_hold` of `lane_ab`.
+Each case writes the benches' windows at every start (section 3.10), and
+reads `trained` and `failed` of both ends every 0.25 us until both have held
+MISSION or FAILED for three reads in a row.
+
+### 5.3 Cases
+
+The cases of the single-end bench and their checks are given in the
+following table. The training cases run on the tt model case with skews that
+put eyes across the code wrap, and those after the first use the slice that
+it trained.
 
 | case | check |
 |---|---|
@@ -529,7 +594,28 @@ The loop delays of the training lane take up the move of each bit's
 decisions at its trained code, found by the model's deskew, so that the
 16 bits still reach the 16 bit offsets.
 
-### 5.3 Data code off centre
+The cases of the crosswise bench are given in the following table. A link
+is trained when both ends end in MISSION with no time-out bit, no DESKEW_FAIL
+bit and no unreadable code or control in either emulation, every bit of both
+ends within 12 ps of the model's eye centre, and 64 core words sent from each
+end's `tx_word` received by every bit of the far end with 32 in a row equal
+to those sent. `restart_in_mission` and `skew_beyond_guard` run on the link
+that `started_a_first` trained, and `retry_after_timeout` on the link that
+`started_b_first` trained.
+
+| case | start | check |
+|---|---|---|
+| `started_a_first` | A, then B 16 clk cycles later, S of section 3.9 | link trained |
+| `started_b_first` | B, then A 16 clk cycles later | link trained |
+| `restart_in_mission` | A while B is in mission mode | B leaves mission mode, link trained |
+| `retry_after_timeout` | A with CONTROL.retry set, RETRY 1 and a deskew window of 16 units, lengthened to the benches' once A's windows are open | A stops its forwarded clock twice, at the start and at the retry after its deskew time-out, link trained |
+| `skew_beyond_guard` | both, with A's clock held from B from A's stop until G + 32 cycles after it ends | schedules open more than G apart, at least one end in FAILED with a time-out bit, and an end in MISSION receives the far end's core words |
+
+The windows are taken again where an end's windows open after its STOP
+(section 3.8), so the retry case lengthens the deskew window only once the
+first attempt's windows are open.
+
+### 5.4 Data code off centre
 
 `prbs7_off_centre` writes CODES of 8 bits in mission mode, which the
 logic cannot tell from a mis-trained code. For each bit it holds the
@@ -544,9 +630,56 @@ decisions not sure to be right times n + 1. The other 8 bits stay at their
 trained codes and count no error, and all 16 count none once the trained
 codes are back.
 
-### 5.4 Results
+### 5.5 Results
 
-The figures of this section come from the model, in the sign-off bench
+The crosswise cases ran in the sign-off bench `logic` of commit c10d9e7
+(`LOGIC_PROCESSES=2 signoff sim signoff/maulinkmargin.toml logic`) on the tt
+model case, from the model. All 21 cases passed, with no unknown output bit
+after reset. The crosswise cases' results are given in the following table.
+Times are in clk cycles from the case's first forwarded clock stop, and the
+skew is the distance between the two ends' last openings of their windows.
+The worst centring is that of the worst of an end's 16 bits.
+
+| case | skew | windows open, A and B | end, A and B | worst centring, A and B |
+|---|---|---|---|---|
+| `started_a_first` | 9.65 | 154, 144 | MISSION at 6,075 and 6,065 | 4.05 ps, 8.07 ps |
+| `started_b_first` | 10.35 | 144, 154 | MISSION at 6,065 and 6,075 | 8.07 ps, 8.07 ps |
+| `restart_in_mission` | 10.35 | 129, 139 | MISSION at 6,050 and 6,060 | 4.60 ps, 4.05 ps |
+| `retry_after_timeout` | 10.35 | 771, 781 | MISSION at 6,692 and 6,702 | 8.07 ps, 4.60 ps |
+| `skew_beyond_guard` | 97.35 | 139, 236 | MISSION at 6,060, FAILED at 6,029 | - |
+
+The skew of the four trainings started within S is 10 cycles of each end's
+own `clk`, which B's phase of 0.35 cycles moves to 9.65 or 10.35 on A's. In
+`restart_in_mission` B left mission mode for CLOCK_LOST 11 cycles after A's
+stop. In `retry_after_timeout` A's first deskew step timed out in its
+16-unit window, A stopped its clock again at cycle 642, and B, which had
+opened its windows on A's first return, went to CLOCK_LOST at 653 and
+opened them again at 781. In `skew_beyond_guard` B opened its windows 97
+cycles after A, G + 33. B's deskew step ended at cycle 5,498, before A's
+alignment word began at 5,707. Its word alignment compares words from 128
+cycles after its step starts, about cycle 5,996, while A's alignment window
+closed at 5,995 and A sent its core words from then on. It found no 8
+matching words in a row and timed out at 6,029, 64 cycles before its
+window's end. B ended in FAILED with STATUS 0xF827, the alignment time-out,
+while A reached mission mode and received B's core words as sent.
+
+The logic bench took 13.0 CPU minutes on c10d9e7, of which the two
+crosswise processes ran 351 and 243 s of the same command's wall time, two
+processes at a time. The 16 single-end cases took 2.71 CPU minutes on
+commit 13af880, before the two-end schedule, by the same command. With the
+logic fault's patch applied to commit faa1ab2, whose crosswise cases read
+only the data codes, the bench took 11.4 CPU minutes and failed 12
+cases, the 7 training cases of the single-end bench and all 5 crosswise
+cases. Every crosswise training ended with both ends in FAILED, and end A
+of each process's first training read STATUS 0xF827, the alignment
+time-out. This session's Icarus is CI's. Architecture section 6 gives the
+unit tests, slicer, mismatch and its fault, channel, logic and its fault 40
+CPU minutes. The bench and its fault take 24.4 of them here, and the other
+parts took about 14 in the clean-clone run of ab0d434 (README section 2), so
+the share holds with about 2 CPU minutes to spare, less than the spread of
+one run's CPU time with the machine's load.
+
+The figures below come from the model, in the sign-off bench
 `logic` run of commit b4b0bd8 on the tt model case. All 16 cases passed,
 with no unknown output bit after reset, in 5.29 CPU minutes. The 15 cases
 of commit c43acfd, with the transmitted stream on a digital loopback, took
