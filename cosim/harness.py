@@ -89,7 +89,7 @@ class BenchError(AssertionError):
 
 
 class Bench:
-    """One end of a bench: its host side in dut, and the lane emulation that feeds its receive bits."""
+    """One end of a bench, its host side in dut and the lane emulation that feeds its receive bits."""
 
     def __init__(self, dut, lane=None, subfolder="."):
         self.dut = dut

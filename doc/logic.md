@@ -632,7 +632,7 @@ codes are back.
 
 ### 5.5 Results
 
-The crosswise cases ran in the sign-off bench `logic` of commit c10d9e7
+The crosswise cases ran in the sign-off bench `logic` of commit faa1ab2
 (`LOGIC_PROCESSES=2 signoff sim signoff/maulinkmargin.toml logic`) on the tt
 model case, from the model. All 21 cases passed, with no unknown output bit
 after reset. The crosswise cases' results are given in the following table.
@@ -644,8 +644,8 @@ The worst centring is that of the worst of an end's 16 bits.
 |---|---|---|---|---|
 | `started_a_first` | 9.65 | 154, 144 | MISSION at 6,075 and 6,065 | 4.05 ps, 8.07 ps |
 | `started_b_first` | 10.35 | 144, 154 | MISSION at 6,065 and 6,075 | 8.07 ps, 8.07 ps |
-| `restart_in_mission` | 10.35 | 129, 139 | MISSION at 6,050 and 6,060 | 4.60 ps, 4.05 ps |
-| `retry_after_timeout` | 10.35 | 771, 781 | MISSION at 6,692 and 6,702 | 8.07 ps, 4.60 ps |
+| `restart_in_mission` | 10.35 | 129, 139 | MISSION at 6,050 and 6,060 | 4.05 ps, 4.10 ps |
+| `retry_after_timeout` | 10.35 | 771, 781 | MISSION at 6,692 and 6,702 | 4.60 ps, 4.60 ps |
 | `skew_beyond_guard` | 97.35 | 139, 236 | MISSION at 6,060, FAILED at 6,029 | - |
 
 The skew of the four trainings started within S is 10 cycles of each end's
@@ -655,7 +655,7 @@ stop. In `retry_after_timeout` A's first deskew step timed out in its
 16-unit window, A stopped its clock again at cycle 642, and B, which had
 opened its windows on A's first return, went to CLOCK_LOST at 653 and
 opened them again at 781. In `skew_beyond_guard` B opened its windows 97
-cycles after A, G + 33. B's deskew step ended at cycle 5,498, before A's
+cycles after A, G + 33. B's deskew step ended at cycle 5,534, before A's
 alignment word began at 5,707. Its word alignment compares words from 128
 cycles after its step starts, about cycle 5,996, while A's alignment window
 closed at 5,995 and A sent its core words from then on. It found no 8
@@ -663,20 +663,20 @@ matching words in a row and timed out at 6,029, 64 cycles before its
 window's end. B ended in FAILED with STATUS 0xF827, the alignment time-out,
 while A reached mission mode and received B's core words as sent.
 
-The logic bench took 13.0 CPU minutes on c10d9e7, of which the two
-crosswise processes ran 351 and 243 s of the same command's wall time, two
-processes at a time. The 16 single-end cases took 2.71 CPU minutes on
-commit 13af880, before the two-end schedule, by the same command. With the
-logic fault's patch applied to commit faa1ab2, whose crosswise cases read
-only the data codes, the bench took 11.4 CPU minutes and failed 12
+The logic bench took 13.7 CPU minutes on faa1ab2, of which the two
+crosswise processes ran 372 and 259 s of the same command's wall time, two
+processes at a time, and 13.0 on c10d9e7, whose crosswise cases read every
+bit's registers. The 16 single-end cases took 2.71 CPU minutes on commit
+13af880, before the two-end schedule, by the same command. With the logic
+fault's patch applied to faa1ab2, the bench took 11.4 CPU minutes and failed 12
 cases, the 7 training cases of the single-end bench and all 5 crosswise
 cases. Every crosswise training ended with both ends in FAILED, and end A
 of each process's first training read STATUS 0xF827, the alignment
 time-out. This session's Icarus is CI's. Architecture section 6 gives the
 unit tests, slicer, mismatch and its fault, channel, logic and its fault 40
-CPU minutes. The bench and its fault take 24.4 of them here, and the other
+CPU minutes. The bench and its fault take 25.1 of them here, and the other
 parts took about 14 in the clean-clone run of ab0d434 (README section 2), so
-the share holds with about 2 CPU minutes to spare, less than the spread of
+the share holds with about 1 CPU minute to spare, less than the spread of
 one run's CPU time with the machine's load.
 
 The figures below come from the model, in the sign-off bench
