@@ -91,6 +91,15 @@ While `en` is low the far end stays at or below 9.69 mV, against a mid-swing
 of 115.4 mV, from 4.6 ns until the return. The first rise after the return
 crosses mid-swing 105.2 ps after `en` does.
 
+The lane deck and the `blk_rxclk_lane` block deck hold `en` high through
+100 ohm from a static source. At tt `blk_rxclk_lane` read a quadrature
+spacing error of 1.473 ps and a pad swing of 177.79 mV on commit c10d9e7,
+against 1.474 ps and 177.79 mV with the deck of 9ef1757. The lane transient
+alone on commit e3dd1ea (`make lane-transient CORNER=tt
+CODES=18,46,32,14,14`, transistors) compared 136 bits with no error and read
+an eye height of 125.1 mV, an eye width of 0.8222 UI and 0.3401 pJ/bit, the
+figures of the README's tt column.
+
 Each demux word of a bit holds four consecutive decisions of one slicer. The
 data FIFO writes `{o3, e3, o2, e2, o1, e1, o0, e0}` on each rising edge of
 `wd`, which is eight consecutive bits in time, and the scan FIFO writes
