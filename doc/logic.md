@@ -93,7 +93,7 @@ crosses mid-swing 105.2 ps after `en` does.
 
 The lane deck and the `blk_rxclk_lane` block deck hold `en` high through
 100 ohm from a static source. At tt `blk_rxclk_lane` read a quadrature
-spacing error of 1.473 ps and a pad swing of 177.79 mV on commit c10d9e7,
+spacing error of 1.473 ps and a pad swing of 177.79 mV on commit e3dd1ea,
 against 1.474 ps and 177.79 mV with the deck of 9ef1757. The lane transient
 alone on commit e3dd1ea (`make lane-transient CORNER=tt
 CODES=18,46,32,14,14`, transistors) compared 136 bits with no error and read
