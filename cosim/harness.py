@@ -61,7 +61,7 @@ TIMEOUT_BITS   = {"CLOCK_DETECT": 1 << 8, "OFFSET": 1 << 9, "DESKEW": 1 << 10, "
 
 # Shortest windows that hold every step on the benches' eyes, in units of 16
 # clk cycles, Logic datasheet section 3.10. A start writes them.
-WINDOWS        = {WINDOW_CAL: 40, WINDOW_DESKEW: 344, WINDOW_ALIGN: 25}
+WINDOWS        = {WINDOW_CAL: 40, WINDOW_DESKEW: 376, WINDOW_ALIGN: 25}
 
 POLL           = 1000       # ns of simulation between status reads
 RESET_FIGURE   = "reset_unknowns.json"

@@ -316,7 +316,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - Transmit schedule of fixed windows on each end's timer, guarded receive steps, a start stops the forwarded clock.
      - cocotb case of two slices wired crosswise, started apart in both orders.
-     - Open: later work on the logic's two ends, not built in this tree.
+     - Built: each transmitter follows a schedule of fixed windows on its own timer, each receive step runs inside its window with a guard at both ends, and a start stops the forwarded clock (P1, P2). The logic bench's crosswise bench holds two ``link_logic`` ends, each receiving the other's transmitter through its own lane emulation. On 06eac41 with the benches' windows, started 9.65 and 10.35 cycles apart in both orders, both ends reached mission mode with words received equal to words sent and every bit within 4.60 ps of its eye centre. The model and lane benches train one end whose far end is its own transmitter, which keeps the same schedule with no start skew.
    * - M6
      - Deskew passed on the bench's grid and failed between its points.
      - serious
@@ -382,13 +382,13 @@ The findings and their coverage are listed in the following table.
      - serious
      - A step ends G before its window closes, a window holds at least 2G plus the worst step, and the step times out at the window's end less G.
      - Crosswise case at the shortest windows, skew S in both orders, a lock near an eye's left edge, every bit's centring held to 12 ps.
-     - STATE_P1
+     - Built: each receive step starts GUARD cycles after its window opens on its own end's timer and times out GUARD cycles before it closes (logic datasheet sections 3.8 and 3.10). The logic bench's crosswise bench holds two ``link_logic`` ends, each receiving the other's transmitter through its own lane emulation. On 06eac41 with the benches' windows, started 9.65 and 10.35 cycles apart in both orders, both ends reached mission mode with words received equal to words sent and every bit within 4.60 ps of its eye centre. A skew of 97 cycles, beyond GUARD, timed out in alignment on end B and was flagged, and end A reached mission mode with B's words correct.
    * - P2
      - A start on one end cannot succeed while the other is in mission mode, since the other end keeps sending core words.
      - serious
      - A start stops the starting end's forwarded clock for a stated time, and an end whose forwarded clock stops restarts its own schedule when it returns.
      - Cases of one end restarted in mission mode and retried after a time-out.
-     - STATE_P2
+     - Built: a start holds ``clock_enable`` low for STOP cycles, which stops the clock lane's mux (``txclk``'s new enable, stopped and returned on its block deck), and an end whose receive clock stops leaves any state and restarts its schedule when it returns. End A restarted while B was in mission mode, and A retried after a deskew time-out, and both ends reached mission mode with every bit within 4.60 ps (crosswise bench on 06eac41).
    * - P3
      - The real-tree curve alone costs about the whole model bench share.
      - serious
@@ -400,7 +400,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - Crosswise cases in the logic bench alone, shortest windows, off-grid skews by the model's own training.
      - Logic bench CPU minutes in the rest line.
-     - Built: the off-grid skews are trained by the model's own training, and the benches program the shortest windows, 40, 344 and 25 units, so that a training takes 6,739 cycles (13.5 us) from start to mission mode against 5,001 cycles before the schedule (logic datasheet section 3.10). The crosswise cases run in the logic bench alone.
+     - Built: the off-grid skews are trained by the model's own training, and the benches program the shortest windows that hold a fresh training, a restart and a retry, 40, 376 and 25 units, so that a training takes 7,250 cycles (14.5 us) from start to mission mode against 5,001 cycles before the schedule (logic datasheet section 3.10). The crosswise cases run in the logic bench alone.
    * - P5
      - 200 CPU minutes does not fit 2 cores at the measured spread.
      - serious
@@ -430,7 +430,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Window lengths latched at each start, the retry case lengthens the window before the retry, and the skew case holds A's clock from B in the emulation for G + 32 cycles.
      - Crosswise cases of the logic bench, the retry and the skew beyond G.
-     - STATE_Q4
+     - Fixed: window lengths are taken at each start and again when the windows open after STOP, the retry case writes A's longer deskew window once they are open, and the skew case holds A's clock from B in the emulation for G + 32 cycles. Both pass on 06eac41. The skew case times out in alignment, whose window leaves 12 cycles beyond the step and GUARD, and with a longer alignment window it reached mission mode with correct words, which the case would then list as a miss.
    * - Q5
      - FIFO reads forced to even-aligned pairs lose 1 ns of read margin at half the write clock's phases.
      - moderate
@@ -442,7 +442,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - One 16-cycle settle and 4 FIFO cycles a step, the window sized from the RTL's own cycle count, and a recentre only for bits not yet locked.
      - ``benches/step_cycles.py`` on the benches' eyes, deskew unit bench with bits locked at different codes.
-     - Fixed: one 16-cycle settle and 4 FIFO cycles a code, and a lock attempt recentres only bits not yet locked. The deskew step took 5,122 cycles at most on the five trainings of ``benches/step_cycles.py`` on 1cf43db, and the benches' deskew window of 344 units (5,504 cycles) holds it with 253 cycles to spare (logic datasheet section 3.10).
+     - Fixed: one 16-cycle settle and 4 FIFO cycles a code, and a lock attempt recentres only bits not yet locked. The deskew step took 5,122 cycles at most on the five trainings of ``benches/step_cycles.py`` from reset on 1cf43db and 5,525 on the crosswise retry, which starts from the codes of the last training, and the benches' deskew window of 376 units (6,016 cycles) holds it with 362 cycles to spare (logic datasheet section 3.10).
    * - Q7
      - The proposed split sums to about 32,600 cells, 2.2 times the 15,000 target, and each flow run scaled from the first trial would take about 56 CPU minutes against 10.
      - serious

@@ -506,19 +506,24 @@ given in the following table.
 | window | step | worst length | bench of the worst | shortest window | benches' window |
 |---|---|---|---|---|---|
 | calibration | divider reset to the last trim code | 496 cycles | all five alike | 625 cycles | 40 units, 640 cycles |
-| deskew | deskew's start to the codes' load | 5,122 cycles | logic, tt | 5,251 cycles | 344 units, 5,504 cycles |
+| deskew | deskew's start to the codes' load | 5,525 cycles | crosswise retry | 5,654 cycles | 376 units, 6,016 cycles |
 | alignment | first settle to the last offset | 259 cycles | all five alike | 388 cycles | 25 units, 400 cycles |
 
-The deskew window keeps 253 cycles beyond the shortest, about six codes of
-the lock-step walk, because the same eye's deskew length moved by tens of
-cycles between runs whose noise fell on other decisions, and the ss eyes were
-not counted. With these windows every one of the five trainings reached
-mission mode (`python3 benches/step_cycles.py --windows benches`), with
-deskew steps of 5,105, 5,082, 3,759, 5,082 and 3,633 cycles.
+From reset every scan code starts at 0, and the deskew step took at most
+5,122 cycles on the five trainings above. A restart or a retry starts from
+the codes that the last training left, and the scan codes first walk to the
+lock candidates one code a step, so the crosswise bench's restart in mission
+mode and retry after a time-out took 5,406 and 5,525 cycles (logic bench's
+crosswise groups on 06eac41 with a deskew window of 420 units). The deskew
+window keeps 362 cycles beyond the shortest, because a retrain can start
+from any code and the deskew length moved by tens of cycles between runs
+whose noise fell on other decisions, and the ss eyes were not counted. With
+these windows every one of the five trainings reached mission mode
+(`python3 benches/step_cycles.py --windows benches`).
 
 A training from the start to mission mode takes STOP + 1 + 16 x (WINDOW_CAL
-+ WINDOW_DESKEW + WINDOW_ALIGN) + GUARD + 1 cycles whatever the eyes, 6,739
-cycles (13.5 us) at the benches' windows. On the logic bench's training case
++ WINDOW_DESKEW + WINDOW_ALIGN) + GUARD + 1 cycles whatever the eyes, 7,250
+cycles (14.5 us) at the benches' windows. On the logic bench's training case
 the sequencer of commit 9ef1757, whose steps followed each other without
 windows, took 5,001 cycles (10.0 us) from leaving IDLE to MISSION, counted by
 the same script on its own tree.
