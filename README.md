@@ -23,7 +23,7 @@ logic in `rtl/` trains it on the model of each corner.
                                                                           |        calsw -> slicer scan -> demux4 -+-> 4 x 1 Gb/s
               clkrx (linear) -> 2-pole low-pass -> RC-CR -> limiters -> phase average -> limiters (i, q, ib, qb) -> clkbuf tree
                                                   pi data (ck, ckb, duty loop) <- tree,   pi scan (ck, ckb, duty loop) <- tree
- trim DACs (3), scan DAC, pi codes <- logic: rxfifo, ofscal, deskew, align, PRBS7/31, margin scan, seq, regs, txfifo
+ trim DACs (3), scan DAC, pi codes <- logic: rxfifo, ofscal, deskew, align, PRBS7/31, margin scan, seq, txsched, regs, txfifo
 ```
 
 The logic is described in `doc/logic.md`, its ports, registers and
