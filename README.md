@@ -35,15 +35,15 @@ The figures of the slice are given in the following table. Each names its
 bench and says whether it comes from transistors (ASAP7 BSIM-CMG devices in
 ngspice, pre-layout, with wire loads and junction areas), from the model or
 from the RTL. They come from one run of `.ci/run` on a clean clone of commit
-93a7469 beside a copy of the shared folder, with an empty HOME and CI's stock
+e64d5e0 beside a copy of the shared folder, with an empty HOME and CI's stock
 ngspice 45 build (`FARM_NGSPICE=0`), which runs
-`signoff run signoff/maulinkmargin.toml`. The run took 28 minutes on 8 cores
-and 113 CPU minutes, and its last line was SIGNOFF OPEN. Every bench made
+`signoff run signoff/maulinkmargin.toml`. The run took 32 minutes on 8 cores
+and 157 CPU minutes, and its last line was SIGNOFF OPEN. Every bench made
 each of its runs itself, and the interpolator curve ran behind the real clock
 receiver, quadrature and tree. Its one open check was `spec`, where 20 of 28
-items passed. Width agreement at ss, 20.59 % against at most 20 %, and the seven
+items passed. Width agreement at ss, 20.49 % against at most 20 %, and the seven
 flow rows failed, each with its row in `signoff/pending`, and every other row
-was met. All three faults were caught, and 569 unit tests passed. The scan
+was met. All three faults were caught, and 587 unit tests passed. The scan
 DAC's span is not part of the sign-off run, and its row gives the figures of
 the clean-clone run of 8bb91d0, whose scan DAC and slicer circuits are those
 of this tree and whose searches were bisections. A dash means that the row is
@@ -54,20 +54,20 @@ not bound at that corner.
 | PRBS7 bits compared | at least 127 | 136 | 136 | 136 | `lane`, transistors |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | `lane`, transistors |
 | scan slicer disagreements with the even slicer | none set | 0 of 76 | 0 of 72 | 0 of 72 | `lane`, transistors |
-| eye height at the data phase, worse slicer | at least 60 mV at ss | 125.1 mV | 114.8 mV | 99.4 mV | `lane`, transistors |
-| eye width at Vref, worse slicer | at least 0.65 UI at ss | 0.822 UI | 0.684 UI | 0.740 UI | `lane`, transistors |
+| eye height at the data phase, worse slicer | at least 60 mV at ss | 125.1 mV | 120.1 mV | 99.4 mV | `lane`, transistors |
+| eye width at Vref, worse slicer | at least 0.65 UI at ss | 0.822 UI | 0.685 UI | 0.740 UI | `lane`, transistors |
 | energy, bit and a sixteenth of the clock lane | at most 1.0 pJ/bit at tt | 0.340 pJ/bit | 0.268 pJ/bit | 0.448 pJ/bit | `lane`, transistors |
-| model eye height on the lane's bits, worse phase | none set | 133.3 mV | 135.2 mV | 117.8 mV | `lane`, model |
+| model eye height on the lane's bits, worse phase | none set | 133.3 mV | 138.5 mV | 117.8 mV | `lane`, model |
 | model eye width on the lane's bits, worse phase | none set | 0.835 UI | 0.825 UI | 0.815 UI | `lane`, model |
-| height agreement, phase with phase, worse | at most 20 % | 8.48 % | 17.79 % | 18.45 % | `lane`, model and transistors |
-| width agreement, phase with phase, worse | at most 20 % | 1.52 % | 20.59 % (missed) | 10.03 % | `lane`, model and transistors |
+| height agreement, phase with phase, worse | at most 20 % | 8.48 % | 15.28 % | 18.45 % | `lane`, model and transistors |
+| width agreement, phase with phase, worse | at most 20 % | 1.52 % | 20.49 % (missed) | 10.04 % | `lane`, model and transistors |
 | deskew error, worst of all parts below | at most 12 ps | 8.07 ps | 6.91 ps | 9.73 ps | `model`, model and RTL |
-| deskew error, 16 grid skews trained by the RTL | none set | 5.31 ps | 5.19 ps | 9.43 ps | `model`, model and RTL |
+| deskew error, 16 grid skews trained by the RTL | none set | 5.31 ps | 4.09 ps | 9.43 ps | `model`, model and RTL |
 | deskew error, the model's own training at 129 grid skews | none set | 8.07 ps | 6.17 ps | 9.72 ps | `model`, model |
 | deskew error, the model's own training at 128 skews off the grid | none set | 7.21 ps | 6.91 ps | 9.73 ps | `model`, model |
-| timing margin at 1e-12 (stretch, estimate) | at least 0.35 UI | 0.654 UI | 0.645 UI | 0.624 UI | `model`, model |
+| timing margin at 1e-12 (stretch, estimate) | at least 0.35 UI | 0.654 UI | 0.655 UI | 0.624 UI | `model`, model |
 | clock lane crosstalk, peak move of the clock's edges | none set | 8.56 ps | 9.33 ps | 9.19 ps | `model`, model |
-| margin about the trained instant, less that crosstalk | none set | 0.212 UI | 0.227 UI | 0.214 UI | `model`, model |
+| margin about the trained instant, less that crosstalk | none set | 0.212 UI | 0.205 UI | 0.179 UI | `model`, model |
 | interpolator codes a period | at least 64 | 64 | 64 | 64 | `model`, transistors |
 | interpolator non-monotonic steps | 0 | 0 | 0 | 0 | `model`, transistors |
 | interpolator smallest and largest step | none set | 2.78, 5.21 ps | 2.66, 5.66 ps | 1.94, 5.90 ps | `model`, transistors |
@@ -82,12 +82,13 @@ not bound at that corner.
 | channel loss at 4 GHz | 3.8 to 4.2 dB | 4.00 dB | 4.00 dB | 4.00 dB | `channel`, trace model |
 | far-end coupling at 4 GHz, each neighbour | -26 to -24 dB | -25.01 dB | -25.01 dB | -25.01 dB | `channel`, trace model |
 | logic bench cases failed or missing | 0 | 0 | - | - | `logic`, RTL in Icarus around the model |
-| logic bench cases passed | at least 9 | 16 of 16 | - | - | `logic`, RTL in Icarus around the model |
+| logic bench cases passed | at least 9 | 22 of 22 | - | - | `logic`, RTL in Icarus around the model |
 | output bits unknown after reset | 0 | 0 | - | - | `logic`, RTL in Icarus |
 
 The logic's size before and after the shared engines is given in the
 following table, on the asap7 SS RVT cells through the stock flow's synthesis
-steps at CORNER = WC (`make cells`, which the `logic` bench also prints).
+steps at CORNER = WC (`make cells`, which the `logic` bench also prints). The
+logic bench of the run of e64d5e0 printed the second row's figures again.
 
 | logic | cells | flip-flops | area |
 |---|---|---|---|
@@ -105,9 +106,9 @@ carries the +40 mV threshold offset and the odd one the -40 mV offset.
 | code | tt | ss | ff |
 |---|---|---|---|
 | even trim | 18 | 19 | 18 |
-| odd trim | 46 | 44 | 45 |
+| odd trim | 46 | 45 | 45 |
 | scan trim | 32 | 32 | 32 |
-| data and scan interpolator | 14 | 9 | 11 |
+| data and scan interpolator | 14 | 10 | 11 |
 | Vref | 120.4 mV | 109.4 mV | 130.2 mV |
 | settled swing | 240.9 mV | 218.8 mV | 260.3 mV |
 
@@ -179,8 +180,8 @@ section 4, on 48ce3f1).
 
 The lane's eyes at tt and ss are shown in `doc/plots/lane_eye_tt.png` and
 `doc/plots/lane_eye_ss.png` (written by `make eye` from the lane bench's run
-folders of the clean-clone run of ab0d434, whose lane figures this run
-repeats), the deskew search of one bit on the tt model case in
+folders of the clean-clone run of ab0d434, whose lane at ss ran on data code 9
+and read an eye 114.8 mV high), the deskew search of one bit on the tt model case in
 `doc/plots/training_trace_tt.png` (`make plots` on the committed case, written
 from the model bench of 78e47e5), and the channel's loss and coupling in
 `doc/plots/channel_loss.png` (`channel/plot.py`).
@@ -195,54 +196,55 @@ reruns at tt.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| lane, whole | 18.35 | 16.88 | 19.75 |
-| lane, of which curve | 6.91 | 6.41 | 7.27 |
-| lane, of which transient | 8.13 | 7.31 | 9.01 |
-| lane, of which slicer searches | 1.98 | 1.90 | 2.01 |
-| lane, of which step responses and Vref | 0.64 | 0.65 | 0.64 |
-| lane, of which RTL training and model | 0.61 | 0.55 | 0.51 |
-| model, whole | 10.17 | 9.96 | 10.87 |
-| model, of which curve | 6.87 | 6.67 | 7.28 |
-| model, of which slicer searches | 1.94 | 1.92 | 2.06 |
-| model, of which step responses and Vref | 0.65 | 0.66 | 0.63 |
-| model, of which RTL training and model | 0.67 | 0.68 | 0.63 |
-| slicer, both signs | 0.69 | 0.62 | 0.71 |
-| slicer_mc | 3.15 | - | - |
-| channel | 0.00 | 0.00 | 0.00 |
-| logic | 2.45 | - | - |
-| fault rerun, slicer_mc with the trim DAC's upper mirror at one fin | 3.49 | - | - |
-| fault rerun, logic with deskew's centre taken without the code wrap | 2.65 | - | - |
-| fault rerun, model with the quadrature's averaging resistor at 80 kohm | 10.44 | - | - |
+| lane, whole | 23.30 | 21.12 | 23.79 |
+| lane, of which curve | 9.46 | 8.75 | 9.21 |
+| lane, of which transient | 10.39 | 8.89 | 10.90 |
+| lane, of which slicer searches | 2.14 | 2.03 | 2.07 |
+| lane, of which step responses and Vref | 0.69 | 0.76 | 0.75 |
+| lane, of which RTL training and model | 0.52 | 0.60 | 0.47 |
+| model, whole | 12.57 | 12.21 | 13.72 |
+| model, of which curve | 9.19 | 8.86 | 9.83 |
+| model, of which slicer searches | 2.07 | 2.07 | 2.29 |
+| model, of which step responses and Vref | 0.71 | 0.68 | 0.71 |
+| model, of which RTL training and model | 0.53 | 0.59 | 0.61 |
+| slicer, both signs | 0.72 | 0.67 | 0.77 |
+| slicer_mc | 3.67 | - | - |
+| channel | 0.01 | 0.01 | 0.00 |
+| logic | 13.50 | - | - |
+| fault rerun, slicer_mc with the trim DAC's upper mirror at one fin | 4.19 | - | - |
+| fault rerun, logic with deskew's centre taken without the code wrap | 11.20 | - | - |
+| fault rerun, model with the quadrature's averaging resistor at 80 kohm | 12.95 | - | - |
 
-The whole run took 113 CPU minutes, within the 160 of architecture section 6
-that leave 20 for the flow and its fault. The benches took 93.6 of them and
-the faults' reruns 16.6. The mismatch bench's rerun read 11.2 mV, the logic
-bench's failed 7 cases, and the model bench's rerun read a deskew error of
-28.45 ps at tt. The rest, about 3 CPU minutes, went to the 569 unit tests,
-which ran 141 s of wall time, the package install and signoff itself. In the
-run's last minutes, while the faults were rerun, five logic jobs outside the
-run read files and started Icarus runs on the same machine.
+The whole run took 157 CPU minutes, within the 160 of architecture section 6
+that leave 20 for the flow and its fault. The benches took 126.1 of them and
+the faults' reruns 28.3. The mismatch bench's rerun read 11.2 mV, the logic
+bench's failed 13 cases, and the model bench's rerun read a deskew error of
+28.45 ps at tt. The rest, about 3 CPU minutes, went to the 587 unit tests,
+which ran 108 s of wall time, the package install and signoff itself.
 
-The model bench took 10.0 to 10.9 CPU minutes a corner against its share of
-10, which it met at ss alone, and the lane transient 7.3 to 9.0 against its
-share of 12 (`run-cost` in `signoff/pending`). The curve is 6.7 to 7.3 CPU
-minutes of each model bench, 67 to 68 % of it. The lane transient paid about
-15 ms a Newton iteration, against 23 to 25 ms in the clean-clone run of
-ab0d434.
+The logic bench took 13.5 CPU minutes and its fault's rerun 11.2, against
+2.45 and 2.65 in the run of 93a7469, because the crosswise bench trains two
+ends in its own two processes and the bench runs the synthesis that counts
+the cells. The model bench took 12.2 to 13.7 CPU minutes a corner against its
+share of 10, which it missed at every corner, and the lane transient 8.9 to
+10.9 against its share of 12 (`run-cost` in `signoff/pending`). The curve is
+8.9 to 9.8 CPU minutes of each model bench, 72 to 73 % of it. It cost 8.8 to
+9.8 CPU minutes a corner in this run against 6.4 to 7.3 in the run of
+93a7469 with the same decks, so the cost of each process moved with the
+machine's state again. The lane transient paid 18 to 21 ms a Newton
+iteration, against about 15 ms in the run of 93a7469.
 
-Three changes since the run of ab0d434 bear on the cost. Each pair of
-identical line halves in rxclk's stand-in load is one line half with m=2, the
-same circuit, and the curve cost 9 % less side by side on CI's stock build
-(82f0076, failure note on the lane transient's cost, section 12). Each level
-of the threshold searches is read after a 50 mV preset, which took the trim
-DAC and offset searches at tt from 0.79 to 1.24 CPU minutes side by side on
-CI's stock build (d282df2, failure note on the offset search at C4). The
-slicer block runs retry a stalled deck with a fourth solver option set
-(93a7469, failure note on slicer block runs stalled on a time step).
-Clean-clone runs of the decks before these changes, of ab0d434, 9316629 and
-8749f11, took 179, 157 and 111 CPU minutes with the same verdict and failing
-rows. The machine's state thus moves a run's CPU time by more than any of
-these changes.
+Since the run of ab0d434 each pair of identical line halves in rxclk's
+stand-in load is one line half with m=2 (82f0076, the curve 9 % cheaper side
+by side on CI's stock build, failure note on the lane transient's cost,
+section 12). Each level of the threshold searches is read after a 50 mV
+preset, which took the trim DAC and offset searches at tt from 0.79 to 1.24
+CPU minutes side by side (d282df2, failure note on the offset search at C4),
+and the slicer block runs retry a stalled deck with a fourth solver option
+set (93a7469, failure note on slicer block runs stalled on a time step).
+Clean-clone runs of ab0d434, 9316629, 8749f11 and 93a7469 took 179, 157, 111
+and 113 CPU minutes with the same verdict and failing rows, so the machine's
+state moves a run's CPU time by more than any of these changes.
 
 Nodesets on the slicer, step and Vref runs, a lane start-up of 4 reset
 cycles and only the written vectors saved are taken. The curve's levers, a
@@ -251,12 +253,13 @@ start, were measured at tt, ss and ff, and none is taken (failure notes on
 the slicer searches, the step responses' cost, the lane transient's cost and
 the real-tree curve, section 4).
 
-The following is not met. Width agreement at ss misses its 20 % at 20.59 %,
+The following is not met. Width agreement at ss misses its 20 % at 20.49 %,
 and the seven flow rows have no flow to measure them. The interpolator's INL
 at ff, 4.53 ps, is 0.53 ps above the 4 ps that review M6 asks for, and its
 2.5 ps design target is met at tt alone. The model bench exceeds its CPU
-share of 10 at tt and ff with 10.2 and 10.9. The whole run met the 160 CPU
-minutes that leave room for the flow here, but the run of ab0d434 took 179.
+share of 10 at every corner with 12.6, 12.2 and 13.7 at tt, ss and ff. The
+whole run met the 160 CPU minutes that leave room for the flow here with 3 to
+spare, and the run of ab0d434 took 179.
 
 The model bench at the crossed corner C4 stopped in the scan slicer's offset
 search up to d4e26d7, where a level read right after a near decision read its
@@ -264,12 +267,19 @@ threshold 0.2 mV higher than after a firm one. Since d282df2 each level of
 the threshold searches is read after a 50 mV preset, as a lane bit follows a
 data bit, and the bench at C4 printed a deskew error of 8.255 ps and a timing
 margin of 0.6299 UI on d282df2 (crossed corners datasheet, section 4.5). The
-figures of this section come from a tree with that change. Against the run of
-ab0d434 the slicer offsets at ss read 0.775 and 0.675 mV in place of 0.63 and
-0.78 mV, the mismatch bench 3.025 in place of 2.93 mV, the RTL's deskew at tt
-and ss 5.31 and 5.19 in place of 5.40 and 5.58 ps, and the deskew error at ss
-6.91 in place of 6.86 ps. Every other figure of the results and codes tables
-moved by one in its last digit at most.
+figures of this section come from a tree with that change.
+
+Since the run of 93a7469 the logic takes the two-end schedule, the lock-step
+deskew and the shared offset calibration, alignment search and PRBS checker
+(logic datasheet), and the txclk mux takes an enable, held high in the lane.
+Against that run the lane at ss ran on odd trim 45 and data code 10 in place
+of 44 and 9. Its eye at ss is 120.1 mV high in place of 114.8 mV, the model's
+height on its bits 138.5 in place of 135.2 mV, and the height and width
+agreement at ss 15.28 and 20.49 % in place of 17.79 and 20.59 %. The RTL's
+deskew at ss reads 4.09 in place of 5.19 ps, the timing margin at ss 0.655 in
+place of 0.645 UI, and the margin about the trained instant 0.205 and 0.179
+UI at ss and ff in place of 0.227 and 0.214 UI. Every other figure of the
+results and codes tables is unchanged or moved by one in its last digit.
 
 Rows not yet met, and parts of the specification not built yet, are listed
 with their reasons in `signoff/pending`, which `make check` prints. The
