@@ -41,7 +41,7 @@ The findings and their coverage are listed in the following table.
      - Linear AC-coupled ``clkrx``, two-pole low-pass, limiters after the
        RC-CR, four phase paths of equal depth.
      - ``pi`` bench through the whole clock lane, ``pi_inl`` at every corner.
-     - Built: linear clkrx, buffered two-pole low-pass, RC-CR, limiter chains of five stages for every phase, phase-averaged quadrature. The ``model`` bench measures the curve behind the real clock receiver, quadrature and tree: INL 2.43, 5.26 and 4.53 ps at tt, ss and ff, no non-monotonic step, in the clean-clone run of 93a7469 (transistors).
+     - Built: linear clkrx, buffered two-pole low-pass, RC-CR, limiter chains of five stages for every phase, phase-averaged quadrature. The ``model`` bench measures the curve behind the real clock receiver, quadrature and tree: INL 2.43, 5.26 and 4.53 ps at tt, ss and ff, no non-monotonic step, in the clean-clone run of e64d5e0 (transistors).
    * - R2
      - The scan slicer fed the 500 MHz logic directly and centred an eye
        29 ps off.
@@ -50,20 +50,20 @@ The findings and their coverage are listed in the following table.
        dummy slicer and dummy divider for equal interpolator load.
      - ``lane`` prints the scan slicer's disagreements with the data slicer.
        The cocotb framing of scan words belongs to the logic.
-     - Built: scan demux4 on its own divider chain, dummy slicer on the scan ckb, dummy divider on the scan chain. ``lane`` reports 0 disagreements of 76, 72 and 72 at tt, ss and ff between the scan and the even data slicer in the clean-clone run of 93a7469. The logic bench frames scan words as ``demux4`` does, with a random divider start state a bit (``cosim``).
+     - Built: scan demux4 on its own divider chain, dummy slicer on the scan ckb, dummy divider on the scan chain. ``lane`` reports 0 disagreements of 76, 72 and 72 at tt, ss and ff between the scan and the even data slicer in the clean-clone run of e64d5e0. The logic bench frames scan words as ``demux4`` does, with a random divider start state a bit (``cosim``).
    * - R3
      - The centring budget summed to 15 to 18 ps against 12 ps.
      - serious
      - INL target 2.5 ps, quarter-code edges, one rounding, 1.5 x INL.
      - ``deskew`` row of the ``model`` bench, skews in quarter-code steps.
-     - Built, INL target open (``pi-inl-target``). Quarter-code edges and one rounding in the RTL's deskew, equal to the model's training in the unit tests. In the clean-clone run of 93a7469 the ``deskew`` row read 8.07, 6.91 and 9.73 ps at tt, ss and ff, the worst of the RTL's 16 grid bits and the model's own training at 129 grid and 128 off-grid skews, and met 12 ps at every corner. In the clean-clone run of 91da359 it had read 38.61 ps at ff, where one RTL bit was centred at code 7 after one noise error next to a lock at the eye's edge. That cause is fixed in the RTL and the model alike in 987157b (failure note on one bit of the RTL's deskew at ff). The INL reads 2.43, 5.26 and 4.53 ps in the same run, against the target of 2.5 ps.
+     - Built, INL target open (``pi-inl-target``). Quarter-code edges and one rounding in the RTL's deskew, equal to the model's training in the unit tests. In the clean-clone run of e64d5e0 the ``deskew`` row read 8.07, 6.91 and 9.73 ps at tt, ss and ff, the worst of the RTL's 16 grid bits and the model's own training at 129 grid and 128 off-grid skews, and met 12 ps at every corner. In the clean-clone run of 91da359 it had read 38.61 ps at ff, where one RTL bit was centred at code 7 after one noise error next to a lock at the eye's edge. That cause is fixed in the RTL and the model alike in 987157b (failure note on one bit of the RTL's deskew at ff). The INL reads 2.43, 5.26 and 4.53 ps in the same run, against the target of 2.5 ps.
    * - R4
      - The forwarded clock's duty error lands on the odd slicer.
      - serious
      - Deskew measures the even and the odd eye and centres their mean.
      - Model training (unit tests with a duty error split between the eyes);
        ``deskew`` row.
-     - Built: the RTL measures the even eye and the odd eye and centres their mean, and the model places the odd slicer on ckb's rise read in each curve run with the first code held and the duty loop settled, as the lane holds its code (52dac9f). The ``deskew`` row met 12 ps at tt, ss and ff in the clean-clone run of 93a7469 (see R3).
+     - Built: the RTL measures the even eye and the odd eye and centres their mean, and the model places the odd slicer on ckb's rise read in each curve run with the first code held and the duty loop settled, as the lane holds its code (52dac9f). The ``deskew`` row met 12 ps at tt, ss and ff in the clean-clone run of e64d5e0 (see R3).
    * - R5
      - Neighbours half a UI off close the eye to 25 to 45 mV.
      - serious
@@ -71,19 +71,19 @@ The findings and their coverage are listed in the following table.
        worst phase printed by peak-distortion analysis.
      - ``lane`` drives all four neighbours from the victim's TX clock;
        ``make pda``.
-     - Built: the lane drives both data neighbours and both clock neighbours from the victim's TX clock. ``eye_height`` is 114.8 mV at ss on transistors in the clean-clone run of 93a7469. ``make pda`` open.
+     - Built: the lane drives both data neighbours and both clock neighbours from the victim's TX clock. ``eye_height`` is 120.1 mV at ss on transistors in the clean-clone run of e64d5e0. ``make pda`` open.
    * - R6
      - Crosstalk moves edges by 14 ps, and the clock lane's edges too.
      - moderate
      - 14 ps booked in timing, the clock lane's neighbours driven.
      - ``eye_width``, ``timing_margin``.
-     - Built: clock lane neighbours driven in the lane, and the model bench prints the clock lane's crosstalk (``clock_crosstalk_ps``), the largest move of a 1010 clock's crossings by two PRBS7 neighbours over every alignment, after the clock receiver's two-pole low-pass, on the corner's own step responses (model). It comes off the trained margin on each side (``trained_margin_ui``) and stays out of the bathtub opening of ``timing_margin``. In the clean-clone run of 93a7469 it is 8.56, 9.33 and 9.19 ps at tt, ss and ff and the trained margin 0.212, 0.227 and 0.214 UI. The model adds only each neighbour's transitions since 4584439, and the crosstalk is read through the same sum.
+     - Built: clock lane neighbours driven in the lane, and the model bench prints the clock lane's crosstalk (``clock_crosstalk_ps``), the largest move of a 1010 clock's crossings by two PRBS7 neighbours over every alignment, after the clock receiver's two-pole low-pass, on the corner's own step responses (model). It comes off the trained margin on each side (``trained_margin_ui``) and stays out of the bathtub opening of ``timing_margin``. In the clean-clone run of e64d5e0 it is 8.56, 9.33 and 9.19 ps at tt, ss and ff and the trained margin 0.212, 0.205 and 0.179 UI. The model adds only each neighbour's transitions since 4584439, and the crosstalk is read through the same sum.
    * - R7
      - ss and ff lanes would run on codes found at tt.
      - serious
      - Training at each corner against that corner's model.
      - ``lane`` finds its codes on the model of its own corner.
-     - Built: the ``model`` and ``lane`` benches run the RTL's training under cocotb in Icarus on the model of their own corner, and the lane runs on the trim, data and scan codes that the RTL found. ``prbs7_errors``: 0 errors in 136 bits at tt, ss and ff in the clean-clone run of 93a7469.
+     - Built: the ``model`` and ``lane`` benches run the RTL's training under cocotb in Icarus on the model of their own corner, and the lane runs on the trim, data and scan codes that the RTL found. ``prbs7_errors``: 0 errors in 136 bits at tt, ss and ff in the clean-clone run of e64d5e0.
    * - R8
      - Deskew on the 64-code circle can centre on the crossing.
      - serious
@@ -102,7 +102,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Own supplies for the bit, the clock lane and the neighbours.
      - ``energy`` row from the ``lane`` bench.
-     - Built: supplies vddbit, vddclk and vddnbr in ``lane.sp``, energy as (E_bit + E_clock/16) over the compared bits: 0.340 pJ/bit at tt on transistors in the clean-clone run of 93a7469.
+     - Built: supplies vddbit, vddclk and vddnbr in ``lane.sp``, energy as (E_bit + E_clock/16) over the compared bits: 0.340 pJ/bit at tt on transistors in the clean-clone run of e64d5e0.
    * - R11
      - Signed or wrapped figures pass a lone bound.
      - moderate
@@ -126,7 +126,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Blend node slow enough at ff.
      - ``pi_inl`` at ff.
-     - Built, target at ff open (``pi-inl-target``): since dccbec1 each select line carries 215 fins of gate capacitance in place of an ideal 20 fF, so that its ramp follows the devices' corner, and blend units 0 to 2 are the only 4-fin units. ``pi_inl`` at ff read 4.53 ps in the clean-clone run of 93a7469, within its 10 ps row and 0.53 ps above the 4 ps of review M6 (failure note on the interpolator blend bent into an S at ff).
+     - Built, target at ff open (``pi-inl-target``): since dccbec1 each select line carries 215 fins of gate capacitance in place of an ideal 20 fF, so that its ramp follows the devices' corner, and blend units 0 to 2 are the only 4-fin units. ``pi_inl`` at ff read 4.53 ps in the clean-clone run of e64d5e0, within its 10 ps row and 0.53 ps above the 4 ps of review M6 (failure note on the interpolator blend bent into an S at ff).
    * - R15
      - 1 GHz paths into the logic are not timed.
      - moderate
@@ -138,13 +138,13 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Benches and corners side by side, no circuit fault on the lane.
      - CI time of each landing.
-     - Open (``run-cost``). The whole ``.ci/run`` took 101 minutes on 8 cores and 494 CPU minutes in the run first recorded in this row, and 39 minutes and 158 CPU minutes on c47e8a2, when benches read each other's runs. With every bench making its own runs, the clean-clone run of 91da359 took 75 minutes and 325 CPU minutes, over the 180 of architecture section 6. The clean-clone run of 93a7469 took 28 minutes and 113 CPU minutes on CI's stock ngspice build, within the 160 that leave room for the flow, while the model bench still exceeds its share at tt and ff. Clean-clone runs of the decks before d282df2 took 179, 157 and 111 CPU minutes (M2).
+     - Open (``run-cost``). The whole ``.ci/run`` took 101 minutes on 8 cores and 494 CPU minutes in the run first recorded in this row, and 39 minutes and 158 CPU minutes on c47e8a2, when benches read each other's runs. With every bench making its own runs, the clean-clone run of 91da359 took 75 minutes and 325 CPU minutes, over the 180 of architecture section 6. The clean-clone run of e64d5e0 took 32 minutes and 157 CPU minutes on CI's stock ngspice build, within the 160 that leave room for the flow, while the model bench exceeds its share at every corner. Clean-clone runs of ab0d434, 9316629, 8749f11 and 93a7469 took 179, 157, 111 and 113 CPU minutes (M2).
    * - R17
      - The timing margin was undefined.
      - moderate
      - Bathtub opening at 1e-12 at the effective threshold.
      - ``timing_margin`` (stretch) and the model's bathtub unit test.
-     - Built: ``timing_margin`` from the ``model`` bench, 0.654, 0.645 and 0.624 UI at tt, ss and ff (stretch, estimate) in the clean-clone run of 93a7469, with the margin about the trained point printed beside it.
+     - Built: ``timing_margin`` from the ``model`` bench, 0.654, 0.655 and 0.624 UI at tt, ss and ff (stretch, estimate) in the clean-clone run of e64d5e0, with the margin about the trained point printed beside it.
    * - S1
      - Offset calibration shorts both slicer inputs to Vref, but no block
        held a switch, so the built slice could not calibrate.
@@ -184,19 +184,19 @@ The findings and their coverage are listed in the following table.
      - serious
      - Vref from a DC run of driver, trace, pad and termination in each bench.
      - ``slicer_offset`` at the lane's own common mode.
-     - Fixed: every bench takes Vref from an operating point of txdata, trace, pads and terminations at its corner, 120.4, 109.4 and 130.2 mV at tt, ss and ff. ``slicer_offset``: at most 2.525 mV over both signs at tt, ss and ff, and 3.025 mV over the 10 mismatch seeds at tt, in the clean-clone run of 93a7469.
+     - Fixed: every bench takes Vref from an operating point of txdata, trace, pads and terminations at its corner, 120.4, 109.4 and 130.2 mV at tt, ss and ff. ``slicer_offset``: at most 2.525 mV over both signs at tt, ss and ff, and 3.025 mV over the 10 mismatch seeds at tt, in the clean-clone run of e64d5e0.
    * - L3
      - Agreement compared model and transistor eyes on different bits.
      - serious
      - The model eye on exactly the transistor eye's bits and history.
      - ``height_agreement``, ``width_agreement``.
-     - Fixed: the model's eye takes the transistor eye's bit slots and preceding bits, and each phase is compared with the same phase (M8). In the clean-clone run of 93a7469 height agreement read 8.48, 17.79 and 18.45 % and met 20 % at every corner, and width agreement read 1.52, 20.59 and 10.03 % at tt, ss and ff, the odd phase the worse at ss (``width_agreement`` at ss open). The clean-clone run of 91da359 had read 26.93 % for the height at ff, before the model placed the odd slicer on ckb's settled rise (52dac9f).
+     - Fixed: the model's eye takes the transistor eye's bit slots and preceding bits, and each phase is compared with the same phase (M8). In the clean-clone run of e64d5e0 height agreement read 8.48, 15.28 and 18.45 % and met 20 % at every corner, and width agreement read 1.52, 20.49 and 10.04 % at tt, ss and ff, the odd phase the worse at ss (``width_agreement`` at ss open). The clean-clone run of 91da359 had read 26.93 % for the height at ff, before the model placed the odd slicer on ckb's settled rise (52dac9f).
    * - L4
      - The odd eye was probed at the even slicer's input.
      - moderate
      - Each phase judged at its own slicer input, the worse reported.
      - ``eye_height``, ``eye_width``.
-     - Fixed: the lane records ``inpo``, judges dck samples on ``inpe`` and dckb samples on ``inpo`` and reports the worse. 125.1 mV and 0.822 UI at tt, 114.8 mV and 0.684 UI at ss, 99.4 mV and 0.740 UI at ff, the worse slicer, in the clean-clone run of 93a7469.
+     - Fixed: the lane records ``inpo``, judges dck samples on ``inpe`` and dckb samples on ``inpo`` and reports the worse. 125.1 mV and 0.822 UI at tt, 120.1 mV and 0.685 UI at ss, 99.4 mV and 0.740 UI at ff, the worse slicer, in the clean-clone run of e64d5e0.
    * - L5
      - The interpolator rows ran at a 2 ps step with one crossing a code.
      - moderate
@@ -220,19 +220,19 @@ The findings and their coverage are listed in the following table.
      - serious
      - Path delay printed, drift from 0 to 110 C stated, re-centring in traffic as the first mode beyond the specification.
      - ``pi`` bench figure, datasheet.
-     - Fixed: the ``model`` bench prints the receive clock path delay, pad to ck at code 0, in six parts, 359.7, 491.7 and 254.3 ps at tt, ss and ff in the clean-clone run of 93a7469. ``make drift`` runs the pi command bench of the block configuration, whose curve runs behind the real tree. Its figures of bf2b9d2 are 354.92 to 368.64 ps at tt, 493.84 to 498.42 ps at ss and 242.63 to 259.67 ps at ff from 0 to 110 C. At tt the same bench at 0 and 110 C read 355.8 to 370.3 ps on 48ce3f1, whose interpolator dccbec1 takes, a drift of 14.5 ps against 13.4 ps on ebf972b (failure note on the interpolator blend bent into an S at ff, section 4). Neither ss nor ff has run on that interpolator. The datasheet of the clock path retrains after 20 C and names background re-centring with the scan slicer as the first mode beyond the specification, not built.
+     - Fixed: the ``model`` bench prints the receive clock path delay, pad to ck at code 0, in six parts, 359.7, 491.7 and 254.3 ps at tt, ss and ff in the clean-clone run of e64d5e0. ``make drift`` runs the pi command bench of the block configuration, whose curve runs behind the real tree. Its figures of bf2b9d2 are 354.92 to 368.64 ps at tt, 493.84 to 498.42 ps at ss and 242.63 to 259.67 ps at ff from 0 to 110 C. At tt the same bench at 0 and 110 C read 355.8 to 370.3 ps on 48ce3f1, whose interpolator dccbec1 takes, a drift of 14.5 ps against 13.4 ps on ebf972b (failure note on the interpolator blend bent into an S at ff, section 4). Neither ss nor ff has run on that interpolator. The datasheet of the clock path retrains after 20 C and names background re-centring with the scan slicer as the first mode beyond the specification, not built.
    * - L9
      - The interpolator's duty error, up to 26 ps at ss, lands on the odd slicer.
      - serious
      - Duty correction at the quadrature outputs, the interpolator's own part in the model.
      - ``pi`` duty figure at every corner, ``deskew``.
-     - Partly fixed (``duty-correction``). A duty loop moves ck's falling edge through a starved trim stage, and the quadrature generator averages its two limiter chains' neighbouring outputs. In the clean-clone run of 93a7469 the spacing error read 1.08, 6.36 and 0.95 ps and the duty error with codes held two periods 1.99, 4.11 and 8.58 ps at tt, ss and ff. The model no longer takes that duty error for the odd slicer, which it places on ckb's rise read with the first code held and the loop settled (52dac9f), -1.68, -0.94 and -2.40 ps from half a period after ck's rise in the same run. With each code held eight periods the settled duty error was 0.70, 2.10 and -1.80 ps (``make duty-held`` on dcedcbc, transistors, the interpolator before dccbec1).
+     - Partly fixed (``duty-correction``). A duty loop moves ck's falling edge through a starved trim stage, and the quadrature generator averages its two limiter chains' neighbouring outputs. In the clean-clone run of e64d5e0 the spacing error read 1.08, 6.36 and 0.95 ps and the duty error with codes held two periods 1.99, 4.11 and 8.58 ps at tt, ss and ff. The model no longer takes that duty error for the odd slicer, which it places on ckb's rise read with the first code held and the loop settled (52dac9f), -1.68, -0.94 and -2.40 ps from half a period after ck's rise in the same run. With each code held eight periods the settled duty error was 0.70, 2.10 and -1.80 ps (``make duty-held`` on dcedcbc, transistors, the interpolator before dccbec1).
    * - L10
      - The scan slicer, loaded by both DACs, samples about 2 ps after the data slicers.
      - moderate
      - Equal DAC loading, or the scan slicer's own instant in the model.
      - Slicer aperture figure, ``deskew``.
-     - Fixed in the model: the scan slicer's sampling instant is measured with the scan DAC attached (20.83 against 19.76 ps at tt, 30.18 against 29.14 ps at ss, 14.48 against 12.53 ps at ff in the clean-clone run of 93a7469) and the model and the logic bench's emulation use it.
+     - Fixed in the model: the scan slicer's sampling instant is measured with the scan DAC attached (20.83 against 19.76 ps at tt, 30.18 against 29.14 ps at ss, 14.48 against 12.53 ps at ff in the clean-clone run of e64d5e0) and the model and the logic bench's emulation use it.
    * - L11
      - The divide-by-4 stages in rxbit were never reset.
      - serious
@@ -274,13 +274,13 @@ The findings and their coverage are listed in the following table.
      - serious
      - CPU minutes of every bench printed, a cheap interpolator curve, the model-row fault where its rerun is short.
      - ``.ci/run`` prints wall and CPU time.
-     - Open (``run-cost``): ``.ci/run`` prints its wall and CPU time, and every bench prints its CPU minutes, the model and lane benches by kind of run. The curve behind the real tree costs 6.4 to 7.3 CPU minutes a corner in the clean-clone run of 93a7469 and is made by the model and lane benches and the model-row fault's rerun. The model-row fault is aimed at ``deskew_tt``, so its rerun is one model bench at tt. The clean-clone run of 93a7469 took 28 minutes and 113 CPU minutes on 8 cores.
+     - Open (``run-cost``): ``.ci/run`` prints its wall and CPU time, and every bench prints its CPU minutes, the model and lane benches by kind of run. The curve behind the real tree costs 8.8 to 9.8 CPU minutes a corner in the clean-clone run of e64d5e0 and is made by the model and lane benches and the model-row fault's rerun. The model-row fault is aimed at ``deskew_tt``, so its rerun is one model bench at tt. The clean-clone run of e64d5e0 took 32 minutes and 157 CPU minutes on 8 cores.
    * - L18
      - Deskew does not split the interpolator's own duty error.
      - moderate
      - The model places the odd slicer at each code's measured falling edge.
      - ``deskew`` with the per-code falling edges.
-     - Fixed in the model and the logic bench's emulation: the odd slicer sits on ckb's rise read in each curve run with the first code held and the duty loop settled (52dac9f), where the lane's ckb rose within 0.23 ps of it at every corner on the lane runs of 1655cee and 6c00725 (failure note on the odd eye's height below the model's once phases are paired). ``deskew`` met 12 ps at tt, ss and ff in the clean-clone run of 93a7469 (R3).
+     - Fixed in the model and the logic bench's emulation: the odd slicer sits on ckb's rise read in each curve run with the first code held and the duty loop settled (52dac9f), where the lane's ckb rose within 0.23 ps of it at every corner on the lane runs of 1655cee and 6c00725 (failure note on the odd eye's height below the model's once phases are paired). ``deskew`` met 12 ps at tt, ss and ff in the clean-clone run of e64d5e0 (R3).
    * - L19
      - A wall-clock limit in the runner failed the lane on a loaded machine.
      - serious
@@ -292,25 +292,25 @@ The findings and their coverage are listed in the following table.
      - serious
      - No shared runs and no cache. Every bench makes its own runs in its run folder.
      - Runner unit tests (every call runs ngspice, a failed run is never read again, no store in the runner); the ``model`` bench prints the interpolator rows from its own curve.
-     - Fixed: ``spice/ngspice.py`` keeps no store and removes a folder's earlier outputs before each run. In the clean-clone run of 93a7469 the model bench's runs at tt cost 10.2 CPU minutes and the lane bench's 18.4, each its own.
+     - Fixed: ``spice/ngspice.py`` keeps no store and removes a folder's earlier outputs before each run. In the clean-clone run of e64d5e0 the model bench's runs at tt cost 12.6 CPU minutes and the lane bench's 23.3, each its own.
    * - M2
      - The sign-off run was affordable only through the shared runs.
      - serious
      - Parts measured, then cut. Model-row fault on ``deskew_tt``. Whole run at most 180 CPU minutes.
      - ``.ci/run`` on a clean clone prints its CPU minutes, and each bench its split by kind of run.
-     - Open (``run-cost``). The runner records each ngspice run's own CPU time and the model and lane benches print it by kind of run. In the clean-clone run of 93a7469 the model bench took 10.0 to 10.9 CPU minutes a corner against 10, over it at tt and ff, its curve 6.7 to 7.3, the lane transient 7.3 to 9.0 against 12, and the whole run 113 CPU minutes, within the 160 that leave room for the flow. Clean-clone runs of the decks before d282df2, of ab0d434, 9316629 and 8749f11, took 179, 157 and 111 CPU minutes with the same verdict, and the model bench met its share at every corner in none of the four runs. A run's CPU time thus moves with the machine's state by more than any cut made since. The lane transient paid about 15 ms a Newton iteration in the run of 93a7469, 23 to 25 ms in that of ab0d434 and about 39 ms in that of 91da359. The slicer searches read a threshold or a sampling instant from one transient, 5.0 against 12.6 CPU minutes at tt as bisections (failure note on the slicer searches). Nodesets on the slicers, the clock chain and the transmitter stages end the operating points' gmin stepping in the slicer, step and Vref runs, with the same figures, and are taken (734e381, failure notes on the slicer searches and on the step responses' cost). The lane deck's start-up holds the dividers in reset for 4 TX clock cycles with the neighbours' streams led by 8 bits, and it keeps only the vectors that it writes. Both are taken (ecde0b7, 1cf8541), and they save 3.8 % of the lane transient's iterations at tt and its memory from 579 to 98 MB, with the eyes within 0.014 mV and 0.03 ps (failure note on the lane transient's cost). Each pair of identical line halves in rxclk's stand-in load is one line half with m=2, the same circuit, and the curve costs 9 % less side by side on CI's stock build (82f0076, failure note on the lane transient's cost, section 12). Each read level of the threshold searches follows a 50 mV preset since d282df2, which took the trim DAC and offset searches at tt from 0.79 to 1.24 CPU minutes side by side on CI's stock build (failure note on the offset search at C4). The curve's levers, a 2 ps step, averaged crossings, one or four interpolators a run, a shorter start and a start near the settled bias, were measured at tt, ss and ff and none is taken (failure note on the real-tree curve, section 4). None both keeps the figures and saves more than the load's swing, except the 2 ps step, which review L5 keeps out.
+     - Open (``run-cost``). The runner records each ngspice run's own CPU time and the model and lane benches print it by kind of run. In the clean-clone run of e64d5e0 the model bench took 12.2 to 13.7 CPU minutes a corner against 10, over it at every corner, its curve 8.9 to 9.8, the lane transient 8.9 to 10.9 against 12, and the whole run 157 CPU minutes, within the 160 that leave room for the flow. The curve cost 6.4 to 7.3 a corner in the run of 93a7469 with the same decks. Clean-clone runs of ab0d434, 9316629, 8749f11 and 93a7469 took 179, 157, 111 and 113 CPU minutes with the same verdict, and the model bench met its share at every corner in none of the five runs. A run's CPU time thus moves with the machine's state by more than any cut made since. The lane transient paid 18 to 21 ms a Newton iteration in the run of e64d5e0, about 15 ms in that of 93a7469, 23 to 25 ms in that of ab0d434 and about 39 ms in that of 91da359. The slicer searches read a threshold or a sampling instant from one transient, 5.0 against 12.6 CPU minutes at tt as bisections (failure note on the slicer searches). Nodesets on the slicers, the clock chain and the transmitter stages end the operating points' gmin stepping in the slicer, step and Vref runs, with the same figures, and are taken (734e381, failure notes on the slicer searches and on the step responses' cost). The lane deck's start-up holds the dividers in reset for 4 TX clock cycles with the neighbours' streams led by 8 bits, and it keeps only the vectors that it writes. Both are taken (ecde0b7, 1cf8541), and they save 3.8 % of the lane transient's iterations at tt and its memory from 579 to 98 MB, with the eyes within 0.014 mV and 0.03 ps (failure note on the lane transient's cost). Each pair of identical line halves in rxclk's stand-in load is one line half with m=2, the same circuit, and the curve costs 9 % less side by side on CI's stock build (82f0076, failure note on the lane transient's cost, section 12). Each read level of the threshold searches follows a 50 mV preset since d282df2, which took the trim DAC and offset searches at tt from 0.79 to 1.24 CPU minutes side by side on CI's stock build (failure note on the offset search at C4). The curve's levers, a 2 ps step, averaged crossings, one or four interpolators a run, a shorter start and a start near the settled bias, were measured at tt, ss and ff and none is taken (failure note on the real-tree curve, section 4). None both keeps the figures and saves more than the load's swing, except the 2 ps step, which review L5 keeps out.
    * - M3
      - The interpolator curve was driven by zero-impedance behavioural sources.
      - serious
      - Curve behind the real clock receiver, quadrature and tree, fed at the pad through 50 ohm.
      - Interpolator rows at tt, ss and ff; failure note comparing both curves; the runner refuses a deck with a B, E, F, G, H or A element or a code model, and a unit test reads the decks of a channel bench run, every block deck and every cell.
-     - Fixed: a bench source through 50 ohm drives rxclk's pad with the corner's far-end clock from the link's own step responses, and two runs of two interpolators with rxbit's loads hang on the tree's near ports. Against the replayed curve the INL moved by less than 0.6 ps at every corner (failure note on the real-tree curve). In the clean-clone run of 93a7469: 64 codes, no non-monotonic step and INL 2.43, 5.26 and 4.53 ps at tt, ss and ff.
+     - Fixed: a bench source through 50 ohm drives rxclk's pad with the corner's far-end clock from the link's own step responses, and two runs of two interpolators with rxbit's loads hang on the tree's near ports. Against the replayed curve the INL moved by less than 0.6 ps at every corner (failure note on the real-tree curve). In the clean-clone run of e64d5e0: 64 codes, no non-monotonic step and INL 2.43, 5.26 and 4.53 ps at tt, ss and ff.
    * - M4
      - The duty loop passes the clock lane's crosstalk onto dckb.
      - serious
      - Loop bandwidth well below the period rate, cause restated.
      - ``eye_width`` at ss on the odd slicer, ``width_agreement``; pi jitter block deck with and without the slower loop.
-     - Open (``width_agreement``, fourth attempt not taken). A 60 fF loop split between the rails ran on the lane at tt, ss and ff (3faafd3). At ff it halved ckb's spread and lowered the height agreement from 21.12 to 13.86 %, but at ss it narrowed the odd eye from 0.668 to 0.645 UI, below the 0.65 UI limit, raised the width agreement from 22.45 to 26.76 %, and its curve runs at ss read ckb's rise before the loop had settled, so b0d9dee restores the 15 fF loop. The cause at ss was measured on those lanes. With jitter-free instants the odd eye at ss would be 0.847 UI, within 0.02 UI of the even eye's 0.865 UI. ck's rise spreads 4.65 ps rms, which no loop acts on, and costs the odd eye 0.085 UI. The spacing from ck's rise to ckb's rise spreads 6.23 ps rms with the 15 fF loop and 7.02 ps with the 60 fF loop and costs 0.094 and 0.120 UI. Most of it comes from the falling edge's trim stage, not the loop, so a loop bandwidth alone does not bring the odd eye within 0.05 UI of the even eye (failure note on the duty loop's bandwidth, section 8). In the clean-clone run of 93a7469 the odd eye at ss read 0.684 UI and the width agreement 20.59 %.
+     - Open (``width_agreement``, fourth attempt not taken). A 60 fF loop split between the rails ran on the lane at tt, ss and ff (3faafd3). At ff it halved ckb's spread and lowered the height agreement from 21.12 to 13.86 %, but at ss it narrowed the odd eye from 0.668 to 0.645 UI, below the 0.65 UI limit, raised the width agreement from 22.45 to 26.76 %, and its curve runs at ss read ckb's rise before the loop had settled, so b0d9dee restores the 15 fF loop. The cause at ss was measured on those lanes. With jitter-free instants the odd eye at ss would be 0.847 UI, within 0.02 UI of the even eye's 0.865 UI. ck's rise spreads 4.65 ps rms, which no loop acts on, and costs the odd eye 0.085 UI. The spacing from ck's rise to ckb's rise spreads 6.23 ps rms with the 15 fF loop and 7.02 ps with the 60 fF loop and costs 0.094 and 0.120 UI. Most of it comes from the falling edge's trim stage, not the loop, so a loop bandwidth alone does not bring the odd eye within 0.05 UI of the even eye (failure note on the duty loop's bandwidth, section 8). In the clean-clone run of e64d5e0 the odd eye at ss read 0.685 UI and the width agreement 20.49 %.
    * - M5
      - Each end trains only if the far end copies its own sequencer.
      - serious
@@ -322,7 +322,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - Interpolator INL toward 2.5 ps at ff, skews off the grid through the model's own training.
      - ``deskew`` at tt, ss and ff on the RTL's 16 grid skews, the model's 129 grid skews and 128 skews drawn off the grid with a fixed seed; unit test of the RTL's deskew engine on the model's counts at six off-grid skews.
-     - Open (``pi-inl-target``), deskew met. In the clean-clone run of 93a7469 deskew read 8.07, 6.91 and 9.73 ps at tt, ss and ff, within 12 ps at every corner. In the run of 91da359 it read 38.61 ps at ff, where one of the RTL's bits was centred at code 7 after one noise error next to a lock at the eye's edge, fixed in 987157b (failure note on one bit of the RTL's deskew at ff), and the model's own training read 13.15 ps off the grid. The model's odd slicer on ckb's settled rise (52dac9f) brought that to 11.31 ps on 78e47e5. Attempt 8 of eight on the interpolator's lines and blend units, 215-fin gate capacitors on the lines and units 0 to 2 the only 4-fin units, is taken in dccbec1. It reads an INL of 2.43, 5.26 and 4.53 ps at tt, ss and ff in the run of 93a7469, 0.53 ps above the 4 ps asked at ff, where at ss the quadrature spacing error of 6.36 ps sets most of it (failure note on the blend bent into an S at ff, section 6).
+     - Open (``pi-inl-target``), deskew met. In the clean-clone run of e64d5e0 deskew read 8.07, 6.91 and 9.73 ps at tt, ss and ff, within 12 ps at every corner. In the run of 91da359 it read 38.61 ps at ff, where one of the RTL's bits was centred at code 7 after one noise error next to a lock at the eye's edge, fixed in 987157b (failure note on one bit of the RTL's deskew at ff), and the model's own training read 13.15 ps off the grid. The model's odd slicer on ckb's settled rise (52dac9f) brought that to 11.31 ps on 78e47e5. Attempt 8 of eight on the interpolator's lines and blend units, 215-fin gate capacitors on the lines and units 0 to 2 the only 4-fin units, is taken in dccbec1. It reads an INL of 2.43, 5.26 and 4.53 ps at tt, ss and ff in the run of e64d5e0, 0.53 ps above the 4 ps asked at ff, where at ss the quadrature spacing error of 6.36 ps sets most of it (failure note on the blend bent into an S at ff, section 6).
    * - M7
      - The logic is too large for two flow runs in a sign-off run.
      - serious
@@ -334,7 +334,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Agreement for each phase, the worse reported.
      - ``height_agreement``, ``width_agreement``; unit test with unequal phases in both orders.
-     - Fixed: ``measure/lane.py`` compares even with even and odd with odd and reports the worse, and the lane prints both. The review's case reads 28.6 %. In the clean-clone run of 91da359 this showed the odd phase's height at ff 26.93 % off, where the comparison of the worse phases had read 7.5 %. With the model's odd slicer on ckb's settled rise (52dac9f) and the interpolator's gate-capacitor lines (dccbec1), the clean-clone run of 93a7469 read 8.48, 17.79 and 18.45 % at tt, ss and ff, and ``height_agreement`` is met at every corner.
+     - Fixed: ``measure/lane.py`` compares even with even and odd with odd and reports the worse, and the lane prints both. The review's case reads 28.6 %. In the clean-clone run of 91da359 this showed the odd phase's height at ff 26.93 % off, where the comparison of the worse phases had read 7.5 %. With the model's odd slicer on ckb's settled rise (52dac9f) and the interpolator's gate-capacitor lines (dccbec1), the clean-clone run of e64d5e0 read 8.48, 15.28 and 18.45 % at tt, ss and ff, and ``height_agreement`` is met at every corner.
    * - M9
      - Two of the three tool rows were the project's own use of the tool.
      - moderate
@@ -370,13 +370,13 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Case regenerated from the current tree by its generator.
      - Logic bench on the regenerated case; unit test that fails on a case lacking a field that the generator writes.
-     - Fixed: ``tests/cases/model_tt.json`` written again from the model bench of 78e47e5, with ckb's settled rise (1e99772), and the logic bench passes 16 of 16 cases on it in the clean-clone run of 93a7469. ``tests/test_model_case.py`` takes the field list from the generator and holds planted and committed cases to it.
+     - Fixed: ``tests/cases/model_tt.json`` written again from the model bench of 78e47e5, with ckb's settled rise (1e99772), and the logic bench passes 22 of 22 cases on it in the clean-clone run of e64d5e0. ``tests/test_model_case.py`` takes the field list from the generator and holds planted and committed cases to it.
    * - M15
      - The review table's states were stale.
      - moderate
      - States from the latest clean-clone run.
      - This table read against the README.
-     - Fixed: the states of this table are those of the clean-clone run of 93a7469 where that run measured them, and name the run or commit that made any other figure.
+     - Fixed: the states of this table are those of the clean-clone run of e64d5e0 where that run measured them, and name the run or commit that made any other figure.
    * - P1
      - Receive windows guarded only at their start. With S = 2,048 cycles, a guard of 2,064 and a deskew window of 14,064, a slowest bit of 12,000 cycles ends at the window's end and its last 2,048 cycles see the far end's alignment word, so a data code lands 4.5 codes off.
      - serious
@@ -394,7 +394,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - Every part measured before it is cut, the model-row fault aimed at ``deskew_tt``.
      - ``.ci/run`` CPU split in the README.
-     - Measured: the curve costs 19 to 21 CPU minutes a corner at a 1 ps step, against a model bench share of 10 (failure note on the real-tree curve), and 6.7 to 7.3 in the model benches of the clean-clone run of 93a7469. The model-row fault is an averaging resistor of the quadrature at 80 kohm for 8 kohm, aimed at ``deskew_tt``, so its rerun is one model bench at tt (27.3 ps in a trial, 28.45 ps and 10.44 CPU minutes in the clean-clone run of 93a7469). Open with ``run-cost``.
+     - Measured: the curve costs 19 to 21 CPU minutes a corner at a 1 ps step, against a model bench share of 10 (failure note on the real-tree curve), and 8.9 to 9.8 in the model benches of the clean-clone run of e64d5e0. The model-row fault is an averaging resistor of the quadrature at 80 kohm for 8 kohm, aimed at ``deskew_tt``, so its rerun is one model bench at tt (27.3 ps in a trial, 28.45 ps and 12.95 CPU minutes in the clean-clone run of e64d5e0). Open with ``run-cost``.
    * - P4
      - The Icarus trainings are more and longer than counted.
      - serious
@@ -406,7 +406,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - The whole run held to 180 CPU minutes.
      - ``.ci/run`` on a clean clone.
-     - Open (``run-cost``). The clean-clone run of 93a7469 took 113 CPU minutes, within the 180 and the 160 that leave room for the flow. Clean-clone runs of the decks before d282df2 took 179, 157 and 111, and that of 91da359 325. The model bench exceeds its share of 10 at tt and ff with 10.2 and 10.9 (M2).
+     - Open (``run-cost``). The clean-clone run of e64d5e0 took 157 CPU minutes, within the 180 and the 160 that leave room for the flow. Clean-clone runs of ab0d434, 9316629, 8749f11 and 93a7469 took 179, 157, 111 and 113, and that of 91da359 325. The model bench exceeds its share of 10 at every corner with 12.6, 12.2 and 13.7 at tt, ss and ff, and the logic bench with its fault's rerun took 24.7 (M2).
    * - Q1
      - The receive clock's loss detector takes this end's own stopped receive dividers for a lost clock. The dividers sit in reset from power-up to the first start, so no FIFO pointer moves and neither end trains, and the 16-cycle divider reset of window 0 is longer than a loss time of 8 cycles, so an end restarts without end.
      - serious
