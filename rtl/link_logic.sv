@@ -82,9 +82,7 @@ module link_logic #(
     logic               offset_start;
     logic               deskew_start;
     logic               align_start;
-    logic               load_trims;
     logic               load_codes;
-    logic               load_align;
     logic [1:0]         tx_source;
     logic [3:0]         state;
     logic               training;
@@ -273,14 +271,12 @@ module link_logic #(
         .cal               (sequencer_cal),
         .offset_start      (offset_start),
         .offset_done       (offset_done),
-        .load_trims        (load_trims),
         .deskew_start      (deskew_start),
         .deskew_done       (deskew_done),
         .deskew_failed     (deskew_failed),
         .load_codes        (load_codes),
         .align_start       (align_start),
         .align_done        (align_done),
-        .load_align        (load_align),
         .state             (state),
         .training          (training),
         .offset_step       (offset_step),

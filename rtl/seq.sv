@@ -42,14 +42,12 @@ module seq #(
     output logic                  cal,
     output logic                  offset_start,
     input  logic [BITS-1:0]       offset_done,
-    output logic                  load_trims,
     output logic                  deskew_start,
     input  logic [BITS-1:0]       deskew_done,
     input  logic [BITS-1:0]       deskew_failed,
     output logic                  load_codes,
     output logic                  align_start,
     input  logic [BITS-1:0]       align_done,
-    output logic                  load_align,
 
     // Status
     output logic [3:0]            state,
@@ -106,6 +104,8 @@ module seq #(
     logic                     timed_out;
     logic                     retrying;
     logic                     giving_up;
+    logic                     offset_ends;
+    logic                     align_ends;
 
     assign settled       = settle_count >= SETTLE_WIDTH'(ALIGN_SETTLE);
     assign divided       = divider_count >= DIVIDER_WIDTH'(DIVIDER_CYCLES - 1);
@@ -203,14 +203,14 @@ module seq #(
                           || (state == FAILED && clock_present && lost_seen)
                           || (state == CLOCK_LOST && giving_up && !running));
 
-    // High in the last cycle of a step, so the registers take the engines'
-    // codes at the edge where the multiplexers switch back to them. An
-    // engine's done holds the last run's in a step's first cycle, so a step
-    // ends in its second cycle at the earliest.
-    assign load_trims = state == OFFSET && (timeout_step[1] || (phase != 3'd0 && &offset_done));
-    assign load_codes = state == DESKEW && phase == 3'd2
-                     && (timeout_step[2] || &(deskew_done & ~deskew_failed));
-    assign load_align = state == ALIGN && phase != 3'd5 && (timeout_step[3] || (phase == 3'd4 && &align_done));
+    // High in the last cycle of a step, so the registers take deskew's codes
+    // at the edge where the multiplexers switch back to them. An engine's
+    // done holds the last run's in a step's first cycle, so a step ends in
+    // its second cycle at the earliest.
+    assign offset_ends = state == OFFSET && (timeout_step[1] || (phase != 3'd0 && &offset_done));
+    assign load_codes  = state == DESKEW && phase == 3'd2
+                      && (timeout_step[2] || &(deskew_done & ~deskew_failed));
+    assign align_ends  = state == ALIGN && phase != 3'd5 && (timeout_step[3] || (phase == 3'd4 && &align_done));
 
     // ========================================================================
     // Steps
@@ -323,7 +323,7 @@ module seq #(
 
                     // All 48 slicers at once
                     OFFSET:
-                        if (load_trims) begin
+                        if (offset_ends) begin
                             state <= DESKEW;
                             phase <= '0;
                         end else
@@ -371,7 +371,7 @@ module seq #(
                             3'd3:
                                 phase <= 3'd4;
                             3'd4:
-                                if (load_align)
+                                if (align_ends)
                                     phase <= 3'd5;
                             default:
                                 if (running && window == 2'd3 && step_open)
