@@ -220,7 +220,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - Path delay printed, drift from 0 to 110 C stated, re-centring in traffic as the first mode beyond the specification.
      - ``pi`` bench figure, datasheet.
-     - Fixed: the ``model`` bench prints the receive clock path delay, pad to ck at code 0, in six parts, 359.7, 491.7 and 254.3 ps at tt, ss and ff in the clean-clone run of e64d5e0. ``make drift`` runs the pi command bench of the block configuration, whose curve runs behind the real tree. Its figures of bf2b9d2 are 354.92 to 368.64 ps at tt, 493.84 to 498.42 ps at ss and 242.63 to 259.67 ps at ff from 0 to 110 C. At tt the same bench at 0 and 110 C read 355.8 to 370.3 ps on 48ce3f1, whose interpolator dccbec1 takes, a drift of 14.5 ps against 13.4 ps on ebf972b (failure note on the interpolator blend bent into an S at ff, section 4). Neither ss nor ff has run on that interpolator. The datasheet of the clock path retrains after 20 C and names background re-centring with the scan slicer as the first mode beyond the specification, not built.
+     - Fixed: the ``model`` bench prints the receive clock path delay, pad to ck at code 0, in six parts, 359.7, 491.7 and 254.3 ps at tt, ss and ff in the clean-clone run of e64d5e0. ``make drift`` runs the pi command bench of the block configuration, whose curve runs behind the real tree. Its figures of bf2b9d2 are 354.92 to 368.64 ps at tt, 493.84 to 498.42 ps at ss and 242.63 to 259.67 ps at ff from 0 to 110 C. At tt the same bench at 0 and 110 C read 355.8 to 370.3 ps on 48ce3f1, whose interpolator dccbec1 takes, a drift of 14.5 ps against 13.4 ps on ebf972b (failure note on the interpolator blend bent into an S at ff, section 4). Neither ss nor ff has run on that interpolator. The datasheet of the clock path retrains after 20 C and after a supply move, and names background re-centring with the scan slicer as the first mode beyond the specification, not built.
    * - L9
      - The interpolator's duty error, up to 26 ps at ss, lands on the odd slicer.
      - serious

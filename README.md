@@ -46,8 +46,10 @@ flow rows failed, each with its row in `signoff/pending`, and every other row
 was met. All three faults were caught, and 587 unit tests passed. The scan
 DAC's span is not part of the sign-off run, and its row gives the figures of
 the clean-clone run of 8bb91d0, whose scan DAC and slicer circuits are those
-of this tree and whose searches were bisections. A dash means that the row is
-not bound at that corner.
+of this tree and whose searches were bisections. Eye height and width are
+read at each data slicer's sampling instant, its clock's mid-rail rise plus
+the sampling delay that the slicer bench measures. A dash means that the row
+is not bound at that corner.
 
 | figure | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|

@@ -150,8 +150,10 @@ limit at every corner but leaves 0.78 ps at ss and 1.32 ps at ff for drift,
 which the drift rates of section 3 use up in 19 °C at ss and 9 °C at ff. On
 the measured centring the lane must therefore be retrained after 9 °C, and
 the 20 °C rule holds only once training meets its 8.7 ps budget at every
-process. The supply's drift within its ±5 % is not measured here and is not
-part of the rule.
+process. The supply's drift is not measured here, but it moves the sampling
+point as well, so the lane must also be retrained after its supply has moved.
+With its codes held, a lane trained at 0.735 V and run at 0.665 V has made bit
+errors at ff.
 
 ## 6 Beyond the specification
 
