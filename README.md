@@ -48,8 +48,8 @@ DAC's span is not part of the sign-off run, and its row gives the figures of
 the clean-clone run of 8bb91d0, whose scan DAC and slicer circuits are those
 of this tree and whose searches were bisections. Eye height and width are
 read at each data slicer's sampling instant, its clock's mid-rail rise plus
-the sampling delay that the slicer bench measures. A dash means that the row
-is not bound at that corner.
+the sampling delay that the lane bench measures in its own run of the
+slicer's sampling deck. A dash means that the row is not bound at that corner.
 
 | figure | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
