@@ -138,7 +138,7 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Benches and corners side by side, no circuit fault on the lane.
      - CI time of each landing.
-     - Open (``run-cost``). The whole ``.ci/run`` took 101 minutes on 8 cores and 494 CPU minutes in the run first recorded in this row, and 39 minutes and 158 CPU minutes on c47e8a2, when benches read each other's runs. With every bench making its own runs, the clean-clone run of 91da359 took 75 minutes and 325 CPU minutes, over the 180 of architecture section 6. The clean-clone run of e64d5e0 took 32 minutes and 157 CPU minutes on CI's stock ngspice build, within the 160 that leave room for the flow, while the model bench exceeds its share at every corner. Clean-clone runs of ab0d434, 9316629, 8749f11 and 93a7469 took 179, 157, 111 and 113 CPU minutes (M2).
+     - Open (``run-cost``). The whole ``.ci/run`` took 101 minutes on 8 cores and 494 CPU minutes in the run first recorded in this row, and 39 minutes and 158 CPU minutes on c47e8a2, when benches read each other's runs. With every bench making its own runs, the clean-clone run of 91da359 took 75 minutes and 325 CPU minutes, over the 180 of architecture section 6. The clean-clone run of e64d5e0 took 32 minutes and 157 CPU minutes on CI's stock ngspice build, within the 160 that leave room for the flow, while the model bench exceeds its share at every corner. Clean-clone runs of ab0d434, 9316629, 8749f11 and 93a7469 took 179, 157, 111 and 113 CPU minutes, and that of 97628bc, with the circuits, benches and logic of 647df0e, 284 in 53 minutes (M2).
    * - R17
      - The timing margin was undefined.
      - moderate
@@ -406,7 +406,7 @@ The findings and their coverage are listed in the following table.
      - serious
      - The whole run held to 180 CPU minutes.
      - ``.ci/run`` on a clean clone.
-     - Open (``run-cost``). The clean-clone run of e64d5e0 took 157 CPU minutes, within the 180 and the 160 that leave room for the flow. Clean-clone runs of ab0d434, 9316629, 8749f11 and 93a7469 took 179, 157, 111 and 113, and that of 91da359 325. The model bench exceeds its share of 10 at every corner with 12.6, 12.2 and 13.7 at tt, ss and ff, and the logic bench with its fault's rerun took 24.7 (M2).
+     - Open (``run-cost``). The clean-clone run of e64d5e0 took 157 CPU minutes, within the 180 and the 160 that leave room for the flow. Clean-clone runs of ab0d434, 9316629, 8749f11 and 93a7469 took 179, 157, 111 and 113, that of 91da359 325, and that of 97628bc, with the circuits, benches and logic of 647df0e, 284. The model bench exceeds its share of 10 at every corner with 12.6, 12.2 and 13.7 at tt, ss and ff, and the logic bench with its fault's rerun took 24.7 (M2).
    * - Q1
      - The receive clock's loss detector takes this end's own stopped receive dividers for a lost clock. The dividers sit in reset from power-up to the first start, so no FIFO pointer moves and neither end trains, and the 16-cycle divider reset of window 0 is longer than a loss time of 8 cycles, so an end restarts without end.
      - serious

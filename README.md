@@ -246,7 +246,15 @@ and the slicer block runs retry a stalled deck with a fourth solver option
 set (93a7469, failure note on slicer block runs stalled on a time step).
 Clean-clone runs of ab0d434, 9316629, 8749f11 and 93a7469 took 179, 157, 111
 and 113 CPU minutes with the same verdict and failing rows, so the machine's
-state moves a run's CPU time by more than any of these changes.
+state moves a run's CPU time by more than any of these changes. The
+clean-clone run of 97628bc, whose circuits, benches and logic are those of
+647df0e, printed the same verdict and failing rows, with width agreement at
+ss again 20.49 %, but took 53 minutes and 284 CPU minutes, over the 180 of
+architecture section 6, with nothing else running. Each bench and rerun but
+the slicer and channel benches took 1.5 to 2.1 times its figure in the table
+above, the model bench 22.0 to 25.8 CPU minutes a corner, the lane transient
+13.7 to 17.4 and the logic bench 28.8. The lane transient paid 28 to 29 ms a
+Newton iteration.
 
 Nodesets on the slicer, step and Vref runs, a lane start-up of 4 reset
 cycles and only the written vectors saved are taken. The curve's levers, a
@@ -261,7 +269,7 @@ at ff, 4.53 ps, is 0.53 ps above the 4 ps that review M6 asks for, and its
 2.5 ps design target is met at tt alone. The model bench exceeds its CPU
 share of 10 at every corner with 12.6, 12.2 and 13.7 at tt, ss and ff. The
 whole run met the 160 CPU minutes that leave room for the flow here with 3 to
-spare, and the run of ab0d434 took 179.
+spare, but the run of ab0d434 took 179 and that of 97628bc 284.
 
 The model bench at the crossed corner C4 stopped in the scan slicer's offset
 search up to d4e26d7, where a level read right after a near decision read its
